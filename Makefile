@@ -1,0 +1,23 @@
+# Dael: build, lane and sign-off
+CORNER ?= tt
+PYTHON ?= python3
+export PYTHONPATH := $(CURDIR)
+
+CELLS := $(notdir $(basename $(wildcard xschem/cells/*.sch)))
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+
+.PHONY: all netlists channel lane budget test pytest clean
+
+all: netlists channel
+
+# XSCHEM NETLISTS
+# xschem exits 0 and writes nothing where HOME has no .xschem, so the folder is made first.
+netlists: $(NETLISTS)
+
+build/xschem/%.spice: xschem/cells/%.sch $(wildcard xschem/devices/*.sym) xschem/xschemrc
+	@mkdir -p build/xschem "$(HOME)/.xschem"
+	xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set undo_type memory' -o build/xschem -N $*.spice $<
+	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
+
+clean:
+	rm -rf build spec
