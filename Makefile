@@ -6,7 +6,7 @@ export PYTHONPATH := $(CURDIR)
 CELLS := $(notdir $(basename $(wildcard xschem/cells/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists channel lane budget test pytest clean
+.PHONY: all netlists channel lane budget test pytest signoff clean
 
 all: netlists channel
 
@@ -18,6 +18,26 @@ build/xschem/%.spice: xschem/cells/%.sch $(wildcard xschem/devices/*.sym) xschem
 	@mkdir -p build/xschem "$(HOME)/.xschem"
 	xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set undo_type memory' -o build/xschem -N $*.spice $<
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
+
+# LANE
+# The transistor lane at one corner, outside sign-off: the same script that the bench 'lane' runs.
+lane: netlists channel
+	$(PYTHON) -m dael.lane --corner $(CORNER) --plot build/lane/eye_$(CORNER).png
+
+# TESTS AND SIGN-OFF
+pytest: netlists channel
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlists channel
+	signoff run signoff/dael.toml
+
+test: pytest signoff
+
+# PACKAGE CHANNEL
+channel: build/channel/package.spice
+
+build/channel/package.spice: channel/package.toml dael/channel.py
+	$(PYTHON) -m dael.channel ladder
 
 clean:
 	rm -rf build spec

@@ -142,8 +142,16 @@ def pwl_source(name, node, points):
     return f"{name} {node} 0 pwl({body})\n"
 
 
-def sources(own_bits, far_bits, aggressors, own_skew):
-    """Bench sources: own data and clock through kit inverters, the far end and the neighbours through 50 ohm."""
+def sources(own_bits, far_bits, aggressors, own_skew, quiet=()):
+    """Bench sources: own data and clock through kit inverters, the far end and the neighbours through 50 ohm.
+
+    A quiet far end or neighbour holds the middle of its swing; a quiet own end holds its data still, and its
+    codes put the transmitter at mid. The far end's forwarded clock always runs.
+    """
+    if "own" in quiet:
+        own_bits = [0] * len(own_bits)
+    if "far" in quiet:
+        far_bits = None
     lines = ["* OWN DATA AND CLOCK: kit inverters on the bench supply, so each input is driven with the complement\n"]
     even, odd = own_bits[0::2], own_bits[1::2]
     ticks = clock_bits(len(own_bits))
@@ -159,16 +167,20 @@ def sources(own_bits, far_bits, aggressors, own_skew):
 
     lines.append("* FAR END: data and its forwarded clock, edge-aligned\n")
     lines.append(f"rfar far_v far_v_in {SOURCE_OHMS}\n")
-    lines.append(pwl_source("vfar", "far_v_in", nrz_pwl(far_bits, 0.0, FAR_LOW, FAR_HIGH, FAR_RAMP)))
+    middle = (FAR_LOW + FAR_HIGH) / 2
+    lines.append(f"vfar far_v_in 0 {middle}\n" if far_bits is None else pwl_source("vfar", "far_v_in", nrz_pwl(far_bits, 0.0, FAR_LOW, FAR_HIGH, FAR_RAMP)))
     lines.append(f"rfar_clock far_ck far_ck_in {SOURCE_OHMS}\n")
-    lines.append(pwl_source("vfar_clock", "far_ck_in", nrz_pwl(clock_bits(len(far_bits)), 0.0, FAR_LOW, FAR_HIGH, FAR_RAMP)))
+    lines.append(pwl_source("vfar_clock", "far_ck_in", nrz_pwl(clock_bits(len(own_bits)), 0.0, FAR_LOW, FAR_HIGH, FAR_RAMP)))
 
     lines.append("* NEIGHBOURS: own PRBS7 at both ends\n")
     for side in ("a", "b"):
         near, far = aggressors[side]
         lines.append(f"rnear_{side} aggressor_{side} near_{side}_in {SOURCE_OHMS}\n")
-        lines.append(pwl_source(f"vnear_{side}", f"near_{side}_in", nrz_pwl(near, own_skew, 0.0, "{vdd}", NEAR_RAMP)))
         lines.append(f"rfar_{side} far_{side} far_{side}_in {SOURCE_OHMS}\n")
+        if "neighbours" in quiet:
+            lines.append(f"vnear_{side} near_{side}_in 0 {{vdd/2}}\nvfar_{side} far_{side}_in 0 {middle}\n")
+            continue
+        lines.append(pwl_source(f"vnear_{side}", f"near_{side}_in", nrz_pwl(near, own_skew, 0.0, "{vdd}", NEAR_RAMP)))
         lines.append(pwl_source(f"vfar_{side}", f"far_{side}_in", nrz_pwl(far, 0.0, FAR_LOW, FAR_HIGH, FAR_RAMP)))
     return "".join(lines)
 
@@ -230,7 +242,9 @@ def read_data(path):
 # MEASURE
 
 def measure(data, far_bits, vdd, bits_wanted, settle=SETTLE):
-    """errors, bits, eye height (V), eye width (UI), energy (J/bit) and the lag found."""
+    """errors, bits, eye height (V), eye width (UI), energy (J/bit) and the lag found. With the far end quiet
+    (far_bits None) there is nothing to check: the spread of the slicer input over the sampling instants is the
+    eye closure that the other impairments cause."""
     try:
         time = data["time"]
         plus, minus = data[f"v({SLICER_PLUS})"], data[f"v({SLICER_MINUS})"]
@@ -250,15 +264,18 @@ def measure(data, far_bits, vdd, bits_wanted, settle=SETTLE):
     if np.any(np.abs(spacing - UI) > 0.3 * UI) or any(a[1] == b[1] for a, b in zip(instants, instants[1:])):
         raise eye.MeasureError("the even and odd sampling instants do not alternate one UI apart")
 
+    difference = plus - minus
+    window = (time >= times[0]) & (time <= times[-1])
+    power = -vdd * float(np.mean(current[window]))
+    if far_bits is None:
+        sampled = eye.sample(time, difference, times)
+        return {"closure": float(sampled.max() - sampled.min()), "bits": len(times), "energy": power / BIT_RATE, "times": times}
+
     decisions = [int(eye.sample(time, outputs[slicer], [edge + DECISION_DELAY])[0] > vdd / 2) for edge, slicer in instants]
     lag, errors = eye.align(decisions, far_bits, period=prbs.PERIOD)
     expected = np.array(far_bits[lag:lag + len(decisions)])
-    difference = plus - minus
     height = eye.eye_height(eye.sample(time, difference, times), expected)
     width = eye.eye_width(time, difference, times, expected, UI, WIDTH_STEP)
-
-    window = (time >= times[0]) & (time <= times[-1])
-    power = -vdd * float(np.mean(current[window]))
     return {"errors": errors, "bits": len(decisions), "eye_height": height, "eye_width": width,
             "energy": power / BIT_RATE, "lag": lag, "times": times, "expected": expected}
 
@@ -296,6 +313,8 @@ def main(argv=None):
     parser.add_argument("--lane", nargs="+", default=DEFAULT_LANE, help="SPICE files that define the subcircuit lane")
     parser.add_argument("--own-skew-ps", type=float, default=0.0, help="own clock and data delay against the far end's")
     parser.add_argument("--package", default="build/channel/package.spice", help="the channel's ngspice subcircuit")
+    parser.add_argument("--quiet", nargs="*", default=[], choices=["own", "far", "neighbours"],
+                        help="hold these sources quiet, to see one impairment at a time")
     parser.add_argument("--plot", help="write an eye PNG here")
     arguments = parser.parse_args(argv)
 
@@ -313,6 +332,9 @@ def main(argv=None):
         lane_files = [ROOT / name for name in arguments.lane]
         ports = subckt_ports("".join(path.read_text() for path in lane_files), "lane")
         codes = codes_for(arguments.corner, arguments.codes)
+        if "own" in arguments.quiet:
+            codes = codes | codes.get("quiet", {})
+        codes.pop("quiet", None)
 
         stop = SETTLE + (arguments.bits + 4) * UI + DECISION_DELAY + 2 * UI
         count = int(stop / UI) + 2 * prbs.PERIOD
@@ -320,13 +342,18 @@ def main(argv=None):
         own_bits = prbs.prbs7(prbs.SEEDS["own_data"], count)
         aggressors = {side: (prbs.prbs7(prbs.SEEDS[f"near_aggressor_{side}"], count), prbs.prbs7(prbs.SEEDS[f"far_aggressor_{side}"], count))
                       for side in ("a", "b")}
-        waves = sources(own_bits, far_bits, aggressors, arguments.own_skew_ps * 1e-12)
+        waves = sources(own_bits, far_bits, aggressors, arguments.own_skew_ps * 1e-12, arguments.quiet)
         data = simulate(folder, deck_text(header, netlist, ROOT / arguments.package, lane_files, ports, codes, stop, waves))
-        result = measure(data, far_bits, vdd, arguments.bits)
+        result = measure(data, None if "far" in arguments.quiet else far_bits, vdd, arguments.bits)
     except (LaneError, eye.MeasureError, OSError) as error:
         print(f"lane failed: {error}", file=sys.stderr)
         return 1
 
+    if "closure" in result:
+        print(f"bits = {result['bits']}")
+        print(f"closure_mv = {1e3 * result['closure']:.2f}")
+        print(f"energy_pj_per_bit = {1e12 * result['energy']:.4f}")
+        return 0
     print(f"errors = {result['errors']}")
     print(f"bits = {result['bits']}")
     print(f"eye_height_mv = {1e3 * result['eye_height']:.2f}")

@@ -27,5 +27,6 @@ def prbs7(seed, count):
 
 
 def is_prbs7(bits):
-    """Whether every bit past the seventh follows the recurrence b[n] = b[n-7] ^ b[n-6]."""
-    return len(bits) > 7 and all(bits[n] == bits[n - 7] ^ bits[n - 6] for n in range(7, len(bits)))
+    """Whether every bit past the seventh follows the recurrence b[n] = b[n-7] ^ b[n-6]. All zeros, which also
+    follow it, are a stuck lane and not PRBS7."""
+    return len(bits) > 7 and any(bits) and all(bits[n] == bits[n - 7] ^ bits[n - 6] for n in range(7, len(bits)))

@@ -7,7 +7,10 @@
 bown own vss v = v(ck, vss) > v(vdd, vss)/2 ? v(d0, vss) : v(d1, vss)
 rown own pad 50
 cpad pad vss 150f
-brep rep vss v = 0.5*v(own, vss) + 0.25*v(vdd, vss)
+* the replica node gets the pad node's time constant: 25 ohm and 150 fF
+brep repraw vss v = 0.5*v(own, vss) + 0.25*v(vdd, vss)
+rrep repraw rep 25
+crep rep vss 150f
 
 * RECEIVE CHAIN
 bamp araw vss v = 3*(v(pad, vss) - v(rep, vss))
@@ -20,7 +23,7 @@ rterm ckpad ckmid 50
 bmid ckmid vss v = 0.35
 bcopy ckcopy vss v = v(ckpad, vss)
 rsend ckcopy ckline 50
-tdelay ckline vss ckdelayed vss z0=50 td=24p
+tdelay ckline vss ckdelayed vss z0=50 td=55p
 rreceive ckdelayed vss 50
 bcke cke vss v = v(vdd, vss)*0.5*(1 + tanh((v(ckdelayed, vss) - 0.175)/0.01))
 bcko cko vss v = v(vdd, vss) - v(cke, vss)

@@ -1,0 +1,71 @@
+"""The lane script's deck, checking and eye measurement, on the behavioural stand-in of tests/cases."""
+
+import re
+
+import pytest
+
+from dael import lane
+
+ROOT = lane.ROOT
+STANDIN = ROOT / "tests/cases/standin_lane.spice"
+PACKAGE = ROOT / "build/channel/package.spice"
+LOSSLESS = ROOT / "tests/cases/lossless_package.spice"
+
+
+def run(tmp_path, lane_file, bits=130, codes=None, package=LOSSLESS):
+    if codes is None:
+        codes = tmp_path / "codes.toml"
+        codes.write_text("")
+    return lane.main(["--lane", str(lane_file), "--package", str(package), "--codes", str(codes),
+                      "--out", str(tmp_path / "run"), "--bits", str(bits)])
+
+
+def figures(text):
+    return {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", text)}
+
+
+def test_standin_lane_through_the_package_is_error_free(tmp_path, capsys):
+    assert run(tmp_path, STANDIN, package=PACKAGE) == 0
+    found = figures(capsys.readouterr().out)
+    assert found["errors"] == 0 and found["bits"] == 130
+    assert 100 < found["eye_height_mv"] < 900
+    assert 0.4 < found["eye_width_ui"] <= 1.0
+
+
+def test_a_swapped_slicer_input_gives_errors_and_no_eye(tmp_path, capsys):
+    swapped = tmp_path / "swapped.spice"
+    swapped.write_text(STANDIN.read_text().replace("bdiff diff vss v = v(ip, in)", "bdiff diff vss v = v(in, ip)"))
+    assert run(tmp_path, swapped, bits=60) == 0
+    found = figures(capsys.readouterr().out)
+    assert found["errors"] > 25
+    assert found["eye_width_ui"] == 0
+
+
+def test_a_dead_clock_fails(tmp_path):
+    dead = tmp_path / "dead.spice"
+    dead.write_text(STANDIN.read_text().replace("(v(ckdelayed, vss) - 0.175)", "(0*v(ckdelayed, vss) - 0.175)"))
+    assert run(tmp_path, dead, bits=20) == 1
+
+
+def test_a_missing_codes_file_fails(tmp_path):
+    assert run(tmp_path, STANDIN, bits=20, codes=tmp_path / "absent.toml") == 1
+
+
+def test_code_pins_take_their_bits():
+    codes = {"eg": 0b10110, "s": 1}
+    assert [lane.code_level(f"eg{bit}", codes) for bit in range(5)] == ["0", "vdd", "vdd", "0", "vdd"]
+    assert lane.code_level("s", codes) == "vdd"
+    with pytest.raises(lane.LaneError):
+        lane.code_level("zz3", codes)
+
+
+def test_kit_driver_devices_are_named_for_the_model():
+    text = lane.kit_cell(lane.DRIVER)
+    devices = [line for line in text.split("\n") if re.match(r"(?i)[mn]\w*\s", line)]
+    assert devices and all(line.startswith("N") and " W=" not in line.upper() for line in devices)
+    assert re.search(rf"(?im)^\.subckt {lane.DRIVER} ", text)
+
+
+def test_nrz_points_ramp_at_each_change():
+    points = lane.nrz_pwl([0, 1, 1, 0], 0.0, 0.1, 0.6, 20e-12)
+    assert points == [(0.0, 0.1), (lane.UI, 0.1), (lane.UI + 20e-12, 0.6), (3 * lane.UI, 0.6), (3 * lane.UI + 20e-12, 0.1)]
