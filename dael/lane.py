@@ -35,7 +35,7 @@ STEP = 0.25e-12
 MAX_STEP = 1e-12
 
 # PROBES (lane-level nets)
-SLICER_PLUS, SLICER_MINUS = "xlane.sp", "xlane.sn"
+SLICER_PLUS, SLICER_MINUS = "xlane.xrx.slice_p", "xlane.xrx.slice_n"
 CLOCK_EVEN, CLOCK_ODD = "xlane.cke", "xlane.cko"
 
 

@@ -35,9 +35,9 @@ def test_standin_lane_through_the_package_is_error_free(tmp_path, capsys):
 def test_a_swapped_slicer_input_gives_errors_and_no_eye(tmp_path, capsys):
     swapped = tmp_path / "swapped.spice"
     swapped.write_text(STANDIN.read_text().replace("bdiff diff vss v = v(ip, in)", "bdiff diff vss v = v(in, ip)"))
-    assert run(tmp_path, swapped, bits=60) == 0
+    assert run(tmp_path, swapped, bits=130) == 0
     found = figures(capsys.readouterr().out)
-    assert found["errors"] > 25
+    assert found["errors"] > 40
     assert found["eye_width_ui"] == 0
 
 

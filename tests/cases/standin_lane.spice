@@ -13,10 +13,7 @@ rrep repraw rep 25
 crep rep vss 150f
 
 * RECEIVE CHAIN
-bamp araw vss v = 3*(v(pad, vss) - v(rep, vss))
-ramp araw sp 1k
-camp sp vss 16f
-rsn sn vss 1k
+xrx pad rep cke cko q0 q0b q1 q1b vdd vss standin_rx
 
 * FORWARDED CLOCK: termination, a half-UI delay, a limiter
 rterm ckpad ckmid 50
@@ -27,10 +24,16 @@ tdelay ckline vss ckdelayed vss z0=50 td=55p
 rreceive ckdelayed vss 50
 bcke cke vss v = v(vdd, vss)*0.5*(1 + tanh((v(ckdelayed, vss) - 0.175)/0.01))
 bcko cko vss v = v(vdd, vss) - v(cke, vss)
+.ends
 
+.subckt standin_rx pad rep cke cko q0 q0b q1 q1b vdd vss
+bamp araw vss v = 3*(v(pad, vss) - v(rep, vss))
+ramp araw slice_p 1k
+camp slice_p vss 16f
+rsn slice_n vss 1k
 * SLICERS: track while the clock is low, hold from its rising edge until the next
-xeven sp sn cke q0 q0b vdd vss standin_slicer
-xodd sp sn cko q1 q1b vdd vss standin_slicer
+xeven slice_p slice_n cke q0 q0b vdd vss standin_slicer
+xodd slice_p slice_n cko q1 q1b vdd vss standin_slicer
 .ends
 
 .subckt standin_slicer ip in ck q qb vdd vss

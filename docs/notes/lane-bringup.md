@@ -1,0 +1,22 @@
+# Lane bring-up at tt: stand-ins swapped for transistors one block at a time
+
+We closed the lane deck first on behavioural stand-ins, to prove the deck, the package ladder, the
+PRBS7 comparison and the eye measurement, and then replaced one block at a time by its transistor
+circuit, rerunning the tt lane after each swap. The stand-ins were development aids only. The lane
+stand-in that the script's tests use is kept as a test case (tests/cases/standin_lane.spice). The
+signed-off deck has none.
+
+| step | transistor blocks | stand-ins | run | errors / bits | eye height | eye width |
+|---|---|---|---|---|---|---|
+| 1 | none | whole lane, lossless 130 ps lines | `python3 -m dael.lane --lane tests/cases/standin_lane.spice --package tests/cases/lossless_package.spice --bits 260` | 0 / 260 | 171 mV | 0.84 UI |
+| 2 | none | whole lane, package ladder | the same with the package ladder, 130 bits | 14 / 130 | -147 mV | 0.48 UI |
+| 3 | none | as 2, replica given the pad's time constant, clock delay 55 ps | the same | 0 / 130 | 284 mV | 0.72 UI |
+| 4 | hyb, ofsdac, rxamp, both slicers (spice/rx.spice) | transmitter, clock receiver | lane deck with spice/rx.spice, 130 bits | 0 / 130 | 209 mV | 0.77 UI |
+
+Step 2 failed twice over. The stand-in replica had no pad capacitance, so each own edge left a
+spike of residual echo, and the stand-in clock delay had been set on the lossless line. The package
+line delays low frequencies more than high ones (148 ps at 1 GHz against 130 ps at 8 GHz), so the
+data eye arrives about half a UI later against the forwarded clock's fundamental than on a lossless
+line. Both were fixed in the stand-in (step 3). The same dispersion is what the ph code of ckdly
+takes up in the transistor lane.
+| 5 | as 4, and txmux, txseg, repload, pad (spice/tx.spice), zu = zd = 24 | clock receiver | lane deck with spice/tx.spice and spice/rx.spice, 130 bits | 0 / 130 | 231 mV | 0.83 UI |
