@@ -6,7 +6,7 @@ export PYTHONPATH := $(CURDIR)
 CELLS := $(notdir $(basename $(wildcard xschem/cells/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists channel lane budget test pytest signoff clean
+.PHONY: all netlists channel lane budget test pytest signoff clean FORCE
 
 all: netlists channel
 
@@ -23,6 +23,25 @@ build/xschem/%.spice: xschem/cells/%.sch $(wildcard xschem/devices/*.sym) xschem
 # The transistor lane at one corner, outside sign-off: the same script that the bench 'lane' runs.
 lane: netlists channel
 	$(PYTHON) -m dael.lane --corner $(CORNER) --plot build/lane/eye_$(CORNER).png
+
+# EYE BUDGET
+# The transistor lane with one impairment at a time: the far end alone, the own echo alone, the
+# neighbours alone. Each run's figures land in build/budget/CORNER_NAME.txt.
+BUDGET_RUNS := far echo neighbours
+QUIET_far := own neighbours
+QUIET_echo := far neighbours
+QUIET_neighbours := own far
+
+budget: netlists channel
+	$(MAKE) -j3 $(BUDGET_RUNS:%=build/budget/$(CORNER)_%.txt)
+	@for run in $(BUDGET_RUNS); do echo "== $$run alone"; cat build/budget/$(CORNER)_$$run.txt; done
+
+build/budget/$(CORNER)_%.txt: FORCE
+	@mkdir -p build/budget
+	$(PYTHON) -m dael.lane --corner $(CORNER) --quiet $(QUIET_$*) --out build/budget/$(CORNER)_$* > $@.part
+	mv $@.part $@
+
+FORCE:
 
 # TESTS AND SIGN-OFF
 pytest: netlists channel

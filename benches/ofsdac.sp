@@ -20,39 +20,41 @@ veg2 eg2 0 0
 veg1 eg1 0 0
 veg0 eg0 0 0
 
-* DAC CODE: code n held from n x 250 ps to (n + 1) x 250 ps, 20 ps edges; read 10 ps before the next
-* edge (the hyb output settles in under 40 ps), so the transient is a DC sweep of the code
-vc0 c0 0 pwl(0p 0 250p 0 270p {vdd} 500p {vdd} 520p 0 750p 0 770p {vdd} 1000p {vdd} 1020p 0 1250p 0
-+ 1270p {vdd} 1500p {vdd} 1520p 0 1750p 0 1770p {vdd} 2000p {vdd} 2020p 0 2250p 0 2270p {vdd}
-+ 2500p {vdd} 2520p 0 2750p 0 2770p {vdd} 3000p {vdd} 3020p 0 3250p 0 3270p {vdd} 3500p {vdd}
-+ 3520p 0 3750p 0 3770p {vdd} 4000p {vdd} 4020p 0 4250p 0 4270p {vdd} 4500p {vdd} 4520p 0 4750p 0
-+ 4770p {vdd} 5000p {vdd} 5020p 0 5250p 0 5270p {vdd} 5500p {vdd} 5520p 0 5750p 0 5770p {vdd}
-+ 6000p {vdd} 6020p 0 6250p 0 6270p {vdd} 6500p {vdd} 6520p 0 6750p 0 6770p {vdd} 7000p {vdd}
-+ 7020p 0 7250p 0 7270p {vdd} 7500p {vdd} 7520p 0 7750p 0 7770p {vdd} 8000p {vdd} 8020p 0 8250p 0
-+ 8270p {vdd} 8500p {vdd} 8520p 0 8750p 0 8770p {vdd} 9000p {vdd} 9020p 0 9250p 0 9270p {vdd}
-+ 9500p {vdd} 9520p 0 9750p 0 9770p {vdd} 10000p {vdd} 10020p 0 10250p 0 10270p {vdd} 10500p {vdd}
-+ 10520p 0 10750p 0 10770p {vdd} 11000p {vdd} 11020p 0 11250p 0 11270p {vdd} 11500p {vdd} 11520p 0
-+ 11750p 0 11770p {vdd} 12000p {vdd} 12020p 0 12250p 0 12270p {vdd} 12500p {vdd} 12520p 0 12750p 0
-+ 12770p {vdd} 13000p {vdd} 13020p 0 13250p 0 13270p {vdd} 13500p {vdd} 13520p 0 13750p 0
-+ 13770p {vdd} 14000p {vdd} 14020p 0 14250p 0 14270p {vdd} 14500p {vdd} 14520p 0 14750p 0
-+ 14770p {vdd} 15000p {vdd} 15020p 0 15250p 0 15270p {vdd} 15500p {vdd} 15520p 0 15750p 0
-+ 15770p {vdd})
-vc1 c1 0 pwl(0p 0 500p 0 520p {vdd} 1000p {vdd} 1020p 0 1500p 0 1520p {vdd} 2000p {vdd} 2020p 0
-+ 2500p 0 2520p {vdd} 3000p {vdd} 3020p 0 3500p 0 3520p {vdd} 4000p {vdd} 4020p 0 4500p 0
-+ 4520p {vdd} 5000p {vdd} 5020p 0 5500p 0 5520p {vdd} 6000p {vdd} 6020p 0 6500p 0 6520p {vdd}
-+ 7000p {vdd} 7020p 0 7500p 0 7520p {vdd} 8000p {vdd} 8020p 0 8500p 0 8520p {vdd} 9000p {vdd}
-+ 9020p 0 9500p 0 9520p {vdd} 10000p {vdd} 10020p 0 10500p 0 10520p {vdd} 11000p {vdd} 11020p 0
-+ 11500p 0 11520p {vdd} 12000p {vdd} 12020p 0 12500p 0 12520p {vdd} 13000p {vdd} 13020p 0 13500p 0
-+ 13520p {vdd} 14000p {vdd} 14020p 0 14500p 0 14520p {vdd} 15000p {vdd} 15020p 0 15500p 0
-+ 15520p {vdd})
-vc2 c2 0 pwl(0p 0 1000p 0 1020p {vdd} 2000p {vdd} 2020p 0 3000p 0 3020p {vdd} 4000p {vdd} 4020p 0
+* DAC CODE: code n held from n x 1 ns to (n + 1) x 1 ns, 20 ps edges; read 10 ps before the next edge
+* (a leg gate settles through its pass device in a few hundred ps at ss), so the transient is a DC
+* sweep of the code
+vc0 c0 0 pwl(0p 0 1000p 0 1020p {vdd} 2000p {vdd} 2020p 0 3000p 0 3020p {vdd} 4000p {vdd} 4020p 0
 + 5000p 0 5020p {vdd} 6000p {vdd} 6020p 0 7000p 0 7020p {vdd} 8000p {vdd} 8020p 0 9000p 0
 + 9020p {vdd} 10000p {vdd} 10020p 0 11000p 0 11020p {vdd} 12000p {vdd} 12020p 0 13000p 0
-+ 13020p {vdd} 14000p {vdd} 14020p 0 15000p 0 15020p {vdd})
-vc3 c3 0 pwl(0p 0 2000p 0 2020p {vdd} 4000p {vdd} 4020p 0 6000p 0 6020p {vdd} 8000p {vdd} 8020p 0
-+ 10000p 0 10020p {vdd} 12000p {vdd} 12020p 0 14000p 0 14020p {vdd})
-vc4 c4 0 pwl(0p 0 4000p 0 4020p {vdd} 8000p {vdd} 8020p 0 12000p 0 12020p {vdd})
-vc5 c5 0 pwl(0p 0 8000p 0 8020p {vdd})
++ 13020p {vdd} 14000p {vdd} 14020p 0 15000p 0 15020p {vdd} 16000p {vdd} 16020p 0 17000p 0
++ 17020p {vdd} 18000p {vdd} 18020p 0 19000p 0 19020p {vdd} 20000p {vdd} 20020p 0 21000p 0
++ 21020p {vdd} 22000p {vdd} 22020p 0 23000p 0 23020p {vdd} 24000p {vdd} 24020p 0 25000p 0
++ 25020p {vdd} 26000p {vdd} 26020p 0 27000p 0 27020p {vdd} 28000p {vdd} 28020p 0 29000p 0
++ 29020p {vdd} 30000p {vdd} 30020p 0 31000p 0 31020p {vdd} 32000p {vdd} 32020p 0 33000p 0
++ 33020p {vdd} 34000p {vdd} 34020p 0 35000p 0 35020p {vdd} 36000p {vdd} 36020p 0 37000p 0
++ 37020p {vdd} 38000p {vdd} 38020p 0 39000p 0 39020p {vdd} 40000p {vdd} 40020p 0 41000p 0
++ 41020p {vdd} 42000p {vdd} 42020p 0 43000p 0 43020p {vdd} 44000p {vdd} 44020p 0 45000p 0
++ 45020p {vdd} 46000p {vdd} 46020p 0 47000p 0 47020p {vdd} 48000p {vdd} 48020p 0 49000p 0
++ 49020p {vdd} 50000p {vdd} 50020p 0 51000p 0 51020p {vdd} 52000p {vdd} 52020p 0 53000p 0
++ 53020p {vdd} 54000p {vdd} 54020p 0 55000p 0 55020p {vdd} 56000p {vdd} 56020p 0 57000p 0
++ 57020p {vdd} 58000p {vdd} 58020p 0 59000p 0 59020p {vdd} 60000p {vdd} 60020p 0 61000p 0
++ 61020p {vdd} 62000p {vdd} 62020p 0 63000p 0 63020p {vdd})
+vc1 c1 0 pwl(0p 0 2000p 0 2020p {vdd} 4000p {vdd} 4020p 0 6000p 0 6020p {vdd} 8000p {vdd} 8020p 0
++ 10000p 0 10020p {vdd} 12000p {vdd} 12020p 0 14000p 0 14020p {vdd} 16000p {vdd} 16020p 0 18000p 0
++ 18020p {vdd} 20000p {vdd} 20020p 0 22000p 0 22020p {vdd} 24000p {vdd} 24020p 0 26000p 0
++ 26020p {vdd} 28000p {vdd} 28020p 0 30000p 0 30020p {vdd} 32000p {vdd} 32020p 0 34000p 0
++ 34020p {vdd} 36000p {vdd} 36020p 0 38000p 0 38020p {vdd} 40000p {vdd} 40020p 0 42000p 0
++ 42020p {vdd} 44000p {vdd} 44020p 0 46000p 0 46020p {vdd} 48000p {vdd} 48020p 0 50000p 0
++ 50020p {vdd} 52000p {vdd} 52020p 0 54000p 0 54020p {vdd} 56000p {vdd} 56020p 0 58000p 0
++ 58020p {vdd} 60000p {vdd} 60020p 0 62000p 0 62020p {vdd})
+vc2 c2 0 pwl(0p 0 4000p 0 4020p {vdd} 8000p {vdd} 8020p 0 12000p 0 12020p {vdd} 16000p {vdd}
++ 16020p 0 20000p 0 20020p {vdd} 24000p {vdd} 24020p 0 28000p 0 28020p {vdd} 32000p {vdd} 32020p 0
++ 36000p 0 36020p {vdd} 40000p {vdd} 40020p 0 44000p 0 44020p {vdd} 48000p {vdd} 48020p 0 52000p 0
++ 52020p {vdd} 56000p {vdd} 56020p 0 60000p 0 60020p {vdd})
+vc3 c3 0 pwl(0p 0 8000p 0 8020p {vdd} 16000p {vdd} 16020p 0 24000p 0 24020p {vdd} 32000p {vdd}
++ 32020p 0 40000p 0 40020p {vdd} 48000p {vdd} 48020p 0 56000p 0 56020p {vdd})
+vc4 c4 0 pwl(0p 0 16000p 0 16020p {vdd} 32000p {vdd} 32020p 0 48000p 0 48020p {vdd})
+vc5 c5 0 pwl(0p 0 32000p 0 32020p {vdd})
 
 vs s 0 0
 
@@ -93,26 +95,26 @@ while n < 3
   while sg < 2
     let e = sg * vsup
     alter vs dc = $&e
-    tran 5p 16n 0 50p
+    tran 5p 64n 0 50p
     let vd = v(op) - v(on)
     let ptot = -(i(vdd) + i(vddofs)) * vsup
     let pofs = -i(vddofs) * vsup
-* onto a 5 ps grid, so that sample k sits at index 50 k + 48
+* onto a 5 ps grid, so that sample k sits at index 200 k + 198
     linearize vd ptot pofs
 * curve runs from -63 (s = 0, code 63) through 0 to +63 (s = 1, code 63)
     let k = 0
     while k < 64
       if sg eq 0
-        let curve[63 - k] = vd[50 * k + 48]
+        let curve[63 - k] = vd[200 * k + 198]
       else
-        let curve[63 + k] = vd[50 * k + 48]
+        let curve[63 + k] = vd[200 * k + 198]
       end
       let k = k + 1
     end
     if sg eq 0
       let zero = curve[63]
       if n eq 1
-        let power_bias_uw = 1e6 * pofs[48]
+        let power_bias_uw = 1e6 * pofs[198]
       end
     else
       let zero = abs(curve[63] - zero)
@@ -120,7 +122,7 @@ while n < 3
         let zero_mv = zero
       end
     end
-    let pfull = ptot[3198] - ptot[48]
+    let pfull = ptot[12798] - ptot[198]
     if pfull > power_full_mw
       let power_full_mw = pfull
     end

@@ -50,6 +50,14 @@ xrx pad rep eg4 eg3 eg2 eg1 eg0 c5 c4 c3 c2 c1 c0 s t4 t3 t2 t1 t0 t4 t3 t2 t1 t
 set num_threads=1
 let bw_worst = 1e30
 let pk_worst = 0
+let hyb_bw_ghz = 1e30
+let rxamp_bw_ghz = 1e30
+let rxamp_gain_min = 1e30
+let rxamp_gain_max = 0
+let chain_gain_min = 1e30
+let hb = 0
+let ab = 0
+let ag = 0
 let lvls = vector(2)
 let lvls[0] = 0.2
 let lvls[1] = 0.5
@@ -70,6 +78,31 @@ while n < 2
   if bw < bw_worst
     let bw_worst = bw
   end
+  if g0 < chain_gain_min
+    let chain_gain_min = g0
+  end
+* each stage alone: hyb from the pad, rxamp from the hyb output
+  let h = mag(v(xrx.hyb_p) - v(xrx.hyb_n))
+  let a = g / h
+  let hth = h[0] / sqrt(2)
+  meas ac fh when h = $&hth fall=1
+  let ath = a[0] / sqrt(2)
+  meas ac fa when a = $&ath fall=1
+  let hb = fh / 1e9
+  let ab = fa / 1e9
+  let ag = a[0]
+  if hb < hyb_bw_ghz
+    let hyb_bw_ghz = hb
+  end
+  if ab < rxamp_bw_ghz
+    let rxamp_bw_ghz = ab
+  end
+  if ag < rxamp_gain_min
+    let rxamp_gain_min = ag
+  end
+  if ag > rxamp_gain_max
+    let rxamp_gain_max = ag
+  end
   if pk > pk_worst
     let pk_worst = pk
   end
@@ -77,5 +110,10 @@ while n < 2
 end
 echo "bw_ghz = $&bw_worst"
 echo "peaking_db = $&pk_worst"
+echo "hyb_bw_ghz = $&hyb_bw_ghz"
+echo "rxamp_bw_ghz = $&rxamp_bw_ghz"
+echo "rxamp_gain_min = $&rxamp_gain_min"
+echo "rxamp_gain_max = $&rxamp_gain_max"
+echo "chain_gain_min = $&chain_gain_min"
 .endc
 .end

@@ -182,8 +182,9 @@ let driver_static_mw = $spl/2*1e3
 let replica_load_static_mw = static_mw - driver_static_mw
 alter vhold0 dc=0
 
-* TRANSIENT: edges and duty on the clock pattern, from the first ck rise after 650 ps (tc)
-tran 1p 9100p
+* TRANSIENT: edges and duty on the clock pattern, each edge found after the one before it, from the
+* first ck rise after 650 ps; the PRBS part ends at 9100 ps, the run at 9300 ps for the last bits' delay
+tran 1p 9300p
 let half = supply/2
 let y20 = 0.2*supply
 let y80 = 0.8*supply
@@ -191,12 +192,13 @@ meas tran ck_r when v(ck)=$&half rise=1 td=650p
 set tc = "$&ck_r"
 meas tran ck_f when v(ck)=$&half fall=1 td=$tc
 meas tran y_r when v(xtx.y)=$&half rise=1 td=$tc
+set ty = "$&y_r"
 meas tran y_r2 when v(xtx.y)=$&half rise=2 td=$tc
-meas tran y_f when v(xtx.y)=$&half fall=1 td=$tc
+meas tran y_f when v(xtx.y)=$&half fall=1 td=$ty
 meas tran y_rise1 trig v(xtx.y) val=$&y20 rise=1 td=$tc targ v(xtx.y) val=$&y80 rise=1 td=$tc
-meas tran y_fall1 trig v(xtx.y) val=$&y80 fall=1 td=$tc targ v(xtx.y) val=$&y20 fall=1 td=$tc
+meas tran y_fall1 trig v(xtx.y) val=$&y80 fall=1 td=$ty targ v(xtx.y) val=$&y20 fall=1 td=$ty
 meas tran y_rise2 trig v(xtx.y) val=$&y20 rise=2 td=$tc targ v(xtx.y) val=$&y80 rise=2 td=$tc
-meas tran y_fall2 trig v(xtx.y) val=$&y80 fall=2 td=$tc targ v(xtx.y) val=$&y20 fall=2 td=$tc
+meas tran y_fall2 trig v(xtx.y) val=$&y80 fall=2 td=$ty targ v(xtx.y) val=$&y20 fall=2 td=$ty
 meas tran pad_max max v(pad) from=1100p to=9100p
 meas tran pad_min min v(pad) from=1100p to=9100p
 meas tran rep_max max v(rep) from=1100p to=9100p
@@ -206,10 +208,11 @@ meas tran pad_bottom min v(pad) from=650p to=1100p
 let p20 = pad_bottom + 0.2*(pad_top - pad_bottom)
 let p50 = pad_bottom + 0.5*(pad_top - pad_bottom)
 let p80 = pad_bottom + 0.8*(pad_top - pad_bottom)
-meas tran pad_r when v(pad)=$&p50 rise=1 td=$tc
-meas tran pad_f when v(pad)=$&p50 fall=1 td=$tc
-meas tran pad_rise1 trig v(pad) val=$&p20 rise=1 td=$tc targ v(pad) val=$&p80 rise=1 td=$tc
-meas tran pad_fall1 trig v(pad) val=$&p80 fall=1 td=$tc targ v(pad) val=$&p20 fall=1 td=$tc
+meas tran pad_r when v(pad)=$&p50 rise=1 td=$ty
+set tp = "$&pad_r"
+meas tran pad_f when v(pad)=$&p50 fall=1 td=$tp
+meas tran pad_rise1 trig v(pad) val=$&p20 rise=1 td=$ty targ v(pad) val=$&p80 rise=1 td=$ty
+meas tran pad_fall1 trig v(pad) val=$&p80 fall=1 td=$tp targ v(pad) val=$&p20 fall=1 td=$tp
 meas tran ivdd avg i(vdd) from=1100p to=9100p
 meas tran iclock avg i(vbench_clock) from=1100p to=9100p
 let period = y_r2 - y_r

@@ -154,6 +154,8 @@ foreach level 1 0
   let zdc = -(v(pad)[1] - v(pad)[0])/((v(pad)[1] - 0.40)/50 - i0)
   let vth = v(pad)[0] + zdc*i0
   let vrep = v(rep)[0]
+  let pquiet = -(i(vdd)[0] + i(vdd)[1])/2*supply*1e3
+  echo "mid_power_mw_data$level = $&pquiet"
   echo "mid_z_ohm_data$level = $&zdc"
   echo "mid_open_v_data$level = $&vth"
   echo "mid_rep_v_data$level = $&vrep"

@@ -12,30 +12,30 @@ C {iopin.sym} -900 -240 0 0 {name=p5 lab=vdd}
 C {iopin.sym} -900 -200 0 0 {name=p6 lab=vss}
 T {rxamp: ip inverter drives on, in inverter drives op, so op - on = gain x (ip - in)} -900 -520 0 0 0.4 0.4 {}
 T {INPUTS} -460 -480 0 0 0.2 0.2 {}
-C {devices/nfet.sym} -400 -400 0 0 {name=Nin_ip_n model=nmos_lvt l=20n nfin=40}
+C {devices/nfet.sym} -400 -400 0 0 {name=Nin_ip_n model=nmos_lvt l=20n nfin=42}
 C {lab_pin.sym} -380 -430 0 1 {name=l7 lab=on}
 C {lab_pin.sym} -420 -400 0 0 {name=l8 lab=ip}
 C {lab_pin.sym} -380 -370 0 1 {name=l9 lab=vss}
 C {lab_pin.sym} -380 -400 0 1 {name=l10 lab=vss}
-T {40 fins: gm for 14 GHz a stage at ss into two slicers} -360 -410 0 0 0.2 0.2 {}
-C {devices/pfet.sym} -400 -280 0 0 {name=Nin_ip_p model=pmos_lvt l=20n nfin=40}
+T {42 fins: gm for 14 GHz a stage at ss into two slicers} -360 -410 0 0 0.2 0.2 {}
+C {devices/pfet.sym} -400 -280 0 0 {name=Nin_ip_p model=pmos_lvt l=20n nfin=42}
 C {lab_pin.sym} -380 -310 0 1 {name=l11 lab=on}
 C {lab_pin.sym} -420 -280 0 0 {name=l12 lab=ip}
 C {lab_pin.sym} -380 -250 0 1 {name=l13 lab=vdd}
 C {lab_pin.sym} -380 -280 0 1 {name=l14 lab=vdd}
-T {40 fins: 1:1, trip near vdd/2 like the hyb} -360 -290 0 0 0.2 0.2 {}
-C {devices/nfet.sym} 120 -400 0 0 {name=Nin_in_n model=nmos_lvt l=20n nfin=40}
+T {42 fins: 1:1, trip near vdd/2 like the hyb} -360 -290 0 0 0.2 0.2 {}
+C {devices/nfet.sym} 120 -400 0 0 {name=Nin_in_n model=nmos_lvt l=20n nfin=42}
 C {lab_pin.sym} 140 -430 0 1 {name=l15 lab=op}
 C {lab_pin.sym} 100 -400 0 0 {name=l16 lab=in}
 C {lab_pin.sym} 140 -370 0 1 {name=l17 lab=vss}
 C {lab_pin.sym} 140 -400 0 1 {name=l18 lab=vss}
-T {40 fins: as ip} 160 -410 0 0 0.2 0.2 {}
-C {devices/pfet.sym} 120 -280 0 0 {name=Nin_in_p model=pmos_lvt l=20n nfin=40}
+T {42 fins: as ip} 160 -410 0 0 0.2 0.2 {}
+C {devices/pfet.sym} 120 -280 0 0 {name=Nin_in_p model=pmos_lvt l=20n nfin=42}
 C {lab_pin.sym} 140 -310 0 1 {name=l19 lab=op}
 C {lab_pin.sym} 100 -280 0 0 {name=l20 lab=in}
 C {lab_pin.sym} 140 -250 0 1 {name=l21 lab=vdd}
 C {lab_pin.sym} 140 -280 0 1 {name=l22 lab=vdd}
-T {40 fins: as ip} 160 -290 0 0 0.2 0.2 {}
+T {42 fins: as ip} 160 -290 0 0 0.2 0.2 {}
 T {LOADS AND CROSS PAIR} -460 -120 0 0 0.2 0.2 {}
 C {devices/nfet.sym} -400 -40 0 0 {name=Nload_op_n model=nmos_lvt l=20n nfin=32}
 C {lab_pin.sym} -380 -70 0 1 {name=l23 lab=op}
@@ -66,7 +66,7 @@ C {lab_pin.sym} 660 -70 0 1 {name=l39 lab=op}
 C {lab_pin.sym} 620 -40 0 0 {name=l40 lab=on}
 C {lab_pin.sym} 660 -10 0 1 {name=l41 lab=vss}
 C {lab_pin.sym} 660 -40 0 1 {name=l42 lab=vss}
-T {23 fins: gain 3.0-3.2 over corners, CM gain under 1} 680 -50 0 0 0.2 0.2 {}
+T {23 fins: gain 2.6-3.4 over corners and own levels} 680 -50 0 0 0.2 0.2 {}
 C {devices/pfet.sym} 640 80 0 0 {name=Ncross_op_p model=pmos_lvt l=20n nfin=23}
 C {lab_pin.sym} 660 50 0 1 {name=l43 lab=op}
 C {lab_pin.sym} 620 80 0 0 {name=l44 lab=on}

@@ -14,5 +14,5 @@ step also scales with I/gm, which follows temperature.
 
 **Fix.** A separate trim pair (6 fins a side, on the same tail as the input pair) whose gates gp and
 gn sit a small differential voltage apart, set by a resistor DAC driven from static decode gates.
-The threshold then moves by about 0.75 (gn - gp), linear in the code to within 2 % at code 15 and
+The threshold then moves by about 0.75 (gn - gp), linear in the code to within 3 % at code 15 and
 independent of I/gm.
