@@ -13,25 +13,12 @@ vdd vdd 0 {vdd}
 vddhyb vddhyb 0 {vdd}
 vddamp vddamp 0 {vdd}
 
-* EG CODE: code n held from n x 250 ps to (n + 1) x 250 ps, 20 ps edges; read 10 ps before the next
-* edge, so a transient is a DC sweep of the code. The DC analyses hold code 16 (the value at t = 0
-* is 0, so veg4 is overridden there by alter).
-veg0 eg0 0 pwl(0p 0 250p 0 270p {vdd} 500p {vdd} 520p 0 750p 0 770p {vdd} 1000p {vdd} 1020p 0
-+ 1250p 0 1270p {vdd} 1500p {vdd} 1520p 0 1750p 0 1770p {vdd} 2000p {vdd} 2020p 0 2250p 0
-+ 2270p {vdd} 2500p {vdd} 2520p 0 2750p 0 2770p {vdd} 3000p {vdd} 3020p 0 3250p 0 3270p {vdd}
-+ 3500p {vdd} 3520p 0 3750p 0 3770p {vdd} 4000p {vdd} 4020p 0 4250p 0 4270p {vdd} 4500p {vdd}
-+ 4520p 0 4750p 0 4770p {vdd} 5000p {vdd} 5020p 0 5250p 0 5270p {vdd} 5500p {vdd} 5520p 0 5750p 0
-+ 5770p {vdd} 6000p {vdd} 6020p 0 6250p 0 6270p {vdd} 6500p {vdd} 6520p 0 6750p 0 6770p {vdd}
-+ 7000p {vdd} 7020p 0 7250p 0 7270p {vdd} 7500p {vdd} 7520p 0 7750p 0 7770p {vdd})
-veg1 eg1 0 pwl(0p 0 500p 0 520p {vdd} 1000p {vdd} 1020p 0 1500p 0 1520p {vdd} 2000p {vdd} 2020p 0
-+ 2500p 0 2520p {vdd} 3000p {vdd} 3020p 0 3500p 0 3520p {vdd} 4000p {vdd} 4020p 0 4500p 0
-+ 4520p {vdd} 5000p {vdd} 5020p 0 5500p 0 5520p {vdd} 6000p {vdd} 6020p 0 6500p 0 6520p {vdd}
-+ 7000p {vdd} 7020p 0 7500p 0 7520p {vdd})
-veg2 eg2 0 pwl(0p 0 1000p 0 1020p {vdd} 2000p {vdd} 2020p 0 3000p 0 3020p {vdd} 4000p {vdd} 4020p 0
-+ 5000p 0 5020p {vdd} 6000p {vdd} 6020p 0 7000p 0 7020p {vdd})
-veg3 eg3 0 pwl(0p 0 2000p 0 2020p {vdd} 4000p {vdd} 4020p 0 6000p 0 6020p {vdd})
-veg4 eg4 0 pwl(0p 0 4000p 0 4020p {vdd})
-
+* EG CODE: static levels, set by the control loop
+veg4 eg4 0 {vdd}
+veg3 eg3 0 0
+veg2 eg2 0 0
+veg1 eg1 0 0
+veg0 eg0 0 0
 
 * OFFSET DAC CODE 0
 vc5 c5 0 0
@@ -50,9 +37,9 @@ xofs c5 c4 c3 c2 c1 c0 s op on vdd 0 ofsdac
 xamp op on ap an vddamp 0 rxamp
 
 * COPY B: independent pad and replica; the replica level that cancels a fixed pad level is found
-* for all codes at once by secant steps on a per-code replica PWL
+* by a DC sweep of the replica about its small-signal estimate
 vpadb padb 0 dc 0.525
-vrepb repb 0 pwl(0 0.35 1n 0.35)
+vrepb repb 0 dc 0.35
 xhybb padb repb eg4 eg3 eg2 eg1 eg0 opb onb vdd 0 hyb
 xofsb c5 c4 c3 c2 c1 c0 s opb onb vdd 0 ofsdac
 xampb opb onb apb anb vdd 0 rxamp
@@ -93,21 +80,15 @@ let gl = vector(32)
 let sts = vector(31)
 let stl = vector(31)
 let crep = vector(3)
-let pw = vector(126)
-let r = vector(32)
-let ra = vector(32)
-let ya = vector(32)
-let yb = vector(32)
-let y = vector(32)
-let yn = 0
 let x = 0
 let xp = 0
-let it = 0
-let resid_mv = 0
+let y = 0
+let grep_est = 0
+let b = 0
+let code = 0
 let cpad = vector(3)
 
 * GAINS AND LINEARITY at eg 16: far swept +-0.125 V at each own level
-alter veg4 dc = $&vsup
 let n = 0
 while n < 3
   let lv = own[n]
@@ -141,120 +122,72 @@ let out_cm_mid = c[35]
 let ph = -vsup * (i(vddhyb)[0] + i(vddhyb)[70]) / 2
 let pa = -vsup * (i(vddamp)[0] + i(vddamp)[70]) / 2
 
-* EG SCAN, small signal about mid: pad gain and pad-plus-replica gain against the code
-alter veg4 pwl = [ 0 0 4000p 0 4020p $&vsup ]
-let e = 0
-while e < 4
-  if e eq 0
-    alter vrep dc = 0.35
-    alter vfar dc = 0.005
-  end
-  if e eq 1
-    alter vfar dc = -0.005
-  end
-  if e eq 2
-    alter vrep dc = 0.355
-    alter vfar dc = 0
-  end
-  if e eq 3
-    alter vrep dc = 0.345
-  end
-  tran 5p 8n 0 20p
-  let vd = v(op) - v(on)
-  linearize vd
-* code k is read at index 50 k + 48
-  let k = 0
-  while k < 32
+* EG SCAN: code by code. Small signal about mid: pad gain gp, pad-plus-replica gain gb (pad rides on
+* rep), so the replica gain is gb - gp. Large signal: the replica level y that cancels the pad at
+* 0.35 +- 0.175 V, from a DC sweep of copy B about x / (small-signal replica gain).
+alter vrep dc = 0.35
+alter vfar dc = 0
+let code = 0
+while code < 32
+  let b = code % 2
+  let e = b * vsup
+  alter veg0 dc = $&e
+  let b = floor(code / 2) % 2
+  let e = b * vsup
+  alter veg1 dc = $&e
+  let b = floor(code / 4) % 2
+  let e = b * vsup
+  alter veg2 dc = $&e
+  let b = floor(code / 8) % 2
+  let e = b * vsup
+  alter veg3 dc = $&e
+  let b = floor(code / 16) % 2
+  let e = b * vsup
+  alter veg4 dc = $&e
+  tf v(op, on) vfar
+  let gp[code] = transfer_function
+  tf v(op, on) vrep
+  let gb[code] = transfer_function
+  let grep_est = (gp[code] - gb[code]) / gp[code]
+  let e = 0
+  while e < 2
     if e eq 0
-      let gp[k] = vd[50 * k + 48]
+      let x = 0.175
+    else
+      let x = -0.175
     end
-    if e eq 1
-      let gp[k] = (gp[k] - vd[50 * k + 48]) / 0.01
+    let xp = 0.35 + x
+    alter vpadb dc = $&xp
+    let lo = 0.35 + x / grep_est * 0.8
+    let hi = 0.35 + x / grep_est * 1.45
+    if lo > hi
+      let dev = lo
+      let lo = hi
+      let hi = dev
     end
-    if e eq 2
-      let gb[k] = vd[50 * k + 48]
+    let dev = (hi - lo) / 20
+    dc vrepb $&lo $&hi $&dev
+    let vd = v(opb) - v(onb)
+    let y = 0
+    let k = 0
+    while k < length(vd) - 1
+      if vd[k] * vd[k + 1] <= 0
+        let y = v(repb)[k] - vd[k] * (v(repb)[k + 1] - v(repb)[k]) / (vd[k + 1] - vd[k]) - 0.35
+        let k = length(vd)
+      end
+      let k = k + 1
     end
-    if e eq 3
-      let gb[k] = (gb[k] - vd[50 * k + 48]) / 0.01
+    if e eq 0
+      let yh[code] = y
+    else
+      let yl[code] = y
     end
-    let k = k + 1
+    let e = e + 1
   end
-  let e = e + 1
+  let code = code + 1
 end
-* replica gain = -(gain from rep alone) / (gain from pad alone), rep alone = pad and rep less pad
 let gs = (gp - gb) / gp
 let gs = gs / gs[16]
-
-* EG SCAN, large signal: the replica level y that cancels the pad at 0.35 +- 0.175 V, by secant
-* steps from y = x and from the small-signal estimate x / gain
-alter vrep dc = 0.35
-let e = 0
-while e < 2
-  if e eq 0
-    let x = 0.175
-  else
-    let x = -0.175
-  end
-  let xp = 0.35 + x
-  alter vpadb dc = $&xp
-  let ya = x + 0 * gs
-  let yb = x / gs
-  let it = 0
-  while it < 6
-    if it eq 0
-      let y = ya
-    else
-      let y = yb
-    end
-    let pw[0] = 0
-    let pw[1] = 0.35 + y[0]
-    let k = 1
-    while k < 32
-      let pw[4 * k - 2] = 250e-12 * k
-      let pw[4 * k - 1] = 0.35 + y[k - 1]
-      let pw[4 * k] = 250e-12 * k + 20e-12
-      let pw[4 * k + 1] = 0.35 + y[k]
-      let k = k + 1
-    end
-    alter vrepb pwl = [ $&pw ]
-    tran 5p 8n 0 20p
-    let vd = v(opb) - v(onb)
-    linearize vd
-    let k = 0
-    while k < 32
-      let r[k] = vd[50 * k + 48]
-      let k = k + 1
-    end
-    if it eq 0
-      let ra = r
-    else
-* secant step; a converged code keeps its level
-      let k = 0
-      while k < 32
-        if abs(r[k] - ra[k]) > 1e-9
-          let yn = yb[k] - r[k] * (yb[k] - ya[k]) / (r[k] - ra[k])
-          let ya[k] = yb[k]
-          let ra[k] = r[k]
-          let yb[k] = yn
-        end
-        let k = k + 1
-      end
-    end
-    let it = it + 1
-  end
-  let k = 0
-  while k < 32
-    if e eq 0
-      let yh[k] = yb[k]
-    else
-      let yl[k] = yb[k]
-    end
-    let k = k + 1
-  end
-  let resid_mv = 1e3 * vecmax(abs(r))
-  echo "secant residual at own $&xp V: $&resid_mv mV"
-  let e = e + 1
-end
 let gl = 0.35 / (yh - yl)
 let gl = gl / gl[16]
 let k = 0

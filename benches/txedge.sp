@@ -1,8 +1,8 @@
 txedge: transmitter edges, duty, pad swing and power with PRBS7 data
-* ck/ckb: 8 GHz from kit inverters, ck high at 0 ps, rising at 100 ps + k 125 ps. d0/d1: 8 Gb/s half-rate streams from kit
-* inverters, launched 20 ps after each ck fall: eight periods of d0 = 1, d1 = 0 (y a 16 Gb/s clock
-* pattern, 100-1100 ps), then PRBS7 (dael.prbs, seed own_data) split even bits to d0, odd to d1
-* (1100-9100 ps). The pad sees 50 ohm to 0.35 V; the bench finds zu/zd nearest 50 ohm first.
+* ck/ckb: 8 GHz from kit inverters, ck high at 0 ps, rising at 100 ps + k 125 ps. d0/d1: 8 Gb/s
+* half-rate streams from kit inverters, launched 20 ps after each ck fall: eight periods of d0 = 1,
+* d1 = 0 (y a 16 Gb/s clock pattern, 100-1100 ps), then PRBS7 (dael.prbs, seed own_data) split even
+* bits to d0, odd to d1 (1100-9100 ps). The pad sees 50 ohm to 0.35 V; the bench finds zu/zd nearest 50 ohm first.
 * Figures: y and pad 20-80 % edges and duty error (high time less half the period) on the clock
 * pattern, swings and power over the PRBS part, bit errors at the pad over 128 bits.
 .include ../spice/wire.spice

@@ -59,10 +59,11 @@ def eye_height(values, bits):
     return float(values[bits == 1].min() - values[bits == 0].max())
 
 
-def eye_width(t, v, times, bits, ui, step, reach=1.0):
-    """Widest span of sampling offsets, in UI, over which every one is above zero and every zero below.
+def eye_span(t, v, times, bits, ui, step, reach=1.0):
+    """The widest span of sampling offsets over which every one is above zero and every zero below.
 
-    Offsets run from -reach to +reach UI around the instants, in steps of step seconds.
+    Offsets run from -reach to +reach UI around the instants, in steps of step seconds. Returns the
+    span's width in UI and its centre in seconds from the instants (0 and nan where no offset passes).
     """
     t, v = _check_trace(t, v, "signal")
     times, bits = np.asarray(times, float), np.asarray(bits, int)
@@ -72,12 +73,21 @@ def eye_width(t, v, times, bits, ui, step, reach=1.0):
         raise MeasureError("the offset step must lie between zero and one UI")
     offsets = np.arange(-reach * ui, reach * ui + step / 2, step)
     sign = np.where(bits == 1, 1.0, -1.0)
-    good = np.array([np.all(sign * sample(t, v, times + offset) > 0) for offset in offsets])
-    best = run = 0
-    for ok in good:
+    good = [bool(np.all(sign * sample(t, v, times + offset) > 0)) for offset in offsets]
+    best, best_end, run = 0, 0, 0
+    for index, ok in enumerate(good):
         run = run + 1 if ok else 0
-        best = max(best, run)
-    return float(max(best - 1, 0) * step / ui) if best else 0.0
+        if run > best:
+            best, best_end = run, index
+    if not best:
+        return 0.0, float("nan")
+    first = best_end - best + 1
+    return float((best - 1) * step / ui), float((offsets[first] + offsets[best_end]) / 2)
+
+
+def eye_width(t, v, times, bits, ui, step, reach=1.0):
+    """Widest span of sampling offsets, in UI, over which every one is above zero and every zero below."""
+    return eye_span(t, v, times, bits, ui, step, reach)[0]
 
 
 def worst(*figures, smaller_is_worse=True):

@@ -209,7 +209,11 @@ def deck_text(header, netlist, package, lane_files, ports, codes, stop, waves):
 
 # RUN
 
-NGSPICE_ERRORS = re.compile(r"(?im)^\s*(error\b.*|.*simulation\(s\) aborted.*|.*timestep too small.*|.*singular matrix.*)$")
+# The lines that void a run, as sign-off reads them. A singular-matrix warning at the operating point is
+# not among them: ngspice then steps gmin and goes on.
+NGSPICE_ERRORS = re.compile(r"(?m)^\s*((?:Error|ERROR|Fatal|FATAL)\b(?!\s*=).*|error:.*|.*simulation\(s\) aborted.*|.*interrupted due to error.*|"
+                            r".*Timestep too small.*|.*no such command.*|.*is not a valid .* line, ignored.*|Undefined parameter.*|"
+                            r".*Unable to open input file.*|Too (?:few|many) parameters for subcircuit.*)$")
 
 
 def simulate(folder, deck):
@@ -276,8 +280,8 @@ def measure(data, far_bits, vdd, bits_wanted, settle=SETTLE):
     lag, errors = eye.align(decisions, far_bits, period=prbs.PERIOD)
     expected = np.array(far_bits[lag:lag + len(decisions)])
     height = eye.eye_height(eye.sample(time, difference, times), expected)
-    width = eye.eye_width(time, difference, times, expected, UI, WIDTH_STEP)
-    return {"errors": errors, "bits": len(decisions), "eye_height": height, "eye_width": width,
+    width, centre = eye.eye_span(time, difference, times, expected, UI, WIDTH_STEP)
+    return {"errors": errors, "bits": len(decisions), "eye_height": height, "eye_width": width, "eye_centre": centre,
             "energy": power / BIT_RATE, "lag": lag, "times": times, "expected": expected}
 
 
@@ -361,6 +365,8 @@ def main(argv=None):
     print(f"eye_width_ui = {result['eye_width']:.3f}")
     print(f"energy_pj_per_bit = {1e12 * result['energy']:.4f}")
     print(f"own_skew_ps = {arguments.own_skew_ps:.2f}")
+    if math.isfinite(result["eye_centre"]):
+        print(f"eye_centre_ps = {1e12 * result['eye_centre']:.2f}")
     if arguments.plot:
         plot_eye(data, result, arguments.plot, f"{arguments.corner}: {result['bits']} bits, {result['errors']} errors")
     return 0

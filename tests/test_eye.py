@@ -108,3 +108,10 @@ def test_instants_outside_the_run_fail():
 def test_height_needs_both_ones_and_zeros():
     with pytest.raises(eye.MeasureError):
         eye.eye_height([0.1, 0.2], [1, 1])
+
+
+def test_centre_of_an_eye_sampled_late():
+    time, value = nrz(BITS, 0.1, 0.0, 20e-12)
+    width, centre = eye.eye_span(time, value, CENTRES + 10e-12, CHECKED, UI, 0.25e-12)
+    assert width == pytest.approx(1.0, abs=0.01)
+    assert centre == pytest.approx(-10e-12, abs=0.3e-12)

@@ -77,19 +77,19 @@ C {lab_pin.sym} 1660 -280 0 0 {name=l49 lab=eg4}
 C {lab_pin.sym} 1700 -250 0 1 {name=l50 lab=vdd}
 C {lab_pin.sym} 1700 -280 0 1 {name=l51 lab=vdd}
 T {1 fin: static control inverter} 1720 -290 0 0 0.2 0.2 {}
-T {REPLICA INPUT: 12 fixed units plus eg-weighted units; code 16 equals the pad side} -460 -180 0 0 0.2 0.2 {}
-C {devices/nfet.sym} -400 -100 0 0 {name=Nrep_fixed_n model=nmos_lvt l=20n nfin=12}
+T {REPLICA INPUT: 13 fixed units plus eg-weighted units; code 16 equals the pad side} -460 -180 0 0 0.2 0.2 {}
+C {devices/nfet.sym} -400 -100 0 0 {name=Nrep_fixed_n model=nmos_lvt l=20n nfin=13}
 C {lab_pin.sym} -380 -130 0 1 {name=l52 lab=op}
 C {lab_pin.sym} -420 -100 0 0 {name=l53 lab=rep}
 C {lab_pin.sym} -380 -70 0 1 {name=l54 lab=vss}
 C {lab_pin.sym} -380 -100 0 1 {name=l55 lab=vss}
-T {12 fins: fixed units, 61 % of nominal gm (code 0 = -38 %)} -360 -110 0 0 0.2 0.2 {}
-C {devices/pfet.sym} -400 20 0 0 {name=Nrep_fixed_p model=pmos_lvt l=20n nfin=12}
+T {13 fins: fixed units, 63 % of nominal gm (code 0 = -37 %)} -360 -110 0 0 0.2 0.2 {}
+C {devices/pfet.sym} -400 20 0 0 {name=Nrep_fixed_p model=pmos_lvt l=20n nfin=13}
 C {lab_pin.sym} -380 -10 0 1 {name=l56 lab=op}
 C {lab_pin.sym} -420 20 0 0 {name=l57 lab=rep}
 C {lab_pin.sym} -380 50 0 1 {name=l58 lab=vdd}
 C {lab_pin.sym} -380 20 0 1 {name=l59 lab=vdd}
-T {12 fins: 1:1 with N, trip point near vdd/2} -360 10 0 0 0.2 0.2 {}
+T {13 fins: 1:1 with N, trip point near vdd/2} -360 10 0 0 0.2 0.2 {}
 C {devices/nfet.sym} 120 -100 0 0 {name=Nrep_bit0_n model=nmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 140 -130 0 1 {name=l60 lab=op}
 C {lab_pin.sym} 100 -100 0 0 {name=l61 lab=rep}
@@ -223,18 +223,18 @@ C {lab_pin.sym} 2220 410 0 1 {name=l146 lab=vdd}
 C {lab_pin.sym} 2220 380 0 1 {name=l147 lab=vdd}
 T {64 fins: 8x the unit} 2240 370 0 0 0.2 0.2 {}
 T {PAD INPUT: the same units as the replica side, switches tied to code 16, so both sides match in gm, caps and degeneration} -460 320 0 0 0.2 0.2 {}
-C {devices/nfet.sym} -400 400 0 0 {name=Npad_fixed_n model=nmos_lvt l=20n nfin=12}
+C {devices/nfet.sym} -400 400 0 0 {name=Npad_fixed_n model=nmos_lvt l=20n nfin=13}
 C {lab_pin.sym} -380 370 0 1 {name=l148 lab=on}
 C {lab_pin.sym} -420 400 0 0 {name=l149 lab=pad}
 C {lab_pin.sym} -380 430 0 1 {name=l150 lab=vss}
 C {lab_pin.sym} -380 400 0 1 {name=l151 lab=vss}
-T {12 fins: fixed units, 61 % of nominal gm (code 0 = -38 %)} -360 390 0 0 0.2 0.2 {}
-C {devices/pfet.sym} -400 520 0 0 {name=Npad_fixed_p model=pmos_lvt l=20n nfin=12}
+T {13 fins: fixed units, 63 % of nominal gm (code 0 = -37 %)} -360 390 0 0 0.2 0.2 {}
+C {devices/pfet.sym} -400 520 0 0 {name=Npad_fixed_p model=pmos_lvt l=20n nfin=13}
 C {lab_pin.sym} -380 490 0 1 {name=l152 lab=on}
 C {lab_pin.sym} -420 520 0 0 {name=l153 lab=pad}
 C {lab_pin.sym} -380 550 0 1 {name=l154 lab=vdd}
 C {lab_pin.sym} -380 520 0 1 {name=l155 lab=vdd}
-T {12 fins: 1:1 with N, trip point near vdd/2} -360 510 0 0 0.2 0.2 {}
+T {13 fins: 1:1 with N, trip point near vdd/2} -360 510 0 0 0.2 0.2 {}
 C {devices/nfet.sym} 120 400 0 0 {name=Npad_bit0_n model=nmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 140 370 0 1 {name=l156 lab=on}
 C {lab_pin.sym} 100 400 0 0 {name=l157 lab=pad}
@@ -368,54 +368,54 @@ C {lab_pin.sym} 2220 910 0 1 {name=l242 lab=vdd}
 C {lab_pin.sym} 2220 880 0 1 {name=l243 lab=vdd}
 T {64 fins: 8x the unit} 2240 870 0 0 0.2 0.2 {}
 T {LOADS: shorted inverters; CROSS PAIR: inverters op to on and on to op} -460 1120 0 0 0.2 0.2 {}
-C {devices/nfet.sym} -400 1200 0 0 {name=Nload_op_n model=nmos_lvt l=20n nfin=42}
+C {devices/nfet.sym} -400 1200 0 0 {name=Nload_op_n model=nmos_lvt l=20n nfin=44}
 C {lab_pin.sym} -380 1170 0 1 {name=l244 lab=op}
 C {lab_pin.sym} -420 1200 0 0 {name=l245 lab=op}
 C {lab_pin.sym} -380 1230 0 1 {name=l246 lab=vss}
 C {lab_pin.sym} -380 1200 0 1 {name=l247 lab=vss}
-T {42 fins: diode load about 2.1 g_in, DM gain 1 with the cross pair} -360 1190 0 0 0.2 0.2 {}
-C {devices/pfet.sym} -400 1320 0 0 {name=Nload_op_p model=pmos_lvt l=20n nfin=42}
+T {44 fins: diode load about 2.1 g_in, DM gain 1 with the cross pair} -360 1190 0 0 0.2 0.2 {}
+C {devices/pfet.sym} -400 1320 0 0 {name=Nload_op_p model=pmos_lvt l=20n nfin=44}
 C {lab_pin.sym} -380 1290 0 1 {name=l248 lab=op}
 C {lab_pin.sym} -420 1320 0 0 {name=l249 lab=op}
 C {lab_pin.sym} -380 1350 0 1 {name=l250 lab=vdd}
 C {lab_pin.sym} -380 1320 0 1 {name=l251 lab=vdd}
-T {42 fins: P half, 1:1} -360 1310 0 0 0.2 0.2 {}
-C {devices/nfet.sym} 120 1200 0 0 {name=Nload_on_n model=nmos_lvt l=20n nfin=42}
+T {44 fins: P half, 1:1} -360 1310 0 0 0.2 0.2 {}
+C {devices/nfet.sym} 120 1200 0 0 {name=Nload_on_n model=nmos_lvt l=20n nfin=44}
 C {lab_pin.sym} 140 1170 0 1 {name=l252 lab=on}
 C {lab_pin.sym} 100 1200 0 0 {name=l253 lab=on}
 C {lab_pin.sym} 140 1230 0 1 {name=l254 lab=vss}
 C {lab_pin.sym} 140 1200 0 1 {name=l255 lab=vss}
-T {42 fins: as op} 160 1190 0 0 0.2 0.2 {}
-C {devices/pfet.sym} 120 1320 0 0 {name=Nload_on_p model=pmos_lvt l=20n nfin=42}
+T {44 fins: as op} 160 1190 0 0 0.2 0.2 {}
+C {devices/pfet.sym} 120 1320 0 0 {name=Nload_on_p model=pmos_lvt l=20n nfin=44}
 C {lab_pin.sym} 140 1290 0 1 {name=l256 lab=on}
 C {lab_pin.sym} 100 1320 0 0 {name=l257 lab=on}
 C {lab_pin.sym} 140 1350 0 1 {name=l258 lab=vdd}
 C {lab_pin.sym} 140 1320 0 1 {name=l259 lab=vdd}
-T {42 fins: as op} 160 1310 0 0 0.2 0.2 {}
-C {devices/nfet.sym} 640 1200 0 0 {name=Ncross_op_n model=nmos_lvt l=20n nfin=26}
+T {44 fins: as op} 160 1310 0 0 0.2 0.2 {}
+C {devices/nfet.sym} 640 1200 0 0 {name=Ncross_op_n model=nmos_lvt l=20n nfin=27}
 C {lab_pin.sym} 660 1170 0 1 {name=l260 lab=op}
 C {lab_pin.sym} 620 1200 0 0 {name=l261 lab=on}
 C {lab_pin.sym} 660 1230 0 1 {name=l262 lab=vss}
 C {lab_pin.sym} 660 1200 0 1 {name=l263 lab=vss}
-T {26 fins: about 1.3 g_in; CM gain 0.27} 680 1190 0 0 0.2 0.2 {}
-C {devices/pfet.sym} 640 1320 0 0 {name=Ncross_op_p model=pmos_lvt l=20n nfin=26}
+T {27 fins: about 1.3 g_in; CM gain 0.27} 680 1190 0 0 0.2 0.2 {}
+C {devices/pfet.sym} 640 1320 0 0 {name=Ncross_op_p model=pmos_lvt l=20n nfin=27}
 C {lab_pin.sym} 660 1290 0 1 {name=l264 lab=op}
 C {lab_pin.sym} 620 1320 0 0 {name=l265 lab=on}
 C {lab_pin.sym} 660 1350 0 1 {name=l266 lab=vdd}
 C {lab_pin.sym} 660 1320 0 1 {name=l267 lab=vdd}
-T {26 fins: P half} 680 1310 0 0 0.2 0.2 {}
-C {devices/nfet.sym} 1160 1200 0 0 {name=Ncross_on_n model=nmos_lvt l=20n nfin=26}
+T {27 fins: P half} 680 1310 0 0 0.2 0.2 {}
+C {devices/nfet.sym} 1160 1200 0 0 {name=Ncross_on_n model=nmos_lvt l=20n nfin=27}
 C {lab_pin.sym} 1180 1170 0 1 {name=l268 lab=on}
 C {lab_pin.sym} 1140 1200 0 0 {name=l269 lab=op}
 C {lab_pin.sym} 1180 1230 0 1 {name=l270 lab=vss}
 C {lab_pin.sym} 1180 1200 0 1 {name=l271 lab=vss}
-T {26 fins: as op} 1200 1190 0 0 0.2 0.2 {}
-C {devices/pfet.sym} 1160 1320 0 0 {name=Ncross_on_p model=pmos_lvt l=20n nfin=26}
+T {27 fins: as op} 1200 1190 0 0 0.2 0.2 {}
+C {devices/pfet.sym} 1160 1320 0 0 {name=Ncross_on_p model=pmos_lvt l=20n nfin=27}
 C {lab_pin.sym} 1180 1290 0 1 {name=l272 lab=on}
 C {lab_pin.sym} 1140 1320 0 0 {name=l273 lab=op}
 C {lab_pin.sym} 1180 1350 0 1 {name=l274 lab=vdd}
 C {lab_pin.sym} 1180 1320 0 1 {name=l275 lab=vdd}
-T {26 fins: as op} 1200 1310 0 0 0.2 0.2 {}
+T {27 fins: as op} 1200 1310 0 0 0.2 0.2 {}
 T {WIRE LOADS: cwire on every net but the supplies} -460 1460 0 0 0.2 0.2 {}
 C {capa.sym} -400 1560 0 0 {name=Cw_pad value="\{cwire*cscale\}" m=1}
 C {lab_pin.sym} -400 1530 0 0 {name=l276 lab=pad}

@@ -22,13 +22,13 @@ C {lab_pin.sym} -380 -430 0 1 {name=l12 lab=bias}
 C {lab_pin.sym} -420 -400 0 0 {name=l13 lab=bias}
 C {lab_pin.sym} -380 -370 0 1 {name=l14 lab=vss}
 C {lab_pin.sym} -380 -400 0 1 {name=l15 lab=vss}
-T {2 fins: with 5 P fins, bias sits above the trip point} -360 -410 0 0 0.2 0.2 {}
-C {devices/pfet.sym} -400 -280 0 0 {name=Nbias_p model=pmos_lvt l=20n nfin=5}
+T {2 fins: with 6 P fins, bias sits above the trip point} -360 -410 0 0 0.2 0.2 {}
+C {devices/pfet.sym} -400 -280 0 0 {name=Nbias_p model=pmos_lvt l=20n nfin=6}
 C {lab_pin.sym} -380 -310 0 1 {name=l16 lab=bias}
 C {lab_pin.sym} -420 -280 0 0 {name=l17 lab=bias}
 C {lab_pin.sym} -380 -250 0 1 {name=l18 lab=vdd}
 C {lab_pin.sym} -380 -280 0 1 {name=l19 lab=vdd}
-T {5 fins: sets 2.4 mV a unit at the hyb out at tt} -360 -290 0 0 0.2 0.2 {}
+T {6 fins: sets 2.4 mV a unit at the hyb out at tt} -360 -290 0 0 0.2 0.2 {}
 C {devices/nfet.sym} 120 -400 0 0 {name=Nsign_invert_n model=nmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 140 -430 0 1 {name=l20 lab=s_bar}
 C {lab_pin.sym} 100 -400 0 0 {name=l21 lab=s}

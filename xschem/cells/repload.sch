@@ -22,7 +22,7 @@ T {400 ohm: as R1} -110 -55 0 0 0.2 0.2 {}
 C {capa.sym} 200 -100 0 0 {name=C1 value="\{30f*cscale\}" m=1}
 C {lab_pin.sym} 200 -130 0 1 {name=l5 lab=rep}
 C {lab_pin.sym} 200 -70 0 1 {name=l6 lab=vss}
-T {30 fF, not 37.5: the 5 fF hyb input sits at full size on the quarter-scale node (15 fF too much, 3.75 fF here), the rest is the mid trim (4.1 fF)} 140 -55 0 0 0.2 0.2 {}
+T {30 fF, not 37.5: the hyb input is 5 fF here, not a quarter of 5 (3.75 fF too much), and the trim adds 4.1 fF at mid range} 140 -55 0 0 0.2 0.2 {}
 C {capa.sym} 500 -100 0 0 {name=C2 value="\{5.5f*cscale\}" m=1}
 C {lab_pin.sym} 500 -130 0 1 {name=l7 lab=rep}
 C {lab_pin.sym} 500 -70 0 1 {name=l8 lab=trim1}

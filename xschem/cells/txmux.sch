@@ -80,13 +80,13 @@ C {lab_pin.sym} 1220 -180 0 1 {name=l41 lab=select0_p}
 C {lab_pin.sym} 1180 -150 0 0 {name=l42 lab=d0}
 C {lab_pin.sym} 1220 -120 0 1 {name=l43 lab=vdd}
 C {lab_pin.sym} 1220 -150 0 1 {name=l44 lab=vdd}
-T {3 fins: pmos stack as fast as the 2-fin nmos stack, y duty -0.3 ps at tt} 1140 -105 0 0 0.2 0.2 {}
+T {3 fins: pmos stack as fast as the 2-fin nmos stack; one fin here moves the y duty about 3 ps} 1140 -105 0 0 0.2 0.2 {}
 C {devices/pfet.sym} 1200 0 0 0 {name=N12 model=pmos_lvt l=20n nfin=3}
 C {lab_pin.sym} 1220 -30 0 1 {name=l45 lab=mux_n}
 C {lab_pin.sym} 1180 0 0 0 {name=l46 lab=ckb}
 C {lab_pin.sym} 1220 30 0 1 {name=l47 lab=select0_p}
 C {lab_pin.sym} 1220 0 0 1 {name=l48 lab=vdd}
-T {3 fins: pmos stack as fast as the 2-fin nmos stack, y duty -0.3 ps at tt} 1140 45 0 0 0.2 0.2 {}
+T {3 fins: pmos stack as fast as the 2-fin nmos stack; one fin here moves the y duty about 3 ps} 1140 45 0 0 0.2 0.2 {}
 C {devices/nfet.sym} 1200 150 0 0 {name=N13 model=nmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 1220 120 0 1 {name=l49 lab=mux_n}
 C {lab_pin.sym} 1180 150 0 0 {name=l50 lab=ck}
@@ -104,13 +104,13 @@ C {lab_pin.sym} 1720 -180 0 1 {name=l57 lab=select1_p}
 C {lab_pin.sym} 1680 -150 0 0 {name=l58 lab=latch}
 C {lab_pin.sym} 1720 -120 0 1 {name=l59 lab=vdd}
 C {lab_pin.sym} 1720 -150 0 1 {name=l60 lab=vdd}
-T {3 fins: pmos stack as fast as the 2-fin nmos stack, y duty -0.3 ps at tt} 1640 -105 0 0 0.2 0.2 {}
+T {3 fins: pmos stack as fast as the 2-fin nmos stack; one fin here moves the y duty about 3 ps} 1640 -105 0 0 0.2 0.2 {}
 C {devices/pfet.sym} 1700 0 0 0 {name=N16 model=pmos_lvt l=20n nfin=3}
 C {lab_pin.sym} 1720 -30 0 1 {name=l61 lab=mux_n}
 C {lab_pin.sym} 1680 0 0 0 {name=l62 lab=ck}
 C {lab_pin.sym} 1720 30 0 1 {name=l63 lab=select1_p}
 C {lab_pin.sym} 1720 0 0 1 {name=l64 lab=vdd}
-T {3 fins: pmos stack as fast as the 2-fin nmos stack, y duty -0.3 ps at tt} 1640 45 0 0 0.2 0.2 {}
+T {3 fins: pmos stack as fast as the 2-fin nmos stack; one fin here moves the y duty about 3 ps} 1640 45 0 0 0.2 0.2 {}
 C {devices/nfet.sym} 1700 150 0 0 {name=N17 model=nmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 1720 120 0 1 {name=l65 lab=mux_n}
 C {lab_pin.sym} 1680 150 0 0 {name=l66 lab=ckb}
@@ -136,30 +136,30 @@ C {lab_pin.sym} -320 850 0 0 {name=l78 lab=mux_n}
 C {lab_pin.sym} -280 880 0 1 {name=l79 lab=vss}
 C {lab_pin.sym} -280 850 0 1 {name=l80 lab=vss}
 T {4 fins: fan-out 4 from mux_n} -360 895 0 0 0.2 0.2 {}
-C {devices/pfet.sym} 200 650 0 0 {name=N21 model=pmos_lvt l=20n nfin=24}
+C {devices/pfet.sym} 200 650 0 0 {name=N21 model=pmos_lvt l=20n nfin=28}
 C {lab_pin.sym} 220 620 0 1 {name=l81 lab=buffer2}
 C {lab_pin.sym} 180 650 0 0 {name=l82 lab=buffer1}
 C {lab_pin.sym} 220 680 0 1 {name=l83 lab=vdd}
 C {lab_pin.sym} 220 650 0 1 {name=l84 lab=vdd}
-T {24 fins: fan-out 4 to the last stage} 140 695 0 0 0.2 0.2 {}
-C {devices/nfet.sym} 200 850 0 0 {name=N22 model=nmos_lvt l=20n nfin=18}
+T {28 fins: fan-out 4 to the last stage} 140 695 0 0 0.2 0.2 {}
+C {devices/nfet.sym} 200 850 0 0 {name=N22 model=nmos_lvt l=20n nfin=21}
 C {lab_pin.sym} 220 820 0 1 {name=l85 lab=buffer2}
 C {lab_pin.sym} 180 850 0 0 {name=l86 lab=buffer1}
 C {lab_pin.sym} 220 880 0 1 {name=l87 lab=vss}
 C {lab_pin.sym} 220 850 0 1 {name=l88 lab=vss}
-T {18 fins: fan-out 4 to the last stage} 140 895 0 0 0.2 0.2 {}
-C {devices/pfet.sym} 700 650 0 0 {name=N23 model=pmos_lvt l=20n nfin=100}
+T {21 fins: fan-out 4 to the last stage} 140 895 0 0 0.2 0.2 {}
+C {devices/pfet.sym} 700 650 0 0 {name=N23 model=pmos_lvt l=20n nfin=120}
 C {lab_pin.sym} 720 620 0 1 {name=l89 lab=y}
 C {lab_pin.sym} 680 650 0 0 {name=l90 lab=buffer2}
 C {lab_pin.sym} 720 680 0 1 {name=l91 lab=vdd}
 C {lab_pin.sym} 720 650 0 1 {name=l92 lab=vdd}
-T {100 fins: y rise 10.6 ps at tt, 15.6 ps at ss} 640 695 0 0 0.2 0.2 {}
-C {devices/nfet.sym} 700 850 0 0 {name=N24 model=nmos_lvt l=20n nfin=75}
+T {120 fins: y rise under 15 ps at ss too (txedge)} 640 695 0 0 0.2 0.2 {}
+C {devices/nfet.sym} 700 850 0 0 {name=N24 model=nmos_lvt l=20n nfin=90}
 C {lab_pin.sym} 720 820 0 1 {name=l93 lab=y}
 C {lab_pin.sym} 680 850 0 0 {name=l94 lab=buffer2}
 C {lab_pin.sym} 720 880 0 1 {name=l95 lab=vss}
 C {lab_pin.sym} 720 850 0 1 {name=l96 lab=vss}
-T {75 fins: y fall 10.6 ps at tt, 14.7 ps at ss} 640 895 0 0 0.2 0.2 {}
+T {90 fins: pmos/nmos 1.33 for equal y edges} 640 895 0 0 0.2 0.2 {}
 T {WIRE LOADS (cwire on every net but the supplies)} -300 1050 0 0 0.4 0.4 {}
 C {capa.sym} -300 1200 0 0 {name=C1 value="\{cwire*cscale\}" m=1}
 C {lab_pin.sym} -300 1170 0 1 {name=l97 lab=d0}

@@ -170,7 +170,7 @@ C {lab_pin.sym} -280 770 0 1 {name=l101 lab=stack_pull_up}
 C {lab_pin.sym} -320 800 0 0 {name=l102 lab=up_en}
 C {lab_pin.sym} -280 830 0 1 {name=l103 lab=vss}
 C {lab_pin.sym} -280 800 0 1 {name=l104 lab=vss}
-T {2 fins: static, speeds the pull-up turn-on so pad rise and fall match (pad duty 0 ps at tt)} -360 845 0 0 0.2 0.2 {}
+T {2 fins: static, speeds the pull-up turn-on so that pad rise and fall delays match (1 fin: pad duty 2 ps below y duty)} -360 845 0 0 0.2 0.2 {}
 C {devices/pfet.sym} 400 500 0 0 {name=N27 model=pmos_lvt l=20n nfin=\{2*weight\}}
 C {lab_pin.sym} 420 470 0 1 {name=l105 lab=stack_pull_down}
 C {lab_pin.sym} 380 500 0 0 {name=l106 lab=down_en_n}
