@@ -28,6 +28,7 @@ lane: netlists channel
 # The transistor lane with one impairment at a time: the far end alone, the own echo alone, the
 # neighbours alone. Each run's figures land in build/budget/CORNER_NAME.txt.
 BUDGET_RUNS := far echo neighbours
+BUDGET_BITS ?= 130
 QUIET_far := own neighbours
 QUIET_echo := far neighbours
 QUIET_neighbours := own far
@@ -38,7 +39,7 @@ budget: netlists channel
 
 build/budget/$(CORNER)_%.txt: FORCE
 	@mkdir -p build/budget
-	$(PYTHON) -m dael.lane --corner $(CORNER) --quiet $(QUIET_$*) --out build/budget/$(CORNER)_$* > $@.part
+	$(PYTHON) -m dael.lane --corner $(CORNER) --bits $(BUDGET_BITS) --quiet $(QUIET_$*) --out build/budget/$(CORNER)_$* > $@.part
 	mv $@.part $@
 
 FORCE:

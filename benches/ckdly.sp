@@ -72,8 +72,9 @@ while k < 64
   alter vph4 dc = $&lvl
   let lvl = vsup * floor(k / 32)
   alter vph5 dc = $&lvl
-* long enough for the third ck rise and its cko rise; the cko edge is found near the last delay
-  let tstop = 3 * per + dprev + 100e-12
+* long enough for the third ck rise, its cko rise and the ckbo rise after it; the cko edge is found
+* near the last delay
+  let tstop = 3 * per + dprev + 200e-12
   tran 1p $&tstop
   meas tran tck when v(ck)=$&half rise=3
   let td = tck + dprev - per / 2

@@ -1,4 +1,4 @@
-ckterm: return loss at the forwarded-clock pad, 0.1 to 8 GHz, whole clock receiver as the load
+ckterm: return loss at the forwarded-clock pad, 0.1 to 8 GHz, whole clock receiver as the load; then its power with the far clock running
 .include ../spice/wire.spice
 .include ../spice/ckrx.spice
 
@@ -9,12 +9,13 @@ ckterm: return loss at the forwarded-clock pad, 0.1 to 8 GHz, whole clock receiv
 * SUPPLIES
 vdd vdd 0 {vdd}
 
-* FAR END: a 50 ohm Thevenin source at the far clock's mid level, 0.35 V at every corner; AC enters here
-vfar far 0 dc 0.35 ac 1
+* FAR END: a 50 ohm Thevenin source at the far clock's mid level, 0.35 V at every corner; AC enters
+* here. In the transient it runs the far clock, 0.10 / 0.60 V open circuit with 20 ps ramps, no channel.
+vfar far 0 dc 0.35 ac 1 pulse(0.1 0.6 0 20p 20p 42.5p 125p)
 rfar far ckpad 50
 
-* CODES: ph 0, ckofs 0
-vph5 ph5 0 0
+* CODES: ph 32 (mid code), ckofs 0
+vph5 ph5 0 {vdd}
 vph4 ph4 0 0
 vph3 ph3 0 0
 vph2 ph2 0 0
@@ -42,5 +43,21 @@ let rl_low = rl[0]
 let rl_8ghz = rl[length(rl) - 1]
 print return_loss_db
 print rl_low rl_8ghz
+* POWER AND FUNCTION with the far clock running: whole receiver from vdd, the termination included;
+* even/odd split = ckbo rise - cko rise - half a period
+tran 1p 1.5n
+let vsup = @vdd[dc]
+meas tran iall avg i(vdd) from=0.5n to=1.5n
+meas tran tcko when v(cko)=0.35 rise=6
+meas tran tckbo when v(ckbo)=0.35 rise=1 td=tcko
+meas tran ckomin min v(cko) from=0.5n to=1.5n
+meas tran ckomax max v(cko) from=0.5n to=1.5n
+meas tran ampmin min v(xck.amp_p) from=0.5n to=1.5n
+meas tran ampmax max v(xck.amp_p) from=0.5n to=1.5n
+let power_mw = -1e3 * iall * vsup
+let split_ps = 1e12 * (tckbo - tcko - 62.5e-12)
+let cko_swing_v = ckomax - ckomin
+let amp_swing_mv = 1e3 * (ampmax - ampmin)
+print power_mw split_ps cko_swing_v amp_swing_mv
 .endc
 .end

@@ -8,7 +8,7 @@ hybdc: hyb DC gains over the own levels, far-signal linearity, eg range and step
 * 1 Tohm from every node to ground: nodes between two off switches have no DC path
 .option rshunt=1e12
 
-* SUPPLIES: one a cell of copy a, for its power
+* SUPPLIES: copy A's hyb and rxamp each on their own, for their power
 vdd vdd 0 {vdd}
 vddhyb vddhyb 0 {vdd}
 vddamp vddamp 0 {vdd}
@@ -64,8 +64,6 @@ let dev = 0
 let k = 0
 let n = 0
 let e = 0
-let cp = 0
-let cn = 0
 let cm_gain = 0
 let cm_gain_own = 0
 let out_cm_mid = 0
@@ -80,13 +78,15 @@ let gl = vector(32)
 let sts = vector(31)
 let stl = vector(31)
 let crep = vector(3)
+let cpad = vector(3)
 let x = 0
 let xp = 0
 let y = 0
 let grep_est = 0
 let b = 0
 let code = 0
-let cpad = vector(3)
+let found = 0
+let eg_large_misses = 0
 
 * GAINS AND LINEARITY at eg 16: far swept +-0.125 V at each own level
 let n = 0
@@ -169,13 +169,19 @@ while code < 32
     dc vrepb $&lo $&hi $&dev
     let vd = v(opb) - v(onb)
     let y = 0
+    let found = 0
     let k = 0
     while k < length(vd) - 1
       if vd[k] * vd[k + 1] <= 0
         let y = v(repb)[k] - vd[k] * (v(repb)[k + 1] - v(repb)[k]) / (vd[k + 1] - vd[k]) - 0.35
+        let found = 1
         let k = length(vd)
       end
       let k = k + 1
+    end
+* a level outside the window leaves y at 0 and is counted
+    if found eq 0
+      let eg_large_misses = eg_large_misses + 1
     end
     if e eq 0
       let yh[code] = y
@@ -269,6 +275,7 @@ echo "eg_large_range_neg_pct = $&eg_large_range_neg_pct"
 echo "eg_large_range_pos_pct = $&eg_large_range_pos_pct"
 echo "eg_large_step_max_pct = $&eg_large_step_max_pct"
 echo "eg_large_step_min_pct = $&eg_large_step_min_pct"
+echo "eg_large_misses = $&eg_large_misses"
 echo "cin_pad_ff = $&cin_pad_ff"
 echo "cin_rep_ff = $&cin_rep_ff"
 echo "cin_rep_min_ff = $&cin_rep_min_ff"

@@ -196,7 +196,7 @@ def deck_text(header, netlist, package, lane_files, ports, codes, stop, waves):
     lines = ["* dael lane\n", f".include {header}\n", f".include {netlist}\n",
              f".include {ROOT / 'spice/wire.spice'}\n", f".include {package}\n"]
     lines += [f".include {path}\n" for path in lane_files]
-    lines.append("* The slicers' keeper nodes have no DC path at ff without a shunt; 1 Tohm loads nothing.\n.option rshunt=1e12\n")
+    lines.append("* The operating point fails at ff in the mux latch without KLU and a shunt; 1 Gohm loads each node by 1 nA/V.\n.option klu rshunt=1e9\n")
     lines.append("* SUPPLIES: the lane's own, and the bench's\nvdd vdd 0 {vdd}\nvbench vbench 0 {vdd}\n")
     lines.append("xlane " + " ".join(nodes) + " lane\n")
     lines.append("* PACKAGE\nxpackage aggressor_a pad aggressor_b ckpad far_a far_v far_b far_ck package\n")

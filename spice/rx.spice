@@ -11,7 +11,5 @@ xamp hyb_p hyb_n slice_p slice_n vdd vss rxamp
 xeven slice_p slice_n cke et4 et3 et2 et1 et0 qe qeb vdd vss slicer
 xodd slice_p slice_n cko ot4 ot3 ot2 ot1 ot0 qo qob vdd vss slicer
 
-* LONG NETS: the 20 um clock route ends at the two slicers; the replica net's cw_rep is on the tx side
-cwcke cke vss {cw_ck*cscale}
-cwcko cko vss {cw_ck*cscale}
+* LONG NETS: none here; cw_rep sits on rep in tx.spice and cw_ck on the two clocks in ckrx.spice
 .ends rx
