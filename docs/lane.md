@@ -43,8 +43,48 @@ its bits in error. The figures:
 Until the bring-up logic trains them on the model, the codes are set by hand for each corner in
 codes/CORNER.toml (a pending row says so).
 
-CODES_TABLE
+| code | tt | ss | ff | chosen by |
+|---|---|---|---|---|
+| zu, zd | 24, 25 | 30, 30 | 20, 20 | impedance sweeps of bench txz at each corner, the codes nearest 50 ohm (docs/notes/tx-codes-tt.md, docs/tx.md) |
+| rc | 1 | 0 | 3 | bench reptau, replica and pad time constants matched (docs/tx.md) |
+| eg | 16 | 16 | 16 | nominal: the replica side equals the pad side device for device (docs/rx.md) |
+| ofs, trim_even, trim_odd, ckofs | 0 | 0 | 0 | the deck has no mismatch, so nothing is left to trim |
+| ph | 10 | 35 | 32 | lane runs of 130 bits at tt (ph = 0, 32), ss (ph = 10, 26) and ff (ph = 10, 32): each run prints the eye centre against the sampling instants, and ph moves it by the ckdly step |
+| mid | 0 (1 when quiet) | | | |
+
+The ph sweep at tt, on the transistor lane with 130 bits: at ph = 0 the eye centre lay 14.1 ps after
+the sampling instants (0 errors, 123 mV), at ph = 32 it lay 34.4 ps after them modulo a UI (4 errors).
+We took ph = 10, and the 260-bit run at ph = 10 put the centre 1.4 ps after the instants.
+
+| corner | ph | errors / bits | eye height | eye width | eye centre after the instants |
+|---|---|---|---|---|---|
+| tt | 0 | 0 / 130 | 123 mV | 0.83 UI | 14.1 ps |
+| tt | 32 | 4 / 130 | -126 mV | 0.83 UI | 34.4 ps (a UI off) |
+| tt | 10 | 0 / 260 | 213 mV | 0.80 UI | 1.4 ps |
+| ss | 10 | 4 / 130 | -124 mV | 0.62 UI | 30.5 ps |
+| ss | 26 | 0 / 130 | 87 mV | 0.62 UI | 10.8 ps |
+| ff | 10 | 0 / 130 | -37 mV | 0.60 UI | 24.4 ps |
+| ff | 32 | 0 / 130 | 177 mV | 0.60 UI | -0.6 ps |
+
+At ss the two runs give 1.23 ps a code, so we set ph = 35 there, which puts the centre within about
+a picosecond of the instants by that step. The ph = 35 run at ss is the sign-off run itself; it was
+not run beforehand. Each row above is `python3 -m dael.lane --corner C --bits N` with codes/C.toml at
+that ph. The tt ph = 0 and 32 runs were made before the ss and ff codes existed, with zu = zd = 24.
 
 ## Eye budget at tt
 
-BUDGET_TABLE
+`make budget CORNER=tt` runs the transistor lane three more times with 130 bits, each with one
+impairment alone, and the others held quiet (a quiet far end or neighbour holds the middle of its
+swing; a quiet own end holds mid). The far end's forwarded clock always runs. An impairment's eye
+closure is the spread of the slicer input over the sampling instants.
+
+| run | what sends | figure at the slicer input |
+|---|---|---|
+| far end alone | far end | eye height 341 mV, width 0.87 UI, 0 errors in 130 bits |
+| own echo alone | own end | closure 59 mV |
+| neighbours alone | both neighbours, both ends | closure 67 mV |
+| all together (`make lane CORNER=tt`, 260 bits) | everything | eye height 213 mV, width 0.80 UI |
+
+The closures add up: 341 - 59 - 67 = 215 mV against the 213 mV measured with everything sending.
+The neighbours close the eye more than the residual echo at tt. The package ladder gives 1.67 %
+NEXT and also 0.85 % FEXT per neighbour, where the plan assumed none (docs/channel.md).

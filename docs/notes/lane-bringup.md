@@ -12,6 +12,9 @@ signed-off deck has none.
 | 2 | none | whole lane, package ladder | the same with the package ladder, 130 bits | 14 / 130 | -147 mV | 0.48 UI |
 | 3 | none | as 2, replica given the pad's time constant, clock delay 55 ps | the same | 0 / 130 | 284 mV | 0.72 UI |
 | 4 | hyb, ofsdac, rxamp, both slicers (spice/rx.spice) | transmitter, clock receiver | lane deck with spice/rx.spice, 130 bits | 0 / 130 | 209 mV | 0.77 UI |
+| 5 | as 4, and txmux, txseg, repload, pad (spice/tx.spice), zu = zd = 24 | clock receiver | lane deck with spice/tx.spice and spice/rx.spice, 130 bits | 0 / 130 | 231 mV | 0.83 UI |
+| 6 | every block: as 5, and ckterm, ckbuf, ckdly with the hyb, ofsdac and rxamp copies (spice/ckrx.spice), ph = 0 | none | `python3 -m dael.lane`, 130 bits | 0 / 130 | 123 mV | 0.83 UI |
+| 7 | every block, codes/tt.toml (ph = 10) | none | `make lane CORNER=tt`, 260 bits | 0 / 260 | 213 mV | 0.80 UI |
 
 Step 2 failed twice over. The stand-in replica had no pad capacitance, so each own edge left a
 spike of residual echo, and the stand-in clock delay had been set on the lossless line. The package
@@ -19,4 +22,10 @@ line delays low frequencies more than high ones (148 ps at 1 GHz against 130 ps 
 data eye arrives about half a UI later against the forwarded clock's fundamental than on a lossless
 line. Both were fixed in the stand-in (step 3). The same dispersion is what the ph code of ckdly
 takes up in the transistor lane.
-| 5 | as 4, and txmux, txseg, repload, pad (spice/tx.spice), zu = zd = 24 | clock receiver | lane deck with spice/tx.spice and spice/rx.spice, 130 bits | 0 / 130 | 231 mV | 0.83 UI |
+
+Step 6 first failed in the script, not in the circuit: ngspice warned of a singular matrix at a
+ckdly capacitor node while stepping gmin at the operating point, and the script took the warning
+for an error and threw the finished run away. The script now voids a run on the same lines that
+sign-off does (errors, aborts, time steps too small), and the warning is left to ngspice's own
+gmin stepping. At ff the operating point then failed in the mux latch ("Timestep too small" at
+xlane.xtx.xmux.latch_in_p); the deck now runs with `.option klu rshunt=1e9`, with which it converges.
