@@ -6,7 +6,7 @@ export PYTHONPATH := $(CURDIR)
 CELLS := $(notdir $(basename $(wildcard xschem/cells/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists channel lane budget test pytest signoff clean FORCE
+.PHONY: all schematics netlists channel lane budget test pytest signoff clean FORCE
 
 all: netlists channel
 
@@ -18,6 +18,13 @@ build/xschem/%.spice: xschem/cells/%.sch $(wildcard xschem/devices/*.sym) xschem
 	@mkdir -p build/xschem "$(HOME)/.xschem"
 	xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set undo_type memory' -o build/xschem -N $*.spice $<
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
+
+# SCHEMATICS
+# The .sch files are committed; their generators rewrite them after a change of sizes.
+schematics:
+	cd xschem/generators/tx && $(PYTHON) txmux.py && $(PYTHON) txseg.py && $(PYTHON) repload_pad.py
+	cd xschem/generators/rx && $(PYTHON) cells.py > /dev/null
+	cd xschem/generators/slicer && $(PYTHON) slicer.py slicer > ../../cells/slicer.sch
 
 # LANE
 # The transistor lane at one corner, outside sign-off: the same script that the bench 'lane' runs.

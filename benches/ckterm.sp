@@ -47,9 +47,10 @@ print rl_low rl_8ghz
 * even/odd split = ckbo rise - cko rise - half a period
 tran 1p 1.5n
 let vsup = @vdd[dc]
+let half = vsup / 2
 meas tran iall avg i(vdd) from=0.5n to=1.5n
-meas tran tcko when v(cko)=0.35 rise=6
-meas tran tckbo when v(ckbo)=0.35 rise=1 td=tcko
+meas tran tcko when v(cko)=$&half rise=6
+meas tran tckbo when v(ckbo)=$&half rise=1 td=$&tcko
 meas tran ckomin min v(cko) from=0.5n to=1.5n
 meas tran ckomax max v(cko) from=0.5n to=1.5n
 meas tran ampmin min v(xck.amp_p) from=0.5n to=1.5n

@@ -20,3 +20,8 @@ The kit has no pad or ESD device either, so each pad is 150 fF*cscale.
 Binary weights inside a block are the subcircuit parameter weight (txseg), not an instance's m=.
 ngspice applies m= to the resistors and capacitors inside a subcircuit but not to OSDI transistors
 (docs/notes/tx-multiplier.md).
+
+The leaf-cell schematics were written by small Python scripts under xschem/generators (one folder a
+block), which place each device with lab_pins on its pins and the reason for its size beside it.
+Each .sch says which script wrote it, and `make schematics` reruns them. The committed .sch files
+are what the build netlists; rerunning the scripts gave the same files.

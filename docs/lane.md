@@ -88,3 +88,14 @@ closure is the spread of the slicer input over the sampling instants.
 The closures add up: 341 - 59 - 67 = 215 mV against the 213 mV measured with everything sending.
 The neighbours close the eye more than the residual echo at tt. The package ladder gives 1.67 %
 NEXT and also 0.85 % FEXT per neighbour, where the plan assumed none (docs/channel.md).
+
+## Own-to-far phase
+
+The own transmitter's clock and the far die's data have no fixed phase in use. The deck delays the
+own data and clock by `--own-skew-ps` (0 by default, printed as own_skew_ps). One more run at tt
+shows that the phase matters: with the own end half a UI later (`python3 -m dael.lane --corner tt
+--bits 130 --own-skew-ps 31.25`) the lane had 0 errors in 130 bits, but the eye fell to 180 mV and
+0.82 UI, against 213 mV and 0.80 UI at 0 ps with 260 bits, and its centre moved from 1.4 ps to 5.5 ps
+after the instants. The sign-off lane runs at 0 ps, which is not known to be the worst phase. A sweep
+over a whole UI at each corner belongs in the model, which is not built yet, so this stays on the
+pending list.

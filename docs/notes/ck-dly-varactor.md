@@ -16,4 +16,4 @@ stage at ss.
 **Fix.** A unit behind a switch: an NMOS switch from the node to a private net that carries a PMOS
 gate capacitor, and a 1-fin PMOS tie that holds the idle net at vdd. An idle unit loads the node with
 the switch's drain overlap alone (0.1-0.2 of its switched range), so 12 stages of 6-fin inverters
-carry the whole range at about 16 ps a stage at ss with full swing.
+carry the whole range at about 15 ps a stage at ss (code 63) with full swing.
