@@ -25,6 +25,7 @@ schematics:
 	cd xschem/generators/tx && $(PYTHON) txmux.py && $(PYTHON) txseg.py && $(PYTHON) repload_pad.py
 	cd xschem/generators/rx && $(PYTHON) cells.py > /dev/null
 	cd xschem/generators/slicer && $(PYTHON) slicer.py slicer > ../../cells/slicer.sch
+	cd xschem/generators/ck && $(PYTHON) ckterm.py && $(PYTHON) ckbuf.py && $(PYTHON) ckdly.py
 
 # LANE
 # The transistor lane at one corner, outside sign-off: the same script that the bench 'lane' runs.

@@ -235,30 +235,41 @@ T {WIRE LOADS: cwire on every net but the supplies} -460 1920 0 0 0.2 0.2 {}
 C {capa.sym} -300 2050 0 0 {name=Cw1 value="\{cwire*cscale\}" m=1}
 C {lab_pin.sym} -300 2020 0 1 {name=l145 lab=ck}
 C {lab_pin.sym} -300 2080 0 1 {name=l146 lab=vss}
-C {capa.sym} -100 2050 0 0 {name=Cw2 value="\{cwire*cscale\}" m=1}
-C {lab_pin.sym} -100 2020 0 1 {name=l147 lab=ckb}
-C {lab_pin.sym} -100 2080 0 1 {name=l148 lab=vss}
-C {capa.sym} 100 2050 0 0 {name=Cw3 value="\{cwire*cscale\}" m=1}
-C {lab_pin.sym} 100 2020 0 1 {name=l149 lab=in}
-C {lab_pin.sym} 100 2080 0 1 {name=l150 lab=vss}
-C {capa.sym} 300 2050 0 0 {name=Cw4 value="\{cwire*cscale\}" m=1}
-C {lab_pin.sym} 300 2020 0 1 {name=l151 lab=ip}
-C {lab_pin.sym} 300 2080 0 1 {name=l152 lab=vss}
-C {capa.sym} 500 2050 0 0 {name=Cw5 value="\{cwire*cscale\}" m=1}
-C {lab_pin.sym} 500 2020 0 1 {name=l153 lab=stage1_n}
-C {lab_pin.sym} 500 2080 0 1 {name=l154 lab=vss}
-C {capa.sym} 700 2050 0 0 {name=Cw6 value="\{cwire*cscale\}" m=1}
-C {lab_pin.sym} 700 2020 0 1 {name=l155 lab=stage1_p}
-C {lab_pin.sym} 700 2080 0 1 {name=l156 lab=vss}
-C {capa.sym} 900 2050 0 0 {name=Cw7 value="\{cwire*cscale\}" m=1}
-C {lab_pin.sym} 900 2020 0 1 {name=l157 lab=stage2_n}
-C {lab_pin.sym} 900 2080 0 1 {name=l158 lab=vss}
-C {capa.sym} 1100 2050 0 0 {name=Cw8 value="\{cwire*cscale\}" m=1}
-C {lab_pin.sym} 1100 2020 0 1 {name=l159 lab=stage2_p}
-C {lab_pin.sym} 1100 2080 0 1 {name=l160 lab=vss}
-C {capa.sym} 1300 2050 0 0 {name=Cw9 value="\{cwire*cscale\}" m=1}
-C {lab_pin.sym} 1300 2020 0 1 {name=l161 lab=stage3_n}
-C {lab_pin.sym} 1300 2080 0 1 {name=l162 lab=vss}
-C {capa.sym} 1500 2050 0 0 {name=Cw10 value="\{cwire*cscale\}" m=1}
-C {lab_pin.sym} 1500 2020 0 1 {name=l163 lab=stage3_p}
-C {lab_pin.sym} 1500 2080 0 1 {name=l164 lab=vss}
+T {wire load of ck} -360 2095 0 0 0.2 0.2 {}
+C {capa.sym} 0 2050 0 0 {name=Cw2 value="\{cwire*cscale\}" m=1}
+C {lab_pin.sym} 0 2020 0 1 {name=l147 lab=ckb}
+C {lab_pin.sym} 0 2080 0 1 {name=l148 lab=vss}
+T {wire load of ckb} -60 2095 0 0 0.2 0.2 {}
+C {capa.sym} 300 2050 0 0 {name=Cw3 value="\{cwire*cscale\}" m=1}
+C {lab_pin.sym} 300 2020 0 1 {name=l149 lab=in}
+C {lab_pin.sym} 300 2080 0 1 {name=l150 lab=vss}
+T {wire load of in} 240 2095 0 0 0.2 0.2 {}
+C {capa.sym} 600 2050 0 0 {name=Cw4 value="\{cwire*cscale\}" m=1}
+C {lab_pin.sym} 600 2020 0 1 {name=l151 lab=ip}
+C {lab_pin.sym} 600 2080 0 1 {name=l152 lab=vss}
+T {wire load of ip} 540 2095 0 0 0.2 0.2 {}
+C {capa.sym} 900 2050 0 0 {name=Cw5 value="\{cwire*cscale\}" m=1}
+C {lab_pin.sym} 900 2020 0 1 {name=l153 lab=stage1_n}
+C {lab_pin.sym} 900 2080 0 1 {name=l154 lab=vss}
+T {wire load of stage1_n} 840 2095 0 0 0.2 0.2 {}
+C {capa.sym} 1200 2050 0 0 {name=Cw6 value="\{cwire*cscale\}" m=1}
+C {lab_pin.sym} 1200 2020 0 1 {name=l155 lab=stage1_p}
+C {lab_pin.sym} 1200 2080 0 1 {name=l156 lab=vss}
+T {wire load of stage1_p} 1140 2095 0 0 0.2 0.2 {}
+C {capa.sym} 1500 2050 0 0 {name=Cw7 value="\{cwire*cscale\}" m=1}
+C {lab_pin.sym} 1500 2020 0 1 {name=l157 lab=stage2_n}
+C {lab_pin.sym} 1500 2080 0 1 {name=l158 lab=vss}
+T {wire load of stage2_n} 1440 2095 0 0 0.2 0.2 {}
+C {capa.sym} 1800 2050 0 0 {name=Cw8 value="\{cwire*cscale\}" m=1}
+C {lab_pin.sym} 1800 2020 0 1 {name=l159 lab=stage2_p}
+C {lab_pin.sym} 1800 2080 0 1 {name=l160 lab=vss}
+T {wire load of stage2_p} 1740 2095 0 0 0.2 0.2 {}
+C {capa.sym} 2100 2050 0 0 {name=Cw9 value="\{cwire*cscale\}" m=1}
+C {lab_pin.sym} 2100 2020 0 1 {name=l161 lab=stage3_n}
+C {lab_pin.sym} 2100 2080 0 1 {name=l162 lab=vss}
+T {wire load of stage3_n} 2040 2095 0 0 0.2 0.2 {}
+C {capa.sym} 2400 2050 0 0 {name=Cw10 value="\{cwire*cscale\}" m=1}
+C {lab_pin.sym} 2400 2020 0 1 {name=l163 lab=stage3_p}
+C {lab_pin.sym} 2400 2080 0 1 {name=l164 lab=vss}
+T {wire load of stage3_p} 2340 2095 0 0 0.2 0.2 {}
+T {Written by xschem/generators/ck/ckbuf.py: edit the generator and rerun it} -900 -640 0 0 0.4 0.4 {}

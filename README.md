@@ -22,24 +22,25 @@ statistical model are not built yet.
 
 | row of the specification | limit | figure | from | run |
 |---|---|---|---|---|
-| received PRBS7 errors at tt | 0 | 0 in 260 bits | transistors | `make lane CORNER=tt` (codes/tt.toml, ph = 10) |
-| received PRBS7 errors at ss and ff | 0 | 0 in 130 bits at each (ss at ph = 26, ff at ph = 32) | transistors | `python3 -m dael.lane --corner ss --bits 130`, and ff; sign-off reruns 260 bits |
-| eye height at the slicer input, ss | at least 40 mV | 87 mV (ph = 26) | transistors | the same ss run |
-| eye width at the slicer input, ss | at least 0.35 UI | 0.62 UI (ph = 26) | transistors | the same ss run |
-| eye at tt (no row) | | 213 mV, 0.80 UI | transistors | `make lane CORNER=tt` |
-| energy per received bit, tt | at most 1.0 pJ | 0.55 pJ (8.8 mW) | transistors | `make lane CORNER=tt` |
-| receive-chain bandwidth | at least 8 GHz | 18.3 / 13.9 / 24.3 GHz at tt / ss / ff | transistors | `signoff sim signoff/dael.toml rxac --corner C` |
-| receive-chain peaking | at most 1.5 dB | 0.003 dB or less | transistors | the same |
+| received PRBS7 errors, tt / ss / ff | 0 | 0 / 0 / 0, in 260 bits at each | transistors | sign-off bench lane at each corner |
+| received bits compared | at least 254 | 260 | transistors | the same |
+| eye height at the slicer input, ss | at least 40 mV | 140 mV | transistors | sign-off bench lane at ss (ph = 35) |
+| eye width at the slicer input, ss | at least 0.35 UI | 0.50 UI | transistors | the same |
+| eye at tt and ff (no row) | | 165 mV and 0.80 UI at tt, 172 mV and 0.52 UI at ff | transistors | sign-off bench lane at tt and ff |
+| energy per received bit, tt | at most 1.0 pJ | 0.55 pJ (8.8 mW) | transistors | sign-off bench lane at tt |
+| receive-chain bandwidth | at least 8 GHz | 13.9 GHz at ss (24.3 GHz at ff) | transistors | sign-off bench rxac at each corner |
+| receive-chain peaking | at most 1.5 dB | 0.003 dB | transistors | the same |
 | residual echo after calibration | at least 16 dB below the swing | not built yet | | |
 | return loss at the pad | at least 8 dB | not built yet | | |
-| driver impedance after calibration | 45 to 55 ohm | not built yet (the hand-set tt codes give 49.9 and 49.2 ohm, bench txz at tt) | transistors | |
+| driver impedance after calibration | 45 to 55 ohm | not built yet (the hand-set tt codes give 49.9 and 49.2 ohm in bench txz at tt) | transistors | |
 | slicer-referred offset after trim | at most 12 mV | not built yet | | |
 | model within 20 % of the transistors | | not built yet | | |
 | logic bench, reset test, flow | | not built yet | | |
 | stretch: echo 22 dB, width 0.25 UI at 1e-12 | | not built yet | | |
 
-The ss and ff figures above come from runs before the last ph step at ss (ph = 35 now); the
-sign-off run at each corner is the one that holds the rows, and CI prints it. Every row that is
+The sign-off figures come from `.ci/run` (`make test`, then `signoff run signoff/dael.toml`) in a fresh
+clone of the commit that added this table's codes, with the hand-set codes of codes/CORNER.toml. The
+plots docs/plots/eye_tt.png and eye_ss.png are drawn from those runs' waveforms. Every row that is
 not met or not built stands in signoff/pending.
 
 Figures from the transistors come from the schematic netlists with estimated wire loads; nothing

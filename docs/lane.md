@@ -38,6 +38,21 @@ its bits in error. The figures:
   divided by 16 Gb/s. Bench inverters are on their own supply.
 - `own_skew_ps`: the delay of the own data and clock against the far end's.
 
+## Sign-off runs
+
+`.ci/run` in a fresh clone with an empty HOME ran the bench lane at each corner, 260 bits each, with
+codes/CORNER.toml:
+
+| corner | errors / bits | eye height | eye width | eye centre after the instants | energy |
+|---|---|---|---|---|---|
+| tt | 0 / 260 | 165 mV | 0.80 UI | 6.5 ps | 0.550 pJ/bit |
+| ss | 0 / 260 | 140 mV | 0.50 UI | -3.8 ps | 0.434 pJ/bit |
+| ff | 0 / 260 | 172 mV | 0.52 UI | 1.0 ps | 0.757 pJ/bit |
+
+The eye plots docs/plots/eye_tt.png and eye_ss.png are drawn from these runs' waveforms. A lane run
+takes about 20 to 25 CPU-minutes at 260 bits on this machine, far more than the one CPU-second a
+bit that the plan assumed.
+
 ## Hand-set codes
 
 Until the bring-up logic trains them on the model, the codes are set by hand for each corner in
@@ -54,21 +69,22 @@ codes/CORNER.toml (a pending row says so).
 
 The ph sweep at tt, on the transistor lane with 130 bits: at ph = 0 the eye centre lay 14.1 ps after
 the sampling instants (0 errors, 123 mV), at ph = 32 it lay 34.4 ps after them modulo a UI (4 errors).
-We took ph = 10, and the 260-bit run at ph = 10 put the centre 1.4 ps after the instants.
+We took ph = 10, and the 260-bit run at ph = 10 put the centre 1.4 ps after the instants. That
+run, like the ss and ff runs below, may have used the hyb before its last resizing; the sign-off run
+of the final cells puts the tt centre 6.5 ps after the instants, and ph stays at 10.
 
 | corner | ph | errors / bits | eye height | eye width | eye centre after the instants |
 |---|---|---|---|---|---|
 | tt | 0 | 0 / 130 | 123 mV | 0.83 UI | 14.1 ps |
 | tt | 32 | 4 / 130 | -126 mV | 0.83 UI | 34.4 ps (a UI off) |
-| tt | 10 | 0 / 260 | 213 mV | 0.80 UI | 1.4 ps |
+| tt | 10 | 0 / 260 | 213 mV | 0.80 UI | 1.4 ps (hyb before its last resizing) |
 | ss | 10 | 4 / 130 | -124 mV | 0.62 UI | 30.5 ps |
 | ss | 26 | 0 / 130 | 87 mV | 0.62 UI | 10.8 ps |
 | ff | 10 | 0 / 130 | -37 mV | 0.60 UI | 24.4 ps |
 | ff | 32 | 0 / 130 | 177 mV | 0.60 UI | -0.6 ps |
 
-At ss the two runs give 1.23 ps a code, so we set ph = 35 there, which puts the centre within about
-a picosecond of the instants by that step. The ph = 35 run at ss is the sign-off run itself; it was
-not run beforehand. Each row above is `python3 -m dael.lane --corner C --bits N` with codes/C.toml at
+At ss the two runs give 1.23 ps a code, so we set ph = 35 there. The ph = 35 run at ss is the
+sign-off run itself, which put the centre 3.8 ps before the instants. Each row above is `python3 -m dael.lane --corner C --bits N` with codes/C.toml at
 that ph. The tt ph = 0 and 32 runs were made before the ss and ff codes existed, with zu = zd = 24.
 
 ## Eye budget at tt

@@ -15,6 +15,7 @@ signed-off deck has none.
 | 5 | as 4, and txmux, txseg, repload, pad (spice/tx.spice), zu = zd = 24 | clock receiver | lane deck with spice/tx.spice and spice/rx.spice, 130 bits | 0 / 130 | 231 mV | 0.83 UI |
 | 6 | every block: as 5, and ckterm, ckbuf, ckdly with the hyb, ofsdac and rxamp copies (spice/ckrx.spice), ph = 0 | none | `python3 -m dael.lane`, 130 bits | 0 / 130 | 123 mV | 0.83 UI |
 | 7 | every block, codes/tt.toml (ph = 10) | none | `make lane CORNER=tt`, 260 bits | 0 / 260 | 213 mV | 0.80 UI |
+| 8 | every block, final cells, codes/tt.toml | none | sign-off bench lane at tt, 260 bits | 0 / 260 | 165 mV | 0.80 UI |
 
 Step 2 failed twice over. The stand-in replica had no pad capacitance, so each own edge left a
 spike of residual echo, and the stand-in clock delay had been set on the lossless line. The package
@@ -22,6 +23,8 @@ line delays low frequencies more than high ones (148 ps at 1 GHz against 130 ps 
 data eye arrives about half a UI later against the forwarded clock's fundamental than on a lossless
 line. Both were fixed in the stand-in (step 3). The same dispersion is what the ph code of ckdly
 takes up in the transistor lane.
+
+The hyb was resized while step 7 ran or soon after, so steps 4 to 7 may not have run the final hyb; step 8 is the sign-off run of the final cells.
 
 Step 6 first failed in the script, not in the circuit: ngspice warned of a singular matrix at a
 ckdly capacitor node while stepping gmin at the operating point, and the script took the warning
