@@ -113,5 +113,6 @@ Second review
      - serious
      - Sweep the own-to-far phase over 1 UI in the model, and run the lane at the worst phase;
        the lane prints the phase that it ran.
-     - the lane prints own_skew_ps; at tt half a UI of own skew cut the eye from 213 mV to
-       180 mV (docs/lane.md), so the case held; the model sweep is not built yet
+     - the lane prints own_skew_ps; at tt the eye was 165 mV at 0 ps (260 bits) and 180 mV at
+       half a UI (130 bits), so the phase moves the eye and the worst phase is not known
+       (docs/lane.md); the model sweep is not built yet

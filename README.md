@@ -39,7 +39,8 @@ statistical model are not built yet.
 | stretch: echo 22 dB, width 0.25 UI at 1e-12 | | not built yet | | |
 
 The sign-off figures come from `.ci/run` (`make test`, then `signoff run signoff/dael.toml`) in a fresh
-clone of the commit that added this table's codes, with the hand-set codes of codes/CORNER.toml. The
+clone of commit 53122c6, with the hand-set codes of codes/CORNER.toml. The cells have netlisted to
+the same devices since. The
 plots docs/plots/eye_tt.png and eye_ss.png are drawn from those runs' waveforms. Every row that is
 not met or not built stands in signoff/pending.
 
@@ -58,7 +59,8 @@ make test          # builds everything from source, runs the tests and signoff r
 
 `make lane` netlists the xschem cells, writes the package ladder, runs the lane deck in ngspice
 (both ends sending PRBS7 through the package, neighbours driven) and prints `errors`, `bits`,
-`eye_height_mv`, `eye_width_ui` and `energy_pj_per_bit`, with an eye plot in build/lane/.
+`eye_height_mv`, `eye_width_ui` and `energy_pj_per_bit`, with an eye plot in build/lane/. A
+260-bit run takes about 20 to 25 CPU-minutes.
 `make budget CORNER=tt` runs the lane three times more, with one impairment at a time.
 
 The project needs ngspice 45 with OSDI, xschem, the ASAP7 kit under `$PDK_ROOT`, GNU make, Python 3

@@ -69,15 +69,19 @@ codes/CORNER.toml (a pending row says so).
 
 The ph sweep at tt, on the transistor lane with 130 bits: at ph = 0 the eye centre lay 14.1 ps after
 the sampling instants (0 errors, 123 mV), at ph = 32 it lay 34.4 ps after them modulo a UI (4 errors).
-We took ph = 10, and the 260-bit run at ph = 10 put the centre 1.4 ps after the instants. That
-run, like the ss and ff runs below, may have used the hyb before its last resizing; the sign-off run
-of the final cells puts the tt centre 6.5 ps after the instants, and ph stays at 10.
+We took ph = 10, and the 260-bit run at ph = 10 put the centre 1.4 ps after the instants. That run
+used `.option rshunt=1e12` without KLU, as the deck then did. The deck now runs KLU with
+rshunt=1e9, which the ff operating point needs, and the sign-off run at tt, with the same devices
+and codes, gives 165 mV with the centre 6.5 ps after the instants. We have not found which of the
+two settings moves the clock path by 5 ps, so it stays on the pending list (lane_solver_settings).
+The ss runs at ph = 10 and the tt runs at ph = 0 and 32 used the old setting too; the ss run at
+ph = 26 and the ff runs used the new one.
 
 | corner | ph | errors / bits | eye height | eye width | eye centre after the instants |
 |---|---|---|---|---|---|
 | tt | 0 | 0 / 130 | 123 mV | 0.83 UI | 14.1 ps |
 | tt | 32 | 4 / 130 | -126 mV | 0.83 UI | 34.4 ps (a UI off) |
-| tt | 10 | 0 / 260 | 213 mV | 0.80 UI | 1.4 ps (hyb before its last resizing) |
+| tt | 10 | 0 / 260 | 213 mV | 0.80 UI | 1.4 ps (rshunt 1e12, no KLU) |
 | ss | 10 | 4 / 130 | -124 mV | 0.62 UI | 30.5 ps |
 | ss | 26 | 0 / 130 | 87 mV | 0.62 UI | 10.8 ps |
 | ff | 10 | 0 / 130 | -37 mV | 0.60 UI | 24.4 ps |
@@ -109,9 +113,10 @@ NEXT and also 0.85 % FEXT per neighbour, where the plan assumed none (docs/chann
 
 The own transmitter's clock and the far die's data have no fixed phase in use. The deck delays the
 own data and clock by `--own-skew-ps` (0 by default, printed as own_skew_ps). One more run at tt
-shows that the phase matters: with the own end half a UI later (`python3 -m dael.lane --corner tt
---bits 130 --own-skew-ps 31.25`) the lane had 0 errors in 130 bits, but the eye fell to 180 mV and
-0.82 UI, against 213 mV and 0.80 UI at 0 ps with 260 bits, and its centre moved from 1.4 ps to 5.5 ps
-after the instants. The sign-off lane runs at 0 ps, which is not known to be the worst phase. A sweep
+shows that the phase moves the eye: with the own end half a UI later (`python3 -m dael.lane --corner
+tt --bits 130 --own-skew-ps 31.25`, KLU) the lane had 0 errors in 130 bits, an eye of 180 mV and
+0.82 UI, and its centre 5.5 ps after the instants. The sign-off run at 0 ps (260 bits, the same
+settings) gave 165 mV and 0.80 UI with the centre at 6.5 ps. The two runs compare different numbers
+of bits, so neither phase is known to be the worse, and the sign-off lane runs at 0 ps. A sweep
 over a whole UI at each corner belongs in the model, which is not built yet, so this stays on the
 pending list.

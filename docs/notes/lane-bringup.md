@@ -24,7 +24,7 @@ data eye arrives about half a UI later against the forwarded clock's fundamental
 line. Both were fixed in the stand-in (step 3). The same dispersion is what the ph code of ckdly
 takes up in the transistor lane.
 
-The hyb was resized while step 7 ran or soon after, so steps 4 to 7 may not have run the final hyb; step 8 is the sign-off run of the final cells.
+Steps 1 to 7 ran with `.option rshunt=1e12` and ngspice's default solver. Step 8, the sign-off run, ran the same devices and codes with `.option klu rshunt=1e9` (below) and gave 165 mV with the eye centre 5 ps later than step 7. Which setting moves the clock path is not found yet.
 
 Step 6 first failed in the script, not in the circuit: ngspice warned of a singular matrix at a
 ckdly capacitor node while stepping gmin at the operating point, and the script took the warning
