@@ -103,11 +103,16 @@ closure is the spread of the slicer input over the sampling instants.
 | far end alone | far end | eye height 341 mV, width 0.87 UI, 0 errors in 130 bits |
 | own echo alone | own end | closure 59 mV |
 | neighbours alone | both neighbours, both ends | closure 67 mV |
-| all together (`make lane CORNER=tt`, 260 bits) | everything | eye height 213 mV, width 0.80 UI |
+| all together (sign-off bench lane at tt, 260 bits) | everything | eye height 165 mV, width 0.80 UI |
 
-The closures add up: 341 - 59 - 67 = 215 mV against the 213 mV measured with everything sending.
-The neighbours close the eye more than the residual echo at tt. The package ladder gives 1.67 %
-NEXT and also 0.85 % FEXT per neighbour, where the plan assumed none (docs/channel.md).
+The three runs were made in a fresh clone of commit 53122c6, the one that CI signed off (KLU,
+rshunt 1e9); an earlier run of the same target gave the same figures to the last digit. The
+closures leave 341 - 59 - 67 = 215 mV, 50 mV more than the sign-off run with everything sending.
+Two causes are likely and we have not separated them: the single-impairment runs check 130 bits,
+so they see fewer patterns than the 260-bit run, and the hyb's gain falls while the own signal sits
+at a level (docs/rx.md), so the far eye shrinks when the own end sends. The neighbours close the
+eye more than the residual echo at tt. The package ladder gives 1.67 % NEXT and also 0.85 % FEXT
+per neighbour, where the plan assumed none (docs/channel.md).
 
 ## Own-to-far phase
 
