@@ -1,9 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by reviewers who had no part in it and got only
-the requirements and the plan. They worked concrete cases through it and reported only faults that
-they could show. A second round read the plan and the specification again, without simulation.
+The plan was reviewed once before any circuit existed, by working concrete cases through it and
+keeping only faults that a failing case could show. A second round read the plan and the
+specification again, without simulation. We did not rerun either review; the table records their
+cases and what in the project now covers each.
 This table keeps the result. Each case names the test or run that covers it, or says that the part
 is not built yet. The project's review table, docs/review.md, tracks the same findings against the
 current state of the design.
