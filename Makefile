@@ -3,10 +3,20 @@ CORNER ?= tt
 PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)
 
+# PYTHON PACKAGES
+# Pinned in requirements.txt and installed before anything Python runs, so that a fresh clone works.
+PACKAGES := build/.packages
+$(PACKAGES): requirements.txt
+	@mkdir -p build
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	@touch $@
+
+packages: $(PACKAGES)
+
 CELLS := $(notdir $(basename $(wildcard xschem/cells/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all schematics netlists channel lane budget test pytest signoff clean FORCE
+.PHONY: all packages netlists channel lane budget test pytest signoff clean FORCE
 
 all: netlists channel
 
@@ -19,17 +29,9 @@ build/xschem/%.spice: xschem/cells/%.sch $(wildcard xschem/devices/*.sym) xschem
 	xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set undo_type memory' -o build/xschem -N $*.spice $<
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
 
-# SCHEMATICS
-# The .sch files are committed; their generators rewrite them after a change of sizes.
-schematics:
-	cd xschem/generators/tx && $(PYTHON) txmux.py && $(PYTHON) txseg.py && $(PYTHON) repload_pad.py
-	cd xschem/generators/rx && $(PYTHON) cells.py > /dev/null
-	cd xschem/generators/slicer && $(PYTHON) slicer.py slicer > ../../cells/slicer.sch
-	cd xschem/generators/ck && $(PYTHON) ckterm.py && $(PYTHON) ckbuf.py && $(PYTHON) ckdly.py
-
 # LANE
 # The transistor lane at one corner, outside sign-off: the same script that the bench 'lane' runs.
-lane: netlists channel
+lane: netlists channel $(PACKAGES)
 	$(PYTHON) -m dael.lane --corner $(CORNER) --plot build/lane/eye_$(CORNER).png
 
 # EYE BUDGET
@@ -41,7 +43,7 @@ QUIET_far := own neighbours
 QUIET_echo := far neighbours
 QUIET_neighbours := own far
 
-budget: netlists channel
+budget: netlists channel $(PACKAGES)
 	$(MAKE) -j3 $(BUDGET_RUNS:%=build/budget/$(CORNER)_%.txt)
 	@for run in $(BUDGET_RUNS); do echo "== $$run alone"; cat build/budget/$(CORNER)_$$run.txt; done
 
@@ -53,7 +55,7 @@ build/budget/$(CORNER)_%.txt: FORCE
 FORCE:
 
 # TESTS AND SIGN-OFF
-pytest: netlists channel
+pytest: netlists channel $(PACKAGES)
 	$(PYTHON) -m pytest -q tests
 
 signoff: netlists channel
@@ -64,8 +66,11 @@ test: pytest signoff
 # PACKAGE CHANNEL
 channel: build/channel/package.spice
 
-build/channel/package.spice: channel/package.toml dael/channel.py
+build/channel/package.spice: channel/package.toml dael/channel.py $(PACKAGES)
 	$(PYTHON) -m dael.channel ladder
+
+# BLOCKS OWNED ELSEWHERE
+-include mk/*.mk
 
 clean:
 	rm -rf build spec

@@ -2,7 +2,7 @@ ckdly: R2, delay from ck to cko against ph (64 codes), its steps and monotonicit
 .include ../spice/wire.spice
 
 * SOLVER: 1 Gohm from every node to ground; the OSDI model's internal nodes leave the operating point
-* unsolvable by chance on large decks without it (docs/notes/ck-operating-point.md)
+* unsolvable by chance on large decks without it (doc/notes/ck-operating-point.md)
 .option klu rshunt=1e9
 
 * BENCH PARAMETERS

@@ -2,7 +2,7 @@ ckofs: R7, the clock path's offset DAC swept over sign and code at the clock hyb
 .include ../spice/wire.spice
 
 * SOLVER: 1 Gohm from every node to ground; the OSDI model's internal nodes leave the operating point
-* unsolvable by chance on large decks without it (docs/notes/ck-operating-point.md)
+* unsolvable by chance on large decks without it (doc/notes/ck-operating-point.md)
 .option klu rshunt=1e9
 
 * BENCH PARAMETERS

@@ -3,7 +3,7 @@ ckterm: return loss at the forwarded-clock pad, 0.1 to 8 GHz, whole clock receiv
 .include ../spice/ckrx.spice
 
 * SOLVER: 1 Gohm from every node to ground; the OSDI model's internal nodes leave the operating point
-* unsolvable by chance on large decks without it (docs/notes/ck-operating-point.md)
+* unsolvable by chance on large decks without it (doc/notes/ck-operating-point.md)
 .option klu rshunt=1e9
 
 * SUPPLIES

@@ -676,7 +676,7 @@ def cost_run(ladder_path, folder, bit_count=300, edge=20e-12, maximum_step=0.5e-
 
 
 # LADDER AGAINST MODEL
-# The figures that the tests hold and docs/channel.md quotes.
+# The figures that the tests hold and doc/channel.md quotes.
 
 PULSE_START = 20e-12
 PULSE_EDGE = 20e-12
@@ -820,7 +820,7 @@ def summary(ladder_line, ladder_path, folder):
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="python3 -m dael.channel", description=__doc__)
     parser.add_argument("command", choices=["ladder", "plot", "summary", "cost"],
-                        help="ladder: write build/channel/package.spice; plot: docs/plots/channel_loss.png; "
+                        help="ladder: write build/channel/package.spice; plot: doc/plots/channel_loss.png; "
                              "summary: model figures and ladder-against-model figures; "
                              "cost: CPU time of a 300-bit transient of the ladder alone")
     parser.add_argument("--parameters", default=PARAMETER_FILE, type=Path)

@@ -6,7 +6,7 @@ keeping only faults that a failing case could show. A second round read the plan
 specification again, without simulation. We did not rerun either review; the table records their
 cases and what in the project now covers each.
 This table keeps the result. Each case names the test or run that covers it, or says that the part
-is not built yet. The project's review table, docs/review.md, tracks the same findings against the
+is not built yet. The project's review table, doc/review.md, tracks the same findings against the
 current state of the design.
 
 Plan review
@@ -95,19 +95,19 @@ Second review
      - serious
      - The echo search covers all 127 PRBS7 lags with eg at an end code; the logic bench gives
        each lane a random word phase and latency.
-     - rule in docs/logic.md; pending until the logic bench runs it
+     - rule in doc/logic.md; pending until the logic bench runs it
    * - S2
      - The sampling phase is set once at bring-up; supply and temperature then move the clock
        path's delay, which the data path does not share, out of a 0.35 UI eye.
      - serious
      - Re-centre ph at intervals after READY on agreed PRBS7 windows; a lane run trained at
        0.735 V and 0 C and run at 0.665 V and 105 C.
-     - rule in docs/logic.md; pending until the logic and that lane run exist
+     - rule in doc/logic.md; pending until the logic and that lane run exist
    * - S3
      - One end can reach READY and stop sending PRBS7 while its partner still checks.
      - serious
      - A second sideband barrier after the PRBS check; both keep sending until both have passed.
-     - rule in docs/logic.md; pending until the logic bench runs it
+     - rule in doc/logic.md; pending until the logic bench runs it
    * - S4
      - The eye rows are judged at one unstated phase between own and far data, where the far-pad
        reflection and residual echo may miss the sampling instant.
@@ -116,4 +116,4 @@ Second review
        the lane prints the phase that it ran.
      - the lane prints own_skew_ps; at tt the eye was 165 mV at 0 ps (260 bits) and 180 mV at
        half a UI (130 bits), so the phase moves the eye and the worst phase is not known
-       (docs/lane.md); the model sweep is not built yet
+       (doc/lane.md); the model sweep is not built yet

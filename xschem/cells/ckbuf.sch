@@ -272,4 +272,3 @@ C {capa.sym} 2400 2050 0 0 {name=Cw10 value="\{cwire*cscale\}" m=1}
 C {lab_pin.sym} 2400 2020 0 1 {name=l163 lab=stage3_p}
 C {lab_pin.sym} 2400 2080 0 1 {name=l164 lab=vss}
 T {wire load of stage3_p} 2340 2095 0 0 0.2 0.2 {}
-T {Written by xschem/generators/ck/ckbuf.py: edit the generator and rerun it} -900 -640 0 0 0.4 0.4 {}

@@ -40,4 +40,3 @@ C {capa.sym} 300 200 0 0 {name=Cw2 value="\{cwire*cscale\}" m=1}
 C {lab_pin.sym} 300 170 0 1 {name=l13 lab=ckin}
 C {lab_pin.sym} 300 230 0 1 {name=l14 lab=vss}
 T {wire load of ckin} 240 245 0 0 0.2 0.2 {}
-T {Written by xschem/generators/ck/ckterm.py: edit the generator and rerun it} -900 -640 0 0 0.4 0.4 {}

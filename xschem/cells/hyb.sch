@@ -531,4 +531,3 @@ C {lab_pin.sym} 320 2250 0 0 {name=l349 lab=vss}
 C {capa.sym} 440 2220 0 0 {name=Cw_pad_bit4_source_p value="\{cwire*cscale\}" m=1}
 C {lab_pin.sym} 440 2190 0 0 {name=l350 lab=pad_bit4_source_p}
 C {lab_pin.sym} 440 2250 0 0 {name=l351 lab=vss}
-T {Written by xschem/generators/rx/cells.py: edit the generator and rerun it} -900 -640 0 0 0.4 0.4 {}

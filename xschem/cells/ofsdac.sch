@@ -308,4 +308,3 @@ C {lab_pin.sym} -160 1210 0 0 {name=l201 lab=vss}
 C {capa.sym} -40 1180 0 0 {name=Cw_gate5 value="\{cwire*cscale\}" m=1}
 C {lab_pin.sym} -40 1150 0 0 {name=l202 lab=gate5}
 C {lab_pin.sym} -40 1210 0 0 {name=l203 lab=vss}
-T {Written by xschem/generators/rx/cells.py: edit the generator and rerun it} -900 -640 0 0 0.4 0.4 {}

@@ -15,4 +15,3 @@ C {capa.sym} 0 -100 0 0 {name=C2 value="\{cwire*cscale\}" m=1}
 C {lab_pin.sym} 0 -130 0 1 {name=l3 lab=pad}
 C {lab_pin.sym} 0 -70 0 1 {name=l4 lab=vss}
 T {wire load of the pad net} -60 -55 0 0 0.2 0.2 {}
-T {Written by xschem/generators/tx/repload_pad.py: edit the generator and rerun it} -700 -600 0 0 0.4 0.4 {}

@@ -59,4 +59,3 @@ C {lab_pin.sym} 150 580 0 1 {name=l26 lab=vss}
 C {capa.sym} 300 550 0 0 {name=C8 value="\{cwire*cscale\}" m=1}
 C {lab_pin.sym} 300 520 0 1 {name=l27 lab=trim0}
 C {lab_pin.sym} 300 580 0 1 {name=l28 lab=vss}
-T {Written by xschem/generators/tx/repload_pad.py: edit the generator and rerun it} -700 -600 0 0 0.4 0.4 {}

@@ -98,4 +98,3 @@ C {lab_pin.sym} -160 410 0 0 {name=l60 lab=vss}
 C {capa.sym} -40 380 0 0 {name=Cw_on value="\{cwire*cscale\}" m=1}
 C {lab_pin.sym} -40 350 0 0 {name=l61 lab=on}
 C {lab_pin.sym} -40 410 0 0 {name=l62 lab=vss}
-T {Written by xschem/generators/rx/cells.py: edit the generator and rerun it} -900 -640 0 0 0.4 0.4 {}

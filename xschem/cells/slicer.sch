@@ -703,4 +703,3 @@ C {lab_pin.sym} 360 6400 0 1 {name=l438 lab=vss}
 C {capa.sym} 480 6370 0 0 {name=CW45 value="\{cwire*cscale\}" m=1}
 C {lab_pin.sym} 480 6340 0 1 {name=l439 lab=xp}
 C {lab_pin.sym} 480 6400 0 1 {name=l440 lab=vss}
-T {Written by xschem/generators/slicer/slicer.py: edit the generator and rerun it} -900 -700 0 0 0.4 0.4 {}

@@ -215,4 +215,3 @@ C {lab_pin.sym} 750 1380 0 1 {name=l130 lab=vss}
 C {capa.sym} 900 1350 0 0 {name=C18 value="\{cwire*cscale\}" m=1}
 C {lab_pin.sym} 900 1320 0 1 {name=l131 lab=buffer2}
 C {lab_pin.sym} 900 1380 0 1 {name=l132 lab=vss}
-T {Written by xschem/generators/tx/txmux.py: edit the generator and rerun it} -700 -600 0 0 0.4 0.4 {}

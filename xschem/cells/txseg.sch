@@ -307,4 +307,3 @@ C {lab_pin.sym} 1050 1330 0 1 {name=l190 lab=vss}
 C {capa.sym} 1200 1300 0 0 {name=C22 value="\{cwire*cscale*weight\}" m=1}
 C {lab_pin.sym} 1200 1270 0 1 {name=l191 lab=leg_b}
 C {lab_pin.sym} 1200 1330 0 1 {name=l192 lab=vss}
-T {Written by xschem/generators/tx/txseg.py: edit the generator and rerun it} -700 -600 0 0 0.4 0.4 {}

@@ -41,7 +41,7 @@ statistical model are not built yet.
 The sign-off figures come from `.ci/run` (`make test`, then `signoff run signoff/dael.toml`) in a fresh
 clone of commit 53122c6, with the hand-set codes of codes/CORNER.toml. The cells have netlisted to
 the same devices since. The
-plots docs/plots/eye_tt.png and eye_ss.png are drawn from those runs' waveforms. Every row that is
+plots doc/plots/eye_tt.png and eye_ss.png are drawn from those runs' waveforms. Every row that is
 not met or not built stands in signoff/pending.
 
 Figures from the transistors come from the schematic netlists with estimated wire loads; nothing
@@ -88,9 +88,9 @@ packages and calls `make test`.
 
 ## Documents
 
-- docs/channel.md: the package channel model and ladder.
-- docs/tx.md, docs/rx.md, docs/slicer.md, docs/ckrx.md: the blocks.
-- docs/lane.md: the lane deck, the hand-set codes and the eye budget.
-- docs/logic.md: the bring-up logic, not built yet, and the rules that it must keep.
-- docs/review.md and doc/design_review.rst: design review findings and what shows each one.
-- docs/notes/: each design failure met on the way, with its cause and fix.
+- doc/channel.md: the package channel model and ladder.
+- doc/tx.md, doc/rx.md, doc/slicer.md, doc/ckrx.md: the blocks.
+- doc/lane.md: the lane deck, the hand-set codes and the eye budget.
+- doc/logic.md: the bring-up logic, not built yet, and the rules that it must keep.
+- doc/review.md and doc/design_review.rst: design review findings and what shows each one.
+- doc/notes/: each design failure met on the way, with its cause and fix.

@@ -102,7 +102,7 @@ model's at 0.1, 0.3, 1, 3, 8, 16 and 40 GHz: it stays within 0.06 dB at 0.1–0.
 0.03 dB from 1 to 40 GHz. A lumped section adds phase, 2 asin(ωτ/2) against ωτ with τ = 3.25 ps
 (+2.9 % at 40 GHz), and loss in the same proportion. With 10 ps edges the pulse's peak is a sharp
 corner, and the ladder rounds it 2.2 ps early. With the 20 ps edges of the bench the error is
-0.6 ps. `docs/plots/channel_loss.png` (`python3 -m dael.channel plot`) shows |S21|, NEXT and FEXT
+0.6 ps. `doc/plots/channel_loss.png` (`python3 -m dael.channel plot`) shows |S21|, NEXT and FEXT
 of the victim from 0 to 40 GHz for both views.
 
 `python3 -m pytest tests/test_channel.py` ran 19 tests, all passed, in 14–29 s on this machine

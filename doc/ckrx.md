@@ -18,13 +18,13 @@ Schematics `xschem/cells/ckterm.sch`, `xschem/cells/ckbuf.sch`, `xschem/cells/ck
 
 | signal | convention |
 |---|---|
-| ph5..ph0 | binary, ph5 the MSB; each code adds one equal step of delay to both phases (1.2 ps at ff, 1.4 ps at tt, 1.8 ps at ss). Six bits, not five: docs/notes/ck-dly-range.md |
-| ck_c5..ck_c0, ck_s | the ckofs code, as ofsdac's c and s in docs/rx.md: ck_s = 1 raises hyb_p - hyb_n |
+| ph5..ph0 | binary, ph5 the MSB; each code adds one equal step of delay to both phases (1.2 ps at ff, 1.4 ps at tt, 1.8 ps at ss). Six bits, not five: doc/notes/ck-dly-range.md |
+| ck_c5..ck_c0, ck_s | the ckofs code, as ofsdac's c and s in doc/rx.md: ck_s = 1 raises hyb_p - hyb_n |
 | ck, ckb (ckbuf) | ck follows ip - in, so ck rises with ckpad |
 | cko, ckbo | cko follows ck (slicer even), ckbo follows ckb (slicer odd); both slicers sample on their rising edge |
 | ckin | vdd/2 from a 10 kohm divider with 1 pF; the hyb copy's replica input |
 
-Inside ckrx the hyb copy's eg is tied to its nominal code 16 (eg4 high, eg3..eg0 low; docs/rx.md
+Inside ckrx the hyb copy's eg is tied to its nominal code 16 (eg4 high, eg3..eg0 low; doc/rx.md
 confirms 16 as nominal). ckrx places the clock pad cell (`pad`, 150 fF*cscale) and cw_ckpad on ckpad,
 as spice/tx.spice does for the data pad, and cw_ck on cko and on ckbo (spice/rx.spice carries none).
 
@@ -75,17 +75,17 @@ most (exploratory runs of the buffer alone from sine sources behind 500 ohm, not
 **ckdly.** Two identical lines, ck to cko and ckb to ckbo. Each is 12 inverters (6 + 6 fins) whose
 outputs are the loaded nodes, then a 4-fin restoring inverter and an 8-fin output inverter for the
 slicer's ck input and cw_ck. The loaded nodes follow one another directly, so they alternate falling
-and rising and the rise/fall differences of the loads cancel in pairs (docs/notes/ck-dly-restoring.md).
+and rising and the rise/fall differences of the loads cancel in pairs (doc/notes/ck-dly-restoring.md).
 
 The load is 63 equal units a line. A unit is a 4-fin NMOS switch from the node to a private net, an
 8-fin PMOS whose gate on that net is the capacitor, and a 1-fin PMOS tie that holds the net at vdd
 while the unit is idle; bit b of ph switches 2^b units. An idle unit loads its node with the switch's
 drain overlap alone, a tenth to a fifth of what it adds when on; varactors on the control lines
 loaded the line with 0.8 of their range at every code and made the line too slow at ss
-(docs/notes/ck-dly-varactor.md). The capacitor is a gate because the ss model's thicker oxide makes
+(doc/notes/ck-dly-varactor.md). The capacitor is a gate because the ss model's thicker oxide makes
 a MOS load grow less slow at ss than the drive does: the step ratio ss/ff of such a unit is about 1.4,
-against 2.3-2.7 for an ideal capacitor, which carries cscale (docs/notes/ck-dly-range.md). Equal units
-keep the weights binary although each private net carries cwire (docs/notes/ck-dly-wire.md).
+against 2.3-2.7 for an ideal capacitor, which carries cscale (doc/notes/ck-dly-range.md). Equal units
+keep the weights binary although each private net carries cwire (doc/notes/ck-dly-wire.md).
 
 Bits 5 to 1 are spread over the 12 nodes, half of each bit's units on falling and half on rising
 nodes, 5 or 6 units a node:
@@ -102,7 +102,7 @@ edge than on a falling one (the NMOS switch passes low levels best), so bit 0 is
 (3-fin switch, 6-fin capacitor) on a rising node: its step on the rising clock edge, the one the
 slicers use, is within 10 % of the others at every corner. Control: ph to ph_bar through 1-fin
 inverters, ph_bar to ph_on through inverters sized to the units they hold (1 fin for bits 0 to 3,
-2 for bit 4, 4 for bit 5; docs/notes/ck-dly-control.md).
+2 for bit 4, 4 for bit 5; doc/notes/ck-dly-control.md).
 
 | device | fins | reason |
 |---|---|---|
@@ -140,7 +140,7 @@ runs (0.10/0.60 V open circuit, 20 ps ramps, 8 GHz, no channel) for 1.5 ns: powe
 receiver's supply power over the last ns, termination included; split_ps the even/odd spacing error
 of cko and ckbo; cko_swing_v and amp_swing_mv the output swing and the rxamp copy's single-ended swing.
 
-All decks carry `.option klu rshunt=1e9` (docs/notes/ck-operating-point.md).
+All decks carry `.option klu rshunt=1e9` (doc/notes/ck-operating-point.md).
 
 ## Results
 
@@ -267,13 +267,13 @@ and ckdly do. The centre-tapped termination described under Circuit would bring 
 ## Open problems
 
 **ph is six bits.** spice/lane.spice already passes ph5..ph0; lane_cal's phase scan, the register
-field and the model must be six bits wide as well (docs/notes/ck-dly-range.md). Five bits cannot meet
+field and the model must be six bits wide as well (doc/notes/ck-dly-range.md). Five bits cannot meet
 R2 with this line or with ideal capacitors.
 
 **Power over budget** (see Power): 4.60 mW against 3.0 mW at tt, the termination and the data-path
 copies being 4.07 mW of it.
 
-**Decks that include ckrx need `.option klu rshunt=1e9`** (docs/notes/ck-operating-point.md). The lane
+**Decks that include ckrx need `.option klu rshunt=1e9`** (doc/notes/ck-operating-point.md). The lane
 deck (dael/lane.py) carries it already; the rx benches use rshunt=1e12, which did not cure our failing
 decks.
 

@@ -19,7 +19,7 @@ The kit has no pad or ESD device either, so each pad is 150 fF*cscale.
 
 Binary weights inside a block are the subcircuit parameter weight (txseg), not an instance's m=.
 ngspice applies m= to the resistors and capacitors inside a subcircuit but not to OSDI transistors
-(docs/notes/tx-multiplier.md).
+(doc/notes/tx-multiplier.md).
 
 The leaf-cell schematics were written by small Python scripts under xschem/generators (one folder a
 block), which place each device with lab_pins on its pins and the reason for its size beside it.

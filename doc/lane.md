@@ -49,7 +49,7 @@ codes/CORNER.toml:
 | ss | 0 / 260 | 140 mV | 0.50 UI | -3.8 ps | 0.434 pJ/bit |
 | ff | 0 / 260 | 172 mV | 0.52 UI | 1.0 ps | 0.757 pJ/bit |
 
-The eye plots docs/plots/eye_tt.png and eye_ss.png are drawn from these runs' waveforms. A lane run
+The eye plots doc/plots/eye_tt.png and eye_ss.png are drawn from these runs' waveforms. A lane run
 takes about 20 to 25 CPU-minutes at 260 bits on this machine, far more than the one CPU-second a
 bit that the plan assumed.
 
@@ -60,9 +60,9 @@ codes/CORNER.toml (a pending row says so).
 
 | code | tt | ss | ff | chosen by |
 |---|---|---|---|---|
-| zu, zd | 24, 25 | 30, 30 | 20, 20 | impedance sweeps of bench txz at each corner, the codes nearest 50 ohm (docs/notes/tx-codes-tt.md, docs/tx.md) |
-| rc | 1 | 0 | 3 | bench reptau, replica and pad time constants matched (docs/tx.md) |
-| eg | 16 | 16 | 16 | nominal: the replica side equals the pad side device for device (docs/rx.md) |
+| zu, zd | 24, 25 | 30, 30 | 20, 20 | impedance sweeps of bench txz at each corner, the codes nearest 50 ohm (doc/notes/tx-codes-tt.md, doc/tx.md) |
+| rc | 1 | 0 | 3 | bench reptau, replica and pad time constants matched (doc/tx.md) |
+| eg | 16 | 16 | 16 | nominal: the replica side equals the pad side device for device (doc/rx.md) |
 | ofs, trim_even, trim_odd, ckofs | 0 | 0 | 0 | the deck has no mismatch, so nothing is left to trim |
 | ph | 10 | 35 | 32 | lane runs of 130 bits at tt (ph = 0, 32), ss (ph = 10, 26) and ff (ph = 10, 32): each run prints the eye centre against the sampling instants, and ph moves it by the ckdly step |
 | mid | 0 (1 when quiet) | | | |
@@ -110,9 +110,9 @@ rshunt 1e9); an earlier run of the same target gave the same figures to the last
 closures leave 341 - 59 - 67 = 215 mV, 50 mV more than the sign-off run with everything sending.
 Two causes are likely and we have not separated them: the single-impairment runs check 130 bits,
 so they see fewer patterns than the 260-bit run, and the hyb's gain falls while the own signal sits
-at a level (docs/rx.md), so the far eye shrinks when the own end sends. The neighbours close the
+at a level (doc/rx.md), so the far eye shrinks when the own end sends. The neighbours close the
 eye more than the residual echo at tt. The package ladder gives 1.67 % NEXT and also 0.85 % FEXT
-per neighbour, where the plan assumed none (docs/channel.md).
+per neighbour, where the plan assumed none (doc/channel.md).
 
 ## Own-to-far phase
 

@@ -21,7 +21,7 @@ amplifies in the rxamp and hands the result to the two slicers. Schematics `xsch
 | rxamp op, on | op - on = gain x (ip - in), same arrangement |
 | eg4..eg0 | binary, eg4 the MSB. Code 16 is nominal: the replica side then equals the pad side device for device. A higher code gives the replica side more gain (code 0 about -36 %, code 31 about +34 % small signal) |
 | c5..c0, s | c5..c0 binary magnitude, c5 the MSB, about 2.4 mV a code at the hyb output at tt. s = 1 sinks the current from on, so op - on rises; s = 0 sinks it from op. c = 0 gives under 0.1 mV with either s |
-| et4..et0, ot4..ot0 | trims of slicer even and odd, as in docs/slicer.md |
+| et4..et0, ot4..ot0 | trims of slicer even and odd, as in doc/slicer.md |
 | cke, cko | slicer even samples on the rising edge of cke, slicer odd on the rising edge of cko |
 | qe qeb, qo qob | decisions of slicer even and odd |
 
@@ -62,16 +62,16 @@ capacitance and degeneration, and the own signal cancels however nonlinear the i
 | cross pair, each way | 27 + 27 | g_cross about 1.3 g_in: common-mode gain 0.28 |
 | eg control inverters | 1 + 1 | static |
 
-With 12 fixed fins the steps reached 2.51 % at ff (docs/notes/rx-eg-step.md); 13 give at most 2.4 %.
-A full unit as the LSB needed 40 units nominal and up to 5.8 fF at rep (docs/notes/rx-eg-inputcap.md);
+With 12 fixed fins the steps reached 2.51 % at ff (doc/notes/rx-eg-step.md); 13 give at most 2.4 %.
+A full unit as the LSB needed 40 units nominal and up to 5.8 fF at rep (doc/notes/rx-eg-inputcap.md);
 switches at the drains instead of the sources starved the inputs of headroom at the own levels
-(docs/notes/rx-eg-cascode.md).
+(doc/notes/rx-eg-cascode.md).
 
 **ofsdac.** Six binary legs (1 to 32 fins) of N devices sink current from a common node, which one
 of two 96-fin steering switches joins to on (s = 1) or op (s = 0). A code bit switches its leg's gate
 between the bias node (through a 1-fin pass device) and vss (through a 1-fin pull-down), so only the
 leg and one steering switch stand in the current path; that keeps the range at the own-high level,
-where the hyb output sits lowest (docs/notes/rx-ofsdac-range.md). The bias is a shorted inverter of
+where the hyb output sits lowest (doc/notes/rx-ofsdac-range.md). The bias is a shorted inverter of
 2 N and 6 P fins, at 0.379 V about 40 mV above the trip point (tt, private operating point): a leg current then follows the inverter currents
 and so the hyb's conductance over the corners, and the range moves only 153-161 mV from tt to ff. The
 same cell serves as ckofs at the clock path's hyb copy.
@@ -158,7 +158,7 @@ slicer is still being designed).
 **The hyb is not linear over the pad range.** With the far signal on top of an own level the hyb's
 differential gain is 0.54-0.71, against 1.0 with the own signal at mid (hybdc, all corners): the
 input inverters' gm falls by 40-45 % once one device of each inverter nears cut-off, and no load or
-cross-pair ratio changes that (docs/notes/rx-hyb-linearity.md). Since the NRZ own signal spends most
+cross-pair ratio changes that (doc/notes/rx-hyb-linearity.md). Since the NRZ own signal spends most
 of each bit at one of its levels, the far signal sees a chain gain of about 1.9-2.1 (rxac,
 chain_gain_min) where the eye budget assumes 3, and R10's 8 % gain loss under the own swing is about
 40 % here. Echo cancellation itself is not hurt, since both sides bend alike at code 16. Within one

@@ -45,7 +45,7 @@ private run), included in the power figure below.
 **Output latch.** Each StrongARM output drives both q and qb directly: an pulls q up through a PMOS
 and, through a small inverter, pulls qb down through an NMOS; ap does the same for qb and q. A pair
 of 1-fin cross-coupled inverters holds q/qb while an and ap are reset. This replaced a NAND SR
-latch that was 70 ps slow at ss (docs/notes/slicer-srlatch.md).
+latch that was 70 ps slow at ss (doc/notes/slicer-srlatch.md).
 
 Every internal net carries {cwire*cscale}; gp, gn and vref carry 8 fF*cscale more against kickback
 from the trim pair.
@@ -116,6 +116,6 @@ decision above that level.
 
 ## History
 
-- docs/notes/slicer-srlatch.md: NAND SR latch too slow at ss.
-- docs/notes/slicer-trimlegs.md: trim by switched input-width legs, compressed and uneven.
-- docs/notes/slicer-trimcm.md: trim DAC about vdd/2, gain set by the input common mode.
+- doc/notes/slicer-srlatch.md: NAND SR latch too slow at ss.
+- doc/notes/slicer-trimlegs.md: trim by switched input-width legs, compressed and uneven.
+- doc/notes/slicer-trimcm.md: trim DAC about vdd/2, gain set by the input common mode.

@@ -29,7 +29,7 @@ repload.sch, pad.sch) and one level above them, spice/tx.spice.
   rep; pad on pad; the long-net wire loads {cw_pad x cscale} on pad and {cw_rep x cscale} on rep.
 
 Binary weights are `weight=`, not `m=`: this ngspice applies an X line's m= to the resistors and
-capacitors inside but not to the OSDI transistors (docs/notes/tx-multiplier.md). A copy of the
+capacitors inside but not to the OSDI transistors (doc/notes/tx-multiplier.md). A copy of the
 segments elsewhere (zcal's quarter-scale leg) must use `weight=` in the same way.
 
 ## Ports
@@ -53,7 +53,7 @@ segments elsewhere (zcal's quarter-scale leg) must use `weight=` in the same way
 
 One unit is about 4.8 kohm at tt, so 50 ohm is code 24 (pull-up) or 25 (pull-down) at tt, 30 at ss
 and 20 at ff. rc follows rscale, since the replica node's resistance spreads and the line's does not
-(docs/notes/tx-trim.md): rc = 1 at tt, 0 at ss, 3 at ff.
+(doc/notes/tx-trim.md): rc = 1 at tt, 0 at ss, 3 at ff.
 
 ## Sizes and reasons
 
@@ -63,7 +63,7 @@ and 20 at ff. rc follows rscale, since the replica node's resistance spreads and
 | txseg output nfets (data, and mid hold of half b) | 2 fins x weight | 2.7 kohm, as the pfet |
 | txseg series resistors | 7 kohm x rscale / weight, one per half leg | three quarters of the leg, for linearity and a narrow code span |
 | txseg predriver, d inputs | 1 fin (nand nmos and pmos, nor nmos), 2 fins (nor pmos pair) | y drives 155 units; the nor pair is 2 fins to turn the pull-down on as fast as the pull-up |
-| txseg predriver, rail-side enable nmos of the nand | 2 fins x weight | static input: speeds the pull-up turn-on without loading y (pad duty from -1.2 to 0 ps, docs/notes/tx-duty.md) |
+| txseg predriver, rail-side enable nmos of the nand | 2 fins x weight | static input: speeds the pull-up turn-on without loading y (pad duty from -1.2 to 0 ps, doc/notes/tx-duty.md) |
 | txseg static decode | 1 fin | no speed needed |
 | txmux latch | 1 fin | half a period to settle |
 | txmux clocked inverters | 3 fins pmos, 2 fins nmos | equal edges at mux_n; one fin here moves the y duty about 3 ps |

@@ -15,9 +15,9 @@ gave a ratio of about 1.4 in the unit test, and the full line gives a mean step 
 against 1.17 ps at ff (1.55), and a largest ss step of 2.11 ps, 1.81 times the mean ff step, once
 unequal steps are counted (the wire capacitance of each unit carries cscale, and the steps grow with
 code). Five bits would need 1.49 or less. The earlier varactor line that did reach a ratio near 1.2
-failed for another reason (docs/notes/ck-dly-varactor.md).
+failed for another reason (doc/notes/ck-dly-varactor.md).
 
 **Fix.** Six bits, ph5..ph0 (63 steps): the ff span needs only 0.99 ps a step, and the line is sized
 for 1.17 ps (span 73.6 ps at ff, 18 % over R2) while its largest ss step is 2.11 ps (30 % under the
 limit). Figures: `make netlists && signoff sim signoff/dael.toml ckdly --corner ff` and `--corner ss`,
-see docs/ckrx.md. The lane's ph field and lane_cal's phase scan must be six bits wide.
+see doc/ckrx.md. The lane's ph field and lane_cal's phase scan must be six bits wide.

@@ -14,7 +14,7 @@ common mode moves only 0.24 as much as the input, so the loads' conductance stay
 does not follow. We tried the load and cross-pair ratios (private DC sweeps at tt, 40-unit hyb):
 load/cross 60/24, 70/36, 84/52, 100/68 and 120/88 fins gave 0.55-0.59 of the mid gain at own low in
 every case, i.e. the common-mode gain does not set it. Switches in the input path make it worse
-(docs/notes/rx-eg-cascode.md).
+(doc/notes/rx-eg-cascode.md).
 
 **Fix.** None built. An attenuator of about 0.4 ahead of the inverters (resistive, to a trip-point
 reference) would leave the inputs +-0.07 V of own swing, where the same sweeps show a 5-10 % drop; it

@@ -14,4 +14,4 @@ through a small inverter, pulls qb down through an NMOS (ap does the same for qb
 1-fin cross-coupled inverters only holds q/qb while an and ap are reset. Both q edges now come one
 stage (rise) or two light stages (fall) after the decision: 45.8 ps at ss for +-5 mV (private run
 at ss with the bench's clock, sources and loads, before the trim pair was added); the final slicer
-takes 40.1 ps (docs/slicer.md).
+takes 40.1 ps (doc/slicer.md).

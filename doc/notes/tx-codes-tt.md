@@ -3,7 +3,7 @@
 Runs: `make netlists && signoff sim signoff/dael.toml txz --corner C --out build/signoff/tx_txz_C`
 and the same for `reptau` (C = tt, ss, ff; final schematics). txz holds zu = zd = k and measures the
 impedance at the pad two-point (50 ohm to 0.30 V and to 0.40 V); reptau searches zu and zd for the
-impedance nearest 50 ohm, then rc for the smallest tau difference (docs/tx.md gives the method).
+impedance nearest 50 ohm, then rc for the smallest tau difference (doc/tx.md gives the method).
 
 ## Impedance sweep (ohm; holding 1 uses only zu, holding 0 only zd)
 
@@ -50,4 +50,4 @@ Within 0.3 ps: tt rc 0-2 (rc 0 only just, -0.288 ps), ss rc 0, ff rc 2-3.
 
 At tt, zu = 24 and zd = 25 are the codes nearest 50 ohm; rc = 1 is the only one within 0.1 ps. The
 ss and ff codes are the ones the benches find at those corners; the calibration (zcal, lane_cal)
-chooses its own. The slow and fast corners rest on the two end codes of rc (docs/notes/tx-trim.md).
+chooses its own. The slow and fast corners rest on the two end codes of rc (doc/notes/tx-trim.md).

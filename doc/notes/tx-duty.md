@@ -3,7 +3,7 @@
 All runs here are private prototype decks: a plain-SPICE copy of txmux and txseg with the sizes as
 parameters, the same tx wiring, kit inverters as drivers, 50 ohm to 0.35 V at the pad and the clock
 pattern of benches/txedge.sp (d0 = 1, d1 = 0), zu = zd = 24, rc = 1. The final figures are in
-docs/tx.md from `signoff sim signoff/dael.toml txedge`.
+doc/tx.md from `signoff sim signoff/dael.toml txedge`.
 
 **First version (failed).** Output buffer 4/3, 16/12, 64/48 fins (pmos/nmos), mux stacks 2/2 fins,
 predriver static nmos 1 fin: y rise 15.8 ps and fall 16.2 ps at tt (limit 15 ps), y duty error
