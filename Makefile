@@ -16,7 +16,7 @@ packages: $(PACKAGES)
 CELLS := $(notdir $(basename $(wildcard xschem/cells/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all packages netlists channel lane budget test pytest signoff clean FORCE
+.PHONY: all packages netlists channel blocks lane budget test pytest signoff clean FORCE
 
 all: netlists channel
 
@@ -53,6 +53,18 @@ build/budget/$(CORNER)_%.txt: FORCE
 	mv $@.part $@
 
 FORCE:
+
+# BLOCK DECKS
+# The design decks of each block, at one corner, outside sign-off; each bench's figures land in
+# build/blocks/CORNER/BENCH.txt.
+BLOCKS := txedge txz reptau ofsdac hybdc slicer ckdly ckofs ckterm
+
+blocks: netlists channel $(PACKAGES)
+	@mkdir -p build/blocks/$(CORNER)
+	@for bench in $(BLOCKS); do \
+	  signoff sim benches/blocks.toml $$bench --corner $(CORNER) > build/blocks/$(CORNER)/$$bench.txt || exit 1; \
+	  head -n 1 build/blocks/$(CORNER)/$$bench.txt; \
+	done
 
 # TESTS AND SIGN-OFF
 pytest: netlists channel $(PACKAGES)

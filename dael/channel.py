@@ -20,7 +20,7 @@ from scipy.optimize import brentq, minimize, nnls
 ROOT = Path(__file__).resolve().parents[1]
 PARAMETER_FILE = ROOT / "channel" / "package.toml"
 LADDER_FILE = ROOT / "build" / "channel" / "package.spice"
-PLOT_FILE = ROOT / "docs" / "plots" / "channel_loss.png"
+PLOT_FILE = ROOT / "doc" / "plots" / "channel_loss.png"
 
 SUBCIRCUIT = "package"
 COUPLED_LINES = ("a", "v", "b")
