@@ -33,6 +33,7 @@ vzd2 zd2 0 0
 vzd1 zd1 0 0
 vzd0 zd0 0 0
 vmid mid 0 0
+vrc2 rc2 0 0
 vrc1 rc1 0 0
 vrc0 rc0 0 0
 
@@ -44,7 +45,7 @@ chyb_rep rep 0 {5f*cscale}
 ipad 0 pad dc 0 ac 0
 irep 0 rep dc 0 ac 0
 
-xtx d0 d1 ck ckb zu4 zu3 zu2 zu1 zu0 zd4 zd3 zd2 zd1 zd0 mid rc1 rc0 pad rep vdd 0 tx
+xtx d0 d1 ck ckb zu4 zu3 zu2 zu1 zu0 zd4 zd3 zd2 zd1 zd0 mid rc2 rc1 rc0 pad rep vdd 0 tx
 
 .control
 set num_threads=1
@@ -146,10 +147,10 @@ foreach leg 1 0
   end
 end
 
-* TIME CONSTANTS: pad once per level, replica for each rc (index 4*level + rc)
+* TIME CONSTANTS: pad once per level, replica for each rc (index 8*level + rc)
 let w = 2*pi*1e9
 let tpad = vector(2)*0
-let trep = vector(8)*0
+let trep = vector(16)*0
 foreach level 1 0
   if $level = 1
     alter vdata dc=0
@@ -165,36 +166,43 @@ foreach level 1 0
   let tpad[$level] = $ts
   alter ipad ac=0
   alter irep ac=1
-  foreach rc 0 1 2 3
-    let r1 = floor($rc/2)*supply
+  foreach rc 0 1 2 3 4 5 6 7
+    let r2 = floor($rc/4)*supply
+    let r1 = (floor($rc/2) - 2*floor($rc/4))*supply
     let r0 = ($rc - 2*floor($rc/2))*supply
+    alter vrc2 dc=$&r2
     alter vrc1 dc=$&r1
     alter vrc0 dc=$&r0
     ac lin 1 1e9 1e9
     let tac = -imag(v(rep))/(w*real(v(rep)))*1e12
     set ts = "$&tac"
     setplot const
-    let trep[4*$level + $rc] = $ts
+    let trep[8*$level + $rc] = $ts
   end
 end
 let tau_pad = (tpad[1] + tpad[0])/2
 let best = 0
 let bestdiff = 1e9
-foreach rc 0 1 2 3
-  let tr = (trep[4 + $rc] + trep[$rc])/2
+foreach rc 0 1 2 3 4 5 6 7
+  let tr = (trep[8 + $rc] + trep[$rc])/2
   echo "tau_rep_ps_rc$rc = $&tr"
   if abs(tr - tau_pad) < bestdiff
     let bestdiff = abs(tr - tau_pad)
     let best = $rc
   end
 end
-let tau_rep = (trep[4 + best] + trep[best])/2
+let tau_rep = (trep[8 + best] + trep[best])/2
 let tau_diff = tau_rep - tau_pad
 let tph = tpad[1]
 let tpl = tpad[0]
-let trh = trep[4 + best]
+let trh = trep[8 + best]
 let trl = trep[best]
 echo "rc_code = $&best"
+let margin = best
+if 7 - best < margin
+  let margin = 7 - best
+end
+echo "rc_end_margin = $&margin"
 echo "tau_pad_high_ps = $&tph"
 echo "tau_rep_high_ps = $&trh"
 echo "tau_pad_low_ps = $&tpl"
@@ -204,8 +212,10 @@ echo "tau_rep_ps = $&tau_rep"
 echo "tau_diff_ps = $&tau_diff"
 
 * STEP CROSS-CHECK at the chosen codes: d0 falls at 600 ps and rises at 1100 ps
-let r1 = floor(best/2)*supply
+let r2 = floor(best/4)*supply
+let r1 = (floor(best/2) - 2*floor(best/4))*supply
 let r0 = (best - 2*floor(best/2))*supply
+alter vrc2 dc=$&r2
 alter vrc1 dc=$&r1
 alter vrc0 dc=$&r0
 alter ipad ac=0

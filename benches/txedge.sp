@@ -42,7 +42,7 @@ xdata1 0 bench_data data1_in d1 INVx4_ASAP7_75t_L
 xclock 0 bench_clock clock_in ck INVx4_ASAP7_75t_L
 xclockb 0 bench_clock clockb_in ckb INVx4_ASAP7_75t_L
 
-* CODES (set by the search below), mid off, rc = 1
+* CODES (set by the search below), mid off, rc = 3
 vzu4 zu4 0 0
 vzu3 zu3 0 0
 vzu2 zu2 0 0
@@ -54,7 +54,8 @@ vzd2 zd2 0 0
 vzd1 zd1 0 0
 vzd0 zd0 0 0
 vmid mid 0 0
-vrc1 rc1 0 0
+vrc2 rc2 0 0
+vrc1 rc1 0 {vdd}
 vrc0 rc0 0 {vdd}
 
 * LOADS: the line as 50 ohm to 0.35 V; hyb inputs as 5 fF on each node (bench only)
@@ -64,7 +65,7 @@ chyb_pad pad 0 {5f*cscale}
 chyb_rep rep 0 {5f*cscale}
 vforce force 0 0.35
 
-xtx d0 d1 ck ckb zu4 zu3 zu2 zu1 zu0 zd4 zd3 zd2 zd1 zd0 mid rc1 rc0 pad rep vdd 0 tx
+xtx d0 d1 ck ckb zu4 zu3 zu2 zu1 zu0 zd4 zd3 zd2 zd1 zd0 mid rc2 rc1 rc0 pad rep vdd 0 tx
 
 .control
 set num_threads=1

@@ -29,7 +29,8 @@ vzd2 zd2 0 0
 vzd1 zd1 0 0
 vzd0 zd0 0 0
 vmid mid 0 0
-vrc1 rc1 0 0
+vrc2 rc2 0 0
+vrc1 rc1 0 {vdd}
 vrc0 rc0 0 {vdd}
 
 * LOADS: the line as 50 ohm to a Thevenin source; replica node left to its own load
@@ -43,7 +44,7 @@ cwire_padref padref 0 {cw_pad*cscale}
 rpadref padref 0 50
 ipadref 0 padref dc 0 ac 0
 
-xtx d0 d1 ck ckb zu4 zu3 zu2 zu1 zu0 zd4 zd3 zd2 zd1 zd0 mid rc1 rc0 pad rep vdd 0 tx
+xtx d0 d1 ck ckb zu4 zu3 zu2 zu1 zu0 zd4 zd3 zd2 zd1 zd0 mid rc2 rc1 rc0 pad rep vdd 0 tx
 
 .control
 set num_threads=1

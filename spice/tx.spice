@@ -3,7 +3,7 @@
 * most significant); the main uses 4 x code units, the replica 1 x code units of the same txseg cell.
 * Binary weights are the subcircuit parameter weight=, not m=: ngspice applies an X line's m= to the
 * resistors and capacitors inside but not to OSDI (BSIM-CMG) transistors.
-.subckt tx d0 d1 ck ckb zu4 zu3 zu2 zu1 zu0 zd4 zd3 zd2 zd1 zd0 mid rc1 rc0 pad rep vdd vss
+.subckt tx d0 d1 ck ckb zu4 zu3 zu2 zu1 zu0 zd4 zd3 zd2 zd1 zd0 mid rc2 rc1 rc0 pad rep vdd vss
 
 * MUX
 Xmux d0 d1 ck ckb y vdd vss txmux
@@ -23,7 +23,7 @@ Xrep1 y zu1 zd1 mid rep vdd vss txseg weight=2
 Xrep0 y zu0 zd0 mid rep vdd vss txseg weight=1
 
 * LOADS
-Xload rep rc1 rc0 vdd vss repload
+Xload rep rc2 rc1 rc0 vdd vss repload
 Xpad pad vss pad
 
 * LONG NETS
