@@ -1,0 +1,465 @@
+import json
+import math
+from pathlib import Path
+
+import numpy as np
+
+NOISE_V_RMS = 0.5e-3  # at the slicer input, the specification's
+RJ_PS_RMS = 1.0  # random jitter of each sampling instant, the specification's
+WORD_BITS = 16
+ZCAL_TARGET_OHM = 50.0
+
+CODE_KEYS = ("zu", "zd", "mid", "rc", "eg", "ofs", "ofs_s", "trim_even", "trim_odd", "ph", "ckofs", "ckofs_s")
+CODE_BITS = {"zu": 5, "zd": 5, "mid": 1, "rc": 3, "eg": 5, "ofs": 6, "ofs_s": 1, "trim_even": 5, "trim_odd": 5,
+             "ph": 6, "ckofs": 6, "ckofs_s": 1}
+CURSOR_KEYS = ("ph", "ckofs", "ckofs_s", "eg", "rc", "mid")  # codes that move a lane's cursors
+
+SLOT = np.arange(WORD_BITS)
+PARITY = SLOT % 2  # 0 even slicer (q0), 1 odd slicer (q1)
+
+
+class ParamsError(ValueError):
+    """The characterisation output is missing, not JSON, or lacks or garbles a value."""
+
+
+# PARAMETERS
+
+SCALARS = ("ui_ps", "dt_ps", "vdd", "temp", "ofsdac_step_v", "trim_step_v", "mid_offset_v")
+SECTIONS = {
+    "far_gain": ("own_quiet", "own_sending"),
+    "clock": ("odd_minus_even_ps", "ckofs_skew_ps_per_code"),
+    "drift": ("delay_ps_per_v", "delay_ps_per_c", "hyb_offset_v_per_v", "hyb_offset_v_per_c",
+              "odd_minus_even_ps_per_v"),
+    "sigma": ("hyb_v", "slicer_v", "clock_skew_ps"),
+}
+
+
+def finite_array(value, name, dimensions=1, least=2):
+    try:
+        array = np.asarray(value, dtype=float)
+    except (TypeError, ValueError):
+        raise ParamsError(f"{name} is not an array of numbers") from None
+    if array.ndim != dimensions or array.shape[-1] < least:
+        raise ParamsError(f"{name} must be a {dimensions}-D array of at least {least} samples, not shape {array.shape}")
+    if not np.all(np.isfinite(array)):
+        raise ParamsError(f"{name} holds a value that is not finite")
+    return array
+
+
+def finite_number(value, name):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ParamsError(f"{name} must be a finite number, not {value!r}")
+    return float(value)
+
+
+def check_params(params):
+    """Raise ParamsError unless params holds every value the model reads, well formed."""
+    if not isinstance(params, dict):
+        raise ParamsError("the characterisation output is not a JSON object")
+    for key in SCALARS:
+        if key not in params:
+            raise ParamsError(f"characterisation output lacks {key}")
+        finite_number(params[key], key)
+    if params["ui_ps"] <= 0 or params["dt_ps"] <= 0:
+        raise ParamsError("ui_ps and dt_ps must be positive")
+    for section, keys in SECTIONS.items():
+        if not isinstance(params.get(section), dict):
+            raise ParamsError(f"characterisation output lacks {section}")
+        for key in keys:
+            if key not in params[section]:
+                raise ParamsError(f"characterisation output lacks {section}.{key}")
+            finite_number(params[section][key], f"{section}.{key}")
+    for key in ("hyb_v", "slicer_v", "clock_skew_ps"):
+        if params["sigma"][key] < 0:
+            raise ParamsError(f"sigma.{key} is negative")
+
+    far = params.get("far_pulse")
+    if not isinstance(far, dict):
+        raise ParamsError("characterisation output lacks far_pulse")
+    for key in ("own_quiet", "own_sending"):
+        finite_array(far.get(key), f"far_pulse.{key}")
+
+    echo = params.get("echo_pulse")
+    if not isinstance(echo, dict):
+        raise ParamsError("characterisation output lacks echo_pulse")
+    eg = finite_array(echo.get("eg"), "echo_pulse.eg", least=1)
+    rc = finite_array(echo.get("rc"), "echo_pulse.rc", least=1)
+    pulse = finite_array(echo.get("pulse"), "echo_pulse.pulse", dimensions=3)
+    if pulse.shape[:2] != (eg.size, rc.size):
+        raise ParamsError(f"echo_pulse.pulse is {pulse.shape[0]} x {pulse.shape[1]}, not eg x rc = {eg.size} x {rc.size}")
+    for name, codes in (("eg", eg), ("rc", rc)):
+        if np.any(np.diff(codes) <= 0):
+            raise ParamsError(f"echo_pulse.{name} codes must increase")
+
+    ph = finite_array(params["clock"].get("ph"), "clock.ph")
+    delay = finite_array(params["clock"].get("delay_ps"), "clock.delay_ps")
+    if ph.size != delay.size or np.any(np.diff(ph) <= 0):
+        raise ParamsError("clock.ph must increase and match clock.delay_ps in length")
+
+    zcal = params.get("zcal")
+    if not isinstance(zcal, dict):
+        raise ParamsError("characterisation output lacks zcal")
+    code = finite_array(zcal.get("code"), "zcal.code")
+    for key in ("z_up_ohm", "z_down_ohm"):
+        values = finite_array(zcal.get(key), f"zcal.{key}")
+        if values.size != code.size or np.any(values <= 0):
+            raise ParamsError(f"zcal.{key} must be positive and match zcal.code in length")
+    if np.any(np.diff(code) <= 0):
+        raise ParamsError("zcal.code must increase")
+    return params
+
+
+def read_params(path):
+    """The characterisation JSON of one corner, checked."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise ParamsError(f"cannot read the characterisation output {path}: {error}") from error
+    try:
+        params = json.loads(text)
+    except json.JSONDecodeError as error:
+        raise ParamsError(f"{path} is not valid JSON: {error}") from error
+    try:
+        return check_params(params)
+    except ParamsError as error:
+        raise ParamsError(f"{path}: {error}") from None
+
+
+# PULSES AND CODES
+
+def interpolate(x, points, values):
+    """Piecewise-linear through (points, values), extended linearly past both ends."""
+    x = np.asarray(x, dtype=float)
+    points, values = np.asarray(points, float), np.asarray(values, float)
+    if points.size == 1:
+        return np.full(x.shape, values[0])
+    inside = np.interp(x, points, values)
+    below = values[0] + (x - points[0]) * (values[1] - values[0]) / (points[1] - points[0])
+    above = values[-1] + (x - points[-1]) * (values[-1] - values[-2]) / (points[-1] - points[-2])
+    return np.where(x < points[0], below, np.where(x > points[-1], above, inside))
+
+
+def interpolation_weights(x, points):
+    """Weights on each point that interpolate (or extend) linearly to the scalar x."""
+    points = np.asarray(points, float)
+    weights = np.zeros(points.size)
+    if points.size == 1:
+        weights[0] = 1.0
+        return weights
+    right = int(np.clip(np.searchsorted(points, x), 1, points.size - 1))
+    fraction = (x - points[right - 1]) / (points[right] - points[right - 1])
+    weights[right - 1], weights[right] = 1 - fraction, fraction
+    return weights
+
+
+def pulse_at(pulse, dt_ps, t_ps):
+    """A pulse sampled every dt_ps from t = 0, linearly between samples, zero outside its record."""
+    t_ps = np.asarray(t_ps, dtype=float)
+    grid = np.arange(len(pulse)) * dt_ps
+    return np.interp(t_ps, grid, pulse, left=0.0, right=0.0)
+
+
+def pulse_slope_at(pulse, dt_ps, t_ps):
+    """d pulse / dt in V/ps, by central differences, zero outside the record."""
+    return pulse_at(np.gradient(np.asarray(pulse, float), dt_ps), dt_ps, t_ps)
+
+
+def far_pulse(params, own_sending):
+    return np.asarray(params["far_pulse"]["own_sending" if own_sending else "own_quiet"], dtype=float)
+
+
+def echo_pulse(params, eg, rc, table=None):
+    """The echo pulse at (eg, rc), linear in each code between the characterised ones. table: the echo pulses
+    as one array, when the caller holds them so."""
+    echo = params["echo_pulse"]
+    table = np.asarray(echo["pulse"], dtype=float) if table is None else table
+    return np.einsum("e,r,ers->s", interpolation_weights(eg, echo["eg"]), interpolation_weights(rc, echo["rc"]), table)
+
+
+def signed(magnitude, sign):
+    """A magnitude code with its sign bit: sign 0 keeps the characterised direction, 1 reverses it."""
+    return np.asarray(magnitude) * (1 - 2 * np.asarray(sign))
+
+
+def trim_code(field):
+    """The 5-bit trim field as a signed code: bits 3..0 the magnitude, bit 4 the sign."""
+    field = np.asarray(field)
+    return signed(field & 15, (field >> 4) & 1)
+
+
+def clock_delay_ps(params, ph):
+    """Far clock source edge to the even slicer's clock edge, interpolated in ph."""
+    return interpolate(ph, params["clock"]["ph"], params["clock"]["delay_ps"])
+
+
+def odd_skew_ps(params, ckofs, ckofs_s):
+    """Odd slicer's edge minus (even slicer's edge + 1 UI), before mismatch and drift."""
+    clock = params["clock"]
+    return clock["odd_minus_even_ps"] + signed(ckofs, ckofs_s) * clock["ckofs_skew_ps_per_code"]
+
+
+def ofsdac_shift_v(params, ofs, ofs_s):
+    """Slicer-input shift of the offset DAC."""
+    return signed(ofs, ofs_s) * params["ofsdac_step_v"]
+
+
+def trim_shift_v(params, field):
+    """Threshold shift of a slicer's trim."""
+    return trim_code(field) * params["trim_step_v"]
+
+
+CODE_LIMITS = np.array([1 << CODE_BITS[key] for key in CODE_KEYS])[:, None]
+
+
+def code_matrix(codes, lanes):
+    """The code dict as an int64 array (key, lane); each key present and inside its field."""
+    missing = [key for key in CODE_KEYS if key not in codes]
+    if missing:
+        raise KeyError(f"codes lack {', '.join(missing)}")
+    try:
+        matrix = np.array([codes[key] for key in CODE_KEYS], dtype=np.int64)
+        if matrix.shape != (len(CODE_KEYS), lanes):
+            raise ValueError
+    except ValueError:
+        matrix = np.array([np.broadcast_to(np.asarray(codes[key], dtype=np.int64), (lanes,)) for key in CODE_KEYS])
+    if np.any(matrix < 0) or np.any(matrix >= CODE_LIMITS):
+        bad = [key for key, row, limit in zip(CODE_KEYS, matrix, CODE_LIMITS[:, 0]) if np.any((row < 0) | (row >= limit))]
+        raise ValueError(f"codes outside their fields: {', '.join(bad)}")
+    return matrix
+
+
+def check_codes(codes, lanes):
+    """The code dict as int64 arrays of one value a lane."""
+    return dict(zip(CODE_KEYS, code_matrix(codes, lanes)))
+
+
+def word_bits(words, lanes):
+    """uint16 words as bits, bit 0 first in time: shape (lanes, 16)."""
+    words = np.ascontiguousarray(np.broadcast_to(np.asarray(words, dtype="<u2"), (lanes,)))
+    return np.unpackbits(words.view(np.uint8).reshape(lanes, 2), axis=1, bitorder="little")
+
+
+def word_of(bits):
+    packed = np.packbits(np.asarray(bits, dtype=np.uint8), axis=-1, bitorder="little")
+    return packed.view("<u2")[..., 0]
+
+
+def superpose(pulse, dt_ps, ui_ps, symbols, times_ps, launch_ps=0.0):
+    """sum_m symbols[m] pulse(t - launch - m UI) at each time, over the bits whose pulse reaches it."""
+    symbols = np.asarray(symbols, dtype=float)
+    times_ps = np.asarray(times_ps, dtype=float)
+    if symbols.size == 0:
+        return np.zeros(times_ps.shape)
+    reach = math.ceil(len(pulse) * dt_ps / ui_ps) + 1
+    bits = np.floor((times_ps[..., None] - launch_ps) / ui_ps).astype(np.int64) - np.arange(reach)
+    inside = (bits >= 0) & (bits < symbols.size)
+    values = pulse_at(pulse, dt_ps, times_ps[..., None] - launch_ps - bits * ui_ps)
+    return np.sum(np.where(inside, symbols[np.clip(bits, 0, symbols.size - 1)] * values, 0.0), axis=-1)
+
+
+def slicer_input(params, codes, far_bits, own_bits, own_to_far_ps, times_ps, far_quiet=False):
+    """Noiseless slicer input (V) of an unseeded lane at the given times (ps from the far source's bit 0 edge).
+
+    far_bits and own_bits are bit sequences from bit 0; each bit k is launched at k UI (own: plus own_to_far_ps).
+    Offsets are left out: the caller adds the lane's.
+    """
+    ui, dt = params["ui_ps"], params["dt_ps"]
+    own_sending = not int(codes["mid"])
+    far_symbols = np.zeros(0) if far_quiet else np.asarray(far_bits, float) - 0.5
+    own_symbols = np.asarray(own_bits, float) - 0.5 if own_sending else np.zeros(0)
+    far = far_pulse(params, own_sending)
+    echo = echo_pulse(params, codes["eg"], codes["rc"])
+    return (superpose(far, dt, ui, far_symbols, times_ps)
+            + superpose(echo, dt, ui, own_symbols, times_ps, own_to_far_ps))
+
+
+# LANE BANK
+# Slicer input at sample s of a lane, taken at T_s = s UI + D + [s odd] S + j_s:
+#   v_s = sum_m (far_m - 1/2) p_far(T_s - m UI) + sum_m (own_m - 1/2) p_echo(T_s - m UI - own_to_far)
+#         + mid_offset + hyb + ofsdac(ofs) + drift_offset + n_s
+#   decision_s = v_s > slicer_p + trim_p(trim)
+# with D = delay(ph) + drift_delay, S = odd_minus_even + clock_skew + ckofs step x ckofs + drift_skew,
+# n_s and j_s Gaussian. A quiet end's bits are 0 (its symbol is mid). The first-order term j_s v'(T_s) stands
+# for the jitter, so one set of cursors serves every draw.
+
+class LaneBank:
+    def __init__(self, params, lanes, seeds, own_to_far_ps, delay_bits, rng_seed,
+                 noise_v_rms=NOISE_V_RMS, rj_ps_rms=RJ_PS_RMS):
+        self.params = check_params(params)
+        self.lanes = int(lanes)
+        if self.lanes < 1:
+            raise ValueError("a lane bank needs at least one lane")
+        self.seeds = list(seeds) if seeds is not None else [None] * self.lanes
+        self.own_to_far_ps = np.broadcast_to(np.asarray(own_to_far_ps, float), (self.lanes,)).copy()
+        self.delay_bits = np.broadcast_to(np.asarray(delay_bits, np.int64), (self.lanes,)).copy()
+        if len(self.seeds) != self.lanes:
+            raise ValueError(f"{len(self.seeds)} seeds for {self.lanes} lanes")
+        if np.any(self.delay_bits < 0) or np.any(self.delay_bits % 2):
+            # The word keeps q0 in its even bits, so the bit stream can only move by slicer pairs.
+            raise ValueError(f"delay_bits must be even and not negative: {self.delay_bits}")
+        self.noise_v_rms, self.rj_ps_rms = float(noise_v_rms), float(rj_ps_rms)
+        self.rng = np.random.default_rng(rng_seed)
+        self.ui, self.dt = params["ui_ps"], params["dt_ps"]
+        self.vdd, self.temp = params["vdd"], params["temp"]
+
+        # mismatch draws, in this order: hyb, even slicer, odd slicer, clock skew
+        sigma = params["sigma"]
+        self.draws = np.zeros((self.lanes, 4))
+        for lane, seed in enumerate(self.seeds):
+            if seed is not None:
+                scale = [sigma["hyb_v"], sigma["slicer_v"], sigma["slicer_v"], sigma["clock_skew_ps"]]
+                self.draws[lane] = np.random.default_rng(seed).normal(0.0, 1.0, 4) * scale
+
+        # cursor span: up to ahead bits after the sample's own slot and behind bits before it
+        self.far_pulses = {sending: far_pulse(params, sending) for sending in (False, True)}
+        self.echo_table = np.asarray(params["echo_pulse"]["pulse"], dtype=float)
+        record_ps = self.dt * max(len(self.far_pulses[True]), len(self.far_pulses[False]), self.echo_table.shape[-1])
+        earliest, latest = self.instant_range()
+        ahead_ps = np.maximum(latest, latest - self.own_to_far_ps)
+        behind_ps = record_ps - np.minimum(earliest, earliest - self.own_to_far_ps)
+        self.ahead = 2 * np.ceil(np.maximum(ahead_ps, 0.0) / self.ui / 2).astype(np.int64) + 2
+        self.behind = int(math.ceil(max(behind_ps.max(), 0.0) / self.ui)) + 1
+        self.k = np.arange(-self.ahead.max(), self.behind)
+
+        # bit history, newest last; a lane's word of this cycle comes out ahead + delay_bits bits late
+        self.latency = self.ahead + self.delay_bits
+        self.history_bits = WORD_BITS * math.ceil((self.latency.max() + self.behind + WORD_BITS) / WORD_BITS) + WORD_BITS
+        self.history = np.zeros((self.lanes, 2, self.history_bits))  # far, own
+        self.position = self.history_bits - WORD_BITS + SLOT[None, :, None] - self.latency[:, None, None] - self.k
+        self.reach = self.k[None, :] >= -self.ahead[:, None]  # lane, k: bits that can be known in time
+
+        # Each slot's cursors laid over the history, so that one product gives the word's inputs and slopes.
+        self.response = np.zeros((self.lanes, 2, self.history_bits, 2, WORD_BITS))  # lane, far|own, bit, value|slope, slot
+        self.cursor_codes = np.full((self.lanes, len(CURSOR_KEYS)), -1, dtype=np.int64)
+        self.code_cache = self.last_codes = None
+
+    def instant_range(self):
+        """Earliest and latest sampling instant against its slot (ps), over every code, mismatch and condition."""
+        params, drift = self.params, self.params["drift"]
+        delays = clock_delay_ps(params, np.arange(64))
+        skews = odd_skew_ps(params, 63, np.array([0, 1]))
+        # room for 10 % of supply and 150 C of drift, 6 sigma of skew, 8 sigma of jitter and a UI besides
+        spread = (abs(drift["delay_ps_per_v"]) * 0.1 * params["vdd"] + abs(drift["delay_ps_per_c"]) * 150
+                  + abs(drift["odd_minus_even_ps_per_v"]) * 0.1 * params["vdd"]
+                  + 6 * params["sigma"]["clock_skew_ps"] + 8 * self.rj_ps_rms + self.ui)
+        earliest = min(delays.min(), delays.min() + skews.min()) - spread
+        latest = max(delays.max(), delays.max() + skews.max()) + spread
+        return earliest, latest
+
+    def set_condition(self, vdd, temp):
+        self.vdd, self.temp = float(vdd), float(temp)
+        self.cursor_codes[:] = -1
+        self.code_cache = None
+
+    def sampling_instants(self, codes):
+        """Even slicer's instant D against its slot and the odd slicer's skew S (ps), per lane."""
+        drift = self.params["drift"]
+        supply, heat = self.vdd - self.params["vdd"], self.temp - self.params["temp"]
+        delay = clock_delay_ps(self.params, codes["ph"]) + drift["delay_ps_per_v"] * supply + drift["delay_ps_per_c"] * heat
+        skew = (odd_skew_ps(self.params, codes["ckofs"], codes["ckofs_s"]) + self.draws[:, 3]
+                + drift["odd_minus_even_ps_per_v"] * supply)
+        return delay, skew
+
+    def input_offset_v(self, codes):
+        """What adds to the slicer input besides the pulses and noise, per lane."""
+        drift = self.params["drift"]
+        supply, heat = self.vdd - self.params["vdd"], self.temp - self.params["temp"]
+        return (self.params["mid_offset_v"] + self.draws[:, 0] + ofsdac_shift_v(self.params, codes["ofs"], codes["ofs_s"])
+                + drift["hyb_offset_v_per_v"] * supply + drift["hyb_offset_v_per_c"] * heat)
+
+    def thresholds_v(self, codes):
+        """Each slicer's threshold, shape (lanes, 2): even, odd."""
+        return np.stack([self.draws[:, 1] + trim_shift_v(self.params, codes["trim_even"]),
+                         self.draws[:, 2] + trim_shift_v(self.params, codes["trim_odd"])], axis=1)
+
+    def update_cursors(self, codes):
+        key = np.stack([codes[name] for name in CURSOR_KEYS], axis=1)
+        changed = np.nonzero(np.any(key != self.cursor_codes, axis=1))[0]
+        if changed.size == 0:
+            return
+        delay, skew = self.sampling_instants(codes)
+        for lane in changed:
+            far = self.far_pulses[not codes["mid"][lane]]
+            echo = echo_pulse(self.params, codes["eg"][lane], codes["rc"][lane], self.echo_table)
+            far_slope, echo_slope = np.gradient(far, self.dt), np.gradient(echo, self.dt)
+            k = self.k[self.reach[lane]]
+            cursors = []
+            for parity in (0, 1):
+                t = k * self.ui + delay[lane] + parity * skew[lane]
+                t_own = t - self.own_to_far_ps[lane]
+                cursors.append([[pulse_at(far, self.dt, t), pulse_at(far_slope, self.dt, t)],
+                                [pulse_at(echo, self.dt, t_own), pulse_at(echo_slope, self.dt, t_own)]])
+            cursors = np.array(cursors)[PARITY]  # slot, far|own, value|slope, k
+            bits = self.position[lane][:, self.reach[lane]]
+            self.response[lane] = 0.0
+            for source in (0, 1):
+                for kind in (0, 1):
+                    self.response[lane, source, bits, kind, SLOT[:, None]] = cursors[:, source, kind]
+        self.cursor_codes[changed] = key[changed]
+
+    def receive(self, codes, own_words, far_words, far_mid):
+        matrix = code_matrix(codes, self.lanes)
+        if self.code_cache is None or not np.array_equal(matrix, self.code_cache):
+            codes = dict(zip(CODE_KEYS, matrix))
+            self.update_cursors(codes)
+            self.offset_cache = self.input_offset_v(codes)[:, None]
+            self.threshold_cache = self.thresholds_v(codes)[:, PARITY]
+            self.code_cache, self.last_codes = matrix, codes
+        codes = self.last_codes
+
+        # bits of this cycle into the history; a quiet end sends mid
+        own = (word_bits(own_words, self.lanes) - 0.5) * (1 - codes["mid"])[:, None]
+        far = (word_bits(far_words, self.lanes) - 0.5) * (1 - np.broadcast_to(np.asarray(far_mid, int), (self.lanes,)))[:, None]
+        self.history[:, :, :-WORD_BITS] = self.history[:, :, WORD_BITS:]
+        self.history[:, 0, -WORD_BITS:] = far
+        self.history[:, 1, -WORD_BITS:] = own
+
+        # slicer input at each of the word's sixteen instants
+        product = self.history.reshape(self.lanes, 1, -1) @ self.response.reshape(self.lanes, -1, 2 * WORD_BITS)
+        value, slope = product[:, 0, :WORD_BITS], product[:, 0, WORD_BITS:]
+        noise, jitter = self.rng.standard_normal((2, self.lanes, WORD_BITS))
+        decisions = value + self.rj_ps_rms * jitter * slope + self.noise_v_rms * noise + self.offset_cache > self.threshold_cache
+        return word_of(decisions)
+
+    def offsets(self, lane):
+        """The lane's mismatch draws, and the slicer-referred offset of each slicer at the last codes."""
+        result = {"hyb_v": self.draws[lane, 0], "slicer_even_v": self.draws[lane, 1],
+                  "slicer_odd_v": self.draws[lane, 2], "clock_skew_ps": self.draws[lane, 3],
+                  "mid_offset_v": self.params["mid_offset_v"]}
+        if self.last_codes is not None:
+            shift = self.input_offset_v(self.last_codes)[lane]
+            thresholds = self.thresholds_v(self.last_codes)[lane]
+            result["even_v"], result["odd_v"] = float(shift - thresholds[0]), float(shift - thresholds[1])
+        return {key: float(value) for key, value in result.items()}
+
+
+# ZCAL COMPARATOR
+# Each leg makes a divider against its target at vdd/2: node = vdd Z_target / (Z_target + Z_leg), so a leg
+# weaker than its target pulls the node under vdd/2. The comparator adds its own offset; chop swaps its inputs.
+
+class ZcalModel:
+    def __init__(self, params, seed):
+        self.params = check_params(params)
+        zcal = params["zcal"]
+        self.codes = np.asarray(zcal["code"], float)
+        self.conductance = {"up": 1 / np.asarray(zcal["z_up_ohm"], float), "down": 1 / np.asarray(zcal["z_down_ohm"], float)}
+        # The comparator is a slicer, so its offset takes the slicer's sigma.
+        self.offset_v = 0.0 if seed is None else float(np.random.default_rng(seed).normal(0.0, params["sigma"]["slicer_v"]))
+
+    def impedance(self, leg, code):
+        """Leg impedance in ohm; conductance is linear in the number of units on."""
+        return 1 / float(interpolate(code, self.codes, self.conductance[leg]))
+
+    def compare(self, leg, code, chop, up_code=None):
+        """1 when the leg is weaker than its target (chop 0); chop 1 swaps the comparator inputs.
+
+        The pull-up's target is the 50 ohm reference; the pull-down's is the pull-up at up_code when given,
+        else 50 ohm.
+        """
+        if leg not in self.conductance:
+            raise ValueError(f"leg must be 'up' or 'down', not {leg!r}")
+        target = ZCAL_TARGET_OHM if leg == "up" or up_code is None else self.impedance("up", up_code)
+        vdd = self.params["vdd"]
+        weakness = vdd / 2 - vdd * target / (target + self.impedance(leg, code))
+        return int((-weakness if chop else weakness) + self.offset_v > 0)
