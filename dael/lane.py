@@ -1,9 +1,11 @@
 """The transistor lane: both ends send PRBS7 through the package; received bits are checked against the far end's."""
 
 import argparse
+import json
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 import tomllib
@@ -53,10 +55,17 @@ def corner_settings(name):
     raise LaneError(f"no corner {name} in signoff/dael.limits.toml")
 
 
-def codes_for(corner, path=None):
-    path = Path(path or ROOT / "codes" / f"{corner}.toml")
+def codes_from(path):
+    """Codes from a file: the training's JSON (lane 0) or a TOML table of fields."""
+    path = Path(path)
     if not path.exists():
-        raise LaneError(f"no codes for corner {corner}: {path} is missing")
+        raise LaneError(f"the codes file {path} is missing")
+    if path.suffix == ".json":
+        from . import stateye
+        try:
+            return stateye.read_codes(path)
+        except stateye.EyeError as error:
+            raise LaneError(str(error)) from None
     return tomllib.loads(path.read_text())
 
 
@@ -196,7 +205,7 @@ def deck_text(header, netlist, package, lane_files, ports, codes, stop, waves):
     lines = ["* dael lane\n", f".include {header}\n", f".include {netlist}\n",
              f".include {ROOT / 'spice/wire.spice'}\n", f".include {package}\n"]
     lines += [f".include {path}\n" for path in lane_files]
-    lines.append("* The operating point fails at ff in the mux latch without KLU and a shunt; 1 Gohm loads each node by 1 nA/V.\n.option klu rshunt=1e9\n")
+    lines.append(f".include {ROOT / 'spice/options.spice'}\n")
     lines.append("* SUPPLIES: the lane's own, and the bench's\nvdd vdd 0 {vdd}\nvbench vbench 0 {vdd}\n")
     lines.append("xlane " + " ".join(nodes) + " lane\n")
     lines.append("* PACKAGE\nxpackage aggressor_a pad aggressor_b ckpad far_a far_v far_b far_ck package\n")
@@ -304,6 +313,40 @@ def plot_eye(data, result, path, title):
     plt.close(figure)
 
 
+# TRAINING
+# The lane runs on the codes that the logic finds on the model of its own corner: characterise the blocks,
+# train one unseeded lane, find the model's worst own-to-far phase over one UI, and train again there.
+
+def trained(corner, folder):
+    """(params, codes, own_to_far_ps) for the corner, from its characterisation and training."""
+    from . import model_bench, pulses, stateye
+    try:
+        params = model_bench.characterise(corner, folder)
+        codes = model_bench.train_unseeded(params, 0.0)
+        instants, thresholds = stateye.lane_setting(params, codes)
+        _, worst = stateye.sweep(pulses.build(params, codes), instants, thresholds)
+        phase = float(worst.own_to_far_ps) % params["ui_ps"]
+        codes = model_bench.train_unseeded(params, phase)
+    except stateye.EyeError as error:
+        raise LaneError(str(error)) from None
+    (folder / "codes.json").write_text(json.dumps({"state": "READY", "codes": [codes], "own_to_far_ps": phase}, indent=1))
+    return params, codes, phase
+
+
+def against_model(params, codes, result, own_bits, far_bits, aggressors, own_to_far_ps):
+    from . import compare
+    try:
+        return compare.compare(params, codes, own_bits, far_bits, own_to_far_ps, 1e12 * result["times"],
+                               result["eye_height"], 1e12 * result["eye_centre"], aggressors)
+    except compare.CompareError as error:
+        raise LaneError(f"the model can't be set against the deck: {error}") from None
+
+
+def cpu_seconds():
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
 # MAIN
 
 DEFAULT_LANE = ["spice/tx.spice", "spice/rx.spice", "spice/ckrx.spice", "spice/lane.spice"]
@@ -314,9 +357,10 @@ def main(argv=None):
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--bits", type=int, default=BITS)
     parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--codes")
+    parser.add_argument("--codes", help="run on these codes (training JSON or TOML fields) instead of training them")
     parser.add_argument("--lane", nargs="+", default=DEFAULT_LANE, help="SPICE files that define the subcircuit lane")
-    parser.add_argument("--own-skew-ps", type=float, default=0.0, help="own clock and data delay against the far end's")
+    parser.add_argument("--own-skew-ps", type=float, help="own clock and data delay against the far end's "
+                        "(default: the model's worst phase when training, else 0)")
     parser.add_argument("--package", default="build/channel/package.spice", help="the channel's ngspice subcircuit")
     parser.add_argument("--quiet", nargs="*", default=[], choices=["own", "far", "neighbours"],
                         help="hold these sources quiet, to see one impairment at a time")
@@ -325,6 +369,8 @@ def main(argv=None):
 
     try:
         corner = corner_settings(arguments.corner)
+        if arguments.bits < 2:
+            raise LaneError("--bits must be at least 2")
         folder = Path(arguments.out or ROOT / "build/lane" / arguments.corner).resolve()
         folder.mkdir(parents=True, exist_ok=True)
         if os.environ.get("SIGNOFF_HEADER"):
@@ -336,9 +382,15 @@ def main(argv=None):
         vdd = float(os.environ.get("SIGNOFF_VDD", corner["vdd"]))
         lane_files = [ROOT / name for name in arguments.lane]
         ports = subckt_ports("".join(path.read_text() for path in lane_files), "lane")
-        codes = codes_for(arguments.corner, arguments.codes)
+        params = None
+        if arguments.codes:
+            codes, own_skew = codes_from(arguments.codes), arguments.own_skew_ps or 0.0
+        else:
+            params, codes, own_skew = trained(arguments.corner, folder)
+            if arguments.own_skew_ps is not None:
+                own_skew = arguments.own_skew_ps
         if "own" in arguments.quiet:
-            codes = codes | codes.get("quiet", {})
+            codes = codes | codes.get("quiet", {"mid": 1})
         codes.pop("quiet", None)
 
         stop = SETTLE + (arguments.bits + 4) * UI + DECISION_DELAY + 2 * UI
@@ -347,9 +399,12 @@ def main(argv=None):
         own_bits = prbs.prbs7(prbs.SEEDS["own_data"], count)
         aggressors = {side: (prbs.prbs7(prbs.SEEDS[f"near_aggressor_{side}"], count), prbs.prbs7(prbs.SEEDS[f"far_aggressor_{side}"], count))
                       for side in ("a", "b")}
-        waves = sources(own_bits, far_bits, aggressors, arguments.own_skew_ps * 1e-12, arguments.quiet)
+        waves = sources(own_bits, far_bits, aggressors, own_skew * 1e-12, arguments.quiet)
         data = simulate(folder, deck_text(header, netlist, ROOT / arguments.package, lane_files, ports, codes, stop, waves))
         result = measure(data, None if "far" in arguments.quiet else far_bits, vdd, arguments.bits)
+        model = None
+        if params is not None and "closure" not in result and not arguments.quiet:
+            model = against_model(params, codes, result, own_bits, far_bits, aggressors, own_skew)
     except (LaneError, eye.MeasureError, OSError) as error:
         print(f"lane failed: {error}", file=sys.stderr)
         return 1
@@ -358,15 +413,23 @@ def main(argv=None):
         print(f"bits = {result['bits']}")
         print(f"closure_mv = {1e3 * result['closure']:.2f}")
         print(f"energy_pj_per_bit = {1e12 * result['energy']:.4f}")
+        print(f"cpu_s = {cpu_seconds():.1f}")
         return 0
     print(f"errors = {result['errors']}")
     print(f"bits = {result['bits']}")
     print(f"eye_height_mv = {1e3 * result['eye_height']:.2f}")
     print(f"eye_width_ui = {result['eye_width']:.3f}")
     print(f"energy_pj_per_bit = {1e12 * result['energy']:.4f}")
-    print(f"own_skew_ps = {arguments.own_skew_ps:.2f}")
+    print(f"own_skew_ps = {own_skew:.2f}")
     if math.isfinite(result["eye_centre"]):
         print(f"eye_centre_ps = {1e12 * result['eye_centre']:.2f}")
+    if model is not None:
+        for name in ("model_eye_height_mv", "model_error_pct", "model_timing_error_ps"):
+            print(f"{name} = {model[name]:.2f}")
+    for field in ("zu", "zd", "rc", "eg", "ph"):
+        if field in codes:
+            print(f"code_{field} = {int(codes[field])}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
     if arguments.plot:
         plot_eye(data, result, arguments.plot, f"{arguments.corner}: {result['bits']} bits, {result['errors']} errors")
     return 0
