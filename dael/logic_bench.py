@@ -1,0 +1,421 @@
+import argparse
+import copy
+import os
+import resource
+import subprocess
+import sys
+import traceback
+from pathlib import Path
+
+import numpy as np
+
+from . import train
+
+ROOT = train.ROOT
+LANES = 16
+CORNER = "tt"
+SEED = 20
+COLD = (0.735, 0.0)    # supply and temperature at training for the drift case
+HOT = (0.665, 105.0)
+HYB_FULL_SCALE_V = 0.140   # ofsdac full scale at the hyb output, design value
+STEPS = {"zcal": 0x01, "coarse": 0x02, "echo": 0x04, "fine": 0x08, "phase": 0x10, "check": 0x20, "window": 0x40}
+ENDS = {"rc": (0, 7), "eg": (0, 31)}
+
+
+class BenchError(Exception):
+    """The bench could not run its characterisation."""
+
+
+class Case:
+    """One case of the bench: its checks, each counted, and whether it ran."""
+
+    def __init__(self, name):
+        self.name, self.checks, self.error = name, [], None
+
+    def check(self, what, passed):
+        self.checks.append((what, bool(passed)))
+        return bool(passed)
+
+    @property
+    def failures(self):
+        return 1 if self.error else sum(1 for _, passed in self.checks if not passed)
+
+    def report(self):
+        if self.error:
+            return [f"case {self.name}: could not run: {self.error}"]
+        lines = [f"case {self.name}: {'pass' if self.failures == 0 else 'FAIL'} ({len(self.checks)} checks)"]
+        lines += [f"    failed: {what}" for what, passed in self.checks if not passed]
+        return lines
+
+
+# SCENARIO PIECES
+
+def random_lanes(rng, lanes=LANES):
+    """A word phase and latency for each lane (even bits: the word keeps q0 in its even bits) and an
+    own-to-far phase within one UI."""
+    delay = 2 * rng.integers(0, 8, lanes) + 16 * rng.integers(0, 2, lanes)
+    own_to_far = rng.uniform(-31.25, 31.25, lanes)
+    return [int(d) for d in delay], [float(x) for x in own_to_far]
+
+
+def base(params, rng, case, **options):
+    delay, own_to_far = random_lanes(rng)
+    description = train.scenario(params, LANES, list(range(LANES)), own_to_far, delay, case, **options)
+    description["follower"]["delay_bits"] = random_lanes(rng)[0]
+    return description
+
+
+def with_offset(params, volts):
+    shifted = copy.deepcopy(params)
+    shifted["mid_offset_v"] = params["mid_offset_v"] + volts
+    return shifted
+
+
+def with_rc_shift(params, codes):
+    """The echo table relabelled so that rc's optimum moves up by codes."""
+    shifted = copy.deepcopy(params)
+    shifted["echo_pulse"]["rc"] = [float(rc) + codes for rc in params["echo_pulse"]["rc"]]
+    return shifted
+
+
+def rc_optimum(params):
+    """rc (to a tenth of a code) of least residual echo energy with eg free, from the characterised table,
+    interpolated as the lane model does."""
+    table = params["echo_pulse"]
+    pulses = np.asarray(table["pulse"], float)
+    eg_codes, rc_codes = np.asarray(table["eg"], float), np.asarray(table["rc"], float)
+    rc_grid = np.arange(0.0, 7.0001, 0.1)
+    eg_grid = np.arange(0.0, 31.0001, 0.5)
+
+    def weights(points, grid):
+        # linear between the characterised codes, extended past both ends, as lane_model.interpolate
+        matrix = np.zeros((grid.size, points.size))
+        if points.size == 1:
+            matrix[:, 0] = 1.0
+            return matrix
+        right = np.clip(np.searchsorted(points, grid), 1, points.size - 1)
+        fraction = (grid - points[right - 1]) / (points[right] - points[right - 1])
+        matrix[np.arange(grid.size), right - 1] = 1 - fraction
+        matrix[np.arange(grid.size), right] = fraction
+        return matrix
+
+    by_rc = np.einsum("br,ers->ebs", weights(rc_codes, rc_grid), pulses)
+    energy = np.einsum("ae,ebs->abs", weights(eg_codes, eg_grid), by_rc)
+    energy = np.sum(energy ** 2, axis=-1)
+    return float(rc_grid[np.unravel_index(np.argmin(energy), energy.shape)[1]])
+
+
+def hyb_to_slicer(params):
+    """Slicer-input volts for one volt at the hyb output, from the ofsdac's characterised full scale."""
+    full_scale = params.get("ofs_range_v", 63 * abs(params["ofsdac_step_v"]))
+    return abs(full_scale) / HYB_FULL_SCALE_V
+
+
+def signed(codes, key):
+    if key in ("ofs", "ckofs"):
+        return codes[key] * (1 - 2 * codes[key + "_s"])
+    if key.startswith("trim"):
+        return (codes[key] & 15) * (1 - 2 * ((codes[key] >> 4) & 1))
+    return codes[key]
+
+
+def at_end(codes):
+    """Keys whose code rests on an end of its range."""
+    ends = [key for key, (low, high) in ENDS.items() if codes[key] in (low, high)]
+    ends += [key for key in ("ofs", "ckofs") if codes[key] == 63]
+    ends += [key for key in ("trim_even", "trim_odd") if codes[key] & 15 == 15]
+    return ends
+
+
+# CHECKS SHARED BY THE CASES
+
+def check_ready(case, raw, who=("leader", "follower")):
+    for name in who:
+        case.check(f"{name} READY (is {raw[name]['state']}, cause {raw[name]['cause']})", raw[name]["state"] == "READY")
+
+
+def check_codes(case, raw):
+    for name in ("leader", "follower"):
+        ends = {lane: at_end(codes) for lane, codes in enumerate(raw[name]["codes"])}
+        ends = {lane: keys for lane, keys in ends.items() if keys}
+        case.check(f"{name}: no trained code at an end of its range {ends}", not ends)
+
+
+def check_offsets(case, raw, limit_v=12e-3):
+    for name in ("leader", "follower"):
+        worst = max(max(abs(o["even_v"]), abs(o["odd_v"])) for o in raw[name]["offsets"])
+        case.check(f"{name}: slicer-referred offset after trim {1e3 * worst:.1f} mV within {1e3 * limit_v:.0f} mV", worst <= limit_v)
+
+
+def check_user(case, raw, who=("leader", "follower"), least=100):
+    for name in who:
+        errors, words = sum(raw[name]["user_errors"]), raw[name]["user_words"]
+        case.check(f"{name}: user data {errors} bit errors in {words} words", errors == 0 and words >= least)
+
+
+def first_index(states, name, after=0):
+    for index, (cycle, state) in enumerate(states):
+        if index >= after and state == name:
+            return index
+    return None
+
+
+# CASES
+
+def run_bringup(params, workdir, rng):
+    """Same-cycle start, random lane phases, user data from READY on, then one-way modes and back."""
+    same, order, release, modes, phases = Case("bringup_same_cycle"), Case("offset_order_R5"), \
+        Case("release_together_S3"), Case("mode_change"), Case("random_phase_S1")
+    description = base(params, rng, "mode", name="bringup",
+                       modes=[{"leader": 1, "follower": 2}, {"leader": 0, "follower": 0}])
+    raw = train.run_scenario(description, workdir)
+
+    for name in ("leader", "follower"):
+        state = raw.get("initial", {}).get(name)
+        same.check(f"{name} READY after the same-cycle start ({state})", state == "READY")
+    check_codes(same, raw)
+    check_offsets(same, raw)
+
+    for name in ("leader", "follower"):
+        states = raw[name]["states"]
+        steps = [first_index(states, s) for s in ("COARSE", "LAG", "ECHOPH", "EG", "RC", "FINE", "TRIME", "TRIMO")]
+        order.check(f"{name}: coarse offset, lag, echo phase, eg, rc, fine offset, trims in order {steps}",
+                    None not in steps and steps == sorted(steps))
+        fine_end = first_index(states, "TRIME")
+        trims_end = first_index(states, "SERVE", fine_end or 0)
+        if fine_end is not None and trims_end is not None:
+            start, stop = states[fine_end][0], states[trims_end][0]
+            trace = [(cycle, codes) for cycle, codes in raw[name]["code_trace"] if start <= cycle < stop]
+            # ofs (key 2, 3) must not move while the trims are trained; trims start at mid
+            frozen = len({(tuple(c[2] for c in codes), tuple(c[3] for c in codes)) for _, codes in trace}) <= 1
+            order.check(f"{name}: ofsdac frozen while each slicer trim is trained", frozen)
+            fine_start = states[first_index(states, "FINE")][0]
+            at_fine = [codes for cycle, codes in raw[name]["code_trace"] if fine_start <= cycle < start]
+            mid_trims = bool(at_fine) and all(c[4] == 0 and c[5] == 0 for c in at_fine[-1])
+            order.check(f"{name}: slicer trims at mid when the fine ofsdac is frozen", mid_trims)
+        else:
+            order.check(f"{name}: trims and the first barrier reached", False)
+
+    for name, partner in (("leader", "follower"), ("follower", "leader")):
+        release.check(f"{name}: partner had passed its PRBS check when READY rose (partner {raw[name]['partner_at_ready']})",
+                      raw[name]["partner_at_ready"] in ("PASS", "READY"))
+    release.check("no end failed after READY with user data sent from its first cycle",
+                  all("FAIL" not in [s for _, s in raw[name]["states"]] for name in ("leader", "follower")))
+
+    expected = [{"leader": 0, "follower": STEPS["phase"] | STEPS["check"]},
+                {"leader": STEPS["phase"] | STEPS["check"], "follower": STEPS["phase"] | STEPS["check"]}]
+    for phase, steps in zip(raw.get("phases", []), expected):
+        label = f"leader mode {phase['modes']['leader']}, follower mode {phase['modes']['follower']}"
+        modes.check(f"{label}: both READY ({phase['leader']['state']}, {phase['follower']['state']})", phase["ready"])
+        for name in ("leader", "follower"):
+            modes.check(f"{label}: {name} re-ran steps {phase[name]['steps']:#x}, expected {steps[name]:#x}",
+                        phase[name]["steps"] == steps[name])
+        receivers = [name for name in ("leader", "follower") if phase["modes"][name] != 1]
+        for name in receivers:
+            modes.check(f"{label}: {name} user data {phase[name]['user_errors']} errors in {phase[name]['user_words']} words",
+                        phase[name]["user_errors"] == 0 and phase[name]["user_words"] >= 100)
+        quiet = [name for name in ("leader", "follower") if phase["modes"][name] == 2]
+        for name in quiet:
+            modes.check(f"{label}: {name} holds mid on every lane", all(phase[name]["mid"]))
+    modes.check("two mode changes ran", len(raw.get("phases", [])) == 2)
+
+    phases.check("every lane of both ends trained with its own word phase and latency",
+                 raw["leader"]["state"] in ("READY",) and raw["follower"]["state"] in ("READY",))
+    check_user(phases, raw)
+    return [same, order, release, modes, phases], raw
+
+
+def run_skew_drift(params, workdir, rng):
+    skewed, follow, off = Case("bringup_skewed_start"), Case("drift_recentred_D1"), Case("drift_without_recentring_D1")
+    description = base(params, rng, "drift", name="drift", skew=1500, first="follower",
+                       interval=8, steps=8, step_cycles=768,
+                       ramps=[{"recentre": True, "from": COLD, "to": HOT}, {"recentre": False, "from": HOT, "to": COLD}])
+    for name in ("leader", "follower"):
+        description[name]["condition"] = list(COLD)
+    raw = train.run_scenario(description, workdir)
+    ramps = raw.get("ramps", [])
+    skewed.check("the leader started 1500 cycles after the follower and both came up",
+                 len(ramps) == 2 or all(raw[n]["ready_cycle"] for n in ("leader", "follower")))
+    if len(ramps) != 2:
+        follow.check("both ramps ran", False)
+        off.check("both ramps ran", False)
+        return [skewed, follow, off], raw
+    on, without = ramps
+    for name in ("leader", "follower"):
+        follow.check(f"{name}: link up through the move to {HOT[0]} V {HOT[1]:.0f} C ({on[name]['state']})",
+                     on[name]["state"] in ("READY", "WINDOW"))
+        follow.check(f"{name}: {on[name]['windows']} re-centring windows", on[name]["windows"] >= 4)
+        follow.check(f"{name}: user data {on[name]['user_errors']} errors in {on[name]['user_words']} words",
+                     on[name]["user_errors"] == 0 and on[name]["user_words"] >= 1000)
+    follow.check(f"ph followed the drift (largest move {max(on[n]['ph_moved'] for n in ('leader', 'follower'))} codes)",
+                 max(on[n]["ph_moved"] for n in ("leader", "follower")) >= 2)
+    errors = sum(without[name]["user_errors"] for name in ("leader", "follower"))
+    off.check(f"no re-centring window with it disabled ({without['leader']['windows']}, {without['follower']['windows']})",
+              without["leader"]["windows"] == 0 and without["follower"]["windows"] == 0)
+    off.check(f"the move back to {COLD[0]} V {COLD[1]:.0f} C without re-centring gives errors ({errors})", errors > 0)
+    return [skewed, follow, off], raw
+
+
+def run_no_ack(params, workdir, rng):
+    case = Case("partner_never_acks_R8")
+    # the partner never starts, so a short acknowledge time-out (3072 cycles) shows the same
+    description = base(params, rng, "no_ack", name="no_ack", writes=[(0x09, 48)])
+    raw = train.run_scenario(description, workdir)
+    leader = raw["leader"]
+    case.check(f"leader FAIL ({leader['state']})", leader["state"] == "FAIL")
+    case.check(f"cause ACK_TIME ({leader['cause']})", leader["cause"] == "ACK_TIME")
+    case.check("request dropped after the time-out", not leader["flags"]["REQ"])
+    case.check("leader holds mid on every lane", all(c["mid"] for c in leader["codes"]))
+    case.check("follower never left IDLE", raw["follower"]["state"] == "IDLE")
+    return [case], raw
+
+
+def run_offset_beyond(params, workdir, rng):
+    case = Case("offset_beyond_range")
+    # past the ofsdac and trim ranges by four sigma of every lane's own offset
+    sigma = params["sigma"]
+    beyond = 63 * abs(params["ofsdac_step_v"]) + 15 * abs(params["trim_step_v"]) + 4 * (sigma["hyb_v"] + sigma["slicer_v"]) + 0.02
+    description = base(params, rng, "bringup", name="offset_beyond", limit=8000, after=100)
+    description["params"]["nominal"] = train.plain(with_offset(params, beyond))
+    raw = train.run_scenario(description, workdir)
+    leader = raw["leader"]
+    case.check(f"leader FAIL ({leader['state']})", leader["state"] == "FAIL")
+    case.check(f"cause COARSE_END ({leader['cause']})", leader["cause"] == "COARSE_END")
+    case.check(f"every lane in the fail mask ({leader['fail_mask']:#06x})", leader["fail_mask"] == 0xFFFF)
+    case.check("request dropped", not leader["flags"]["REQ"])
+    return [case], raw
+
+
+def run_offset_rc(params, workdir, rng):
+    d9, d8 = Case("offset_60mv_at_start_D9"), Case("rc_optimum_near_ends_D8")
+    offset = 0.060 * hyb_to_slicer(params)
+    optimum = rc_optimum(params)
+    low, high = 1.5 - optimum, 5.5 - optimum
+    description = base(params, rng, "bringup", name="offset_rc")
+    description["params"]["nominal"] = train.plain(with_rc_shift(with_offset(params, offset), low))
+    description["params"]["partner"] = train.plain(with_rc_shift(with_offset(params, -offset), high))
+    raw = train.run_scenario(description, workdir)
+    check_ready(d9, raw)
+    check_user(d9, raw)
+    for name, (least, most) in (("leader", (1, 2)), ("follower", (5, 6))):
+        codes = [c["rc"] for c in raw[name]["codes"]]
+        d8.check(f"{name}: rc trained to {least} or {most} with its optimum moved there ({codes})",
+                 all(least <= rc <= most for rc in codes))
+    check_ready(d8, raw)
+    return [d9, d8], raw
+
+
+def run_stuck(params, workdir, rng):
+    case = Case("stuck_lanes_R9")
+    start = base(params, rng, "bringup", name="stuck_start", limit=8000, after=100)
+    start["leader"]["stuck"] = {"3": 0, "9": 1}
+    raw = train.run_scenario(start, workdir)
+    leader = raw["leader"]
+    case.check(f"stuck from the start: leader FAIL with COARSE_END ({leader['state']}, {leader['cause']})",
+               leader["state"] == "FAIL" and leader["cause"] == "COARSE_END")
+    case.check(f"stuck from the start: lanes 3 and 9 in the fail mask ({leader['fail_mask']:#06x})",
+               leader["fail_mask"] == (1 << 3) | (1 << 9))
+    check = base(params, rng, "stuck_at_check", name="stuck_check", stuck_at_check={"leader": {"5": 0, "10": 1}})
+    raw = train.run_scenario(check, workdir)
+    leader = raw["leader"]
+    case.check(f"stuck at the PRBS check: leader FAIL with PRBS ({leader['state']}, {leader['cause']})",
+               leader["state"] == "FAIL" and leader["cause"] == "PRBS")
+    case.check(f"stuck at the PRBS check: lanes 5 and 10 in the fail mask ({leader['fail_mask']:#06x})",
+               leader["fail_mask"] == (1 << 5) | (1 << 10))
+    return [case], raw
+
+
+def run_reset(params, workdir, rng):
+    case = Case("reset_during_training")
+    description = base(params, rng, "reset", name="reset", reset_in="EG")
+    delay, own_to_far = random_lanes(rng)
+    description["leader_restart"] = dict(description["leader"], delay_bits=delay, own_to_far_ps=own_to_far)
+    raw = train.run_scenario(description, workdir)
+    after = raw["after_reset"]
+    case.check(f"reset hit the leader in EG ({raw['reset_state']})", raw["reset_state"] == "EG")
+    case.check(f"leader IDLE right after reset ({after['state']})", after["state"] == "IDLE")
+    case.check(f"sideband flags down right after reset ({after['flags']:#04x})", after["flags"] == 0)
+    case.check("mid on every lane and ph at its reset code after reset",
+               all(after["mid"]) and all(p == 32 for p in after["ph"]))
+    check_ready(case, raw)
+    check_user(case, raw)
+    return [case], raw
+
+
+# BENCH
+
+def characterise(folder):
+    path = folder / "params.json"
+    path.unlink(missing_ok=True)
+    done = subprocess.run([sys.executable, "-m", "dael.characterise", "--corner", CORNER, "--json", str(path)],
+                          cwd=ROOT, capture_output=True, text=True)
+    (folder / "characterise.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        last = (done.stderr or done.stdout).strip().splitlines()[-1:] or ["no output"]
+        raise BenchError(f"the characterisation failed (exit {done.returncode}): {last[0]}")
+    return path
+
+
+def cpu_seconds():
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def run_cases(params, workdir):
+    rng = np.random.default_rng(SEED)
+    cases = []
+    plans = [("bringup", lambda: run_bringup(params, workdir, rng)),
+             ("drift", lambda: run_skew_drift(params, workdir, rng)),
+             ("no_ack", lambda: run_no_ack(params, workdir, rng)),
+             ("offset_beyond", lambda: run_offset_beyond(params, workdir, rng)),
+             ("offset_rc", lambda: run_offset_rc(params, workdir, rng)),
+             ("stuck", lambda: run_stuck(params, workdir, rng)),
+             ("reset", lambda: run_reset(params, workdir, rng))]
+    names = {"bringup": ["bringup_same_cycle", "offset_order_R5", "release_together_S3", "mode_change", "random_phase_S1"],
+             "drift": ["bringup_skewed_start", "drift_recentred_D1", "drift_without_recentring_D1"],
+             "no_ack": ["partner_never_acks_R8"], "offset_beyond": ["offset_beyond_range"],
+             "offset_rc": ["offset_60mv_at_start_D9", "rc_optimum_near_ends_D8"],
+             "stuck": ["stuck_lanes_R9"], "reset": ["reset_during_training"]}
+    for plan, run in plans:
+        try:
+            result, _ = run()
+            cases += result
+        except Exception as error:  # a case that can't run fails
+            for name in names[plan]:
+                case = Case(name)
+                case.error = f"{type(error).__name__}: {error}"
+                cases.append(case)
+            (Path(workdir) / f"{plan}.traceback").write_text(traceback.format_exc())
+    return cases
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m dael.logic_bench",
+                                     description="Self-checking bench of the bring-up logic: two d2d tops over 16 lane models.")
+    parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--params", help="a characterisation to use instead of running one (outside sign-off)")
+    arguments = parser.parse_args(argv)
+    folder = Path(arguments.out or ROOT / "build/logic").resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+
+    from . import lane_model
+
+    try:
+        path = Path(arguments.params) if arguments.params else characterise(folder)
+        params = lane_model.read_params(path)
+    except (BenchError, lane_model.ParamsError, OSError) as error:
+        print(f"logic failed: {error}", file=sys.stderr)
+        return 1
+
+    cases = run_cases(params, folder / "runs")
+    for case in cases:
+        print("\n".join(case.report()))
+    print(f"failures = {sum(case.failures for case in cases)}")
+    print(f"cases = {len(cases)}")
+    print(f"lanes = {LANES}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,176 @@
+// Dael die-to-die top: sixteen lanes, one impedance search, one sequencer, one register block.
+module d2d
+  import dael_pkg::*;
+(
+  input  logic          clk,
+  input  logic          rst_n,
+  input  logic          leader,          // strap
+
+  // register bus
+  input  logic [7:0]    reg_addr,
+  input  logic [15:0]   reg_wdata,
+  input  logic          reg_we,
+  output logic [15:0]   reg_rdata,
+
+  // impedance comparator
+  input  logic          zcal_cmp,
+  output logic          zcal_leg,
+  output logic          zcal_chop,
+  output logic [4:0]    zcal_code,
+  output logic [4:0]    zu,
+  output logic [4:0]    zd,
+
+  // lane codes, lane 0 in the low bits
+  output logic [15:0]   mid,
+  output logic [47:0]   rc,
+  output logic [79:0]   eg,
+  output logic [95:0]   ofs,
+  output logic [15:0]   ofs_s,
+  output logic [79:0]   trim_even,
+  output logic [79:0]   trim_odd,
+  output logic [95:0]   ph,
+  output logic [95:0]   ckofs,
+  output logic [15:0]   ckofs_s,
+
+  // lane words
+  output logic [255:0]  tx_word,
+  input  logic [255:0]  rx_word,
+
+  // user data
+  input  logic [255:0]  user_tx,
+  output logic [255:0]  user_rx,
+  output logic          tx_ready,
+  output logic          rx_valid,
+
+  // status
+  output logic          ck_en,
+  output logic          link_ready,
+  output logic          link_fail,
+  output logic [4:0]    state,
+
+  // sideband to the partner die
+  output logic [7:0]    sb_out,
+  input  logic [7:0]    sb_in
+);
+
+  // CONTROL
+  logic [1:0]  mode;
+  logic        start, recentre_en, ckofs_pol;
+  logic [15:0] lane_en;
+  logic [3:0]  settle;
+  logic [4:0]  window;
+  logic [5:0]  half_width;
+  logic [7:0]  step_limit, ack_limit, check_words, interval;
+  logic        lane_wr_en, z_wr_en;
+  logic [3:0]  lane_wr_lane;
+  logic [2:0]  lane_wr_field;
+  logic [6:0]  lane_wr_data;
+  logic [15:0] lane_read;
+
+  // SEQUENCER
+  logic [4:0]  op, cause;
+  logic [2:0]  knob, meas;
+  logic [9:0]  arg;
+  logic        acc_clr, acc_en, count;
+  logic [15:0] lane_fail, lane_locked, lane_clean, lane_misplaced;
+  logic [1:0]  tx_sel;
+  logic [3:0]  cause_lane;
+  logic [15:0] fail_mask, cycles, windows;
+  logic [6:0]  steps;
+  logic [7:0]  restarts;
+  logic        zcal_start, zcal_busy, zcal_fail;
+
+  regs u_regs (
+    .clk, .rst_n,
+    .addr(reg_addr), .wdata(reg_wdata), .we(reg_we), .rdata(reg_rdata),
+    .mode, .start, .recentre_en, .ckofs_pol, .lane_en, .settle, .window, .half_width,
+    .step_limit, .ack_limit, .check_words, .interval,
+    .lane_wr_en, .lane_wr_lane, .lane_wr_field, .lane_wr_data, .z_wr_en,
+    .leader, .state, .cause, .cause_lane, .fail_mask, .steps, .cycles, .windows, .restarts,
+    .sb_out, .sb_in, .zu, .zd, .lane_read
+  );
+
+  seq u_seq (
+    .clk, .rst_n, .leader,
+    .start, .mode, .recentre_en, .lane_en, .settle, .window, .half_width,
+    .step_limit, .ack_limit, .check_words, .interval,
+    .zcal_start, .zcal_busy, .zcal_fail,
+    .op, .knob, .meas, .arg, .acc_clr, .acc_en, .count,
+    .lane_fail, .lane_locked, .lane_clean, .lane_misplaced,
+    .tx_sel, .ck_en, .tx_ready, .rx_valid,
+    .sb_out, .sb_in,
+    .state, .cause, .cause_lane, .fail_mask, .steps, .cycles, .windows, .restarts
+  );
+
+  zcal_ctl u_zcal (
+    .clk, .rst_n, .start(zcal_start), .settle,
+    .cmp(zcal_cmp), .leg(zcal_leg), .chop(zcal_chop), .code(zcal_code),
+    .wr_en(z_wr_en), .wr_zu(reg_wdata[4:0]), .wr_zd(reg_wdata[12:8]),
+    .zu, .zd, .busy(zcal_busy), .fail(zcal_fail)
+  );
+
+  assign link_ready = (state == S_READY) || (state == S_WINDOW);
+  assign link_fail  = (state == S_FAIL);
+
+  // LANES
+  logic [255:0] rx_q;
+  logic [15:0]  lane_read_all [LANES];
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) rx_q <= '0;
+    else        rx_q <= rx_word;
+
+  for (genvar l = 0; l < LANES; l++) begin : g_lane
+    logic [15:0] prbs_word, errors;
+    logic [2:0]  rc_l;
+    logic [4:0]  eg_l, trim_even_l, trim_odd_l;
+    logic [5:0]  ofs_l, ph_l, ckofs_l;
+    logic        ofs_s_l, ckofs_s_l;
+
+    lane_cal u_cal (
+      .clk, .rst_n, .load(start), .seed(7'(8 * l + 1)), .ck_pol(ckofs_pol),
+      .op, .knob, .meas, .arg, .acc_clr, .acc_en, .count,
+      .wr_en(lane_wr_en && lane_wr_lane == 4'(l)), .wr_field(lane_wr_field), .wr_data(lane_wr_data),
+      .rx_word(rx_q[16*l +: 16]),
+      .prbs_word, .user_word(user_rx[16*l +: 16]),
+      .rc(rc_l), .eg(eg_l), .ofs(ofs_l), .ofs_s(ofs_s_l), .trim_even(trim_even_l), .trim_odd(trim_odd_l),
+      .ph(ph_l), .ckofs(ckofs_l), .ckofs_s(ckofs_s_l),
+      .fail(lane_fail[l]), .misplaced(lane_misplaced[l]), .locked(lane_locked[l]), .clean(lane_clean[l]), .errors
+    );
+
+    assign rc[3*l +: 3]        = rc_l;
+    assign eg[5*l +: 5]        = eg_l;
+    assign ofs[6*l +: 6]       = ofs_l;
+    assign ofs_s[l]            = ofs_s_l;
+    assign trim_even[5*l +: 5] = trim_even_l;
+    assign trim_odd[5*l +: 5]  = trim_odd_l;
+    assign ph[6*l +: 6]        = ph_l;
+    assign ckofs[6*l +: 6]     = ckofs_l;
+    assign ckofs_s[l]          = ckofs_s_l;
+
+    always_comb
+      case (lane_wr_field)
+        3'd0:    lane_read_all[l] = {13'd0, rc_l};
+        3'd1:    lane_read_all[l] = {11'd0, eg_l};
+        3'd2:    lane_read_all[l] = {9'd0, ofs_s_l, ofs_l};
+        3'd3:    lane_read_all[l] = {11'd0, trim_even_l};
+        3'd4:    lane_read_all[l] = {11'd0, trim_odd_l};
+        3'd5:    lane_read_all[l] = {10'd0, ph_l};
+        3'd6:    lane_read_all[l] = {9'd0, ckofs_s_l, ckofs_l};
+        default: lane_read_all[l] = errors;
+      endcase
+
+    // TRANSMIT WORD
+    always_ff @(posedge clk or negedge rst_n)
+      if (!rst_n) begin
+        tx_word[16*l +: 16] <= '0;
+        mid[l]              <= 1'b1;
+      end else begin
+        tx_word[16*l +: 16] <= (tx_sel == 2'd2) ? user_tx[16*l +: 16] : ((tx_sel == 2'd1) ? prbs_word : 16'd0);
+        mid[l]              <= (tx_sel == 2'd0) || !lane_en[l];
+      end
+  end
+
+  assign lane_read = lane_read_all[lane_wr_lane];
+
+endmodule

@@ -1,0 +1,63 @@
+// Self-synchronising PRBS7 checker for one slicer's decisions, with a saturating error count.
+module prbs7_chk #(
+  parameter int WIDTH = 8,
+  parameter int COUNT = 8
+) (
+  input  logic             clk,
+  input  logic             rst_n,
+  input  logic [WIDTH-1:0] word,
+  input  logic             count,     // add this word's errors
+  input  logic             clear,
+  output logic             bad,       // this word has an error
+  output logic             locked,
+  output logic [COUNT-1:0] errors
+);
+
+  localparam int ERRW = $clog2(WIDTH + 1);
+
+  logic [6:0]      history;          // last seven decisions, bit 6 the oldest
+  logic [WIDTH+6:0] stream;           // stream[0] the oldest
+  logic [WIDTH-1:0] miss;
+  logic            stuck;
+  logic [ERRW-1:0] nerr;
+  logic [1:0]      clean;
+
+  // PREDICTION FROM THE DECISIONS THEMSELVES
+  for (genvar n = 0; n < 7; n++) begin : g_history
+    assign stream[n] = history[6-n];
+  end
+  assign stream[WIDTH+6:7] = word;
+  for (genvar i = 0; i < WIDTH; i++) begin : g_miss
+    assign miss[i] = stream[i+7] ^ stream[i] ^ stream[i+1];
+  end
+
+  // A word of equal bits never occurs in PRBS7 at this width, and an all-zero history predicts
+  // zeros without a miss, so a stuck slicer is caught here and counted as wholly in error.
+  assign stuck = (word == '0) || (word == '1);
+  assign bad   = stuck || (miss != '0);
+
+  always_comb begin
+    nerr = '0;
+    if (stuck) nerr = ERRW'(WIDTH);
+    else for (int i = 0; i < WIDTH; i++) nerr = nerr + ERRW'(miss[i]);
+  end
+
+  assign locked = (clean == 2'd3);
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      history <= '0;
+      clean   <= '0;
+      errors  <= '0;
+    end else begin
+      for (int n = 0; n < 7; n++) history[6-n] <= stream[WIDTH+n];
+      clean   <= bad ? 2'd0 : (locked ? clean : clean + 2'd1);
+      if (clear)
+        errors <= '0;
+      else if (count) begin
+        if ({1'b0, errors} + (COUNT+1)'(nerr) > (COUNT+1)'({COUNT{1'b1}})) errors <= '1;
+        else errors <= errors + COUNT'(nerr);
+      end
+    end
+
+endmodule

@@ -1,0 +1,907 @@
+// Shared bring-up sequencer: step order, partner handshakes and the operations broadcast to the lanes.
+module seq
+  import dael_pkg::*;
+(
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic        leader,
+
+  // control
+  input  logic        start,
+  input  logic [1:0]  mode,
+  input  logic        recentre_en,
+  input  logic [15:0] lane_en,
+  input  logic [3:0]  settle,
+  input  logic [4:0]  window,
+  input  logic [5:0]  half_width,
+  input  logic [7:0]  step_limit,     // 64 cycles a unit
+  input  logic [7:0]  ack_limit,      // 64 cycles a unit
+  input  logic [7:0]  check_words,    // 16 words a unit
+  input  logic [7:0]  interval,       // 64 cycles a unit
+
+  // impedance
+  output logic        zcal_start,
+  input  logic        zcal_busy,
+  input  logic        zcal_fail,
+
+  // lanes
+  output logic [4:0]  op,
+  output logic [2:0]  knob,
+  output logic [2:0]  meas,
+  output logic [9:0]  arg,
+  output logic        acc_clr,
+  output logic        acc_en,
+  output logic        count,
+  input  logic [15:0] lane_fail,
+  input  logic [15:0] lane_locked,
+  input  logic [15:0] lane_clean,
+  input  logic [15:0] lane_misplaced,
+
+  // transmitter and user data
+  output logic [1:0]  tx_sel,         // 0 mid, 1 PRBS7, 2 user data
+  output logic        ck_en,
+  output logic        tx_ready,
+  output logic        rx_valid,
+
+  // sideband
+  output logic [7:0]  sb_out,
+  input  logic [7:0]  sb_in,
+
+  // status
+  output logic [4:0]  state,
+  output logic [4:0]  cause,
+  output logic [3:0]  cause_lane,
+  output logic [15:0] fail_mask,
+  output logic [6:0]  steps,
+  output logic [15:0] cycles,
+  output logic [15:0] windows,
+  output logic [7:0]  restarts
+);
+
+  localparam logic [5:0] GUARD     = 6'd32;   // words from the partner's SEND to its data at our slicers
+  localparam logic [5:0] EDGE_HALF  = 6'd32;  // half width of the scan for the echo edge
+  localparam logic [5:0] CROSS_HALF = 6'd16;  // half width of the scans of the even/odd crossings
+
+  // PARTNER FLAGS, TWO-FLOP SYNCHRONISED
+  logic [7:0] sb_meta, partner;
+  logic       partner_win_q;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      sb_meta       <= '0;
+      partner       <= '0;
+      partner_win_q <= 1'b0;
+    end else begin
+      sb_meta       <= sb_in;
+      partner       <= sb_meta;
+      partner_win_q <= partner[SB_WIN];
+    end
+
+  logic [3:0] sub;               // call within a step's program
+  logic [1:0] check_phase;       // 0 lock, 1 clear, 2 count, 3 verdict
+
+  // MODE
+  logic [1:0] mode_q;
+  logic       transmits, receives;
+  assign transmits = (mode_q != MODE_RX);
+  assign receives  = (mode_q != MODE_TX);
+
+  // one call, as the step programs below describe it
+  typedef struct packed {
+    logic [2:0] proc;
+    logic [4:0] op;        // single operation
+    logic [2:0] knob;
+    logic [2:0] meas;
+    logic [2:0] nmid;      // bisection steps after both ends
+    logic [1:0] load;
+    logic [2:0] fin;
+    logic       dither;
+    logic       zero_low;  // a zero window sides with the low end
+    logic [7:0] arg;
+    logic       last;      // last call of the step
+  } call_t;
+
+  call_t      call, pu;
+
+  // ======================================================================
+  // MEASURE UNIT: one window, or a scan of ph with a window at every code
+  // ======================================================================
+  localparam logic [2:0] MU_IDLE = 3'd0, MU_SETTLE = 3'd1, MU_WIN = 3'd2, MU_SCLR = 3'd3,
+                         MU_SSET = 3'd4, MU_STAKE = 3'd5, MU_SEND = 3'd6;
+
+  logic [2:0] mu;
+  logic       mu_go, mu_go_scan, mu_go_quick, mu_go_cross;
+  logic [1:0] mu_go_kind;             // 0 phase scan, 1 echo top, 2 echo edge
+  logic [5:0] mu_go_half;
+  logic       mu_scan, mu_quick, mu_cross;
+  logic [1:0] mu_kind;
+  logic [5:0] mu_half;
+  logic [6:0] mu_i, mu_last;
+  logic [4:0] mu_t;
+  logic [9:0] full_score;             // largest echo sum of a short window (even slicer), for the thresholds
+  logic [4:0] short_window;           // lag searches and scans take half a window
+  logic       mu_abort;
+
+  assign short_window = (window > 5'd1) ? window >> 1 : 5'd1;
+
+  // The echo searches take longer windows: eg two, and rc four, since only the own transitions count
+  // for rc and its effect at tt is small.
+  logic [4:0] window_length;
+  always_comb
+    if (mu_scan || mu_quick)     window_length = short_window;
+    else if (pu.meas == M_EDGE)  window_length = (window > 5'd7) ? 5'd31 : {window[2:0], 2'b00};
+    else if (pu.meas == M_TOP)   window_length = (window > 5'd15) ? 5'd31 : {window[3:0], 1'b0};
+    else                         window_length = window;
+  assign full_score   = {2'b00, short_window, 3'b000};
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      mu       <= MU_IDLE;
+      mu_scan  <= 1'b0;
+      mu_kind  <= '0;
+      mu_cross <= 1'b0;
+      mu_quick <= 1'b0;
+      mu_half  <= '0;
+      mu_i     <= '0;
+      mu_last  <= '0;
+      mu_t     <= '0;
+    end else if (mu_abort) mu <= MU_IDLE;
+    else
+      case (mu)
+        MU_IDLE:
+          if (mu_go) begin
+            mu_scan  <= mu_go_scan;
+            mu_kind  <= mu_go_kind;
+            mu_cross <= mu_go_cross;
+            mu_quick <= mu_go_quick;
+            mu_half  <= mu_go_half;
+            mu_t     <= '0;
+            mu       <= mu_go_scan ? MU_SCLR : MU_SETTLE;
+          end
+        MU_SETTLE: begin
+          mu_t <= mu_t + 5'd1;
+          if (mu_quick || mu_t + 5'd1 >= 5'(settle)) begin
+            mu_t <= '0;
+            mu   <= MU_WIN;
+          end
+        end
+        MU_WIN: begin
+          mu_t <= mu_t + 5'd1;
+          if (mu_t + 5'd1 >= window_length) mu <= mu_scan ? MU_STAKE : MU_IDLE;
+        end
+        MU_SCLR: begin
+          mu_i    <= '0;
+          mu_last <= (mu_half == 6'd0) ? 7'd63 : {mu_half, 1'b0};
+          mu      <= MU_SSET;
+        end
+        MU_SSET: begin
+          mu_t <= '0;
+          mu   <= MU_SETTLE;
+        end
+        MU_STAKE:
+          if (mu_i == mu_last) mu <= MU_SEND;
+          else begin
+            mu_i <= mu_i + 7'd1;
+            mu   <= MU_SSET;
+          end
+        default: mu <= MU_IDLE;
+      endcase
+
+  // ======================================================================
+  // PROCEDURE UNIT: a bisection, the lag search, a scan or a single operation
+  // ======================================================================
+  localparam logic [2:0] PR_SINGLE = 3'd0, PR_BISECT = 3'd1, PR_LAG = 3'd2, PR_SCAN = 3'd3, PR_TOPSCAN = 3'd4,
+                         PR_CKOFS = 3'd5;
+  localparam logic [2:0] FIN_FREEZE = 3'd0, FIN_VSAVE = 3'd1, FIN_VCENTRE = 3'd2, FIN_LOSAVE = 3'd3,
+                         FIN_LOMEAN = 3'd4;
+
+  logic       pu_go, pu_busy;
+  logic [3:0] pc;
+  logic [6:0] pu_i;
+  logic [4:0] pu_op;
+  logic [9:0] pu_arg;
+  logic       pu_abort;
+
+  // lane operation of the procedure unit this cycle
+  always_comb begin
+    pu_op       = OP_NOP;
+    pu_arg      = '0;
+    mu_go       = 1'b0;
+    mu_go_scan  = 1'b0;
+    mu_go_kind  = 2'd0;
+    mu_go_cross = 1'b0;
+    mu_go_quick = 1'b0;
+    mu_go_half  = half_width;
+    if (pu_busy && mu == MU_IDLE)
+      case (pu.proc)
+        PR_SINGLE: begin
+          pu_op  = pu.op;
+          pu_arg = {2'b00, pu.arg};
+        end
+        PR_BISECT:
+          case (pc)
+            4'd0: begin pu_op = OP_LOAD; pu_arg = {8'd0, pu.load}; end
+            4'd1, 4'd3, 4'd5, 4'd7:
+              if (!(pc == 4'd5 && pu_i >= 7'(pu.nmid)) && !(pc == 4'd7 && (!pu.dither || pu_i >= 7'd6))) mu_go = 1'b1;
+            4'd2: pu_op = OP_TAKELO;
+            4'd4: begin pu_op = OP_TAKEHI;  pu_arg = {9'd0, pu.zero_low}; end
+            4'd6: begin pu_op = OP_TAKEMID; pu_arg = {9'd0, pu.zero_low}; end
+            4'd8: begin pu_op = OP_DITHER; pu_arg = {9'd0, pu_i >= 7'd2}; end
+            4'd9: begin
+              pu_op  = (pu.fin == FIN_VSAVE) ? OP_VSAVE : ((pu.fin == FIN_VCENTRE) ? OP_VCENTRE : OP_FREEZE);
+              pu_arg = {6'd0, pu.fin == FIN_LOSAVE || pu.fin == FIN_LOMEAN, pu.fin == FIN_LOMEAN,
+                        pu.fin == FIN_LOSAVE, 1'b0};
+            end
+            default: ;
+          endcase
+        PR_LAG:
+          case (pc)
+            4'd0: if (pu.arg[0]) pu_op = OP_LAGCLR;
+            4'd1: if (pu_i < 7'd127) begin mu_go = 1'b1; mu_go_quick = 1'b1; end
+            4'd2: pu_op = OP_LAGTAKE;
+            4'd3: if (pu_i < 7'd127) pu_op = OP_LAGSEEK;
+            4'd4: begin pu_op = OP_LAGCHECK; pu_arg = full_score >> 2; end
+            default: ;
+          endcase
+        PR_SCAN:
+          if (pc == 4'd0) begin
+            mu_go      = 1'b1;
+            mu_go_scan = 1'b1;
+            mu_go_half = pu.arg[5:0];
+          end
+        // ckofs from 0 by successive halving: its range as a whole can span more than a UI of skew, so
+        // its ends can't be compared
+        PR_CKOFS:
+          case (pc)
+            4'd0: if (pu_i < 7'd5) begin
+              mu_go       = 1'b1;
+              mu_go_scan  = 1'b1;
+              mu_go_cross = 1'b1;
+              mu_go_half  = CROSS_HALF;
+            end
+            4'd1: begin pu_op = OP_CKSTEP; pu_arg = {6'd0, pu.arg[0], pu_i[2:0]}; end
+            default: ;
+          endcase
+        PR_TOPSCAN:
+          case (pc)
+            4'd0: pu_op = OP_TOPCLR;
+            4'd1: begin mu_go = 1'b1; mu_go_scan = 1'b1; mu_go_kind = 2'd1; mu_go_half = 6'd0; end
+            4'd2: pu_op = OP_PHTOP;
+            4'd3: begin mu_go = 1'b1; mu_go_scan = 1'b1; mu_go_kind = 2'd2; mu_go_half = EDGE_HALF; end
+            default: ;
+          endcase
+        default: ;
+      endcase
+  end
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      pu      <= '0;
+      pu_busy <= 1'b0;
+      pc      <= '0;
+      pu_i    <= '0;
+    end else if (pu_abort) pu_busy <= 1'b0;
+    else if (!pu_busy) begin
+      if (pu_go) begin
+        pu      <= call;
+        pu_busy <= 1'b1;
+        pc      <= '0;
+        pu_i    <= '0;
+      end
+    end else if (mu == MU_IDLE)
+      case (pu.proc)
+        PR_SINGLE: pu_busy <= 1'b0;
+        PR_BISECT:
+          case (pc)
+            4'd5: if (pu_i >= 7'(pu.nmid)) begin pc <= 4'd7; pu_i <= '0; end else pc <= 4'd6;
+            4'd6: begin pu_i <= pu_i + 7'd1; pc <= 4'd5; end
+            4'd7: if (!pu.dither || pu_i >= 7'd6) pc <= 4'd9; else pc <= 4'd8;
+            4'd8: begin pu_i <= pu_i + 7'd1; pc <= 4'd7; end
+            4'd9: pu_busy <= 1'b0;
+            default: pc <= pc + 4'd1;
+          endcase
+        PR_LAG:
+          case (pc)
+            4'd1:
+              if (pu_i < 7'd127) pc <= 4'd2;
+              else if (pu.arg[1]) begin pc <= 4'd3; pu_i <= '0; end
+              else pu_busy <= 1'b0;
+            4'd2: begin pu_i <= pu_i + 7'd1; pc <= 4'd1; end
+            4'd3: if (pu_i < 7'd127) pu_i <= pu_i + 7'd1; else pc <= 4'd4;
+            4'd4: pu_busy <= 1'b0;
+            default: pc <= pc + 4'd1;
+          endcase
+        PR_SCAN:
+          if (pc == 4'd0) pc <= 4'd1;
+          else pu_busy <= 1'b0;
+        PR_TOPSCAN:
+          if (pc == 4'd4) pu_busy <= 1'b0;
+          else pc <= pc + 4'd1;
+        PR_CKOFS:
+          if (pc == 4'd0) begin
+            if (pu_i >= 7'd5) pu_busy <= 1'b0;
+            else pc <= 4'd1;
+          end else begin
+            pu_i <= pu_i + 7'd1;
+            pc   <= 4'd0;
+          end
+        default: pu_busy <= 1'b0;
+      endcase
+
+  // LANE OPERATION OUTPUTS
+  always_comb begin
+    op      = pu_op;
+    arg     = pu_arg;
+    knob    = pu.knob;
+    meas    = pu.meas;
+    acc_clr = (mu == MU_SETTLE);
+    acc_en  = (mu == MU_WIN);
+    case (mu)
+      MU_SCLR:  begin op = OP_SCANCLR; arg = {3'd0, mu_cross, mu_half}; knob = K_PH; end
+      MU_SSET:  begin op = OP_SCANSET; arg = {3'd0, mu_i};    knob = K_PH; end
+      MU_STAKE: begin
+        op   = (mu_kind == 2'd1) ? OP_TOPTAKE : ((mu_kind == 2'd2) ? OP_EDGETAKE : OP_SCANTAKE);
+        arg  = full_score;
+        knob = K_PH;
+      end
+      MU_SEND: begin
+        op   = (mu_kind == 2'd1) ? OP_TOPEND : ((mu_kind == 2'd2) ? OP_EDGEEND : OP_SCANEND);
+        knob = K_PH;
+      end
+      default: ;
+    endcase
+    if (!pu_busy) begin
+      op   = OP_NOP;
+      knob = K_PH;
+    end
+    if (state == S_CHECK && check_phase == 2'd1) op = OP_CNTCLR;
+  end
+
+  // ======================================================================
+  // STEP PROGRAMS
+  // ======================================================================
+
+  function automatic call_t single(input logic [4:0] o, input logic [2:0] k, input logic [7:0] a, input logic l);
+    call_t c;
+    c = '0;
+    c.proc = PR_SINGLE;
+    c.op   = o;
+    c.knob = k;
+    c.arg  = a;
+    c.last = l;
+    return c;
+  endfunction
+
+  function automatic call_t bisect(input logic [2:0] k, input logic [2:0] m, input logic [2:0] n,
+                                   input logic [1:0] ld, input logic [2:0] f, input logic l);
+    call_t c;
+    c = '0;
+    c.zero_low = (f == FIN_LOMEAN);
+    c.proc   = PR_BISECT;
+    c.knob   = k;
+    c.meas   = m;
+    c.nmid   = n;
+    c.load   = ld;
+    c.fin    = f;
+    c.dither = (f == FIN_FREEZE);
+    c.last   = l;
+    return c;
+  endfunction
+
+  function automatic call_t proc_call(input logic [2:0] p, input logic [2:0] m, input logic [7:0] a, input logic l);
+    call_t c;
+    c = '0;
+    c.proc = p;
+    c.knob = K_PH;
+    c.meas = m;
+    c.arg  = a;
+    c.last = l;
+    return c;
+  endfunction
+
+  always_comb begin
+    call = single(OP_CLRFAIL, K_PH, 8'd0, 1'b0);
+    case (state)
+      // ofsdac goes to the middle of the codes where the summed balance is zero, trims at mid: it is zero
+      // wherever one slicer decides all ones and the other all zeros. Coarse trims follow, so that both
+      // slicers see the echo; the fine step at the final eg starts again from trims at mid.
+      S_COARSE:
+        case (sub)
+          4'd1:    call = single(OP_PRESET, K_EG, 8'd16, 1'b0);
+          4'd2:    call = single(OP_PRESET, K_TRIME, 8'd0, 1'b0);
+          4'd3:    call = single(OP_PRESET, K_TRIMO, 8'd0, 1'b0);
+          4'd4:    call = bisect(K_OFS, M_BAL, 3'd7, 2'd0, FIN_LOSAVE, 1'b0);
+          4'd5:    call = bisect(K_OFS, M_BAL, 3'd7, 2'd0, FIN_LOMEAN, 1'b0);
+          4'd6:    call = bisect(K_TRIME, M_BALE, 3'd5, 2'd0, FIN_FREEZE, 1'b0);
+          4'd7:    call = bisect(K_TRIMO, M_BALO, 3'd5, 2'd0, FIN_FREEZE, 1'b1);
+          default: ;
+        endcase
+      // every lag at two sampling phases about half a UI apart, so that one of them meets the echo's top
+      S_LAG:
+        case (sub)
+          4'd1:    call = single(OP_PRESET, K_EG, 8'd0, 1'b0);
+          4'd2:    call = single(OP_PRESET, K_PH, 8'd16, 1'b0);
+          4'd3:    call = proc_call(PR_LAG, M_TOP, 8'd1, 1'b0);
+          4'd4:    call = single(OP_PRESET, K_PH, 8'd48, 1'b0);
+          4'd5:    call = proc_call(PR_LAG, M_TOP, 8'd2, 1'b1);
+          default: ;
+        endcase
+      S_ECHOPH:
+        case (sub)
+          4'd1:    call = proc_call(PR_TOPSCAN, M_TOP, 8'd0, 1'b0);
+          4'd2:    call = single(OP_PHTOP, K_PH, 8'd0, 1'b1);
+          default: ;
+        endcase
+      // eg and rc each go to the middle of the codes where the window sums to zero: two searches
+      S_EG:
+        case (sub)
+          4'd1:    call = bisect(K_EG, M_TOP, 3'd5, 2'd0, FIN_LOSAVE, 1'b0);
+          4'd2:    call = bisect(K_EG, M_TOP, 3'd5, 2'd0, FIN_LOMEAN, 1'b0);
+          4'd3:    call = single(OP_PHEDGE, K_PH, 8'd0, 1'b1);
+          default: ;
+        endcase
+      S_RC:
+        case (sub)
+          4'd1:    call = bisect(K_RC, M_EDGE, 3'd3, 2'd0, FIN_LOSAVE, 1'b0);
+          4'd2:    call = bisect(K_RC, M_EDGE, 3'd3, 2'd0, FIN_LOMEAN, 1'b1);
+          default: ;
+        endcase
+      S_FINE:
+        case (sub)
+          4'd1:    call = single(OP_PRESET, K_TRIME, 8'd0, 1'b0);
+          4'd2:    call = single(OP_PRESET, K_TRIMO, 8'd0, 1'b0);
+          4'd3:    call = bisect(K_OFS, M_BAL, 3'd7, 2'd0, FIN_LOSAVE, 1'b0);
+          4'd4:    call = bisect(K_OFS, M_BAL, 3'd7, 2'd0, FIN_LOMEAN, 1'b1);
+          default: ;
+        endcase
+      S_TRIME:
+        if (sub == 4'd1) call = bisect(K_TRIME, M_BALE, 3'd5, 2'd0, FIN_FREEZE, 1'b1);
+      S_TRIMO:
+        if (sub == 4'd1) call = bisect(K_TRIMO, M_BALO, 3'd5, 2'd0, FIN_FREEZE, 1'b1);
+      S_PHSCAN:
+        case (sub)
+          4'd1:    call = single(OP_SLIPCLR, K_PH, 8'd0, 1'b0);
+          4'd2:    call = proc_call(PR_SCAN, M_ERR, 8'd0, 1'b1);
+          default: ;
+        endcase
+      S_CKOFS:
+        case (sub)
+          4'd1:    call = single(OP_PRESET, K_CKOFS, 8'd0, 1'b0);
+          4'd2: begin
+            call      = proc_call(PR_CKOFS, M_SKEW, 8'd0, 1'b1);
+            call.knob = K_CKOFS;
+          end
+          default: ;
+        endcase
+      // lanes whose odd slicer samples a UI from the even one: ckofs 32 codes on, searched again
+      S_CKFIX:
+        case (sub)
+          4'd1:    call = single(OP_CKJUMP, K_CKOFS, 8'd0, 1'b0);
+          4'd2: begin
+            call      = proc_call(PR_CKOFS, M_SKEW, 8'd1, 1'b1);
+            call.knob = K_CKOFS;
+          end
+          default: ;
+        endcase
+      S_CENTRE:
+        case (sub)
+          4'd1:    call = proc_call(PR_SCAN, M_ERR, 8'd0, 1'b0);
+          4'd2:    call = single(OP_PHCENTRE, K_PH, 8'd0, 1'b1);
+          default: ;
+        endcase
+      S_WINDOW:
+        case (sub)
+          4'd1:    call = proc_call(PR_SCAN, M_ERR, {2'b00, half_width}, 1'b0);
+          4'd2:    call = single(OP_PHCENTRE, K_PH, 8'd1, 1'b0);
+          4'd3:    call = single(OP_CKTRACK, K_CKOFS, 8'd0, 1'b0);
+          4'd4:    call = bisect(K_OFS, M_ERR, 3'd7, 2'd1, FIN_VSAVE, 1'b0);
+          4'd5:    call = bisect(K_OFS, M_ERR, 3'd7, 2'd2, FIN_VCENTRE, 1'b1);
+          default: ;
+        endcase
+      default: ;
+    endcase
+  end
+
+  // ======================================================================
+  // STEPS
+  // ======================================================================
+  logic        issued, run_program, program_done;
+  logic [15:0] timer;
+  logic [15:0] limit;
+  logic [15:0] interval_timer;
+  logic [5:0]  guard;
+  logic        armed;
+  logic [11:0] check_count;
+  logic        ofs_valid, echo_valid, skew_valid, skew_fixed;
+  logic        partner_joined;
+  logic [15:0] failing;
+  logic        needs_own;
+  logic [7:0]  flags;
+
+  assign failing   = lane_fail & lane_en;
+  assign needs_own = (receives && !ofs_valid) || (mode_q == MODE_DUPLEX && !echo_valid);
+
+  // own quiet-end steps, the phase steps and the windows run programs
+  always_comb
+    case (state)
+      S_COARSE, S_LAG, S_ECHOPH, S_EG, S_RC, S_FINE, S_TRIME, S_TRIMO,
+      S_CKOFS, S_CENTRE, S_CKFIX: run_program = 1'b1;
+      S_PHSCAN, S_WINDOW: run_program = armed;
+      default:            run_program = 1'b0;
+    endcase
+
+  assign pu_go        = run_program && !issued && !pu_busy;
+  assign program_done = run_program && issued && !pu_busy && pu.last;
+
+  // time-outs: the handshakes wait for the partner's longest steps, every other step for its own
+  always_comb
+    case (state)
+      S_SYNC, S_REQ, S_SERVE, S_PASS, S_WINDOW: limit = {2'b00, ack_limit, 6'b111111};
+      S_PHSCAN: limit = armed ? {2'b00, step_limit, 6'b111111} : {2'b00, ack_limit, 6'b111111};
+      default:  limit = {2'b00, step_limit, 6'b111111};
+    endcase
+
+  function automatic logic [3:0] first_lane(input logic [15:0] m);
+    logic [3:0] f;
+    f = '0;
+    for (int i = 15; i >= 0; i--) if (m[i]) f = 4'(i);
+    return f;
+  endfunction
+
+  function automatic logic [4:0] step_cause(input logic [4:0] s);
+    case (s)
+      S_COARSE: return C_COARSE_END;
+      S_LAG:    return C_LAG_NONE;
+      S_ECHOPH: return C_ECHOPH_NONE;
+      S_EG:     return C_EG_END;
+      S_RC:     return C_RC_END;
+      S_FINE:   return C_FINE_END;
+      S_TRIME:  return C_TRIME_END;
+      S_TRIMO:  return C_TRIMO_END;
+      S_CKOFS, S_CKFIX: return C_CKOFS_END;
+      S_WINDOW: return C_RECENTRE;
+      default:  return C_PHASE_NONE;
+    endcase
+  endfunction
+
+  function automatic logic [4:0] timeout_cause(input logic [4:0] s, input logic a);
+    case (s)
+      S_ZCAL:   return C_ZCAL_TIME;
+      S_SYNC:   return C_SYNC_TIME;
+      S_REQ:    return C_ACK_TIME;
+      S_SERVE:  return C_SERVE_TIME;
+      S_PHSCAN: return a ? C_STEP_TIME : C_BARRIER_TIME;
+      S_CHECK:  return C_PRBS;
+      S_PASS:   return C_PASS_TIME;
+      S_WINDOW: return C_WINDOW_TIME;
+      default:  return C_STEP_TIME;
+    endcase
+  endfunction
+
+  logic       own_cal, after_barrier, restart, go_fail;
+  logic [4:0] fail_cause;
+  logic [15:0] fail_lanes;
+  logic       mode_change;
+
+  assign own_cal       = (state >= S_COARSE && state <= S_TRIMO);
+  assign after_barrier = (state >= S_PHSCAN && state <= S_WINDOW);
+  assign mode_change   = (mode != mode_q) && state != S_IDLE && state != S_FAIL;
+  assign restart       = mode_change
+                      || (own_cal && !partner[SB_ACK])
+                      || (after_barrier && !partner[SB_DONE])
+                      || ((state == S_READY || state == S_WINDOW) && !partner[SB_PASS]);
+
+  // failures of this cycle
+  always_comb begin
+    go_fail    = 1'b0;
+    fail_cause = C_NONE;
+    fail_lanes = '0;
+    if (state != S_IDLE && state != S_FAIL && partner[SB_FAIL]) begin
+      go_fail    = 1'b1;
+      fail_cause = C_PARTNER;
+    end else if (state != S_IDLE && state != S_FAIL && state != S_READY && timer >= limit) begin
+      go_fail    = 1'b1;
+      fail_cause = timeout_cause(state, armed);
+      if (state == S_CHECK) fail_lanes = lane_en & ~lane_locked;
+    end else if (state == S_ZCAL && zcal_fail) begin
+      go_fail    = 1'b1;
+      fail_cause = C_ZCAL_END;
+    end else if (program_done && failing != '0) begin
+      go_fail    = 1'b1;
+      fail_cause = step_cause(state);
+      fail_lanes = failing;
+    end else if (state == S_CHECK && check_phase == 2'd3 && (lane_en & ~(lane_clean & lane_locked)) != '0) begin
+      go_fail    = 1'b1;
+      fail_cause = C_PRBS;
+      fail_lanes = lane_en & ~(lane_clean & lane_locked);
+    end
+  end
+
+  assign pu_abort = restart || go_fail || start;
+  assign mu_abort = pu_abort;
+
+  // next state after the first barrier
+  logic [4:0] after_first;
+  assign after_first = receives ? S_PHSCAN : S_PASS;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      state          <= S_IDLE;
+      sub            <= '0;
+      issued         <= 1'b0;
+      timer          <= '0;
+      interval_timer <= '0;
+      guard          <= '0;
+      armed          <= 1'b0;
+      check_phase    <= '0;
+      check_count    <= '0;
+      mode_q         <= MODE_DUPLEX;
+      ofs_valid      <= 1'b0;
+      skew_valid     <= 1'b0;
+      skew_fixed     <= 1'b0;
+      echo_valid     <= 1'b0;
+      partner_joined <= 1'b0;
+      flags          <= '0;
+      cause          <= C_NONE;
+      cause_lane     <= '0;
+      fail_mask      <= '0;
+      steps          <= '0;
+      cycles         <= '0;
+      windows        <= '0;
+      restarts       <= '0;
+      zcal_start     <= 1'b0;
+    end else begin
+      zcal_start <= 1'b0;
+      timer      <= (timer == 16'hffff) ? timer : timer + 16'd1;
+      if (state != S_IDLE && state != S_READY && state != S_WINDOW && state != S_FAIL && cycles != 16'hffff)
+        cycles <= cycles + 16'd1;
+
+      // programs advance one call at a time
+      if (pu_go) issued <= 1'b1;
+      else if (run_program && issued && !pu_busy) begin
+        issued <= 1'b0;
+        sub    <= sub + 4'd1;
+      end
+
+      if (start) begin
+        mode_q     <= mode;
+        ofs_valid  <= 1'b0;
+        skew_valid <= 1'b0;
+        echo_valid <= 1'b0;
+        flags      <= '0;
+        cause      <= C_NONE;
+        cause_lane <= '0;
+        fail_mask  <= '0;
+        steps      <= '0;
+        cycles     <= '0;
+        windows    <= '0;
+        restarts   <= '0;
+        zcal_start <= 1'b1;
+        timer      <= '0;
+        state      <= S_ZCAL;
+      end else if (go_fail) begin
+        flags      <= 8'd1 << SB_FAIL;
+        cause      <= fail_cause;
+        cause_lane <= first_lane(fail_lanes);
+        fail_mask  <= fail_lanes;
+        state      <= S_FAIL;
+      end else if (restart) begin
+        if (mode_change) begin
+          mode_q <= mode;
+          cycles <= '0;
+        end else if (restarts != 8'hff) restarts <= restarts + 8'd1;
+        flags  <= '0;
+        steps  <= '0;
+        sub    <= '0;
+        issued <= 1'b0;
+        timer  <= '0;
+        state  <= S_SYNC;
+      end else begin
+        if (state == S_IDLE || state == S_FAIL) mode_q <= mode;
+
+        case (state)
+          S_ZCAL:
+            if (!zcal_busy && !zcal_start) begin
+              steps[0] <= 1'b1;
+              timer    <= '0;
+              state    <= S_SYNC;
+            end
+
+          S_SYNC:
+            if (!partner[SB_DONE] && !partner[SB_PASS] && !partner[SB_WIN]) begin
+              timer <= '0;
+              sub   <= '0;
+              if (!leader)        state <= S_SERVE;
+              else if (needs_own) state <= S_REQ;
+              else begin
+                flags[SB_DONE] <= 1'b1;
+                state          <= S_SERVE;
+              end
+            end
+
+          S_REQ: begin
+            flags[SB_REQ] <= 1'b1;
+            if (flags[SB_REQ] && partner[SB_ACK]) begin
+              timer    <= '0;
+              sub      <= '0;
+              steps[1] <= 1'b1;
+              state    <= S_COARSE;
+            end
+          end
+
+          S_SERVE: begin
+            flags[SB_ACK] <= partner[SB_REQ];
+            if (partner[SB_DONE] && !partner[SB_REQ]) begin
+              flags[SB_ACK] <= 1'b0;
+              timer         <= '0;
+              sub           <= '0;
+              armed         <= 1'b0;
+              guard         <= '0;
+              if (flags[SB_DONE]) begin
+                flags[SB_SEND] <= transmits;
+                flags[SB_PASS] <= !receives;
+                state          <= after_first;
+              end else if (needs_own) state <= S_REQ;
+              else begin
+                flags[SB_DONE] <= 1'b1;
+                flags[SB_SEND] <= transmits;
+                flags[SB_PASS] <= !receives;
+                state          <= after_first;
+              end
+            end
+          end
+
+          S_COARSE, S_LAG, S_ECHOPH, S_EG, S_RC, S_FINE, S_TRIME, S_TRIMO:
+            if (program_done) begin
+              timer <= '0;
+              sub   <= '0;
+              case (state)
+                S_COARSE: state <= (mode_q == MODE_DUPLEX) ? S_LAG : S_FINE;
+                S_LAG:    begin state <= S_ECHOPH; steps[2] <= 1'b1; end
+                S_ECHOPH: state <= S_EG;
+                S_EG:     state <= S_RC;
+                S_RC:     state <= S_FINE;
+                S_FINE:   begin state <= S_TRIME; steps[3] <= 1'b1; end
+                S_TRIME:  begin state <= S_TRIMO; steps[3] <= 1'b1; end
+                default: begin
+                  ofs_valid      <= 1'b1;
+                  echo_valid     <= echo_valid || (mode_q == MODE_DUPLEX);
+                  flags[SB_REQ]  <= 1'b0;
+                  flags[SB_DONE] <= 1'b1;
+                  state          <= S_SERVE;
+                end
+              endcase
+            end
+
+          // ckofs holds its trim through mode changes, so then only ph is centred again
+          S_PHSCAN: begin
+            if (!armed && partner[SB_SEND]) begin
+              guard <= guard + 6'd1;
+              if (guard == GUARD) begin
+                armed    <= !skew_valid;
+                timer    <= '0;
+                steps[4] <= 1'b1;
+                if (skew_valid) state <= S_CENTRE;
+              end
+            end
+            if (program_done) begin
+              timer <= '0;
+              sub   <= '0;
+              state <= S_CKOFS;
+            end
+          end
+
+          S_CKOFS:
+            if (program_done) begin
+              timer      <= '0;
+              sub        <= '0;
+              skew_valid <= 1'b1;
+              skew_fixed <= 1'b0;
+              state      <= S_CENTRE;
+            end
+
+          S_CENTRE:
+            if (program_done) begin
+              timer       <= '0;
+              sub         <= '0;
+              check_phase <= '0;
+              if ((lane_misplaced & lane_en) != '0 && !skew_fixed) begin
+                skew_fixed <= 1'b1;
+                state      <= S_CKFIX;
+              end else begin
+                steps[5] <= 1'b1;
+                state    <= S_CHECK;
+              end
+            end
+
+          S_CKFIX:
+            if (program_done) begin
+              timer <= '0;
+              sub   <= '0;
+              state <= S_CENTRE;
+            end
+
+          S_CHECK:
+            case (check_phase)
+              // a lane that has not locked within 64 cycles is counted, and fails the check
+              2'd0: if ((lane_en & ~lane_locked) == '0 || timer >= 16'd64) check_phase <= 2'd1;
+              2'd1: begin
+                check_count <= {check_words, 4'd0};
+                check_phase <= 2'd2;
+              end
+              2'd2:
+                if (check_count <= 12'd1) check_phase <= 2'd3;
+                else check_count <= check_count - 12'd1;
+              default: begin
+                flags[SB_PASS] <= 1'b1;
+                timer          <= '0;
+                state          <= S_PASS;
+              end
+            endcase
+
+          S_PASS:
+            if (partner[SB_PASS]) begin
+              interval_timer <= '0;
+              state          <= S_READY;
+            end
+
+          S_READY: begin
+            flags[SB_SEND] <= 1'b0;
+            interval_timer <= (interval_timer == 16'hffff) ? interval_timer : interval_timer + 16'd1;
+            if ((recentre_en && receives && interval_timer >= {2'b00, interval, 6'd0})
+                || (partner[SB_WIN] && !partner_win_q)) begin
+              flags[SB_WIN]  <= 1'b1;
+              flags[SB_SEND] <= transmits;
+              flags[SB_BUSY] <= recentre_en && receives;
+              partner_joined <= 1'b0;
+              armed          <= 1'b0;
+              guard          <= '0;
+              sub            <= '0;
+              issued         <= 1'b0;
+              timer          <= '0;
+              state          <= S_WINDOW;
+            end
+          end
+
+          S_WINDOW: begin
+            if (partner[SB_WIN]) partner_joined <= 1'b1;
+            if (flags[SB_BUSY] && !armed && partner[SB_SEND]) begin
+              guard <= guard + 6'd1;
+              if (guard == GUARD) armed <= 1'b1;
+            end
+            if (program_done) begin
+              flags[SB_BUSY] <= 1'b0;
+              steps[6]       <= 1'b1;
+              armed          <= 1'b0;
+            end
+            if (!flags[SB_BUSY] && partner_joined && !partner[SB_BUSY]) begin
+              flags[SB_WIN]  <= 1'b0;
+              flags[SB_SEND] <= 1'b0;
+              interval_timer <= '0;
+              windows        <= (windows == 16'hffff) ? windows : windows + 16'd1;
+              state          <= S_READY;
+            end
+          end
+
+          default: ;
+        endcase
+      end
+    end
+
+  // OUTPUTS
+  assign sb_out = flags;
+  assign ck_en  = (state != S_IDLE);
+  assign count  = (state == S_CHECK && check_phase == 2'd2);
+
+  always_comb
+    case (state)
+      S_LAG, S_ECHOPH, S_EG, S_RC: tx_sel = 2'd1;
+      S_PHSCAN, S_CKOFS, S_CENTRE, S_CKFIX, S_CHECK, S_PASS, S_WINDOW: tx_sel = transmits ? 2'd1 : 2'd0;
+      S_READY: tx_sel = transmits ? 2'd2 : 2'd0;
+      default: tx_sel = 2'd0;
+    endcase
+
+  assign tx_ready = (state == S_READY) && transmits;
+  assign rx_valid = (state == S_READY) && receives && !partner[SB_SEND];
+
+endmodule

@@ -1,0 +1,479 @@
+import json
+import os
+from collections import deque
+
+import cocotb
+import numpy as np
+from cocotb.clock import Clock
+from cocotb.triggers import FallingEdge
+
+from dael import lane_model
+
+DIES = ("leader", "follower")
+LANES = 16
+
+STATES = ["IDLE", "ZCAL", "SYNC", "REQ", "SERVE", "COARSE", "LAG", "ECHOPH", "EG", "RC", "FINE", "TRIME", "TRIMO",
+          "PHSCAN", "CKOFS", "CENTRE", "CKFIX", "CHECK", "PASS", "READY", "WINDOW", "FAIL"]
+CAUSES = ["NONE", "ZCAL_END", "ZCAL_TIME", "SYNC_TIME", "ACK_TIME", "SERVE_TIME", "COARSE_END", "LAG_NONE",
+          "ECHOPH_NONE", "EG_END", "RC_END", "FINE_END", "TRIME_END", "TRIMO_END", "BARRIER_TIME", "PHASE_NONE",
+          "CKOFS_END", "PRBS", "PASS_TIME", "WINDOW_TIME", "RECENTRE", "PARTNER", "STEP_TIME"]
+SB = ["REQ", "ACK", "DONE", "SEND", "PASS", "WIN", "BUSY", "FAIL"]
+CTRL = 0x24          # full duplex, re-centring on, ckofs polarity as reset
+
+# OBSERVATION LAYOUT OF d2d_pair, LOW BITS FIRST
+FIELDS = [("tx_word", 256), ("user_rx", 256), ("mid", 16), ("rc", 48), ("eg", 80), ("ofs", 96), ("ofs_s", 16),
+          ("trim_even", 80), ("trim_odd", 80), ("ph", 96), ("ckofs", 96), ("ckofs_s", 16), ("zcal_leg", 1),
+          ("zcal_chop", 1), ("zcal_code", 5), ("zu", 5), ("zd", 5), ("tx_ready", 1), ("rx_valid", 1),
+          ("ck_en", 1), ("link_ready", 1), ("link_fail", 1), ("state", 5), ("sb_out", 8)]
+OFFSET = {}
+position = 0
+for name, width in FIELDS:
+    OFFSET[name] = (position, width)
+    position += width
+CODE_START = OFFSET["mid"][0]
+CODE_BITS = OFFSET["zcal_leg"][0] - CODE_START
+LANE_CODES = [("mid", 1), ("rc", 3), ("eg", 5), ("ofs", 6), ("ofs_s", 1), ("trim_even", 5), ("trim_odd", 5),
+              ("ph", 6), ("ckofs", 6), ("ckofs_s", 1)]
+TRACE_KEYS = ("rc", "eg", "ofs", "ofs_s", "trim_even", "trim_odd", "ph", "ckofs", "ckofs_s")
+
+# USER DATA: PRBS15, so that the PRBS7 checkers would reject it
+PRBS15_BITS = 32767
+
+
+def prbs15_words():
+    state = 0x7FFF
+    bits = np.zeros(PRBS15_BITS + 16, np.uint8)
+    for n in range(PRBS15_BITS):
+        new = ((state >> 14) ^ (state >> 13)) & 1
+        state = ((state << 1) | new) & 0x7FFF
+        bits[n] = new
+    bits[PRBS15_BITS:] = bits[:16]
+    index = (np.arange(PRBS15_BITS)[:, None] * 16 + np.arange(16)[None, :]) % PRBS15_BITS
+    return (bits[index].astype(np.uint32) << np.arange(16, dtype=np.uint32)).sum(1).astype(np.uint16)
+
+
+def field(value, name):
+    start, width = OFFSET[name]
+    return (value >> start) & ((1 << width) - 1)
+
+
+def words(value):
+    return np.frombuffer(value.to_bytes(32, "little"), dtype="<u2").copy()
+
+
+def unpack_codes(packed):
+    raw = np.unpackbits(np.frombuffer(packed.to_bytes((CODE_BITS + 7) // 8, "little"), np.uint8), bitorder="little")
+    codes, start = {}, 0
+    for name, width in LANE_CODES:
+        block = raw[start:start + width * LANES].reshape(LANES, width).astype(np.int64)
+        codes[name] = block @ (1 << np.arange(width))
+        start += width * LANES
+    return codes
+
+
+def pack_words(array):
+    return int.from_bytes(np.asarray(array, "<u2").tobytes(), "little")
+
+
+class Die:
+    def __init__(self, link, name, bank, zcal, lanes):
+        self.link, self.name, self.bank, self.zcal, self.lanes = link, name, bank, zcal, lanes
+        self.dut_in = getattr(link.dut, f"in_{name}")
+        self.dut_obs = getattr(link.dut, f"obs_{name}")
+        self.dut_addr = getattr(link.dut, f"addr_{name}")
+        self.dut_wdata = getattr(link.dut, f"wdata_{name}")
+        self.dut_we = getattr(link.dut, f"we_{name}")
+        self.dut_rdata = getattr(link.dut, f"rdata_{name}")
+        self.dut_rst = getattr(link.dut, f"rst_n_{name}")
+        self.bus = deque()
+        self.reads = {}
+        self.pending_read = None
+        self.codes_packed = None
+        self.codes = None
+        self.state = 0
+        self.flags = 0
+        self.stuck = {}
+        self.extra_offset = None
+        self.user_index = 1000 * (1 if name == "leader" else 2) + np.arange(LANES) * 2047
+        self.history = np.zeros((LANES, 15), np.uint8)
+        self.checks = deque()
+        self.user_errors = np.zeros(LANES, np.int64)
+        self.user_words = 0
+        self.state_log = [(0, "IDLE")]
+        self.code_log = []
+        self.ready_cycle = None
+        self.ctrl = CTRL
+
+    # observation of this cycle
+    def observe(self, value):
+        self.obs = value
+        self.tx = words(field(value, "tx_word"))
+        self.state = field(value, "state")
+        self.flags = field(value, "sb_out")
+        packed = (value >> CODE_START) & ((1 << CODE_BITS) - 1)
+        if packed != self.codes_packed:
+            self.codes_packed = packed
+            self.codes = unpack_codes(packed)
+            self.code_log.append((self.link.cycle, np.stack([self.codes[k] for k in TRACE_KEYS], 1).tolist()))
+        self.zu, self.zd = field(value, "zu"), field(value, "zd")
+        self.tx_ready = field(value, "tx_ready")
+        self.rx_valid = field(value, "rx_valid")
+
+    def model_codes(self):
+        codes = {key: self.codes[key][:self.lanes] for key in ("mid", "rc", "eg", "ofs", "ofs_s", "trim_even",
+                                                                 "trim_odd", "ph", "ckofs", "ckofs_s")}
+        codes["zu"] = np.full(self.lanes, self.zu)
+        codes["zd"] = np.full(self.lanes, self.zd)
+        return codes
+
+    def flag(self, name):
+        return bool(self.flags >> SB.index(name) & 1)
+
+    def state_name(self):
+        return STATES[self.state] if self.state < len(STATES) else str(self.state)
+
+    def lane_codes(self):
+        result = []
+        for lane in range(self.lanes):
+            codes = {key: int(self.codes[key][lane]) for key in ("mid", "rc", "eg", "ofs", "ofs_s", "trim_even",
+                                                                   "trim_odd", "ph", "ckofs", "ckofs_s")}
+            codes["zu"], codes["zd"] = int(self.zu), int(self.zd)
+            result.append(codes)
+        return result
+
+    # user data checked against its own recurrence, so that no alignment is needed
+    def check_user(self, user_rx, guard):
+        if not self.rx_valid and not any(entry[0] for entry in self.checks):
+            self.checks.clear()
+            return
+        bits = np.unpackbits(np.frombuffer(np.asarray(user_rx, "<u2").tobytes(), np.uint8).reshape(LANES, 2),
+                             axis=1, bitorder="little")
+        stream = np.concatenate([self.history, bits], 1)
+        miss = (stream[:, 15:] != (stream[:, :16] ^ stream[:, 1:17])).sum(1)
+        self.history = stream[:, -15:]
+        self.checks.append((bool(self.rx_valid), miss))
+        if len(self.checks) > 2 * guard:
+            window = list(self.checks)
+            valid = all(entry[0] for entry in window)
+            centre = window[guard]
+            if valid:
+                self.user_errors += centre[1]
+                self.user_words += 1
+            self.checks.popleft()
+
+
+class Link:
+    def __init__(self, dut, scenario):
+        self.dut = dut
+        self.scenario = scenario
+        self.cycle = 0
+        self.guard = scenario.get("guard", 8)
+        self.lanes = scenario["lanes"]
+        self.user_table = prbs15_words()
+        self.dies = {}
+        for name in DIES:
+            self.dies[name] = Die(self, name, None, None, self.lanes)
+            self.new_bank(name, scenario[name])
+        self.hooks = []
+
+    def new_bank(self, name, setup):
+        params = self.scenario["params"][setup.get("params", "nominal")]
+        bank = lane_model.LaneBank(params, self.lanes, setup["seeds"], setup["own_to_far_ps"], setup["delay_bits"],
+                                   setup["rng_seed"])
+        if "condition" in setup:
+            bank.set_condition(*setup["condition"])
+        die = self.dies[name]
+        die.bank = bank
+        die.zcal = lane_model.ZcalModel(params, setup.get("zcal_seed"))
+        die.zcal_memo = {}
+
+    async def step(self, count=1):
+        for _ in range(count):
+            await FallingEdge(self.dut.clk)
+            self.cycle += 1
+            leader, follower = self.dies["leader"], self.dies["follower"]
+            for die in (leader, follower):
+                die.observe(self.dut_value(die.dut_obs))
+                if die.pending_read is not None:
+                    die.reads[die.pending_read] = int(die.dut_rdata.value)
+                    die.pending_read = None
+            for die, partner in ((leader, follower), (follower, leader)):
+                rx = np.zeros(LANES, np.uint16)
+                rx[:self.lanes] = die.bank.receive(die.model_codes(), die.tx[:self.lanes], partner.tx[:self.lanes],
+                                                   partner.codes["mid"][:self.lanes])
+                for lane, value in die.stuck.items():
+                    rx[lane] = 0xFFFF if value else 0
+                die.rx = rx
+                # the comparator model holds no state, so its decisions are looked up once
+                leg = "down" if field(die.obs, "zcal_leg") else "up"
+                key = (leg, field(die.obs, "zcal_code"), field(die.obs, "zcal_chop"), die.zu if leg == "down" else None)
+                if key not in die.zcal_memo:
+                    die.zcal_memo[key] = die.zcal.compare(*key[:3], up_code=key[3])
+                cmp = die.zcal_memo[key]
+                if die.tx_ready:
+                    die.user_index += 1
+                user = self.user_table[die.user_index % PRBS15_BITS]
+                die.dut_in.value = pack_words(rx) | (pack_words(user) << 256) | (int(cmp) << 512)
+                if die.rx_valid or die.checks:
+                    die.check_user(words(field(die.obs, "user_rx")), self.guard)
+                # register bus, one access a cycle
+                die.dut_we.value = 0
+                if die.bus:
+                    kind, address, data = die.bus.popleft()
+                    die.dut_addr.value = address
+                    if kind == "write":
+                        die.dut_wdata.value = data
+                        die.dut_we.value = 1
+                    else:
+                        die.pending_read = address
+                name = die.state_name()
+                if name != die.state_log[-1][1]:
+                    die.state_log.append((self.cycle, name))
+                    if name == "READY" and die.ready_cycle is None:
+                        die.ready_cycle = self.cycle
+                        die.partner_at_ready = partner.state_name()
+            for hook in list(self.hooks):
+                hook(self)
+
+    @staticmethod
+    def dut_value(handle):
+        return int(handle.value)
+
+    def write(self, die, address, data):
+        self.dies[die].bus.append(("write", address, data))
+
+    def read(self, die, address):
+        self.dies[die].bus.append(("read", address, None))
+
+    async def read_now(self, die, addresses):
+        for address in addresses:
+            self.read(die, address)
+        await self.step(len(addresses) + 2)
+        return {address: self.dies[die].reads.get(address) for address in addresses}
+
+    def start(self, die):
+        self.write(die, 0x00, 0x10 | self.dies[die].ctrl)
+
+    async def run_until(self, condition, limit):
+        for _ in range(limit):
+            if condition(self):
+                return True
+            await self.step()
+        return condition(self)
+
+    def both(self, *names):
+        return all(self.dies[d].state_name() in names for d in DIES)
+
+    def any_in(self, *names):
+        return any(self.dies[d].state_name() in names for d in DIES)
+
+    async def reset(self, dies, cycles=4):
+        for name in dies:
+            self.dies[name].dut_rst.value = 0
+        await self.step(cycles)
+        for name in dies:
+            self.dies[name].dut_rst.value = 1
+        await self.step(2)
+
+    async def status(self, die):
+        values = await self.read_now(die, [0x01, 0x02, 0x03, 0x04, 0x0C, 0x0D, 0x0E])
+        cause = values[0x02] or 0
+        return {"cause": CAUSES[cause & 31] if (cause & 31) < len(CAUSES) else str(cause & 31),
+                "cause_lane": (cause >> 8) & 15, "fail_mask": values[0x03], "steps": values[0x04],
+                "cycles": values[0x0C], "windows": values[0x0D], "restarts": values[0x0E]}
+
+    def summary(self, die):
+        d = self.dies[die]
+        return {"state": d.state_name(), "codes": d.lane_codes(), "flags": {n: d.flag(n) for n in SB},
+                "user_errors": d.user_errors.tolist(), "user_words": d.user_words,
+                "states": d.state_log, "ready_cycle": d.ready_cycle, "code_trace": d.code_log,
+                "partner_at_ready": getattr(d, "partner_at_ready", None),
+                "offsets": [d.bank.offsets(lane) for lane in range(self.lanes)]}
+
+
+# CASES
+
+async def bring_up(link, limit, skew=0, first="leader"):
+    second = "follower" if first == "leader" else "leader"
+    link.start(first)
+    if skew:
+        await link.step(skew)
+    link.start(second)
+    await link.run_until(lambda l: l.both("READY") or l.any_in("FAIL"), limit)
+    if not link.any_in("FAIL"):
+        await link.run_until(lambda l: l.both("READY") or l.any_in("FAIL"), 200)
+
+
+async def finish(link, result):
+    for name in DIES:
+        result[name] = link.summary(name)
+        result[name].update(await link.status(name))
+    result["cycles_run"] = link.cycle
+
+
+async def case_bringup(link, sc, result):
+    await bring_up(link, sc["limit"], sc.get("skew", 0), sc.get("first", "leader"))
+    result["bringup_cycle"] = link.cycle
+    await link.step(sc.get("after", 600))
+
+
+async def case_stuck_at_check(link, sc, result):
+    def force(l):
+        for name, lanes in sc["stuck_at_check"].items():
+            die = l.dies[name]
+            if die.state_name() == "CHECK" and not die.stuck:
+                die.stuck = {int(lane): value for lane, value in lanes.items()}
+    link.hooks.append(force)
+    await bring_up(link, sc["limit"])
+
+
+async def case_no_ack(link, sc, result):
+    link.start("leader")
+    await link.run_until(lambda l: l.dies["leader"].state_name() == "FAIL", sc["limit"])
+    result["fail_cycle"] = link.cycle
+    await link.step(50)
+
+
+async def case_mode(link, sc, result):
+    await bring_up(link, sc["limit"])
+    result["initial"] = {name: link.dies[name].state_name() for name in DIES}
+    result["phases"] = []
+    await link.step(400)
+    for modes in sc["modes"]:
+        phase = {"modes": modes}
+        for name in DIES:
+            link.dies[name].ctrl = (link.dies[name].ctrl & ~3) | modes[name]
+            link.write(name, 0x00, link.dies[name].ctrl)
+        await link.step(20)
+        start = link.cycle
+        done = await link.run_until(lambda l: l.both("READY") or l.any_in("FAIL"), sc["limit"])
+        phase["cycles"] = link.cycle - start
+        phase["ready"] = done and link.both("READY")
+        errors_before = {name: int(link.dies[name].user_errors.sum()) for name in DIES}
+        words_before = {name: link.dies[name].user_words for name in DIES}
+        await link.step(600)
+        for name in DIES:
+            status = await link.status(name)
+            die = link.dies[name]
+            phase[name] = {"state": die.state_name(), "steps": status["steps"], "cause": status["cause"],
+                           "mid": [int(m) for m in die.codes["mid"][:link.lanes]],
+                           "user_errors": int(die.user_errors.sum()) - errors_before[name],
+                           "user_words": die.user_words - words_before[name]}
+        result["phases"].append(phase)
+
+
+async def case_drift(link, sc, result):
+    await bring_up(link, sc["limit"])
+    await link.step(300)
+    for name in DIES:
+        link.dies[name].ctrl |= 0x04
+        link.write(name, 0x0B, sc["interval"])
+    result["ramps"] = []
+    for ramp in sc["ramps"]:
+        for name in DIES:
+            ctrl = (link.dies[name].ctrl & ~0x04) | (0x04 if ramp["recentre"] else 0)
+            link.dies[name].ctrl = ctrl
+            link.write(name, 0x00, ctrl)
+        await link.step(10)
+        # a window that was open when the register changed runs to its end first
+        await link.run_until(lambda l: l.both("READY"), 4000)
+        before = {name: (link.dies[name].user_errors.copy(), link.dies[name].user_words,
+                         link.dies[name].codes["ph"][:link.lanes].copy()) for name in DIES}
+        windows_before = {name: (await link.status(name))["windows"] for name in DIES}
+        (v0, t0), (v1, t1) = ramp["from"], ramp["to"]
+        for i in range(1, sc["steps"] + 1):
+            f = i / sc["steps"]
+            for name in DIES:
+                link.dies[name].bank.set_condition(v0 + f * (v1 - v0), t0 + f * (t1 - t0))
+            await link.step(sc["step_cycles"])
+        await link.step(sc["step_cycles"])
+        entry = {"recentre": ramp["recentre"], "to": ramp["to"]}
+        for name in DIES:
+            die = link.dies[name]
+            status = await link.status(name)
+            entry[name] = {"state": die.state_name(), "cause": status["cause"],
+                           "user_errors": int((die.user_errors - before[name][0]).sum()),
+                           "user_words": die.user_words - before[name][1],
+                           "windows": (status["windows"] or 0) - (windows_before[name] or 0),
+                           "ph_moved": int(np.abs(die.codes["ph"][:link.lanes] - before[name][2]).max())}
+        result["ramps"].append(entry)
+
+
+async def case_reset(link, sc, result):
+    link.start("leader")
+    link.start("follower")
+    target = sc["reset_in"]
+    await link.run_until(lambda l: l.dies["leader"].state_name() == target, sc["limit"])
+    result["reset_state"] = link.dies["leader"].state_name()
+    await link.reset(["leader"], 8)
+    leader = link.dies["leader"]
+    result["after_reset"] = {"state": leader.state_name(), "flags": leader.flags,
+                             "mid": [int(m) for m in leader.codes["mid"]],
+                             "ph": [int(p) for p in leader.codes["ph"]]}
+    link.new_bank("leader", sc["leader_restart"])
+    link.dies["leader"].ctrl = sc["leader"].get("ctrl", CTRL)
+    for address, data in sc["leader"].get("writes", []):
+        link.write("leader", address, data)
+    link.start("leader")
+    await link.run_until(lambda l: l.both("READY") or l.any_in("FAIL"), sc["limit"])
+    await link.step(600)
+
+
+async def case_restart(link, sc, result):
+    await bring_up(link, sc["limit"])
+    await link.step(400)
+    result["first"] = {name: link.summary(name) for name in DIES}
+    await link.reset(list(DIES), 8)
+    for name in DIES:
+        link.new_bank(name, sc["restart"][name])
+        for address, data in sc[name].get("writes", []):
+            link.write(name, address, data)
+    link.dies["follower"].ready_cycle = link.dies["leader"].ready_cycle = None
+    await bring_up(link, sc["limit"])
+    await link.step(600)
+
+
+CASES = {"bringup": case_bringup, "stuck_at_check": case_stuck_at_check, "no_ack": case_no_ack,
+         "mode": case_mode, "drift": case_drift, "reset": case_reset, "restart": case_restart}
+
+
+@cocotb.test()
+async def scenario(dut):
+    with open(os.environ["DAEL_SCENARIO"]) as handle:
+        sc = json.load(handle)
+    for key, params in sc["params"].items():
+        sc["params"][key] = {k: v for k, v in params.items()}
+        sc["params"][key]["echo_pulse"] = dict(params["echo_pulse"], pulse=np.asarray(params["echo_pulse"]["pulse"]))
+    cocotb.start_soon(Clock(dut.clk, 1, unit="ns").start())
+    dut.rst_n_leader.value = 0
+    dut.rst_n_follower.value = 0
+    for name in DIES:
+        getattr(dut, f"in_{name}").value = 0
+        getattr(dut, f"we_{name}").value = 0
+        getattr(dut, f"addr_{name}").value = 0
+        getattr(dut, f"wdata_{name}").value = 0
+    link = Link(dut, sc)
+    for name in DIES:
+        link.dies[name].ctrl = sc[name].get("ctrl", CTRL)
+        link.dies[name].stuck = {int(k): v for k, v in sc[name].get("stuck", {}).items()}
+    await link.step(3)
+    dut.rst_n_leader.value = 1
+    dut.rst_n_follower.value = 1
+    await link.step(2)
+    for name in DIES:
+        link.write(name, 0x00, link.dies[name].ctrl)
+        for address, data in sc[name].get("writes", []):
+            link.write(name, address, data)
+    await link.step(4)
+
+    result = {"case": sc["case"]}
+    try:
+        await CASES[sc["case"]](link, sc, result)
+        await finish(link, result)
+    except Exception as error:  # the result says why the case could not run
+        result["error"] = f"{type(error).__name__}: {error}"
+        raise
+    finally:
+        result["cycles_run"] = link.cycle
+        with open(os.environ["DAEL_RESULT"], "w") as handle:
+            json.dump(result, handle, default=lambda x: x.tolist() if hasattr(x, "tolist") else str(x))

@@ -1,0 +1,105 @@
+import numpy as np
+import pytest
+
+from dael import logic_bench, train
+
+
+def codes(**changes):
+    row = {"mid": 0, "rc": 3, "eg": 16, "ofs": 5, "ofs_s": 1, "trim_even": 2, "trim_odd": 17, "ph": 30,
+           "ckofs": 4, "ckofs_s": 0, "zu": 24, "zd": 25}
+    row.update(changes)
+    return row
+
+
+def test_a_failed_check_counts_and_a_case_that_cannot_run_fails():
+    case = logic_bench.Case("example")
+    case.check("holds", True)
+    case.check("does not hold", False)
+    case.check("does not hold either", False)
+    assert case.failures == 2
+    assert "failed: does not hold" in "\n".join(case.report())
+    stopped = logic_bench.Case("stopped")
+    stopped.error = "no simulator"
+    assert stopped.failures == 1
+    assert logic_bench.Case("nothing checked").failures == 0
+
+
+def test_every_case_of_a_plan_that_raises_fails(tmp_path, monkeypatch):
+    def refuse(*_):
+        raise train.TrainError("the build failed")
+    monkeypatch.setattr(train, "run_scenario", refuse)
+    cases = logic_bench.run_cases({"ofsdac_step_v": 4e-3, "trim_step_v": 4e-3, "mid_offset_v": 0.0,
+                                   "echo_pulse": {"eg": [8, 24], "rc": [0, 7], "pulse": [[[0.0]]]}}, tmp_path)
+    assert len(cases) == 14
+    assert all(case.error for case in cases)
+    assert sum(case.failures for case in cases) == 14
+
+
+@pytest.mark.parametrize("change, ends", [({}, []), ({"rc": 7}, ["rc"]), ({"rc": 0, "eg": 31}, ["rc", "eg"]),
+                                          ({"ofs": 63}, ["ofs"]), ({"trim_odd": 31}, ["trim_odd"]),
+                                          ({"trim_even": 15}, ["trim_even"]), ({"ckofs": 63, "ckofs_s": 1}, ["ckofs"])])
+def test_codes_at_an_end_are_named(change, ends):
+    assert logic_bench.at_end(codes(**change)) == ends
+
+
+def test_signed_codes():
+    row = codes()
+    assert logic_bench.signed(row, "ofs") == -5
+    assert logic_bench.signed(row, "trim_even") == 2
+    assert logic_bench.signed(row, "trim_odd") == -1
+    assert logic_bench.signed(row, "ckofs") == 4
+
+
+@pytest.mark.parametrize("order", [(0.011, 0.004), (0.004, 0.011)])
+def test_the_worst_slicer_offset_decides_in_either_order(order):
+    raw = {name: {"offsets": [{"even_v": order[0], "odd_v": -0.002}, {"even_v": 0.001, "odd_v": -order[1]}]}
+           for name in ("leader", "follower")}
+    case = logic_bench.Case("offsets")
+    logic_bench.check_offsets(case, raw, limit_v=0.010)
+    assert case.failures == 2
+    case = logic_bench.Case("offsets")
+    logic_bench.check_offsets(case, raw, limit_v=0.012)
+    assert case.failures == 0
+
+
+def test_user_data_needs_words_and_no_errors():
+    raw = {"leader": {"user_errors": [0] * 16, "user_words": 500},
+           "follower": {"user_errors": [0] * 15 + [1], "user_words": 500}}
+    case = logic_bench.Case("user")
+    logic_bench.check_user(case, raw)
+    assert case.failures == 1
+    raw["follower"] = {"user_errors": [0] * 16, "user_words": 10}
+    case = logic_bench.Case("user")
+    logic_bench.check_user(case, raw)
+    assert case.failures == 1
+
+
+def test_lane_phases_are_even_and_within_a_ui():
+    delay, own_to_far = logic_bench.random_lanes(np.random.default_rng(3))
+    assert len(delay) == len(own_to_far) == 16
+    assert all(d % 2 == 0 and 0 <= d <= 30 for d in delay)
+    assert all(abs(x) <= 31.25 for x in own_to_far)
+    assert len(set(delay)) > 4
+
+
+def test_the_rc_optimum_moves_with_the_table_and_the_offset_adds():
+    params = {"mid_offset_v": 0.004, "echo_pulse": {"eg": [8, 24], "rc": [0, 2, 4, 6], "pulse": [[[0.0]]]}}
+    assert logic_bench.with_rc_shift(params, -1.5)["echo_pulse"]["rc"] == [-1.5, 0.5, 2.5, 4.5]
+    assert params["echo_pulse"]["rc"] == [0, 2, 4, 6]
+    assert logic_bench.with_offset(params, -0.010)["mid_offset_v"] == pytest.approx(-0.006)
+
+
+def test_sixty_millivolts_at_the_hyb_output_reach_the_slicer_through_the_ofsdac_gain():
+    # full scale 280 mV at the slicer for 140 mV at the hyb output: a gain of 2, either sign of step
+    assert logic_bench.hyb_to_slicer({"ofs_range_v": 0.28, "ofsdac_step_v": 4e-3}) == pytest.approx(2.0)
+    assert logic_bench.hyb_to_slicer({"ofsdac_step_v": -0.28 / 63}) == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("optimum", [2.3, 5.8])
+def test_the_rc_optimum_is_where_the_echo_vanishes(optimum):
+    # pulse(rc) = (rc - optimum) x shape, linear between the two characterised rc codes
+    shape = np.array([0.0, 0.01, 0.03, -0.02])
+    row = [list(-optimum * shape), list((7 - optimum) * shape)]
+    params = {"echo_pulse": {"eg": [0, 31], "rc": [0, 7], "pulse": [row, row]}}
+    assert logic_bench.rc_optimum(params) == pytest.approx(optimum, abs=0.051)
+    assert logic_bench.rc_optimum(logic_bench.with_rc_shift(params, 1.0)) == pytest.approx(optimum + 1, abs=0.051)

@@ -1,42 +1,262 @@
-# Logic (not built yet)
+# Logic
 
-The bring-up logic is SystemVerilog at 1 GHz on 16-bit words, for 16 lanes. None of it is built yet.
-The transistor lane therefore runs on codes that were set by hand at the typical corner (see
-`codes/tt.toml` and its note). This page holds the rules that the logic must keep when it is built.
-Each rule stands on the pending list until a bench shows it.
+The bring-up logic trains one end of a Dael link: the driver impedance, the echo canceller, the offsets
+and the sampling phase of sixteen lanes, in step with the partner die over a small sideband. It is
+synthesisable SystemVerilog at 1 GHz on 16-bit words (rtl/), with a Verilator bench of two tops against
+the lane model (dael/train.py, tb/pair_bench.py, dael/logic_bench.py) and an Icarus reset test
+(tb/reset_tb.sv, dael/reset_bench.py).
 
 ## Blocks
 
-| block | does |
-|---|---|
-| prbs7_gen, prbs7_chk | PRBS7 generator and self-synchronising checker with a saturating error count. The checker locks only on words that PRBS7 can produce, so an all-zero or all-one lane never passes. |
-| lane_cal | per lane: echo lag and phase, then sign-sign LMS of eg on the flat top and rc on the edge; offsets; phase centring |
-| zcal_ctl | shared impedance search in both chop polarities, averaged |
-| seq | bring-up with a cycle-count time-out and a cause code on every step |
-| regs | 16-bit register bus: mode, leader or follower strap, start, status, cause, codes, error counts, time-outs |
-| d2d | top: 16 lanes, one zcal_ctl, one seq, one regs |
+| block | file | does |
+|---|---|---|
+| d2d | rtl/d2d.sv | top: sixteen lane_cal, one seq, one zcal_ctl, one regs; registers the lane words in and out |
+| seq | rtl/seq.sv | the one sequencer: step order, partner handshakes, time-outs and causes, and the operations it broadcasts to every lane each cycle |
+| lane_cal | rtl/lane_cal.sv | one lane's codes, a bisection engine, the window measures, the echo lag reference and the user word alignment |
+| scan_track | rtl/scan_track.sv | one slicer's eye and crossing over a scan of ph |
+| prbs7_gen | rtl/prbs7_gen.sv | PRBS7 (x^7 + x^6 + 1): the next 17 bits of a state, and the states 15 and 16 bits on |
+| prbs7_chk | rtl/prbs7_chk.sv | self-synchronising checker of one slicer's 8 decisions a word, saturating count, lock |
+| zcal_ctl | rtl/zcal_ctl.sv | impedance search of zu, then zd, in both chop polarities |
+| regs | rtl/regs.sv | 16-bit register bus |
+| dael_pkg | rtl/dael_pkg.sv | codes of knobs, measures, operations, states, causes and sideband flags |
 
-Bring-up runs impedance, then echo and offsets with the far end quiet, then phase centring with both
-ends sending, then the PRBS check, then READY or FAIL with its cause.
+The sequencer is shared, so a lane holds only its codes and the state of one search (about 300 flip-flops
+a lane). Every lane runs the same operation in the same cycle and keeps its own result; a lane that fails
+a step raises its fail flag, and seq ends the step with the lane mask and the step's cause.
 
-## Rules from the design reviews
+## Sequence
 
-- **Echo lag at any word alignment.** The user's deserialiser can place the received word at any of
-  eight positions against the own word, plus serialiser and clock-crossing latency. The echo search
-  in lane_cal must therefore cover all 127 PRBS7 lags, not a window of a few bits, and it runs with
-  eg at an end code so that the near echo dominates the correlation. The logic bench gives each lane
-  and each restart a random word phase and latency.
-- **Offsets in order.** ofsdac first, on the summed decision balance with both slicer trims at mid,
-  then frozen; then each slicer trim on its own balance, frozen at the mean of its last dithers.
-- **Clock offset.** The phase step finds the even and odd eye centres, trims ckofs until they
-  coincide, and then centres ph. The scan wraps modulo 1 UI and swaps q0 and q1.
-- **Phase tracking after READY.** The sampling phase moves with supply and temperature after
-  bring-up, since the clock path has no matching delay in the data path. After READY the logic
-  re-centres ph at intervals, on PRBS7 windows that both ends agree over the sideband. A lane run
-  with codes trained at 0.735 V and 0 °C and run at 0.665 V and 105 °C on the same process shows it.
-- **Release together.** Neither end shows READY until both have passed the PRBS check. A second
-  sideband barrier follows the check, and each end keeps sending PRBS7 until both have passed. The
-  logic bench sends non-PRBS data as soon as READY rises.
-- **Far-end quiet handshake.** A leader and follower strap orders the two ends. The follower acks and
-  holds mid with its forwarded clock running, then the roles swap. Every exit, time-out and FAIL
-  drops the request, and the ack time-out covers the partner's impedance and echo steps.
+Bring-up starts with a write of CTRL.start. Each end then runs the steps below; the first barrier and the
+second barrier are where the two ends wait for each other.
+
+| step | state | own transmitter | what is done | time-out |
+|---|---|---|---|---|
+| impedance | ZCAL | mid | zu by a 5-bit search, chop 0 and 1, averaged; then zd the same way | step |
+| sync | SYNC | mid | all flags down; waits until the partner's DONE, PASS, WIN and ACK are down | ack |
+| request | REQ | mid | raises REQ; waits for the partner's ACK | ack |
+| coarse offset | COARSE | mid | eg 16, trims at mid; ofsdac to the middle of the zero of the summed balance; then each trim on its own balance | step |
+| echo lag | LAG | PRBS7 | eg 0; every one of the 127 lags at ph 16 and at ph 48; the lag of largest |correlation| | step |
+| echo phase | ECHOPH | PRBS7 | ph scan of that lag's correlation: the top (codes within 1/16 of the largest), then the edge (the nearest code at three quarters of it) | step |
+| eg | EG | PRBS7 | at the top, sign-sign search of eg on the correlation with the own bit, twice, to the middle of its dead zone | step |
+| rc | RC | PRBS7 | at the edge, the same on the correlation with the own transition; then eg and rc once more | step |
+| fine offset | FINE | mid | at the final eg, trims at mid: ofsdac as in the coarse step | step |
+| trims | TRIME, TRIMO | mid | each trim on its own slicer's balance, frozen at the mean of its last four dithers | step |
+| first barrier | SERVE | mid | raises DONE; acknowledges the partner's REQ and holds mid while the partner calibrates; waits for the partner's DONE | ack |
+| phase scan | PHSCAN | PRBS7 | waits for the partner's SEND and 32 cycles; whole ph scan for the even slicer's crossing | ack, then step |
+| clock offset | CKOFS | PRBS7 | skew (odd crossing less even crossing, a scan of 33 codes around the even crossing); ckofs from 0 by halving steps, 16 to 1, towards zero skew | step |
+| centre | CENTRE | PRBS7 | whole ph scan; ph at the even eye moved by half the even/odd skew | step |
+| UI fix | CKFIX | PRBS7 | once, for lanes whose interleaved word was in error at every code of that scan: ckofs 32 codes on, in the direction of the skew read at ckofs 0, searched again by halving; then centre again | step |
+| PRBS check | CHECK | PRBS7 | lock within 64 cycles, then CHECK_WORDS x 16 words with no error on either slicer or on the whole word of any lane | step |
+| second barrier | PASS | PRBS7 | raises PASS; keeps sending PRBS7 until the partner's PASS | ack |
+| ready | READY | user data | user words pass; re-centring windows at INTERVAL | none |
+
+The leader runs its own REQ and calibration first. The follower starts in SERVE, acknowledges the
+leader's request, and raises its own REQ only when the leader's DONE is up; then the roles swap. An end
+with nothing to calibrate raises DONE at once. Every exit from a step drops REQ, since the flags are set
+afresh in each state and FAIL leaves only the FAIL flag up.
+
+STATUS[4:0] numbers the states in this order from 0: IDLE, ZCAL, SYNC, REQ, SERVE, COARSE, LAG, ECHOPH,
+EG, RC, FINE, TRIME, TRIMO, PHSCAN, CKOFS, CENTRE, CKFIX, CHECK, PASS, READY, WINDOW, FAIL.
+
+Time-outs count cycles from the step's entry; "step" is STEP_LIMIT x 64 + 63 cycles and "ack" is
+ACK_LIMIT x 64 + 63. The acknowledge time-out must cover the partner's impedance and quiet-end steps
+(about 5000 cycles at the default windows, table below) and its phase steps while one end waits at the
+second barrier (about 6000), so it resets to 12351 cycles. A longer settle or window in TIMING needs
+longer limits.
+
+### Modes and mode changes
+
+| mode (CTRL[1:0]) | transmitter | receiver steps |
+|---|---|---|
+| 0 full duplex | PRBS7 in training, user data in READY | coarse offset, echo, fine offset, phase, check |
+| 1 one-way transmit | as full duplex | none; PASS is raised at the first barrier |
+| 2 one-way receive | mid throughout | coarse and fine offset, phase, check |
+
+A write of a new mode while training or READY stops the step in progress (the codes stay where they
+are) and goes to SYNC. Offsets and echo that are valid for the new mode are not run again: each end keeps
+a valid flag for the offsets, the echo and ckofs, cleared only by a start. So a change from full duplex to
+one-way and back re-runs only the phase centring and the PRBS check of the receiving ends (STEPS 0x30),
+and the transmit-only end runs no step (STEPS 0).
+
+### Restarts
+
+After the first barrier an end goes back to SYNC when the partner's DONE falls, and in READY when its
+PASS falls, so that a partner that was reset or changed mode brings both ends through the barriers again.
+In its own calibration an end goes back to SYNC when the partner's ACK falls. The partner's FAIL fails
+this end too (cause PARTNER).
+
+### Re-centring after READY
+
+When CTRL.recentre is set, a receiving end asks for a window every INTERVAL x 64 cycles by raising WIN;
+an end that sees the partner's WIN rise joins. In a window both ends send PRBS7 (SEND), rx_valid falls,
+and each receiving end with re-centring enabled (BUSY) waits for the partner's SEND and 32 cycles, scans
+ph by HALF_WIDTH codes either side of its code, centres ph on the even eye moved by half the skew, steps
+ckofs by one code towards equal even and odd crossings, and centres ofsdac between the codes where errors
+start above and below (two searches). ph wraps by one UI, measured from two crossings of the whole scan,
+when the centre comes within 4 codes of an end; the user word then moves by one bit (the even slicer now
+takes odd bits) so that the stream keeps its alignment. An end leaves the window when it is done and the
+partner has joined and is done.
+
+## Ports of d2d
+
+| port | dir | width | meaning |
+|---|---|---|---|
+| clk | in | 1 | 1 GHz word clock |
+| rst_n | in | 1 | asynchronous reset, active low |
+| leader | in | 1 | strap: 1 leader, 0 follower |
+| reg_addr, reg_wdata, reg_we | in | 8, 16, 1 | register write in the cycle of reg_we |
+| reg_rdata | out | 16 | register at reg_addr, combinational |
+| zcal_cmp | in | 1 | impedance comparator: 1 when the leg is weaker than its target at chop 0 |
+| zcal_leg, zcal_chop, zcal_code | out | 1, 1, 5 | leg under test (0 pull-up against the reference, 1 pull-down against the pull-up), chop, code of the leg |
+| zu, zd | out | 5, 5 | driver codes, shared by every lane |
+| mid | out | 16 | a lane's transmitter holds mid |
+| rc, eg, ofs, ofs_s, trim_even, trim_odd, ph, ckofs, ckofs_s | out | 3, 5, 6, 1, 5, 5, 6, 6, 1 a lane | lane codes, lane 0 in the low bits |
+| tx_word | out | 256 | transmit words, bit 0 first in time; registered |
+| rx_word | in | 256 | received words, bit 2j the even slicer's decision j; registered inside |
+| user_tx, user_rx | in, out | 256, 256 | user words |
+| tx_ready, rx_valid | out | 1, 1 | user_tx is sent this cycle; user_rx carries the partner's user data |
+| ck_en | out | 1 | forwarded clock running (from the first start on) |
+| link_ready, link_fail, state | out | 1, 1, 5 | READY or WINDOW; FAIL; STATUS[4:0] |
+| sb_out, sb_in | out, in | 8, 8 | sideband flags to and from the partner; sb_in is synchronised by two flip-flops |
+
+The sideband carries one level a flag, each wire independent of the others.
+
+| bit | flag | set while |
+|---|---|---|
+| 0 | REQ | this end asks the partner to hold mid |
+| 1 | ACK | this end holds mid for the partner |
+| 2 | DONE | this end's quiet-end steps are done (first barrier) |
+| 3 | SEND | this end sends PRBS7 |
+| 4 | PASS | this end passed its PRBS check (second barrier) |
+| 5 | WIN | this end is in a re-centring window |
+| 6 | BUSY | this end is still re-centring |
+| 7 | FAIL | this end failed |
+
+## Registers
+
+| addr | name | access | bits | reset |
+|---|---|---|---|---|
+| 0x00 | CTRL | rw | [1:0] mode, [2] recentre enable, [4] start (write 1; reads 0), [5] ckofs polarity: 1 when a higher ckofs code moves the odd slicer's crossing to a higher ph code | mode 0, recentre 1, polarity 1 |
+| 0x01 | STATUS | ro | [4:0] state, [5] ready, [6] fail, [7] leader strap | |
+| 0x02 | CAUSE | ro | [4:0] cause, [11:8] first failing lane | 0 |
+| 0x03 | LANE_FAIL | ro | lanes that failed the step, one bit a lane | 0 |
+| 0x04 | STEPS | ro | steps run since the last start, mode change or restart: [0] impedance, [1] coarse offset, [2] echo, [3] fine offset and trims, [4] phase, [5] PRBS check, [6] a re-centring window | 0 |
+| 0x05 | ZCODE | rw | [4:0] zu, [12:8] zd; written only while idle, ready or failed | 16, 16 |
+| 0x06 | LANE_EN | rw | lanes in use; a lane not in use holds mid and never fails | 0xFFFF |
+| 0x07 | TIMING | rw | [3:0] settle cycles after a code change, [8:4] window words, [15:10] HALF_WIDTH of the window scans | 6, 4, 24 |
+| 0x08 | STEP_LIMIT | rw | [7:0] x 64 cycles | 128 |
+| 0x09 | ACK_LIMIT | rw | [7:0] x 64 cycles | 192 |
+| 0x0A | CHECK_WORDS | rw | [7:0] x 16 words of the PRBS check | 8 |
+| 0x0B | INTERVAL | rw | [7:0] x 64 cycles between re-centring windows | 32 |
+| 0x0C | CYCLES | ro | cycles spent training since the last start, saturating | 0 |
+| 0x0D | WINDOWS | ro | re-centring windows completed | 0 |
+| 0x0E | RESTARTS | ro | [7:0] returns to SYNC caused by the partner | 0 |
+| 0x0F | SIDEBAND | ro | [7:0] sb_out, [15:8] sb_in synchronised | |
+| 0x80 + 8 lane + f | lane codes | rw | f = 0 rc, 1 eg, 2 ofs {sign, magnitude}, 3 trim_even, 4 trim_odd, 5 ph, 6 ckofs {sign, magnitude}, 7 error counts {odd, even} (ro) | rc 4, eg 16, ph 32, others 0 |
+
+Codes read back at any time. A code written while idle, ready or failed is kept, and bring-up runs
+from the codes it finds, so a code can be overridden after training. Lane searches start from fixed
+codes, so a start retrains every code.
+
+## Causes
+
+| code | name | raised when |
+|---|---|---|
+| 1 | ZCAL_END | zu or zd at 0 or 31 |
+| 2 | ZCAL_TIME | impedance step time-out |
+| 3 | SYNC_TIME | the partner's flags stay up |
+| 4 | ACK_TIME | the partner never acknowledged REQ |
+| 5 | SERVE_TIME | the partner's DONE never came |
+| 6 | COARSE_END | coarse ofsdac or a coarse trim at an end code, or a balance of one sign at both ends of its range |
+| 7 | LAG_NONE | no lag reached a quarter of the largest correlation |
+| 8 | ECHOPH_NONE | no top or no edge in the echo phase scans |
+| 9 | EG_END | eg at 0 or 31, or no sign change over its range |
+| 10 | RC_END | rc at 0 or 7, or no sign change over its range |
+| 11 | FINE_END | fine ofsdac at an end |
+| 12, 13 | TRIME_END, TRIMO_END | a trim at an end |
+| 14 | BARRIER_TIME | the partner's SEND never came after the first barrier |
+| 15 | PHASE_NONE | a slicer with no eye in a phase scan |
+| 16 | CKOFS_END | ckofs at the reach of its search (31 codes from 0), or a failed second search |
+| 17 | PRBS | a lane not locked, or with an error, in the PRBS check (stuck words count eight errors) |
+| 18 | PASS_TIME | the partner never passed its check |
+| 19 | WINDOW_TIME | a re-centring window did not close |
+| 20 | RECENTRE | a window scan found no eye |
+| 21 | PARTNER | the partner's FAIL flag |
+| 22 | STEP_TIME | a calibration step over its time-out |
+
+## Searches
+
+A search on a knob measures a window at both ends of the range first. A sum of one sign at both ends, or
+zero at both, fails the step (no crossing in range), so no polarity of a DAC or trim is built in. Then the
+code is bisected, 7 steps for ofsdac, 5 for eg and the trims, 3 for rc. The trims then dither six times by
+one code and freeze at the mean of the last four (R5). ofsdac, eg and rc are searched twice, once with a
+window that sums to exactly zero counted with the high end and once with the low end, and frozen at the
+middle of that dead zone, a half code rounded towards the middle of the range (doc/notes/
+logic-offset-balance.md, logic-rc-deadzone.md). A code frozen at an end of its range is a cause.
+
+ckofs is not searched from its ends: at tt one code moves the skew by 1.44 ps (characterisation), so its
+range spans almost three UI of skew, and a skew beyond half a UI reads as one of the other sign. It
+starts at 0, where the skew is the lane's own, and moves by 16, 8, 4, 2 and 1 codes towards zero skew,
+in the direction that CTRL[5] gives (the sign of ckofs_skew_ps_per_code, a property of the circuit:
+negative at tt, so the reset value 1). It reaches at most 31 codes (45 ps at tt), and 31 is a cause
+(logic-ckofs-range.md).
+
+Windows are 4 words after 6 settle cycles (TIMING); the lag search and the scans take half a window, the
+eg and rc searches two windows.
+
+The checkers work on each slicer's eight decisions a word, which are themselves PRBS7, and on the whole
+word, and predict every bit from the two decisions seven and six before it. A word of equal bits never
+occurs in PRBS7 at these widths, so a stuck slicer (which an all-zero history would predict without a
+miss) counts a whole word of errors and never locks (R9). The phase scans count any error of a slicer in
+a window as a closed code. The whole-word checker catches an odd slicer that samples one UI away from its
+place, which each slicer's stream alone does not show.
+
+## Bench
+
+`python3 -m dael.logic_bench` (sign-off bench `logic`) runs the tt characterisation (`python3 -m
+dael.characterise --corner tt`), builds the Verilator model of tb/d2d_pair.sv (two d2d tops, sideband
+joined through 3 cycles each way, one clock), and runs the cases below. cocotb (COCOTB_RANDOM_SEED 1)
+drives both tops against two dael.lane_model LaneBanks and ZcalModels each cycle: each end's received
+words come from its bank with its own and the partner's transmit words and the partner's mid. Every lane
+of every run has a word phase and latency (delay_bits 0 to 30, even) and an own-to-far phase (within
+half a UI) drawn from the bench's seed. User data is PRBS15 from READY on, checked at the far end against
+its own recurrence; words within 8 cycles of a change of rx_valid are not checked, since the window's
+edges reach the receiver with the data's latency, not the sideband's.
+
+| case | run | checks |
+|---|---|---|
+| bringup_same_cycle | both started in the same cycle | both READY; no code at an end; slicer-referred offset after trim within 12 mV on every lane (the model's offsets at the trained codes) |
+| offset_order_R5 | same | coarse offset, lag, echo phase, eg, rc, fine offset, trims in that order; trims at mid while the fine ofsdac is searched; ofsdac unchanged while the trims train |
+| release_together_S3 | same; user data from the first READY cycle | the partner had passed its check when each end's READY rose; no FAIL afterwards |
+| mode_change | same, then leader one-way transmit and follower one-way receive, then both full duplex | both READY after each change; steps re-run 0 and 0x30, then 0x30 and 0x30; user data error-free to each receiver; the receive-only end holds mid |
+| random_phase_S1 | same | both READY with the drawn phases; user data error-free both ways |
+| bringup_skewed_start | follower started 1500 cycles before the leader | both READY |
+| drift_recentred_D1 | trained at 0.735 V 0 C, model moved to 0.665 V 105 C in 8 steps of 768 cycles, windows every 512 cycles | link up through the move; at least 4 windows; user data error-free; ph moved by 2 codes or more |
+| drift_without_recentring_D1 | then re-centring off, moved back to 0.735 V 0 C | no window; user data errors |
+| partner_never_acks_R8 | leader started, follower never; ACK_LIMIT 48 | leader FAIL with ACK_TIME; REQ down; mid on every lane; follower IDLE |
+| offset_beyond_range | leader's model offset past the ofsdac and trim ranges | leader FAIL with COARSE_END, every lane in the mask, REQ down |
+| offset_60mv_at_start_D9 | 60 mV at the hyb output, + at the leader and - at the follower (x ofs_range_v / 140 mV at the slicer) | both READY; user data error-free |
+| rc_optimum_near_ends_D8 | the echo table's rc axis moved so that the optimum (least residual echo energy over eg and rc in the characterised table) sits at 1.5 (leader) and 5.5 (follower) | rc trained to 1 or 2 and to 5 or 6; both READY |
+| stuck_lanes_R9 | leader lanes 3 and 9 stuck at 0 and 1 from the start; then lanes 5 and 10 stuck at 0 and 1 from the leader's PRBS check | COARSE_END with lanes 3 and 9, and PRBS with lanes 5 and 10, exactly |
+| reset_during_training | leader reset for 8 cycles in its eg step, new lane phases, started again | IDLE, flags down, mid, ph 32 right after reset; both READY; user data error-free |
+
+A check that fails is counted in `failures`; a run that stops counts one failure for each of its cases.
+The bench prints `failures`, `cases`, `lanes` and its CPU seconds (getrusage of itself and its children).
+
+`python3 -m dael.reset_bench` (sign-off bench `reset`) compiles rtl/ and tb/reset_tb.sv with Icarus
+(-g2012) and checks every output of d2d at each falling clock edge from the first edge in reset: in reset,
+out of reset, through a start with a silent partner and through a second reset in a run. It prints
+`unknown_outputs`, the number of outputs that were ever x or z. A compile failure fails the bench.
+
+`make logic-lint` (called by `make test`) runs `verilator --lint-only -Wall` and a Yosys synthesis of
+d2d (read_slang, synth, check -assert) that must print no warning.
+
+## Training
+
+`make train LANES=16 CORNER=tt` checks its arguments, characterises the corner into
+build/model/CORNER/params.json when that file is missing, and runs `python3 -m dael.train`, which prints
+the leader's codes a lane and writes build/train/CORNER/codes.json and trace.png (every code of every
+lane against the cycle, with the steps marked). train() in dael/train.py gives the model and lane benches
+the codes of one unseeded lane (lanes=1, seeds=[None]).
+
+## Results
