@@ -137,6 +137,10 @@ module lane_cal
     .bad(bad_odd), .locked(locked_odd), .errors(errors_odd)
   );
 
+  // The interleaved word is error-free at some code of a whole scan only when the odd slicer samples
+  // next to the even one, not a UI away from it.
+  logic paired;
+
   // The whole word is checked too: each slicer's stream is PRBS7 even when the odd slicer samples a
   // UI away from where it should, and only the interleaved stream shows that.
   logic       bad_word, locked_word;
@@ -264,9 +268,6 @@ module lane_cal
   assign step_toward_down = (kval - ck_step < -8'sd63) ? -8'sd63 : kval - ck_step;
   assign step_toward_up   = (kval + ck_step > 8'sd63) ? 8'sd63 : kval + ck_step;
 
-  // The interleaved word is error-free at some code of a whole scan only when the odd slicer samples
-  // next to the even one, not a UI away from it.
-  logic paired;
   logic signed [7:0] skew0;     // skew at ckofs 0
   logic ck_fix;                 // this lane's ckofs is searched again a UI further
 

@@ -60,7 +60,7 @@ module seq
 
   localparam logic [5:0] GUARD     = 6'd32;   // words from the partner's SEND to its data at our slicers
   localparam logic [5:0] EDGE_HALF  = 6'd32;  // half width of the scan for the echo edge
-  localparam logic [5:0] CROSS_HALF = 6'd16;  // half width of the scans of the even/odd crossings
+  localparam logic [5:0] CROSS_HALF = 6'd32;  // half width of the scans of the even/odd crossings: half a UI and more
 
   // PARTNER FLAGS, TWO-FLOP SYNCHRONISED
   logic [7:0] sb_meta, partner;
@@ -118,21 +118,23 @@ module seq
   logic [5:0] mu_half;
   logic [6:0] mu_i, mu_last;
   logic [4:0] mu_t;
-  logic [9:0] full_score;             // largest echo sum of a short window (even slicer), for the thresholds
-  logic [4:0] short_window;           // lag searches and scans take half a window
+  logic [9:0] full_score;             // largest echo sum of a window (even slicer), for the thresholds
+  logic [4:0] short_window;           // phase scans take half a window
   logic       mu_abort;
 
   assign short_window = (window > 5'd1) ? window >> 1 : 5'd1;
 
-  // The echo searches take longer windows: eg two, and rc four, since only the own transitions count
-  // for rc and its effect at tt is small.
+  // The echo measures count the even slicer alone, so the lag search and the echo scans take a whole
+  // window, eg two and rc four (only the own transitions count for rc, and its effect at tt is small).
+  // Phase scans take half a window.
   logic [4:0] window_length;
   always_comb
-    if (mu_scan || mu_quick)     window_length = short_window;
-    else if (pu.meas == M_EDGE)  window_length = (window > 5'd7) ? 5'd31 : {window[2:0], 2'b00};
-    else if (pu.meas == M_TOP)   window_length = (window > 5'd15) ? 5'd31 : {window[3:0], 1'b0};
-    else                         window_length = window;
-  assign full_score   = {2'b00, short_window, 3'b000};
+    if (mu_scan && mu_kind == 2'd0) window_length = short_window;
+    else if (mu_scan || mu_quick)   window_length = window;
+    else if (pu.meas == M_EDGE)     window_length = (window > 5'd7) ? 5'd31 : {window[2:0], 2'b00};
+    else if (pu.meas == M_TOP)      window_length = (window > 5'd15) ? 5'd31 : {window[3:0], 1'b0};
+    else                            window_length = window;
+  assign full_score   = {2'b00, window, 3'b000};
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin

@@ -20,7 +20,7 @@ the lane model (dael/train.py, tb/pair_bench.py, dael/logic_bench.py) and an Ica
 | regs | rtl/regs.sv | 16-bit register bus |
 | dael_pkg | rtl/dael_pkg.sv | codes of knobs, measures, operations, states, causes and sideband flags |
 
-The sequencer is shared, so a lane holds only its codes and the state of one search (about 300 flip-flops
+The sequencer is shared, so a lane holds only its codes and the state of one search (about 400 flip-flops
 a lane). Every lane runs the same operation in the same cycle and keeps its own result; a lane that fails
 a step raises its fail flag, and seq ends the step with the lane mask and the step's cause.
 
@@ -35,15 +35,15 @@ second barrier are where the two ends wait for each other.
 | sync | SYNC | mid | all flags down; waits until the partner's DONE, PASS, WIN and ACK are down | ack |
 | request | REQ | mid | raises REQ; waits for the partner's ACK | ack |
 | coarse offset | COARSE | mid | eg 16, trims at mid; ofsdac to the middle of the zero of the summed balance; then each trim on its own balance | step |
-| echo lag | LAG | PRBS7 | eg 0; every one of the 127 lags at ph 16 and at ph 48; the lag of largest |correlation| | step |
-| echo phase | ECHOPH | PRBS7 | ph scan of that lag's correlation: the top (codes within 1/16 of the largest), then the edge (the nearest code at three quarters of it) | step |
+| echo lag | LAG | PRBS7 | eg 0; every one of the 127 lags at ph 16 and at ph 48; the lag of largest correlation magnitude (even slicer) | step |
+| echo phase | ECHOPH | PRBS7 | ph scan of that lag's correlation: the top (codes within 1/16 of the largest), then a scan of 32 codes either side of it for the edge (the nearest code where it has fallen to half, the crossing of two own bits) | step |
 | eg | EG | PRBS7 | at the top, sign-sign search of eg on the correlation with the own bit, twice, to the middle of its dead zone | step |
-| rc | RC | PRBS7 | at the edge, the same on the correlation with the own transition; then eg and rc once more | step |
+| rc | RC | PRBS7 | at the edge, the same on the correlation with the own transition | step |
 | fine offset | FINE | mid | at the final eg, trims at mid: ofsdac as in the coarse step | step |
 | trims | TRIME, TRIMO | mid | each trim on its own slicer's balance, frozen at the mean of its last four dithers | step |
 | first barrier | SERVE | mid | raises DONE; acknowledges the partner's REQ and holds mid while the partner calibrates; waits for the partner's DONE | ack |
 | phase scan | PHSCAN | PRBS7 | waits for the partner's SEND and 32 cycles; whole ph scan for the even slicer's crossing | ack, then step |
-| clock offset | CKOFS | PRBS7 | skew (odd crossing less even crossing, a scan of 33 codes around the even crossing); ckofs from 0 by halving steps, 16 to 1, towards zero skew | step |
+| clock offset | CKOFS | PRBS7 | skew (odd crossing less even crossing, a scan of 32 codes either side of the even crossing); ckofs from 0 by halving steps, 16 to 1, towards zero skew | step |
 | centre | CENTRE | PRBS7 | whole ph scan; ph at the even eye moved by half the even/odd skew | step |
 | UI fix | CKFIX | PRBS7 | once, for lanes whose interleaved word was in error at every code of that scan: ckofs 32 codes on, in the direction of the skew read at ckofs 0, searched again by halving; then centre again | step |
 | PRBS check | CHECK | PRBS7 | lock within 64 cycles, then CHECK_WORDS x 16 words with no error on either slicer or on the whole word of any lane | step |
@@ -60,9 +60,9 @@ EG, RC, FINE, TRIME, TRIMO, PHSCAN, CKOFS, CENTRE, CKFIX, CHECK, PASS, READY, WI
 
 Time-outs count cycles from the step's entry; "step" is STEP_LIMIT x 64 + 63 cycles and "ack" is
 ACK_LIMIT x 64 + 63. The acknowledge time-out must cover the partner's impedance and quiet-end steps
-(about 5000 cycles at the default windows, table below) and its phase steps while one end waits at the
-second barrier (about 6000), so it resets to 12351 cycles. A longer settle or window in TIMING needs
-longer limits.
+(5100 cycles at the default windows in the runs below) and its phase steps while one end waits at the
+second barrier (up to 8700 with the UI fix), so it resets to 12351 cycles; the longest single step,
+CKOFS or CKFIX, took 3279 cycles against 8255. A longer settle or window in TIMING needs longer limits.
 
 ### Modes and mode changes
 
@@ -201,8 +201,9 @@ in the direction that CTRL[5] gives (the sign of ckofs_skew_ps_per_code, a prope
 negative at tt, so the reset value 1). It reaches at most 31 codes (45 ps at tt), and 31 is a cause
 (logic-ckofs-range.md).
 
-Windows are 4 words after 6 settle cycles (TIMING); the lag search and the scans take half a window, the
-eg and rc searches two windows.
+Windows are 4 words after 6 settle cycles (TIMING). The echo measures (lag, top, edge, eg, rc) count the
+even slicer alone, since the odd slicer's clock is trimmed only in the phase step; the lag search and the
+echo scans take a whole window, eg two and rc four. The phase scans take half a window.
 
 The checkers work on each slicer's eight decisions a word, which are themselves PRBS7, and on the whole
 word, and predict every bit from the two decisions seven and six before it. A word of equal bits never
@@ -260,3 +261,43 @@ lane against the cycle, with the steps marked). train() in dael/train.py gives t
 the codes of one unseeded lane (lanes=1, seeds=[None]).
 
 ## Results
+
+All figures below come from RTL simulation against the lane model (dael.lane_model) fed by the tt
+characterisation (`python3 -m dael.characterise --corner tt`), none from transistors. Runs on this
+machine, work tree of commit 3e72723 with the changes of this page not yet committed.
+
+| run | command | figures |
+|---|---|---|
+| lint | `make logic-lint` | Verilator -Wall: no warning; Yosys (read_slang, synth): no warning, 75 075 cells, 7144 flip-flops; about 2 CPU-minutes |
+| reset | `python3 -m dael.reset_bench` | unknown_outputs 0, 1952 cycles checked, 11 CPU-s |
+| reset, planted fault | the same on a copy of rtl/ with rx_prev's reset removed | unknown_outputs 1 (user_rx) |
+| logic | `python3 -m dael.logic_bench` (characterisation inside) | first try failures 10 of cases 14 (CKOFS_END on lanes with almost no skew, logic-ckofs-range), 610 CPU-s with 293 of characterisation |
+| logic | `python3 -m dael.logic_bench --params P` with that run's characterisation P, after the fix | failures 0, cases 14, lanes 16, 422 CPU-s (of which about 60 the Verilator build) |
+| training | `python3 -m dael.train --corner tt --lanes 16 --params P` | leader and follower READY at cycle 19 110, 139 CPU-s with the build; the trace PNG of `make train` |
+| unseeded lane | train(P, lanes=1, seeds=[None], own_to_far_ps=[0], delay_bits=[0]) as the model bench calls it | READY at cycle 15 191; zu 23, zd 23, rc 4, eg 17, ph 16, ckofs -1, trims 0 and +1 |
+
+From the passing logic run (characterisation P, bench seed 20):
+
+| figure | leader | follower |
+|---|---|---|
+| READY after the same-cycle start | cycle 19 122 | cycle 19 117 |
+| worst slicer-referred offset after trim (model) | 3.8 mV | 4.1 mV |
+| user words checked, bit errors | 988, 0 | 1586, 0 |
+| lanes moved by the UI fix (ckofs) | 2, 14 (skew -43, -52 ps; ckofs -30, -36) | 0, 12 |
+| steps re-run, full duplex to one-way | 0 (transmit) | 0x30 (receive) |
+| re-centring windows in the move to 0.665 V 105 C, bit errors | 5, 0 in 2687 words, ph moved 12 codes | 5, 0 in 2632 words |
+| the move back with re-centring off: windows, bit errors | 0, 27 298 in 6924 words | 0, 25 246 in 6928 words |
+| rc with its optimum moved to 1.5 and 5.5 | 2 on every lane | 5 on every lane |
+| one re-centring window | 777 cycles | |
+
+Cycles of each step in that bring-up (both ends alike): ZCAL 142, COARSE 564, LAG 1927, ECHOPH 1565,
+EG 242, RC 255, FINE 237, TRIME and TRIMO 165 each, waiting in SERVE for the partner 5145, PHSCAN 685,
+CKOFS 3279, CENTRE 652, CKFIX 3279 and CENTRE again, CHECK 131. The bench ran 124 194 cycles in its eight
+simulations; a cycle costs about 3 ms of CPU, most of it in the two lane banks' receive calls (0.4 ms each
+at tt) and their cursor updates when ph changes (15 ms for sixteen lanes), so with its characterisation
+the bench takes about 12 CPU-minutes and misses the 5 CPU-minute aim.
+
+Development runs before the characterisation existed used dael.lane_model with a synthetic parameter set
+(erf-shaped far pulse, a replica whose time constant follows rc, the specification's sigmas), kept outside
+the tree; the design failures they showed are in doc/notes/logic-*.md. On that set the drift case gave no
+errors with re-centring off, since its eye was 0.85 UI wide against a move of 0.28 UI.

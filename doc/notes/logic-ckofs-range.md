@@ -21,3 +21,8 @@ A lane whose true skew is past half a UI still trims to the wrong crossing. Its 
 in error at every code of the centre scan, so such lanes jump 32 codes towards the other solution (the
 skew read at ckofs 0 gives the direction) and are searched again by halving, once; at tt one UI of skew is
 about 43 ckofs codes.
+
+On a second tt characterisation, lanes with almost no skew ran to -31 (CKOFS_END). The crossings were
+scanned within 16 codes of the even slicer's crossing, and the first step of 16 codes moved the odd
+crossing about 17 ph codes, out of that scan, so the next skew was read from the wrong crossing. The scans
+now reach 32 codes either side, more than half a UI plus a crossing at every corner.
