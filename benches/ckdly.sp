@@ -1,9 +1,6 @@
 ckdly: R2, delay from ck to cko against ph (64 codes), its steps and monotonicity, and ck/ckb skew
 .include ../spice/wire.spice
-
-* SOLVER: 1 Gohm from every node to ground; the OSDI model's internal nodes leave the operating point
-* unsolvable by chance on large decks without it (doc/notes/ck-operating-point.md)
-.option klu rshunt=1e9
+.include ../spice/options.spice
 
 * BENCH PARAMETERS
 * The input is the rxamp copy's output as ckbuf sees it: 8 GHz, the weakest 80 mV peak differential,
@@ -75,7 +72,7 @@ while k < 64
 * long enough for the third ck rise, its cko rise and the ckbo rise after it; the cko edge is found
 * near the last delay
   let tstop = 3 * per + dprev + 200e-12
-  tran 1p $&tstop
+  tran 1p $&tstop 0 1p
   meas tran tck when v(ck)=$&half rise=3
   let td = tck + dprev - per / 2
   meas tran tcko when v(cko)=$&half rise=1 td=$&td

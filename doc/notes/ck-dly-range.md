@@ -21,3 +21,6 @@ failed for another reason (doc/notes/ck-dly-varactor.md).
 for 1.17 ps (span 73.6 ps at ff, 18 % over R2) while its largest ss step is 2.11 ps (30 % under the
 limit). Figures: `make netlists && signoff sim signoff/dael.toml ckdly --corner ff` and `--corner ss`,
 see doc/ckrx.md. The lane's ph field and lane_cal's phase scan must be six bits wide.
+
+The binary-load line that replaced the equal units keeps the range: 73.3 ps at ff with a mean step of
+1.16 ps, and a largest step of 2.35 ps at ss (Forwarded-clock receiver, section Results).

@@ -12,3 +12,7 @@ fourteenth of it, so the weights were no longer binary, and they moved with csca
 switches 2^b of them, so wire and devices scale together. Bits 5 to 1 are spread over the 12 nodes,
 half on falling and half on rising nodes, 5 or 6 units a node; bit 0 is one smaller unit (3 and 6 fins)
 on a rising node, sized so that its step on the rising clock edge is one unit.
+
+**Later.** The equal units cost 458 devices and a third of the lane's run time. They are now merged
+into 17 loads a line, each drawn as w unit cells whose net carries w times cwire, which keeps the
+weights binary in the same way (note on binary loads and wire).

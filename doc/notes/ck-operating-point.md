@@ -16,3 +16,6 @@ holds the clock receiver: it passed every code at every corner that we ran (the 
 ckofs and ckterm benches). The cells themselves leave no node floating (each idle delay unit is held at
 vdd by its tie), so the option only conditions the solver. The same holds for any deck that includes
 `spice/ckrx.spice`, the lane deck among them.
+
+Every deck now takes the option from spice/options.spice (note on solver settings), where the study
+found that neither KLU nor the shunt moves a figure.
