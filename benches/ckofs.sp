@@ -1,9 +1,8 @@
 ckofs: R7, the clock path's offset DAC swept over sign and code at the clock hyb output, far clock at its mid level
 .include ../spice/wire.spice
 
-* SOLVER: 1 Gohm from every node to ground; the OSDI model's internal nodes leave the operating point
-* unsolvable by chance on large decks without it (doc/notes/ck-operating-point.md)
-.option klu rshunt=1e9
+* SOLVER: the project's one option set
+.include ../spice/options.spice
 
 * BENCH PARAMETERS
 * The far clock's driver rests at its mid level, 0.35 V at every corner, behind 50 ohm; ckterm biases the

@@ -2,9 +2,8 @@ ckterm: return loss at the forwarded-clock pad, 0.1 to 8 GHz, whole clock receiv
 .include ../spice/wire.spice
 .include ../spice/ckrx.spice
 
-* SOLVER: 1 Gohm from every node to ground; the OSDI model's internal nodes leave the operating point
-* unsolvable by chance on large decks without it (doc/notes/ck-operating-point.md)
-.option klu rshunt=1e9
+* SOLVER: the project's one option set
+.include ../spice/options.spice
 
 * SUPPLIES
 vdd vdd 0 {vdd}

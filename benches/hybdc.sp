@@ -5,8 +5,8 @@ hybdc: hyb DC gains over the own levels, far-signal linearity, eg range and step
 * pad = own + far and rep = own, as in the lane: own 0.175 / 0.35 / 0.525 V (driver low, mid, high),
 * far up to +-0.125 V, so the pad covers 0.05-0.65 V. Each hyb is loaded by its real next stages,
 * rxamp and the offset DAC (code 0).
-* 1 Tohm from every node to ground: nodes between two off switches have no DC path
-.option rshunt=1e12
+* SOLVER: the project's one option set
+.include ../spice/options.spice
 
 * SUPPLIES: copy A's hyb and rxamp each on their own, for their power
 vdd vdd 0 {vdd}

@@ -4,8 +4,8 @@ ofsdac: offset DAC swept over sign and code at the hyb output, at the three own 
 * BENCH PARAMETERS
 * pad = rep = own level (driver low, mid, high; far quiet), eg 16; the DAC sinks at the hyb output,
 * which also feeds its real next stage, rxamp. Offset = v(op) - v(on) less its value at code 0.
-* 1 Tohm from every node to ground: nodes between two off switches have no DC path
-.option rshunt=1e12
+* SOLVER: the project's one option set
+.include ../spice/options.spice
 
 * SUPPLIES: the DAC's own supply feeds only its bias and control inverters
 vdd vdd 0 {vdd}

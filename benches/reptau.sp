@@ -4,6 +4,8 @@ reptau: pad node and replica node time constants at the same codes (R1)
 * impedance at 1 GHz (the Elmore time constant of a one-pole node), driver holding 1 and holding 0; the
 * printed tau is the mean of the two levels. A 1 GHz step then gives 10-90 % edges and the 50 % delay
 * difference of the two nodes as a cross-check.
+* SOLVER: the project's one option set
+.include ../spice/options.spice
 .include ../spice/wire.spice
 .include ../spice/tx.spice
 

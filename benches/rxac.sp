@@ -7,8 +7,8 @@ rxac: receive chain AC from the pad to the slicer input, both slicers as load, p
 * level through its Thevenin source (200 ohm quarter driver against 400 ohm || 400 ohm load = 100 ohm,
 * with the 37.5 fF replica capacitor and the replica wire). The far end is quiet; AC enters at the pad.
 .param lvl = 0.2
-* 1 Tohm from every node to ground: nodes between two off switches (eg, slicer trim) have no DC path
-.option rshunt=1e12
+* SOLVER: the project's one option set
+.include ../spice/options.spice
 
 * SUPPLIES
 vdd vdd 0 {vdd}

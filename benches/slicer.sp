@@ -3,9 +3,8 @@ slicer bench: offset trim, clock-to-q, power
 
 * BENCH PARAMETERS
 .param tper = 125p
-* 1 Tohm from every node to ground: the kit's FinFETs leave nodes between off devices with no DC path,
-* and the operating point fails at ff without it (0.7 pA, no effect on the figures)
-.option rshunt=1e12
+* SOLVER: the project's one option set
+.include ../spice/options.spice
 
 * SUPPLIES
 vdd vdd 0 {vdd}

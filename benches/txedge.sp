@@ -5,6 +5,8 @@ txedge: transmitter edges, duty, pad swing and power with PRBS7 data
 * bits to d0, odd to d1 (1100-9100 ps). The pad sees 50 ohm to 0.35 V; the bench finds zu/zd nearest 50 ohm first.
 * Figures: y and pad 20-80 % edges and duty error (high time less half the period) on the clock
 * pattern, swings and power over the PRBS part, bit errors at the pad over 128 bits.
+* SOLVER: the project's one option set
+.include ../spice/options.spice
 .include ../spice/wire.spice
 .include ../spice/tx.spice
 

@@ -1,6 +1,8 @@
 txz: driver output impedance against code, holding 1 and holding 0; mid; segment capacitance at the pad
 * Two-point V/I at the pad into 50 ohm to 0.30 V and to 0.40 V: z = -dV/dI about the 50 ohm operating point.
 * zu and zd carry the same code k in the sweep (holding 1 uses only zu, holding 0 only zd).
+* SOLVER: the project's one option set
+.include ../spice/options.spice
 .include ../spice/wire.spice
 .include ../spice/tx.spice
 
