@@ -25,12 +25,11 @@ PARALLEL = 2
 
 # PULSE BENCHES
 # Far pulses start 1 UI in (they reach the slicer some 2 UI later). The own bit of the echo starts 4 UI in,
-# so the 2 UI before it (a period of the own clock, clear of the clock's first edges) give its baseline.
+# clear of the own clock's first edges.
 # Pulses are kept for 12 UI after their edge, past the round trip off the far end. The echo is simulated to
 # the end at the first eg and rc codes only; the others stop ECHO_SHORT after their edge.
 FAR_EDGE = 1 * UI
 ECHO_EDGE = 4 * UI
-BASELINE = 2 * UI
 RECORD = 12 * UI
 FAR_MID = (lane.FAR_LOW + lane.FAR_HIGH) / 2
 ECHO_EG = (8, 24)
@@ -576,7 +575,7 @@ def receiver_figures(setup, codes, operating):
 # point. Own sending (R10): two runs with the same own PRBS7, the far source at its mid level with one UI at
 # the high level in one run and at the low level in the other; their difference is the response to a full
 # low-high pulse while the own end swings, and the own signal cancels. Echo: one own bit high on d0 with the
-# own clock running, far end quiet, less the response over the own clock period before the bit, repeated.
+# own clock running, far end quiet, less the same run with the bit low.
 # The echo decks start at the bootstrap's eg and rc and switch to theirs 5 ps in, long before the baseline
 # period: started at their own codes, each needed gmin stepping from the nodesets.
 
@@ -618,14 +617,6 @@ def resample(time, value, start, length):
     return np.interp(grid, time, value)
 
 
-def pulse_from(time, value, edge, baseline=BASELINE, length=RECORD):
-    """The response after edge less the waveform of the baseline period before it, repeated."""
-    before = resample(time, value, edge - baseline, baseline)[:-1]
-    after = resample(time, value, edge, length)
-    periods = int(np.ceil(after.size / before.size))
-    return after - np.tile(before, periods)[:after.size]
-
-
 def own_prbs(count):
     """Own PRBS7 from the lane's seed, started where two zeros are sent first, so that a run starts from the
     operating point with d0 and d1 low."""
@@ -650,12 +641,21 @@ def far_sending(setup, codes, nodesets, level):
 
 
 def echo(setup, codes, nodesets, eg, rc, record=RECORD):
+    """The run with the own bit less the same run without it. The own clock and the code switch start the
+    circuit settling, over more than the clock period before the bit: at ss a baseline repeated from that
+    period left a residue of 30 mV at the own edges that did not decay."""
     stop = ECHO_EDGE + record
-    bits = [0] * (int(stop / UI) + 2)
+    quiet = [0] * (int(stop / UI) + 2)
+    bits = list(quiet)
     bits[int(round(ECHO_EDGE / UI))] = 1
-    time, value = pulse_run(setup, f"echo_eg{eg}_rc{rc}", codes, nodesets, stop, bits, far=[(0.0, FAR_MID)],
-                            switched=codes | {"eg": eg, "rc": rc})
-    return pulse_from(time, value, ECHO_EDGE, length=record)
+    runs = [pulse_run(setup, name, codes, nodesets, stop, own, far=[(0.0, FAR_MID)], switched=codes | {"eg": eg, "rc": rc})
+            for name, own in ((f"echo_eg{eg}_rc{rc}", bits), (f"echo_eg{eg}_rc{rc}_quiet", quiet))]
+    return echo_from(*runs, length=record)
+
+
+def echo_from(bit_run, quiet_run, edge=ECHO_EDGE, length=RECORD):
+    """The (time, value) run with the own bit less the one without it, from the bit's edge."""
+    return resample(*bit_run, edge, length) - resample(*quiet_run, edge, length)
 
 
 def echo_codes(netlist):

@@ -1,20 +1,19 @@
 Design review
 =============
 
-The plan was reviewed once before any circuit existed, by working concrete cases through it and
-keeping only faults that a failing case could show. A second round read the plan and the
-specification again, without simulation. We did not rerun either review; the table records their
-cases and what in the project now covers each.
-This table keeps the result. Each case names the test or run that covers it, or says that the part
-is not built yet. The project's review table, doc/review.md, tracks the same findings against the
-current state of the design.
+The plan was reviewed before any circuit existed by working concrete cases through it and keeping only
+faults that a failing case could show (R). A second round read the plan and the specification again,
+without simulation (S). The first lane was then read as built, with lane runs and clock-path runs at
+five supply and temperature points (D). We did not rerun these reviews; this table records their cases
+and the test or run that now covers each. A case whose part is not built yet says so, and stands in
+signoff/pending.
 
 Plan review
 -----------
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 34 8 34 18
+   :widths: 6 30 8 28 28
 
    * - Id
      - Failing case
@@ -25,64 +24,76 @@ Plan review
      - The replica node was slower than the pad node (9.0 ps against 7.4 ps at tt), so eg trained
        16 % high; a wrong lag or phase made eg random-walk.
      - serious
-     - Replica-node parasitics kept at a quarter of the pad node's, 2-bit capacitor trim rc, eg
-       +-40 %; echo training finds lag and phase first.
-     - bench reptau at tt, ss, ff; echo bench and logic lag case not built yet
+     - Replica-node parasitics at a quarter of the pad node's; capacitor trim rc (three bits since
+       D8); eg +-40 %; echo training finds lag and phase first.
+     - bench reptau at tt, ss, ff (doc/tx.md); the echo pulse against eg and rc in the
+       characterisation at each corner (doc/characterise.md); logic bench case of random word
+       phase. The echo bench over four own-to-sample phases is not built yet (pending)
    * - R2
      - ckdly spanned half a UI, so at tt the sample sat 14 ps off the eye centre.
      - serious
      - ckdly spans at least 1 UI beyond its code-0 delay at ff in steps of 3 ps or less; the scan
        wraps modulo 1 UI.
-     - bench ckdly at tt, ss, ff; the lane
+     - bench ckdly at tt, ss, ff after the redesign of D4: 73.3 ps span at ff, steps 0.90-2.35 ps
+       (doc/ckrx.md); logic bench wraps ph; the lane bench at every corner on trained ph
    * - R3
      - The eye budget did not add up at ss with the coupling first assumed.
      - serious
      - Stripline coupling kL = kC = 0.035 as a stated package assumption, echo designed to -28 dB,
        re-budgeted per impairment.
-     - channel test (NEXT); make budget; model bench not built yet
+     - model bench: eye closure per impairment at each corner (closure_* figures, README); channel
+       test (NEXT)
    * - R4
      - A receive chain designed at tt falls under 8 GHz at ss.
      - serious
      - Each stage designed for 14 GHz at ss.
-     - bench rxac at tt, ss, ff
+     - sign-off bench rxac at tt, ss, ff
    * - R5
      - Three offset knobs against two observables random-walk.
      - serious
      - ofsdac first with slicer trims at mid, frozen; then each slicer trim alone.
-     - offset bench and logic bench, not built yet
+     - logic bench offset-order case (doc/logic.md); the offset bench on transistors is not built
+       yet (pending)
    * - R6
      - ofsdac at +-60 mV saturates in about 8 % of lanes.
      - serious
      - ofsdac +-140 mV at the hyb output in steps of 4 mV or less.
-     - bench ofsdac at tt, ss, ff; offset bench not built yet
+     - bench ofsdac (doc/rx.md); the characterisation's ofs range, 344-359 mV at the slicer input;
+       logic bench case of an offset beyond the range (FAIL with its cause). The offset bench's
+       largest code is not built yet (pending)
    * - R7
-     - The forwarded-clock path offset was untrimmed and split even and odd edges by 7.6 ps a sigma.
+     - The forwarded-clock path offset was untrimmed and split even and odd edges by 7.6 ps a
+       sigma.
      - serious
      - ckofs, an ofsdac at the clock hyb output; the phase step aligns even and odd centres.
-     - bench ckofs; offset bench and logic case not built yet
+     - logic bench: every lane trims ckofs against its drawn skew (sigma 17.8 ps at tt from the
+       characterisation); a lane needing more than about 60 ps fails with CKOFS_END (pending,
+       ckofs_reach). The offset bench's skew after trim is not built yet
    * - R8
      - The far-end-quiet handshake deadlocks when both ends start in the same cycle.
      - serious
      - Leader and follower strap, roles swap, every exit drops the request.
-     - logic bench, not built yet
+     - logic bench: same-cycle and skewed starts, a partner that never acks
    * - R9
      - A self-synchronising PRBS7 checker passes a stuck lane.
      - serious
      - The checker locks only on words that PRBS7 can produce.
-     - lane script counts a stuck lane as errors (tests/test_eye.py); logic checker not built yet
+     - logic bench stuck-at-0 and stuck-at-1 lanes; tests/test_logic_prbs.py
    * - R10
      - Model codes and pulses did not describe the transistor lane.
      - serious
      - Transistor benches train an unseeded model lane; far pulse and echo taken with own PRBS7
        running.
-     - model, not built yet
+     - characterisation: the far pulse falls 31-34 % while the own end sends, not 8 %
+       (doc/characterise.md); the lane bench trains an unseeded lane and prints model_error_pct at
+       every corner
 
 Second review
 -------------
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 34 8 34 18
+   :widths: 6 30 8 28 28
 
    * - Id
      - Failing case
@@ -93,27 +104,97 @@ Second review
      - The received word can sit at any alignment to the own word, but the echo search looked only
        at lags -2 to +2, where PRBS7 correlates at -1/127, so eg and rc could train on a false lag.
      - serious
-     - The echo search covers all 127 PRBS7 lags with eg at an end code; the logic bench gives
-       each lane a random word phase and latency.
-     - rule in doc/logic.md; pending until the logic bench runs it
+     - The echo search covers all 127 PRBS7 lags with eg at an end code; the logic bench gives each
+       lane a random word phase and latency.
+     - logic bench case of random word phase and latency, again after a restart
    * - S2
      - The sampling phase is set once at bring-up; supply and temperature then move the clock
        path's delay, which the data path does not share, out of a 0.35 UI eye.
      - serious
-     - Re-centre ph at intervals after READY on agreed PRBS7 windows; a lane run trained at
-       0.735 V and 0 C and run at 0.665 V and 105 C.
-     - rule in doc/logic.md; pending until the logic and that lane run exist
+     - Re-centre ph at intervals after READY on agreed PRBS7 windows.
+     - logic bench drift case (see D1); the transistor lane at the end condition is not run yet
+       (pending)
    * - S3
      - One end can reach READY and stop sending PRBS7 while its partner still checks.
      - serious
      - A second sideband barrier after the PRBS check; both keep sending until both have passed.
-     - rule in doc/logic.md; pending until the logic bench runs it
+     - logic bench: non-PRBS data from the first READY cycle
    * - S4
-     - The eye rows are judged at one unstated phase between own and far data, where the far-pad
-       reflection and residual echo may miss the sampling instant.
+     - The eye rows are judged at one unstated phase between own and far data.
      - serious
-     - Sweep the own-to-far phase over 1 UI in the model, and run the lane at the worst phase;
-       the lane prints the phase that it ran.
-     - the lane prints own_skew_ps; at tt the eye was 165 mV at 0 ps (260 bits) and 180 mV at
-       half a UI (130 bits), so the phase moves the eye and the worst phase is not known
-       (doc/lane.md); the model sweep is not built yet
+     - Sweep the own-to-far phase over 1 UI in the model, and run the lane at the worst phase.
+     - model bench prints worst_own_to_far_ps at each corner; the lane bench runs there and prints
+       own_skew_ps
+
+Review of the first lane
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - Sampling point and offsets drift after training: the clock path moves 17.6 ps at tt and
+       about 28 ps at ss over supply and temperature, and the pad mean moves 17.5 mV against the
+       replica.
+     - serious
+     - After READY, re-centre ph and re-trim ckofs and ofsdac in agreed PRBS7 windows; the model
+       carries the characterised slopes.
+     - characterisation prints the slopes at each corner; logic bench drift case from 0.735 V 0 C
+       to 0.665 V 105 C: 0 errors with re-centring, about 26 000 with it off (doc/logic.md). The
+       transistor lane at the end condition is not run yet (pending)
+   * - D2
+     - The sign-off reference moved with solver settings (213 against 165 mV, clock 5 ps later),
+       and the model's timing could spend the agreement limit.
+     - serious
+     - Find the setting that moves it; one option set for every deck; characterise the whole clock
+       path; print the model's timing error.
+     - doc/notes/solver-settings.md: the 5 ps was a second 4 fF clock load, not the solver;
+       spice/options.spice in every deck; halving step and tolerances moves the clock path at most
+       0.35 ps and the tt eye 0.72 %; model_timing_error_ps in the lane bench
+   * - D3
+     - The README's set-up did not set up: make lane in a fresh clone stopped at a missing skrf.
+     - serious
+     - requirements.txt pinned, installed by the Makefile before any Python, used by .ci/run.
+     - a fresh clone with an empty HOME in a virtual environment without the packages: make channel
+       installed them and ran (doc/lane.md); .ci/run
+   * - D4
+     - CI would not fit: a 260-bit lane took 20-25 CPU-minutes, ckdly held 458 of its devices, and
+       the benches summed past the limit.
+     - serious
+     - Block design decks leave sign-off for make blocks; each bench characterises only what it
+       needs; ckdly of fewer, larger units.
+     - benches/blocks.toml behind make blocks; ckdly of 182 devices, the deck about 3.5-4.2 CPU-s a
+       bit (doc/notes/lane-cost.md; budget_lane_cpu pending); CI's CPU summed over the benches in
+       the README
+   * - D5
+     - Two review tables and two document folders.
+     - moderate
+     - One folder doc/, one table here.
+     - the tree
+   * - D6
+     - Schematics written by three copies of a sheet writer.
+     - moderate
+     - The .sch files are the sources; the generators retire.
+     - the tree: xschem/generators is gone and ckdly and repload were edited as schematics
+   * - D7
+     - The worst-case eye at ss no longer cleared 40 mV on paper.
+     - serious
+     - The model's statistical eye at the worst own-to-far phase decides (row model_eye_height).
+     - model bench at ss (README)
+   * - D8
+     - rc trained onto an end code at ss and ff, a FAIL cause.
+     - serious
+     - A third rc bit and a smaller fixed capacitor.
+     - bench reptau: best codes 3, 2 and 5 of 0-7 at tt, ss and ff (doc/tx.md); logic bench case
+       with rc's optimum moved near each end
+   * - D9
+     - Echo trained on untrimmed offsets could find no lag in many lanes.
+     - serious
+     - Coarse offset first, then lag, eg and rc, then the fine offsets.
+     - logic bench case starting with 60 mV of offset at the hyb output

@@ -11,22 +11,24 @@ DT = char.DT
 
 
 def ripple_and_pulse(edge, delay, amplitude, width):
-    """A slicer input: a 2 UI periodic ripple from t = 0, plus a raised-cosine pulse that starts delay after edge."""
+    """A slicer input: a 2 UI periodic ripple from t = 0 that settles slowly, plus a raised-cosine pulse that
+    starts delay after edge."""
     time = np.arange(0.0, edge + char.RECORD + 5 * UI, 0.25e-12)
-    ripple = 2e-3 * np.sin(2 * np.pi * time / (2 * UI)) + 1e-3 * np.sign(np.sin(2 * np.pi * time / UI))
+    settling = 1 - np.exp(-time / (20 * UI))
+    ripple = (2e-3 * np.sin(2 * np.pi * time / (2 * UI)) + 1e-3 * np.sign(np.sin(2 * np.pi * time / UI))) * settling
     start = edge + delay
     inside = (time >= start) & (time <= start + width)
     pulse = np.zeros_like(time)
     pulse[inside] = amplitude * 0.5 * (1 - np.cos(2 * np.pi * (time[inside] - start) / width))
-    return time, ripple + 0.35, pulse
+    return time, ripple + 0.35 + 0.03 * settling, pulse
 
 
 # PULSE EXTRACTION
 
-def test_pulse_from_recovers_a_known_pulse_under_a_periodic_ripple():
+def test_echo_from_recovers_a_known_pulse_under_a_settling_ripple():
     edge = char.ECHO_EDGE
     time, base, pulse = ripple_and_pulse(edge, 0.7 * UI, 0.12, 2 * UI)
-    found = char.pulse_from(time, base + pulse, edge)
+    found = char.echo_from((time, base + pulse), (time, base))
     expected = np.interp(edge + np.arange(found.size) * DT, time, pulse)
     assert found.size == int(round(char.RECORD / DT)) + 1
     assert np.max(np.abs(found - expected)) < 0.1e-3
@@ -34,20 +36,22 @@ def test_pulse_from_recovers_a_known_pulse_under_a_periodic_ripple():
     assert np.argmax(found) * DT == pytest.approx(1.7 * UI, abs=1.5e-12)
 
 
-def test_pulse_from_keeps_the_sign_and_the_size():
+def test_echo_from_keeps_the_sign_and_the_size():
     edge = char.ECHO_EDGE
     time, base, pulse = ripple_and_pulse(edge, 0.5 * UI, 0.05, UI)
-    negative = char.pulse_from(time, base - pulse, edge)
-    double = char.pulse_from(time, base + 2 * pulse, edge)
+    negative = char.echo_from((time, base - pulse), (time, base))
+    double = char.echo_from((time, base + 2 * pulse), (time, base))
+    swapped = char.echo_from((time, base), (time, base + pulse))
     assert negative.min() == pytest.approx(-0.05, rel=0.01) and negative.max() < 1e-4
     assert double.max() == pytest.approx(0.10, rel=0.01)
+    assert swapped.min() == pytest.approx(-0.05, rel=0.01)
 
 
 def test_a_pulse_that_runs_past_the_waveform_fails():
     time, base, pulse = ripple_and_pulse(char.ECHO_EDGE, UI, 0.1, UI)
     short = time < char.ECHO_EDGE + 3 * UI
     with pytest.raises(char.CharacteriseError):
-        char.pulse_from(time[short], (base + pulse)[short], char.ECHO_EDGE)
+        char.echo_from((time[short], (base + pulse)[short]), (time, base))
 
 
 def test_splice_keeps_the_short_run_and_the_full_tail():

@@ -55,7 +55,7 @@ bootstrap's nodesets hold, and switch to their own codes 5 ps in.
 | far_pulse.own_quiet | slicer input (slice_p - slice_n) less its operating point value, from the start of the far source's rising edge |
 | far_pulse.own_sending | the run with the high UI less the run with the low UI, the same own PRBS7 in both: a 0.50 V low-high pulse about the far mid level while the own end swings |
 | far_gain | the peak of each far pulse |
-| echo_pulse.pulse[eg][rc] | slicer input from the start of the own bit's bench edge on d0, less the response over the 2 UI (one own clock period) before it, repeated |
+| echo_pulse.pulse[eg][rc] | slicer input from the start of the own bit's bench edge on d0, less the same run with the bit low |
 | ofsdac_step_v | slicer-input shift per ofs code at a quarter of full code, ofs_s = 0; ofs_s = 1 is checked to reverse it |
 | ofs_range_v | slicer-input shift at full code, ofs_s = 0; the rxamp compresses it, so it is smaller than 63 steps |
 | trim_step_v | threshold shift per magnitude code, sign bit 0, from code 0 to full magnitude |
