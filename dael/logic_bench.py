@@ -345,10 +345,14 @@ def run_reset(params, workdir, rng):
 # BENCH
 
 def characterise(folder):
+    """The tt characterisation, with the header and netlist that the script writes itself, as make lane does.
+
+    The bench simulates no corner, so sign-off hands it no cells: its SIGNOFF_ variables are dropped."""
     path = folder / "params.json"
     path.unlink(missing_ok=True)
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
     done = subprocess.run([sys.executable, "-m", "dael.characterise", "--corner", CORNER, "--json", str(path)],
-                          cwd=ROOT, capture_output=True, text=True)
+                          cwd=ROOT, env=environment, capture_output=True, text=True)
     (folder / "characterise.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0:
         last = (done.stderr or done.stdout).strip().splitlines()[-1:] or ["no output"]
