@@ -74,14 +74,10 @@ def eye_centre_ps(params, codes, own_bits, far_bits, own_to_far_ps, instants_ps,
     times = (instants_ps[None, :] + offsets[:, None]).ravel()
     values = model_waveform(params, codes, own_bits, far_bits, own_to_far_ps, times, aggressors).reshape(len(offsets), -1)
     good = np.all(np.where(expected == 1, 1.0, -1.0)[None, :] * values > 0, axis=1)
-    best, best_end, run = 0, 0, 0
-    for index, ok in enumerate(good):
-        run = run + 1 if ok else 0
-        if run > best:
-            best, best_end = run, index
+    best, first, last = eye.widest_run(good)
     if not best:
         return float("nan")
-    return float((offsets[best_end - best + 1] + offsets[best_end]) / 2)
+    return float((offsets[first] + offsets[last]) / 2)
 
 
 def compare(params, codes, own_bits, far_bits, own_to_far_ps, deck_instants_ps, deck_eye_height_v, deck_eye_centre_ps,

@@ -59,6 +59,16 @@ def eye_height(values, bits):
     return float(values[bits == 1].min() - values[bits == 0].max())
 
 
+def widest_run(good):
+    """(length, first index, last index) of the longest run of true values; length 0 where there is none."""
+    best, best_end, run = 0, 0, 0
+    for index, ok in enumerate(good):
+        run = run + 1 if ok else 0
+        if run > best:
+            best, best_end = run, index
+    return best, best_end - best + 1, best_end
+
+
 def eye_span(t, v, times, bits, ui, step, reach=1.0):
     """The widest span of sampling offsets over which every one is above zero and every zero below.
 
@@ -74,14 +84,9 @@ def eye_span(t, v, times, bits, ui, step, reach=1.0):
     offsets = np.arange(-reach * ui, reach * ui + step / 2, step)
     sign = np.where(bits == 1, 1.0, -1.0)
     good = [bool(np.all(sign * sample(t, v, times + offset) > 0)) for offset in offsets]
-    best, best_end, run = 0, 0, 0
-    for index, ok in enumerate(good):
-        run = run + 1 if ok else 0
-        if run > best:
-            best, best_end = run, index
+    best, first, best_end = widest_run(good)
     if not best:
         return 0.0, float("nan")
-    first = best_end - best + 1
     return float((best - 1) * step / ui), float((offsets[first] + offsets[best_end]) / 2)
 
 
