@@ -19,7 +19,45 @@ logic trains the lane on the model, and the transistor lane runs on the codes th
  forwarded ck pad == own wire == far ck --> ckterm --> hyb' --> rxamp' --> ckbuf --> ckdly (ph) --> slicer clocks
 ```
 
-RESULTS_PLACEHOLDER
+## Results
+
+| row of the specification | limit | figure | from | corner |
+|---|---|---|---|---|
+| received PRBS7 errors, tt / ss / ff | 0 | 0 / 0 / 0, in 260 bits at each | transistors, trained codes | every |
+| received bits compared | at least 254 | 260 | transistors | every |
+| eye height at the slicer input | at least 40 mV | 162.7 mV (218.5 at tt, 183.4 at ff) | transistors, trained codes | ss |
+| eye width at the slicer input | at least 0.35 UI | 0.728 UI (0.780 at tt, 0.772 at ff) | transistors, trained codes | ss |
+| energy per received bit | at most 1.0 pJ | 0.548 pJ (0.432 at ss, 0.754 at ff) | transistors | tt |
+| model within 20 % of the transistors on eye height | at most 20 % | 9.9 % at tt, 0.5 % at ss, 16.0 % at ff | model against transistors | every |
+| statistical eye height at 1e-12, worst own-to-far phase | at least 40 mV | 66.6 mV (103.5 at tt, 75.3 at ff) | model, an estimate | ss |
+| receive-chain bandwidth | at least 8 GHz | 13.9 GHz at ss | transistors | every |
+| receive-chain peaking | at most 1.5 dB | 0.003 dB | transistors | every |
+| logic bench failures, cases, lanes | 0, at least 4, at least 16 | 0 failures, 14 cases, 16 lanes | logic against the model | tt |
+| unknown outputs after reset | 0 | 0 (1952 cycles) | logic, Icarus | tt |
+| stretch: estimated width at 1e-12 | at least 0.25 UI | 0.493 UI at ss (0.512 at tt, 0.541 at ff) | model, an estimate | every |
+| residual echo after calibration | at least 16 dB below the swing | not built yet | | |
+| return loss at the pad | at least 8 dB | not built yet | | |
+| driver impedance after calibration | 45 to 55 ohm | not built yet | | |
+| slicer-referred offset after trim | at most 12 mV | not built yet | | |
+| the logic's flow: period, derate, slacks, routing | | not built yet | | |
+| stretch: echo 22 dB below the swing | | not built yet | | |
+
+Every figure comes from `.ci/run` (`make test`, then `signoff run signoff/dael.toml`) in a fresh clone
+of commit 5ae266d with an empty HOME. The lane bench characterises the blocks at its corner,
+trains one unseeded lane with the RTL on the model, and runs the deck at the model's worst own-to-far
+phase (3.9 ps at tt, 58.6 ps at ss, 0 ps at ff) with the codes found: zu = zd = 23, 29 and 19, rc 4,
+3 and 6, eg 17, 15 and 20, ph 16, 35 and 27 at tt, ss and ff. The model's sampling instant lies
+0.6 ps from the deck's at tt and -1.3 ps at ff, but 15.1 ps at ss, which stays on the pending list.
+The plots doc/plots/eye_tt.png and eye_ss.png are drawn by dael.lane's plot_eye from the waveforms of
+the lane bench in that run. contour_ss.png and bathtub_ss.png come from the model bench at ss on
+commit e7bc869 (the same figures as the sign-off run), and training_tt.png from `python3 -m dael.train
+--corner tt --lanes 16` on that commit's tt characterisation (both ends READY after 19 110 cycles).
+
+Figures from the transistors come from the schematic netlists with estimated wire loads; nothing
+is drawn on this kit. ngspice's devices are silent in transient, so a lane run proves no low error
+rate: it shows the number of bits that it compared. The model's rates are estimates with 0.5 mV rms
+noise at the slicer input and 1 ps rms random jitter. Every row that is not met or not built stands
+in signoff/pending.
 
 ## Getting started
 

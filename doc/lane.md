@@ -55,17 +55,23 @@ After the deck, the model takes the same bits at the deck's own sampling instant
 `model_eye_height_mv`, `model_error_pct` and `model_timing_error_ps` (doc/model.md, compare).
 `--codes FILE` runs the deck on given codes instead, for studies.
 
-The first lane run on trained codes, `python3 -m dael.lane --corner tt` on commit 5a93991 with 260
-bits, trained zu = zd = 23, rc = 4, eg = 17 and ph = 17 and ran at the model's worst own-to-far phase
-of 3.9 ps:
+The sign-off bench lane in `.ci/run` on a fresh clone of commit 5ae266d, 260 bits a corner:
 
-| errors / bits | eye height | eye width | energy | model eye height | model error | model timing error | CPU |
-|---|---|---|---|---|---|---|---|
-| 0 / 260 | 218.0 mV | 0.78 UI | 0.548 pJ/bit | 194.1 mV | 11.0 % | 0.53 ps | 1582 s |
+| corner | own-to-far phase | zu, zd | rc | eg | ph | errors / bits | eye height | eye width | energy | model eye height | model error | model timing error | CPU |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 3.9 ps | 23, 23 | 4 | 17 | 16 | 0 / 260 | 218.5 mV | 0.780 UI | 0.548 pJ/bit | 196.9 mV | 9.9 % | 0.57 ps | 1632 s |
+| ss | 58.6 ps | 29, 29 | 3 | 15 | 35 | 0 / 260 | 162.7 mV | 0.728 UI | 0.432 pJ/bit | 161.8 mV | 0.5 % | 15.05 ps | 1568 s |
+| ff | 0 ps | 19, 19 | 6 | 20 | 27 | 0 / 260 | 183.4 mV | 0.772 UI | 0.754 pJ/bit | 154.0 mV | 16.0 % | -1.25 ps | 1610 s |
 
-Of the 1582 CPU-s, the characterisation took about 300, the two trainings and the phase sweep about
-180, and the deck about 1100 (4.2 CPU-s a bit, against the 3.5 that doc/notes/lane-cost.md estimated
-from side-by-side 40-bit runs). The sign-off figures at every corner are in the README.
+Of about 1600 CPU-s a corner, the characterisation takes about 300, the two trainings and the phase
+sweep about 150, and the deck the rest (about 4 CPU-s a bit, against the 3.5 that
+doc/notes/lane-cost.md estimated from side-by-side 40-bit runs). `make lane` in a fresh clone with
+an empty HOME, in a virtual environment without the Python packages, installed them and gave the tt
+row to the last digit (commit e7bc869, 1565 CPU-s, 25 minutes).
+
+At ss the model places the sampling instant 15 ps before the deck does, while its eye height agrees
+within 1 %. The clock characterisation measures early edges of a clock started from rest, and the
+cause is not confirmed; it stays on the pending list (model_timing_ss).
 
 ## First lane, on hand-set codes
 

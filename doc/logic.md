@@ -273,6 +273,7 @@ machine, work tree of commit 3e72723 with the changes of this page not yet commi
 | reset, planted fault | the same on a copy of rtl/ with rx_prev's reset removed | unknown_outputs 1 (user_rx) |
 | logic | `python3 -m dael.logic_bench` (characterisation inside) | first try failures 10 of cases 14 (CKOFS_END on lanes with almost no skew, logic-ckofs-range), 610 CPU-s with 293 of characterisation |
 | logic | `python3 -m dael.logic_bench --params P` with that run's characterisation P, after the fix | failures 0, cases 14, lanes 16, 422 CPU-s (of which about 60 the Verilator build) |
+| logic, sign-off | bench logic in `.ci/run` on a fresh clone of commit 5ae266d (characterisation inside) | failures 0, cases 14, lanes 16, 737 CPU-s |
 | training | `python3 -m dael.train --corner tt --lanes 16 --params P` | leader and follower READY at cycle 19 110, 139 CPU-s with the build; the trace PNG of `make train` |
 | unseeded lane | train(P, lanes=1, seeds=[None], own_to_far_ps=[0], delay_bits=[0]) as the model bench calls it | READY at cycle 15 191; zu 23, zd 23, rc 4, eg 17, ph 16, ckofs -1, trims 0 and +1 |
 

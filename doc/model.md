@@ -143,3 +143,19 @@ parameters and pulses with known answers. They cover the latency and lag of far 
 of every code, noise and jitter against the normal distribution, the statistical height and width
 against closed forms, the phase at which an echo lands, the worst picked in both orders, and
 missing or garbled inputs.
+
+## Results
+
+The sign-off bench model in `.ci/run` on a fresh clone of commit 5ae266d (characterise, train one
+unseeded lane, sweep the own-to-far phase over 1 UI in 16 steps, closures at the worst phase). All
+figures are estimates at 1e-12 with 0.5 mV rms noise and 1 ps rms random jitter.
+
+| corner | height | width | worst own-to-far | far ISI | chain | residual echo | reflection | NEXT | FEXT | offset | CPU |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 103.5 mV | 0.512 UI | 3.9 ps | 99.8 | 26.7 | 15.4 | 33.4 | 31.6 | 4.6 | 8.2 | 482 s |
+| ss | 66.6 mV | 0.493 UI | 58.6 ps | 101.0 | 35.5 | 10.0 | 24.6 | 27.4 | 6.0 | 4.3 | 465 s |
+| ff | 75.3 mV | 0.541 UI | 0 ps | 96.7 | 20.6 | 24.7 | 35.2 | 32.7 | 6.9 | 3.2 | 473 s |
+
+The closures are in mV at the slicer input, each impairment alone against the far main cursor alone.
+The transistor lane at the same corners agrees with the model's eye height on the deck's own bits
+within 0.5 to 16 % (doc/lane.md).
