@@ -131,7 +131,11 @@ applied one transistor at a time with the instance parameter DELVTRAND and summe
 | sigma.slicer_v (mV) | 21.0 | 21.0 | 20.7 |
 | sigma.clock_skew_ps | 17.8 | 18.8 | 17.8 |
 
-The echo at eg 16 (halfway between the eg 8 and 24 runs), sampled mid-UI from the bit's edge, in mV:
+The echo at eg 16 (halfway between the eg 8 and 24 runs), sampled mid-UI from the bit's edge, in mV.
+These figures come from the runs above, which took the echo against a baseline repeated from the 2 UI
+before the bit. The echo is now the run with the bit less a twin run without it
+(doc/notes/char-echo-baseline.md), and the table was not rerun since; at ss the later cursors of the
+old method carried the residue that the note describes.
 
 | corner, rc | UI 0 | UI 1 | UI 2 | UI 3 | UI 4 | UI 5 |
 |---|---|---|---|---|---|---|
