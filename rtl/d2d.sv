@@ -53,6 +53,17 @@ module d2d
   input  logic [7:0]    sb_in
 );
 
+  // RESET SYNCHRONISER
+  // rst_n is asserted at any time and released here on clk, so only two flip-flops see the pin.
+  logic [1:0] rst_sync;
+  logic       rst_core_n;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) rst_sync <= '0;
+    else        rst_sync <= {rst_sync[0], 1'b1};
+
+  assign rst_core_n = rst_sync[1];
+
   // CONTROL
   logic [1:0]  mode;
   logic        start, recentre_en, ckofs_pol;
@@ -82,7 +93,7 @@ module d2d
   logic        zcal_start, zcal_busy, zcal_fail;
 
   regs u_regs (
-    .clk, .rst_n,
+    .clk, .rst_n(rst_core_n),
     .addr(reg_addr), .wdata(reg_wdata), .we(reg_we), .rdata(reg_rdata),
     .mode, .start, .recentre_en, .ckofs_pol, .lane_en, .settle, .window, .half_width,
     .step_limit, .ack_limit, .check_words, .interval,
@@ -92,7 +103,7 @@ module d2d
   );
 
   seq u_seq (
-    .clk, .rst_n, .leader,
+    .clk, .rst_n(rst_core_n), .leader,
     .start, .mode, .recentre_en, .lane_en, .settle, .window, .half_width,
     .step_limit, .ack_limit, .check_words, .interval,
     .zcal_start, .zcal_busy, .zcal_fail,
@@ -104,7 +115,7 @@ module d2d
   );
 
   zcal_ctl u_zcal (
-    .clk, .rst_n, .start(zcal_start), .settle,
+    .clk, .rst_n(rst_core_n), .start(zcal_start), .settle,
     .cmp(zcal_cmp), .leg(zcal_leg), .chop(zcal_chop), .code(zcal_code),
     .wr_en(z_wr_en), .wr_zu(reg_wdata[4:0]), .wr_zd(reg_wdata[12:8]),
     .zu, .zd, .busy(zcal_busy), .fail(zcal_fail)
@@ -117,8 +128,8 @@ module d2d
   logic [255:0] rx_q;
   logic [15:0]  lane_read_all [LANES];
 
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) rx_q <= '0;
+  always_ff @(posedge clk or negedge rst_core_n)
+    if (!rst_core_n) rx_q <= '0;
     else        rx_q <= rx_word;
 
   for (genvar l = 0; l < LANES; l++) begin : g_lane
@@ -129,8 +140,9 @@ module d2d
     logic        ofs_s_l, ckofs_s_l;
 
     lane_cal u_cal (
-      .clk, .rst_n, .load(start), .seed(7'(8 * l + 1)), .ck_pol(ckofs_pol),
-      .op, .knob, .meas, .arg, .acc_clr, .acc_en, .count,
+      .clk, .rst_n(rst_core_n), .load(start), .seed(7'(8 * l + 1)), .ck_pol(ckofs_pol),
+      .op_in(op), .knob_in(knob), .meas_in(meas), .arg_in(arg),
+      .acc_clr_in(acc_clr), .acc_en_in(acc_en), .count_in(count),
       .wr_en(lane_wr_en && lane_wr_lane == 4'(l)), .wr_field(lane_wr_field), .wr_data(lane_wr_data),
       .rx_word(rx_q[16*l +: 16]),
       .prbs_word, .user_word(user_rx[16*l +: 16]),
@@ -162,8 +174,8 @@ module d2d
       endcase
 
     // TRANSMIT WORD
-    always_ff @(posedge clk or negedge rst_n)
-      if (!rst_n) begin
+    always_ff @(posedge clk or negedge rst_core_n)
+      if (!rst_core_n) begin
         tx_word[16*l +: 16] <= '0;
         mid[l]              <= 1'b1;
       end else begin

@@ -56,6 +56,14 @@ package dael_pkg;
   localparam logic [4:0] OP_CKSTEP    = 5'd30;  // arg: halvings of a step of 16, bit 3 the second search
   localparam logic [4:0] OP_CKJUMP    = 5'd31;  // a lane with no error-free word moves ckofs 32 codes on
 
+  // LANE PIPELINE LAGS, IN CYCLES
+  // A lane registers its window terms, its trackers' sums and its centre terms in stages, and the
+  // sequencer issues nothing that reads them until they have settled.
+  localparam int WINDOW_LAG = 3;  // after a window's last word, before acc, its flags and |acc| are read
+  localparam int TRACK_LAG  = 2;  // after the last take of a scan, before its end
+  localparam int CENTRE_LAG = 7;  // after a scan's end, before the centre and skew terms are read
+  localparam int ENGINE_LAG = 4;  // after a procedure starts or an operation, before one that reads or sets a code
+
   // SEQUENCER STATES (STATUS[4:0])
   localparam logic [4:0] S_IDLE    = 5'd0;
   localparam logic [4:0] S_ZCAL    = 5'd1;

@@ -9,13 +9,13 @@ module lane_cal
   input  logic        ck_pol,     // the odd crossing moves up in ph with the ckofs code
 
   // broadcast by the sequencer
-  input  logic [4:0]  op,
-  input  logic [2:0]  knob,
-  input  logic [2:0]  meas,
-  input  logic [9:0]  arg,
-  input  logic        acc_clr,
-  input  logic        acc_en,
-  input  logic        count,
+  input  logic [4:0]  op_in,
+  input  logic [2:0]  knob_in,
+  input  logic [2:0]  meas_in,
+  input  logic [9:0]  arg_in,
+  input  logic        acc_clr_in,
+  input  logic        acc_en_in,
+  input  logic        count_in,
 
   // register writes
   input  logic        wr_en,
@@ -78,20 +78,53 @@ module lane_cal
     return (v < 0) ? 6'(-v) : 6'(v);
   endfunction
 
+  // OPERATION
+  // The sequencer's broadcast ends in a register at every lane, so its fan-out to sixteen lanes and
+  // the lane's own decode are timed as separate cycles.
+  logic [4:0] op;
+  logic [2:0] knob, meas;
+  logic [9:0] arg;
+  logic       acc_clr, acc_en, count;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      op      <= OP_NOP;
+      knob    <= K_PH;
+      meas    <= M_BAL;
+      arg     <= '0;
+      acc_clr <= 1'b0;
+      acc_en  <= 1'b0;
+      count   <= 1'b0;
+    end else begin
+      op      <= op_in;
+      knob    <= knob_in;
+      meas    <= meas_in;
+      arg     <= arg_in;
+      acc_clr <= acc_clr_in;
+      acc_en  <= acc_en_in;
+      count   <= count_in;
+    end
+
   // KNOB VALUE AND RANGE
+  // Registered, like the candidate codes below: the sequencer leaves ENGINE_LAG cycles after a
+  // procedure starts and after each of its operations, so every candidate has settled when read.
   logic signed [7:0] kval, kmin, kmax;
 
-  always_comb begin
-    case (knob)
-      K_OFS:   begin kval = from_sm7(ofs_q);             kmin = -8'sd63; kmax = 8'sd63; end
-      K_TRIME: begin kval = from_sm5(trime_q);           kmin = -8'sd15; kmax = 8'sd15; end
-      K_TRIMO: begin kval = from_sm5(trimo_q);           kmin = -8'sd15; kmax = 8'sd15; end
-      K_EG:    begin kval = $signed({3'b000, eg_q});     kmin = 8'sd0;   kmax = 8'sd31; end
-      K_RC:    begin kval = $signed({5'b00000, rc_q});   kmin = 8'sd0;   kmax = 8'sd7;  end
-      K_CKOFS: begin kval = from_sm7(ckofs_q);           kmin = -8'sd63; kmax = 8'sd63; end
-      default: begin kval = $signed({2'b00, ph_q});      kmin = 8'sd0;   kmax = 8'sd63; end
-    endcase
-  end
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      kval <= '0;
+      kmin <= '0;
+      kmax <= '0;
+    end else
+      case (knob)
+        K_OFS:   begin kval <= from_sm7(ofs_q);             kmin <= -8'sd63; kmax <= 8'sd63; end
+        K_TRIME: begin kval <= from_sm5(trime_q);           kmin <= -8'sd15; kmax <= 8'sd15; end
+        K_TRIMO: begin kval <= from_sm5(trimo_q);           kmin <= -8'sd15; kmax <= 8'sd15; end
+        K_EG:    begin kval <= $signed({3'b000, eg_q});     kmin <= 8'sd0;   kmax <= 8'sd31; end
+        K_RC:    begin kval <= $signed({5'b00000, rc_q});   kmin <= 8'sd0;   kmax <= 8'sd7;  end
+        K_CKOFS: begin kval <= from_sm7(ckofs_q);           kmin <= -8'sd63; kmax <= 8'sd63; end
+        default: begin kval <= $signed({2'b00, ph_q});      kmin <= 8'sd0;   kmax <= 8'sd63; end
+      endcase
 
   // GENERATORS: OWN DATA AND THE ECHO REFERENCE
   logic [6:0]  gen_state, gen_next, gen_next15;
@@ -167,17 +200,45 @@ module lane_cal
 
   logic [15:0] earlier, later, turns;
 
-  assign earlier   = edge_after ? ref_bits[15:0] : {ref_bits[14:0], ref_last};
-  assign later     = edge_after ? ref_bits[16:1] : ref_bits[15:0];
-  assign turns     = earlier ^ later;
-  assign ones      = 5'($countones(rx_word));
-  assign ones_even = 5'($countones(rx_even));
-  assign ones_odd  = 5'($countones(rx_odd));
   // The echo measures take the even slicer alone: the odd slicer's clock is trimmed only later, and
   // until then it can sample most of a UI away (a 50 ps skew at tt).
   localparam logic [15:0] EVEN = 16'h5555;
-  assign misses    = 5'($countones((rx_word ^ ref_bits[15:0]) & EVEN));
-  assign edge_sum  = 6'($countones(turns & EVEN & ~(rx_word ^ later))) - 6'($countones(turns & EVEN & (rx_word ^ later)));
+  assign earlier = edge_after ? ref_bits[15:0] : {ref_bits[14:0], ref_last};
+  assign later   = edge_after ? ref_bits[16:1] : ref_bits[15:0];
+  assign turns   = earlier ^ later;
+
+  // A word's decisions and their comparisons with the reference are registered before they are counted.
+  logic [15:0] word_s, miss_s, agree_s, disagree_s;
+  logic        bad_even_s, bad_odd_s, bad_word_s, acc_clr_s, acc_en_s;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      word_s      <= '0;
+      miss_s      <= '0;
+      agree_s     <= '0;
+      disagree_s  <= '0;
+      bad_even_s  <= 1'b0;
+      bad_odd_s   <= 1'b0;
+      bad_word_s  <= 1'b0;
+      acc_clr_s   <= 1'b0;
+      acc_en_s    <= 1'b0;
+    end else begin
+      word_s      <= rx_word;
+      miss_s      <= (rx_word ^ ref_bits[15:0]) & EVEN;
+      agree_s     <= turns & EVEN & ~(rx_word ^ later);
+      disagree_s  <= turns & EVEN & (rx_word ^ later);
+      bad_even_s  <= bad_even;
+      bad_odd_s   <= bad_odd;
+      bad_word_s  <= bad_word;
+      acc_clr_s   <= acc_clr;
+      acc_en_s    <= acc_en;
+    end
+
+  assign ones      = 5'($countones(word_s));
+  assign ones_even = 5'($countones(word_s & EVEN));
+  assign ones_odd  = 5'($countones(word_s & ~EVEN));
+  assign misses    = 5'($countones(miss_s));
+  assign edge_sum  = 6'($countones(agree_s)) - 6'($countones(disagree_s));
 
   always_comb begin
     case (meas)
@@ -186,7 +247,7 @@ module lane_cal
       M_BALO:  term = 12'(signed'({6'b0, ones_odd, 1'b0})) - 12'sd8;
       M_TOP:   term = 12'sd8 - 12'(signed'({6'b0, misses, 1'b0}));
       M_EDGE:  term = 12'(edge_sum);
-      M_ERR:   term = (bad_even | bad_odd) ? 12'sd1 : 12'sd0;
+      M_ERR:   term = (bad_even_s | bad_odd_s) ? 12'sd1 : 12'sd0;
       default: term = 12'sd0;
     endcase
   end
@@ -249,19 +310,41 @@ module lane_cal
     return crossing - half;
   endfunction
 
-  logic [6:0] centre_even, centre_odd;   // half codes
-  logic       found_even, found_odd, crossings;
+  // The centre terms are a pipeline of registers that follows the trackers. The sequencer reads them
+  // CENTRE_LAG cycles after a scan ends, when the last stage has settled, so that no path from the
+  // trackers to the codes has to fit one cycle.
+  logic [6:0]        centre_even, centre_odd;   // half codes
+  logic              found_even, found_odd, crossings;
+  logic signed [7:0] cross_skew;
 
-  assign centre_even = eye_centre(eye_even, eye_whole_even, cross_even, cross_found_even, ui_half, ui_valid, scan_target);
-  assign centre_odd  = eye_centre(eye_odd, eye_whole_odd, cross_odd, cross_found_odd, ui_half, ui_valid, scan_target);
-  assign found_even  = eye_found_even || (cross_found_even && ui_valid);
-  assign found_odd   = eye_found_odd || (cross_found_odd && ui_valid);
-  assign crossings   = cross_found_even && cross_found_odd;
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      centre_even <= '0;
+      centre_odd  <= '0;
+      found_even  <= 1'b0;
+      found_odd   <= 1'b0;
+      crossings   <= 1'b0;
+      cross_skew  <= '0;
+    end else begin
+      centre_even <= eye_centre(eye_even, eye_whole_even, cross_even, cross_found_even, ui_half, ui_valid, scan_target);
+      centre_odd  <= eye_centre(eye_odd, eye_whole_odd, cross_odd, cross_found_odd, ui_half, ui_valid, scan_target);
+      found_even  <= eye_found_even || (cross_found_even && ui_valid);
+      found_odd   <= eye_found_odd || (cross_found_odd && ui_valid);
+      crossings   <= cross_found_even && cross_found_odd;
+      cross_skew  <= $signed({1'b0, cross_odd}) - $signed({1'b0, cross_even});
+    end
 
   // even/odd skew from the crossings where both are seen, else from the eye centres
-  logic signed [7:0] skew;
-  assign skew = crossings ? $signed({1'b0, cross_odd}) - $signed({1'b0, cross_even})
-                          : $signed({1'b0, centre_odd}) - $signed({1'b0, centre_even});
+  logic signed [7:0] skew, eye_skew;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      skew     <= '0;
+      eye_skew <= '0;
+    end else begin
+      skew     <= crossings ? cross_skew : $signed({1'b0, centre_odd}) - $signed({1'b0, centre_even});
+      eye_skew <= $signed({1'b0, centre_odd}) - $signed({1'b0, centre_even});
+    end
 
   // Once ckofs is trimmed the two crossings lie a few codes apart. The crossing nearest the target is
   // chosen for each slicer alone, so a scan cut off by the end of the ph range can hand one slicer's
@@ -269,13 +352,20 @@ module lane_cal
   // the odd one at 37, which moved the centre 18 codes). Two crossings more than SAME_CROSSING apart are
   // two crossings, and the eye centres give the skew instead; eyes as far apart give none.
   localparam logic signed [7:0] SAME_CROSSING = 8'sd32;  // half codes: 16 codes, a third of a UI at tt
-  logic signed [7:0] eye_skew, track_skew;
+  logic signed [7:0] track_skew;
   logic              same_crossing, track_ok;
-  assign eye_skew      = $signed({1'b0, centre_odd}) - $signed({1'b0, centre_even});
-  assign same_crossing = crossings && skew <= SAME_CROSSING && skew >= -SAME_CROSSING;
-  assign track_ok      = same_crossing || (found_even && found_odd && eye_skew <= SAME_CROSSING
-                                           && eye_skew >= -SAME_CROSSING);
-  assign track_skew    = same_crossing ? skew : eye_skew;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      same_crossing <= 1'b0;
+      track_ok      <= 1'b0;
+      track_skew    <= '0;
+    end else begin
+      same_crossing <= crossings && skew <= SAME_CROSSING && skew >= -SAME_CROSSING;
+      track_ok      <= (crossings && skew <= SAME_CROSSING && skew >= -SAME_CROSSING)
+                       || (found_even && found_odd && eye_skew <= SAME_CROSSING && eye_skew >= -SAME_CROSSING);
+      track_skew    <= (crossings && skew <= SAME_CROSSING && skew >= -SAME_CROSSING) ? skew : eye_skew;
+    end
 
   // A window that sums to exactly zero says nothing (decisions held by an offset): arg bit 0 of the
   // take operations puts it on the side of the low end, so that two searches find both edges of that
@@ -290,18 +380,24 @@ module lane_cal
   // of the ph range cuts it short. An odd crossing that it misses lies past that end, and one found more
   // than 28 codes away (beyond half a UI at every corner) is the image of one past that end, a UI nearer.
   // Either is read as 32 codes from the even crossing towards that end, not from cut-off eyes.
-  logic              ck_past, ck_past_top;
+  logic              ck_past;
   logic signed [7:0] ck_skew;
-  assign ck_past     = cross_found_even && (!cross_found_odd || skew > 8'sd56 || skew < -8'sd56);
-  assign ck_past_top = cross_found_odd ? skew[7] : cross_even[6];
-  assign ck_skew     = !ck_past ? skew : (ck_past_top ? 8'sd64 : -8'sd64);
+  logic [7:0]        ck_size;          // half codes
+  logic              ck_move;
+  assign ck_past = cross_found_even && (!cross_found_odd || cross_skew > 8'sd56 || cross_skew < -8'sd56);
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      ck_skew <= '0;
+      ck_size <= '0;
+    end else begin
+      ck_skew <= !ck_past ? skew : ((cross_found_odd ? cross_skew[7] : cross_even[6]) ? 8'sd64 : -8'sd64);
+      ck_size <= ck_skew[7] ? 8'(-ck_skew) : 8'(ck_skew);
+    end
 
   // A step is taken only when the skew is at least three quarters of what it moves (about one ph code a
   // ckofs code at every corner). A lane with little skew then stays near 0 and its odd crossing within
   // the scan, where a full first step of 16 would throw it past the end of the ph range.
-  logic [7:0] ck_size;          // half codes
-  logic       ck_move;
-  assign ck_size = ck_skew[7] ? 8'(-ck_skew) : 8'(ck_skew);
   assign ck_move = {ck_size, 1'b0} >= 9'(ck_step) + {ck_step, 1'b0};
 
   logic signed [7:0] step_toward_down, step_toward_up;
@@ -327,33 +423,73 @@ module lane_cal
   logic [11:0] top_max;
 
 
-  logic signed [7:0] mid, step_up, step_down;
-  logic signed [8:0] lohi;
   logic              top_new, top_near, top_low;
-  logic [11:0]       tolerance;
-  logic [11:0]       full_score;
+  logic [11:0]       tolerance;             // a sixteenth of a full window's score, set by OP_TOPCLR
+  logic [12:0]       top_above;
+  logic [11:0]       top_below;
 
-  assign lohi      = 9'(lo) + 9'(hi);
-  assign frozen    = arg[3] ? lo : 8'((dither_sum + 10'sd2) >>> 2);
+  // CANDIDATE CODES
+  logic signed [7:0] mid, step_up, step_down, toward_hi, toward_lo, vcentre, mean, zone_lo, zone_mean;
+  logic signed [9:0] dither_up, dither_down;
+  logic              wide;                  // hi and lo more than a code apart
 
   // Middle of a dead zone from the last low code of one search (saved) to the last low-side code of
   // the other: a half code rounds towards the middle of the range, away from an end code.
-  logic signed [8:0] zone_twice;
-  logic signed [7:0] zone_centre;
-  assign zone_twice  = 9'(saved) + 9'(frozen) + 9'sd1;
-  assign zone_centre = (zone_twice[0] && zone_twice < 9'(kmin) + 9'(kmax)) ? 8'((zone_twice + 9'sd1) >>> 1)
-                                                                          : 8'(zone_twice >>> 1);
-  assign mid       = 8'(lohi >>> 1);
-  assign step_up   = (kval < kmax) ? kval + 8'sd1 : kval;
-  assign step_down = (kval > kmin) ? kval - 8'sd1 : kval;
+  function automatic logic signed [7:0] zone_centre(input logic signed [8:0] twice, input logic signed [7:0] low,
+                                                    input logic signed [7:0] high);
+    return (twice[0] && twice < 9'(low) + 9'(high)) ? 8'((twice + 9'sd1) >>> 1) : 8'(twice >>> 1);
+  endfunction
+
+  logic signed [8:0] twice_lo, twice_mean;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      mid       <= '0;
+      step_up   <= '0;
+      step_down <= '0;
+      toward_hi <= '0;
+      toward_lo <= '0;
+      vcentre   <= '0;
+      mean      <= '0;
+      zone_lo   <= '0;
+      zone_mean   <= '0;
+      twice_lo    <= '0;
+      twice_mean  <= '0;
+      dither_up   <= '0;
+      dither_down <= '0;
+      wide        <= 1'b0;
+    end else begin
+      mid       <= 8'((9'(lo) + 9'(hi)) >>> 1);
+      step_up   <= (kval < kmax) ? kval + 8'sd1 : kval;
+      step_down <= (kval > kmin) ? kval - 8'sd1 : kval;
+      toward_hi <= 8'((9'(kval) + 9'(hi)) >>> 1);
+      toward_lo <= 8'((9'(lo) + 9'(kval)) >>> 1);
+      vcentre   <= 8'((9'(upper_edge) + 9'(hi) + 9'sd1) >>> 1);
+      mean      <= 8'((dither_sum + 10'sd2) >>> 2);
+      twice_lo    <= 9'(saved) + 9'(lo) + 9'sd1;
+      twice_mean  <= 9'(saved) + 9'(mean) + 9'sd1;
+      zone_lo     <= zone_centre(twice_lo, kmin, kmax);
+      zone_mean   <= zone_centre(twice_mean, kmin, kmax);
+      dither_up   <= dither_sum + 10'(step_up);
+      dither_down <= dither_sum + 10'(step_down);
+      wide        <= hi - lo > 8'sd1;
+    end
+
+  assign frozen = arg[3] ? lo : mean;
 
   logic [11:0] acc_abs;
-  assign acc_abs    = acc[11] ? 12'(-acc) : 12'(acc);
-  assign full_score = 12'(arg);
-  assign tolerance  = full_score >> 4;
-  assign top_new    = !top_seen || acc_abs > top_max + tolerance;
-  assign top_near   = acc_abs + tolerance >= top_max;
-  assign top_low    = acc_abs <= (top_max >> 1);
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      top_above <= '0;
+      top_below <= '0;
+    end else begin
+      top_above <= 13'(top_max) + 13'(tolerance);
+      top_below <= (top_max > tolerance) ? top_max - tolerance : 12'd0;
+    end
+
+  assign top_new  = !top_seen || 13'(acc_abs) > top_above;
+  assign top_near = acc_abs >= top_below;
+  assign top_low  = acc_abs <= (top_max >> 1);
 
   // SCAN CODE
   logic [5:0] scan_code;
@@ -372,12 +508,21 @@ module lane_cal
   // The even slicer's eye sets the centre and the crossings' skew moves it halfway to the odd one's:
   // the two slicers' eye nearest a target need not be the same eye.
   logic signed [9:0] centre_sum;
-  logic [5:0] centre_code, ui_codes;
-  logic [6:0] wrapped_up;
-  assign centre_sum  = $signed({2'b00, centre_even, 1'b0}) + (same_crossing ? 10'(skew) : 10'sd0) + 10'sd2;
-  assign centre_code = (centre_sum < 0) ? 6'd0 : ((centre_sum > 10'sd255) ? 6'd63 : 6'(centre_sum >>> 2));
-  assign ui_codes    = 6'((8'(ui_half) + 8'd1) >> 1);
-  assign wrapped_up  = 7'(centre_code) + 7'(ui_codes);
+  logic [5:0]        centre_code, ui_codes;
+  logic [6:0]        wrapped_up;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      centre_sum  <= '0;
+      centre_code <= '0;
+      ui_codes    <= '0;
+      wrapped_up  <= '0;
+    end else begin
+      centre_sum  <= $signed({2'b00, centre_even, 1'b0}) + (same_crossing ? 10'(skew) : 10'sd0) + 10'sd2;
+      centre_code <= (centre_sum < 0) ? 6'd0 : ((centre_sum > 10'sd255) ? 6'd63 : 6'(centre_sum >>> 2));
+      ui_codes    <= 6'((8'(ui_half) + 8'd1) >> 1);
+      wrapped_up  <= 7'(centre_code) + 7'(ui_codes);
+    end
 
   // USER WORD ALIGNMENT
   logic [1:0]  rx_prev;      // last two bits of the previous word
@@ -391,13 +536,52 @@ module lane_cal
     endcase
 
   // NEXT CODE OF THE SELECTED KNOB
-  logic              set_en;
-  logic signed [7:0] set_val;
+  // An operation's code is registered and written in the next cycle, with the end checks on it.
+  logic              set_en, set_en_q;
+  logic signed [7:0] set_val, set_val_q;
+  logic [2:0]        set_knob_q;
   logic [5:0]        set_mag;
   logic              set_neg;
+  logic              check_ends_q, check_ck_q;    // a freeze at an end code, a first ckofs search too far
 
-  assign set_mag = magnitude(set_val);
-  assign set_neg = (set_val < 0);
+  assign set_mag = magnitude(set_val_q);
+  assign set_neg = (set_val_q < 0);
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      set_en_q     <= 1'b0;
+      set_val_q    <= '0;
+      set_knob_q   <= K_PH;
+      check_ends_q <= 1'b0;
+      check_ck_q   <= 1'b0;
+    end else begin
+      set_en_q     <= set_en;
+      set_val_q    <= set_val;
+      set_knob_q   <= knob;
+      check_ends_q <= (op == OP_FREEZE) && !arg[1];
+      check_ck_q   <= (op == OP_CKSTEP) && arg[2:0] == 3'd4 && !arg[3];
+    end
+
+  // A scan sets ph directly, in the cycle of its operation.
+  logic       scan_write;
+  logic [5:0] scan_ph;
+  assign scan_write = (op == OP_SCANSET) || (op == OP_SCANEND && scan_local);
+  assign scan_ph    = (op == OP_SCANSET) ? scan_code : scan_base;
+
+  // PH CENTRE WITH A WRAP BY ONE UI NEAR EITHER END
+  logic       wrap_up, wrap_down;
+  logic [5:0] wrapped_down;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      wrap_up      <= 1'b0;
+      wrap_down    <= 1'b0;
+      wrapped_down <= '0;
+    end else begin
+      wrap_up      <= ui_valid && centre_code < 6'd4 && wrapped_up <= 7'd63 && slip != -2'sd1;
+      wrap_down    <= ui_valid && centre_code > 6'd59 && centre_code >= ui_codes && slip != 2'sd1;
+      wrapped_down <= centre_code - ui_codes;
+    end
 
   always_comb begin
     set_en  = 1'b1;
@@ -407,22 +591,17 @@ module lane_cal
       OP_LOAD:    set_val = (arg[1:0] == 2'd2) ? kmin : ((arg[1:0] == 2'd1) ? kval : kmin);
       OP_TAKELO:  set_val = hi;
       OP_TAKEHI:  set_val = mid;
-      OP_TAKEMID: set_val = (observation == s_lo) ? 8'(((9'(kval) + 9'(hi)) >>> 1)) : 8'(((9'(lo) + 9'(kval)) >>> 1));
+      OP_TAKEMID: set_val = (observation == s_lo) ? toward_hi : toward_lo;
       OP_DITHER:  set_val = (observation == s_lo) ? step_up : step_down;
-      OP_FREEZE:  set_val = arg[2] ? zone_centre : frozen;
+      OP_FREEZE:  set_val = arg[2] ? (arg[3] ? zone_lo : zone_mean) : frozen;
       OP_VSAVE:   set_val = v0;
-      OP_VCENTRE: set_val = vskip ? v0 : 8'((9'(upper_edge) + 9'(hi) + 9'sd1) >>> 1);
+      OP_VCENTRE: set_val = vskip ? v0 : vcentre;
       OP_PHTOP:   set_val = $signed({2'b00, top_ph});
       OP_PHEDGE:  set_val = $signed({2'b00, edge_ph});
-      OP_SCANSET: set_val = $signed({2'b00, scan_code});
-      OP_SCANEND: set_val = scan_local ? $signed({2'b00, scan_base}) : kval;
-      OP_PHCENTRE: begin
-        set_val = $signed({2'b00, centre_code});
-        if (arg[0] && ui_valid && centre_code < 6'd4 && wrapped_up <= 7'd63 && slip != -2'sd1)
-          set_val = $signed({1'b0, wrapped_up});
-        else if (arg[0] && ui_valid && centre_code > 6'd59 && centre_code >= ui_codes && slip != 2'sd1)
-          set_val = $signed({2'b00, centre_code - ui_codes});
-      end
+      OP_PHCENTRE:
+        if (arg[0] && wrap_up)        set_val = $signed({1'b0, wrapped_up});
+        else if (arg[0] && wrap_down) set_val = $signed({2'b00, wrapped_down});
+        else                          set_val = $signed({2'b00, centre_code});
       // towards equal crossings: down when the skew is positive and rises with the code; in a second
       // search (arg bit 3) only the lanes whose odd slicer sat a UI away move
       OP_CKSTEP:
@@ -445,17 +624,18 @@ module lane_cal
       trimo_q   <= '0;
       ph_q      <= 6'd32;
       ckofs_q   <= '0;
-    end else if (set_en) begin
-      case (knob)
+    end else if (set_en_q) begin
+      case (set_knob_q)
         K_OFS:   ofs_q   <= {set_neg, set_mag};
         K_TRIME: trime_q <= {set_neg, set_mag[3:0]};
         K_TRIMO: trimo_q <= {set_neg, set_mag[3:0]};
-        K_EG:    eg_q    <= set_val[4:0];
-        K_RC:    rc_q    <= set_val[2:0];
+        K_EG:    eg_q    <= set_val_q[4:0];
+        K_RC:    rc_q    <= set_val_q[2:0];
         K_CKOFS: ckofs_q <= {set_neg, set_mag};
-        default: ph_q    <= set_val[5:0];
+        default: ph_q    <= set_val_q[5:0];
       endcase
-    end else if (wr_en) begin
+    end else if (scan_write) ph_q <= scan_ph;
+    else if (wr_en) begin
       case (wr_field)
         3'd0:    rc_q    <= wr_data[2:0];
         3'd1:    eg_q    <= wr_data[4:0];
@@ -469,23 +649,49 @@ module lane_cal
     end
 
   // ACCUMULATOR
+  // The window's term and error flags are registered again before they are summed, so acc, its flags
+  // and acc_abs settle WINDOW_LAG cycles after the window's last word.
+  logic signed [11:0] term_q;
+  logic               bad_even_q, bad_odd_q, bad_word_q, acc_clr_q, acc_en_q;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      term_q     <= '0;
+      bad_even_q <= 1'b0;
+      bad_odd_q  <= 1'b0;
+      bad_word_q <= 1'b0;
+      acc_clr_q  <= 1'b0;
+      acc_en_q   <= 1'b0;
+    end else begin
+      term_q     <= term;
+      bad_even_q <= bad_even_s;
+      bad_odd_q  <= bad_odd_s;
+      bad_word_q <= bad_word_s;
+      acc_clr_q  <= acc_clr_s;
+      acc_en_q   <= acc_en_s;
+    end
+
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       acc      <= '0;
       err_even <= 1'b0;
       err_odd  <= 1'b0;
       err_word <= 1'b0;
-    end else if (acc_clr) begin
+    end else if (acc_clr_q) begin
       acc      <= '0;
       err_even <= 1'b0;
       err_odd  <= 1'b0;
       err_word <= 1'b0;
-    end else if (acc_en) begin
-      acc      <= acc + term;
-      err_even <= err_even | bad_even;
-      err_odd  <= err_odd | bad_odd;
-      err_word <= err_word | bad_word;
+    end else if (acc_en_q) begin
+      acc      <= acc + term_q;
+      err_even <= err_even | bad_even_q;
+      err_odd  <= err_odd | bad_odd_q;
+      err_word <= err_word | bad_word_q;
     end
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) acc_abs <= '0;
+    else        acc_abs <= acc[11] ? 12'(-acc) : 12'(acc);
 
   // REFERENCE AND LAG
   assign ref_skip = (op == OP_LAGTAKE) || (op == OP_LAGSEEK && lag != best_lag);
@@ -539,7 +745,7 @@ module lane_cal
       vskip      <= 1'b0;
       fail       <= 1'b0;
       slip       <= '0;
-    end else
+    end else begin
       case (op)
         OP_CLRFAIL: fail <= 1'b0;
         OP_SLIPCLR: slip <= '0;
@@ -575,32 +781,31 @@ module lane_cal
           end else if (load_mode == 2'd2 && observation) vskip <= 1'b1;
           else if (load_mode == 2'd1 && s_lo) vskip <= 1'b1;
         OP_TAKEMID:
-          if (hi - lo > 8'sd1) begin
+          if (wide) begin
             if (observation == s_lo) lo <= kval;
             else                     hi <= kval;
           end
         OP_DITHER:
-          if (arg[0]) dither_sum <= dither_sum + 10'((observation == s_lo) ? step_up : step_down);
-        OP_CKSTEP: begin
+          if (arg[0]) dither_sum <= (observation == s_lo) ? dither_up : dither_down;
+        OP_CKSTEP:
           if (arg[2:0] == 3'd0 && !arg[3]) skew0 <= ck_skew;
-          if (arg[2:0] == 3'd4 && !arg[3] && (set_val > 8'sd30 || set_val < -8'sd30)) fail <= 1'b1;
-        end
         OP_CKJUMP: ck_fix <= !paired;
-        OP_FREEZE: begin
-          // the first of two searches may stop at an end of a dead zone that reaches the range's end
-          if (!arg[1] && (set_val == kmin || set_val == kmax)) fail <= 1'b1;
+        OP_FREEZE:
           if (arg[1]) saved <= frozen;
-        end
         OP_VSAVE:   upper_edge <= lo;
         OP_LAGCHECK: if (best_score < 11'(arg)) fail <= 1'b1;
         OP_TOPEND:   if (!top_seen) fail <= 1'b1;
         OP_EDGEEND:  if (!(edge_v || low_before_v)) fail <= 1'b1;
         OP_SCANEND:  if (!(found_even || closing_even) || !(found_odd || closing_odd)) fail <= 1'b1;
         OP_PHCENTRE:
-          if (set_val != $signed({2'b00, centre_code}))
-            slip <= (set_val > $signed({2'b00, centre_code})) ? slip - 2'sd1 : slip + 2'sd1;
+          if (arg[0] && wrap_up && ui_codes != 6'd0)        slip <= slip - 2'sd1;
+          else if (arg[0] && wrap_down && ui_codes != 6'd0) slip <= slip + 2'sd1;
         default: ;
       endcase
+      // the first of two searches may stop at an end of a dead zone that reaches the range's end
+      if (check_ends_q && (set_val_q == kmin || set_val_q == kmax)) fail <= 1'b1;
+      if (check_ck_q && (set_val_q > 8'sd30 || set_val_q < -8'sd30)) fail <= 1'b1;
+    end
 
   // ECHO TOP AND EDGE
   // The top is the run of codes within a tolerance of the largest score; the edge is the code nearest
@@ -610,6 +815,7 @@ module lane_cal
       top_seen     <= 1'b0;
       top_in       <= 1'b0;
       top_max      <= '0;
+      tolerance    <= '0;
       low_before_v <= 1'b0;
       edge_v       <= 1'b0;
       top_start    <= '0;
@@ -622,9 +828,10 @@ module lane_cal
     end else
       case (op)
         OP_TOPCLR: begin
-          top_seen <= 1'b0;
-          top_in   <= 1'b0;
-          top_max  <= '0;
+          top_seen  <= 1'b0;
+          top_in    <= 1'b0;
+          top_max   <= '0;
+          tolerance <= 12'(arg) >> 4;
         end
         OP_TOPTAKE:
           if (top_new) begin

@@ -44,19 +44,29 @@ module prbs7_chk #(
 
   assign locked = (clean == 2'd3);
 
+  // The word's count is registered before it is added, so errors lags count by a cycle.
+  logic [ERRW-1:0] nerr_q;
+  logic            count_q, clear_q;
+
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       history <= '0;
       clean   <= '0;
       errors  <= '0;
+      nerr_q  <= '0;
+      count_q <= 1'b0;
+      clear_q <= 1'b0;
     end else begin
       for (int n = 0; n < 7; n++) history[6-n] <= stream[WIDTH+n];
       clean   <= bad ? 2'd0 : (locked ? clean : clean + 2'd1);
-      if (clear)
+      nerr_q  <= nerr;
+      count_q <= count;
+      clear_q <= clear;
+      if (clear_q)
         errors <= '0;
-      else if (count) begin
-        if ({1'b0, errors} + (COUNT+1)'(nerr) > (COUNT+1)'({COUNT{1'b1}})) errors <= '1;
-        else errors <= errors + COUNT'(nerr);
+      else if (count_q) begin
+        if ({1'b0, errors} + (COUNT+1)'(nerr_q) > (COUNT+1)'({COUNT{1'b1}})) errors <= '1;
+        else errors <= errors + COUNT'(nerr_q);
       end
     end
 

@@ -30,35 +30,60 @@ module scan_track #(
   logic       pending, pending_from_start;
   logic [5:0] pending_start, pending_last;
 
-  logic       short_run, turn, absorb, take_eye, take_crossing, crossing_whole;
-  logic [6:0] eye_centre, eye_gap, crossing_centre, crossing_gap;
-  logic [5:0] crossing_start, crossing_last;
+  logic       short_run, turn, absorb, take_eye, take_crossing, crossing_whole, cut_crossing;
+  logic [6:0] eye_centre, crossing_centre;
+  logic       eye_nearer, crossing_nearer;
 
-  assign short_run = (7'(last) - 7'(start)) < 7'(MIN_EYE - 1);
-  assign turn      = !first && take && (open != in_open);
-  assign absorb    = turn && in_open && short_run && pending;
+  // CANDIDATES
+  // Sums are registered from the run state, and their distances to the target a cycle later, so a take
+  // reads them two cycles late. The sequencer leaves TRACK_LAG cycles after a take before the scan ends,
+  // and every other take or clear is further apart.
+  logic [6:0] pending_centre, cut_centre, pending_gap, cut_gap;
+  logic       pending_nearer, cut_nearer;
+  logic [6:0] pending_ui;
+
+  function automatic logic [6:0] gap(input logic [6:0] centre, input logic [6:0] to);
+    return (centre > to) ? centre - to : to - centre;
+  endfunction
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      short_run      <= 1'b1;
+      eye_centre     <= '0;
+      eye_nearer     <= 1'b0;
+      pending_centre <= '0;
+      pending_nearer <= 1'b0;
+      pending_ui     <= '0;
+      cut_centre     <= '0;
+      cut_nearer     <= 1'b0;
+      pending_gap    <= '0;
+      cut_gap        <= '0;
+    end else begin
+      short_run      <= (7'(last) - 7'(start)) < 7'(MIN_EYE - 1);
+      eye_centre     <= 7'(start) + 7'(last);
+      pending_centre <= 7'(pending_start) + 7'(pending_last);
+      cut_centre     <= 7'(in_open ? pending_start : start) + 7'(last);
+      eye_nearer     <= gap(eye_centre, target) < eye_distance;
+      pending_nearer <= gap(pending_centre, target) < crossing_distance;
+      cut_nearer     <= gap(cut_centre, target) < crossing_distance;
+      pending_ui     <= pending_centre - prev_crossing;
+      pending_gap    <= gap(pending_centre, target);
+      cut_gap        <= gap(cut_centre, target);
+    end
+
+  assign turn   = !first && take && (open != in_open);
+  assign absorb = turn && in_open && short_run && pending;
 
   // an eye is taken when a long open run ends, or at the end of the scan
   assign take_eye    = !first && in_open && !(short_run && pending) && ((turn && !absorb) || finish);
-  assign eye_centre  = 7'(start) + 7'(last);
-  assign eye_gap     = (eye_centre > target) ? eye_centre - target : target - eye_centre;
   assign eye_closing = take_eye;
 
   // a crossing is taken when the eye after it is taken, or when the scan ends inside it
-  always_comb begin
-    take_crossing  = 1'b0;
-    crossing_start = pending_start;
-    crossing_last  = pending_last;
-    crossing_whole = !pending_from_start;
-    if (!first && finish && (!in_open || (short_run && pending))) begin
-      take_crossing  = 1'b1;
-      crossing_start = in_open ? pending_start : start;
-      crossing_last  = last;
-      crossing_whole = 1'b0;
-    end else if (take_eye && pending) take_crossing = 1'b1;
-  end
-  assign crossing_centre = 7'(crossing_start) + 7'(crossing_last);
-  assign crossing_gap    = (crossing_centre > target) ? crossing_centre - target : target - crossing_centre;
+  assign cut_crossing    = !first && finish && (!in_open || (short_run && pending));
+  assign take_crossing   = cut_crossing || (take_eye && pending);
+  assign crossing_centre = cut_crossing ? cut_centre : pending_centre;
+  assign crossing_nearer = cut_crossing ? cut_nearer : pending_nearer;
+  assign crossing_whole  = !cut_crossing && !pending_from_start;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -96,24 +121,24 @@ module scan_track #(
       if (take_eye) begin
         // an eye closed on both sides is preferred, then the one nearest the target
         if (!eye_found || (!from_start && !finish && !eye_whole)
-            || ((!from_start && !finish) == eye_whole && eye_gap < eye_distance)) begin
+            || ((!from_start && !finish) == eye_whole && eye_nearer)) begin
           eye          <= eye_centre;
           eye_found    <= 1'b1;
           eye_whole    <= !from_start && !finish;
-          eye_distance <= eye_gap;
+          eye_distance <= gap(eye_centre, target);
         end
       end
 
       if (take_crossing) begin
         pending <= 1'b0;
-        if (!crossing_found || crossing_gap < crossing_distance) begin
+        if (!crossing_found || crossing_nearer) begin
           crossing          <= crossing_centre;
           crossing_found    <= 1'b1;
-          crossing_distance <= crossing_gap;
+          crossing_distance <= cut_crossing ? cut_gap : pending_gap;
         end
         if (is_full && crossing_whole) begin
           if (prev_found) begin
-            ui       <= crossing_centre - prev_crossing;
+            ui       <= pending_ui;
             ui_found <= 1'b1;
           end
           prev_found    <= 1'b1;

@@ -108,7 +108,7 @@ module seq
   // MEASURE UNIT: one window, or a scan of ph with a window at every code
   // ======================================================================
   localparam logic [2:0] MU_IDLE = 3'd0, MU_SETTLE = 3'd1, MU_WIN = 3'd2, MU_SCLR = 3'd3,
-                         MU_SSET = 3'd4, MU_STAKE = 3'd5, MU_SEND = 3'd6;
+                         MU_SSET = 3'd4, MU_STAKE = 3'd5, MU_SEND = 3'd6, MU_WAIT = 3'd7;
 
   logic [2:0] mu;
   logic       mu_go, mu_go_scan, mu_go_quick, mu_go_cross;
@@ -119,6 +119,8 @@ module seq
   logic [5:0] mu_half;
   logic [6:0] mu_i, mu_last;
   logic [4:0] mu_t;
+  logic [2:0] mu_after;               // state after a wait for the lanes' pipelines
+  logic [2:0] mu_wait;
   logic [9:0] full_score;             // largest echo sum of a window (even slicer), for the thresholds
   logic [4:0] short_window;           // phase scans take half a window
   logic       mu_abort;
@@ -148,6 +150,8 @@ module seq
       mu_i     <= '0;
       mu_last  <= '0;
       mu_t     <= '0;
+      mu_after <= MU_IDLE;
+      mu_wait  <= '0;
     end else if (mu_abort) mu <= MU_IDLE;
     else
       case (mu)
@@ -161,16 +165,30 @@ module seq
             mu_t     <= '0;
             mu       <= mu_go_scan ? MU_SCLR : MU_SETTLE;
           end
+        // A lane writes a searched code a cycle after the operation, and a scanned ph in its cycle, so
+        // the window after a search settles one cycle longer to leave the code as long at the lane.
         MU_SETTLE: begin
           mu_t <= mu_t + 5'd1;
-          if (mu_quick || mu_t + 5'd1 >= 5'(settle)) begin
+          if (mu_quick || mu_t + 5'd1 >= 5'(settle) + 5'(!mu_scan)) begin
             mu_t <= '0;
             mu   <= MU_WIN;
           end
         end
         MU_WIN: begin
           mu_t <= mu_t + 5'd1;
-          if (mu_t + 5'd1 >= window_length) mu <= mu_scan ? MU_STAKE : MU_IDLE;
+          if (mu_t + 5'd1 >= window_length) begin
+            mu_t     <= '0;
+            mu_wait  <= 3'(WINDOW_LAG);
+            mu_after <= mu_scan ? MU_STAKE : MU_IDLE;
+            mu       <= MU_WAIT;
+          end
+        end
+        MU_WAIT: begin
+          mu_t <= mu_t + 5'd1;
+          if (mu_t + 5'd1 >= 5'(mu_wait)) begin
+            mu_t <= '0;
+            mu   <= mu_after;
+          end
         end
         MU_SCLR: begin
           mu_i    <= '0;
@@ -182,11 +200,21 @@ module seq
           mu   <= MU_SETTLE;
         end
         MU_STAKE:
-          if (mu_i == mu_last) mu <= MU_SEND;
-          else begin
+          if (mu_i == mu_last) begin
+            mu_t     <= '0;
+            mu_wait  <= 3'(TRACK_LAG);
+            mu_after <= MU_SEND;
+            mu       <= MU_WAIT;
+          end else begin
             mu_i <= mu_i + 7'd1;
             mu   <= MU_SSET;
           end
+        MU_SEND: begin
+          mu_t     <= '0;
+          mu_wait  <= 3'(CENTRE_LAG);
+          mu_after <= MU_IDLE;
+          mu       <= MU_WAIT;
+        end
         default: mu <= MU_IDLE;
       endcase
 
@@ -204,6 +232,19 @@ module seq
   logic [4:0] pu_op;
   logic [9:0] pu_arg;
   logic       pu_abort;
+  logic [2:0] pu_wait;                // cycles left before the lanes' candidate codes and flags settle
+  logic       pu_ready, pu_stall;
+
+  assign pu_ready = (pu_wait == 3'd0);
+
+  // An operation that reads or sets a code waits until the lanes' candidates have settled.
+  function automatic logic sets_code(input logic [4:0] o);
+    case (o)
+      OP_PRESET, OP_LOAD, OP_TAKELO, OP_TAKEHI, OP_TAKEMID, OP_DITHER, OP_FREEZE, OP_VSAVE, OP_VCENTRE,
+      OP_PHTOP, OP_PHEDGE, OP_PHCENTRE, OP_CKSTEP, OP_CKJUMP, OP_CKTRACK: return 1'b1;
+      default: return 1'b0;
+    endcase
+  endfunction
 
   // lane operation of the procedure unit this cycle
   always_comb begin
@@ -267,7 +308,7 @@ module seq
           endcase
         PR_TOPSCAN:
           case (pc)
-            4'd0: pu_op = OP_TOPCLR;
+            4'd0: begin pu_op = OP_TOPCLR; pu_arg = full_score; end
             4'd1: begin mu_go = 1'b1; mu_go_scan = 1'b1; mu_go_kind = 2'd1; mu_go_half = 6'd0; end
             4'd2: pu_op = OP_PHTOP;
             4'd3: begin mu_go = 1'b1; mu_go_scan = 1'b1; mu_go_kind = 2'd2; mu_go_half = EDGE_HALF; end
@@ -275,7 +316,17 @@ module seq
           endcase
         default: ;
       endcase
+    pu_stall = sets_code(pu_op) && !pu_ready;
+    if (pu_stall) begin
+      pu_op  = OP_NOP;
+      pu_arg = '0;
+    end
   end
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)                          pu_wait <= '0;
+    else if (pu_go || pu_op != OP_NOP)   pu_wait <= 3'(ENGINE_LAG);
+    else if (!pu_ready)                  pu_wait <= pu_wait - 3'd1;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -291,7 +342,7 @@ module seq
         pc      <= '0;
         pu_i    <= '0;
       end
-    end else if (mu == MU_IDLE)
+    end else if (mu == MU_IDLE && !pu_stall)
       case (pu.proc)
         PR_SINGLE: pu_busy <= 1'b0;
         PR_BISECT:
@@ -534,7 +585,7 @@ module seq
     endcase
 
   assign pu_go        = run_program && !issued && !pu_busy;
-  assign program_done = run_program && issued && !pu_busy && pu.last;
+  assign program_done = run_program && issued && !pu_busy && pu.last && pu_ready;
 
   // time-outs: the handshakes wait for the partner's longest steps, every other step for its own
   always_comb
@@ -661,7 +712,7 @@ module seq
 
       // programs advance one call at a time
       if (pu_go) issued <= 1'b1;
-      else if (run_program && issued && !pu_busy) begin
+      else if (run_program && issued && !pu_busy && pu_ready) begin
         issued <= 1'b0;
         sub    <= sub + 4'd1;
       end
@@ -829,11 +880,12 @@ module seq
               // a lane that has not locked within 64 cycles is counted, and fails the check
               2'd0: if ((lane_en & ~lane_locked) == '0 || timer >= 16'd64) check_phase <= 2'd1;
               2'd1: begin
-                check_count <= {check_words, 4'd0};
+                check_count <= {check_words, 4'd0} + 12'd2;
                 check_phase <= 2'd2;
               end
+              // the last three cycles count nothing: a lane's error count lags the count by two
               2'd2:
-                if (check_count <= 12'd1) check_phase <= 2'd3;
+                if (check_count == 12'd0) check_phase <= 2'd3;
                 else check_count <= check_count - 12'd1;
               default: begin
                 flags[SB_PASS] <= 1'b1;
@@ -895,7 +947,7 @@ module seq
   assign sb_out  = flags;
   assign sb_sync = partner;
   assign ck_en  = (state != S_IDLE);
-  assign count  = (state == S_CHECK && check_phase == 2'd2);
+  assign count  = (state == S_CHECK && check_phase == 2'd2 && check_count > 12'd2);
 
   always_comb
     case (state)

@@ -18,7 +18,8 @@ module ckofs_search_tb;
 
   lane_cal dut (
     .clk, .rst_n, .load(1'b0), .seed(7'h7f), .ck_pol(1'b1),
-    .op, .knob, .meas, .arg, .acc_clr, .acc_en, .count(1'b0),
+    .op_in(op), .knob_in(knob), .meas_in(meas), .arg_in(arg), .acc_clr_in(acc_clr), .acc_en_in(acc_en),
+    .count_in(1'b0),
     .wr_en(1'b0), .wr_field(3'd0), .wr_data(7'd0),
     .rx_word, .prbs_word, .user_word,
     .rc, .eg, .ofs, .ofs_s, .trim_even, .trim_odd, .ph, .ckofs, .ckofs_s,
@@ -57,13 +58,16 @@ module ckofs_search_tb;
   end
 
   // SEQUENCER OPERATIONS
+  // The knob is set before the operation and every pipeline of the lane settles after it, as the
+  // sequencer leaves ENGINE_LAG, WINDOW_LAG, TRACK_LAG and CENTRE_LAG cycles.
   task automatic issue(input logic [4:0] code, input logic [2:0] which, input logic [9:0] value);
-    @(negedge clk);
-    op   = code;
     knob = which;
-    arg  = value;
+    repeat (ENGINE_LAG + 1) @(negedge clk);
+    op  = code;
+    arg = value;
     @(negedge clk);
-    op   = OP_NOP;
+    op  = OP_NOP;
+    repeat (CENTRE_LAG) @(negedge clk);
     knob = K_PH;
   endtask
 

@@ -20,7 +20,8 @@ module window_centre_tb;
 
   lane_cal dut (
     .clk, .rst_n, .load(1'b0), .seed(7'h7f), .ck_pol(1'b1),
-    .op, .knob, .meas, .arg, .acc_clr, .acc_en, .count(1'b0),
+    .op_in(op), .knob_in(knob), .meas_in(meas), .arg_in(arg), .acc_clr_in(acc_clr), .acc_en_in(acc_en),
+    .count_in(1'b0),
     .wr_en(1'b0), .wr_field(3'd0), .wr_data(7'd0),
     .rx_word, .prbs_word, .user_word,
     .rc, .eg, .ofs, .ofs_s, .trim_even, .trim_odd, .ph, .ckofs, .ckofs_s,
@@ -63,14 +64,18 @@ module window_centre_tb;
   end
 
   // SEQUENCER OPERATIONS
+  // The knob is set before the operation and every pipeline of the lane settles after it, as the
+  // sequencer leaves ENGINE_LAG, WINDOW_LAG, TRACK_LAG and CENTRE_LAG cycles.
   task automatic operate(input logic [4:0] code, input logic [2:0] which, input logic [9:0] value);
-    op   = code;
     knob = which;
-    arg  = value;
+    repeat (ENGINE_LAG + 1) @(negedge clk);
+    op  = code;
+    arg = value;
     @(negedge clk);
-    op   = OP_NOP;
+    op  = OP_NOP;
+    arg = '0;
+    repeat (CENTRE_LAG) @(negedge clk);
     knob = K_PH;
-    arg  = '0;
   endtask
 
   // local scan, cycle by cycle as the measure unit runs it in S_WINDOW

@@ -24,6 +24,25 @@ The sequencer is shared, so a lane holds only its codes and the state of one sea
 a lane). Every lane runs the same operation in the same cycle and keeps its own result; a lane that fails
 a step raises its fail flag, and seq ends the step with the lane mask and the step's cause.
 
+### Lane pipelines
+
+No path from one lane register to another may take more than a cycle at 1 GHz, so a lane computes
+ahead in registers and the sequencer waits until they have settled. Each lane registers the operation
+that seq broadcasts, with its knob, measure, argument and window strobes, one cycle before it acts on
+it. The registers that follow are each a cycle deep:
+
+| pipeline | stages | seq waits |
+|---|---|---|
+| window | a word's decisions and its comparisons with the echo reference, then the term and error flags, then acc, then abs(acc) | WINDOW_LAG = 3 cycles after a window's last word |
+| tracker | the run's centre sums, then their distances to the target and the UI | TRACK_LAG = 2 cycles after the last take of a scan, before its end |
+| centre | eye centres and crossing skew, then the skew, its range tests and the ckofs skew, then centre_sum and ck_size, then centre_code, then the codes one UI up and down, then the wrap flags | CENTRE_LAG = 7 cycles after a scan's end |
+| engine | the knob's code and range, then the candidate codes of every operation (step, middle, dead-zone centre, dither sums), then the chosen code, written a cycle after the operation with its end checks | ENGINE_LAG = 4 cycles after a procedure starts and after each operation that reads or sets a code, and before seq reads a fail flag |
+| checker | a word's error count, then the saturating sum | the PRBS check leaves three cycles uncounted before its verdict |
+
+The lags are constants in dael_pkg. The lane tests (tests/cases/window_centre_tb.sv and
+ckofs_search_tb.sv) keep them the same way. d2d releases rst_n through a two-flop synchroniser on clk,
+so only those two flip-flops see the pin, and every other register is released in step with the clock.
+
 ## Sequence
 
 Bring-up starts with a write of CTRL.start. Each end then runs the steps below; the first barrier and the
@@ -60,9 +79,11 @@ EG, RC, FINE, TRIME, TRIMO, PHSCAN, CKOFS, CENTRE, CKFIX, CHECK, PASS, READY, WI
 
 Time-outs count cycles from the step's entry; "step" is STEP_LIMIT x 64 + 63 cycles and "ack" is
 ACK_LIMIT x 64 + 63. The acknowledge time-out must cover the partner's impedance and quiet-end steps
-(5100 cycles at the default windows in the runs below) and its phase steps while one end waits at the
-second barrier (up to 8700 with the UI fix), so it resets to 12351 cycles; the longest single step,
-CKOFS or CKFIX, took 3279 cycles against 8255. A longer settle or window in TIMING needs longer limits.
+(7000 cycles at the default windows, REQ to the end of TRIMO in the logic bench of the run of
+2026-12-21 below) twice over, since a partner that is reset in its eg step starts them again while this
+end serves: in reset_during_training the follower served 12 670 cycles. ACK_LIMIT therefore resets to
+240 (15 423 cycles). The longest single step, CKOFS or CKFIX, took 4314 cycles against 8255. A longer
+settle or window in TIMING needs longer limits.
 
 ### Modes and mode changes
 
@@ -108,7 +129,7 @@ note "Logic bench drift case").
 | port | dir | width | meaning |
 |---|---|---|---|
 | clk | in | 1 | 1 GHz word clock |
-| rst_n | in | 1 | asynchronous reset, active low |
+| rst_n | in | 1 | asynchronous reset, active low; released inside through two flip-flops on clk |
 | leader | in | 1 | strap: 1 leader, 0 follower |
 | reg_addr, reg_wdata, reg_we | in | 8, 16, 1 | register write in the cycle of reg_we |
 | reg_rdata | out | 16 | register at reg_addr, combinational |
@@ -151,7 +172,7 @@ The sideband carries one level a flag, each wire independent of the others.
 | 0x06 | LANE_EN | rw | lanes in use; a lane not in use holds mid and never fails | 0xFFFF |
 | 0x07 | TIMING | rw | [3:0] settle cycles after a code change, [8:4] window words, [15:10] HALF_WIDTH of the window scans | 6, 4, 24 |
 | 0x08 | STEP_LIMIT | rw | [7:0] x 64 cycles | 128 |
-| 0x09 | ACK_LIMIT | rw | [7:0] x 64 cycles | 192 |
+| 0x09 | ACK_LIMIT | rw | [7:0] x 64 cycles | 240 |
 | 0x0A | CHECK_WORDS | rw | [7:0] x 16 words of the PRBS check | 8 |
 | 0x0B | INTERVAL | rw | [7:0] x 64 cycles between re-centring windows | 32 |
 | 0x0C | CYCLES | ro | cycles spent training since the last start, saturating | 0 |
@@ -324,6 +345,30 @@ commit 0c35f32 and, for the sideband read, of commit 0106930:
 | logic, sideband read | `python3 -m dael.logic_bench --params P3` with SIDEBAND reading the synchronised sb_in | failures 0, cases 14, lanes 16, 366 CPU-s |
 | window | `python3 -m pytest tests/test_logic_window.py` | 3 passed; with the old centring the split-crossings case ends at ph 37 |
 | reset | `python3 -m dael.reset_bench` | unknown_outputs 0 |
+
+After the lane pipelines and the reset synchroniser (design note "Flow: the lane's centre step is three
+clock periods deep"), on the work tree of commit ee9f219 with the change uncommitted, P4 the tt
+characterisation of the sign-off run of commit ee9f219:
+
+| run | command | figures |
+|---|---|---|
+| logic, first try | `python3 -m dael.logic_bench --params P4`, every stage but the engine's | failures 0, cases 14, lanes 16, 476 CPU-s |
+| logic, engine stalling every operation | the same with ENGINE_LAG after every operation and window | failures 21: the quiet-end steps took 45 % longer and the follower timed out serving (SERVE_TIME), and the mode scenario failed PRBS on lane 6 |
+| logic, only code operations stall | the same | failures 5: reset_during_training timed out serving (ACK_LIMIT 192), stuck_lanes_R9 failed lane 2 as well at the PRBS check |
+| logic, ACK_LIMIT 240 | the same | failures 1: stuck_lanes_R9 as above |
+| lane 2 | stuck_lanes_R9 alone with every pipelined term checked against its one-cycle formula in each cycle that reads it (a debug copy of rtl/) | no stale term; lane 2 centred on the eye a UI up, so the miss comes from the measurements, not the pipeline |
+| settle | the window after a search one cycle longer, and after a scan as long as before | see note below; failures 1 with every window one cycle longer (drift_recentred_D1: the leader's user data 2793 errors in 2190 words after a lane centred 16 codes off in a scan cut at code 0) |
+| logic | `python3 -m dael.logic_bench --params P4` | failures 0, cases 14, lanes 16, 477 CPU-s; both READY at cycle 25 548 in bringup_same_cycle |
+| tests | `python3 -m pytest tests/test_logic_*.py` | 39 passed |
+| reset | `python3 -m dael.reset_bench` | unknown_outputs 0, 1952 cycles checked, 14 CPU-s |
+
+A lane writes a searched code a cycle after the operation, and the code reaches the slicers two cycles
+after seq issued it, while the window's words are counted one cycle after seq's strobes. The window
+after a search then saw one settle cycle fewer than before, which moved lane 2 of stuck_lanes_R9. seq's
+settle count after a search is one cycle longer, so both kinds of window settle as long as before the
+pipelines. The drift case and stuck_lanes_R9 stay sensitive to the window timing near the end of the ph
+range. The drift case alone at TIMING settle 7 passed with the RTL of commit ee9f219 and with the
+pipelined RTL in its form with every window one cycle longer (which failed it at settle 6).
 
 From the passing logic run (characterisation P, bench seed 20):
 

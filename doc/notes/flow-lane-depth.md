@@ -29,10 +29,21 @@ repair_design inserts for slew (BUFx24 after BUFx24 on the worst path), and afte
 recovery slack is -0.70 ns at the slow corner and -0.26 ns at the fast one (300 ps of it the port's
 budget). This path is shorter than the lane's, and would need its own fix once the lane's is made.
 
-**Fix.** Not in the flow. The SDC stays at 1 GHz with its derate, and the flow reports the miss. The
-RTL needs the centre terms registered before they are used: centre_even, centre_odd, skew and
-same_crossing once a scan ends, and centre_code and wrapped_up one cycle later. The sequencer then
-issues OP_PHCENTRE two cycles after the scan's last window, not in the next cycle. Even the LVT
-figures above need two register stages in that chain at the slow corner. For the reset, a
-synchroniser near each lane (released from rst_n through two registers on clk) would leave only
-short local trees to time.
+**Fix.** In the RTL, not in the flow. The SDC stays at 1 GHz with its derate. Each lane now registers the
+operation that seq broadcasts, and computes ahead in registers: the window's terms, the trackers' sums
+and distances, the centre terms in seven stages, the knob's code and range and every candidate code of
+the engine, and the chosen code, which is written a cycle after its operation. seq waits the lags that
+dael_pkg names before it reads them (the table in doc/logic.md, Lane pipelines). d2d releases rst_n
+through a two-flop synchroniser, so the reset net starts at a register. The flow maps to the
+platform's LVT cells, the project's own threshold.
+
+lane_cal alone, read as above with its inputs 150 ps after the clock (work tree over commit ee9f219):
+
+| netlist | worst data slack, slow corner | cells | flip-flops |
+|---|---|---|---|
+| before, RVT | -1652 ps (slip) | 4 819 | 402 |
+| pipelined, RVT | -60 ps (u_chk_word's count, from rx_word at 150 ps) | 5 901 | 821 |
+| pipelined, LVT | +167 ps | 5 980 | 852 |
+
+The bring-up takes about 12 % longer (READY at cycle 25 548 against 22 900), and ACK_LIMIT resets to
+240 to cover it (doc/logic.md, Sequence).
