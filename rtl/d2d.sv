@@ -125,12 +125,7 @@ module d2d
   assign link_fail  = (state == S_FAIL);
 
   // LANES
-  logic [255:0] rx_q;
   logic [15:0]  lane_read_all [LANES];
-
-  always_ff @(posedge clk or negedge rst_core_n)
-    if (!rst_core_n) rx_q <= '0;
-    else        rx_q <= rx_word;
 
   for (genvar l = 0; l < LANES; l++) begin : g_lane
     logic [15:0] prbs_word, errors;
@@ -144,7 +139,7 @@ module d2d
       .op_in(op), .knob_in(knob), .meas_in(meas), .arg_in(arg),
       .acc_clr_in(acc_clr), .acc_en_in(acc_en), .count_in(count),
       .wr_en(lane_wr_en && lane_wr_lane == 4'(l)), .wr_field(lane_wr_field), .wr_data(lane_wr_data),
-      .rx_word(rx_q[16*l +: 16]),
+      .rx_in(rx_word[16*l +: 16]),
       .prbs_word, .user_word(user_rx[16*l +: 16]),
       .rc(rc_l), .eg(eg_l), .ofs(ofs_l), .ofs_s(ofs_s_l), .trim_even(trim_even_l), .trim_odd(trim_odd_l),
       .ph(ph_l), .ckofs(ckofs_l), .ckofs_s(ckofs_s_l),

@@ -22,7 +22,7 @@ module lane_cal
   input  logic [2:0]  wr_field,
   input  logic [6:0]  wr_data,
 
-  input  logic [15:0] rx_word,
+  input  logic [15:0] rx_in,      // the slicers' decisions, bit 2j the even slicer's
   output logic [15:0] prbs_word,
   output logic [15:0] user_word,
 
@@ -146,6 +146,14 @@ module lane_cal
     if (!rst_n)    gen_state <= 7'h7f;
     else if (load) gen_state <= seed;
     else           gen_state <= gen_next;
+
+  // RECEIVED WORD
+  // Registered at the lane, so every input of the lane's logic starts at a flip-flop beside it.
+  logic [15:0] rx_word;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) rx_word <= '0;
+    else        rx_word <= rx_in;
 
   // CHECKERS, ONE A SLICER
   logic [7:0] rx_even, rx_odd;

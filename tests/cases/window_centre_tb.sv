@@ -23,7 +23,7 @@ module window_centre_tb;
     .op_in(op), .knob_in(knob), .meas_in(meas), .arg_in(arg), .acc_clr_in(acc_clr), .acc_en_in(acc_en),
     .count_in(1'b0),
     .wr_en(1'b0), .wr_field(3'd0), .wr_data(7'd0),
-    .rx_word, .prbs_word, .user_word,
+    .rx_in(rx_word), .prbs_word, .user_word,
     .rc, .eg, .ofs, .ofs_s, .trim_even, .trim_odd, .ph, .ckofs, .ckofs_s,
     .fail, .misplaced, .locked, .clean, .errors
   );

@@ -22,6 +22,7 @@ We ran each planted copy with `signoff sim` before adding it:
 | | ff | bw_ghz 9.76, met | |
 | hyb_cross_pair_as_diodes | ss | est_height_mv 38.57 | 57.74 |
 | prbs_checker_misses_stuck_word | tt | failures 7 (drift_recentred_D1 and drift_without_recentring_D1) | 0 |
+| prbs_checker_misses_stuck_word, pipelined lanes | tt | failures 9 (the two drift cases and stuck_lanes_R9) | 0 |
 
 The rxamp slip misses the row at tt and ss, so one corner suffices for a catch. The hyb slip
 lowers the hyb's differential gain, and the model, characterised from the slipped cells, estimates an
@@ -45,6 +46,12 @@ In the first re-centring window the ofsdac search for the upper code where error
 user errors) and ended in FAIL with cause RECENTRE at the next window. The case stuck_lanes_R9 still
 passes with the slip. The whole-word check runs the same checker, so it does not explain that; we did
 not trace which step catches those stuck lanes with the slip in place.
+
+After the lane pipelines (commit e2ca936) the slip was run again the same way, with P the tt
+characterisation of the sign-off run of commit ee9f219 (465 CPU-s). Both ends failed at the first
+re-centring window again (6 736 and 1 519 user errors), and stuck_lanes_R9 now fails as well: at the
+PRBS check the fail mask holds lane 10 (stuck at 1) and not lane 5 (stuck at 0), which the checker
+without its stuck-word test reads as clean.
 
 A swapped ckofs tracking direction in the window (OP_CKTRACK stepping away from equal crossings) was
 tried first and passed every case: over the drift case's five windows the skew grew to 18.8 ps, but

@@ -10,7 +10,7 @@ the lane model (dael/train.py, tb/pair_bench.py, dael/logic_bench.py) and an Ica
 
 | block | file | does |
 |---|---|---|
-| d2d | rtl/d2d.sv | top: sixteen lane_cal, one seq, one zcal_ctl, one regs; registers the lane words in and out |
+| d2d | rtl/d2d.sv | top: sixteen lane_cal, one seq, one zcal_ctl, one regs; registers the transmit words, and each lane_cal its received word |
 | seq | rtl/seq.sv | the one sequencer: step order, partner handshakes, time-outs and causes, and the operations it broadcasts to every lane each cycle |
 | lane_cal | rtl/lane_cal.sv | one lane's codes, a bisection engine, the window measures, the echo lag reference and the user word alignment |
 | scan_track | rtl/scan_track.sv | one slicer's eye and crossing over a scan of ph |
@@ -359,6 +359,7 @@ characterisation of the sign-off run of commit ee9f219:
 | lane 2 | stuck_lanes_R9 alone with every pipelined term checked against its one-cycle formula in each cycle that reads it (a debug copy of rtl/) | no stale term; lane 2 centred on the eye a UI up, so the miss comes from the measurements, not the pipeline |
 | settle | the window after a search one cycle longer, and after a scan as long as before | see note below; failures 1 with every window one cycle longer (drift_recentred_D1: the leader's user data 2793 errors in 2190 words after a lane centred 16 codes off in a scan cut at code 0) |
 | logic | `python3 -m dael.logic_bench --params P4` | failures 0, cases 14, lanes 16, 477 CPU-s; both READY at cycle 25 548 in bringup_same_cycle |
+| logic, received word registered in lane_cal | the same, with d2d's register of rx_word moved into each lane_cal (commit after e2ca936) | failures 0, cases 14, lanes 16, 468 CPU-s; READY at cycle 25 548 as before |
 | tests | `python3 -m pytest tests/test_logic_*.py` | 39 passed |
 | reset | `python3 -m dael.reset_bench` | unknown_outputs 0, 1952 cycles checked, 14 CPU-s |
 
