@@ -15,6 +15,8 @@ ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "flow" / "run.sh"
 CORNERS = ("slow", "fast")
 STAGE = "asap7/d2d/base"
+# Every lane_cal is a hardened tile with its own run (flow/lane_cal), under the top's nickname.
+TILE_STAGE = "asap7/d2d_lane_cal/base"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 # A worst slack this large means that no path was timed at all (OpenSTA reports INF).
 UNTIMED_NS = 1e3
@@ -102,27 +104,69 @@ def parse_size(text):
     return {"cells": cells, "cell_area_um2": area, "core_area_um2": core, "utilisation_pct": 100 * area / core}
 
 
+def parse_tiles(text):
+    """How many hardened tiles the top places, from dael_corners.rpt."""
+    found = re.findall(r"^tiles (\d+)$", text, re.MULTILINE)
+    if len(found) != 1:
+        raise FlowError("the corner report has no single count of tiles")
+    return int(found[0])
+
+
+def combine(top, tile, tiles):
+    """The figures of the whole layout: the top's, and those of the tile that it places tiles times.
+
+    The top times the paths into and out of each tile from the tile's Liberty model, but the paths
+    inside a tile only appear in the tile's own run, so each worst slack is the lower of the two.
+    """
+    if tile["period_ns"] != top["period_ns"]:
+        raise FlowError(f"the tile is timed at {tile['period_ns']} ns and the top at {top['period_ns']} ns")
+    result = {"period_ns": top["period_ns"]}
+    for corner in CORNERS:
+        for check in ("setup", "hold"):
+            name = f"{check}_slack_{corner}_ns"
+            result[name] = min(top[name], tile[name])
+    result["derate_pct"] = min(top["derate_pct"], tile["derate_pct"])
+    result["route_violations"] = top["route_violations"] + tile["route_violations"]
+    result["tiles"] = tiles
+    result["cells"] = top["cells"] + tiles * tile["cells"]
+    result["cell_area_um2"] = top["cell_area_um2"] + tiles * tile["cell_area_um2"]
+    result["core_area_um2"] = top["core_area_um2"]
+    result["utilisation_pct"] = 100 * result["cell_area_um2"] / result["core_area_um2"]
+    return result
+
+
 def read(path):
     if not path.is_file():
         raise FlowError(f"missing report {path}")
     return path.read_text()
 
 
-def figures(work):
-    """Every figure of a finished flow under WORK_HOME work."""
-    reports, logs = work / "reports" / STAGE, work / "logs" / STAGE
+def stage_figures(work, stage):
+    """The figures of one finished run of the flow: the top's or the tile's."""
+    reports, logs = work / "reports" / stage, work / "logs" / stage
     corners = read(reports / "dael_corners.rpt")
     result = parse_corners(corners)
     result.update(parse_size(corners))
+    result["tiles"] = parse_tiles(corners)
     result["derate_pct"] = parse_derate(read(reports / "dael_final.sdc"))
     result["route_violations"] = parse_route_violations(read(logs / "5_2_route.json"))
     return result
 
 
+def figures(work):
+    """Every figure of a finished flow under WORK_HOME work."""
+    top = stage_figures(work, STAGE)
+    if top["tiles"] == 0:
+        raise FlowError("the top places no lane_cal tile")
+    return combine(top, stage_figures(work, TILE_STAGE), top["tiles"])
+
+
 def run_flow(work, cores, timeout_s, log, script=SCRIPT):
     """Run the stock flow from scratch into work; raise on a failed step or a time-out."""
+    # The top's make takes the tile's abstract as it finds it, so both runs start from nothing.
     for folder in ("logs", "objects", "reports", "results"):
-        shutil.rmtree(work / folder / STAGE, ignore_errors=True)
+        for stage in (STAGE, TILE_STAGE):
+            shutil.rmtree(work / folder / stage, ignore_errors=True)
     work.mkdir(parents=True, exist_ok=True)
     with open(log, "w") as output:
         process = subprocess.Popen([str(script), str(work), str(cores)], stdout=output, stderr=subprocess.STDOUT,
@@ -164,6 +208,7 @@ def main(argv=None):
         print(f"setup_slack_{corner}_ns = {result[f'setup_slack_{corner}_ns']:.4f}")
         print(f"hold_slack_{corner}_ns = {result[f'hold_slack_{corner}_ns']:.4f}")
     print(f"route_violations = {result['route_violations']}")
+    print(f"tiles = {result['tiles']}")
     print(f"cells = {result['cells']}")
     print(f"cell_area_um2 = {result['cell_area_um2']:.1f}")
     print(f"core_area_um2 = {result['core_area_um2']:.1f}")

@@ -14,15 +14,15 @@ set_timing_derate -early 0.95 -net_delay
 set_timing_derate -late 1.05 -net_delay
 
 # DRIVERS AND LOADS
-set_driving_cell -lib_cell BUFx4_ASAP7_75t_R -pin Y [all_inputs -no_clocks]
+set_driving_cell -lib_cell BUFx4_ASAP7_75t_$::env(PRIMARY_VT_TAG) -pin Y [all_inputs -no_clocks]
 set_load 4 [all_outputs]
 
 # PORT BUDGETS
 # Every port but the sideband meets a register of the neighbouring block on this clock, so the
 # outside takes 30 % of the cycle, counted from the tree's mean arrival once the tree exists. The
 # strap leader is static and is timed like the bus, which costs nothing. rst_n is asserted at any
-# time but released by the integrator's reset synchroniser on clk, so it is budgeted like the bus,
-# and recovery and removal are timed on every register.
+# time and released through d2d's own two-flop synchroniser, the only registers it reaches; it is
+# budgeted like the bus, which costs nothing there either.
 source /opt/signoff/sdc.tcl
 set outside [at_mean_arrival clk]
 set synchronous [get_ports {rst_n leader reg_addr* reg_wdata* reg_we zcal_cmp rx_word* user_tx*}]
