@@ -116,11 +116,10 @@ def combine(top, tile, tiles):
     """The figures of the whole layout: the top's, and those of the tile that it places tiles times.
 
     The top times the paths into and out of each tile from the tile's Liberty model, but the paths
-    inside a tile only appear in the tile's own run, so each worst slack is the lower of the two.
+    inside a tile only appear in the tile's own run, so each worst slack is the lower of the two. The
+    layout closes no faster than its slower level, so the period is the longer of the two.
     """
-    if tile["period_ns"] != top["period_ns"]:
-        raise FlowError(f"the tile is timed at {tile['period_ns']} ns and the top at {top['period_ns']} ns")
-    result = {"period_ns": top["period_ns"]}
+    result = {"period_ns": max(top["period_ns"], tile["period_ns"])}
     for corner in CORNERS:
         for check in ("setup", "hold"):
             name = f"{check}_slack_{corner}_ns"

@@ -5,6 +5,10 @@ from pathlib import Path
 
 import klayout.lay as lay
 
+# ASAP7's metal and via layers, M1 to M9. The wells, fins, markers and cell boundaries cover every
+# row, so at the size of a die they hide the wiring and are left out.
+WIRING = {19, 20, 21, 25, 30, 35, 40, 45, 50, 55, 60, 65, 70, 75, 80, 85, 90}
+
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="PNG of a routed GDS, through KLayout's layout view.")
@@ -24,6 +28,9 @@ def main(argv=None):
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
     view.load_layout(str(arguments.gds), str(arguments.layers), True)
+    for layer in view.each_layer():
+        if layer.source_layer not in WIRING:
+            layer.visible = False
     view.max_hier()
     view.zoom_fit()
 

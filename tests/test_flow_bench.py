@@ -149,11 +149,12 @@ def test_the_layout_adds_sixteen_tiles_to_the_top():
     assert both["derate_pct"] == 4.0
 
 
-def test_a_tile_at_another_period_fails():
+def test_the_layout_takes_the_longer_period_of_its_levels():
     top, tile = stage("flow_corners.rpt"), stage("flow_tile_corners.rpt")
     tile["period_ns"] = 2.0
-    with pytest.raises(flow_bench.FlowError, match="tile is timed at 2.0 ns"):
-        flow_bench.combine(top, tile, 16)
+    assert flow_bench.combine(top, tile, 16)["period_ns"] == 2.0
+    tile["period_ns"], top["period_ns"] = 1.0, 1.25
+    assert flow_bench.combine(top, tile, 16)["period_ns"] == 1.25
 
 
 def test_a_run_without_the_tile_reports_fails(tmp_path):

@@ -25,33 +25,33 @@ logic trains the lane on the model, and the transistor lane runs on the codes th
 |---|---|---|---|---|
 | received PRBS7 errors, tt / ss / ff | 0 | 0 / 0 / 0, in 260 bits at each | transistors, trained codes | every |
 | received bits compared | at least 254 | 260 | transistors | every |
-| eye height at the slicer input | at least 40 mV | 170.0 mV (211.5 at tt, 156.7 at ff) | transistors, trained codes | ss |
-| eye width at the slicer input | at least 0.35 UI | 0.720 UI (0.800 at tt, 0.720 at ff) | transistors, trained codes | ss |
+| eye height at the slicer input | at least 40 mV | 165.3 mV (196.4 at tt, 152.9 at ff) | transistors, trained codes | ss |
+| eye width at the slicer input | at least 0.35 UI | 0.724 UI (0.740 at tt, 0.692 at ff) | transistors, trained codes | ss |
 | energy per received bit | at most 1.0 pJ | 0.548 pJ (0.433 at ss, 0.754 at ff) | transistors | tt |
-| model within 20 % of the transistors on eye height | at most 20 % | 11.2 % at tt, 7.2 % at ss, 0.8 % at ff | model against transistors | every |
-| statistical eye height at 1e-12, worst own-to-far phase | at least 40 mV | 57.7 mV (102.1 at tt, 82.5 at ff) | model, an estimate | ss |
+| model within 20 % of the transistors on eye height | at most 20 % | 0.1 % at tt, 8.2 % at ss, 0.6 % at ff | model against transistors | every |
+| statistical eye height at 1e-12, worst own-to-far phase | at least 40 mV | 62.1 mV (104.6 at tt, 82.5 at ff) | model, an estimate | ss |
 | residual echo after calibration, worst of four phases | at least 16 dB below the swing | 26.2 dB at tt, 26.8 at ss, 20.2 at ff | transistors, trained codes | every |
 | return loss at the pad, 0.1 to 8 GHz | at least 8 dB | 12.1 dB at tt, 11.8 at ss, 13.0 at ff | transistors, codes from zcal | every |
 | driver impedance holding a one / a zero | 45 to 55 ohm | 51.9 / 53.6 at tt, 49.9 / 50.3 at ss, 51.6 / 53.9 at ff | transistors, codes from zcal | every |
 | receive-chain bandwidth | at least 8 GHz | 13.9 GHz at ss (18.3 at tt, 24.3 at ff) | transistors | every |
 | receive-chain peaking | at most 1.5 dB | 0.003 dB | transistors | every |
-| slicer-referred offset after trim, 20 seeds | at most 12 mV | 5.6 mV at tt, 127.4 at ss, 16.0 at ff: not met | transistors, mismatch | every |
+| slicer-referred offset after trim, 20 seeds | at most 12 mV | 4.7 mV at tt, 127.4 at ss, 12.0 at ff: not met at ss | transistors, mismatch | every |
 | offset seeds, threshold sigma | at least 20, at least 12 mV | 20 seeds, 12 mV | transistors, mismatch | every |
 | logic bench failures, cases, lanes | 0, at least 4, at least 16 | 0 failures, 14 cases, 16 lanes | logic against the model | tt |
 | unknown outputs after reset | 0 | 0 (1952 cycles) | logic, Icarus | tt |
 | stretch: echo 22 dB below the swing | at least 22 dB | met at tt and ss, 20.2 dB at ff | transistors | every |
-| stretch: estimated width at 1e-12 | at least 0.25 UI | 0.489 UI at ss (0.511 at tt, 0.543 at ff) | model, an estimate | every |
-| the logic's flow at 1 GHz, 5 % derate: setup slack slow / fast, hold slack slow / fast, route violations | 0 ns or more, 0 | -2.44 / -0.64 ns, 0.049 / 0.029 ns after global routing; the detailed route did not finish: not met | routed logic, outside sign-off (doc/flow.md) | slow, fast |
+| stretch: estimated width at 1e-12 | at least 0.25 UI | 0.490 UI at ss (0.513 at tt, 0.543 at ff) | model, an estimate | every |
+| the logic's flow at 1 GHz, 5 % derate: setup slack slow / fast, hold slack slow / fast, route violations | 0 ns or more, 0 | -1.071 / -0.509 ns at the top (each lane tile +0.013 / +0.321 ns), +0.025 / +0.018 ns, 0: setup not met | routed logic as 16 hardened lane tiles, outside sign-off (doc/flow.md) | slow, fast |
 
 Every figure comes from `.ci/run` (`make test`, then `signoff run signoff/dael.toml`) in a fresh clone
-of commit 0106930 with an empty HOME (exit 0, SIGNOFF OPEN, 48 min wall; every figure the same as in
-the run of commit 0c35f32, and those of the analog rows as in the run of commit 561cc12). The lane bench characterises the blocks at its corner,
+of commit dbed0eb with an empty HOME (SIGNOFF OPEN, 51 min 32 s wall; the echo, pad, zcal and rxac
+figures the same as in the run of commit 0106930). The lane bench characterises the blocks at its corner,
 trains one unseeded lane with the RTL on the model, and runs the deck at the model's worst own-to-far
-phase (7.8 ps at tt, 50.8 ps at ss, 0 ps at ff) with the codes found: zu = zd = 23, 29 and 19, rc 4,
-3 and 6, eg 16, 15 and 20, ph 16, 34 and 26 at tt, ss and ff. The model's sampling instant lies
-0.0 ps from the deck's at tt and -1.9 ps at ff, but 14.4 ps at ss, which stays on the pending list.
+phase (3.9 ps at tt, 54.7 ps at ss, 0 ps at ff) with the codes found: zu = zd = 23, 29 and 19, rc 4,
+3 and 6, eg 17, 15 and 20, ph 16, 35 and 26 at tt, ss and ff. The model's sampling instant lies
+0.6 ps from the deck's at tt and -2.6 ps at ff, but 15.1 ps at ss, which stays on the pending list.
 The offset row stands pending after three recorded attempts (doc/offset.md), with its best figures
-5.6 mV at tt, 36.3 mV at ss and 14.6 mV at ff. The zcal and pad benches find zu and zd with zcal_ctl
+4.7 mV at tt and 12.0 mV at ff in the run of commit dbed0eb, and 36.3 mV at ss. The zcal and pad benches find zu and zd with zcal_ctl
 on the transistors' own comparator (doc/zcal.md); the echo bench trains on the model and runs the
 transistors with the far end quiet (doc/echo.md). Both circuit faults and the logic fault (doc/faults.md) were caught in the release check.
 With every wire load doubled, every row still holds (doc/wireload.md), and the blocks were run at the
@@ -60,7 +60,8 @@ crossed corners of the specification's ranges (doc/crossed_corners.md). The tt l
 that the logic re-centred (doc/drift.md).
 The datasheet (doc/datasheet.md, `make datasheet` after `make test`) carries the plots of the
 sign-off run that it names: the eyes at tt and ss redrawn from the lane bench's waveforms, the model
-bench's contour and bathtub at ss, the logic bench's training trace and the package channel.
+bench's contour and bathtub at ss, the logic bench's training trace and the package channel, and the
+routed logic's layout from the flow's run of commit dbed0eb (doc/plots/flow_layout.png).
 
 The release check, `signoff run signoff/dael.toml --release` in a fresh clone of commit 1282cec with
 an empty HOME, ended with the line `SIGNOFF FAIL dael (not signed off): 2 passed; failed: spec; not

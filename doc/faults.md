@@ -10,6 +10,7 @@ say that it is a deliberate test bug. The design itself is never changed so that
 | rxamp_cross_pair_as_loads | tests/faults/rxamp_cross_pair_as_loads.patch | rx_bandwidth (bench rxac) | the rxamp cross pair takes the 32 fins of the load rows beside it, so its negative conductance cancels most of the loads' |
 | hyb_cross_pair_as_diodes | tests/faults/hyb_cross_pair_as_diodes.patch | model_eye_height (bench model, ss) | the gates of the hyb's cross pair carry their own drain's label, as the load rows do, so the pair loads its node where it should cancel part of the load |
 | prbs_checker_misses_stuck_word | tests/faults/prbs_checker_misses_stuck_word.patch | logic_failures (bench logic) | the PRBS7 checker judges a word by the recurrence alone, so a slicer held at one level reads as clean |
+| flow_clock_eased (not in sign-off) | tests/faults/flow_clock_eased.patch | flow_period (bench flow, outside sign-off) | the top's SDC gives clk 1250 ps, so the flow times and repairs the logic at 800 MHz |
 
 ## What the runs showed
 
@@ -58,3 +59,10 @@ tried first and passed every case: over the drift case's five windows the skew g
 the eye stayed open. The drift case now also checks every lane's even/odd skew after the move against
 what the move adds untracked (9.9 ps at tt). With that check the swapped direction fails it (worst
 18.8 ps), and the design passes it (worst 5.6 ps, drift case alone on the same characterisation).
+
+The layout slip is not an entry of signoff/dael.toml, since the flow bench is not (doc/flow.md, Sign-off).
+It was run once on a copy of the tree of commit dbed0eb with the patch applied, with the tile of that
+commit's flow run reused, since the patch touches only the top's SDC: `flow/run.sh /tmp/t5/w 3 finish`,
+1 h 21 min. The bench's parsers read period_ns 1.25 ns (flow_period at most 1.0, a catch) and setup
+slacks of -0.826 and -0.264 ns at slow and fast. The bench stopped with an error on the two levels'
+different periods before, which is no catch; it now reports the longer of the two.

@@ -47,3 +47,8 @@ lane_cal alone, read as above with its inputs 150 ps after the clock (work tree 
 
 The bring-up takes about 12 % longer (READY at cycle 25 548 against 22 900), and ACK_LIMIT resets to
 240 to cover it (doc/logic.md, Sequence).
+
+After the fix, the flow of commit dbed0eb (doc/flow.md, Pipelined lanes) routed the tile with +13 ps of
+setup slack at the slow corner and +321 ps at the fast one, both holds met. The top still misses
+(-1.071 ns slow, -0.509 ns fast), on its register bus, the lanes' status into seq and the reset into
+the tiles, not on the lane's arithmetic.
