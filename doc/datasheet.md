@@ -19,10 +19,10 @@ drawn.
 ## Sign-off run
 
 Every figure of the results comes from one sign-off run (`signoff run signoff/dael.toml`, the end of
-`make test`) in /tmp/ci12/main/build/signoff/dael. It ran in a tree at commit 0106930.
+`make test`) in /tmp/ci14/main/build/signoff/dael. It ran in a tree at commit 751cf49.
 Its report (version 1.6c) gives the verdict OPEN, without a release.
 The 19 input files that the report hashed match that tree.
-This page was written by `make datasheet` at commit 0106930.
+This page was written by `make datasheet` at commit 751cf49.
 
 ## Modes
 
@@ -41,8 +41,8 @@ both ends send PRBS7 while each scans ph, trims ckofs until the two slicers' cro
 ph. A PRBS check and a second barrier lead to READY, or to FAIL with a cause.
 
 In READY the user words pass (tx_ready, rx_valid) and link_ready is asserted. In the bring-up case of
-the sign-off logic bench, sixteen lanes on the tt model, the leader reached READY at cycle 19 122
-and the follower at cycle 19 117.
+the sign-off logic bench, sixteen lanes on the tt model, the leader reached READY at cycle 25 548
+and the follower at cycle 25 543.
 
 With CTRL.recentre set, an end in READY asks for a window every INTERVAL x 64 cycles. In a window both
 ends send PRBS7, and each receiving end re-centres ph, steps ckofs by one code and re-centres the
@@ -57,7 +57,7 @@ that the new mode needs.
 | port | dir | width | meaning |
 |---|---|---|---|
 | clk | in | 1 | 1 GHz word clock |
-| rst_n | in | 1 | asynchronous reset, active low |
+| rst_n | in | 1 | asynchronous reset, active low; released inside through two flip-flops on clk |
 | leader | in | 1 | strap: 1 leader, 0 follower |
 | reg_addr, reg_wdata, reg_we | in | 8, 16, 1 | register write in the cycle of reg_we |
 | reg_rdata | out | 16 | register at reg_addr, combinational |
@@ -147,7 +147,7 @@ of the documents named give the others.
 | 0x06 | LANE_EN | rw | lanes in use; a lane not in use holds mid and never fails | 0xFFFF |
 | 0x07 | TIMING | rw | [3:0] settle cycles after a code change, [8:4] window words, [15:10] HALF_WIDTH of the window scans | 6, 4, 24 |
 | 0x08 | STEP_LIMIT | rw | [7:0] x 64 cycles | 128 |
-| 0x09 | ACK_LIMIT | rw | [7:0] x 64 cycles | 192 |
+| 0x09 | ACK_LIMIT | rw | [7:0] x 64 cycles | 240 |
 | 0x0A | CHECK_WORDS | rw | [7:0] x 16 words of the PRBS check | 8 |
 | 0x0B | INTERVAL | rw | [7:0] x 64 cycles between re-centring windows | 32 |
 | 0x0C | CYCLES | ro | cycles spent training since the last start, saturating | 0 |
@@ -194,10 +194,10 @@ comes from, as the row states it. A row with one corner is held at that corner a
 | prbs_errors_tt | Received PRBS7 bit errors at 16 Gb/s while this end sends its own PRBS7 | at most 0 bits | 0 |  |  | 0 at tt | met on the schematic | transistors |
 | prbs_errors | Received PRBS7 bit errors at 16 Gb/s while this end sends, every corner | at most 0 bits | 0 | 0 | 0 | 0 at tt | met on the schematic | transistors |
 | prbs_bits | Received bits compared in the transistor lane run: two PRBS7 periods at least, so that both slicers see every pattern | at least 254 bits | 260 | 260 | 260 | 260 at tt | met on the schematic | transistors |
-| eye_height | Inner eye height at the slicer input, both ends sending | at least 40 mV |  | 170.02 |  | 170.02 at ss | met on the schematic | transistors |
-| eye_width | Eye width at the slicer input, both ends sending | at least 0.35 UI |  | 0.72 |  | 0.72 at ss | met on the schematic | transistors |
-| energy | Energy per received bit of one end's transmitter and receiver, clock receiver included, from the supply over the lane run | at most 1 pJ/bit | 0.5477 |  |  | 0.5477 at tt | met on the schematic | transistors |
-| model_agreement | Model eye height against the transistor lane on the same bit sequences, \|model - transistors\| / transistors | at most 20 % | 11.2 | 7.19 | 0.83 | 11.2 at tt | met on the schematic | model against transistors |
+| eye_height | Inner eye height at the slicer input, both ends sending | at least 40 mV |  | 165.27 |  | 165.27 at ss | met on the schematic | transistors |
+| eye_width | Eye width at the slicer input, both ends sending | at least 0.35 UI |  | 0.724 |  | 0.724 at ss | met on the schematic | transistors |
+| energy | Energy per received bit of one end's transmitter and receiver, clock receiver included, from the supply over the lane run | at most 1 pJ/bit | 0.5482 |  |  | 0.5482 at tt | met on the schematic | transistors |
+| model_agreement | Model eye height against the transistor lane on the same bit sequences, \|model - transistors\| / transistors | at most 20 % | 0.12 | 8.23 | 0.57 | 8.23 at ss | met on the schematic | model against transistors |
 | echo_rejection | Near-end swing over residual echo within +-1 UI of the echo's main cursor, after calibration, far end quiet | at least 16 dB | 26.2 | 26.8 | 20.17 | 20.17 at ff | met on the schematic | transistors |
 | echo_rejection_stretch | Stretch: residual echo 22 dB below the near-end swing | at least 22 dB | 26.2 | 26.8 | 20.17 | 20.17 at ff | missed on the schematic (stretch) | transistors |
 | return_loss | Worst return loss at the pad from 0.1 to 8 GHz after calibration, driver holding either level | at least 8 dB | 12.12 | 11.78 | 13.01 | 11.78 at ss | met on the schematic | transistors |
@@ -205,11 +205,11 @@ comes from, as the row states it. A row with one corner is held at that corner a
 | driver_z_low | Driver output impedance holding a zero, after calibration | at least 45, at most 55 ohm | 53.58 | 50.32 | 53.85 | 53.85 at ff | met on the schematic | transistors |
 | rx_bandwidth | Receive chain -3 dB bandwidth from the pad to the slicer input, slicers as its load | at least 8 GHz | 18.293 | 13.927 | 24.315 | 13.927 at ss | met on the schematic | transistors |
 | rx_peaking | Receive chain peaking above its low-frequency gain | at most 1.5 dB | 0.0005966 | 0.0029508 | 0.00028091 | 0.0029508 at ss | met on the schematic | transistors |
-| offset | Largest slicer-referred offset after trim, either slicer, over the seeds | at most 12 mV | 5.57 | 127.39 | 16.02 | 127.39 at ss | missed on the schematic | transistors, mismatch |
+| offset | Largest slicer-referred offset after trim, either slicer, over the seeds | at most 12 mV | 4.65 | 127.39 | 11.97 | 127.39 at ss | missed on the schematic | transistors, mismatch |
 | offset_seeds | Mismatch samples drawn by the offset bench, each with its own fixed seed | at least 20 samples | 20 | 20 | 20 | 20 at tt | met on the schematic | not stated (schematic netlist) |
 | offset_sigma | Threshold sigma drawn for every transistor in the offset bench | at least 12 mV | 12 | 12 | 12 | 12 at tt | met on the schematic | not stated (schematic netlist) |
-| model_eye_height | Statistical eye height at the slicer input at an estimated 1e-12, 0.5 mV rms noise and 1 ps rms random jitter, trained codes, worst own-to-far phase: the specification's eye height held on the model | at least 40 mV |  | 57.74 |  | 57.74 at ss | met on the schematic | model; an estimate |
-| width_1e12_stretch | Stretch: estimated eye width at 1e-12 with 0.5 mV rms noise and 1 ps rms random jitter, trained codes | at least 0.25 UI | 0.5107 | 0.4891 | 0.5434 | 0.4891 at ss | met on the schematic (stretch) | model; an estimate |
+| model_eye_height | Statistical eye height at the slicer input at an estimated 1e-12, 0.5 mV rms noise and 1 ps rms random jitter, trained codes, worst own-to-far phase: the specification's eye height held on the model | at least 40 mV |  | 62.09 |  | 62.09 at ss | met on the schematic | model; an estimate |
+| width_1e12_stretch | Stretch: estimated eye width at 1e-12 with 0.5 mV rms noise and 1 ps rms random jitter, trained codes | at least 0.25 UI | 0.513 | 0.4896 | 0.5434 | 0.4896 at ss | met on the schematic (stretch) | model; an estimate |
 | logic_failures | Failed checks of the self-checking logic bench, loops closed around the model, a case where calibration can't succeed included | at most 0 checks | 0 |  |  | 0 at tt | met | logic |
 | logic_cases | Cases run by the logic bench: full-duplex bring-up, a calibration that can't succeed, a time-out, a mode change | at least 4 cases | 14 |  |  | 14 at tt | met | logic |
 | logic_lanes | Lanes trained side by side in the logic bench, each with its own model lane | at least 16 lanes | 16 |  |  | 16 at tt | met | logic |
@@ -230,7 +230,7 @@ Planted faults, each a patch on a copy of the tree that the run built and ran:
 |---|---|---|
 | rxamp_cross_pair_as_loads | pass | caught by spec:rx_bandwidth: 5.89569 GHz (at least 8) at ss; 3 values from 5.8957 to 9.756, 2 outside |
 | hyb_cross_pair_as_diodes | pass | caught by spec:model_eye_height: 38.57 mV (at least 40) at ss |
-| prbs_checker_misses_stuck_word | pass | caught by spec:logic_failures: 8 checks (at most 0) at tt |
+| prbs_checker_misses_stuck_word | pass | caught by spec:logic_failures: 9 checks (at most 0) at tt |
 
 ## Power
 
@@ -240,9 +240,9 @@ below are that power (the energy per bit times 16 Gb/s) from the lane bench of t
 
 | corner | energy | power | bits |
 |---|---|---|---|
-| tt | 0.5477 pJ/bit | 8.76 mW | 260 |
-| ss | 0.4331 pJ/bit | 6.93 mW | 260 |
-| ff | 0.7542 pJ/bit | 12.07 mW | 260 |
+| tt | 0.5482 pJ/bit | 8.77 mW | 260 |
+| ss | 0.4333 pJ/bit | 6.93 mW | 260 |
+| ff | 0.7545 pJ/bit | 12.07 mW | 260 |
 
 Each block's own design deck at tt measures the block alone, on its own bench and loads. These
 figures come from the documents named, not from the sign-off run, and they are no split of the lane.
@@ -261,7 +261,7 @@ figures come from the documents named, not from the sign-off run, and they are n
 | forwarded-clock receiver, far clock running, ph 32 | 4.59 mW | ckterm | *Forwarded-clock receiver: ckterm, ckbuf, ckdly and ckrx*, section Results |
 
 The blocks sum to 8.97 mW, counting the transmitter by its total, the slicer twice and the offset
-DAC at its bias alone, against 8.76 mW for the whole lane at tt.
+DAC at its bias alone, against 8.77 mW for the whole lane at tt.
 
 ## Plots
 
@@ -270,24 +270,24 @@ DAC at its bias alone, against 8.76 mW for the whole lane at tt.
 ![Package channel loss and crosstalk](plots/datasheet_channel_loss.png)
 
 Victim loss, NEXT and FEXT of the package model (scikit-rf) and of the ngspice ladder written from the
-same parameter file, that of commit 0106930. Drawn by `make datasheet` with dael.channel's plot. Source:
+same parameter file, that of commit 751cf49. Drawn by `make datasheet` with dael.channel's plot. Source:
 the channel model, no transistors.
 
 ### Eyes at the slicer input
 
 ![Eye at tt](plots/datasheet_eye_tt.png)
 
-The sign-off lane bench at tt on commit 0106930, both ends sending PRBS7: 0 errors
-in 260 bits, 211.5 mV and 0.800 UI at an own-to-far phase of 7.8 ps,
-on the trained codes zu 23, zd 23, rc 4, eg 16 and ph 16. Drawn by dael.lane's plot_eye from the
+The sign-off lane bench at tt on commit 751cf49, both ends sending PRBS7: 0 errors
+in 260 bits, 196.4 mV and 0.740 UI at an own-to-far phase of 3.9 ps,
+on the trained codes zu 23, zd 23, rc 4, eg 17 and ph 16. Drawn by dael.lane's plot_eye from the
 run's waveforms, which give the figures that the bench printed when measured again. Source:
 transistors (schematic netlists).
 
 ![Eye at ss](plots/datasheet_eye_ss.png)
 
-The sign-off lane bench at ss on commit 0106930, both ends sending PRBS7: 0 errors
-in 260 bits, 170.0 mV and 0.720 UI at an own-to-far phase of 50.8 ps,
-on the trained codes zu 29, zd 29, rc 3, eg 15 and ph 34. Drawn by dael.lane's plot_eye from the
+The sign-off lane bench at ss on commit 751cf49, both ends sending PRBS7: 0 errors
+in 260 bits, 165.3 mV and 0.724 UI at an own-to-far phase of 54.7 ps,
+on the trained codes zu 29, zd 29, rc 3, eg 15 and ph 35. Drawn by dael.lane's plot_eye from the
 run's waveforms, which give the figures that the bench printed when measured again. Source:
 transistors (schematic netlists).
 
@@ -297,22 +297,24 @@ transistors (schematic netlists).
 
 ![Statistical eye, bathtub at ss](plots/datasheet_bathtub_ss.png)
 
-Contour and bathtub of the sign-off model bench at ss on commit 0106930, copied from its run folder.
-The estimated eye at 1e-12 is 57.7 mV high and 0.489 UI wide at the worst own-to-far
-phase, 50.8 ps, on the trained codes. Source: the model, an estimate with 0.5 mV rms noise
+Contour and bathtub of the sign-off model bench at ss on commit 751cf49, copied from its run folder.
+The estimated eye at 1e-12 is 62.1 mV high and 0.490 UI wide at the worst own-to-far
+phase, 54.7 ps, on the trained codes. Source: the model, an estimate with 0.5 mV rms noise
 and 1 ps rms random jitter.
 
 ### Training
 
 ![Training trace](plots/datasheet_training_tt.png)
 
-Every code of the leader's 16 lanes against the cycle up to READY at cycle 19 122, with the steps marked.
-From the bring-up case of the sign-off logic bench on commit 0106930, drawn by dael.train's plot_trace.
+Every code of the leader's 16 lanes against the cycle up to READY at cycle 25 548, with the steps marked.
+From the bring-up case of the sign-off logic bench on commit 751cf49, drawn by dael.train's plot_trace.
 Source: the logic in Verilator against the model of the tt corner.
 
 ### Routed logic
 
-The routed logic's layout is not shown: no doc/plots/flow_layout.png from the flow stands in this tree.
+![Routed logic](plots/flow_layout.png)
+
+The routed d2d that `make flow` drew in doc/plots/flow_layout.png, as committed in 751cf49. Source: the routed logic.
 
 ## Doubled wire loads
 
@@ -347,7 +349,7 @@ Rows that this sign-off run did not meet:
 | row | status | the run | pending reason |
 |---|---|---|---|
 | echo_rejection_stretch | missed on the schematic (stretch) | 20.17 dB (at least 22) at ff; 3 values from 20.17 to 26.8, 1 outside |  |
-| offset | missed on the schematic | 127.39 mV (at most 12) at ss; 3 values from 5.57 to 127.39, 2 outside | three attempts recorded (doc/offset.md): one ofsdac step for every model lane (43.5, 64.7, 111.3 mV at tt, ss, ff), each lane its own chain table (27.04, 36.28, 14.55 mV), and one correction round on transistor readings (5.57, 127.39, 16.02 mV); best figures 5.57 mV at tt, 36.28 mV at ss and 14.55 mV at ff against 12. The correction's slicer trim lines through two readings 1 to 5 codes apart take wrong slopes at ss, where five seeds end in COARSE_END (doc/notes/offset-trim-line.md) |
+| offset | missed on the schematic | 127.39 mV (at most 12) at ss; 3 values from 4.65 to 127.39, 1 outside | three attempts recorded (doc/offset.md): one ofsdac step for every model lane (43.5, 64.7, 111.3 mV at tt, ss, ff), each lane its own chain table (27.04, 36.28, 14.55 mV), and one correction round on transistor readings (5.57, 127.39, 16.02 mV); best figures 5.57 mV at tt, 36.28 mV at ss and 14.55 mV at ff against 12. The correction's slicer trim lines through two readings 1 to 5 codes apart take wrong slopes at ss, where five seeds end in COARSE_END (doc/notes/offset-trim-line.md) |
 | flow_period | not measured | there is no [[bench]] named flow yet | not met: d2d does not close at 1 GHz (worst setup -2.44 ns at the slow corner after global routing); three synthesis attempts recorded (doc/notes/flow-lane-depth.md): RVT with ABC's area script 2.86 ns slow, 1.38 ns fast, its speed script 2.82 ns, LVT 2.16 ns slow and 1.16 ns fast, against about 0.94 ns. The lane's centre step needs two more register stages in lane_cal, and rst_n a synchroniser |
 | flow_derate | not measured | there is no [[bench]] named flow yet | 5.00 % applied early and late on cells and nets (read back from the flow's final SDC after global routing), but the bench is not in sign-off yet (above) |
 | setup_slack_slow | not measured | there is no [[bench]] named flow yet | not met: -2.4415 ns after global routing (lane_cal's centre arithmetic, about 80 cells deep; rst_n recovery -0.70 ns); best of three attempts as for flow_period |
@@ -362,19 +364,19 @@ The pending list of the tree (signoff/pending), which CI prints, follows.
 
 | item | reason |
 |---|---|
-| dael:spec:offset | three attempts recorded (doc/offset.md): one ofsdac step for every model lane (43.5, 64.7, 111.3 mV at tt, ss, ff), each lane its own chain table (27.04, 36.28, 14.55 mV), and one correction round on transistor readings (5.57, 127.39, 16.02 mV); best figures 5.57 mV at tt, 36.28 mV at ss and 14.55 mV at ff against 12. The correction's slicer trim lines through two readings 1 to 5 codes apart take wrong slopes at ss, where five seeds end in COARSE_END (doc/notes/offset-trim-line.md) |
+| dael:spec:offset | three attempts recorded (doc/offset.md): one ofsdac step for every model lane (43.5, 64.7, 111.3 mV at tt, ss, ff), each lane its own chain table (27.04, 36.28, 14.55 mV), and one correction round on transistor readings (5.57, 127.39, 16.02 mV); best figures 5.57 mV at tt, 36.28 mV at ss and 14.55 mV at ff against 12; the sign-off run of commit dbed0eb, with the pipelined lane logic, gave 4.65, 127.39 and 11.97 mV. The correction's slicer trim lines through two readings 1 to 5 codes apart take wrong slopes at ss, where five seeds end in COARSE_END (doc/notes/offset-trim-line.md) |
 
 ### Rows of the specification whose bench is not in sign-off yet
 
 | item | reason |
 |---|---|
-| dael:spec:flow_period | not met: d2d does not close at 1 GHz (worst setup -2.44 ns at the slow corner after global routing); three synthesis attempts recorded (doc/notes/flow-lane-depth.md): RVT with ABC's area script 2.86 ns slow, 1.38 ns fast, its speed script 2.82 ns, LVT 2.16 ns slow and 1.16 ns fast, against about 0.94 ns. The lane's centre step needs two more register stages in lane_cal, and rst_n a synchroniser |
-| dael:spec:flow_derate | 5.00 % applied early and late on cells and nets (read back from the flow's final SDC after global routing), but the bench is not in sign-off yet (above) |
-| dael:spec:setup_slack_slow | not met: -2.4415 ns after global routing (lane_cal's centre arithmetic, about 80 cells deep; rst_n recovery -0.70 ns); best of three attempts as for flow_period |
-| dael:spec:hold_slack_slow | 0.0491 ns after global routing, not after the detailed route, which did not finish (above) |
-| dael:spec:setup_slack_fast | not met: -0.6366 ns after global routing (the same paths; rst_n recovery -0.26 ns) |
-| dael:spec:hold_slack_fast | 0.0290 ns after global routing, not after the detailed route, which did not finish (above) |
-| dael:spec:route_violations | not measured: the detailed route was stopped at 80 % of its first iteration after 58 min, holding 19.8 GB, with 11 244 violations still open (doc/notes/flow-route-memory.md) |
+| dael:spec:flow_period | not met: the tile closes 1 GHz (setup +0.013 ns slow, +0.321 ns fast after its route) but the top does not (-1.071 ns slow, -0.509 ns fast); its register read is combinational from reg_addr to reg_rdata across the die, and the bus inputs, the lanes' clean into seq and the reset into the tiles miss by 0.23 to 0.38 ns. Next: a registered register bus, the lanes' status registered before seq, a reset stage inside each tile, the top's glue placed together |
+| dael:spec:flow_derate | 5.00 % applied early and late on cells and nets at both levels (read back from each level's final SDC), but the bench is not in sign-off yet (above) |
+| dael:spec:setup_slack_slow | not met: -1.0714 ns after the detailed route (reg_addr to reg_rdata; 585 endpoints fail); the tile alone +0.0131 ns; three attempts as above |
+| dael:spec:hold_slack_slow | +0.0245 ns after the detailed route (the tile; the top +0.0284), but the bench is not in sign-off yet (above) |
+| dael:spec:setup_slack_fast | not met: -0.5087 ns after the detailed route (the same paths; 16 endpoints fail); the tile alone +0.3213 ns |
+| dael:spec:hold_slack_fast | +0.0177 ns after the detailed route (the tile; the top +0.0220), but the bench is not in sign-off yet (above) |
+| dael:spec:route_violations | 0 at both levels after the detailed route (tile in four iterations, top in five), but the bench is not in sign-off yet (above) |
 
 ### Stretch rows (printed, gating nothing) not met
 
@@ -382,11 +384,11 @@ The pending list of the tree (signoff/pending), which CI prints, follows.
 |---|---|
 | stretch_echo_rejection | echo_rejection_stretch (22 dB) is missed at ff: 20.17 dB at the own edge's phase (.ci/run on commit 561cc12). An earlier run, before the own launch was mended, gave 19.98 dB on the trained rc 6 and 22.07 dB at rc 7, the end code: the transistors want rc at the end of its range there, and the model interpolates the echo between rc 0 and 7 only (doc/notes/echo-ff-edge.md) |
 
-### Faults not built yet
+### Faults not in sign-off
 
 | item | reason |
 |---|---|
-| fault_layout | a slip in the layout, caught by a flow row: nothing analog is drawn on ASAP7, and the logic's flow does not finish a run here (above), so no planted slip could be shown caught. Candidates: the SDC's clock eased to 1250 ps (flow_period reads the period back from the final session), or the placement density raised (route_violations) |
+| fault_layout | built, not in sign-off: tests/faults/flow_clock_eased.patch gives the top's clock 1250 ps; the flow bench, whose period_ns would catch it, is not in signoff/dael.toml (above), so no [[fault]] entry can name it. A run of the flow with the patch, with the tile of the run of commit dbed0eb reused (the patch touches only the top's SDC), read period_ns 1.25 through the bench's parsers, which flow_period catches (doc/flow.md) |
 
 ### Design review cases waiting for their part (doc/design_review.rst)
 
@@ -408,12 +410,12 @@ The pending list of the tree (signoff/pending), which CI prints, follows.
 | budget_replica_power | replica and load draw 0.92 mW at tt against 0.9 mW (doc/tx.md) |
 | budget_ofsdac_power | the offset DAC at full scale draws 0.71 mW at tt against 0.3 mW for the offset currents (doc/rx.md) |
 | budget_clock_receiver_power | the clock receiver draws 4.60 mW at tt against 3.0 mW, 2.47 mW of it in the 100/100 ohm termination (doc/ckrx.md) |
-| budget_ci_cpu | the benches of one sign-off run sum to about 237 CPU-minutes against 200 (.ci/run on commit 0c35f32: lane 82, offset 65, echo 41, model 22, logic 13, zcal 7, pad 7; the two fault runs besides): the echo and offset benches each characterise their corner again, since benches share no results |
+| budget_ci_cpu | the benches of one sign-off run sum to about 235 CPU-minutes against 200 (.ci/run on commit dbed0eb: lane 80, offset 67, echo 38, model 24, logic 14, pad 6, zcal 6; the three fault runs besides): the echo and offset benches each characterise their corner again, since benches share no results |
 | budget_lane_cpu | the lane deck costs about 4 CPU-s a bit in sign-off after the ckdly redesign (3.5 in side-by-side 40-bit runs) against about 3; txseg holds 35 % of its devices (doc/notes/lane-cost.md, doc/lane.md) |
 | budget_logic_bench_cpu | the logic bench takes about 12 CPU-minutes against its 5 (about 5 of them the characterisation, most of the rest the lane model's receive calls) (doc/logic.md) |
 | budget_echo_cpu | the echo bench takes 744-787 CPU-s a corner against 6 CPU-minutes: its characterisation is 310-330 of them (doc/echo.md) |
 | budget_offset_cpu | the offset bench takes 1304-1368 CPU-s a corner against 8 CPU-minutes: the characterisation 6, the chain operating points and slicer bisections before and after two trainings the rest (doc/offset.md) |
 | budget_characterise_cpu | the characterisation takes 234-305 CPU-s a corner against 240; it runs inside the model, lane and logic benches (doc/characterise.md) |
 | ckofs_reach | with the characterised clock-path skew (sigma 17.8 ps at tt) and 1.44 ps a ckofs code, a lane needing more than about 60 ps of correction fails with cause CKOFS_END: 3.4 sigma of the drawn skew, not yet counted over many lanes (doc/logic.md) |
-| model_timing_ss | the model's sampling instant lies 14.43 ps before the deck's at ss in the sign-off bench lane (.ci/run on commit 561cc12, README), against about one ph step (1.5 ps) that the plan holds it to; -0.01 ps at tt and -1.92 ps at ff. The clock characterisation measures early edges of a clock started from rest, and the cause is not confirmed |
-| budget_flow_time | the flow takes about 28 min on up to six threads to global routing (synthesis 5, placement 8, clock tree 4, global route 10) and its detailed route did not end in 58 min, against 15 min (doc/notes/flow-run-time.md) |
+| model_timing_ss | the model's sampling instant lies 15.05 ps before the deck's at ss in the sign-off bench lane (.ci/run on commit dbed0eb, README; 14.43 ps on commit 561cc12), against about one ph step (1.5 ps) that the plan holds it to; 0.57 ps at tt and -2.58 ps at ff. The clock characterisation measures early edges of a clock started from rest, and the cause is not confirmed |
+| budget_flow_time | the hardened-tile flow takes 82 min on four threads alone (tile 17, top 65; the top's detailed route 56) and 107 min on a shared machine (the run of commit dbed0eb: the tile's detailed route 25 min, the top's 54), against 15 min; the flat flow did not finish its detailed route (doc/notes/flow-tile-route-time.md, flow-route-memory.md) |
