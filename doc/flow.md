@@ -155,7 +155,7 @@ not run whole; its parsers read the reports back (dael.flow_bench.figures).
 | step | tile | top |
 |---|---|---|
 | synthesis to detailed placement | 2 min 38 s | 6 min 6 s (synthesis 2 min 49 s) |
-| clock tree and repair | 26 s, 43 hold buffers | 49 s, 2642 hold buffers; 446 setup endpoints left |
+| clock tree and repair | 26 s, 43 hold buffers | 49 s, 2642 hold buffers; of 446 failing setup endpoints, not all repaired |
 | global routing | 91 s | 119 s |
 | detailed routing | 25 min 16 s, 4 iterations (1333, 87, 36, 0 violations), 3.2 GB | 54 min 0 s, 5 iterations (3289, 544, 385, 12, 0), 10.5 GB |
 | fill, finish, abstract | 10 min 30 s | 50 s |
