@@ -54,7 +54,8 @@ module d2d
 );
 
   // RESET SYNCHRONISER
-  // rst_n is asserted at any time and released here on clk, so only two flip-flops see the pin.
+  // rst_n is asserted at any time and released here on clk, so only two flip-flops see the pin. Every
+  // other register takes rst_core_n as a synchronous reset.
   logic [1:0] rst_sync;
   logic       rst_core_n;
 
@@ -76,10 +77,12 @@ module d2d
   logic [3:0]  lane_wr_lane;
   logic [2:0]  lane_wr_field;
   logic [6:0]  lane_wr_data;
+  logic [15:0] wr_word;
   logic [15:0] lane_read;
 
   // SEQUENCER
-  logic [4:0]  op, cause;
+  logic [5:0]  op;
+  logic [4:0]  cause;
   logic [2:0]  knob, meas;
   logic [9:0]  arg;
   logic        acc_clr, acc_en, count;
@@ -97,7 +100,7 @@ module d2d
     .addr(reg_addr), .wdata(reg_wdata), .we(reg_we), .rdata(reg_rdata),
     .mode, .start, .recentre_en, .ckofs_pol, .lane_en, .settle, .window, .half_width,
     .step_limit, .ack_limit, .check_words, .interval,
-    .lane_wr_en, .lane_wr_lane, .lane_wr_field, .lane_wr_data, .z_wr_en,
+    .lane_wr_en, .lane_wr_lane, .lane_wr_field, .lane_wr_data, .z_wr_en, .wr_word,
     .leader, .state, .cause, .cause_lane, .fail_mask, .steps, .cycles, .windows, .restarts,
     .sb_out, .sb_sync, .zu, .zd, .lane_read
   );
@@ -117,15 +120,59 @@ module d2d
   zcal_ctl u_zcal (
     .clk, .rst_n(rst_core_n), .start(zcal_start), .settle,
     .cmp(zcal_cmp), .leg(zcal_leg), .chop(zcal_chop), .code(zcal_code),
-    .wr_en(z_wr_en), .wr_zu(reg_wdata[4:0]), .wr_zd(reg_wdata[12:8]),
+    .wr_en(z_wr_en), .wr_zu(wr_word[4:0]), .wr_zd(wr_word[12:8]),
     .zu, .zd, .busy(zcal_busy), .fail(zcal_fail)
   );
+
+  logic unused_word;
+  assign unused_word = ^{wr_word[15:13], wr_word[7:5]};
 
   assign link_ready = (state == S_READY) || (state == S_WINDOW);
   assign link_fail  = (state == S_FAIL);
 
+  // BROADCAST CHAIN
+  // Each lane registers the broadcast and hands it to the next, so lane l runs the sequencer's
+  // program l + 1 cycles late, which is when the shared engine visits it.
+  logic [5:0]  chain_op [LANES+1];
+  logic [2:0]  chain_knob [LANES+1];
+  logic [2:0]  chain_meas [LANES+1];
+  logic [9:0]  chain_arg [LANES+1];
+  logic        chain_clr [LANES+1];
+  logic        chain_en [LANES+1];
+  logic        chain_count [LANES+1];
+
+  assign chain_op[0]    = op;
+  assign chain_knob[0]  = knob;
+  assign chain_meas[0]  = meas;
+  assign chain_arg[0]   = arg;
+  assign chain_clr[0]   = acc_clr;
+  assign chain_en[0]    = acc_en;
+  assign chain_count[0] = count;
+
+  // LANE TERMS FOR THE ENGINE
+  logic [LANES-1:0][11:0] lane_acc;
+  logic [LANES-1:0][6:0]  lane_kcode, eye_even, cross_even, eye_odd, cross_odd, ui_half, scan_target;
+  logic [LANES-1:0]       eye_found_even, eye_whole_even, cross_found_even;
+  logic [LANES-1:0]       eye_found_odd, eye_whole_odd, cross_found_odd, ui_valid, paired;
+  logic [LANES-1:0][1:0]  slip;
+  logic [LANES-1:0]       eng_wr, eng_fail, eng_slip_wr;
+  logic [2:0]             eng_knob;
+  logic [6:0]             eng_code;
+  logic [1:0]             eng_slip;
+  logic [LANES-1:0]       fail_now, locked_now, clean_now;
+
+  cal_engine u_engine (
+    .clk, .rst_n(rst_core_n), .ck_pol(ckofs_pol),
+    .op_in(op), .knob_in(knob), .meas_in(meas), .arg_in(arg),
+    .acc(lane_acc), .kcode(lane_kcode), .eye_even, .eye_found_even, .eye_whole_even, .cross_even,
+    .cross_found_even, .eye_odd, .eye_found_odd, .eye_whole_odd, .cross_odd, .cross_found_odd,
+    .ui_half, .ui_valid, .scan_target, .paired, .slip,
+    .wr(eng_wr), .fail(eng_fail), .slip_wr(eng_slip_wr), .wr_knob(eng_knob), .wr_code(eng_code),
+    .wr_slip(eng_slip)
+  );
+
   // LANES
-  logic [15:0]  lane_read_all [LANES];
+  logic [15:0] lane_read_all [LANES];
 
   for (genvar l = 0; l < LANES; l++) begin : g_lane
     logic [15:0] prbs_word, errors;
@@ -134,16 +181,27 @@ module d2d
     logic [5:0]  ofs_l, ph_l, ckofs_l;
     logic        ofs_s_l, ckofs_s_l;
 
-    lane_cal u_cal (
-      .clk, .rst_n(rst_core_n), .load(start), .seed(7'(8 * l + 1)), .ck_pol(ckofs_pol),
-      .op_in(op), .knob_in(knob), .meas_in(meas), .arg_in(arg),
-      .acc_clr_in(acc_clr), .acc_en_in(acc_en), .count_in(count),
+    lane u_lane (
+      .clk, .rst_n(rst_core_n), .load(start), .seed(7'(8 * l + 1)),
+      .op_in(chain_op[l]), .knob_in(chain_knob[l]), .meas_in(chain_meas[l]), .arg_in(chain_arg[l]),
+      .acc_clr_in(chain_clr[l]), .acc_en_in(chain_en[l]), .count_in(chain_count[l]),
+      .op(chain_op[l+1]), .knob(chain_knob[l+1]), .meas(chain_meas[l+1]), .arg(chain_arg[l+1]),
+      .acc_clr(chain_clr[l+1]), .acc_en(chain_en[l+1]), .count(chain_count[l+1]),
       .wr_en(lane_wr_en && lane_wr_lane == 4'(l)), .wr_field(lane_wr_field), .wr_data(lane_wr_data),
+      .eng_wr(eng_wr[l]), .eng_knob, .eng_code, .eng_fail(eng_fail[l]), .eng_slip_wr(eng_slip_wr[l]),
+      .eng_slip,
+      .acc(lane_acc[l]), .kcode(lane_kcode[l]),
+      .eye_even(eye_even[l]), .eye_found_even(eye_found_even[l]), .eye_whole_even(eye_whole_even[l]),
+      .cross_even(cross_even[l]), .cross_found_even(cross_found_even[l]),
+      .eye_odd(eye_odd[l]), .eye_found_odd(eye_found_odd[l]), .eye_whole_odd(eye_whole_odd[l]),
+      .cross_odd(cross_odd[l]), .cross_found_odd(cross_found_odd[l]),
+      .ui_half(ui_half[l]), .ui_valid(ui_valid[l]), .scan_target(scan_target[l]), .paired(paired[l]),
+      .slip(slip[l]),
       .rx_in(rx_word[16*l +: 16]),
       .prbs_word, .user_word(user_rx[16*l +: 16]),
       .rc(rc_l), .eg(eg_l), .ofs(ofs_l), .ofs_s(ofs_s_l), .trim_even(trim_even_l), .trim_odd(trim_odd_l),
       .ph(ph_l), .ckofs(ckofs_l), .ckofs_s(ckofs_s_l),
-      .fail(lane_fail[l]), .misplaced(lane_misplaced[l]), .locked(lane_locked[l]), .clean(lane_clean[l]), .errors
+      .fail(fail_now[l]), .locked(locked_now[l]), .clean(clean_now[l]), .errors
     );
 
     assign rc[3*l +: 3]        = rc_l;
@@ -169,7 +227,7 @@ module d2d
       endcase
 
     // TRANSMIT WORD
-    always_ff @(posedge clk or negedge rst_core_n)
+    always_ff @(posedge clk)
       if (!rst_core_n) begin
         tx_word[16*l +: 16] <= '0;
         mid[l]              <= 1'b1;
@@ -180,5 +238,19 @@ module d2d
   end
 
   assign lane_read = lane_read_all[lane_wr_lane];
+
+  // LANE STATUS, REGISTERED BEFORE THE SEQUENCER
+  always_ff @(posedge clk)
+    if (!rst_core_n) begin
+      lane_fail      <= '0;
+      lane_locked    <= '0;
+      lane_clean     <= '0;
+      lane_misplaced <= '0;
+    end else begin
+      lane_fail      <= fail_now;
+      lane_locked    <= locked_now;
+      lane_clean     <= clean_now;
+      lane_misplaced <= ~paired;
+    end
 
 endmodule

@@ -22,47 +22,61 @@ package dael_pkg;
   localparam logic [2:0] M_SKEW  = 3'd6;  // odd centre before even centre, from the last phase scan
 
   // LANE OPERATIONS, ONE A CYCLE, BROADCAST BY THE SEQUENCER
-  localparam logic [4:0] OP_NOP       = 5'd0;
-  localparam logic [4:0] OP_CLRFAIL   = 5'd1;
-  localparam logic [4:0] OP_PRESET    = 5'd2;   // knob <- arg, no search
-  localparam logic [4:0] OP_LOAD      = 5'd3;   // arg 0 whole range, 1 from the code up, 2 from the code down
-  localparam logic [4:0] OP_TAKELO    = 5'd4;
-  localparam logic [4:0] OP_TAKEHI    = 5'd5;   // arg 1: a zero sum sides with the low end
-  localparam logic [4:0] OP_TAKEMID   = 5'd6;
-  localparam logic [4:0] OP_DITHER    = 5'd7;   // arg 1 adds the new code to the mean
-  localparam logic [4:0] OP_FREEZE    = 5'd8;   // arg 2 saves the code, 4 takes the middle with the saved,
-                                                //  8 takes the low end of the search, not the dithers
-  localparam logic [4:0] OP_VSAVE     = 5'd9;   // keep the upper edge, restore the code
-  localparam logic [4:0] OP_VCENTRE   = 5'd10;
-  localparam logic [4:0] OP_LAGCLR    = 5'd11;
-  localparam logic [4:0] OP_LAGTAKE   = 5'd12;
-  localparam logic [4:0] OP_LAGSEEK   = 5'd13;
-  localparam logic [4:0] OP_LAGCHECK  = 5'd14;  // arg: least score
-  localparam logic [4:0] OP_TOPCLR    = 5'd15;
-  localparam logic [4:0] OP_TOPTAKE   = 5'd16;  // arg: score of a full window
-  localparam logic [4:0] OP_TOPEND    = 5'd17;
-  localparam logic [4:0] OP_PHTOP     = 5'd18;
-  localparam logic [4:0] OP_PHEDGE    = 5'd19;
-  localparam logic [4:0] OP_SCANCLR   = 5'd20;  // arg 0 whole range, else half width of a local scan
-  localparam logic [4:0] OP_SCANSET   = 5'd21;  // arg: scan index
-  localparam logic [4:0] OP_SCANTAKE  = 5'd22;
-  localparam logic [4:0] OP_SCANEND   = 5'd23;
-  localparam logic [4:0] OP_PHCENTRE  = 5'd24;  // arg 1 lets ph wrap by one UI
-  localparam logic [4:0] OP_CKTRACK   = 5'd25;
-  localparam logic [4:0] OP_CNTCLR    = 5'd26;
-  localparam logic [4:0] OP_SLIPCLR   = 5'd27;
-  localparam logic [4:0] OP_EDGETAKE  = 5'd28;
-  localparam logic [4:0] OP_EDGEEND   = 5'd29;
-  localparam logic [4:0] OP_CKSTEP    = 5'd30;  // arg: halvings of a step of 16, bit 3 the second search
-  localparam logic [4:0] OP_CKJUMP    = 5'd31;  // a lane with no error-free word moves ckofs 32 codes on
+  // Operations up to OP_SCANBACK are a lane's own; from OP_LOAD on, the calibration engine takes them.
+  localparam logic [5:0] OP_NOP       = 6'd0;
+  localparam logic [5:0] OP_CLRFAIL   = 6'd1;
+  localparam logic [5:0] OP_PRESET    = 6'd2;   // knob <- arg, no search
+  localparam logic [5:0] OP_LAGCLR    = 6'd3;
+  localparam logic [5:0] OP_LAGTAKE   = 6'd4;
+  localparam logic [5:0] OP_LAGSEEK   = 6'd5;
+  localparam logic [5:0] OP_LAGCHECK  = 6'd6;   // arg: least score
+  localparam logic [5:0] OP_TOPCLR    = 6'd7;
+  localparam logic [5:0] OP_TOPTAKE   = 6'd8;   // arg: score of a full window
+  localparam logic [5:0] OP_TOPEND    = 6'd9;
+  localparam logic [5:0] OP_PHTOP     = 6'd10;
+  localparam logic [5:0] OP_PHEDGE    = 6'd11;
+  localparam logic [5:0] OP_SCANCLR   = 6'd12;  // arg[5:0] 0 whole range, else half width of a local scan;
+                                                //  bit 6 centres on the crossing, bit 7 keeps ph to put back
+  localparam logic [5:0] OP_SCANSET   = 6'd13;  // arg: scan index
+  localparam logic [5:0] OP_SCANTAKE  = 6'd14;
+  localparam logic [5:0] OP_SCANEND   = 6'd15;
+  localparam logic [5:0] OP_CNTCLR    = 6'd16;
+  localparam logic [5:0] OP_SLIPCLR   = 6'd17;
+  localparam logic [5:0] OP_EDGETAKE  = 6'd18;
+  localparam logic [5:0] OP_EDGEEND   = 6'd19;
+  localparam logic [5:0] OP_SCANBACK  = 6'd20;  // ph <- the code kept at the first scan of a stopped search
 
-  // LANE PIPELINE LAGS, IN CYCLES
-  // A lane registers its window terms, its trackers' sums and its centre terms in stages, and the
-  // sequencer issues nothing that reads them until they have settled.
-  localparam int WINDOW_LAG = 3;  // after a window's last word, before acc, its flags and |acc| are read
-  localparam int TRACK_LAG  = 2;  // after the last take of a scan, before its end
-  localparam int CENTRE_LAG = 7;  // after a scan's end, before the centre and skew terms are read
-  localparam int ENGINE_LAG = 4;  // after a procedure starts or an operation, before one that reads or sets a code
+  localparam logic [5:0] OP_LOAD      = 6'd32;  // arg 0 whole range, 1 from the code up, 2 from the code down
+  localparam logic [5:0] OP_TAKELO    = 6'd33;
+  localparam logic [5:0] OP_TAKEHI    = 6'd34;  // arg 1: a zero sum sides with the low end
+  localparam logic [5:0] OP_TAKEMID   = 6'd35;
+  localparam logic [5:0] OP_DITHER    = 6'd36;  // arg 1 adds the new code to the mean
+  localparam logic [5:0] OP_FREEZE    = 6'd37;  // arg 2 saves the code, 4 takes the middle with the saved,
+                                                //  8 takes the low end of the search, not the dithers
+  localparam logic [5:0] OP_VSAVE     = 6'd38;  // keep the upper edge, restore the code
+  localparam logic [5:0] OP_VCENTRE   = 6'd39;
+  localparam logic [5:0] OP_PHCENTRE  = 6'd40;  // arg 1 lets ph wrap by one UI
+  localparam logic [5:0] OP_CKTRACK   = 6'd41;
+  localparam logic [5:0] OP_CKSTEP    = 6'd42;  // arg: halvings of a step of 16, bit 3 the second search
+  localparam logic [5:0] OP_CKJUMP    = 6'd43;  // a lane with no error-free word moves ckofs 32 codes on
+  localparam logic [5:0] OP_RESTORE   = 6'd44;  // the knob goes back to the code that its search started from
+
+  function automatic logic engine_op(input logic [5:0] o);
+    return (o >= OP_LOAD);
+  endfunction
+
+  // LANE AND ENGINE TIMING, IN CYCLES
+  // Lane l takes each broadcast l + 1 cycles after the sequencer issues it, and the engine visits lane l
+  // in that same cycle. A lane's windows and operations keep their own spacing, and the sequencer
+  // issues nothing that reads a lane's terms or codes until they have settled in the lane's own time.
+  localparam int WINDOW_LAG   = 3;   // after a window's last word, before acc, its flags and |acc| are read
+  localparam int TRACK_LAG    = 2;   // after the last take of a scan, before its end
+  localparam int CENTRE_LAG   = 2;   // after a scan's end, before its trackers are read
+  localparam int LOCAL_LAG    = 4;   // after a lane's own write of a code, before anything reads or sets one
+  localparam int ENGINE_DEPTH = 9;   // from the engine's visit to the new code at the lane's outputs
+  localparam int ENGINE_LAG   = ENGINE_DEPTH + 1;
+  localparam int ENGINE_PASS  = LANES;   // one engine operation at a time: the next waits for this many cycles
+  localparam int STATUS_LAG   = LANES + ENGINE_DEPTH + 3;   // until the last lane's status reaches the sequencer
 
   // SEQUENCER STATES (STATUS[4:0])
   localparam logic [4:0] S_IDLE    = 5'd0;

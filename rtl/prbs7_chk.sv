@@ -48,7 +48,7 @@ module prbs7_chk #(
   logic [ERRW-1:0] nerr_q;
   logic            count_q, clear_q;
 
-  always_ff @(posedge clk or negedge rst_n)
+  always_ff @(posedge clk)
     if (!rst_n) begin
       history <= '0;
       clean   <= '0;

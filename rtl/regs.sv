@@ -30,6 +30,7 @@ module regs
   output logic [2:0]  lane_wr_field,
   output logic [6:0]  lane_wr_data,
   output logic        z_wr_en,
+  output logic [15:0] wr_word,     // write data as registered
 
   // status
   input  logic        leader,
@@ -51,7 +52,28 @@ module regs
   logic busy;
   assign busy = (state != S_IDLE) && (state != S_READY) && (state != S_FAIL);
 
-  always_ff @(posedge clk or negedge rst_n)
+  // BUS REGISTERS
+  // Address, data and strobe are registered on the way in and the read data on the way out, so no
+  // path runs from the bus pins across the die within a cycle.
+  logic [7:0]  addr_q;
+  logic [15:0] wdata_q;
+  logic        we_q;
+
+  always_ff @(posedge clk)
+    if (!rst_n) begin
+      addr_q  <= '0;
+      wdata_q <= '0;
+      we_q    <= 1'b0;
+    end else begin
+      addr_q  <= addr;
+      wdata_q <= wdata;
+      we_q    <= we;
+    end
+
+  assign wr_word = wdata_q;
+
+  // CONTROL REGISTERS
+  always_ff @(posedge clk)
     if (!rst_n) begin
       mode        <= MODE_DUPLEX;
       recentre_en <= 1'b1;
@@ -66,56 +88,63 @@ module regs
       interval    <= 8'd32;
       start       <= 1'b0;
     end else begin
-      start <= we && addr == 8'h00 && wdata[4];
-      if (we)
-        case (addr)
+      start <= we_q && addr_q == 8'h00 && wdata_q[4];
+      if (we_q)
+        case (addr_q)
           8'h00: begin
-            mode        <= wdata[1:0];
-            recentre_en <= wdata[2];
-            ckofs_pol   <= wdata[5];
+            mode        <= wdata_q[1:0];
+            recentre_en <= wdata_q[2];
+            ckofs_pol   <= wdata_q[5];
           end
-          8'h06: lane_en <= wdata;
+          8'h06: lane_en <= wdata_q;
           8'h07: begin
-            settle     <= wdata[3:0];
-            window     <= wdata[8:4];
-            half_width <= wdata[15:10];
+            settle     <= wdata_q[3:0];
+            window     <= wdata_q[8:4];
+            half_width <= wdata_q[15:10];
           end
-          8'h08: step_limit  <= wdata[7:0];
-          8'h09: ack_limit   <= wdata[7:0];
-          8'h0a: check_words <= wdata[7:0];
-          8'h0b: interval    <= wdata[7:0];
+          8'h08: step_limit  <= wdata_q[7:0];
+          8'h09: ack_limit   <= wdata_q[7:0];
+          8'h0a: check_words <= wdata_q[7:0];
+          8'h0b: interval    <= wdata_q[7:0];
           default: ;
         endcase
     end
 
   // Codes are written only while no step runs, so a step never races the bus for a code.
-  assign lane_wr_en    = we && addr[7] && !busy;
-  assign lane_wr_lane  = addr[6:3];
-  assign lane_wr_field = addr[2:0];
-  assign lane_wr_data  = wdata[6:0];
-  assign z_wr_en       = we && addr == 8'h05 && !busy;
+  assign lane_wr_en    = we_q && addr_q[7] && !busy;
+  assign lane_wr_lane  = addr_q[6:3];
+  assign lane_wr_field = addr_q[2:0];
+  assign lane_wr_data  = wdata_q[6:0];
+  assign z_wr_en       = we_q && addr_q == 8'h05 && !busy;
+
+  // READ DATA
+  logic [15:0] read_word;
+
+  always_ff @(posedge clk)
+    if (!rst_n) rdata <= '0;
+    else        rdata <= read_word;
 
   always_comb
-    if (addr[7]) rdata = lane_read;
+    if (addr_q[7]) read_word = lane_read;
     else
-      case (addr)
-        8'h00:   rdata = {10'd0, ckofs_pol, 2'd0, recentre_en, mode};
-        8'h01:   rdata = {8'd0, leader, state == S_FAIL, state == S_READY || state == S_WINDOW, state};
-        8'h02:   rdata = {4'd0, cause_lane, 3'd0, cause};
-        8'h03:   rdata = fail_mask;
-        8'h04:   rdata = {9'd0, steps};
-        8'h05:   rdata = {3'd0, zd, 3'd0, zu};
-        8'h06:   rdata = lane_en;
-        8'h07:   rdata = {half_width, 1'b0, window, settle};
-        8'h08:   rdata = {8'd0, step_limit};
-        8'h09:   rdata = {8'd0, ack_limit};
-        8'h0a:   rdata = {8'd0, check_words};
-        8'h0b:   rdata = {8'd0, interval};
-        8'h0c:   rdata = cycles;
-        8'h0d:   rdata = windows;
-        8'h0e:   rdata = {8'd0, restarts};
-        8'h0f:   rdata = {sb_sync, sb_out};
-        default: rdata = '0;
+      case (addr_q)
+        8'h00:   read_word = {10'd0, ckofs_pol, 2'd0, recentre_en, mode};
+        8'h01:   read_word = {8'd0, leader, state == S_FAIL, state == S_READY || state == S_WINDOW, state};
+        8'h02:   read_word = {4'd0, cause_lane, 3'd0, cause};
+        8'h03:   read_word = fail_mask;
+        8'h04:   read_word = {9'd0, steps};
+        8'h05:   read_word = {3'd0, zd, 3'd0, zu};
+        8'h06:   read_word = lane_en;
+        8'h07:   read_word = {half_width, 1'b0, window, settle};
+        8'h08:   read_word = {8'd0, step_limit};
+        8'h09:   read_word = {8'd0, ack_limit};
+        8'h0a:   read_word = {8'd0, check_words};
+        8'h0b:   read_word = {8'd0, interval};
+        8'h0c:   read_word = cycles;
+        8'h0d:   read_word = windows;
+        8'h0e:   read_word = {8'd0, restarts};
+        8'h0f:   read_word = {sb_sync, sb_out};
+        default: read_word = '0;
       endcase
 
 endmodule

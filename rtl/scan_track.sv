@@ -46,7 +46,7 @@ module scan_track #(
     return (centre > to) ? centre - to : to - centre;
   endfunction
 
-  always_ff @(posedge clk or negedge rst_n)
+  always_ff @(posedge clk)
     if (!rst_n) begin
       short_run      <= 1'b1;
       eye_centre     <= '0;
@@ -85,7 +85,7 @@ module scan_track #(
   assign crossing_nearer = cut_crossing ? cut_nearer : pending_nearer;
   assign crossing_whole  = !cut_crossing && !pending_from_start;
 
-  always_ff @(posedge clk or negedge rst_n)
+  always_ff @(posedge clk)
     if (!rst_n) begin
       first              <= 1'b1;
       in_open            <= 1'b0;

@@ -25,7 +25,7 @@ module seq
   input  logic        zcal_fail,
 
   // lanes
-  output logic [4:0]  op,
+  output logic [5:0]  op,
   output logic [2:0]  knob,
   output logic [2:0]  meas,
   output logic [9:0]  arg,
@@ -59,6 +59,9 @@ module seq
   output logic [7:0]  restarts
 );
 
+  // The verdict waits for the last lane's count, LANES cycles behind the first, and its status register.
+  localparam int CHECK_TAIL = LANES + 3;
+
   localparam logic [5:0] GUARD     = 6'd32;   // words from the partner's SEND to its data at our slicers
   localparam logic [5:0] EDGE_HALF  = 6'd32;  // half width of the scan for the echo edge
   localparam logic [5:0] CROSS_HALF = 6'd32;  // half width of the scans of the even/odd crossings: half a UI and more
@@ -67,7 +70,7 @@ module seq
   logic [7:0] sb_meta, partner;
   logic       partner_win_q;
 
-  always_ff @(posedge clk or negedge rst_n)
+  always_ff @(posedge clk)
     if (!rst_n) begin
       sb_meta       <= '0;
       partner       <= '0;
@@ -90,7 +93,7 @@ module seq
   // one call, as the step programs below describe it
   typedef struct packed {
     logic [2:0] proc;
-    logic [4:0] op;        // single operation
+    logic [5:0] op;        // single operation
     logic [2:0] knob;
     logic [2:0] meas;
     logic [2:0] nmid;      // bisection steps after both ends
@@ -118,6 +121,7 @@ module seq
   logic [1:0] mu_kind;
   logic [5:0] mu_half;
   logic [6:0] mu_i, mu_last;
+  logic       mu_go_first, mu_first;  // the first scan of a search keeps ph to put back
   logic [4:0] mu_t;
   logic [2:0] mu_after;               // state after a wait for the lanes' pipelines
   logic [2:0] mu_wait;
@@ -139,7 +143,7 @@ module seq
     else                            window_length = window;
   assign full_score   = {2'b00, window, 3'b000};
 
-  always_ff @(posedge clk or negedge rst_n)
+  always_ff @(posedge clk)
     if (!rst_n) begin
       mu       <= MU_IDLE;
       mu_scan  <= 1'b0;
@@ -147,6 +151,7 @@ module seq
       mu_cross <= 1'b0;
       mu_quick <= 1'b0;
       mu_half  <= '0;
+      mu_first <= 1'b0;
       mu_i     <= '0;
       mu_last  <= '0;
       mu_t     <= '0;
@@ -162,6 +167,7 @@ module seq
             mu_cross <= mu_go_cross;
             mu_quick <= mu_go_quick;
             mu_half  <= mu_go_half;
+            mu_first <= mu_go_first;
             mu_t     <= '0;
             mu       <= mu_go_scan ? MU_SCLR : MU_SETTLE;
           end
@@ -229,19 +235,19 @@ module seq
   logic       pu_go, pu_busy;
   logic [3:0] pc;
   logic [6:0] pu_i;
-  logic [4:0] pu_op;
+  logic [5:0] pu_op;
   logic [9:0] pu_arg;
   logic       pu_abort;
-  logic [2:0] pu_wait;                // cycles left before the lanes' candidate codes and flags settle
+  logic [4:0] pu_wait;                // cycles left before every lane's codes have settled
+  logic [4:0] engine_gap;             // cycles left before the engine takes another operation
   logic       pu_ready, pu_stall;
 
-  assign pu_ready = (pu_wait == 3'd0);
+  assign pu_ready = (pu_wait == 5'd0);
 
-  // An operation that reads or sets a code waits until the lanes' candidates have settled.
-  function automatic logic sets_code(input logic [4:0] o);
+  // A lane's own write of a code: what follows waits LOCAL_LAG, as after the engine's ENGINE_LAG.
+  function automatic logic local_code(input logic [5:0] o);
     case (o)
-      OP_PRESET, OP_LOAD, OP_TAKELO, OP_TAKEHI, OP_TAKEMID, OP_DITHER, OP_FREEZE, OP_VSAVE, OP_VCENTRE,
-      OP_PHTOP, OP_PHEDGE, OP_PHCENTRE, OP_CKSTEP, OP_CKJUMP, OP_CKTRACK: return 1'b1;
+      OP_PRESET, OP_PHTOP, OP_PHEDGE, OP_SCANBACK: return 1'b1;
       default: return 1'b0;
     endcase
   endfunction
@@ -255,6 +261,7 @@ module seq
     mu_go_kind  = 2'd0;
     mu_go_cross = 1'b0;
     mu_go_quick = 1'b0;
+    mu_go_first = 1'b0;
     mu_go_half  = half_width;
     if (pu_busy && mu == MU_IDLE)
       case (pu.proc)
@@ -289,9 +296,10 @@ module seq
           endcase
         PR_SCAN:
           if (pc == 4'd0) begin
-            mu_go      = 1'b1;
-            mu_go_scan = 1'b1;
-            mu_go_half = pu.arg[5:0];
+            mu_go       = 1'b1;
+            mu_go_scan  = 1'b1;
+            mu_go_first = 1'b1;
+            mu_go_half  = pu.arg[5:0];
           end
         // ckofs from 0 by successive halving: its range as a whole can span more than a UI of skew, so
         // its ends can't be compared
@@ -301,6 +309,7 @@ module seq
               mu_go       = 1'b1;
               mu_go_scan  = 1'b1;
               mu_go_cross = 1'b1;
+              mu_go_first = (pu_i == 7'd0);
               mu_go_half  = CROSS_HALF;
             end
             4'd1: begin pu_op = OP_CKSTEP; pu_arg = {6'd0, pu.arg[0], pu_i[2:0]}; end
@@ -309,26 +318,25 @@ module seq
         PR_TOPSCAN:
           case (pc)
             4'd0: begin pu_op = OP_TOPCLR; pu_arg = full_score; end
-            4'd1: begin mu_go = 1'b1; mu_go_scan = 1'b1; mu_go_kind = 2'd1; mu_go_half = 6'd0; end
+            4'd1: begin mu_go = 1'b1; mu_go_scan = 1'b1; mu_go_kind = 2'd1; mu_go_half = 6'd0; mu_go_first = 1'b1; end
             4'd2: pu_op = OP_PHTOP;
             4'd3: begin mu_go = 1'b1; mu_go_scan = 1'b1; mu_go_kind = 2'd2; mu_go_half = EDGE_HALF; end
             default: ;
           endcase
         default: ;
       endcase
-    pu_stall = sets_code(pu_op) && !pu_ready;
+    // The engine takes one operation a pass, and nothing that reads or sets a code, nor a window, starts
+    // before the last write has reached every lane in its own time.
+    pu_stall = (engine_op(pu_op) && (!pu_ready || engine_gap != 5'd0))
+            || ((local_code(pu_op) || mu_go) && !pu_ready);
     if (pu_stall) begin
       pu_op  = OP_NOP;
       pu_arg = '0;
+      mu_go  = 1'b0;
     end
   end
 
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n)                          pu_wait <= '0;
-    else if (pu_go || pu_op != OP_NOP)   pu_wait <= 3'(ENGINE_LAG);
-    else if (!pu_ready)                  pu_wait <= pu_wait - 3'd1;
-
-  always_ff @(posedge clk or negedge rst_n)
+  always_ff @(posedge clk)
     if (!rst_n) begin
       pu      <= '0;
       pu_busy <= 1'b0;
@@ -382,6 +390,60 @@ module seq
         default: pu_busy <= 1'b0;
       endcase
 
+  // a search that ends here has put its codes where they belong
+  logic search_end;
+  always_comb
+    case (pu.proc)
+      PR_BISECT:  search_end = (pc == 4'd9);
+      PR_SCAN:    search_end = (pc != 4'd0);
+      PR_TOPSCAN: search_end = (pc == 4'd4);
+      PR_CKOFS:   search_end = (pc == 4'd0 && pu_i >= 7'd5);
+      default:    search_end = 1'b0;
+    endcase
+
+  // RESTORES AFTER A STOPPED SEARCH
+  // A search stopped by a mode change, the partner's reset, a restart or a failure first puts back the
+  // code that it started from: ph from its first scan, and the searched knob from the engine's v0.
+  logic       v0_live, ph_live, restore_v0, restore_ph, restore_go;
+  logic [2:0] v0_knob;
+  logic [5:0] restore_op;
+
+  always_comb begin
+    restore_op = OP_NOP;
+    if (!pu_busy && mu == MU_IDLE && pu_ready) begin
+      if (restore_ph)                            restore_op = OP_SCANBACK;
+      else if (restore_v0 && engine_gap == 5'd0) restore_op = OP_RESTORE;
+    end
+  end
+  assign restore_go = restore_ph || restore_v0;
+
+  always_ff @(posedge clk)
+    if (!rst_n) begin
+      v0_live    <= 1'b0;
+      ph_live    <= 1'b0;
+      v0_knob    <= K_OFS;
+      restore_v0 <= 1'b0;
+      restore_ph <= 1'b0;
+    end else begin
+      if (restore_op == OP_SCANBACK) restore_ph <= 1'b0;
+      if (restore_op == OP_RESTORE)  restore_v0 <= 1'b0;
+      if (pu_op == OP_LOAD || pu_op == OP_CKJUMP || (pu_op == OP_CKSTEP && pu_arg[3:0] == 4'd0)) begin
+        v0_live <= 1'b1;
+        v0_knob <= pu.knob;
+      end
+      if (mu == MU_SCLR && mu_first) ph_live <= 1'b1;
+      if (pu_abort) begin
+        restore_v0 <= restore_v0 || v0_live || pu_op == OP_LOAD || pu_op == OP_CKJUMP
+                      || (pu_op == OP_CKSTEP && pu_arg[3:0] == 4'd0);
+        restore_ph <= restore_ph || ph_live || (mu == MU_SCLR && mu_first);
+        v0_live    <= 1'b0;
+        ph_live    <= 1'b0;
+      end else if (pu_busy && mu == MU_IDLE && !pu_stall && search_end) begin
+        v0_live <= 1'b0;
+        ph_live <= 1'b0;
+      end
+    end
+
   // LANE OPERATION OUTPUTS
   always_comb begin
     op      = pu_op;
@@ -391,7 +453,7 @@ module seq
     acc_clr = (mu == MU_SETTLE);
     acc_en  = (mu == MU_WIN);
     case (mu)
-      MU_SCLR:  begin op = OP_SCANCLR; arg = {3'd0, mu_cross, mu_half}; knob = K_PH; end
+      MU_SCLR:  begin op = OP_SCANCLR; arg = {2'd0, mu_first, mu_cross, mu_half}; knob = K_PH; end
       MU_SSET:  begin op = OP_SCANSET; arg = {3'd0, mu_i};    knob = K_PH; end
       MU_STAKE: begin
         op   = (mu_kind == 2'd1) ? OP_TOPTAKE : ((mu_kind == 2'd2) ? OP_EDGETAKE : OP_SCANTAKE);
@@ -405,17 +467,31 @@ module seq
       default: ;
     endcase
     if (!pu_busy) begin
-      op   = OP_NOP;
-      knob = K_PH;
+      op   = restore_op;
+      knob = (restore_op == OP_RESTORE) ? v0_knob : K_PH;
+      arg  = '0;
     end
     if (state == S_CHECK && check_phase == 2'd1) op = OP_CNTCLR;
   end
+
+  always_ff @(posedge clk)
+    if (!rst_n) begin
+      pu_wait    <= '0;
+      engine_gap <= '0;
+    end else begin
+      if (pu_go)                                        pu_wait <= 5'(LOCAL_LAG);
+      else if (engine_op(op))                           pu_wait <= 5'(ENGINE_LAG);
+      else if (local_code(op))                          pu_wait <= 5'(LOCAL_LAG);
+      else if (!pu_ready)                               pu_wait <= pu_wait - 5'd1;
+      if (engine_op(op))            engine_gap <= 5'(ENGINE_PASS - 1);
+      else if (engine_gap != 5'd0)  engine_gap <= engine_gap - 5'd1;
+    end
 
   // ======================================================================
   // STEP PROGRAMS
   // ======================================================================
 
-  function automatic call_t single(input logic [4:0] o, input logic [2:0] k, input logic [7:0] a, input logic l);
+  function automatic call_t single(input logic [5:0] o, input logic [2:0] k, input logic [7:0] a, input logic l);
     call_t c;
     c = '0;
     c.proc = PR_SINGLE;
@@ -584,8 +660,17 @@ module seq
       default:            run_program = 1'b0;
     endcase
 
-  assign pu_go        = run_program && !issued && !pu_busy;
-  assign program_done = run_program && issued && !pu_busy && pu.last && pu_ready;
+  assign pu_go        = run_program && !issued && !pu_busy && !restore_go;
+  // Lane l acts on an operation l + 1 cycles after it leaves here and the engine writes it ENGINE_DEPTH
+  // later, so a step ends only once every lane's status has settled after its last operation or window.
+  logic [5:0] settled;
+
+  always_ff @(posedge clk)
+    if (!rst_n || op != OP_NOP || mu != MU_IDLE) settled <= '0;
+    else if (settled != 6'h3f)                   settled <= settled + 6'd1;
+
+  assign program_done = run_program && issued && !pu_busy && pu.last && pu_ready && !restore_go
+                        && settled >= 6'(STATUS_LAG);
 
   // time-outs: the handshakes wait for the partner's longest steps, every other step for its own
   always_comb
@@ -678,7 +763,7 @@ module seq
   logic [4:0] after_first;
   assign after_first = receives ? S_PHSCAN : S_PASS;
 
-  always_ff @(posedge clk or negedge rst_n)
+  always_ff @(posedge clk)
     if (!rst_n) begin
       state          <= S_IDLE;
       sub            <= '0;
@@ -712,10 +797,10 @@ module seq
 
       // programs advance one call at a time
       if (pu_go) issued <= 1'b1;
-      else if (run_program && issued && !pu_busy && pu_ready) begin
+      else if (run_program && issued && !pu_busy && pu_ready && !pu.last) begin
         issued <= 1'b0;
         sub    <= sub + 4'd1;
-      end
+      end else if (program_done) issued <= 1'b0;
 
       if (start) begin
         mode_q     <= mode;
@@ -880,7 +965,7 @@ module seq
               // a lane that has not locked within 64 cycles is counted, and fails the check
               2'd0: if ((lane_en & ~lane_locked) == '0 || timer >= 16'd64) check_phase <= 2'd1;
               2'd1: begin
-                check_count <= {check_words, 4'd0} + 12'd2;
+                check_count <= {check_words, 4'd0} + 12'd2 + 12'(CHECK_TAIL);
                 check_phase <= 2'd2;
               end
               // the last three cycles count nothing: a lane's error count lags the count by two
@@ -947,7 +1032,7 @@ module seq
   assign sb_out  = flags;
   assign sb_sync = partner;
   assign ck_en  = (state != S_IDLE);
-  assign count  = (state == S_CHECK && check_phase == 2'd2 && check_count > 12'd2);
+  assign count  = (state == S_CHECK && check_phase == 2'd2 && check_count > 12'd2 + 12'(CHECK_TAIL));
 
   always_comb
     case (state)

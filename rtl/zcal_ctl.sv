@@ -37,7 +37,7 @@ module zcal_ctl (
     else if (leg) code = zd;
     else          code = zu;
 
-  always_ff @(posedge clk or negedge rst_n)
+  always_ff @(posedge clk)
     if (!rst_n) begin
       zu         <= 5'd16;
       zd         <= 5'd16;

@@ -20,9 +20,9 @@ module d2d_pair #(
   input  logic [512:0]  in_follower,
 
   // {sb_out, state, link_fail, link_ready, ck_en, rx_valid, tx_ready, zd, zu, zcal_code, zcal_chop,
-  //  zcal_leg, codes, user_rx, tx_word}
-  output logic [1250:0] obs_leader,
-  output logic [1250:0] obs_follower
+  //  zcal_leg, codes, user_rx, tx_word}, with each lane's settle and count on top
+  output logic [1266:0] obs_leader,
+  output logic [1266:0] obs_follower
 );
 
   logic [7:0] sb_leader, sb_follower;
@@ -64,7 +64,7 @@ module pair_end (
   input  logic          we,
   output logic [15:0]   rdata,
   input  logic [512:0]  in_word,
-  output logic [1250:0] obs,
+  output logic [1266:0] obs,
   output logic [7:0]    sb_out,
   input  logic [7:0]    sb_in
 );
@@ -88,7 +88,13 @@ module pair_end (
     .sb_out, .sb_in
   );
 
-  assign obs = {sb_out, state, link_fail, link_ready, ck_en, rx_valid, tx_ready, zd, zu, zcal_code, zcal_chop,
+  // Each lane's window as the lane takes it: settle (acc_clr) or count (acc_en).
+  logic [15:0] lane_window;
+  for (genvar l = 0; l < 16; l++) begin : g_window
+    assign lane_window[l] = u_d2d.chain_clr[l+1] || u_d2d.chain_en[l+1];
+  end
+
+  assign obs = {lane_window, sb_out, state, link_fail, link_ready, ck_en, rx_valid, tx_ready, zd, zu, zcal_code, zcal_chop,
                 zcal_leg, ckofs_s, ckofs, ph, trim_odd, trim_even, ofs_s, ofs, eg, rc, mid, user_rx, tx_word};
 
 endmodule

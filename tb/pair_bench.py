@@ -19,12 +19,13 @@ CAUSES = ["NONE", "ZCAL_END", "ZCAL_TIME", "SYNC_TIME", "ACK_TIME", "SERVE_TIME"
           "CKOFS_END", "PRBS", "PASS_TIME", "WINDOW_TIME", "RECENTRE", "PARTNER", "STEP_TIME"]
 SB = ["REQ", "ACK", "DONE", "SEND", "PASS", "WIN", "BUSY", "FAIL"]
 CTRL = 0x24          # full duplex, re-centring on, ckofs polarity as reset
+READ_LATENCY = 2     # cycles from an address on the bus to its data
 
 # OBSERVATION LAYOUT OF d2d_pair, LOW BITS FIRST
 FIELDS = [("tx_word", 256), ("user_rx", 256), ("mid", 16), ("rc", 48), ("eg", 80), ("ofs", 96), ("ofs_s", 16),
           ("trim_even", 80), ("trim_odd", 80), ("ph", 96), ("ckofs", 96), ("ckofs_s", 16), ("zcal_leg", 1),
           ("zcal_chop", 1), ("zcal_code", 5), ("zu", 5), ("zd", 5), ("tx_ready", 1), ("rx_valid", 1),
-          ("ck_en", 1), ("link_ready", 1), ("link_fail", 1), ("state", 5), ("sb_out", 8)]
+          ("ck_en", 1), ("link_ready", 1), ("link_fail", 1), ("state", 5), ("sb_out", 8), ("window", 16)]
 OFFSET = {}
 position = 0
 for name, width in FIELDS:
@@ -87,7 +88,7 @@ class Die:
         self.dut_rst = getattr(link.dut, f"rst_n_{name}")
         self.bus = deque()
         self.reads = {}
-        self.pending_read = None
+        self.pending_reads = deque()
         self.codes_packed = None
         self.codes = None
         self.state = 0
@@ -103,6 +104,9 @@ class Die:
         self.code_log = []
         self.ready_cycle = None
         self.ctrl = CTRL
+        self.window = 0
+        self.windows_checked = 0
+        self.window_changes = []      # (cycle, lane): a code moved inside the lane's own settle or count
 
     # observation of this cycle
     def observe(self, value):
@@ -111,10 +115,22 @@ class Die:
         self.state = field(value, "state")
         self.flags = field(value, "sb_out")
         packed = (value >> CODE_START) & ((1 << CODE_BITS) - 1)
+        window = field(value, "window")
+        self.windows_checked += bin(window & ~self.window).count("1")
         if packed != self.codes_packed:
+            previous = self.codes
             self.codes_packed = packed
             self.codes = unpack_codes(packed)
             self.code_log.append((self.link.cycle, np.stack([self.codes[k] for k in TRACE_KEYS], 1).tolist()))
+            if previous is not None:
+                moved = np.zeros(LANES, bool)
+                for key, _ in LANE_CODES:
+                    moved |= previous[key] != self.codes[key]
+                inside = window & self.window
+                for lane in np.flatnonzero(moved):
+                    if inside >> int(lane) & 1:
+                        self.window_changes.append((self.link.cycle, int(lane)))
+        self.window = window
         self.zu, self.zd = field(value, "zu"), field(value, "zd")
         self.tx_ready = field(value, "tx_ready")
         self.rx_valid = field(value, "rx_valid")
@@ -194,9 +210,9 @@ class Link:
             leader, follower = self.dies["leader"], self.dies["follower"]
             for die in (leader, follower):
                 die.observe(self.dut_value(die.dut_obs))
-                if die.pending_read is not None:
-                    die.reads[die.pending_read] = int(die.dut_rdata.value)
-                    die.pending_read = None
+                # the bus registers the address on the way in and the data on the way out
+                if die.pending_reads and die.pending_reads[0][1] <= self.cycle:
+                    die.reads[die.pending_reads.popleft()[0]] = int(die.dut_rdata.value)
             for die, partner in ((leader, follower), (follower, leader)):
                 rx = np.zeros(LANES, np.uint16)
                 rx[:self.lanes] = die.bank.receive(die.model_codes(), die.tx[:self.lanes], partner.tx[:self.lanes],
@@ -225,7 +241,7 @@ class Link:
                         die.dut_wdata.value = data
                         die.dut_we.value = 1
                     else:
-                        die.pending_read = address
+                        die.pending_reads.append((address, self.cycle + READ_LATENCY))
                 name = die.state_name()
                 if name != die.state_log[-1][1]:
                     die.state_log.append((self.cycle, name))
@@ -248,7 +264,7 @@ class Link:
     async def read_now(self, die, addresses):
         for address in addresses:
             self.read(die, address)
-        await self.step(len(addresses) + 2)
+        await self.step(len(addresses) + READ_LATENCY + 1)
         return {address: self.dies[die].reads.get(address) for address in addresses}
 
     def start(self, die):
@@ -288,6 +304,8 @@ class Link:
                 "user_errors": d.user_errors.tolist(), "user_words": d.user_words,
                 "states": d.state_log, "ready_cycle": d.ready_cycle, "code_trace": d.code_log,
                 "partner_at_ready": getattr(d, "partner_at_ready", None),
+                "windows_checked": d.windows_checked, "window_changes": d.window_changes[:20],
+                "window_change_count": len(d.window_changes),
                 "offsets": [d.bank.offsets(lane) for lane in range(self.lanes)]}
 
 
@@ -434,7 +452,70 @@ async def case_restart(link, sc, result):
     await link.step(600)
 
 
-CASES = {"bringup": case_bringup, "stuck_at_check": case_stuck_at_check, "no_ack": case_no_ack,
+def signed_ofs(die):
+    return [int(v) for v in die.codes["ofs"] * (1 - 2 * die.codes["ofs_s"].astype(np.int64))]
+
+
+async def case_stop_search(link, sc, result):
+    """A mode write or the partner's reset lands in a re-centring window, at the +63 window of the upward
+    offset search or at the -63 window that starts the downward one."""
+    await bring_up(link, sc["limit"])
+    await link.step(300)
+    for name in DIES:
+        link.write(name, 0x0B, sc["interval"])
+    result["events"] = []
+    for event in sc["events"]:
+        die = link.dies[event["die"]]
+        partner_name = "follower" if event["die"] == "leader" else "leader"
+        partner = link.dies[partner_name]
+        lanes = link.lanes
+        entry = {"event": event, "triggered": False}
+        result["events"].append(entry)
+        # the value each lane held when the window opened
+        await link.run_until(lambda l: die.state_name() == "READY", sc["limit"])
+        await link.run_until(lambda l: die.state_name() == "WINDOW", sc["limit"])
+        before = signed_ofs(die)[:lanes]
+        probe = 63 if event["at"] == "up" else -63
+        if not await link.run_until(lambda l: die.state_name() == "WINDOW" and probe in signed_ofs(die)[:lanes], 4000):
+            continue
+        entry["triggered"] = True
+        entry["probe_cycle"] = link.cycle
+        entry["probed_lanes"] = [lane for lane, value in enumerate(signed_ofs(die)[:lanes]) if value == probe]
+        if event["action"] == "mode":
+            # the searching end receives only and the partner transmits only, as in the mode case
+            die.ctrl = (die.ctrl & ~3) | 2
+            partner.ctrl = (partner.ctrl & ~3) | 1
+            link.write(event["die"], 0x00, die.ctrl)
+            link.write(partner_name, 0x00, partner.ctrl)
+        else:
+            await link.reset([partner_name], 8)
+            for address, data in sc[partner_name].get("writes", []):
+                link.write(partner_name, address, data)
+            link.write(partner_name, 0x0B, sc["interval"])
+            link.start(partner_name)
+        await link.step(20)
+        entry["ready"] = await link.run_until(lambda l: l.both("READY") or l.any_in("FAIL"), sc["limit"]) \
+            and link.both("READY")
+        after = signed_ofs(die)[:lanes]
+        entry["ofs_before"], entry["ofs_after"] = before, after
+        entry["ofs_moved"] = max(abs(a - b) for a, b in zip(after, before))
+        errors = {name: int(link.dies[name].user_errors.sum()) for name in DIES}
+        words = {name: link.dies[name].user_words for name in DIES}
+        await link.step(600)
+        entry["user_errors"] = {name: int(link.dies[name].user_errors.sum()) - errors[name] for name in DIES}
+        entry["user_words"] = {name: link.dies[name].user_words - words[name] for name in DIES}
+        entry["states"] = {name: link.dies[name].state_name() for name in DIES}
+        if event["action"] == "mode":
+            for name in DIES:
+                link.dies[name].ctrl = link.dies[name].ctrl & ~3
+                link.write(name, 0x00, link.dies[name].ctrl)
+            await link.step(20)
+            entry["back_to_duplex"] = await link.run_until(lambda l: l.both("READY") or l.any_in("FAIL"),
+                                                           sc["limit"]) and link.both("READY")
+            await link.step(300)
+
+
+CASES = {"bringup": case_bringup, "stop_search": case_stop_search, "stuck_at_check": case_stuck_at_check, "no_ack": case_no_ack,
          "mode": case_mode, "drift": case_drift, "reset": case_reset, "restart": case_restart}
 
 

@@ -1,4 +1,4 @@
-// ckofs search of one lane_cal against slicer crossings placed in ph, with the sequencer's operations.
+// ckofs search of one lane and the calibration engine against slicer crossings placed in ph, with the sequencer's operations.
 `timescale 1ns/1ps
 module ckofs_search_tb;
   import dael_pkg::*;
@@ -6,24 +6,21 @@ module ckofs_search_tb;
   localparam real WIDTH = 3.0;     // half width of a crossing, ph codes
 
   logic        clk = 1'b0, rst_n = 1'b0;
-  logic [4:0]  op = OP_NOP;
+  logic [5:0]  op = OP_NOP;
   logic [2:0]  knob = K_PH, meas = M_ERR;
   logic [9:0]  arg = '0;
   logic        acc_clr = 1'b0, acc_en = 1'b0;
-  logic [15:0] rx_word, prbs_word, user_word, errors;
+  logic [15:0] rx_word;
   logic [2:0]  rc;
   logic [4:0]  eg, trim_even, trim_odd;
   logic [5:0]  ofs, ph, ckofs;
-  logic        ofs_s, ckofs_s, fail, misplaced, locked, clean;
+  logic        ofs_s, ckofs_s, fail, misplaced;
 
-  lane_cal dut (
-    .clk, .rst_n, .load(1'b0), .seed(7'h7f), .ck_pol(1'b1),
+  lane_engine dut (
+    .clk, .rst_n, .ck_pol(1'b1),
     .op_in(op), .knob_in(knob), .meas_in(meas), .arg_in(arg), .acc_clr_in(acc_clr), .acc_en_in(acc_en),
-    .count_in(1'b0),
-    .wr_en(1'b0), .wr_field(3'd0), .wr_data(7'd0),
-    .rx_in(rx_word), .prbs_word, .user_word,
-    .rc, .eg, .ofs, .ofs_s, .trim_even, .trim_odd, .ph, .ckofs, .ckofs_s,
-    .fail, .misplaced, .locked, .clean, .errors
+    .rx_in(rx_word),
+    .rc, .eg, .ofs, .ofs_s, .trim_even, .trim_odd, .ph, .ckofs, .ckofs_s, .fail, .misplaced
   );
 
   always #0.5 clk = ~clk;
@@ -59,15 +56,15 @@ module ckofs_search_tb;
 
   // SEQUENCER OPERATIONS
   // The knob is set before the operation and every pipeline of the lane settles after it, as the
-  // sequencer leaves ENGINE_LAG, WINDOW_LAG, TRACK_LAG and CENTRE_LAG cycles.
-  task automatic issue(input logic [4:0] code, input logic [2:0] which, input logic [9:0] value);
+  // sequencer leaves ENGINE_LAG, WINDOW_LAG and TRACK_LAG cycles, and the engine has written before the next.
+  task automatic issue(input logic [5:0] code, input logic [2:0] which, input logic [9:0] value);
     knob = which;
     repeat (ENGINE_LAG + 1) @(negedge clk);
     op  = code;
     arg = value;
     @(negedge clk);
     op  = OP_NOP;
-    repeat (CENTRE_LAG) @(negedge clk);
+    repeat (ENGINE_LAG) @(negedge clk);
     knob = K_PH;
   endtask
 

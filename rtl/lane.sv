@@ -1,0 +1,583 @@
+// One lane's word logic: generators, checkers, window counters, scan trackers and code registers.
+module lane
+  import dael_pkg::*;
+(
+  input  logic        clk,
+  input  logic        rst_n,      // synchronous
+  input  logic        load,       // start: the generator takes its seed
+  input  logic [6:0]  seed,
+
+  // broadcast, from the sequencer or the lane before
+  input  logic [5:0]  op_in,
+  input  logic [2:0]  knob_in,
+  input  logic [2:0]  meas_in,
+  input  logic [9:0]  arg_in,
+  input  logic        acc_clr_in,
+  input  logic        acc_en_in,
+  input  logic        count_in,
+
+  // the same a cycle later, to the next lane
+  output logic [5:0]  op,
+  output logic [2:0]  knob,
+  output logic [2:0]  meas,
+  output logic [9:0]  arg,
+  output logic        acc_clr,
+  output logic        acc_en,
+  output logic        count,
+
+  // register writes
+  input  logic        wr_en,
+  input  logic [2:0]  wr_field,
+  input  logic [6:0]  wr_data,
+
+  // engine writes
+  input  logic        eng_wr,
+  input  logic [2:0]  eng_knob,
+  input  logic [6:0]  eng_code,   // in the knob's own format
+  input  logic        eng_fail,
+  input  logic        eng_slip_wr,
+  input  logic [1:0]  eng_slip,
+
+  // to the engine
+  output logic signed [11:0] acc,
+  output logic [6:0]  kcode,      // code of the broadcast knob, in its own format
+  output logic [6:0]  eye_even,
+  output logic        eye_found_even,
+  output logic        eye_whole_even,
+  output logic [6:0]  cross_even,
+  output logic        cross_found_even,
+  output logic [6:0]  eye_odd,
+  output logic        eye_found_odd,
+  output logic        eye_whole_odd,
+  output logic [6:0]  cross_odd,
+  output logic        cross_found_odd,
+  output logic [6:0]  ui_half,
+  output logic        ui_valid,
+  output logic [6:0]  scan_target,
+  output logic        paired,     // an error-free word in the last whole scan
+  output logic [1:0]  slip,
+
+  input  logic [15:0] rx_in,      // the slicers' decisions, bit 2j the even slicer's
+  output logic [15:0] prbs_word,
+  output logic [15:0] user_word,
+
+  output logic [2:0]  rc,
+  output logic [4:0]  eg,
+  output logic [5:0]  ofs,
+  output logic        ofs_s,
+  output logic [4:0]  trim_even,
+  output logic [4:0]  trim_odd,
+  output logic [5:0]  ph,
+  output logic [5:0]  ckofs,
+  output logic        ckofs_s,
+
+  output logic        fail,
+  output logic        locked,
+  output logic        clean,
+  output logic [15:0] errors
+);
+
+  // BROADCAST STAGE
+  always_ff @(posedge clk)
+    if (!rst_n) begin
+      op      <= OP_NOP;
+      knob    <= K_PH;
+      meas    <= M_BAL;
+      arg     <= '0;
+      acc_clr <= 1'b0;
+      acc_en  <= 1'b0;
+      count   <= 1'b0;
+    end else begin
+      op      <= op_in;
+      knob    <= knob_in;
+      meas    <= meas_in;
+      arg     <= arg_in;
+      acc_clr <= acc_clr_in;
+      acc_en  <= acc_en_in;
+      count   <= count_in;
+    end
+
+  // CODE REGISTERS
+  logic [2:0] rc_q;
+  logic [4:0] eg_q;
+  logic [6:0] ofs_q;       // sign, magnitude
+  logic [4:0] trime_q;
+  logic [4:0] trimo_q;
+  logic [5:0] ph_q;
+  logic [6:0] ckofs_q;     // sign, magnitude
+
+  assign rc        = rc_q;
+  assign eg        = eg_q;
+  assign ofs       = ofs_q[5:0];
+  assign ofs_s     = ofs_q[6];
+  assign trim_even = trime_q;
+  assign trim_odd  = trimo_q;
+  assign ph        = ph_q;
+  assign ckofs     = ckofs_q[5:0];
+  assign ckofs_s   = ckofs_q[6];
+
+  always_comb
+    case (knob)
+      K_OFS:   kcode = ofs_q;
+      K_TRIME: kcode = {2'b00, trime_q};
+      K_TRIMO: kcode = {2'b00, trimo_q};
+      K_EG:    kcode = {2'b00, eg_q};
+      K_RC:    kcode = {4'b0000, rc_q};
+      K_CKOFS: kcode = ckofs_q;
+      default: kcode = {1'b0, ph_q};
+    endcase
+
+  // GENERATORS: OWN DATA AND THE ECHO REFERENCE
+  logic [6:0]  gen_state, gen_next, gen_next15;
+  logic [16:0] gen_bits;
+  logic [6:0]  ref_state, ref_next15, ref_next16;
+  logic [16:0] ref_bits;
+  logic        ref_last;     // last bit of the previous reference word
+  logic        ref_skip;     // advance 15 bits, one more bit of lag
+
+  prbs7_gen u_gen (.state(gen_state), .bits(gen_bits), .next15(gen_next15), .next16(gen_next));
+  prbs7_gen u_ref (.state(ref_state), .bits(ref_bits), .next15(ref_next15), .next16(ref_next16));
+
+  assign prbs_word = gen_bits[15:0];
+
+  logic unused_gen;
+  assign unused_gen = ^{gen_bits[16], gen_next15};
+
+  always_ff @(posedge clk)
+    if (!rst_n)    gen_state <= 7'h7f;
+    else if (load) gen_state <= seed;
+    else           gen_state <= gen_next;
+
+  // RECEIVED WORD
+  logic [15:0] rx_word;
+
+  always_ff @(posedge clk)
+    if (!rst_n) rx_word <= '0;
+    else        rx_word <= rx_in;
+
+  // CHECKERS, ONE A SLICER AND ONE ON THE WHOLE WORD
+  // Each slicer's stream is PRBS7 even when the odd slicer samples a UI away from where it should, and
+  // only the interleaved stream shows that.
+  logic [7:0] rx_even, rx_odd;
+  logic       bad_even, bad_odd, bad_word, locked_even, locked_odd, locked_word;
+  logic [7:0] errors_even, errors_odd, errors_word;
+  logic       count_clear;
+
+  always_comb
+    for (int j = 0; j < 8; j++) begin
+      rx_even[j] = rx_word[2*j];
+      rx_odd[j]  = rx_word[2*j+1];
+    end
+
+  assign count_clear = (op == OP_CNTCLR);
+
+  prbs7_chk #(.WIDTH(8), .COUNT(8)) u_chk_even (
+    .clk, .rst_n, .word(rx_even), .count, .clear(count_clear),
+    .bad(bad_even), .locked(locked_even), .errors(errors_even)
+  );
+  prbs7_chk #(.WIDTH(8), .COUNT(8)) u_chk_odd (
+    .clk, .rst_n, .word(rx_odd), .count, .clear(count_clear),
+    .bad(bad_odd), .locked(locked_odd), .errors(errors_odd)
+  );
+  prbs7_chk #(.WIDTH(16), .COUNT(8)) u_chk_word (
+    .clk, .rst_n, .word(rx_word), .count, .clear(count_clear),
+    .bad(bad_word), .locked(locked_word), .errors(errors_word)
+  );
+
+  assign locked = locked_even & locked_odd & locked_word;
+  assign errors = {errors_odd, errors_even};
+  assign clean  = (errors_odd == '0) && (errors_even == '0) && (errors_word == '0);
+
+  // WINDOW TERMS
+  logic signed [11:0] term;
+  logic               err_even, err_odd, err_word;
+  logic               edge_after;             // the rc edge lies after the echo top
+  logic [4:0]         ones, ones_even, ones_odd, misses;
+  logic signed [5:0]  edge_sum;
+  logic [15:0]        earlier, later, turns;
+
+  // The echo measures take the even slicer alone: the odd slicer's clock is trimmed only later, and
+  // until then it can sample most of a UI away (a 50 ps skew at tt).
+  localparam logic [15:0] EVEN = 16'h5555;
+  assign earlier = edge_after ? ref_bits[15:0] : {ref_bits[14:0], ref_last};
+  assign later   = edge_after ? ref_bits[16:1] : ref_bits[15:0];
+  assign turns   = earlier ^ later;
+
+  logic [15:0] word_s, miss_s, agree_s, disagree_s;
+  logic        bad_even_s, bad_odd_s, bad_word_s, acc_clr_s, acc_en_s;
+
+  always_ff @(posedge clk)
+    if (!rst_n) begin
+      word_s     <= '0;
+      miss_s     <= '0;
+      agree_s    <= '0;
+      disagree_s <= '0;
+      bad_even_s <= 1'b0;
+      bad_odd_s  <= 1'b0;
+      bad_word_s <= 1'b0;
+      acc_clr_s  <= 1'b0;
+      acc_en_s   <= 1'b0;
+    end else begin
+      word_s     <= rx_word;
+      miss_s     <= (rx_word ^ ref_bits[15:0]) & EVEN;
+      agree_s    <= turns & EVEN & ~(rx_word ^ later);
+      disagree_s <= turns & EVEN & (rx_word ^ later);
+      bad_even_s <= bad_even;
+      bad_odd_s  <= bad_odd;
+      bad_word_s <= bad_word;
+      acc_clr_s  <= acc_clr;
+      acc_en_s   <= acc_en;
+    end
+
+  assign ones      = 5'($countones(word_s));
+  assign ones_even = 5'($countones(word_s & EVEN));
+  assign ones_odd  = 5'($countones(word_s & ~EVEN));
+  assign misses    = 5'($countones(miss_s));
+  assign edge_sum  = 6'($countones(agree_s)) - 6'($countones(disagree_s));
+
+  always_comb
+    case (meas)
+      M_BAL:   term = 12'(signed'({6'b0, ones, 1'b0})) - 12'sd16;
+      M_BALE:  term = 12'(signed'({6'b0, ones_even, 1'b0})) - 12'sd8;
+      M_BALO:  term = 12'(signed'({6'b0, ones_odd, 1'b0})) - 12'sd8;
+      M_TOP:   term = 12'sd8 - 12'(signed'({6'b0, misses, 1'b0}));
+      M_EDGE:  term = 12'(edge_sum);
+      M_ERR:   term = (bad_even_s | bad_odd_s) ? 12'sd1 : 12'sd0;
+      default: term = 12'sd0;
+    endcase
+
+  // ACCUMULATOR
+  // The window's term and error flags are registered again before they are summed, so acc, its flags
+  // and acc_abs settle WINDOW_LAG cycles after the window's last word. acc holds from the window's
+  // close until the next window clears it, so the engine reads it whenever it visits.
+  logic signed [11:0] term_q;
+  logic               bad_even_q, bad_odd_q, bad_word_q, acc_clr_q, acc_en_q;
+  logic [11:0]        acc_abs;
+
+  always_ff @(posedge clk)
+    if (!rst_n) begin
+      term_q     <= '0;
+      bad_even_q <= 1'b0;
+      bad_odd_q  <= 1'b0;
+      bad_word_q <= 1'b0;
+      acc_clr_q  <= 1'b0;
+      acc_en_q   <= 1'b0;
+    end else begin
+      term_q     <= term;
+      bad_even_q <= bad_even_s;
+      bad_odd_q  <= bad_odd_s;
+      bad_word_q <= bad_word_s;
+      acc_clr_q  <= acc_clr_s;
+      acc_en_q   <= acc_en_s;
+    end
+
+  always_ff @(posedge clk)
+    if (!rst_n || acc_clr_q) begin
+      acc      <= '0;
+      err_even <= 1'b0;
+      err_odd  <= 1'b0;
+      err_word <= 1'b0;
+    end else if (acc_en_q) begin
+      acc      <= acc + term_q;
+      err_even <= err_even | bad_even_q;
+      err_odd  <= err_odd | bad_odd_q;
+      err_word <= err_word | bad_word_q;
+    end
+
+  always_ff @(posedge clk)
+    if (!rst_n) acc_abs <= '0;
+    else        acc_abs <= acc[11] ? 12'(-acc) : 12'(acc);
+
+  // PHASE SCANS, ONE TRACKER A SLICER
+  logic       scan_local;
+  logic [5:0] scan_half, scan_base, scan_from;
+  logic       closing_even, closing_odd, ui_found_odd;
+  logic [6:0] ui_odd;
+
+  logic scan_clear, scan_full, scan_take, scan_finish;
+  assign scan_clear  = (op == OP_SCANCLR);
+  assign scan_full   = (arg[5:0] == 6'd0);
+  assign scan_take   = (op == OP_SCANTAKE);
+  assign scan_finish = (op == OP_SCANEND);
+
+  scan_track u_track_even (
+    .clk, .rst_n, .clear(scan_clear), .full(scan_full), .take(scan_take),
+    .finish(scan_finish), .code(ph_q), .open(!err_even), .target(scan_target),
+    .eye(eye_even), .eye_found(eye_found_even), .eye_whole(eye_whole_even),
+    .crossing(cross_even), .crossing_found(cross_found_even), .ui(ui_half), .ui_found(ui_valid),
+    .eye_closing(closing_even)
+  );
+  scan_track u_track_odd (
+    .clk, .rst_n, .clear(scan_clear), .full(scan_full), .take(scan_take),
+    .finish(scan_finish), .code(ph_q), .open(!err_odd), .target(scan_target),
+    .eye(eye_odd), .eye_found(eye_found_odd), .eye_whole(eye_whole_odd),
+    .crossing(cross_odd), .crossing_found(cross_found_odd), .ui(ui_odd), .ui_found(ui_found_odd),
+    .eye_closing(closing_odd)
+  );
+
+  logic unused_track;
+  assign unused_track = ^{ui_odd, ui_found_odd};
+
+  // an eye or a crossing with a known UI is something to centre on
+  logic found_even, found_odd;
+
+  always_ff @(posedge clk)
+    if (!rst_n) begin
+      found_even <= 1'b0;
+      found_odd  <= 1'b0;
+    end else begin
+      found_even <= eye_found_even || (cross_found_even && ui_valid);
+      found_odd  <= eye_found_odd || (cross_found_odd && ui_valid);
+    end
+
+  // SCAN CODE
+  logic [5:0]        scan_code;
+  logic signed [8:0] local_code;
+
+  assign local_code = 9'($signed({3'b000, scan_base})) + 9'($signed({2'b00, arg[6:0]}))
+                    - 9'($signed({3'b000, scan_half}));
+  always_comb
+    if (!scan_local)          scan_code = arg[5:0];
+    else if (local_code < 0)  scan_code = 6'd0;
+    else if (local_code > 63) scan_code = 6'd63;
+    else                      scan_code = local_code[5:0];
+
+  // A local scan is centred on the code, or on the even slicer's crossing of the last scan (arg bit 6).
+  logic [5:0] crossing_code;
+  assign crossing_code = cross_found_even ? cross_even[6:1] : (eye_found_even ? eye_even[6:1] : ph_q);
+
+  logic [1:0] rx_prev;      // last two bits of the previous word
+
+  always_ff @(posedge clk)
+    if (!rst_n) begin
+      scan_local  <= 1'b0;
+      scan_half   <= '0;
+      scan_base   <= '0;
+      scan_from   <= 6'd32;
+      scan_target <= 7'd64;
+      rx_prev     <= '0;
+      paired      <= 1'b0;
+    end else begin
+      rx_prev <= rx_word[15:14];
+      if (op == OP_SCANTAKE && !err_word) paired <= 1'b1;
+      if (op == OP_SCANCLR) begin
+        paired      <= 1'b0;
+        scan_local  <= (arg[5:0] != 6'd0);
+        scan_half   <= arg[5:0];
+        scan_base   <= arg[6] ? crossing_code : ph_q;
+        scan_target <= (arg[5:0] == 6'd0) ? 7'd64 : {arg[6] ? crossing_code : ph_q, 1'b0};
+        if (arg[7]) scan_from <= ph_q;
+      end
+    end
+
+  // USER WORD ALIGNMENT
+  logic [17:0] rx_window;
+  assign rx_window = {rx_word, rx_prev};
+  always_comb
+    case (slip)
+      -2'sd1:  user_word = rx_window[0 +: 16];
+      2'sd1:   user_word = rx_window[2 +: 16];
+      default: user_word = rx_window[1 +: 16];
+    endcase
+
+  // REFERENCE AND LAG
+  logic [6:0]  lag, best_lag;
+  logic [10:0] best_score;
+
+  assign ref_skip = (op == OP_LAGTAKE) || (op == OP_LAGSEEK && lag != best_lag);
+
+  always_ff @(posedge clk)
+    if (!rst_n) begin
+      ref_state  <= 7'h7f;
+      ref_last   <= 1'b0;
+      lag        <= '0;
+      best_lag   <= '0;
+      best_score <= '0;
+    end else begin
+      ref_last <= ref_bits[15];
+      if (op == OP_LAGCLR) ref_state <= gen_next;
+      else if (ref_skip)   ref_state <= ref_next15;
+      else                 ref_state <= ref_next16;
+
+      case (op)
+        OP_LAGCLR: begin
+          lag        <= '0;
+          best_lag   <= '0;
+          best_score <= '0;
+        end
+        OP_LAGTAKE: begin
+          if (acc_abs > 12'(best_score)) begin
+            best_score <= 11'(acc_abs);
+            best_lag   <= lag;
+          end
+          lag <= (lag == 7'd126) ? 7'd0 : lag + 7'd1;
+        end
+        OP_LAGSEEK:
+          if (lag != best_lag) lag <= (lag == 7'd126) ? 7'd0 : lag + 7'd1;
+        default: ;
+      endcase
+    end
+
+  // ECHO TOP AND EDGE
+  // The top is the run of codes within a tolerance of the largest score; the edge is the code nearest
+  // the top, after it if it can, where the score has fallen to half the largest.
+  logic        top_seen, top_in, low_before_v, edge_v;
+  logic [5:0]  top_start, top_end, low_before, edge_code, top_ph, edge_ph;
+  logic [11:0] top_max;
+  logic [11:0] tolerance;             // a sixteenth of a full window's score, set by OP_TOPCLR
+  logic [12:0] top_above;
+  logic [11:0] top_below;
+  logic        top_new, top_near, top_low;
+
+  always_ff @(posedge clk)
+    if (!rst_n) begin
+      top_above <= '0;
+      top_below <= '0;
+    end else begin
+      top_above <= 13'(top_max) + 13'(tolerance);
+      top_below <= (top_max > tolerance) ? top_max - tolerance : 12'd0;
+    end
+
+  assign top_new  = !top_seen || 13'(acc_abs) > top_above;
+  assign top_near = acc_abs >= top_below;
+  assign top_low  = acc_abs <= (top_max >> 1);
+
+  always_ff @(posedge clk)
+    if (!rst_n) begin
+      top_seen     <= 1'b0;
+      top_in       <= 1'b0;
+      top_max      <= '0;
+      tolerance    <= '0;
+      low_before_v <= 1'b0;
+      edge_v       <= 1'b0;
+      top_start    <= '0;
+      top_end      <= '0;
+      low_before   <= '0;
+      edge_code    <= '0;
+      top_ph       <= 6'd32;
+      edge_ph      <= 6'd32;
+      edge_after   <= 1'b1;
+    end else
+      case (op)
+        OP_TOPCLR: begin
+          top_seen  <= 1'b0;
+          top_in    <= 1'b0;
+          top_max   <= '0;
+          tolerance <= 12'(arg) >> 4;
+        end
+        OP_TOPTAKE:
+          if (top_new) begin
+            top_seen  <= 1'b1;
+            top_in    <= 1'b1;
+            top_max   <= acc_abs;
+            top_start <= ph_q;
+            top_end   <= ph_q;
+          end else if (top_near) begin
+            if (top_in) top_end <= ph_q;
+            if (acc_abs > top_max) top_max <= acc_abs;
+          end else top_in <= 1'b0;
+        OP_TOPEND: begin
+          top_ph       <= 6'((7'(top_start) + 7'(top_end)) >> 1);
+          low_before_v <= 1'b0;
+          edge_v       <= 1'b0;
+        end
+        OP_EDGETAKE:
+          if (top_low) begin
+            if (ph_q < top_ph) begin
+              low_before_v <= 1'b1;
+              low_before   <= ph_q;
+            end else if (ph_q > top_ph && !edge_v) begin
+              edge_v    <= 1'b1;
+              edge_code <= ph_q;
+            end
+          end
+        OP_EDGEEND: begin
+          edge_after <= edge_v;
+          edge_ph    <= edge_v ? edge_code : low_before;
+        end
+        default: ;
+      endcase
+
+  // FAILURE AND SLIP
+  always_ff @(posedge clk)
+    if (!rst_n) begin
+      fail <= 1'b0;
+      slip <= '0;
+    end else begin
+      if (op == OP_CLRFAIL) fail <= 1'b0;
+      if (eng_fail
+          || (op == OP_LAGCHECK && best_score < 11'(arg))
+          || (op == OP_TOPEND && !top_seen)
+          || (op == OP_EDGEEND && !(edge_v || low_before_v))
+          || (op == OP_SCANEND && (!(found_even || closing_even) || !(found_odd || closing_odd))))
+        fail <= 1'b1;
+      if (op == OP_SLIPCLR)  slip <= '0;
+      else if (eng_slip_wr)  slip <= eng_slip;
+    end
+
+  // CODE WRITES
+  // The engine's writes, the lane's own (a preset, a scan, the echo phases) and the register bus never
+  // meet: the sequencer spaces its operations, and the bus writes only while no step runs.
+  logic       local_wr;
+  logic [5:0] local_ph;
+
+  always_comb begin
+    local_wr = 1'b1;
+    local_ph = ph_q;
+    case (op)
+      OP_SCANSET:  local_ph = scan_code;
+      OP_SCANEND:  begin local_wr = scan_local; local_ph = scan_base; end
+      OP_SCANBACK: local_ph = scan_from;
+      OP_PHTOP:    local_ph = top_ph;
+      OP_PHEDGE:   local_ph = edge_ph;
+      default:     local_wr = 1'b0;
+    endcase
+  end
+
+  logic [6:0] preset_code;
+  assign preset_code = arg[7] ? {1'b1, 6'(-arg[7:0])} : arg[6:0];
+
+  always_ff @(posedge clk)
+    if (!rst_n) begin
+      rc_q    <= 3'd4;
+      eg_q    <= 5'd16;
+      ofs_q   <= '0;
+      trime_q <= '0;
+      trimo_q <= '0;
+      ph_q    <= 6'd32;
+      ckofs_q <= '0;
+    end else if (eng_wr) begin
+      case (eng_knob)
+        K_OFS:   ofs_q   <= eng_code;
+        K_TRIME: trime_q <= eng_code[4:0];
+        K_TRIMO: trimo_q <= eng_code[4:0];
+        K_EG:    eg_q    <= eng_code[4:0];
+        K_RC:    rc_q    <= eng_code[2:0];
+        K_CKOFS: ckofs_q <= eng_code;
+        default: ph_q    <= eng_code[5:0];
+      endcase
+    end else if (op == OP_PRESET) begin
+      case (knob)
+        K_OFS:   ofs_q   <= preset_code;
+        K_TRIME: trime_q <= {preset_code[6], preset_code[3:0]};
+        K_TRIMO: trimo_q <= {preset_code[6], preset_code[3:0]};
+        K_EG:    eg_q    <= arg[4:0];
+        K_RC:    rc_q    <= arg[2:0];
+        K_CKOFS: ckofs_q <= preset_code;
+        default: ph_q    <= arg[5:0];
+      endcase
+    end else if (local_wr) ph_q <= local_ph;
+    else if (wr_en) begin
+      case (wr_field)
+        3'd0:    rc_q    <= wr_data[2:0];
+        3'd1:    eg_q    <= wr_data[4:0];
+        3'd2:    ofs_q   <= wr_data[6:0];
+        3'd3:    trime_q <= wr_data[4:0];
+        3'd4:    trimo_q <= wr_data[4:0];
+        3'd5:    ph_q    <= wr_data[5:0];
+        3'd6:    ckofs_q <= wr_data[6:0];
+        default: ;
+      endcase
+    end
+
+endmodule
