@@ -20,6 +20,11 @@ HOT = (0.665, 105.0)
 HYB_FULL_SCALE_V = 0.140   # ofsdac full scale at the hyb output, design value
 STEPS = {"zcal": 0x01, "coarse": 0x02, "echo": 0x04, "fine": 0x08, "phase": 0x10, "check": 0x20, "window": 0x40}
 ENDS = {"rc": (0, 7), "eg": (0, 31)}
+# time-outs at their register reset values (64 cycles a unit): the handshakes wait up to ACK_LIMIT,
+# every other step up to STEP_LIMIT
+ACK_LIMIT_CYCLES = 240 * 64
+STEP_LIMIT_CYCLES = 128 * 64
+HANDSHAKES = ("SYNC", "REQ", "SERVE", "PASS", "WINDOW")
 
 
 class BenchError(Exception):
@@ -30,7 +35,7 @@ class Case:
     """One case of the bench: its checks, each counted, and whether it ran."""
 
     def __init__(self, name):
-        self.name, self.checks, self.error = name, [], None
+        self.name, self.checks, self.error, self.notes = name, [], None, []
 
     def check(self, what, passed):
         self.checks.append((what, bool(passed)))
@@ -44,6 +49,7 @@ class Case:
         if self.error:
             return [f"case {self.name}: could not run: {self.error}"]
         lines = [f"case {self.name}: {'pass' if self.failures == 0 else 'FAIL'} ({len(self.checks)} checks)"]
+        lines += [f"    {note}" for note in self.notes]
         lines += [f"    failed: {what}" for what, passed in self.checks if not passed]
         return lines
 
@@ -153,6 +159,43 @@ def check_user(case, raw, who=("leader", "follower"), least=100):
         case.check(f"{name}: user data {errors} bit errors in {words} words", errors == 0 and words >= least)
 
 
+def check_windows(cases, raw):
+    """E2: no lane's code moves inside the lane's own settle or count, on either end."""
+    for name in ("leader", "follower"):
+        if name not in raw:
+            continue
+        moved, windows = raw[name].get("window_change_count"), raw[name].get("windows_checked")
+        for case in cases:
+            case.check(f"{name}: no code moved inside its own lane's settle or count ({moved} in {windows} windows, "
+                       f"first {raw[name].get('window_changes', [])[:3]})", moved == 0 and (windows or 0) > 0)
+
+
+def step_cycles(states, end=None):
+    """The longest stay in each state, in cycles, up to the cycle end."""
+    longest = {}
+    for (cycle, state), (next_cycle, _) in zip(states, states[1:] + [(end, None)]):
+        if next_cycle is None:
+            continue
+        longest[state] = max(longest.get(state, 0), next_cycle - cycle)
+    return longest
+
+
+def check_steps(case, raw):
+    """Each step's longest stay against its time-out, printed with the case."""
+    for name in ("leader", "follower"):
+        states = raw[name]["states"]
+        ready = raw[name]["ready_cycle"] or raw.get("cycles_run")
+        longest = step_cycles(states, ready)
+        quiet = [cycle for cycle, state in states if state in ("COARSE", "SERVE")]
+        case.notes.append(f"{name} steps to READY (longest stay, cycles): "
+                          + ", ".join(f"{state} {cycles}" for state, cycles in longest.items())
+                          + f"; handshakes against ACK_LIMIT {ACK_LIMIT_CYCLES}, other steps against STEP_LIMIT "
+                          f"{STEP_LIMIT_CYCLES}; READY at cycle {raw[name]['ready_cycle']}")
+        over = {state: cycles for state, cycles in longest.items() if state not in ("IDLE", "READY", "FAIL")
+                and cycles >= (ACK_LIMIT_CYCLES if state in HANDSHAKES else STEP_LIMIT_CYCLES)}
+        case.check(f"{name}: every step within its time-out {over}", not over and bool(quiet))
+
+
 def first_index(states, name, after=0):
     for index, (cycle, state) in enumerate(states):
         if index >= after and state == name:
@@ -222,6 +265,8 @@ def run_bringup(params, workdir, rng):
     phases.check("every lane of both ends trained with its own word phase and latency",
                  raw["leader"]["state"] in ("READY",) and raw["follower"]["state"] in ("READY",))
     check_user(phases, raw)
+    check_steps(same, raw)
+    check_windows([same, order, release, modes, phases], raw)
     return [same, order, release, modes, phases], raw
 
 
@@ -236,6 +281,7 @@ def run_skew_drift(params, workdir, rng):
     ramps = raw.get("ramps", [])
     skewed.check("the leader started 1500 cycles after the follower and both came up",
                  len(ramps) == 2 or all(raw[n]["ready_cycle"] for n in ("leader", "follower")))
+    check_windows([skewed, follow, off], raw)
     if len(ramps) != 2:
         follow.check("both ramps ran", False)
         off.check("both ramps ran", False)
@@ -271,6 +317,7 @@ def run_no_ack(params, workdir, rng):
     case.check("request dropped after the time-out", not leader["flags"]["REQ"])
     case.check("leader holds mid on every lane", all(c["mid"] for c in leader["codes"]))
     case.check("follower never left IDLE", raw["follower"]["state"] == "IDLE")
+    check_windows([case], raw)
     return [case], raw
 
 
@@ -287,6 +334,7 @@ def run_offset_beyond(params, workdir, rng):
     case.check(f"cause COARSE_END ({leader['cause']})", leader["cause"] == "COARSE_END")
     case.check(f"every lane in the fail mask ({leader['fail_mask']:#06x})", leader["fail_mask"] == 0xFFFF)
     case.check("request dropped", not leader["flags"]["REQ"])
+    check_windows([case], raw)
     return [case], raw
 
 
@@ -306,6 +354,7 @@ def run_offset_rc(params, workdir, rng):
         d8.check(f"{name}: rc trained to {least} or {most} with its optimum moved there ({codes})",
                  all(least <= rc <= most for rc in codes))
     check_ready(d8, raw)
+    check_windows([d9, d8], raw)
     return [d9, d8], raw
 
 
@@ -319,6 +368,7 @@ def run_stuck(params, workdir, rng):
                leader["state"] == "FAIL" and leader["cause"] == "COARSE_END")
     case.check(f"stuck from the start: lanes 3 and 9 in the fail mask ({leader['fail_mask']:#06x})",
                leader["fail_mask"] == (1 << 3) | (1 << 9))
+    check_windows([case], raw)
     check = base(params, rng, "stuck_at_check", name="stuck_check", stuck_at_check={"leader": {"5": 0, "10": 1}})
     raw = train.run_scenario(check, workdir)
     leader = raw["leader"]
@@ -326,6 +376,7 @@ def run_stuck(params, workdir, rng):
                leader["state"] == "FAIL" and leader["cause"] == "PRBS")
     case.check(f"stuck at the PRBS check: lanes 5 and 10 in the fail mask ({leader['fail_mask']:#06x})",
                leader["fail_mask"] == (1 << 5) | (1 << 10))
+    check_windows([case], raw)
     return [case], raw
 
 
@@ -343,6 +394,33 @@ def run_reset(params, workdir, rng):
                all(after["mid"]) and all(p == 32 for p in after["ph"]))
     check_ready(case, raw)
     check_user(case, raw)
+    check_windows([case], raw)
+    return [case], raw
+
+
+def run_stop_search(params, workdir, rng, action):
+    """E3: a search stopped by a mode write or the partner's reset puts back the code it started from."""
+    case = Case(f"stopped_search_{action}_E3")
+    events = [{"die": "leader", "at": "up", "action": action}, {"die": "leader", "at": "down", "action": action}]
+    description = base(params, rng, "stop_search", name=f"stop_{action}", interval=8, events=events)
+    raw = train.run_scenario(description, workdir)
+    ran = raw.get("events", [])
+    case.check(f"both events ran ({len(ran)})", len(ran) == 2)
+    for entry in ran:
+        what = f"{entry['event']['action']} at the {'+63' if entry['event']['at'] == 'up' else '-63 (downward)'} window"
+        if not case.check(f"{what}: the window was met", entry["triggered"]):
+            continue
+        case.notes.append(f"{what}: cycle {entry['probe_cycle']}, lanes at the probe {entry['probed_lanes']}")
+        case.check(f"{what}: both ends READY again ({entry['states']})", entry["ready"])
+        case.check(f"{what}: ofs within one code of its value before the window (largest move {entry['ofs_moved']})",
+                   entry["ofs_moved"] <= 1)
+        receivers = ["leader"] if entry["event"]["action"] == "mode" else ["leader", "follower"]
+        for name in receivers:
+            errors, words = entry["user_errors"][name], entry["user_words"][name]
+            case.check(f"{what}: {name} user data {errors} errors in {words} words", errors == 0 and words >= 100)
+        if entry["event"]["action"] == "mode":
+            case.check(f"{what}: both READY back in full duplex", entry.get("back_to_duplex"))
+    check_windows([case], raw)
     return [case], raw
 
 
@@ -378,12 +456,15 @@ def run_cases(params, workdir):
              ("offset_beyond", lambda: run_offset_beyond(params, workdir, rng)),
              ("offset_rc", lambda: run_offset_rc(params, workdir, rng)),
              ("stuck", lambda: run_stuck(params, workdir, rng)),
-             ("reset", lambda: run_reset(params, workdir, rng))]
+             ("reset", lambda: run_reset(params, workdir, rng)),
+             ("stop_mode", lambda: run_stop_search(params, workdir, rng, "mode")),
+             ("stop_reset", lambda: run_stop_search(params, workdir, rng, "reset"))]
     names = {"bringup": ["bringup_same_cycle", "offset_order_R5", "release_together_S3", "mode_change", "random_phase_S1"],
              "drift": ["bringup_skewed_start", "drift_recentred_D1", "drift_without_recentring_D1"],
              "no_ack": ["partner_never_acks_R8"], "offset_beyond": ["offset_beyond_range"],
              "offset_rc": ["offset_60mv_at_start_D9", "rc_optimum_near_ends_D8"],
-             "stuck": ["stuck_lanes_R9"], "reset": ["reset_during_training"]}
+             "stuck": ["stuck_lanes_R9"], "reset": ["reset_during_training"],
+             "stop_mode": ["stopped_search_mode_E3"], "stop_reset": ["stopped_search_reset_E3"]}
     for plan, run in plans:
         try:
             result, _ = run()

@@ -54,8 +54,9 @@ module d2d
 );
 
   // RESET SYNCHRONISER
-  // rst_n is asserted at any time and released here on clk, so only two flip-flops see the pin. Every
-  // other register takes rst_core_n as a synchronous reset.
+  // rst_n is asserted at any time and released here on clk. Every other register takes rst_core_n as a
+  // synchronous reset. The pin also gates rst_core_n directly, so that every register is reset at the
+  // first edge in reset; its release still comes only from the synchroniser.
   logic [1:0] rst_sync;
   logic       rst_core_n;
 
@@ -63,7 +64,7 @@ module d2d
     if (!rst_n) rst_sync <= '0;
     else        rst_sync <= {rst_sync[0], 1'b1};
 
-  assign rst_core_n = rst_sync[1];
+  assign rst_core_n = rst_sync[1] && rst_n;
 
   // CONTROL
   logic [1:0]  mode;

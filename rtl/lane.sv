@@ -203,37 +203,12 @@ module lane
   assign later   = edge_after ? ref_bits[16:1] : ref_bits[15:0];
   assign turns   = earlier ^ later;
 
-  logic [15:0] word_s, miss_s, agree_s, disagree_s;
-  logic        bad_even_s, bad_odd_s, bad_word_s, acc_clr_s, acc_en_s;
-
-  always_ff @(posedge clk)
-    if (!rst_n) begin
-      word_s     <= '0;
-      miss_s     <= '0;
-      agree_s    <= '0;
-      disagree_s <= '0;
-      bad_even_s <= 1'b0;
-      bad_odd_s  <= 1'b0;
-      bad_word_s <= 1'b0;
-      acc_clr_s  <= 1'b0;
-      acc_en_s   <= 1'b0;
-    end else begin
-      word_s     <= rx_word;
-      miss_s     <= (rx_word ^ ref_bits[15:0]) & EVEN;
-      agree_s    <= turns & EVEN & ~(rx_word ^ later);
-      disagree_s <= turns & EVEN & (rx_word ^ later);
-      bad_even_s <= bad_even;
-      bad_odd_s  <= bad_odd;
-      bad_word_s <= bad_word;
-      acc_clr_s  <= acc_clr;
-      acc_en_s   <= acc_en;
-    end
-
-  assign ones      = 5'($countones(word_s));
-  assign ones_even = 5'($countones(word_s & EVEN));
-  assign ones_odd  = 5'($countones(word_s & ~EVEN));
-  assign misses    = 5'($countones(miss_s));
-  assign edge_sum  = 6'($countones(agree_s)) - 6'($countones(disagree_s));
+  assign ones      = 5'($countones(rx_word));
+  assign ones_even = 5'($countones(rx_word & EVEN));
+  assign ones_odd  = 5'($countones(rx_word & ~EVEN));
+  assign misses    = 5'($countones((rx_word ^ ref_bits[15:0]) & EVEN));
+  assign edge_sum  = 6'($countones(turns & EVEN & ~(rx_word ^ later)))
+                   - 6'($countones(turns & EVEN & (rx_word ^ later)));
 
   always_comb
     case (meas)
@@ -242,14 +217,14 @@ module lane
       M_BALO:  term = 12'(signed'({6'b0, ones_odd, 1'b0})) - 12'sd8;
       M_TOP:   term = 12'sd8 - 12'(signed'({6'b0, misses, 1'b0}));
       M_EDGE:  term = 12'(edge_sum);
-      M_ERR:   term = (bad_even_s | bad_odd_s) ? 12'sd1 : 12'sd0;
+      M_ERR:   term = (bad_even | bad_odd) ? 12'sd1 : 12'sd0;
       default: term = 12'sd0;
     endcase
 
   // ACCUMULATOR
-  // The window's term and error flags are registered again before they are summed, so acc, its flags
-  // and acc_abs settle WINDOW_LAG cycles after the window's last word. acc holds from the window's
-  // close until the next window clears it, so the engine reads it whenever it visits.
+  // The window's term and error flags are registered before they are summed, so acc and its flags settle
+  // two cycles after the window's last word, within WINDOW_LAG. acc holds from the window's close until
+  // the next window clears it, so the engine reads it whenever it visits.
   logic signed [11:0] term_q;
   logic               bad_even_q, bad_odd_q, bad_word_q, acc_clr_q, acc_en_q;
   logic [11:0]        acc_abs;
@@ -264,11 +239,11 @@ module lane
       acc_en_q   <= 1'b0;
     end else begin
       term_q     <= term;
-      bad_even_q <= bad_even_s;
-      bad_odd_q  <= bad_odd_s;
-      bad_word_q <= bad_word_s;
-      acc_clr_q  <= acc_clr_s;
-      acc_en_q   <= acc_en_s;
+      bad_even_q <= bad_even;
+      bad_odd_q  <= bad_odd;
+      bad_word_q <= bad_word;
+      acc_clr_q  <= acc_clr;
+      acc_en_q   <= acc_en;
     end
 
   always_ff @(posedge clk)
@@ -284,9 +259,7 @@ module lane
       err_word <= err_word | bad_word_q;
     end
 
-  always_ff @(posedge clk)
-    if (!rst_n) acc_abs <= '0;
-    else        acc_abs <= acc[11] ? 12'(-acc) : 12'(acc);
+  assign acc_abs = acc[11] ? 12'(-acc) : 12'(acc);
 
   // PHASE SCANS, ONE TRACKER A SLICER
   logic       scan_local;
@@ -429,14 +402,8 @@ module lane
   logic [11:0] top_below;
   logic        top_new, top_near, top_low;
 
-  always_ff @(posedge clk)
-    if (!rst_n) begin
-      top_above <= '0;
-      top_below <= '0;
-    end else begin
-      top_above <= 13'(top_max) + 13'(tolerance);
-      top_below <= (top_max > tolerance) ? top_max - tolerance : 12'd0;
-    end
+  assign top_above = 13'(top_max) + 13'(tolerance);
+  assign top_below = (top_max > tolerance) ? top_max - tolerance : 12'd0;
 
   assign top_new  = !top_seen || 13'(acc_abs) > top_above;
   assign top_near = acc_abs >= top_below;

@@ -61,6 +61,7 @@ module seq
 
   // The verdict waits for the last lane's count, LANES cycles behind the first, and its status register.
   localparam int CHECK_TAIL = LANES + 3;
+  localparam logic [15:0] SYNC_SETTLE = 16'd64;
 
   localparam logic [5:0] GUARD     = 6'd32;   // words from the partner's SEND to its data at our slicers
   localparam logic [5:0] EDGE_HALF  = 6'd32;  // half width of the scan for the echo edge
@@ -846,8 +847,12 @@ module seq
               state    <= S_SYNC;
             end
 
+          // A partner still in an old round drops its flags within a few cycles of ours, since it restarts
+          // when our DONE falls. One that waits in SERVE keeps DONE up for good (its quiet-end steps are
+          // done, and a reset of this end does not touch them), so after SYNC_SETTLE cycles DONE alone is
+          // taken as a partner that serves.
           S_SYNC:
-            if (!partner[SB_DONE] && !partner[SB_PASS] && !partner[SB_WIN]) begin
+            if (!partner[SB_PASS] && !partner[SB_WIN] && (!partner[SB_DONE] || timer >= SYNC_SETTLE)) begin
               timer <= '0;
               sub   <= '0;
               if (!leader)        state <= S_SERVE;

@@ -123,8 +123,9 @@ class Die:
             self.codes = unpack_codes(packed)
             self.code_log.append((self.link.cycle, np.stack([self.codes[k] for k in TRACE_KEYS], 1).tolist()))
             if previous is not None:
+                # mid follows the transmit selection of the whole end, not a lane's calibration
                 moved = np.zeros(LANES, bool)
-                for key, _ in LANE_CODES:
+                for key in TRACE_KEYS:
                     moved |= previous[key] != self.codes[key]
                 inside = window & self.window
                 for lane in np.flatnonzero(moved):
