@@ -142,34 +142,32 @@ module cal_engine
 
   visit_t s1;
 
-  always_ff @(posedge clk)
-    if (!rst_n) s1 <= '0;
-    else begin
-      s1.on               <= pass_on;
-      s1.lane             <= pass_lane;
-      s1.op               <= pass_op;
-      s1.knob             <= pass_knob;
-      s1.meas             <= pass_meas;
-      s1.arg              <= pass_arg;
-      s1.kcode            <= kcode[pass_lane];
-      s1.acc              <= acc[pass_lane];
-      s1.eye_even         <= eye_even[pass_lane];
-      s1.eye_found_even   <= eye_found_even[pass_lane];
-      s1.eye_whole_even   <= eye_whole_even[pass_lane];
-      s1.cross_even       <= cross_even[pass_lane];
-      s1.cross_found_even <= cross_found_even[pass_lane];
-      s1.eye_odd          <= eye_odd[pass_lane];
-      s1.eye_found_odd    <= eye_found_odd[pass_lane];
-      s1.eye_whole_odd    <= eye_whole_odd[pass_lane];
-      s1.cross_odd        <= cross_odd[pass_lane];
-      s1.cross_found_odd  <= cross_found_odd[pass_lane];
-      s1.ui_half          <= ui_half[pass_lane];
-      s1.ui_valid         <= ui_valid[pass_lane];
-      s1.target           <= scan_target[pass_lane];
-      s1.paired           <= paired[pass_lane];
-      s1.slip             <= slip[pass_lane];
-      s1.search           <= search[pass_lane];
-    end
+  always_ff @(posedge clk) begin
+    s1.on               <= rst_n && pass_on;
+    s1.lane             <= pass_lane;
+    s1.op               <= pass_op;
+    s1.knob             <= pass_knob;
+    s1.meas             <= pass_meas;
+    s1.arg              <= pass_arg;
+    s1.kcode            <= kcode[pass_lane];
+    s1.acc              <= acc[pass_lane];
+    s1.eye_even         <= eye_even[pass_lane];
+    s1.eye_found_even   <= eye_found_even[pass_lane];
+    s1.eye_whole_even   <= eye_whole_even[pass_lane];
+    s1.cross_even       <= cross_even[pass_lane];
+    s1.cross_found_even <= cross_found_even[pass_lane];
+    s1.eye_odd          <= eye_odd[pass_lane];
+    s1.eye_found_odd    <= eye_found_odd[pass_lane];
+    s1.eye_whole_odd    <= eye_whole_odd[pass_lane];
+    s1.cross_odd        <= cross_odd[pass_lane];
+    s1.cross_found_odd  <= cross_found_odd[pass_lane];
+    s1.ui_half          <= ui_half[pass_lane];
+    s1.ui_valid         <= ui_valid[pass_lane];
+    s1.target           <= scan_target[pass_lane];
+    s1.paired           <= paired[pass_lane];
+    s1.slip             <= slip[pass_lane];
+    s1.search           <= search[pass_lane];
+  end
 
   // STAGE 2: KNOB VALUE AND RANGE, EYE CENTRES
   visit_t            s2;
@@ -177,34 +175,25 @@ module cal_engine
   logic [6:0]        centre_even2, centre_odd2;
   logic              crossings2;
 
-  always_ff @(posedge clk)
-    if (!rst_n) begin
-      s2           <= '0;
-      kval2        <= '0;
-      kmin2        <= '0;
-      kmax2        <= '0;
-      centre_even2 <= '0;
-      centre_odd2  <= '0;
-      crossings2   <= 1'b0;
-      cross_skew2  <= '0;
-    end else begin
-      s2 <= s1;
-      case (s1.knob)
-        K_OFS:   begin kval2 <= from_sm7(s1.kcode);                 kmin2 <= -8'sd63; kmax2 <= 8'sd63; end
-        K_TRIME: begin kval2 <= from_sm5(s1.kcode[4:0]);            kmin2 <= -8'sd15; kmax2 <= 8'sd15; end
-        K_TRIMO: begin kval2 <= from_sm5(s1.kcode[4:0]);            kmin2 <= -8'sd15; kmax2 <= 8'sd15; end
-        K_EG:    begin kval2 <= $signed({3'b000, s1.kcode[4:0]});   kmin2 <= 8'sd0;   kmax2 <= 8'sd31; end
-        K_RC:    begin kval2 <= $signed({5'b00000, s1.kcode[2:0]}); kmin2 <= 8'sd0;   kmax2 <= 8'sd7;  end
-        K_CKOFS: begin kval2 <= from_sm7(s1.kcode);                 kmin2 <= -8'sd63; kmax2 <= 8'sd63; end
-        default: begin kval2 <= $signed({2'b00, s1.kcode[5:0]});    kmin2 <= 8'sd0;   kmax2 <= 8'sd63; end
-      endcase
-      centre_even2 <= eye_centre(s1.eye_even, s1.eye_whole_even, s1.cross_even, s1.cross_found_even,
-                                 s1.ui_half, s1.ui_valid, s1.target);
-      centre_odd2  <= eye_centre(s1.eye_odd, s1.eye_whole_odd, s1.cross_odd, s1.cross_found_odd,
-                                 s1.ui_half, s1.ui_valid, s1.target);
-      crossings2   <= s1.cross_found_even && s1.cross_found_odd;
-      cross_skew2  <= $signed({1'b0, s1.cross_odd}) - $signed({1'b0, s1.cross_even});
-    end
+  always_ff @(posedge clk) begin
+    s2 <= s1;
+    s2.on <= rst_n && s1.on;
+    case (s1.knob)
+      K_OFS:   begin kval2 <= from_sm7(s1.kcode);                 kmin2 <= -8'sd63; kmax2 <= 8'sd63; end
+      K_TRIME: begin kval2 <= from_sm5(s1.kcode[4:0]);            kmin2 <= -8'sd15; kmax2 <= 8'sd15; end
+      K_TRIMO: begin kval2 <= from_sm5(s1.kcode[4:0]);            kmin2 <= -8'sd15; kmax2 <= 8'sd15; end
+      K_EG:    begin kval2 <= $signed({3'b000, s1.kcode[4:0]});   kmin2 <= 8'sd0;   kmax2 <= 8'sd31; end
+      K_RC:    begin kval2 <= $signed({5'b00000, s1.kcode[2:0]}); kmin2 <= 8'sd0;   kmax2 <= 8'sd7;  end
+      K_CKOFS: begin kval2 <= from_sm7(s1.kcode);                 kmin2 <= -8'sd63; kmax2 <= 8'sd63; end
+      default: begin kval2 <= $signed({2'b00, s1.kcode[5:0]});    kmin2 <= 8'sd0;   kmax2 <= 8'sd63; end
+    endcase
+    centre_even2 <= eye_centre(s1.eye_even, s1.eye_whole_even, s1.cross_even, s1.cross_found_even,
+                               s1.ui_half, s1.ui_valid, s1.target);
+    centre_odd2  <= eye_centre(s1.eye_odd, s1.eye_whole_odd, s1.cross_odd, s1.cross_found_odd,
+                               s1.ui_half, s1.ui_valid, s1.target);
+    crossings2   <= s1.cross_found_even && s1.cross_found_odd;
+    cross_skew2  <= $signed({1'b0, s1.cross_odd}) - $signed({1'b0, s1.cross_even});
+  end
 
   // STAGE 3: CANDIDATE CODES, SKEW
   // The crossing scan reaches 32 codes either side of the even crossing, more than half a UI, but one end
@@ -218,46 +207,27 @@ module cal_engine
   logic [6:0]        centre_even3;
   logic              crossings3, ck_past3;
 
-  always_ff @(posedge clk)
-    if (!rst_n) begin
-      s3           <= '0;
-      kval3        <= '0;
-      kmin3        <= '0;
-      kmax3        <= '0;
-      cross_skew3  <= '0;
-      mid3         <= '0;
-      step_up3     <= '0;
-      step_down3   <= '0;
-      toward_hi3   <= '0;
-      toward_lo3   <= '0;
-      vcentre3     <= '0;
-      mean3        <= '0;
-      twice_lo3    <= '0;
-      skew3        <= '0;
-      eye_skew3    <= '0;
-      centre_even3 <= '0;
-      crossings3   <= 1'b0;
-      ck_past3     <= 1'b0;
-    end else begin
-      s3           <= s2;
-      kval3        <= kval2;
-      kmin3        <= kmin2;
-      kmax3        <= kmax2;
-      cross_skew3  <= cross_skew2;
-      centre_even3 <= centre_even2;
-      crossings3   <= crossings2;
-      mid3         <= 8'((9'(s2.search.lo) + 9'(s2.search.hi)) >>> 1);
-      step_up3     <= (kval2 < kmax2) ? kval2 + 8'sd1 : kval2;
-      step_down3   <= (kval2 > kmin2) ? kval2 - 8'sd1 : kval2;
-      toward_hi3   <= 8'((9'(kval2) + 9'(s2.search.hi)) >>> 1);
-      toward_lo3   <= 8'((9'(s2.search.lo) + 9'(kval2)) >>> 1);
-      vcentre3     <= 8'((9'(s2.search.upper_edge) + 9'(s2.search.hi) + 9'sd1) >>> 1);
-      mean3        <= 8'((s2.search.dither_sum + 10'sd2) >>> 2);
-      twice_lo3    <= 9'(s2.search.saved) + 9'(s2.search.lo) + 9'sd1;
-      skew3        <= crossings2 ? cross_skew2 : $signed({1'b0, centre_odd2}) - $signed({1'b0, centre_even2});
-      eye_skew3    <= $signed({1'b0, centre_odd2}) - $signed({1'b0, centre_even2});
-      ck_past3     <= s2.cross_found_even && (!s2.cross_found_odd || cross_skew2 > 8'sd56 || cross_skew2 < -8'sd56);
-    end
+  always_ff @(posedge clk) begin
+    s3           <= s2;
+    s3.on        <= rst_n && s2.on;
+    kval3        <= kval2;
+    kmin3        <= kmin2;
+    kmax3        <= kmax2;
+    cross_skew3  <= cross_skew2;
+    centre_even3 <= centre_even2;
+    crossings3   <= crossings2;
+    mid3         <= 8'((9'(s2.search.lo) + 9'(s2.search.hi)) >>> 1);
+    step_up3     <= (kval2 < kmax2) ? kval2 + 8'sd1 : kval2;
+    step_down3   <= (kval2 > kmin2) ? kval2 - 8'sd1 : kval2;
+    toward_hi3   <= 8'((9'(kval2) + 9'(s2.search.hi)) >>> 1);
+    toward_lo3   <= 8'((9'(s2.search.lo) + 9'(kval2)) >>> 1);
+    vcentre3     <= 8'((9'(s2.search.upper_edge) + 9'(s2.search.hi) + 9'sd1) >>> 1);
+    mean3        <= 8'((s2.search.dither_sum + 10'sd2) >>> 2);
+    twice_lo3    <= 9'(s2.search.saved) + 9'(s2.search.lo) + 9'sd1;
+    skew3        <= crossings2 ? cross_skew2 : $signed({1'b0, centre_odd2}) - $signed({1'b0, centre_even2});
+    eye_skew3    <= $signed({1'b0, centre_odd2}) - $signed({1'b0, centre_even2});
+    ck_past3     <= s2.cross_found_even && (!s2.cross_found_odd || cross_skew2 > 8'sd56 || cross_skew2 < -8'sd56);
+  end
 
   // STAGE 4: DEAD-ZONE MIDDLE, DITHER SUMS, SKEW TO TRACK
   // Once ckofs is trimmed the two crossings lie a few codes apart. The crossing nearest the target is
@@ -280,55 +250,32 @@ module cal_engine
   assign found_odd3  = s3.eye_found_odd || (s3.cross_found_odd && s3.ui_valid);
   assign eye_near3   = found_even3 && found_odd3 && eye_skew3 <= SAME_CROSSING && eye_skew3 >= -SAME_CROSSING;
 
-  always_ff @(posedge clk)
-    if (!rst_n) begin
-      s4             <= '0;
-      kval4          <= '0;
-      kmin4          <= '0;
-      kmax4          <= '0;
-      mid4           <= '0;
-      step_up4       <= '0;
-      step_down4     <= '0;
-      toward_hi4     <= '0;
-      toward_lo4     <= '0;
-      vcentre4       <= '0;
-      mean4          <= '0;
-      zone_lo4       <= '0;
-      twice_mean4    <= '0;
-      dither_up4     <= '0;
-      dither_down4   <= '0;
-      wide4          <= 1'b0;
-      skew4          <= '0;
-      centre_even4   <= '0;
-      same_crossing4 <= 1'b0;
-      track_ok4      <= 1'b0;
-      track_skew4    <= '0;
-      ck_skew4       <= '0;
-    end else begin
-      s4             <= s3;
-      kval4          <= kval3;
-      kmin4          <= kmin3;
-      kmax4          <= kmax3;
-      mid4           <= mid3;
-      step_up4       <= step_up3;
-      step_down4     <= step_down3;
-      toward_hi4     <= toward_hi3;
-      toward_lo4     <= toward_lo3;
-      vcentre4       <= vcentre3;
-      mean4          <= mean3;
-      zone_lo4       <= zone_centre(twice_lo3, kmin3, kmax3);
-      twice_mean4    <= 9'(s3.search.saved) + 9'(mean3) + 9'sd1;
-      dither_up4     <= s3.search.dither_sum + 10'(step_up3);
-      dither_down4   <= s3.search.dither_sum + 10'(step_down3);
-      wide4          <= s3.search.hi - s3.search.lo > 8'sd1;
-      skew4          <= skew3;
-      centre_even4   <= centre_even3;
-      same_crossing4 <= skew_near3;
-      track_ok4      <= skew_near3 || eye_near3;
-      track_skew4    <= skew_near3 ? skew3 : eye_skew3;
-      ck_skew4       <= !ck_past3 ? skew3
-                        : ((s3.cross_found_odd ? cross_skew3[7] : s3.cross_even[6]) ? 8'sd64 : -8'sd64);
-    end
+  always_ff @(posedge clk) begin
+    s4             <= s3;
+    s4.on          <= rst_n && s3.on;
+    kval4          <= kval3;
+    kmin4          <= kmin3;
+    kmax4          <= kmax3;
+    mid4           <= mid3;
+    step_up4       <= step_up3;
+    step_down4     <= step_down3;
+    toward_hi4     <= toward_hi3;
+    toward_lo4     <= toward_lo3;
+    vcentre4       <= vcentre3;
+    mean4          <= mean3;
+    zone_lo4       <= zone_centre(twice_lo3, kmin3, kmax3);
+    twice_mean4    <= 9'(s3.search.saved) + 9'(mean3) + 9'sd1;
+    dither_up4     <= s3.search.dither_sum + 10'(step_up3);
+    dither_down4   <= s3.search.dither_sum + 10'(step_down3);
+    wide4          <= s3.search.hi - s3.search.lo > 8'sd1;
+    skew4          <= skew3;
+    centre_even4   <= centre_even3;
+    same_crossing4 <= skew_near3;
+    track_ok4      <= skew_near3 || eye_near3;
+    track_skew4    <= skew_near3 ? skew3 : eye_skew3;
+    ck_skew4       <= !ck_past3 ? skew3
+                      : ((s3.cross_found_odd ? cross_skew3[7] : s3.cross_even[6]) ? 8'sd64 : -8'sd64);
+  end
 
   // STAGE 5: CENTRE SUM, CLOCK-OFFSET STEP
   // The even slicer's eye sets the centre and the crossings' skew moves it halfway to the odd one's:
@@ -341,56 +288,32 @@ module cal_engine
   logic [7:0]        ck_size5;         // half codes
   logic              wide5, track_ok5;
 
-  always_ff @(posedge clk)
-    if (!rst_n) begin
-      s5           <= '0;
-      kval5        <= '0;
-      kmin5        <= '0;
-      kmax5        <= '0;
-      mid5         <= '0;
-      step_up5     <= '0;
-      step_down5   <= '0;
-      toward_hi5   <= '0;
-      toward_lo5   <= '0;
-      vcentre5     <= '0;
-      mean5        <= '0;
-      zone_lo5     <= '0;
-      zone_mean5   <= '0;
-      dither_up5   <= '0;
-      dither_down5 <= '0;
-      wide5        <= 1'b0;
-      skew5        <= '0;
-      track_ok5    <= 1'b0;
-      track_skew5  <= '0;
-      ck_skew5     <= '0;
-      ck_size5     <= '0;
-      ck_step5     <= '0;
-      centre_sum5  <= '0;
-    end else begin
-      s5           <= s4;
-      kval5        <= kval4;
-      kmin5        <= kmin4;
-      kmax5        <= kmax4;
-      mid5         <= mid4;
-      step_up5     <= step_up4;
-      step_down5   <= step_down4;
-      toward_hi5   <= toward_hi4;
-      toward_lo5   <= toward_lo4;
-      vcentre5     <= vcentre4;
-      mean5        <= mean4;
-      zone_lo5     <= zone_lo4;
-      zone_mean5   <= zone_centre(twice_mean4, kmin4, kmax4);
-      dither_up5   <= dither_up4;
-      dither_down5 <= dither_down4;
-      wide5        <= wide4;
-      skew5        <= skew4;
-      track_ok5    <= track_ok4;
-      track_skew5  <= track_skew4;
-      ck_skew5     <= ck_skew4;
-      ck_size5     <= ck_skew4[7] ? 8'(-ck_skew4) : 8'(ck_skew4);
-      ck_step5     <= $signed({2'b00, 6'd16 >> s4.arg[2:0]});
-      centre_sum5  <= $signed({2'b00, centre_even4, 1'b0}) + (same_crossing4 ? 10'(skew4) : 10'sd0) + 10'sd2;
-    end
+  always_ff @(posedge clk) begin
+    s5           <= s4;
+    s5.on        <= rst_n && s4.on;
+    kval5        <= kval4;
+    kmin5        <= kmin4;
+    kmax5        <= kmax4;
+    mid5         <= mid4;
+    step_up5     <= step_up4;
+    step_down5   <= step_down4;
+    toward_hi5   <= toward_hi4;
+    toward_lo5   <= toward_lo4;
+    vcentre5     <= vcentre4;
+    mean5        <= mean4;
+    zone_lo5     <= zone_lo4;
+    zone_mean5   <= zone_centre(twice_mean4, kmin4, kmax4);
+    dither_up5   <= dither_up4;
+    dither_down5 <= dither_down4;
+    wide5        <= wide4;
+    skew5        <= skew4;
+    track_ok5    <= track_ok4;
+    track_skew5  <= track_skew4;
+    ck_skew5     <= ck_skew4;
+    ck_size5     <= ck_skew4[7] ? 8'(-ck_skew4) : 8'(ck_skew4);
+    ck_step5     <= $signed({2'b00, 6'd16 >> s4.arg[2:0]});
+    centre_sum5  <= $signed({2'b00, centre_even4, 1'b0}) + (same_crossing4 ? 10'(skew4) : 10'sd0) + 10'sd2;
+  end
 
   // STAGE 6: CENTRE CODE AND ONE UI, CLOCK-OFFSET MOVE
   // A step is taken only when the skew is at least three quarters of what it moves (about one ph code a
@@ -403,60 +326,34 @@ module cal_engine
   logic [5:0]        centre_code6, ui_codes6;
   logic              wide6, track_ok6, ck_move6;
 
-  always_ff @(posedge clk)
-    if (!rst_n) begin
-      s6           <= '0;
-      kval6        <= '0;
-      kmin6        <= '0;
-      kmax6        <= '0;
-      mid6         <= '0;
-      step_up6     <= '0;
-      step_down6   <= '0;
-      toward_hi6   <= '0;
-      toward_lo6   <= '0;
-      vcentre6     <= '0;
-      mean6        <= '0;
-      zone_lo6     <= '0;
-      zone_mean6   <= '0;
-      dither_up6   <= '0;
-      dither_down6 <= '0;
-      wide6        <= 1'b0;
-      skew6        <= '0;
-      track_ok6    <= 1'b0;
-      track_skew6  <= '0;
-      ck_skew6     <= '0;
-      toward_down6 <= '0;
-      toward_up6   <= '0;
-      centre_code6 <= '0;
-      ui_codes6    <= '0;
-      ck_move6     <= 1'b0;
-    end else begin
-      s6           <= s5;
-      kval6        <= kval5;
-      kmin6        <= kmin5;
-      kmax6        <= kmax5;
-      mid6         <= mid5;
-      step_up6     <= step_up5;
-      step_down6   <= step_down5;
-      toward_hi6   <= toward_hi5;
-      toward_lo6   <= toward_lo5;
-      vcentre6     <= vcentre5;
-      mean6        <= mean5;
-      zone_lo6     <= zone_lo5;
-      zone_mean6   <= zone_mean5;
-      dither_up6   <= dither_up5;
-      dither_down6 <= dither_down5;
-      wide6        <= wide5;
-      skew6        <= skew5;
-      track_ok6    <= track_ok5;
-      track_skew6  <= track_skew5;
-      ck_skew6     <= ck_skew5;
-      toward_down6 <= (kval5 - ck_step5 < -8'sd63) ? -8'sd63 : kval5 - ck_step5;
-      toward_up6   <= (kval5 + ck_step5 > 8'sd63) ? 8'sd63 : kval5 + ck_step5;
-      centre_code6 <= (centre_sum5 < 0) ? 6'd0 : ((centre_sum5 > 10'sd255) ? 6'd63 : 6'(centre_sum5 >>> 2));
-      ui_codes6    <= 6'((8'(s5.ui_half) + 8'd1) >> 1);
-      ck_move6     <= {ck_size5, 1'b0} >= 9'(ck_step5) + {ck_step5, 1'b0};
-    end
+  always_ff @(posedge clk) begin
+    s6           <= s5;
+    s6.on        <= rst_n && s5.on;
+    kval6        <= kval5;
+    kmin6        <= kmin5;
+    kmax6        <= kmax5;
+    mid6         <= mid5;
+    step_up6     <= step_up5;
+    step_down6   <= step_down5;
+    toward_hi6   <= toward_hi5;
+    toward_lo6   <= toward_lo5;
+    vcentre6     <= vcentre5;
+    mean6        <= mean5;
+    zone_lo6     <= zone_lo5;
+    zone_mean6   <= zone_mean5;
+    dither_up6   <= dither_up5;
+    dither_down6 <= dither_down5;
+    wide6        <= wide5;
+    skew6        <= skew5;
+    track_ok6    <= track_ok5;
+    track_skew6  <= track_skew5;
+    ck_skew6     <= ck_skew5;
+    toward_down6 <= (kval5 - ck_step5 < -8'sd63) ? -8'sd63 : kval5 - ck_step5;
+    toward_up6   <= (kval5 + ck_step5 > 8'sd63) ? 8'sd63 : kval5 + ck_step5;
+    centre_code6 <= (centre_sum5 < 0) ? 6'd0 : ((centre_sum5 > 10'sd255) ? 6'd63 : 6'(centre_sum5 >>> 2));
+    ui_codes6    <= 6'((8'(s5.ui_half) + 8'd1) >> 1);
+    ck_move6     <= {ck_size5, 1'b0} >= 9'(ck_step5) + {ck_step5, 1'b0};
+  end
 
   // STAGE 7: PH CENTRE WITH A WRAP BY ONE UI NEAR EITHER END
   visit_t            s7;
@@ -469,68 +366,38 @@ module cal_engine
 
   assign wrapped_up6 = 7'(centre_code6) + 7'(ui_codes6);
 
-  always_ff @(posedge clk)
-    if (!rst_n) begin
-      s7            <= '0;
-      kval7         <= '0;
-      kmin7         <= '0;
-      kmax7         <= '0;
-      mid7          <= '0;
-      step_up7      <= '0;
-      step_down7    <= '0;
-      toward_hi7    <= '0;
-      toward_lo7    <= '0;
-      vcentre7      <= '0;
-      mean7         <= '0;
-      zone_lo7      <= '0;
-      zone_mean7    <= '0;
-      dither_up7    <= '0;
-      dither_down7  <= '0;
-      wide7         <= 1'b0;
-      skew7         <= '0;
-      track_ok7     <= 1'b0;
-      track_skew7   <= '0;
-      ck_skew7      <= '0;
-      toward_down7  <= '0;
-      toward_up7    <= '0;
-      ck_move7      <= 1'b0;
-      centre_code7  <= '0;
-      ui_codes7     <= '0;
-      wrapped_up7   <= '0;
-      wrapped_down7 <= '0;
-      wrap_up7      <= 1'b0;
-      wrap_down7    <= 1'b0;
-    end else begin
-      s7            <= s6;
-      kval7         <= kval6;
-      kmin7         <= kmin6;
-      kmax7         <= kmax6;
-      mid7          <= mid6;
-      step_up7      <= step_up6;
-      step_down7    <= step_down6;
-      toward_hi7    <= toward_hi6;
-      toward_lo7    <= toward_lo6;
-      vcentre7      <= vcentre6;
-      mean7         <= mean6;
-      zone_lo7      <= zone_lo6;
-      zone_mean7    <= zone_mean6;
-      dither_up7    <= dither_up6;
-      dither_down7  <= dither_down6;
-      wide7         <= wide6;
-      skew7         <= skew6;
-      track_ok7     <= track_ok6;
-      track_skew7   <= track_skew6;
-      ck_skew7      <= ck_skew6;
-      toward_down7  <= toward_down6;
-      toward_up7    <= toward_up6;
-      ck_move7      <= ck_move6;
-      centre_code7  <= centre_code6;
-      ui_codes7     <= ui_codes6;
-      wrapped_up7   <= wrapped_up6;
-      wrapped_down7 <= centre_code6 - ui_codes6;
-      wrap_up7      <= s6.ui_valid && centre_code6 < 6'd4 && wrapped_up6 <= 7'd63 && s6.slip != 2'b11;
-      wrap_down7    <= s6.ui_valid && centre_code6 > 6'd59 && centre_code6 >= ui_codes6 && s6.slip != 2'b01;
-    end
+  always_ff @(posedge clk) begin
+    s7            <= s6;
+    s7.on         <= rst_n && s6.on;
+    kval7         <= kval6;
+    kmin7         <= kmin6;
+    kmax7         <= kmax6;
+    mid7          <= mid6;
+    step_up7      <= step_up6;
+    step_down7    <= step_down6;
+    toward_hi7    <= toward_hi6;
+    toward_lo7    <= toward_lo6;
+    vcentre7      <= vcentre6;
+    mean7         <= mean6;
+    zone_lo7      <= zone_lo6;
+    zone_mean7    <= zone_mean6;
+    dither_up7    <= dither_up6;
+    dither_down7  <= dither_down6;
+    wide7         <= wide6;
+    skew7         <= skew6;
+    track_ok7     <= track_ok6;
+    track_skew7   <= track_skew6;
+    ck_skew7      <= ck_skew6;
+    toward_down7  <= toward_down6;
+    toward_up7    <= toward_up6;
+    ck_move7      <= ck_move6;
+    centre_code7  <= centre_code6;
+    ui_codes7     <= ui_codes6;
+    wrapped_up7   <= wrapped_up6;
+    wrapped_down7 <= centre_code6 - ui_codes6;
+    wrap_up7      <= s6.ui_valid && centre_code6 < 6'd4 && wrapped_up6 <= 7'd63 && s6.slip != 2'b11;
+    wrap_down7    <= s6.ui_valid && centre_code6 > 6'd59 && centre_code6 >= ui_codes6 && s6.slip != 2'b01;
+  end
 
   // STAGE 8: THE STEP
   logic              observation;
@@ -689,11 +556,10 @@ module cal_engine
       endcase
     end
 
+  // Every field is written by the operation that starts a search before any operation reads it, so the
+  // state needs no reset.
   always_ff @(posedge clk)
-    if (!rst_n) begin
-      for (int l = 0; l < LANES; l++) search[l] <= '0;
-    end else if (s7.on)
-      search[s7.lane] <= next;
+    if (s7.on) search[s7.lane] <= next;
 
   always_comb
     for (int l = 0; l < LANES; l++) begin

@@ -229,22 +229,14 @@ module lane
   logic               bad_even_q, bad_odd_q, bad_word_q, acc_clr_q, acc_en_q;
   logic [11:0]        acc_abs;
 
-  always_ff @(posedge clk)
-    if (!rst_n) begin
-      term_q     <= '0;
-      bad_even_q <= 1'b0;
-      bad_odd_q  <= 1'b0;
-      bad_word_q <= 1'b0;
-      acc_clr_q  <= 1'b0;
-      acc_en_q   <= 1'b0;
-    end else begin
-      term_q     <= term;
-      bad_even_q <= bad_even;
-      bad_odd_q  <= bad_odd;
-      bad_word_q <= bad_word;
-      acc_clr_q  <= acc_clr;
-      acc_en_q   <= acc_en;
-    end
+  always_ff @(posedge clk) begin
+    term_q     <= term;
+    bad_even_q <= bad_even;
+    bad_odd_q  <= bad_odd;
+    bad_word_q <= bad_word;
+    acc_clr_q  <= rst_n && acc_clr;
+    acc_en_q   <= rst_n && acc_en;
+  end
 
   always_ff @(posedge clk)
     if (!rst_n || acc_clr_q) begin

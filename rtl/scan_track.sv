@@ -46,30 +46,19 @@ module scan_track #(
     return (centre > to) ? centre - to : to - centre;
   endfunction
 
-  always_ff @(posedge clk)
-    if (!rst_n) begin
-      short_run      <= 1'b1;
-      eye_centre     <= '0;
-      eye_nearer     <= 1'b0;
-      pending_centre <= '0;
-      pending_nearer <= 1'b0;
-      pending_ui     <= '0;
-      cut_centre     <= '0;
-      cut_nearer     <= 1'b0;
-      pending_gap    <= '0;
-      cut_gap        <= '0;
-    end else begin
-      short_run      <= (7'(last) - 7'(start)) < 7'(MIN_EYE - 1);
-      eye_centre     <= 7'(start) + 7'(last);
-      pending_centre <= 7'(pending_start) + 7'(pending_last);
-      cut_centre     <= 7'(in_open ? pending_start : start) + 7'(last);
-      eye_nearer     <= gap(eye_centre, target) < eye_distance;
-      pending_nearer <= gap(pending_centre, target) < crossing_distance;
-      cut_nearer     <= gap(cut_centre, target) < crossing_distance;
-      pending_ui     <= pending_centre - prev_crossing;
-      pending_gap    <= gap(pending_centre, target);
-      cut_gap        <= gap(cut_centre, target);
-    end
+  // No reset: each is a function of the run state, which a clear or a reset sets.
+  always_ff @(posedge clk) begin
+    short_run      <= (7'(last) - 7'(start)) < 7'(MIN_EYE - 1);
+    eye_centre     <= 7'(start) + 7'(last);
+    pending_centre <= 7'(pending_start) + 7'(pending_last);
+    cut_centre     <= 7'(in_open ? pending_start : start) + 7'(last);
+    eye_nearer     <= gap(eye_centre, target) < eye_distance;
+    pending_nearer <= gap(pending_centre, target) < crossing_distance;
+    cut_nearer     <= gap(cut_centre, target) < crossing_distance;
+    pending_ui     <= pending_centre - prev_crossing;
+    pending_gap    <= gap(pending_centre, target);
+    cut_gap        <= gap(cut_centre, target);
+  end
 
   assign turn   = !first && take && (open != in_open);
   assign absorb = turn && in_open && short_run && pending;
