@@ -159,15 +159,21 @@ def check_user(case, raw, who=("leader", "follower"), least=100):
         case.check(f"{name}: user data {errors} bit errors in {words} words", errors == 0 and words >= least)
 
 
-def check_windows(cases, raw):
-    """E2: no lane's code moves inside the lane's own settle or count, on either end."""
-    for name in ("leader", "follower"):
-        if name not in raw:
-            continue
-        moved, windows = raw[name].get("window_change_count"), raw[name].get("windows_checked")
-        for case in cases:
+def check_windows(cases, raw, windows_expected=True):
+    """E2: no lane's code moves inside the lane's own settle or count, on either end. An end that never
+    opened a window (a partner that never started) has nothing to show, but a run that trains must show
+    some, and one that waits for an acknowledge must show none."""
+    counts = {name: (raw[name].get("window_change_count"), raw[name].get("windows_checked"),
+                     raw[name].get("window_changes", [])[:3]) for name in ("leader", "follower") if name in raw}
+    seen = sum(windows or 0 for _, windows, _ in counts.values())
+    for case in cases:
+        if windows_expected:
+            case.check(f"the run shows lane windows ({seen})", seen > 0)
+        else:
+            case.check(f"no lane opened a window ({seen})", seen == 0)
+        for name, (moved, windows, first) in counts.items():
             case.check(f"{name}: no code moved inside its own lane's settle or count ({moved} in {windows} windows, "
-                       f"first {raw[name].get('window_changes', [])[:3]})", moved == 0 and (windows or 0) > 0)
+                       f"first {first})", moved == 0)
 
 
 def step_cycles(states, end=None):
@@ -317,7 +323,7 @@ def run_no_ack(params, workdir, rng):
     case.check("request dropped after the time-out", not leader["flags"]["REQ"])
     case.check("leader holds mid on every lane", all(c["mid"] for c in leader["codes"]))
     case.check("follower never left IDLE", raw["follower"]["state"] == "IDLE")
-    check_windows([case], raw)
+    check_windows([case], raw, windows_expected=False)
     return [case], raw
 
 

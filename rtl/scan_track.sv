@@ -1,6 +1,6 @@
 // Eye and crossing book-keeping of one slicer over a scan of ph.
 module scan_track #(
-  parameter int MIN_EYE = 4            // shorter open runs are noise inside a crossing
+  parameter int MIN_EYE = 6            // shorter open runs are noise inside a crossing
 ) (
   input  logic       clk,
   input  logic       rst_n,
