@@ -22,7 +22,7 @@ STEPS = {"zcal": 0x01, "coarse": 0x02, "echo": 0x04, "fine": 0x08, "phase": 0x10
 ENDS = {"rc": (0, 7), "eg": (0, 31)}
 # time-outs at their register reset values (64 cycles a unit): the handshakes wait up to ACK_LIMIT,
 # every other step up to STEP_LIMIT
-ACK_LIMIT_CYCLES = 240 * 64
+ACK_LIMIT_CYCLES = 255 * 64
 STEP_LIMIT_CYCLES = 128 * 64
 HANDSHAKES = ("SYNC", "REQ", "SERVE", "PASS", "WINDOW")
 
@@ -400,6 +400,7 @@ def run_reset(params, workdir, rng):
                all(after["mid"]) and all(p == 32 for p in after["ph"]))
     check_ready(case, raw)
     check_user(case, raw)
+    check_steps(case, raw)
     check_windows([case], raw)
     return [case], raw
 

@@ -211,3 +211,90 @@ Review of the first lane
      - serious
      - Coarse offset first, then lag, eg and rc, then the fine offsets.
      - logic bench case starting with 60 mV of offset at the hyb output
+
+Third review: the brief nearly built
+------------------------------------
+
+The project as landed (every leaf cell in transistors, the lane trained by the RTL on the model and run
+at tt, ss and ff, the calibrated-block benches, the crossed corners, the doubled wire loads, three faults
+and the flow outside sign-off) was read with the pending list, the offset, flow and echo documents, and
+the sign-off log of a clean-clone CI run. The revised plan (shared calibration engine, offset bench on
+transistor decisions, CI budget with fault reruns) was read again by one reviewer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - Sixteen per-lane engines made about 99 500 cells; the top missed 1 GHz by 1.07 ns slow and the
+       flow took 82 to 107 minutes, so its bench could not sit in sign-off.
+     - serious
+     - One calibration engine shared by the sixteen lanes (rtl/cal_engine.sv), visiting each lane in
+       its own time; the register bus registered in and out; the lanes' status registered before seq;
+       synchronous resets behind the reset synchroniser.
+     - In part. The logic bench on the new RTL (doc/logic.md, Results). d2d is 75 930 cells after the
+       flow's synthesis (doc/notes/flow-logic-size.md), against about 12 000 planned: the lanes keep
+       their scan trackers and echo trackers, and the flow does not fit its budget, so the flow rows
+       and budget_flow_time stay in signoff/pending
+   * - E2
+     - A pass of the shared engine is longer than the shortest windows, so lane 15's code would land
+       inside its next window, or its counters be cleared before the engine read them.
+     - serious
+     - The windows rotate with the engine: lane l takes every broadcast l + 1 cycles late, the engine
+       visits it then, its counters hold until the next window, and seq waits ENGINE_LAG after an
+       engine operation in every lane's own time; ACK_LIMIT resets to 255, the most its bits hold
+       (the longest handshake, the follower serving a partner reset in its eg step, 14 727 cycles of
+       16 383).
+     - logic bench: in every case, no lane's code moves inside its own settle or count (each lane's
+       acc_clr and acc_en as the lane takes them), and each step's longest stay printed against its
+       time-out (bringup_same_cycle, reset_during_training)
+   * - E3
+     - A search stopped by a mode write or the partner's reset left the codes at a probe (+63), so
+       every slicer stuck at full scale after the new mode's phase step.
+     - serious
+     - A stopped search first puts back its starting code: OP_SCANBACK for ph, OP_RESTORE for the
+       knob from the engine's v0. SYNC takes a partner that keeps DONE up in SERVE after 64 cycles,
+       so a partner reset while this end is READY trains again.
+     - logic bench cases stopped_search_mode_E3 and stopped_search_reset_E3: a mode write, and a
+       reset of the partner, each at the +63 window of the upward ofsdac search and at the -63 window
+       that starts the downward one; both ends READY, ofs within one code of its value before the
+       window, user data without error
+   * - E4
+     - Offset after trim missed at ss (127.4 mV); the correction round's trim lines took wrong slopes.
+     - serious
+     - Sweep the failing seeds' trims on the transistors, then close lane_cal's search on the
+       transistors' own decisions.
+     - not built yet: dael:spec:offset and review_findings_open in signoff/pending
+   * - E5
+     - CI does not fit 200 CPU-minutes once the fault reruns and the flow are in.
+     - serious
+     - Characterisation at most 2 CPU-minutes a corner; faults at short benches (the layout fault at
+       the constraints bench); CI within 200 CPU-minutes.
+     - in part: the layout fault reruns the constraints bench; budget_ci_cpu in signoff/pending
+   * - E6
+     - The model's sampling instant lies 15 ps early at ss.
+     - serious
+     - Find the cause and mend the characterisation or the model.
+     - not built yet: model_timing_ss in signoff/pending
+   * - E7
+     - Blocks fail at the crossed corners, and echo and offset were not run there.
+     - serious
+     - A bias that holds over temperature; the ckofs deck converging at every crossing; echo and
+       offset once at each crossing.
+     - not built yet: the crossed_ keys in signoff/pending
+   * - E8
+     - Runs were named by a machine's folder, and make lane printed nothing for 20 minutes.
+     - moderate
+     - Name a run by its commit and command; the lane prints its progress.
+     - not built yet: review_findings_open in signoff/pending
+   * - E9
+     - The phase training did not hold on a package 1 to 2 mm shorter at ss.
+     - serious
+     - Find why the centre lands on the eye's edge and mend it; make lengths.
+     - not built yet: review_findings_open in signoff/pending. A lone error inside the eye that split
+       it at tt is mended (doc/notes/logic-isolated-error.md)

@@ -83,7 +83,7 @@ module regs
       window      <= 5'd4;
       half_width  <= 6'd24;
       step_limit  <= 8'd128;
-      ack_limit   <= 8'd240;
+      ack_limit   <= 8'd255;
       check_words <= 8'd8;
       interval    <= 8'd32;
       start       <= 1'b0;

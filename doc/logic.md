@@ -10,38 +10,67 @@ the lane model (dael/train.py, tb/pair_bench.py, dael/logic_bench.py) and an Ica
 
 | block | file | does |
 |---|---|---|
-| d2d | rtl/d2d.sv | top: sixteen lane_cal, one seq, one zcal_ctl, one regs; registers the transmit words, and each lane_cal its received word |
-| seq | rtl/seq.sv | the one sequencer: step order, partner handshakes, time-outs and causes, and the operations it broadcasts to every lane each cycle |
-| lane_cal | rtl/lane_cal.sv | one lane's codes, a bisection engine, the window measures, the echo lag reference and the user word alignment |
+| d2d | rtl/d2d.sv | top: sixteen lanes in a broadcast chain, one cal_engine, one seq, one zcal_ctl, one regs; the reset synchroniser, the transmit words and the lanes' status registers |
+| seq | rtl/seq.sv | the one sequencer: step order, partner handshakes, time-outs and causes, the operations it broadcasts, and the restores after a stopped search |
+| cal_engine | rtl/cal_engine.sv | the one calibration engine: bisection, dither, dead-zone centre, ph centre and ckofs steps, one lane a cycle, with each lane's search state |
+| lane | rtl/lane.sv | one lane's word logic: generators, checkers, received word, window counters, scan trackers, echo lag and phase trackers, user word alignment and codes |
 | scan_track | rtl/scan_track.sv | one slicer's eye and crossing over a scan of ph |
 | prbs7_gen | rtl/prbs7_gen.sv | PRBS7 (x^7 + x^6 + 1): the next 17 bits of a state, and the states 15 and 16 bits on |
 | prbs7_chk | rtl/prbs7_chk.sv | self-synchronising checker of one slicer's 8 decisions a word, saturating count, lock |
 | zcal_ctl | rtl/zcal_ctl.sv | impedance search of zu, then zd, in both chop polarities |
-| regs | rtl/regs.sv | 16-bit register bus |
-| dael_pkg | rtl/dael_pkg.sv | codes of knobs, measures, operations, states, causes and sideband flags |
+| regs | rtl/regs.sv | 16-bit register bus, registered in and out |
+| dael_pkg | rtl/dael_pkg.sv | codes of knobs, measures, operations, states, causes and sideband flags; the lags |
 
-The sequencer is shared, so a lane holds only its codes and the state of one search (about 400 flip-flops
-a lane). Every lane runs the same operation in the same cycle and keeps its own result; a lane that fails
-a step raises its fail flag, and seq ends the step with the lane mask and the step's cause.
+### Lanes and the shared engine
 
-### Lane pipelines
+A lane keeps only what must run on every word: its two PRBS7 generators (own data and the echo
+reference), the three checkers, the received-word register, the window counters (the accumulator of
+each slicer's balance, the echo correlation and the errors), the two scan trackers, the echo lag, top
+and edge trackers, and its code registers. Everything that moves a code between windows (the
+bisection, the dither and its mean, the dead-zone centre, the ph centre with its wrap, and the ckofs
+search and tracking) runs in cal_engine, which is shared by the sixteen lanes.
 
-No path from one lane register to another may take more than a cycle at 1 GHz, so a lane computes
-ahead in registers and the sequencer waits until they have settled. Each lane registers the operation
-that seq broadcasts, with its knob, measure, argument and window strobes, one cycle before it acts on
-it. The registers that follow are each a cycle deep:
+seq broadcasts one operation a cycle with its knob, measure, argument and window strobes. Lane 0
+registers the broadcast, and each lane hands its registered copy to the next, so lane l runs the
+sequencer's program l + 1 cycles after it leaves seq. The engine takes an operation of its own (OP_LOAD
+and up) in the same cycle as lane 0, and then visits lane l in the cycle in which lane l acts on it. The
+windows therefore rotate with the engine: each lane's window closes, its counters hold, the engine reads
+them in that lane's own time, and the lane's next window starts only after its own new code has been
+written. The engine is a pipeline of eight stages (the lane's counters, trackers and code with the
+lane's search state; the knob's value and range and the eye centres; the candidate codes and the skew;
+the dead-zone middle, the dither sums and the skew to track; the centre sum and the ckofs step; the centre
+code and one UI; the wrap; the step and its write), so the new code reaches the lane ENGINE_DEPTH = 9
+cycles after the lane took the operation.
 
-| pipeline | stages | seq waits |
+seq keeps the lags of dael_pkg in every lane's own time:
+
+| lag | cycles | what waits for it |
 |---|---|---|
-| window | a word's decisions and its comparisons with the echo reference, then the term and error flags, then acc, then abs(acc) | WINDOW_LAG = 3 cycles after a window's last word |
-| tracker | the run's centre sums, then their distances to the target and the UI | TRACK_LAG = 2 cycles after the last take of a scan, before its end |
-| centre | eye centres and crossing skew, then the skew, its range tests and the ckofs skew, then centre_sum and ck_size, then centre_code, then the codes one UI up and down, then the wrap flags | CENTRE_LAG = 7 cycles after a scan's end |
-| engine | the knob's code and range, then the candidate codes of every operation (step, middle, dead-zone centre, dither sums), then the chosen code, written a cycle after the operation with its end checks | ENGINE_LAG = 4 cycles after a procedure starts and after each operation that reads or sets a code, and before seq reads a fail flag |
-| checker | a word's error count, then the saturating sum | the PRBS check leaves three cycles uncounted before its verdict |
+| ENGINE_LAG | 10 | every operation and every window after an engine operation, so that each lane's code is written before its next window or operation |
+| ENGINE_PASS | 16 | the next engine operation after one, so that the engine visits one lane a cycle |
+| LOCAL_LAG | 4 | everything after a lane's own write of a code (a preset, the echo phases, a put-back ph) |
+| WINDOW_LAG | 3 | the operation after a window's last word; acc and its flags settle two cycles after it |
+| TRACK_LAG | 2 | the end of a scan after its last take |
+| CENTRE_LAG | 2 | the operation after a scan's end, which reads its trackers |
+| STATUS_LAG | 28 | the end of a step, and the verdict of the PRBS check, until the last lane's fail, lock and error status has reached seq through its register |
 
-The lags are constants in dael_pkg. The lane tests (tests/cases/window_centre_tb.sv and
-ckofs_search_tb.sv) keep them the same way. d2d releases rst_n through a two-flop synchroniser on clk,
-so only those two flip-flops see the pin, and every other register is released in step with the clock.
+The lane's own operations (the lag search, the echo top and edge scans, the phase scan's set, take and
+end, the counters' clear, a preset, the checker's clear) need no engine, so the 127 lags and the scans
+run at the same pace as before. With these waits a bring-up takes 28 660 cycles where the
+per-lane engines of the commit before took 25 548 (bringup_same_cycle).
+
+A search that is stopped by a mode change, the partner's reset, a restart or a failure first puts back
+the code that it started from, before any other operation (design review E3). seq remembers a search in
+flight that moved a knob from its v0 (a bisection after its OP_LOAD, the ckofs search after its first
+step or its UI jump) and a scan that moved ph from where it was; on the stop it issues OP_SCANBACK (ph
+to the code kept at the first scan of the search) and OP_RESTORE (the knob to the engine's v0 for each
+lane) before the next step.
+
+d2d releases rst_n through a two-flop synchroniser on clk. rst_n also gates the synchroniser's output,
+so every register is reset at the first edge in reset, and every register but the two of the
+synchroniser takes rst_core_n as a synchronous reset. The engine's pipeline and search state, the
+trackers' candidate registers and the lane's window terms have no reset: each is written before anything
+reads it, and the valid bits of the engine's pipeline are reset.
 
 ## Sequence
 
@@ -51,7 +80,7 @@ second barrier are where the two ends wait for each other.
 | step | state | own transmitter | what is done | time-out |
 |---|---|---|---|---|
 | impedance | ZCAL | mid | zu by a 5-bit search, chop 0 and 1, averaged; then zd the same way | step |
-| sync | SYNC | mid | all flags down; waits until the partner's DONE, PASS, WIN and ACK are down | ack |
+| sync | SYNC | mid | all flags down; waits until the partner's PASS and WIN are down, and its DONE too for 64 cycles (a partner still in SERVE keeps DONE) | ack |
 | request | REQ | mid | raises REQ; waits for the partner's ACK | ack |
 | coarse offset | COARSE | mid | eg 16, trims at mid; ofsdac to the middle of the zero of the summed balance; then each trim on its own balance | step |
 | echo lag | LAG | PRBS7 | eg 0; every one of the 127 lags at ph 16 and at ph 48; the lag of largest correlation magnitude (even slicer) | step |
@@ -79,11 +108,11 @@ EG, RC, FINE, TRIME, TRIMO, PHSCAN, CKOFS, CENTRE, CKFIX, CHECK, PASS, READY, WI
 
 Time-outs count cycles from the step's entry; "step" is STEP_LIMIT x 64 + 63 cycles and "ack" is
 ACK_LIMIT x 64 + 63. The acknowledge time-out must cover the partner's impedance and quiet-end steps
-(7000 cycles at the default windows, REQ to the end of TRIMO in the logic bench of the run of
-2026-12-21 below) twice over, since a partner that is reset in its eg step starts them again while this
-end serves: in reset_during_training the follower served 12 670 cycles. ACK_LIMIT therefore resets to
-240 (15 423 cycles). The longest single step, CKOFS or CKFIX, took 4314 cycles against 8255. A longer
-settle or window in TIMING needs longer limits.
+(8 450 cycles from REQ to the end of TRIMO at the default windows with the shared engine, bringup_same_cycle)
+and more, since a partner that is reset in its eg step starts them again while this end serves: in
+reset_during_training the follower served 14 727 cycles. ACK_LIMIT therefore resets to 255 (16 383
+cycles), the largest that its eight bits hold. The longest single step, CKFIX, took 4 362 cycles against
+8 255. A longer settle or window in TIMING needs longer limits.
 
 ### Modes and mode changes
 
@@ -129,10 +158,10 @@ note "Logic bench drift case").
 | port | dir | width | meaning |
 |---|---|---|---|
 | clk | in | 1 | 1 GHz word clock |
-| rst_n | in | 1 | asynchronous reset, active low; released inside through two flip-flops on clk |
+| rst_n | in | 1 | asynchronous reset, active low; released inside through two flip-flops on clk, every register reset synchronously behind them |
 | leader | in | 1 | strap: 1 leader, 0 follower |
-| reg_addr, reg_wdata, reg_we | in | 8, 16, 1 | register write in the cycle of reg_we |
-| reg_rdata | out | 16 | register at reg_addr, combinational |
+| reg_addr, reg_wdata, reg_we | in | 8, 16, 1 | registered; a write takes effect a cycle after the cycle of reg_we |
+| reg_rdata | out | 16 | registered: the register at reg_addr two cycles after reg_addr |
 | zcal_cmp | in | 1 | impedance comparator: 1 when the leg is weaker than its target at chop 0 |
 | zcal_leg, zcal_chop, zcal_code | out | 1, 1, 5 | leg under test (0 pull-up against the reference, 1 pull-down against the pull-up), chop, code of the leg |
 | zu, zd | out | 5, 5 | driver codes, shared by every lane |
@@ -172,7 +201,7 @@ The sideband carries one level a flag, each wire independent of the others.
 | 0x06 | LANE_EN | rw | lanes in use; a lane not in use holds mid and never fails | 0xFFFF |
 | 0x07 | TIMING | rw | [3:0] settle cycles after a code change, [8:4] window words, [15:10] HALF_WIDTH of the window scans | 6, 4, 24 |
 | 0x08 | STEP_LIMIT | rw | [7:0] x 64 cycles | 128 |
-| 0x09 | ACK_LIMIT | rw | [7:0] x 64 cycles | 240 |
+| 0x09 | ACK_LIMIT | rw | [7:0] x 64 cycles | 255 |
 | 0x0A | CHECK_WORDS | rw | [7:0] x 16 words of the PRBS check | 8 |
 | 0x0B | INTERVAL | rw | [7:0] x 64 cycles between re-centring windows | 32 |
 | 0x0C | CYCLES | ro | cycles spent training since the last start, saturating | 0 |
@@ -274,6 +303,15 @@ edges reach the receiver with the data's latency, not the sideband's.
 | rc_optimum_near_ends_D8 | the echo table's rc axis moved so that the optimum (least residual echo energy over eg and rc in the characterised table) sits at 1.5 (leader) and 5.5 (follower) | rc trained to 1 or 2 and to 5 or 6; both READY |
 | stuck_lanes_R9 | leader lanes 3 and 9 stuck at 0 and 1 from the start; then lanes 5 and 10 stuck at 0 and 1 from the leader's PRBS check | COARSE_END with lanes 3 and 9, and PRBS with lanes 5 and 10, exactly |
 | reset_during_training | leader reset for 8 cycles in its eg step, new lane phases, started again | IDLE, flags down, mid, ph 32 right after reset; both READY; user data error-free |
+| stopped_search_mode_E3 | bring-up, windows every 512 cycles; when a leader lane's ofs reads +63 in a window (the upward search), leader one-way receive and follower one-way transmit; READY, back to full duplex; then the same when a lane reads -63 (the start of the downward search) | each event met; both READY; the leader's ofs within one code of its value when the window opened; user data error-free to the leader; both READY in full duplex again |
+| stopped_search_reset_E3 | the same with the follower reset for 8 cycles and started again at each of the two windows | each event met; both READY; the leader's ofs within one code; user data error-free both ways |
+
+Every case also checks, on both ends, that no lane's code (rc, eg, ofs, trims, ph, ckofs) changed from one
+cycle to the next while the lane was in its own settle or count in both cycles (each lane's acc_clr and
+acc_en as the lane takes them from the chain, design review E2); a run that trains must show windows,
+and partner_never_acks_R8 must show none. bringup_same_cycle also prints each step's longest stay against
+its time-out (ACK_LIMIT for SYNC, REQ, SERVE, PASS and WINDOW, STEP_LIMIT for the others at their reset
+values) and checks that every step stays within it.
 
 A check that fails is counted in `failures`; a run that stops counts one failure for each of its cases.
 The bench prints `failures`, `cases`, `lanes` and its CPU seconds (getrusage of itself and its children).
@@ -283,12 +321,13 @@ The bench prints `failures`, `cases`, `lanes` and its CPU seconds (getrusage of 
 out of reset, through a start with a silent partner and through a second reset in a run. It prints
 `unknown_outputs`, the number of outputs that were ever x or z. A compile failure fails the bench.
 
-tests/test_logic_ckofs.py runs the ckofs search of one lane_cal in Icarus (tests/cases/ckofs_search_tb.sv)
+tests/test_logic_ckofs.py runs the ckofs search of one lane with the calibration engine in Icarus
+(tests/cases/lane_engine.sv, tests/cases/ckofs_search_tb.sv)
 against slicer crossings placed in ph, with the sequencer's scan and step operations: an even crossing
 near either end of the range at the ff and tt ratios, skews of 0 to 20 codes, the odd crossing past the
 end at ckofs 0, its image inside the scan, and a skew beyond the reach, which must fail at 31.
 
-tests/test_logic_window.py plays one re-centring window of a lane_cal in Icarus
+tests/test_logic_window.py plays one re-centring window of a lane with the calibration engine in Icarus
 (tests/cases/window_centre_tb.sv): the local scan as S_WINDOW issues it, then the centre and the ckofs
 step. Its cases are the drift case's split crossings (a scan clipped at code 0, the even slicer erring
 now and then at 0), a skew of 4 codes in mid range and no skew.
@@ -307,8 +346,46 @@ the codes of one unseeded lane (lanes=1, seeds=[None]).
 ## Results
 
 All figures below come from RTL simulation against the lane model (dael.lane_model) fed by the tt
-characterisation (`python3 -m dael.characterise --corner tt`), none from transistors. Runs on this
-machine, work tree of commit 3e72723 with the changes of this page not yet committed.
+characterisation, none from transistors. P5 is the tt characterisation made on the work tree of commit
+855c4c9 (`python3 -m dael.characterise --corner tt`, 419 CPU-s).
+
+With the shared engine (commits c18cd74 to ea62355):
+
+| run | command | figures |
+|---|---|---|
+| training | `python3 -m dael.train --corner tt --lanes 16 --params P5` on commit c18cd74 | leader and follower READY at cycle 28 660; 91 CPU-s |
+| training | the same after the lane's window terms lost their extra register and the pipeline registers their reset (commits 5f2f9ef and 897dcf5) | the same codes on every lane of both ends and the same states in the same cycles |
+| logic | `python3 -m dael.logic_bench --params P5` on commit c18cd74 (the 14 cases as they were) | failures 0, cases 14, lanes 16, 565 CPU-s |
+| logic | the same on commit 5f2f9ef with the E2 check and the E3 cases | failures 6: the window check failed four cases whose follower never opened a window, and stopped_search_mode_E3 failed in its bring-up (leader lane 2, PRBS; doc/notes/logic-isolated-error.md) |
+| logic | the same on the work tree of commit 897dcf5 with MIN_EYE 6 (commit ea62355) | failures 1, cases 16, lanes 16, 1059 CPU-s: partner_never_acks_R8's window check, which then asked for windows where the leader opens none (now it asks for none); every other case passed, E3 both ways |
+| lane tests | `python3 -m pytest tests/test_logic_ckofs.py tests/test_logic_window.py` | 10 passed, with the one-lane harness tests/cases/lane_engine.sv |
+| reset | `python3 -m dael.reset_bench` on commit 5f2f9ef | unknown_outputs 0, 1952 cycles checked; before rst_n gated rst_core_n, 22 outputs were x at the first edge in reset |
+
+From the last of these runs:
+
+| figure | leader | follower |
+|---|---|---|
+| READY after the same-cycle start | cycle 28 673 | cycle 28 668 |
+| longest stays, cycles | SERVE 8 477 of 15 360; CKFIX 4 362 and CKOFS 4 356 of 8 192 | SERVE 8 471 |
+| lane windows checked, codes moved inside one | 27 344 in stopped_search_mode_E3, none | 25 168, none |
+| stopped search, mode write at +63 and at -63 | READY again, ofs moved by 0 codes | READY |
+| stopped search, follower reset at +63 and at -63 | READY again after the follower trained anew, ofs moved by 0 codes | READY, user data error-free |
+
+The bring-up takes 12 % longer than with the per-lane engines (28 673 cycles against 25 548): each
+engine operation waits ENGINE_LAG = 10 cycles before the window that follows it, where a lane's own
+engine needed 4.
+
+The synthesis sizes of the blocks, each alone in Yosys (read_slang, synth -flatten, then the platform's
+LVT Liberty at the slow corner, dfflibmap and abc) on commit 897dcf5: lane 3 197 cells, cal_engine 8 784,
+seq 1 969, scan_track 764 (of a lane's 3 197, two of them). The flow's own synthesis of d2d gives
+75 930 cells with 11 385 flip-flops (doc/notes/flow-logic-size.md), where about 12 000 were planned: the
+lanes keep their two scan trackers and the echo lag, top and edge trackers, and with them about 550
+flip-flops each.
+
+### Before the shared engine
+
+
+Runs on the work tree of commit 3e72723, with the tt characterisation P.
 
 | run | command | figures |
 |---|---|---|

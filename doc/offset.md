@@ -4,7 +4,7 @@ The kit has no statistical models, so the offset bench draws the mismatch itself
 seeds gives every transistor of the receive chain and the clock path its own threshold shift
 (BSIM-CMG DELVTRAND, sigma 12 mV). The offsets that the lane model carries are measured on those
 transistors, together with each seed's own chain offset against the ofs and eg codes. Model lanes
-carrying exactly them are trained by the logic (rtl/lane_cal.sv and the rest of the d2d pair in
+carrying exactly them are trained by the logic (the d2d pair of rtl/, with its shared calibration engine, in
 Verilator), and the residual offsets are measured on the transistors again at the codes the logic
 found. A correction round then makes each model lane agree with its transistors at those codes and
 trains again from reset, as the loop on silicon closes on the chain itself.
