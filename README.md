@@ -6,8 +6,9 @@ package wire carries 16 Gb/s NRZ in both directions at once, on ASAP7 low-thresh
 pseudo-differential hybrid, so that the receiver sees the far end's data alone. The far die forwards
 a half-rate clock on its own wire. This is a pre-layout design on predictive models: one end's data
 bit and its forwarded-clock receiver are transistor circuits. Sixteen lanes are bring-up logic in
-SystemVerilog and a statistical model in Python, fed by block simulations of the same corner. The
-logic trains the lane on the model, and the transistor lane runs on the codes that it finds.
+SystemVerilog, with one calibration engine shared by the lanes, and a statistical model in Python, fed
+by block simulations of the same corner. The logic trains the lane on the model, and the transistor
+lane runs on the codes that it finds.
 
 ```
  d0,d1 (8 Gb/s) --> txmux --> txseg x5 (SST, codes zu/zd) -----+-- pad (150 fF) == 20 mm package == far end
