@@ -30,9 +30,9 @@ def test_every_case_of_a_plan_that_raises_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(train, "run_scenario", refuse)
     cases = logic_bench.run_cases({"ofsdac_step_v": 4e-3, "trim_step_v": 4e-3, "mid_offset_v": 0.0,
                                    "echo_pulse": {"eg": [8, 24], "rc": [0, 7], "pulse": [[[0.0]]]}}, tmp_path)
-    assert len(cases) == 14
+    assert len(cases) == 16
     assert all(case.error for case in cases)
-    assert sum(case.failures for case in cases) == 14
+    assert sum(case.failures for case in cases) == 16
 
 
 @pytest.mark.parametrize("change, ends", [({}, []), ({"rc": 7}, ["rc"]), ({"rc": 0, "eg": 31}, ["rc", "eg"]),
@@ -103,3 +103,64 @@ def test_the_rc_optimum_is_where_the_echo_vanishes(optimum):
     params = {"echo_pulse": {"eg": [0, 31], "rc": [0, 7], "pulse": [row, row]}}
     assert logic_bench.rc_optimum(params) == pytest.approx(optimum, abs=0.051)
     assert logic_bench.rc_optimum(logic_bench.with_rc_shift(params, 1.0)) == pytest.approx(optimum + 1, abs=0.051)
+
+
+def window_run(leader=(0, 40), follower=(0, 35)):
+    return {name: {"window_change_count": moved, "windows_checked": windows, "window_changes": [[100, 3]] * moved}
+            for name, (moved, windows) in (("leader", leader), ("follower", follower))}
+
+
+def test_a_code_moved_inside_its_own_window_fails_on_either_end():
+    for raw in (window_run(leader=(1, 40)), window_run(follower=(2, 35))):
+        case = logic_bench.Case("windows")
+        logic_bench.check_windows([case], raw)
+        assert case.failures == 1
+    case = logic_bench.Case("windows")
+    logic_bench.check_windows([case], window_run())
+    assert case.failures == 0
+
+
+def test_a_run_without_windows_passes_only_where_none_are_expected():
+    quiet = window_run(leader=(0, 0), follower=(0, 0))
+    case = logic_bench.Case("windows")
+    logic_bench.check_windows([case], quiet)
+    assert case.failures == 1
+    case = logic_bench.Case("windows")
+    logic_bench.check_windows([case], quiet, windows_expected=False)
+    assert case.failures == 0
+    case = logic_bench.Case("windows")
+    logic_bench.check_windows([case], window_run(), windows_expected=False)
+    assert case.failures == 1
+
+
+def test_a_missing_window_count_fails():
+    raw = window_run()
+    del raw["leader"]["window_change_count"]
+    case = logic_bench.Case("windows")
+    logic_bench.check_windows([case], raw)
+    assert case.failures == 1
+
+
+def test_the_longest_stay_in_each_state_up_to_the_end():
+    states = [(0, "IDLE"), (10, "SERVE"), (110, "PHSCAN"), (130, "SERVE"), (400, "READY")]
+    assert logic_bench.step_cycles(states, 450) == {"IDLE": 10, "SERVE": 270, "PHSCAN": 20, "READY": 50}
+    assert logic_bench.step_cycles(states, None) == {"IDLE": 10, "SERVE": 270, "PHSCAN": 20}
+
+
+@pytest.mark.parametrize("serve, failures", [(logic_bench.ACK_LIMIT_CYCLES - 1, 0), (logic_bench.ACK_LIMIT_CYCLES, 1)])
+def test_a_handshake_at_its_time_out_fails(serve, failures):
+    states = [(0, "IDLE"), (10, "SERVE"), (10 + serve, "COARSE"), (11 + serve, "READY")]
+    raw = {name: {"states": states, "ready_cycle": 11 + serve} for name in ("leader", "follower")}
+    case = logic_bench.Case("steps")
+    logic_bench.check_steps(case, raw)
+    assert case.failures == 2 * failures
+    assert any("ACK_LIMIT" in note for note in case.notes)
+
+
+def test_a_step_over_the_step_limit_fails_where_a_handshake_would_not():
+    long = logic_bench.STEP_LIMIT_CYCLES + 5
+    states = [(0, "COARSE"), (long, "SERVE"), (long + 10, "READY")]
+    raw = {name: {"states": states, "ready_cycle": long + 10} for name in ("leader", "follower")}
+    case = logic_bench.Case("steps")
+    logic_bench.check_steps(case, raw)
+    assert case.failures == 2
