@@ -24,6 +24,7 @@ We ran each planted copy with `signoff sim` before adding it:
 | hyb_cross_pair_as_diodes | ss | est_height_mv 38.57 | 57.74 |
 | prbs_checker_misses_stuck_word | tt | failures 7 (drift_recentred_D1 and drift_without_recentring_D1) | 0 |
 | prbs_checker_misses_stuck_word, pipelined lanes | tt | failures 9 (the two drift cases and stuck_lanes_R9) | 0 |
+| prbs_checker_misses_stuck_word, shared engine | tt | failures 12 (the two drift cases, stuck_lanes_R9 and stopped_search_reset_E3) | 1 |
 
 The rxamp slip misses the row at tt and ss, so one corner suffices for a catch. The hyb slip
 lowers the hyb's differential gain, and the model, characterised from the slipped cells, estimates an
@@ -53,6 +54,13 @@ characterisation of the sign-off run of commit ee9f219 (465 CPU-s). Both ends fa
 re-centring window again (6 736 and 1 519 user errors), and stuck_lanes_R9 now fails as well: at the
 PRBS check the fail mask holds lane 10 (stuck at 1) and not lane 5 (stuck at 0), which the checker
 without its stuck-word test reads as clean.
+
+With the shared calibration engine the slip was run again the same way, on a copy of the work tree of
+commit 2db7083 with the patch applied and P5 the tt characterisation of the work tree of commit 855c4c9
+(1004 CPU-s). Both ends failed at the first re-centring window of the drift case (7 486 and 1 657 user
+errors), stuck_lanes_R9 failed as before (lane 10 alone in the mask), and in stopped_search_reset_E3 the
+follower's second training after its reset failed. Without the slip the same bench gave one failure,
+the partner_never_acks_R8 window check that was changed afterwards (doc/logic.md).
 
 A swapped ckofs tracking direction in the window (OP_CKTRACK stepping away from equal crossings) was
 tried first and passed every case: over the drift case's five windows the skew grew to 18.8 ps, but
