@@ -15,8 +15,6 @@ ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "flow" / "run.sh"
 CORNERS = ("slow", "fast")
 STAGE = "asap7/d2d/base"
-# Every lane_cal is a hardened tile with its own run (flow/lane_cal), under the top's nickname.
-TILE_STAGE = "asap7/d2d_lane_cal/base"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 # A worst slack this large means that no path was timed at all (OpenSTA reports INF).
 UNTIMED_NS = 1e3
@@ -104,72 +102,31 @@ def parse_size(text):
     return {"cells": cells, "cell_area_um2": area, "core_area_um2": core, "utilisation_pct": 100 * area / core}
 
 
-def parse_tiles(text):
-    """How many hardened tiles the top places, from dael_corners.rpt."""
-    found = re.findall(r"^tiles (\d+)$", text, re.MULTILINE)
-    if len(found) != 1:
-        raise FlowError("the corner report has no single count of tiles")
-    return int(found[0])
-
-
-def combine(top, tile, tiles):
-    """The figures of the whole layout: the top's, and those of the tile that it places tiles times.
-
-    The top times the paths into and out of each tile from the tile's Liberty model, but the paths
-    inside a tile only appear in the tile's own run, so each worst slack is the lower of the two. The
-    layout closes no faster than its slower level, so the period is the longer of the two.
-    """
-    result = {"period_ns": max(top["period_ns"], tile["period_ns"])}
-    for corner in CORNERS:
-        for check in ("setup", "hold"):
-            name = f"{check}_slack_{corner}_ns"
-            result[name] = min(top[name], tile[name])
-    result["derate_pct"] = min(top["derate_pct"], tile["derate_pct"])
-    result["route_violations"] = top["route_violations"] + tile["route_violations"]
-    result["tiles"] = tiles
-    result["cells"] = top["cells"] + tiles * tile["cells"]
-    result["cell_area_um2"] = top["cell_area_um2"] + tiles * tile["cell_area_um2"]
-    result["core_area_um2"] = top["core_area_um2"]
-    result["utilisation_pct"] = 100 * result["cell_area_um2"] / result["core_area_um2"]
-    return result
-
-
 def read(path):
     if not path.is_file():
         raise FlowError(f"missing report {path}")
     return path.read_text()
 
 
-def stage_figures(work, stage):
-    """The figures of one finished run of the flow: the top's or the tile's."""
-    reports, logs = work / "reports" / stage, work / "logs" / stage
+def figures(work):
+    """Every figure of a finished flow under WORK_HOME work."""
+    reports, logs = work / "reports" / STAGE, work / "logs" / STAGE
     corners = read(reports / "dael_corners.rpt")
     result = parse_corners(corners)
     result.update(parse_size(corners))
-    result["tiles"] = parse_tiles(corners)
     result["derate_pct"] = parse_derate(read(reports / "dael_final.sdc"))
     result["route_violations"] = parse_route_violations(read(logs / "5_2_route.json"))
     return result
 
 
-def figures(work):
-    """Every figure of a finished flow under WORK_HOME work."""
-    top = stage_figures(work, STAGE)
-    if top["tiles"] == 0:
-        raise FlowError("the top places no lane_cal tile")
-    return combine(top, stage_figures(work, TILE_STAGE), top["tiles"])
-
-
-def run_flow(work, cores, timeout_s, log, script=SCRIPT):
-    """Run the stock flow from scratch into work; raise on a failed step or a time-out."""
-    # The top's make takes the tile's abstract as it finds it, so both runs start from nothing.
+def run_flow(work, cores, timeout_s, log, script=SCRIPT, targets=("finish",)):
+    """Run the stock flow from scratch into work up to its make targets; raise on a failed step or a time-out."""
     for folder in ("logs", "objects", "reports", "results"):
-        for stage in (STAGE, TILE_STAGE):
-            shutil.rmtree(work / folder / stage, ignore_errors=True)
+        shutil.rmtree(work / folder / STAGE, ignore_errors=True)
     work.mkdir(parents=True, exist_ok=True)
     with open(log, "w") as output:
-        process = subprocess.Popen([str(script), str(work), str(cores)], stdout=output, stderr=subprocess.STDOUT,
-                                   cwd=ROOT, start_new_session=True)
+        process = subprocess.Popen([str(script), str(work), str(cores), *targets], stdout=output,
+                                   stderr=subprocess.STDOUT, cwd=ROOT, start_new_session=True)
         try:
             code = process.wait(timeout=timeout_s)
         except subprocess.TimeoutExpired:
@@ -186,20 +143,35 @@ def cpu_seconds():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m dael.flow_bench",
-                                     description="d2d through the stock ORFS asap7 flow, timed at slow and fast.")
+def arguments(prog, description, folder, timeout_s, argv):
+    parser = argparse.ArgumentParser(prog=prog, description=description)
     parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--cores", type=int, default=int(os.environ.get("FLOW_CORES", "6")))
-    parser.add_argument("--timeout-s", type=float, default=7200)
-    arguments = parser.parse_args(argv)
-    work = Path(arguments.out or ROOT / "build/flow").resolve()
+    parser.add_argument("--cores", type=int, default=int(os.environ.get("FLOW_CORES", "4")))
+    parser.add_argument("--timeout-s", type=float, default=timeout_s)
+    parsed = parser.parse_args(argv)
+    parsed.work = Path(parsed.out or ROOT / folder).resolve()
+    return parsed
+
+
+def measure(name, options, targets, collect):
+    """A fresh run of the flow up to its targets, the figures that collect reads from it, its wall and CPU time."""
     start = time.monotonic()
     try:
-        run_flow(work, arguments.cores, arguments.timeout_s, work / "flow.log")
-        result = figures(work)
+        run_flow(options.work, options.cores, options.timeout_s, options.work / f"{name}.log", targets=targets)
+        result = collect(options.work)
     except (FlowError, OSError) as error:
-        print(f"flow failed: {error}", file=sys.stderr)
+        print(f"{name} failed: {error}", file=sys.stderr)
+        return None
+    result["wall_s"] = time.monotonic() - start
+    result["cpu_s"] = cpu_seconds()
+    return result
+
+
+def main(argv=None):
+    options = arguments("python3 -m dael.flow_bench", "d2d through the stock ORFS asap7 flow, timed at slow and fast.",
+                        "build/flow", 1500, argv)
+    result = measure("flow", options, ["finish"], figures)
+    if result is None:
         return 1
     print(f"period_ns = {result['period_ns']:.4f}")
     print(f"derate_pct = {result['derate_pct']:.2f}")
@@ -207,13 +179,12 @@ def main(argv=None):
         print(f"setup_slack_{corner}_ns = {result[f'setup_slack_{corner}_ns']:.4f}")
         print(f"hold_slack_{corner}_ns = {result[f'hold_slack_{corner}_ns']:.4f}")
     print(f"route_violations = {result['route_violations']}")
-    print(f"tiles = {result['tiles']}")
     print(f"cells = {result['cells']}")
     print(f"cell_area_um2 = {result['cell_area_um2']:.1f}")
     print(f"core_area_um2 = {result['core_area_um2']:.1f}")
     print(f"utilisation_pct = {result['utilisation_pct']:.1f}")
-    print(f"wall_s = {time.monotonic() - start:.0f}")
-    print(f"cpu_s = {cpu_seconds():.0f}")
+    print(f"wall_s = {result['wall_s']:.0f}")
+    print(f"cpu_s = {result['cpu_s']:.0f}")
     return 0
 
 

@@ -111,82 +111,40 @@ def test_a_missing_size_fails():
         flow_bench.parse_size((CASES / "flow_corners_garbled.rpt").read_text())
 
 
-def test_the_count_of_tiles():
-    assert flow_bench.parse_tiles((CASES / "flow_corners.rpt").read_text()) == 16
-    assert flow_bench.parse_tiles((CASES / "flow_tile_corners.rpt").read_text()) == 0
-    with pytest.raises(flow_bench.FlowError, match="tiles"):
-        flow_bench.parse_tiles((CASES / "flow_corners_garbled.rpt").read_text())
-
-
-def stage(name):
-    text = (CASES / name).read_text()
-    result = flow_bench.parse_corners(text)
-    result.update(flow_bench.parse_size(text))
-    result.update(derate_pct=5.0, route_violations=3)
-    return result
-
-
-def test_the_lower_slack_of_top_and_tile_counts_in_either_order():
-    top, tile = stage("flow_corners.rpt"), stage("flow_tile_corners.rpt")
-    both = flow_bench.combine(top, tile, 16)
-    assert both["setup_slack_slow_ns"] == -1.1367
-    assert both["setup_slack_fast_ns"] == -0.2269
-    assert both["hold_slack_slow_ns"] == 0.0175
-    assert both["hold_slack_fast_ns"] == 0.0082
-    swapped = flow_bench.combine(tile, top, 16)
-    for name in ("setup_slack_slow_ns", "hold_slack_slow_ns", "setup_slack_fast_ns", "hold_slack_fast_ns"):
-        assert swapped[name] == both[name]
-
-
-def test_the_layout_adds_sixteen_tiles_to_the_top():
-    top, tile = stage("flow_corners.rpt"), stage("flow_tile_corners.rpt")
-    tile.update(derate_pct=4.0, route_violations=2)
-    both = flow_bench.combine(top, tile, 16)
-    assert both["cells"] == 91234 + 16 * 5021
-    assert both["cell_area_um2"] == pytest.approx(10512.3 + 16 * 612.4)
-    assert both["core_area_um2"] == pytest.approx(20601.4)
-    assert both["route_violations"] == 5
-    assert both["derate_pct"] == 4.0
-
-
-def test_the_layout_takes_the_longer_period_of_its_levels():
-    top, tile = stage("flow_corners.rpt"), stage("flow_tile_corners.rpt")
-    tile["period_ns"] = 2.0
-    assert flow_bench.combine(top, tile, 16)["period_ns"] == 2.0
-    tile["period_ns"], top["period_ns"] = 1.0, 1.25
-    assert flow_bench.combine(top, tile, 16)["period_ns"] == 1.25
-
-
-def test_a_run_without_the_tile_reports_fails(tmp_path):
-    reports = tmp_path / "reports" / flow_bench.STAGE
-    logs = tmp_path / "logs" / flow_bench.STAGE
+def write_run(work, corners="flow_corners.rpt"):
+    reports = work / "reports" / flow_bench.STAGE
+    logs = work / "logs" / flow_bench.STAGE
     reports.mkdir(parents=True)
     logs.mkdir(parents=True)
-    (reports / "dael_corners.rpt").write_text((CASES / "flow_corners.rpt").read_text())
+    (reports / "dael_corners.rpt").write_text((CASES / corners).read_text())
     (reports / "dael_final.sdc").write_text((CASES / "flow_final.sdc").read_text())
     (logs / "5_2_route.json").write_text((CASES / "flow_route.json").read_text())
-    with pytest.raises(flow_bench.FlowError, match="missing report .*d2d_lane_cal.*dael_corners.rpt"):
+
+
+def test_the_figures_of_a_finished_run(tmp_path):
+    write_run(tmp_path)
+    figures = flow_bench.figures(tmp_path)
+    assert figures["period_ns"] == 1.0
+    assert figures["setup_slack_slow_ns"] == -0.042
+    assert figures["derate_pct"] == pytest.approx(5.0)
+    assert figures["route_violations"] == 3
+    assert figures["cells"] == 91234
+
+
+def test_a_run_without_the_route_metrics_fails(tmp_path):
+    write_run(tmp_path)
+    (tmp_path / "logs" / flow_bench.STAGE / "5_2_route.json").unlink()
+    with pytest.raises(flow_bench.FlowError, match="missing report .*5_2_route.json"):
         flow_bench.figures(tmp_path)
 
 
-def test_a_top_without_tiles_fails(tmp_path):
-    reports = tmp_path / "reports" / flow_bench.STAGE
-    logs = tmp_path / "logs" / flow_bench.STAGE
-    reports.mkdir(parents=True)
-    logs.mkdir(parents=True)
-    (reports / "dael_corners.rpt").write_text((CASES / "flow_tile_corners.rpt").read_text())
-    (reports / "dael_final.sdc").write_text((CASES / "flow_final.sdc").read_text())
-    (logs / "5_2_route.json").write_text((CASES / "flow_route.json").read_text())
-    with pytest.raises(flow_bench.FlowError, match="no lane_cal tile"):
-        flow_bench.figures(tmp_path)
-
-
-def test_a_run_starts_the_tile_from_nothing(tmp_path):
-    stale = tmp_path / "work" / "results" / flow_bench.TILE_STAGE / "lane_cal.lef"
+def test_a_run_starts_from_nothing_and_stops_at_its_target(tmp_path):
+    stale = tmp_path / "work" / "results" / flow_bench.STAGE / "6_final.odb"
     stale.parent.mkdir(parents=True)
-    stale.write_text("MACRO lane_cal\n")
+    stale.write_text("stale")
     script = tmp_path / "passes.sh"
-    script.write_text("#!/bin/sh\nexit 0\n")
+    script.write_text("#!/bin/sh\nshift 2\necho \"targets $*\"\n")
     script.chmod(0o755)
-    flow_bench.run_flow(tmp_path / "work", 1, 60, tmp_path / "flow.log", script)
+    flow_bench.run_flow(tmp_path / "work", 1, 60, tmp_path / "flow.log", script, ["synth", "floorplan"])
     assert not stale.exists()
+    assert (tmp_path / "flow.log").read_text() == "targets synth floorplan\n"

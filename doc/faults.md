@@ -10,7 +10,7 @@ say that it is a deliberate test bug. The design itself is never changed so that
 | rxamp_cross_pair_as_loads | tests/faults/rxamp_cross_pair_as_loads.patch | rx_bandwidth (bench rxac) | the rxamp cross pair takes the 32 fins of the load rows beside it, so its negative conductance cancels most of the loads' |
 | hyb_cross_pair_as_diodes | tests/faults/hyb_cross_pair_as_diodes.patch | model_eye_height (bench model, ss) | the gates of the hyb's cross pair carry their own drain's label, as the load rows do, so the pair loads its node where it should cancel part of the load |
 | prbs_checker_misses_stuck_word | tests/faults/prbs_checker_misses_stuck_word.patch | logic_failures (bench logic) | the PRBS7 checker judges a word by the recurrence alone, so a slicer held at one level reads as clean |
-| flow_clock_eased (not in sign-off) | tests/faults/flow_clock_eased.patch | flow_period (bench flow, outside sign-off) | the top's SDC gives clk 1250 ps, so the flow times and repairs the logic at 800 MHz |
+| flow_clock_eased | tests/faults/flow_clock_eased.patch | flow_sdc_period (bench constraints) | the top's SDC gives clk 1250 ps, so the flow would time and repair the logic at 800 MHz |
 
 ## What the runs showed
 
@@ -25,6 +25,7 @@ We ran each planted copy with `signoff sim` before adding it:
 | prbs_checker_misses_stuck_word | tt | failures 7 (drift_recentred_D1 and drift_without_recentring_D1) | 0 |
 | prbs_checker_misses_stuck_word, pipelined lanes | tt | failures 9 (the two drift cases and stuck_lanes_R9) | 0 |
 | prbs_checker_misses_stuck_word, shared engine | tt | failures 12 (the two drift cases, stuck_lanes_R9 and stopped_search_reset_E3) | 1 |
+| flow_clock_eased | tt | period_ns 1.2500 (bench constraints on a copy of commit 897dcf5 with the patch; sign-off's faults check on commit ac8f8ef: caught by spec:flow_sdc_period) | 1.0000 |
 
 The rxamp slip misses the row at tt and ss, so one corner suffices for a catch. The hyb slip
 lowers the hyb's differential gain, and the model, characterised from the slipped cells, estimates an
@@ -68,9 +69,9 @@ the eye stayed open. The drift case now also checks every lane's even/odd skew a
 what the move adds untracked (9.9 ps at tt). With that check the swapped direction fails it (worst
 18.8 ps), and the design passes it (worst 5.6 ps, drift case alone on the same characterisation).
 
-The layout slip is not an entry of signoff/dael.toml, since the flow bench is not (doc/flow.md, Sign-off).
-It was run once on a copy of the tree of commit dbed0eb with the patch applied, with the tile of that
-commit's flow run reused, since the patch touches only the top's SDC: `flow/run.sh /tmp/t5/w 3 finish`,
-1 h 21 min. The bench's parsers read period_ns 1.25 ns (flow_period at most 1.0, a catch) and setup
-slacks of -0.826 and -0.264 ns at slow and fast. The bench stopped with an error on the two levels'
-different periods before, which is no catch; it now reports the longer of the two.
+The layout slip is the entry flow_clock_eased of signoff/dael.toml, and its row is flow_sdc_period of
+the short bench constraints (the flow's synthesis and floorplan, the period read from the SDC that
+OpenROAD writes after the floorplan), since the whole flow is not in sign-off (doc/flow.md, Sign-off).
+Before the shared engine it was run once with the whole flow, on a copy of the tree of commit dbed0eb
+with the tile of that commit's flow run reused: `flow/run.sh /tmp/t5/w 3 finish`, 1 h 21 min, period_ns
+1.25 ns and setup slacks of -0.826 and -0.264 ns at slow and fast.

@@ -25,3 +25,12 @@ global routing (452 s on six threads) and again at the start of the detailed rou
 detailed route, or fewer cells. Fewer cells come from the RTL (registers without a reset, which would
 also drop a tie cell each) and not from the flow. The figures in doc/flow.md therefore stop at global
 routing, and no routed GDS or picture exists yet.
+
+**With the shared engine.** The flat d2d of commit 897dcf5 (75 930 cells after synthesis, three tie
+cells, no set/reset flip-flops but the synchroniser's two) met the same wall. Its pin access took
+about 16 min in global routing and 15 min again in the detailed route, on four threads, and the first
+iteration held 8.5 GB at 10 % (3 min 2 s) and 15.1 GB at 20 % (6 min 54 s), when we stopped it with
+the logic bench sharing the machine (doc/flow.md, run C). The synchronous resets removed the tie
+cells, but not the size, which is the cause (note "Flow: the shared-engine logic is six times the
+planned size").
+
