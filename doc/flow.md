@@ -151,7 +151,8 @@ The detailed route of run C held 8.5 GB at 10 % of its first iteration and 15.1 
 machine of 23 GB that the logic bench shared, so it was stopped before it could run out of memory. The
 flat d2d of the per-lane engines met the same wall (note "Flow: the detailed route of d2d did not
 finish on the shared machine"). No run of this RTL reached a routed layout, so the bench's rows have no
-figure from it, and doc/plots/flow_layout.png still shows the tile flow of commit 751cf49.
+figure from it. The picture of the tile flow of commit 751cf49 (doc/plots/flow_layout.png) was removed with
+that RTL, so the datasheet shows no routed layout until a run of this RTL finishes.
 
 Every path that failed in run C after the clock tree starts at rst_n. The pin gates the synchronous
 reset of every register (d2d's rst_core_n), so its 300 ps budget is followed by a buffer tree across
