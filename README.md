@@ -26,46 +26,51 @@ lane runs on the codes that it finds.
 |---|---|---|---|---|
 | received PRBS7 errors, tt / ss / ff | 0 | 0 / 0 / 0, in 260 bits at each | transistors, trained codes | every |
 | received bits compared | at least 254 | 260 | transistors | every |
-| eye height at the slicer input | at least 40 mV | 165.3 mV (196.4 at tt, 152.9 at ff) | transistors, trained codes | ss |
-| eye width at the slicer input | at least 0.35 UI | 0.724 UI (0.740 at tt, 0.692 at ff) | transistors, trained codes | ss |
+| eye height at the slicer input | at least 40 mV | 162.6 mV (195.6 at tt, 180.7 at ff) | transistors, trained codes | ss |
+| eye width at the slicer input | at least 0.35 UI | 0.700 UI (0.744 at tt, 0.788 at ff) | transistors, trained codes | ss |
 | energy per received bit | at most 1.0 pJ | 0.548 pJ (0.433 at ss, 0.754 at ff) | transistors | tt |
-| model within 20 % of the transistors on eye height | at most 20 % | 0.1 % at tt, 8.2 % at ss, 0.6 % at ff | model against transistors | every |
-| statistical eye height at 1e-12, worst own-to-far phase | at least 40 mV | 62.1 mV (104.6 at tt, 82.5 at ff) | model, an estimate | ss |
-| residual echo after calibration, worst of four phases | at least 16 dB below the swing | 26.2 dB at tt, 26.8 at ss, 20.2 at ff | transistors, trained codes | every |
+| model within 20 % of the transistors on eye height | at most 20 % | 0.4 % at tt, 8.7 % at ss, 2.1 % at ff | model against transistors | every |
+| statistical eye height at 1e-12, worst own-to-far phase | at least 40 mV | 62.1 mV (102.1 at tt, 75.9 at ff) | model, an estimate | ss |
+| residual echo after calibration, worst of four phases | at least 16 dB below the swing | 26.2 dB at tt, 26.8 at ss, 18.9 at ff | transistors, trained codes | every |
 | return loss at the pad, 0.1 to 8 GHz | at least 8 dB | 12.1 dB at tt, 11.8 at ss, 13.0 at ff | transistors, codes from zcal | every |
 | driver impedance holding a one / a zero | 45 to 55 ohm | 51.9 / 53.6 at tt, 49.9 / 50.3 at ss, 51.6 / 53.9 at ff | transistors, codes from zcal | every |
 | receive-chain bandwidth | at least 8 GHz | 13.9 GHz at ss (18.3 at tt, 24.3 at ff) | transistors | every |
 | receive-chain peaking | at most 1.5 dB | 0.003 dB | transistors | every |
-| slicer-referred offset after trim, 20 seeds | at most 12 mV | 4.7 mV at tt, 127.4 at ss, 12.0 at ff: not met at ss | transistors, mismatch | every |
+| slicer-referred offset after trim, 20 seeds | at most 12 mV | 5.6 mV at tt, 127.4 at ss, 9.7 at ff: not met at ss | transistors, mismatch | every |
 | offset seeds, threshold sigma | at least 20, at least 12 mV | 20 seeds, 12 mV | transistors, mismatch | every |
-| logic bench failures, cases, lanes | 0, at least 4, at least 16 | 0 failures, 14 cases, 16 lanes | logic against the model | tt |
+| logic bench failures, cases, lanes | 0, at least 4, at least 16 | 0 failures, 16 cases, 16 lanes | logic against the model | tt |
 | unknown outputs after reset | 0 | 0 (1952 cycles) | logic, Icarus | tt |
-| stretch: echo 22 dB below the swing | at least 22 dB | met at tt and ss, 20.2 dB at ff | transistors | every |
-| stretch: estimated width at 1e-12 | at least 0.25 UI | 0.490 UI at ss (0.513 at tt, 0.543 at ff) | model, an estimate | every |
-| the logic's flow at 1 GHz, 5 % derate: setup slack slow / fast, hold slack slow / fast, route violations | 0 ns or more, 0 | -1.071 / -0.509 ns at the top (each lane tile +0.013 / +0.321 ns), +0.025 / +0.018 ns, 0: setup not met | routed logic as 16 hardened lane tiles, outside sign-off (doc/flow.md) | slow, fast |
+| stretch: echo 22 dB below the swing | at least 22 dB | met at tt and ss, 18.9 dB at ff | transistors | every |
+| stretch: estimated width at 1e-12 | at least 0.25 UI | 0.490 UI at ss (0.511 at tt, 0.511 at ff) | model, an estimate | every |
+| the flow's constraints after its floorplan: clock period, derate | at most 1.0 ns, at least 5 % | 1.0000 ns, 5.00 % | the logic's flow, synthesis and floorplan | tt |
+| the logic's flow at 1 GHz, 5 % derate: setup slack slow / fast, hold slack slow / fast, route violations | 0 ns or more, 0 | no routed figure: the flat flow of d2d (75 930 cells) runs far past its budget and is outside sign-off; after the clock tree +0.050 ns setup and +0.020 ns hold at the slow corner (doc/flow.md) | the logic's flow, placed, not routed | slow, fast |
 
 Every figure comes from `.ci/run` (`make test`, then `signoff run signoff/dael.toml`) in a fresh clone
-of commit dbed0eb with an empty HOME (SIGNOFF OPEN, 51 min 32 s wall; the echo, pad, zcal and rxac
-figures the same as in the run of commit 0106930). The lane bench characterises the blocks at its corner,
+of commit c8d4089 with an empty HOME (SIGNOFF OPEN, 73 min 9 s wall), the first with one calibration
+engine shared by the sixteen lanes (doc/logic.md). The lane bench characterises the blocks at its corner,
 trains one unseeded lane with the RTL on the model, and runs the deck at the model's worst own-to-far
-phase (3.9 ps at tt, 54.7 ps at ss, 0 ps at ff) with the codes found: zu = zd = 23, 29 and 19, rc 4,
-3 and 6, eg 17, 15 and 20, ph 16, 35 and 26 at tt, ss and ff. The model's sampling instant lies
-0.6 ps from the deck's at tt and -2.6 ps at ff, but 15.1 ps at ss, which stays on the pending list.
+phase (7.8 ps at tt, 54.7 ps at ss, 3.9 ps at ff) with the codes found: zu = zd = 23, 29 and 19, rc 4,
+3 and 6, eg 17, 15 and 19, ph 17, 35 and 27 at tt, ss and ff. The model's sampling instant lies
+0.7 ps from the deck's at tt and -1.2 ps at ff, but 14.2 ps at ss, which stays on the pending list.
 The offset row stands pending after three recorded attempts (doc/offset.md), with its best figures
-4.7 mV at tt and 12.0 mV at ff in the run of commit dbed0eb, and 36.3 mV at ss. The zcal and pad benches find zu and zd with zcal_ctl
-on the transistors' own comparator (doc/zcal.md); the echo bench trains on the model and runs the
-transistors with the far end quiet (doc/echo.md). Both circuit faults and the logic fault (doc/faults.md) were caught in the release check.
-With every wire load doubled, every row still holds (doc/wireload.md), and the blocks were run at the
-crossed corners of the specification's ranges (doc/crossed_corners.md). The tt lane trained at
+5.6 mV at tt and 9.7 mV at ff in the run of commit c8d4089, and 36.3 mV at ss. The zcal and pad benches
+find zu and zd with zcal_ctl on the transistors' own comparator (doc/zcal.md); the echo bench trains on
+the model and runs the transistors with the far end quiet (doc/echo.md). The bench constraints runs the
+logic's flow to its floorplan and reads the clock and derates that OpenROAD holds; the whole flow of
+d2d runs far past its budget at the logic's present size (75 930 cells against about 12 000 planned), so
+it stays outside sign-off and its seven rows stand pending (doc/flow.md). All four planted faults were
+caught in that run (doc/faults.md). With every wire load doubled, every row still holds
+(doc/wireload.md), and the blocks were run at the crossed corners of the specification's ranges
+(doc/crossed_corners.md); both on the per-lane engines of earlier commits. The tt lane trained at
 0.735 V 0 C and run at 0.665 V 105 C gives 49 errors on its codes as trained and none on the codes
-that the logic re-centred (doc/drift.md).
+that the logic re-centred (doc/drift.md, per-lane engines).
 The datasheet (doc/datasheet.md, `make datasheet` after `make test`) carries the plots of the
 sign-off run that it names: the eyes at tt and ss redrawn from the lane bench's waveforms, the model
-bench's contour and bathtub at ss, the logic bench's training trace and the package channel, and the
-routed logic's layout from the flow's run of commit dbed0eb (doc/plots/flow_layout.png).
+bench's contour and bathtub at ss, the logic bench's training trace and the package channel. No routed
+layout of the logic is shown, since no run of the present RTL finished its route.
 
-The release check, `signoff run signoff/dael.toml --release` in a fresh clone of commit 1282cec with
-an empty HOME, ended with the line `SIGNOFF FAIL dael (not signed off): 2 passed; failed: spec; not
+The release check was last run on commit 1282cec, before the shared engine, and not again since:
+`signoff run signoff/dael.toml --release` in a fresh clone with an empty HOME ended with the line `SIGNOFF FAIL dael (not signed off): 2 passed; failed: spec; not
 applicable: logic, liberty, arcs, reference, rebuilt, goals`. Its spec check passed 20 of 28 items;
 the eight others are the offset row and the seven rows of the flow, all on the pending list, which a
 release does not accept. Its fault check caught all three planted faults (55 min 45 s wall).
@@ -107,6 +112,7 @@ Other targets:
 | `make crossed` | the block decks at the crossed corners (benches/crossed.toml) |
 | `make datasheet` | doc/datasheet.md and its plots from the sign-off run that `make test` leaves in build/signoff/dael |
 | `make flow` | the logic through the stock OpenROAD flow (flow/), as the bench flow runs it, and the layout picture doc/plots/flow_layout.png |
+| `make constraints` | the flow's synthesis and floorplan, and the constraints that OpenROAD holds after them, as the bench constraints runs them |
 
 The project needs ngspice 45 with OSDI, xschem, the ASAP7 kit under `$PDK_ROOT`, Verilator 5,
 Icarus Verilog, Yosys with read_slang, GNU make, Python 3.11 and `signoff`. The Python packages
