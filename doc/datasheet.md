@@ -19,10 +19,10 @@ drawn.
 ## Sign-off run
 
 Every figure of the results comes from one sign-off run (`signoff run signoff/dael.toml`, the end of
-`make test`) in /tmp/ci14/main/build/signoff/dael. It ran in a tree at commit 751cf49.
+`make test`) in /tmp/ci2/main/build/signoff/dael. It ran in a tree at commit c8d4089, which at make time held uncommitted changes to 1 tracked files.
 Its report (version 1.6c) gives the verdict OPEN, without a release.
-The 19 input files that the report hashed match that tree.
-This page was written by `make datasheet` at commit 751cf49.
+The 20 input files that the report hashed match that tree.
+This page was written by `make datasheet` at commit c8d4089.
 
 ## Modes
 
@@ -41,8 +41,8 @@ both ends send PRBS7 while each scans ph, trims ckofs until the two slicers' cro
 ph. A PRBS check and a second barrier lead to READY, or to FAIL with a cause.
 
 In READY the user words pass (tx_ready, rx_valid) and link_ready is asserted. In the bring-up case of
-the sign-off logic bench, sixteen lanes on the tt model, the leader reached READY at cycle 25 548
-and the follower at cycle 25 543.
+the sign-off logic bench, sixteen lanes on the tt model, the leader reached READY at cycle 28 673
+and the follower at cycle 28 668.
 
 With CTRL.recentre set, an end in READY asks for a window every INTERVAL x 64 cycles. In a window both
 ends send PRBS7, and each receiving end re-centres ph, steps ckofs by one code and re-centres the
@@ -57,10 +57,10 @@ that the new mode needs.
 | port | dir | width | meaning |
 |---|---|---|---|
 | clk | in | 1 | 1 GHz word clock |
-| rst_n | in | 1 | asynchronous reset, active low; released inside through two flip-flops on clk |
+| rst_n | in | 1 | asynchronous reset, active low; released inside through two flip-flops on clk, every register reset synchronously behind them |
 | leader | in | 1 | strap: 1 leader, 0 follower |
-| reg_addr, reg_wdata, reg_we | in | 8, 16, 1 | register write in the cycle of reg_we |
-| reg_rdata | out | 16 | register at reg_addr, combinational |
+| reg_addr, reg_wdata, reg_we | in | 8, 16, 1 | registered; a write takes effect a cycle after the cycle of reg_we |
+| reg_rdata | out | 16 | registered: the register at reg_addr two cycles after reg_addr |
 | zcal_cmp | in | 1 | impedance comparator: 1 when the leg is weaker than its target at chop 0 |
 | zcal_leg, zcal_chop, zcal_code | out | 1, 1, 5 | leg under test (0 pull-up against the reference, 1 pull-down against the pull-up), chop, code of the leg |
 | zu, zd | out | 5, 5 | driver codes, shared by every lane |
@@ -147,7 +147,7 @@ of the documents named give the others.
 | 0x06 | LANE_EN | rw | lanes in use; a lane not in use holds mid and never fails | 0xFFFF |
 | 0x07 | TIMING | rw | [3:0] settle cycles after a code change, [8:4] window words, [15:10] HALF_WIDTH of the window scans | 6, 4, 24 |
 | 0x08 | STEP_LIMIT | rw | [7:0] x 64 cycles | 128 |
-| 0x09 | ACK_LIMIT | rw | [7:0] x 64 cycles | 240 |
+| 0x09 | ACK_LIMIT | rw | [7:0] x 64 cycles | 255 |
 | 0x0A | CHECK_WORDS | rw | [7:0] x 16 words of the PRBS check | 8 |
 | 0x0B | INTERVAL | rw | [7:0] x 64 cycles between re-centring windows | 32 |
 | 0x0C | CYCLES | ro | cycles spent training since the last start, saturating | 0 |
@@ -194,28 +194,30 @@ comes from, as the row states it. A row with one corner is held at that corner a
 | prbs_errors_tt | Received PRBS7 bit errors at 16 Gb/s while this end sends its own PRBS7 | at most 0 bits | 0 |  |  | 0 at tt | met on the schematic | transistors |
 | prbs_errors | Received PRBS7 bit errors at 16 Gb/s while this end sends, every corner | at most 0 bits | 0 | 0 | 0 | 0 at tt | met on the schematic | transistors |
 | prbs_bits | Received bits compared in the transistor lane run: two PRBS7 periods at least, so that both slicers see every pattern | at least 254 bits | 260 | 260 | 260 | 260 at tt | met on the schematic | transistors |
-| eye_height | Inner eye height at the slicer input, both ends sending | at least 40 mV |  | 165.27 |  | 165.27 at ss | met on the schematic | transistors |
-| eye_width | Eye width at the slicer input, both ends sending | at least 0.35 UI |  | 0.724 |  | 0.724 at ss | met on the schematic | transistors |
-| energy | Energy per received bit of one end's transmitter and receiver, clock receiver included, from the supply over the lane run | at most 1 pJ/bit | 0.5482 |  |  | 0.5482 at tt | met on the schematic | transistors |
-| model_agreement | Model eye height against the transistor lane on the same bit sequences, \|model - transistors\| / transistors | at most 20 % | 0.12 | 8.23 | 0.57 | 8.23 at ss | met on the schematic | model against transistors |
-| echo_rejection | Near-end swing over residual echo within +-1 UI of the echo's main cursor, after calibration, far end quiet | at least 16 dB | 26.2 | 26.8 | 20.17 | 20.17 at ff | met on the schematic | transistors |
-| echo_rejection_stretch | Stretch: residual echo 22 dB below the near-end swing | at least 22 dB | 26.2 | 26.8 | 20.17 | 20.17 at ff | missed on the schematic (stretch) | transistors |
+| eye_height | Inner eye height at the slicer input, both ends sending | at least 40 mV |  | 162.59 |  | 162.59 at ss | met on the schematic | transistors |
+| eye_width | Eye width at the slicer input, both ends sending | at least 0.35 UI |  | 0.7 |  | 0.7 at ss | met on the schematic | transistors |
+| energy | Energy per received bit of one end's transmitter and receiver, clock receiver included, from the supply over the lane run | at most 1 pJ/bit | 0.5484 |  |  | 0.5484 at tt | met on the schematic | transistors |
+| model_agreement | Model eye height against the transistor lane on the same bit sequences, \|model - transistors\| / transistors | at most 20 % | 0.36 | 8.67 | 2.05 | 8.67 at ss | met on the schematic | model against transistors |
+| echo_rejection | Near-end swing over residual echo within +-1 UI of the echo's main cursor, after calibration, far end quiet | at least 16 dB | 26.2 | 26.8 | 18.89 | 18.89 at ff | met on the schematic | transistors |
+| echo_rejection_stretch | Stretch: residual echo 22 dB below the near-end swing | at least 22 dB | 26.2 | 26.8 | 18.89 | 18.89 at ff | missed on the schematic (stretch) | transistors |
 | return_loss | Worst return loss at the pad from 0.1 to 8 GHz after calibration, driver holding either level | at least 8 dB | 12.12 | 11.78 | 13.01 | 11.78 at ss | met on the schematic | transistors |
 | driver_z_high | Driver output impedance holding a one, after calibration | at least 45, at most 55 ohm | 51.93 | 49.86 | 51.56 | 51.93 at tt | met on the schematic | transistors |
 | driver_z_low | Driver output impedance holding a zero, after calibration | at least 45, at most 55 ohm | 53.58 | 50.32 | 53.85 | 53.85 at ff | met on the schematic | transistors |
 | rx_bandwidth | Receive chain -3 dB bandwidth from the pad to the slicer input, slicers as its load | at least 8 GHz | 18.293 | 13.927 | 24.315 | 13.927 at ss | met on the schematic | transistors |
 | rx_peaking | Receive chain peaking above its low-frequency gain | at most 1.5 dB | 0.0005966 | 0.0029508 | 0.00028091 | 0.0029508 at ss | met on the schematic | transistors |
-| offset | Largest slicer-referred offset after trim, either slicer, over the seeds | at most 12 mV | 4.65 | 127.39 | 11.97 | 127.39 at ss | missed on the schematic | transistors, mismatch |
+| offset | Largest slicer-referred offset after trim, either slicer, over the seeds | at most 12 mV | 5.57 | 127.39 | 9.73 | 127.39 at ss | missed on the schematic | transistors, mismatch |
 | offset_seeds | Mismatch samples drawn by the offset bench, each with its own fixed seed | at least 20 samples | 20 | 20 | 20 | 20 at tt | met on the schematic | not stated (schematic netlist) |
 | offset_sigma | Threshold sigma drawn for every transistor in the offset bench | at least 12 mV | 12 | 12 | 12 | 12 at tt | met on the schematic | not stated (schematic netlist) |
 | model_eye_height | Statistical eye height at the slicer input at an estimated 1e-12, 0.5 mV rms noise and 1 ps rms random jitter, trained codes, worst own-to-far phase: the specification's eye height held on the model | at least 40 mV |  | 62.09 |  | 62.09 at ss | met on the schematic | model; an estimate |
-| width_1e12_stretch | Stretch: estimated eye width at 1e-12 with 0.5 mV rms noise and 1 ps rms random jitter, trained codes | at least 0.25 UI | 0.513 | 0.4896 | 0.5434 | 0.4896 at ss | met on the schematic (stretch) | model; an estimate |
+| width_1e12_stretch | Stretch: estimated eye width at 1e-12 with 0.5 mV rms noise and 1 ps rms random jitter, trained codes | at least 0.25 UI | 0.5107 | 0.4896 | 0.5105 | 0.4896 at ss | met on the schematic (stretch) | model; an estimate |
 | logic_failures | Failed checks of the self-checking logic bench, loops closed around the model, a case where calibration can't succeed included | at most 0 checks | 0 |  |  | 0 at tt | met | logic |
-| logic_cases | Cases run by the logic bench: full-duplex bring-up, a calibration that can't succeed, a time-out, a mode change | at least 4 cases | 14 |  |  | 14 at tt | met | logic |
+| logic_cases | Cases run by the logic bench: full-duplex bring-up, a calibration that can't succeed, a time-out, a mode change | at least 4 cases | 16 |  |  | 16 at tt | met | logic |
 | logic_lanes | Lanes trained side by side in the logic bench, each with its own model lane | at least 16 lanes | 16 |  |  | 16 at tt | met | logic |
 | reset_unknowns | Outputs unknown after reset in the Icarus reset test | at most 0 outputs | 0 |  |  | 0 at tt | met | logic |
 | flow_period | Clock period that the flow closes timing at | at most 1 ns |  |  |  |  | not measured | logic, routed |
 | flow_derate | On-chip variation derate applied early and late in the flow's timing | at least 5 % |  |  |  |  | not measured | logic, routed |
+| flow_sdc_period | Clock period of the flow's constraints as OpenROAD holds them after the floorplan, so that a slip in them is caught without routing | at most 1 ns | 1 |  |  | 1 at tt | met | logic |
+| flow_sdc_derate | Smallest of the early and late derates on cells and nets as OpenROAD holds them after the floorplan | at least 5 % | 5 |  |  | 5 at tt | met | logic |
 | setup_slack_slow | Worst setup slack at the slow corner after routing | at least 0 ns |  |  |  |  | not measured | logic, routed |
 | hold_slack_slow | Worst hold slack at the slow corner after routing | at least 0 ns |  |  |  |  | not measured | logic, routed |
 | setup_slack_fast | Worst setup slack at the fast corner after routing | at least 0 ns |  |  |  |  | not measured | logic, routed |
@@ -229,8 +231,9 @@ Planted faults, each a patch on a copy of the tree that the run built and ran:
 | fault | status | result |
 |---|---|---|
 | rxamp_cross_pair_as_loads | pass | caught by spec:rx_bandwidth: 5.89569 GHz (at least 8) at ss; 3 values from 5.8957 to 9.756, 2 outside |
-| hyb_cross_pair_as_diodes | pass | caught by spec:model_eye_height: 38.57 mV (at least 40) at ss |
-| prbs_checker_misses_stuck_word | pass | caught by spec:logic_failures: 9 checks (at most 0) at tt |
+| flow_clock_eased | pass | caught by spec:flow_sdc_period: 1.25 ns (at most 1) at tt |
+| hyb_cross_pair_as_diodes | pass | caught by spec:model_eye_height: 36.91 mV (at least 40) at ss |
+| prbs_checker_misses_stuck_word | pass | caught by spec:logic_failures: 12 checks (at most 0) at tt |
 
 ## Power
 
@@ -240,9 +243,9 @@ below are that power (the energy per bit times 16 Gb/s) from the lane bench of t
 
 | corner | energy | power | bits |
 |---|---|---|---|
-| tt | 0.5482 pJ/bit | 8.77 mW | 260 |
-| ss | 0.4333 pJ/bit | 6.93 mW | 260 |
-| ff | 0.7545 pJ/bit | 12.07 mW | 260 |
+| tt | 0.5484 pJ/bit | 8.77 mW | 260 |
+| ss | 0.4331 pJ/bit | 6.93 mW | 260 |
+| ff | 0.7538 pJ/bit | 12.06 mW | 260 |
 
 Each block's own design deck at tt measures the block alone, on its own bench and loads. These
 figures come from the documents named, not from the sign-off run, and they are no split of the lane.
@@ -270,23 +273,23 @@ DAC at its bias alone, against 8.77 mW for the whole lane at tt.
 ![Package channel loss and crosstalk](plots/datasheet_channel_loss.png)
 
 Victim loss, NEXT and FEXT of the package model (scikit-rf) and of the ngspice ladder written from the
-same parameter file, that of commit 751cf49. Drawn by `make datasheet` with dael.channel's plot. Source:
+same parameter file, that of commit c8d4089. Drawn by `make datasheet` with dael.channel's plot. Source:
 the channel model, no transistors.
 
 ### Eyes at the slicer input
 
 ![Eye at tt](plots/datasheet_eye_tt.png)
 
-The sign-off lane bench at tt on commit 751cf49, both ends sending PRBS7: 0 errors
-in 260 bits, 196.4 mV and 0.740 UI at an own-to-far phase of 3.9 ps,
-on the trained codes zu 23, zd 23, rc 4, eg 17 and ph 16. Drawn by dael.lane's plot_eye from the
+The sign-off lane bench at tt on commit c8d4089, both ends sending PRBS7: 0 errors
+in 260 bits, 195.6 mV and 0.744 UI at an own-to-far phase of 7.8 ps,
+on the trained codes zu 23, zd 23, rc 4, eg 17 and ph 17. Drawn by dael.lane's plot_eye from the
 run's waveforms, which give the figures that the bench printed when measured again. Source:
 transistors (schematic netlists).
 
 ![Eye at ss](plots/datasheet_eye_ss.png)
 
-The sign-off lane bench at ss on commit 751cf49, both ends sending PRBS7: 0 errors
-in 260 bits, 165.3 mV and 0.724 UI at an own-to-far phase of 54.7 ps,
+The sign-off lane bench at ss on commit c8d4089, both ends sending PRBS7: 0 errors
+in 260 bits, 162.6 mV and 0.700 UI at an own-to-far phase of 54.7 ps,
 on the trained codes zu 29, zd 29, rc 3, eg 15 and ph 35. Drawn by dael.lane's plot_eye from the
 run's waveforms, which give the figures that the bench printed when measured again. Source:
 transistors (schematic netlists).
@@ -297,7 +300,7 @@ transistors (schematic netlists).
 
 ![Statistical eye, bathtub at ss](plots/datasheet_bathtub_ss.png)
 
-Contour and bathtub of the sign-off model bench at ss on commit 751cf49, copied from its run folder.
+Contour and bathtub of the sign-off model bench at ss on commit c8d4089, copied from its run folder.
 The estimated eye at 1e-12 is 62.1 mV high and 0.490 UI wide at the worst own-to-far
 phase, 54.7 ps, on the trained codes. Source: the model, an estimate with 0.5 mV rms noise
 and 1 ps rms random jitter.
@@ -306,15 +309,13 @@ and 1 ps rms random jitter.
 
 ![Training trace](plots/datasheet_training_tt.png)
 
-Every code of the leader's 16 lanes against the cycle up to READY at cycle 25 548, with the steps marked.
-From the bring-up case of the sign-off logic bench on commit 751cf49, drawn by dael.train's plot_trace.
+Every code of the leader's 16 lanes against the cycle up to READY at cycle 28 673, with the steps marked.
+From the bring-up case of the sign-off logic bench on commit c8d4089, drawn by dael.train's plot_trace.
 Source: the logic in Verilator against the model of the tt corner.
 
 ### Routed logic
 
-![Routed logic](plots/flow_layout.png)
-
-The routed d2d that `make flow` drew in doc/plots/flow_layout.png, as committed in 751cf49. Source: the routed logic.
+The routed logic's layout is not shown: no doc/plots/flow_layout.png from the flow stands in this tree.
 
 ## Doubled wire loads
 
@@ -348,15 +349,15 @@ Rows that this sign-off run did not meet:
 
 | row | status | the run | pending reason |
 |---|---|---|---|
-| echo_rejection_stretch | missed on the schematic (stretch) | 20.17 dB (at least 22) at ff; 3 values from 20.17 to 26.8, 1 outside |  |
-| offset | missed on the schematic | 127.39 mV (at most 12) at ss; 3 values from 4.65 to 127.39, 1 outside | three attempts recorded (doc/offset.md): one ofsdac step for every model lane (43.5, 64.7, 111.3 mV at tt, ss, ff), each lane its own chain table (27.04, 36.28, 14.55 mV), and one correction round on transistor readings (5.57, 127.39, 16.02 mV); best figures 5.57 mV at tt, 36.28 mV at ss and 14.55 mV at ff against 12. The correction's slicer trim lines through two readings 1 to 5 codes apart take wrong slopes at ss, where five seeds end in COARSE_END (doc/notes/offset-trim-line.md) |
-| flow_period | not measured | there is no [[bench]] named flow yet | not met: d2d does not close at 1 GHz (worst setup -2.44 ns at the slow corner after global routing); three synthesis attempts recorded (doc/notes/flow-lane-depth.md): RVT with ABC's area script 2.86 ns slow, 1.38 ns fast, its speed script 2.82 ns, LVT 2.16 ns slow and 1.16 ns fast, against about 0.94 ns. The lane's centre step needs two more register stages in lane_cal, and rst_n a synchroniser |
-| flow_derate | not measured | there is no [[bench]] named flow yet | 5.00 % applied early and late on cells and nets (read back from the flow's final SDC after global routing), but the bench is not in sign-off yet (above) |
-| setup_slack_slow | not measured | there is no [[bench]] named flow yet | not met: -2.4415 ns after global routing (lane_cal's centre arithmetic, about 80 cells deep; rst_n recovery -0.70 ns); best of three attempts as for flow_period |
-| hold_slack_slow | not measured | there is no [[bench]] named flow yet | 0.0491 ns after global routing, not after the detailed route, which did not finish (above) |
-| setup_slack_fast | not measured | there is no [[bench]] named flow yet | not met: -0.6366 ns after global routing (the same paths; rst_n recovery -0.26 ns) |
-| hold_slack_fast | not measured | there is no [[bench]] named flow yet | 0.0290 ns after global routing, not after the detailed route, which did not finish (above) |
-| route_violations | not measured | there is no [[bench]] named flow yet | not measured: the detailed route was stopped at 80 % of its first iteration after 58 min, holding 19.8 GB, with 11 244 violations still open (doc/notes/flow-route-memory.md) |
+| echo_rejection_stretch | missed on the schematic (stretch) | 18.89 dB (at least 22) at ff; 3 values from 18.89 to 26.8, 1 outside |  |
+| offset | missed on the schematic | 127.39 mV (at most 12) at ss; 3 values from 5.57 to 127.39, 1 outside | three attempts recorded (doc/offset.md): one ofsdac step for every model lane (43.5, 64.7, 111.3 mV at tt, ss, ff), each lane its own chain table (27.04, 36.28, 14.55 mV), and one correction round on transistor readings (5.57, 127.39, 16.02 mV); best figures 5.57 mV at tt, 36.28 mV at ss and 14.55 mV at ff against 12; the sign-off run of commit dbed0eb, with the pipelined lane logic, gave 4.65, 127.39 and 11.97 mV. The correction's slicer trim lines through two readings 1 to 5 codes apart take wrong slopes at ss, where five seeds end in COARSE_END (doc/notes/offset-trim-line.md) |
+| flow_period | not measured | there is no [[bench]] named flow yet | no routed figure (the bench times out); the SDC holds 1.0 ns after the floorplan (the bench constraints reads 1.0000 ns), and after the clock tree of runs A and D every path met it at both corners |
+| flow_derate | not measured | there is no [[bench]] named flow yet | no routed figure (the bench times out); 5.00 % early and late on cells and nets after the floorplan (the bench constraints) |
+| setup_slack_slow | not measured | there is no [[bench]] named flow yet | no routed figure (the bench times out); after the clock tree and its repair +0.0495 ns in run D and +0.0048 ns in run A, and -0.0293 ns in run C, placed without timing, where every failing path starts at rst_n, which gates the synchronous reset of all 11 385 registers through a buffer tree (rst_n to u_seq.pu[3], ten cells) |
+| hold_slack_slow | not measured | there is no [[bench]] named flow yet | no routed figure (the bench times out); repaired to +0.020 ns at both corners after the clock tree in runs A, C and D (1006, 985 and 911 hold buffers) |
+| setup_slack_fast | not measured | there is no [[bench]] named flow yet | no routed figure (the bench times out); met after the clock tree and its repair in runs A and D, +0.2134 ns in run C (rst_n to u_engine.pass_op[5]) |
+| hold_slack_fast | not measured | there is no [[bench]] named flow yet | no routed figure (the bench times out); as hold_slack_slow |
+| route_violations | not measured | there is no [[bench]] named flow yet | no routed figure: no run of this RTL finished its detailed route (run C stopped at 15.1 GB in its first pass) |
 
 The pending list of the tree (signoff/pending), which CI prints, follows.
 
@@ -366,17 +367,17 @@ The pending list of the tree (signoff/pending), which CI prints, follows.
 |---|---|
 | dael:spec:offset | three attempts recorded (doc/offset.md): one ofsdac step for every model lane (43.5, 64.7, 111.3 mV at tt, ss, ff), each lane its own chain table (27.04, 36.28, 14.55 mV), and one correction round on transistor readings (5.57, 127.39, 16.02 mV); best figures 5.57 mV at tt, 36.28 mV at ss and 14.55 mV at ff against 12; the sign-off run of commit dbed0eb, with the pipelined lane logic, gave 4.65, 127.39 and 11.97 mV. The correction's slicer trim lines through two readings 1 to 5 codes apart take wrong slopes at ss, where five seeds end in COARSE_END (doc/notes/offset-trim-line.md) |
 
-### Rows of the specification whose bench is not in sign-off yet
+### Rows of the specification whose bench is not in sign-off
 
 | item | reason |
 |---|---|
-| dael:spec:flow_period | not met: the tile closes 1 GHz (setup +0.013 ns slow, +0.321 ns fast after its route) but the top does not (-1.071 ns slow, -0.509 ns fast); its register read is combinational from reg_addr to reg_rdata across the die, and the bus inputs, the lanes' clean into seq and the reset into the tiles miss by 0.23 to 0.38 ns. Next: a registered register bus, the lanes' status registered before seq, a reset stage inside each tile, the top's glue placed together |
-| dael:spec:flow_derate | 5.00 % applied early and late on cells and nets at both levels (read back from each level's final SDC), but the bench is not in sign-off yet (above) |
-| dael:spec:setup_slack_slow | not met: -1.0714 ns after the detailed route (reg_addr to reg_rdata; 585 endpoints fail); the tile alone +0.0131 ns; three attempts as above |
-| dael:spec:hold_slack_slow | +0.0245 ns after the detailed route (the tile; the top +0.0284), but the bench is not in sign-off yet (above) |
-| dael:spec:setup_slack_fast | not met: -0.5087 ns after the detailed route (the same paths; 16 endpoints fail); the tile alone +0.3213 ns |
-| dael:spec:hold_slack_fast | +0.0177 ns after the detailed route (the tile; the top +0.0220), but the bench is not in sign-off yet (above) |
-| dael:spec:route_violations | 0 at both levels after the detailed route (tile in four iterations, top in five), but the bench is not in sign-off yet (above) |
+| dael:spec:flow_period | no routed figure (the bench times out); the SDC holds 1.0 ns after the floorplan (the bench constraints reads 1.0000 ns), and after the clock tree of runs A and D every path met it at both corners |
+| dael:spec:flow_derate | no routed figure (the bench times out); 5.00 % early and late on cells and nets after the floorplan (the bench constraints) |
+| dael:spec:setup_slack_slow | no routed figure (the bench times out); after the clock tree and its repair +0.0495 ns in run D and +0.0048 ns in run A, and -0.0293 ns in run C, placed without timing, where every failing path starts at rst_n, which gates the synchronous reset of all 11 385 registers through a buffer tree (rst_n to u_seq.pu[3], ten cells) |
+| dael:spec:hold_slack_slow | no routed figure (the bench times out); repaired to +0.020 ns at both corners after the clock tree in runs A, C and D (1006, 985 and 911 hold buffers) |
+| dael:spec:setup_slack_fast | no routed figure (the bench times out); met after the clock tree and its repair in runs A and D, +0.2134 ns in run C (rst_n to u_engine.pass_op[5]) |
+| dael:spec:hold_slack_fast | no routed figure (the bench times out); as hold_slack_slow |
+| dael:spec:route_violations | no routed figure: no run of this RTL finished its detailed route (run C stopped at 15.1 GB in its first pass) |
 
 ### Stretch rows (printed, gating nothing) not met
 
@@ -384,17 +385,17 @@ The pending list of the tree (signoff/pending), which CI prints, follows.
 |---|---|
 | stretch_echo_rejection | echo_rejection_stretch (22 dB) is missed at ff: 20.17 dB at the own edge's phase (.ci/run on commit 561cc12). An earlier run, before the own launch was mended, gave 19.98 dB on the trained rc 6 and 22.07 dB at rc 7, the end code: the transistors want rc at the end of its range there, and the model interpolates the echo between rc 0 and 7 only (doc/notes/echo-ff-edge.md) |
 
-### Faults not in sign-off
-
-| item | reason |
-|---|---|
-| fault_layout | built, not in sign-off: tests/faults/flow_clock_eased.patch gives the top's clock 1250 ps; the flow bench, whose period_ns would catch it, is not in signoff/dael.toml (above), so no [[fault]] entry can name it. A run of the flow with the patch, with the tile of the run of commit dbed0eb reused (the patch touches only the top's SDC), read period_ns 1.25 through the bench's parsers, which flow_period catches (doc/flow.md) |
-
 ### Design review cases waiting for their part (doc/design_review.rst)
 
 | item | reason |
 |---|---|
-| review_findings_open | R5 (offset bench: the residual after trim on transistors misses 12 mV, see dael:spec:offset) |
+| review_findings_open | R5 (offset bench: the residual after trim on transistors misses 12 mV, see dael:spec:offset); E1 in part (one engine is shared, but d2d is 75 930 cells after the flow's synthesis against about 12 000, see logic_cells); E4 (see dael:spec:offset), E6 (see model_timing_ss), E7 (see the crossed_ rows), E8 (runs named by a machine's folder in the datasheet, and make lane prints no progress) and E9 (the phase training over package lengths; make lengths is not built) are not built yet (doc/design_review.rst) |
+
+### The logic'S size (design review E1)
+
+| item | reason |
+|---|---|
+| logic_cells | d2d is 75 930 cells (11 385 flip-flops) after the flow's synthesis of commit 897dcf5 against about 12 000 planned: each of the sixteen lanes keeps two scan trackers (764 cells each alone) and the echo lag, top and edge trackers, 3 197 cells a lane alone, and cal_engine is 8 784 (doc/logic.md, doc/notes/flow-logic-size.md) |
 
 ### Block budgets of the plan not met (no row of the specification; the documents of each block give the runs)
 
@@ -410,12 +411,13 @@ The pending list of the tree (signoff/pending), which CI prints, follows.
 | budget_replica_power | replica and load draw 0.92 mW at tt against 0.9 mW (doc/tx.md) |
 | budget_ofsdac_power | the offset DAC at full scale draws 0.71 mW at tt against 0.3 mW for the offset currents (doc/rx.md) |
 | budget_clock_receiver_power | the clock receiver draws 4.60 mW at tt against 3.0 mW, 2.47 mW of it in the 100/100 ohm termination (doc/ckrx.md) |
-| budget_ci_cpu | the benches of one sign-off run sum to about 235 CPU-minutes against 200 (.ci/run on commit dbed0eb: lane 80, offset 67, echo 38, model 24, logic 14, pad 6, zcal 6; the three fault runs besides): the echo and offset benches each characterise their corner again, since benches share no results |
+| budget_ci_cpu | the benches of one sign-off run sum to about 235 CPU-minutes against 200 (.ci/run on commit dbed0eb: lane 80, offset 67, echo 38, model 24, logic 14, pad 6, zcal 6; the three fault runs besides): the echo and offset benches each characterise their corner again, since benches share no results. The bench constraints and the layout fault are in sign-off since, about 5.4 CPU-minutes each; the logic bench and its fault's rerun take about 25 CPU-minutes each with the E3 cases; the flow, about 45 CPU-minutes to its time-out, is not in sign-off |
 | budget_lane_cpu | the lane deck costs about 4 CPU-s a bit in sign-off after the ckdly redesign (3.5 in side-by-side 40-bit runs) against about 3; txseg holds 35 % of its devices (doc/notes/lane-cost.md, doc/lane.md) |
-| budget_logic_bench_cpu | the logic bench takes about 12 CPU-minutes against its 5 (about 5 of them the characterisation, most of the rest the lane model's receive calls) (doc/logic.md) |
+| budget_logic_bench_cpu | the logic bench takes about 18 CPU-minutes besides its characterisation of about 7, against its 8 (1059 CPU-s for the 16 cases with a given characterisation, logic run on the work tree of commit 897dcf5 with MIN_EYE 6; the two stopped-search cases of E3 train 4 more times, twice after a partner reset) (doc/logic.md) |
 | budget_echo_cpu | the echo bench takes 744-787 CPU-s a corner against 6 CPU-minutes: its characterisation is 310-330 of them (doc/echo.md) |
 | budget_offset_cpu | the offset bench takes 1304-1368 CPU-s a corner against 8 CPU-minutes: the characterisation 6, the chain operating points and slicer bisections before and after two trainings the rest (doc/offset.md) |
 | budget_characterise_cpu | the characterisation takes 234-305 CPU-s a corner against 240; it runs inside the model, lane and logic benches (doc/characterise.md) |
 | ckofs_reach | with the characterised clock-path skew (sigma 17.8 ps at tt) and 1.44 ps a ckofs code, a lane needing more than about 60 ps of correction fails with cause CKOFS_END: 3.4 sigma of the drawn skew, not yet counted over many lanes (doc/logic.md) |
 | model_timing_ss | the model's sampling instant lies 15.05 ps before the deck's at ss in the sign-off bench lane (.ci/run on commit dbed0eb, README; 14.43 ps on commit 561cc12), against about one ph step (1.5 ps) that the plan holds it to; 0.57 ps at tt and -2.58 ps at ff. The clock characterisation measures early edges of a clock started from rest, and the cause is not confirmed |
-| budget_flow_time | the hardened-tile flow takes 82 min on four threads alone (tile 17, top 65; the top's detailed route 56) and 107 min on a shared machine (the run of commit dbed0eb: the tile's detailed route 25 min, the top's 54), against 15 min; the flat flow did not finish its detailed route (doc/notes/flow-tile-route-time.md, flow-route-memory.md) |
+| budget_flow_time | the flat flow of the shared-engine RTL runs far past 20 min and 40 CPU-minutes on four threads: run C (commit 897dcf5, timing-driven placement and the repair after global routing off) took 57 min and about 95 CPU-minutes before its detailed route had done 20 % of its first pass, with pin access 16 min in global routing and 15 min again in the detailed route, and runs A and D (the settings of flow/config.mk; D in signoff sim on commit ac8f8ef) reached global routing after 20 min and stopped there at the bench's time-out of 25 min. The cause is the size (logic_cells, doc/notes/flow-logic-size.md); the tile flow of the per-lane engines took 82 min alone and 107 min shared (doc/notes/flow-tile-route-time.md) |
+| budget_constraints_cpu | the bench constraints takes 322 CPU-s against 3 CPU-minutes (signoff sim on commit 897dcf5, machine shared): synthesis of 75 930 cells is about 270 of them (doc/flow.md, Constraints) |
