@@ -358,6 +358,8 @@ With the shared engine (commits c18cd74 to ea62355):
 | logic | `python3 -m dael.logic_bench --params P5` on commit c18cd74 (the 14 cases as they were) | failures 0, cases 14, lanes 16, 565 CPU-s |
 | logic | the same on commit 5f2f9ef with the E2 check and the E3 cases | failures 6: the window check failed four cases whose follower never opened a window, and stopped_search_mode_E3 failed in its bring-up (leader lane 2, PRBS; doc/notes/logic-isolated-error.md) |
 | logic | the same on the work tree of commit 897dcf5 with MIN_EYE 6 (commit ea62355) | failures 1, cases 16, lanes 16, 1059 CPU-s: partner_never_acks_R8's window check, which then asked for windows where the leader opens none (now it asks for none); every other case passed, E3 both ways |
+| logic, sign-off | bench logic in `.ci/run` on a fresh clone of commit c8d4089 (characterisation inside, ACK_LIMIT 255) | failures 0, cases 16, lanes 16, 1462 CPU-s |
+| logic fault, sign-off | the fault prbs_checker_misses_stuck_word in the same run | failures 12, 1391 CPU-s: caught |
 | lane tests | `python3 -m pytest tests/test_logic_ckofs.py tests/test_logic_window.py` | 10 passed, with the one-lane harness tests/cases/lane_engine.sv |
 | reset | `python3 -m dael.reset_bench` on commit 5f2f9ef | unknown_outputs 0, 1952 cycles checked; before rst_n gated rst_core_n, 22 outputs were x at the first edge in reset |
 
