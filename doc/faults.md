@@ -73,5 +73,5 @@ The layout slip is the entry flow_clock_eased of signoff/dael.toml, and its row 
 the short bench constraints (the flow's synthesis and floorplan, the period read from the SDC that
 OpenROAD writes after the floorplan), since the whole flow is not in sign-off (doc/flow.md, Sign-off).
 Before the shared engine it was run once with the whole flow, on a copy of the tree of commit dbed0eb
-with the tile of that commit's flow run reused: `flow/run.sh /tmp/t5/w 3 finish`, 1 h 21 min, period_ns
+with the tile of that commit's flow run reused (`flow/run.sh WORK 3 finish` in a work folder of its own), 1 h 21 min, period_ns
 1.25 ns and setup slacks of -0.826 and -0.264 ns at slow and fast.

@@ -309,9 +309,9 @@ edges reach the receiver with the data's latency, not the sideband's.
 Every case also checks, on both ends, that no lane's code (rc, eg, ofs, trims, ph, ckofs) changed from one
 cycle to the next while the lane was in its own settle or count in both cycles (each lane's acc_clr and
 acc_en as the lane takes them from the chain, design review E2); a run that trains must show windows,
-and partner_never_acks_R8 must show none. bringup_same_cycle also prints each step's longest stay against
+and partner_never_acks_R8 must show none. bringup_same_cycle and reset_during_training also print each step's longest stay against
 its time-out (ACK_LIMIT for SYNC, REQ, SERVE, PASS and WINDOW, STEP_LIMIT for the others at their reset
-values) and checks that every step stays within it.
+values) and check that every step stays within it.
 
 A check that fails is counted in `failures`; a run that stops counts one failure for each of its cases.
 The bench prints `failures`, `cases`, `lanes` and its CPU seconds (getrusage of itself and its children).

@@ -14,7 +14,7 @@ sharp are the crossings, not the eyes. The centre of a cut-off eye is biased, an
 crossing makes short open runs.
 
 **Fix.** Each slicer's scan is followed by a tracker (rtl/scan_track.sv) that keeps the open run and the
-crossing nearest a target. An open run shorter than four codes joins the crossings on either side. The
+crossing nearest a target. An open run shorter than four codes (six since the note "Phase: one error inside the eye made a four-code eye") joins the crossings on either side. The
 even/odd skew for ckofs is the distance between the two crossings, scanned within 32 codes of the even
 slicer's crossing (16 codes at first, see logic-ckofs-range). ph is set at the even slicer's eye (closed on both sides if there is one, else half a
 UI from its crossing when a whole-range scan saw two crossings) moved by half the skew.
