@@ -235,12 +235,14 @@ transistor decisions, CI budget with fault reruns) was read again by one reviewe
        flow took 82 to 107 minutes, so its bench could not sit in sign-off.
      - serious
      - One calibration engine shared by the sixteen lanes (rtl/cal_engine.sv), visiting each lane in
-       its own time; the register bus registered in and out; the lanes' status registered before seq;
-       synchronous resets behind the reset synchroniser.
-     - In part. The logic bench on the new RTL (doc/logic.md, Results). d2d is 75 930 cells after the
-       flow's synthesis (doc/notes/flow-logic-size.md), against about 12 000 planned: the lanes keep
-       their scan trackers and echo trackers, and the flow does not fit its budget, so the flow rows
-       and budget_flow_time stay in signoff/pending
+       its own time, and two scan units (rtl/scan_unit.sv), each keeping eight lanes' eyes, crossings,
+       UI and echo top and edge; the register bus registered in and out; the lanes' status registered
+       before seq; synchronous resets behind the reset synchroniser, and none on registers written
+       before they are read.
+     - In part. The logic bench on the new RTL (doc/logic.md, Results). d2d is 60 065 cells after the
+       flow's synthesis (75 930 with the trackers in the lanes; doc/notes/flow-logic-size.md), against
+       about 12 000 planned, and the flow does not fit its budget, so the flow rows, logic_cells and
+       budget_flow_time stay in signoff/pending
    * - E2
      - A pass of the shared engine is longer than the shortest windows, so lane 15's code would land
        inside its next window, or its counters be cleared before the engine read them.

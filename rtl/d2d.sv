@@ -1,4 +1,5 @@
-// Dael die-to-die top: sixteen lanes, one impedance search, one sequencer, one register block.
+// Dael die-to-die top: sixteen lanes, one calibration engine shared by them and one scan unit for each
+// half of them, one impedance search, one sequencer, one register block.
 module d2d
   import dael_pkg::*;
 (
@@ -152,15 +153,42 @@ module d2d
 
   // LANE TERMS FOR THE ENGINE
   logic [LANES-1:0][11:0] lane_acc;
-  logic [LANES-1:0][6:0]  lane_kcode, eye_even, cross_even, eye_odd, cross_odd, ui_half, scan_target;
+  logic [LANES-1:0][6:0]  lane_kcode, scan_target;
+  logic [LANES-1:0]       paired;
+  logic [LANES-1:0][6:0]  eye_even, cross_even, eye_odd, cross_odd, ui_half;
   logic [LANES-1:0]       eye_found_even, eye_whole_even, cross_found_even;
-  logic [LANES-1:0]       eye_found_odd, eye_whole_odd, cross_found_odd, ui_valid, paired;
+  logic [LANES-1:0]       eye_found_odd, eye_whole_odd, cross_found_odd, ui_valid;
   logic [LANES-1:0][1:0]  slip;
   logic [LANES-1:0]       eng_wr, eng_fail, eng_slip_wr;
   logic [2:0]             eng_knob;
   logic [6:0]             eng_code;
   logic [1:0]             eng_slip;
   logic [LANES-1:0]       fail_now, locked_now, clean_now;
+  logic [LANES-1:0]       open_even, open_odd, trk_wr, trk_fail;
+  logic [LANES-1:0][5:0]  lane_ph;
+  logic [1:0][6:0]        trk_code;
+  logic [1:0][1:0]        trk_sel;
+
+  // SCAN UNITS
+  // One for lanes 0 to 7, which takes the broadcast from the sequencer, and one for lanes 8 to 15, which
+  // takes it where lane 8 does, so that each visits its lanes in their own time. Each pass takes eight
+  // cycles, so scan operations can follow each other at a phase scan's pace.
+  localparam int HALF = LANES / 2;
+
+  for (genvar h = 0; h < 2; h++) begin : g_scan
+    scan_unit #(.N(HALF)) u_scan (
+      .clk, .rst_n(rst_core_n), .op_in(chain_op[HALF*h]), .arg_in(chain_arg[HALF*h]),
+      .acc(lane_acc[HALF*h +: HALF]), .open_even(open_even[HALF*h +: HALF]), .open_odd(open_odd[HALF*h +: HALF]),
+      .code(lane_ph[HALF*h +: HALF]), .target(scan_target[HALF*h +: HALF]),
+      .eye_even(eye_even[HALF*h +: HALF]), .eye_found_even(eye_found_even[HALF*h +: HALF]),
+      .eye_whole_even(eye_whole_even[HALF*h +: HALF]), .cross_even(cross_even[HALF*h +: HALF]),
+      .cross_found_even(cross_found_even[HALF*h +: HALF]), .eye_odd(eye_odd[HALF*h +: HALF]),
+      .eye_found_odd(eye_found_odd[HALF*h +: HALF]), .eye_whole_odd(eye_whole_odd[HALF*h +: HALF]),
+      .cross_odd(cross_odd[HALF*h +: HALF]), .cross_found_odd(cross_found_odd[HALF*h +: HALF]),
+      .ui_half(ui_half[HALF*h +: HALF]), .ui_valid(ui_valid[HALF*h +: HALF]),
+      .wr(trk_wr[HALF*h +: HALF]), .fail(trk_fail[HALF*h +: HALF]), .wr_sel(trk_sel[h]), .wr_code(trk_code[h])
+    );
+  end
 
   cal_engine u_engine (
     .clk, .rst_n(rst_core_n), .ck_pol(ckofs_pol),
@@ -191,13 +219,10 @@ module d2d
       .wr_en(lane_wr_en && lane_wr_lane == 4'(l)), .wr_field(lane_wr_field), .wr_data(lane_wr_data),
       .eng_wr(eng_wr[l]), .eng_knob, .eng_code, .eng_fail(eng_fail[l]), .eng_slip_wr(eng_slip_wr[l]),
       .eng_slip,
-      .acc(lane_acc[l]), .kcode(lane_kcode[l]),
-      .eye_even(eye_even[l]), .eye_found_even(eye_found_even[l]), .eye_whole_even(eye_whole_even[l]),
-      .cross_even(cross_even[l]), .cross_found_even(cross_found_even[l]),
-      .eye_odd(eye_odd[l]), .eye_found_odd(eye_found_odd[l]), .eye_whole_odd(eye_whole_odd[l]),
-      .cross_odd(cross_odd[l]), .cross_found_odd(cross_found_odd[l]),
-      .ui_half(ui_half[l]), .ui_valid(ui_valid[l]), .scan_target(scan_target[l]), .paired(paired[l]),
-      .slip(slip[l]),
+      .trk_wr(trk_wr[l]), .trk_sel(trk_sel[l / HALF]), .trk_code(trk_code[l / HALF]),
+      .trk_fail(trk_fail[l]),
+      .acc(lane_acc[l]), .kcode(lane_kcode[l]), .open_even(open_even[l]), .open_odd(open_odd[l]),
+      .scan_target(scan_target[l]), .paired(paired[l]), .slip(slip[l]),
       .rx_in(rx_word[16*l +: 16]),
       .prbs_word, .user_word(user_rx[16*l +: 16]),
       .rc(rc_l), .eg(eg_l), .ofs(ofs_l), .ofs_s(ofs_s_l), .trim_even(trim_even_l), .trim_odd(trim_odd_l),
@@ -212,6 +237,7 @@ module d2d
     assign trim_even[5*l +: 5] = trim_even_l;
     assign trim_odd[5*l +: 5]  = trim_odd_l;
     assign ph[6*l +: 6]        = ph_l;
+    assign lane_ph[l]          = ph_l;
     assign ckofs[6*l +: 6]     = ckofs_l;
     assign ckofs_s[l]          = ckofs_s_l;
 

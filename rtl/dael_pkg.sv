@@ -61,8 +61,22 @@ package dael_pkg;
   localparam logic [5:0] OP_CKJUMP    = 6'd43;  // a lane with no error-free word moves ckofs 32 codes on
   localparam logic [5:0] OP_RESTORE   = 6'd44;  // the knob goes back to the code that its search started from
 
+  // WHAT A SCAN UNIT WRITES TO A LANE
+  localparam logic [1:0] TRK_CROSS = 2'd0;   // the code that a local scan centres on
+  localparam logic [1:0] TRK_TOP   = 2'd1;   // the echo top's ph
+  localparam logic [1:0] TRK_EDGE  = 2'd2;   // the echo edge's ph, and whether it lies after the top
+
   function automatic logic engine_op(input logic [5:0] o);
     return (o >= OP_LOAD);
+  endfunction
+
+  // operations that the scan units take
+  function automatic logic scan_op(input logic [5:0] o);
+    case (o)
+      OP_SCANCLR, OP_SCANTAKE, OP_SCANEND, OP_TOPCLR, OP_TOPTAKE, OP_TOPEND, OP_EDGETAKE, OP_EDGEEND:
+        return 1'b1;
+      default: return 1'b0;
+    endcase
   endfunction
 
   // LANE AND ENGINE TIMING, IN CYCLES
@@ -70,12 +84,16 @@ package dael_pkg;
   // in that same cycle. A lane's windows and operations keep their own spacing, and the sequencer
   // issues nothing that reads a lane's terms or codes until they have settled in the lane's own time.
   localparam int WINDOW_LAG   = 3;   // after a window's last word, before acc, its flags and |acc| are read
-  localparam int TRACK_LAG    = 2;   // after the last take of a scan, before its end
-  localparam int CENTRE_LAG   = 2;   // after a scan's end, before its trackers are read
+  localparam int TRACK_LAG    = 2;   // after the last take of a scan, before its end (SCAN_PASS is longer)
+  localparam int CENTRE_LAG   = 3;   // after a scan's end, before the next operation: each scan unit holds
+                                     //  lane l's new state from CENTRE_LAG + 1 + l cycles after the end,
+                                     //  and its write reaches lane l's registers a cycle later, when the
+                                     //  lane takes the next operation
   localparam int LOCAL_LAG    = 4;   // after a lane's own write of a code, before anything reads or sets one
   localparam int ENGINE_DEPTH = 9;   // from the engine's visit to the new code at the lane's outputs
   localparam int ENGINE_LAG   = ENGINE_DEPTH + 1;
   localparam int ENGINE_PASS  = LANES;   // one engine operation at a time: the next waits for this many cycles
+  localparam int SCAN_PASS    = LANES / 2;   // one scan-unit operation at a time: each unit visits half the lanes
   localparam int STATUS_LAG   = LANES + ENGINE_DEPTH + 3;   // until the last lane's status reaches the sequencer
 
   // SEQUENCER STATES (STATUS[4:0])

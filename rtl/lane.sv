@@ -1,4 +1,4 @@
-// One lane's word logic: generators, checkers, window counters, scan trackers and code registers.
+// One lane's word logic: generators, checkers, window counters, the echo lag search and code registers.
 module lane
   import dael_pkg::*;
 (
@@ -38,21 +38,18 @@ module lane
   input  logic        eng_slip_wr,
   input  logic [1:0]  eng_slip,
 
-  // to the engine
+  // scan unit writes: what a scan found (the code that a local scan centres on, the echo top's and edge's
+  // ph), and a scan that found nothing
+  input  logic        trk_wr,
+  input  logic [1:0]  trk_sel,
+  input  logic [6:0]  trk_code,
+  input  logic        trk_fail,
+
+  // to the engine and the scan unit
   output logic signed [11:0] acc,
   output logic [6:0]  kcode,      // code of the broadcast knob, in its own format
-  output logic [6:0]  eye_even,
-  output logic        eye_found_even,
-  output logic        eye_whole_even,
-  output logic [6:0]  cross_even,
-  output logic        cross_found_even,
-  output logic [6:0]  eye_odd,
-  output logic        eye_found_odd,
-  output logic        eye_whole_odd,
-  output logic [6:0]  cross_odd,
-  output logic        cross_found_odd,
-  output logic [6:0]  ui_half,
-  output logic        ui_valid,
+  output logic        open_even,  // no PRBS7 error on the even slicer in the last window
+  output logic        open_odd,
   output logic [6:0]  scan_target,
   output logic        paired,     // an error-free word in the last whole scan
   output logic [1:0]  slip,
@@ -78,24 +75,23 @@ module lane
 );
 
   // BROADCAST STAGE
-  always_ff @(posedge clk)
+  // The operation and the window strobes are reset; knob, measure and argument act only with them.
+  always_ff @(posedge clk) begin
+    knob <= knob_in;
+    meas <= meas_in;
+    arg  <= arg_in;
     if (!rst_n) begin
       op      <= OP_NOP;
-      knob    <= K_PH;
-      meas    <= M_BAL;
-      arg     <= '0;
       acc_clr <= 1'b0;
       acc_en  <= 1'b0;
       count   <= 1'b0;
     end else begin
       op      <= op_in;
-      knob    <= knob_in;
-      meas    <= meas_in;
-      arg     <= arg_in;
       acc_clr <= acc_clr_in;
       acc_en  <= acc_en_in;
       count   <= count_in;
     end
+  end
 
   // CODE REGISTERS
   logic [2:0] rc_q;
@@ -160,7 +156,8 @@ module lane
   // only the interleaved stream shows that.
   logic [7:0] rx_even, rx_odd;
   logic       bad_even, bad_odd, bad_word, locked_even, locked_odd, locked_word;
-  logic [7:0] errors_even, errors_odd, errors_word;
+  logic [7:0] errors_even, errors_odd;
+  logic       errors_word;      // the whole word's count is only ever compared with zero
   logic       count_clear;
 
   always_comb
@@ -179,46 +176,56 @@ module lane
     .clk, .rst_n, .word(rx_odd), .count, .clear(count_clear),
     .bad(bad_odd), .locked(locked_odd), .errors(errors_odd)
   );
-  prbs7_chk #(.WIDTH(16), .COUNT(8)) u_chk_word (
+  prbs7_chk #(.WIDTH(16), .COUNT(1)) u_chk_word (
     .clk, .rst_n, .word(rx_word), .count, .clear(count_clear),
     .bad(bad_word), .locked(locked_word), .errors(errors_word)
   );
 
   assign locked = locked_even & locked_odd & locked_word;
   assign errors = {errors_odd, errors_even};
-  assign clean  = (errors_odd == '0) && (errors_even == '0) && (errors_word == '0);
+  assign clean  = (errors_odd == '0) && (errors_even == '0) && !errors_word;
 
   // WINDOW TERMS
+  // Every measure is one count of ones over a 16-bit vector, scaled: the balances count the ones, the
+  // echo top the even bits that agree with the reference, and the echo edge the even bits where a
+  // transition agrees plus the odd positions where none disagrees, so that it counts agreements less
+  // disagreements, plus 8.
   logic signed [11:0] term;
   logic               err_even, err_odd, err_word;
   logic               edge_after;             // the rc edge lies after the echo top
-  logic [4:0]         ones, ones_even, ones_odd, misses;
-  logic signed [5:0]  edge_sum;
-  logic [15:0]        earlier, later, turns;
+  logic [15:0]        earlier, later, turns, agree, disagree, counted;
+  logic [4:0]         ones;
 
   // The echo measures take the even slicer alone: the odd slicer's clock is trimmed only later, and
   // until then it can sample most of a UI away (a 50 ps skew at tt).
   localparam logic [15:0] EVEN = 16'h5555;
-  assign earlier = edge_after ? ref_bits[15:0] : {ref_bits[14:0], ref_last};
-  assign later   = edge_after ? ref_bits[16:1] : ref_bits[15:0];
-  assign turns   = earlier ^ later;
+  assign earlier  = edge_after ? ref_bits[15:0] : {ref_bits[14:0], ref_last};
+  assign later    = edge_after ? ref_bits[16:1] : ref_bits[15:0];
+  assign turns    = earlier ^ later;
+  assign agree    = turns & EVEN & ~(rx_word ^ later);
+  assign disagree = turns & EVEN & (rx_word ^ later);
 
-  assign ones      = 5'($countones(rx_word));
-  assign ones_even = 5'($countones(rx_word & EVEN));
-  assign ones_odd  = 5'($countones(rx_word & ~EVEN));
-  assign misses    = 5'($countones((rx_word ^ ref_bits[15:0]) & EVEN));
-  assign edge_sum  = 6'($countones(turns & EVEN & ~(rx_word ^ later)))
-                   - 6'($countones(turns & EVEN & (rx_word ^ later)));
+  logic unused_disagree;
+  assign unused_disagree = disagree[15];   // an odd bit, always 0
 
   always_comb
     case (meas)
-      M_BAL:   term = 12'(signed'({6'b0, ones, 1'b0})) - 12'sd16;
-      M_BALE:  term = 12'(signed'({6'b0, ones_even, 1'b0})) - 12'sd8;
-      M_BALO:  term = 12'(signed'({6'b0, ones_odd, 1'b0})) - 12'sd8;
-      M_TOP:   term = 12'sd8 - 12'(signed'({6'b0, misses, 1'b0}));
-      M_EDGE:  term = 12'(edge_sum);
-      M_ERR:   term = (bad_even | bad_odd) ? 12'sd1 : 12'sd0;
-      default: term = 12'sd0;
+      M_BAL:   counted = rx_word;
+      M_BALE:  counted = rx_word & EVEN;
+      M_BALO:  counted = rx_word & ~EVEN;
+      M_TOP:   counted = ~(rx_word ^ ref_bits[15:0]) & EVEN;
+      default: counted = agree | ~{disagree[14:0], 1'b0} & ~EVEN;
+    endcase
+
+  assign ones = 5'($countones(counted));
+
+  always_comb
+    case (meas)
+      M_BAL:                term = 12'(signed'({6'b0, ones, 1'b0})) - 12'sd16;
+      M_BALE, M_BALO, M_TOP: term = 12'(signed'({6'b0, ones, 1'b0})) - 12'sd8;
+      M_EDGE:               term = 12'(signed'({7'b0, ones})) - 12'sd8;
+      M_ERR:                term = (bad_even | bad_odd) ? 12'sd1 : 12'sd0;
+      default:              term = 12'sd0;
     endcase
 
   // ACCUMULATOR
@@ -253,47 +260,15 @@ module lane
 
   assign acc_abs = acc[11] ? 12'(-acc) : 12'(acc);
 
-  // PHASE SCANS, ONE TRACKER A SLICER
+  // PHASE SCANS
+  // The scan unit keeps each slicer's eye and crossing; the lane keeps where its scan runs.
   logic       scan_local;
   logic [5:0] scan_half, scan_base, scan_from;
-  logic       closing_even, closing_odd, ui_found_odd;
-  logic [6:0] ui_odd;
+  logic       cross_known;
+  logic [5:0] cross_code;
 
-  logic scan_clear, scan_full, scan_take, scan_finish;
-  assign scan_clear  = (op == OP_SCANCLR);
-  assign scan_full   = (arg[5:0] == 6'd0);
-  assign scan_take   = (op == OP_SCANTAKE);
-  assign scan_finish = (op == OP_SCANEND);
-
-  scan_track u_track_even (
-    .clk, .rst_n, .clear(scan_clear), .full(scan_full), .take(scan_take),
-    .finish(scan_finish), .code(ph_q), .open(!err_even), .target(scan_target),
-    .eye(eye_even), .eye_found(eye_found_even), .eye_whole(eye_whole_even),
-    .crossing(cross_even), .crossing_found(cross_found_even), .ui(ui_half), .ui_found(ui_valid),
-    .eye_closing(closing_even)
-  );
-  scan_track u_track_odd (
-    .clk, .rst_n, .clear(scan_clear), .full(scan_full), .take(scan_take),
-    .finish(scan_finish), .code(ph_q), .open(!err_odd), .target(scan_target),
-    .eye(eye_odd), .eye_found(eye_found_odd), .eye_whole(eye_whole_odd),
-    .crossing(cross_odd), .crossing_found(cross_found_odd), .ui(ui_odd), .ui_found(ui_found_odd),
-    .eye_closing(closing_odd)
-  );
-
-  logic unused_track;
-  assign unused_track = ^{ui_odd, ui_found_odd};
-
-  // an eye or a crossing with a known UI is something to centre on
-  logic found_even, found_odd;
-
-  always_ff @(posedge clk)
-    if (!rst_n) begin
-      found_even <= 1'b0;
-      found_odd  <= 1'b0;
-    end else begin
-      found_even <= eye_found_even || (cross_found_even && ui_valid);
-      found_odd  <= eye_found_odd || (cross_found_odd && ui_valid);
-    end
+  assign open_even = !err_even;
+  assign open_odd  = !err_odd;
 
   // SCAN CODE
   logic [5:0]        scan_code;
@@ -307,30 +282,37 @@ module lane
     else if (local_code > 63) scan_code = 6'd63;
     else                      scan_code = local_code[5:0];
 
-  // A local scan is centred on the code, or on the even slicer's crossing of the last scan (arg bit 6).
+  // A local scan is centred on the code, or on the even slicer's crossing of the last scan (arg bit 6),
+  // else its eye, as the scan unit last wrote them.
   logic [5:0] crossing_code;
-  assign crossing_code = cross_found_even ? cross_even[6:1] : (eye_found_even ? eye_even[6:1] : ph_q);
+  assign crossing_code = cross_known ? cross_code : ph_q;
 
   logic [1:0] rx_prev;      // last two bits of the previous word
 
+  // Where a scan runs is set by its clear before any of its operations reads it, so only the code to put
+  // back and the flags are reset.
+  always_ff @(posedge clk) begin
+    if (op == OP_SCANCLR) begin
+      scan_local  <= (arg[5:0] != 6'd0);
+      scan_half   <= arg[5:0];
+      scan_base   <= arg[6] ? crossing_code : ph_q;
+      scan_target <= (arg[5:0] == 6'd0) ? 7'd64 : {arg[6] ? crossing_code : ph_q, 1'b0};
+    end
+    if (trk_wr && trk_sel == TRK_CROSS) cross_code <= trk_code[5:0];
+  end
+
   always_ff @(posedge clk)
     if (!rst_n) begin
-      scan_local  <= 1'b0;
-      scan_half   <= '0;
-      scan_base   <= '0;
       scan_from   <= 6'd32;
-      scan_target <= 7'd64;
       rx_prev     <= '0;
       paired      <= 1'b0;
+      cross_known <= 1'b0;
     end else begin
       rx_prev <= rx_word[15:14];
+      if (trk_wr && trk_sel == TRK_CROSS) cross_known <= trk_code[6];
       if (op == OP_SCANTAKE && !err_word) paired <= 1'b1;
       if (op == OP_SCANCLR) begin
-        paired      <= 1'b0;
-        scan_local  <= (arg[5:0] != 6'd0);
-        scan_half   <= arg[5:0];
-        scan_base   <= arg[6] ? crossing_code : ph_q;
-        scan_target <= (arg[5:0] == 6'd0) ? 7'd64 : {arg[6] ? crossing_code : ph_q, 1'b0};
+        paired <= 1'b0;
         if (arg[7]) scan_from <= ph_q;
       end
     end
@@ -353,109 +335,49 @@ module lane
 
   always_ff @(posedge clk)
     if (!rst_n) begin
-      ref_state  <= 7'h7f;
-      ref_last   <= 1'b0;
-      lag        <= '0;
-      best_lag   <= '0;
-      best_score <= '0;
+      ref_state <= 7'h7f;
+      ref_last  <= 1'b0;
     end else begin
       ref_last <= ref_bits[15];
       if (op == OP_LAGCLR) ref_state <= gen_next;
       else if (ref_skip)   ref_state <= ref_next15;
       else                 ref_state <= ref_next16;
-
-      case (op)
-        OP_LAGCLR: begin
-          lag        <= '0;
-          best_lag   <= '0;
-          best_score <= '0;
-        end
-        OP_LAGTAKE: begin
-          if (acc_abs > 12'(best_score)) begin
-            best_score <= 11'(acc_abs);
-            best_lag   <= lag;
-          end
-          lag <= (lag == 7'd126) ? 7'd0 : lag + 7'd1;
-        end
-        OP_LAGSEEK:
-          if (lag != best_lag) lag <= (lag == 7'd126) ? 7'd0 : lag + 7'd1;
-        default: ;
-      endcase
     end
 
+  // The lag search starts with OP_LAGCLR, which sets its registers before any other of its operations.
+  always_ff @(posedge clk)
+    case (op)
+      OP_LAGCLR: begin
+        lag        <= '0;
+        best_lag   <= '0;
+        best_score <= '0;
+      end
+      OP_LAGTAKE: begin
+        if (acc_abs > 12'(best_score)) begin
+          best_score <= 11'(acc_abs);
+          best_lag   <= lag;
+        end
+        lag <= (lag == 7'd126) ? 7'd0 : lag + 7'd1;
+      end
+      OP_LAGSEEK:
+        if (lag != best_lag) lag <= (lag == 7'd126) ? 7'd0 : lag + 7'd1;
+      default: ;
+    endcase
+
   // ECHO TOP AND EDGE
-  // The top is the run of codes within a tolerance of the largest score; the edge is the code nearest
-  // the top, after it if it can, where the score has fallen to half the largest.
-  logic        top_seen, top_in, low_before_v, edge_v;
-  logic [5:0]  top_start, top_end, low_before, edge_code, top_ph, edge_ph;
-  logic [11:0] top_max;
-  logic [11:0] tolerance;             // a sixteenth of a full window's score, set by OP_TOPCLR
-  logic [12:0] top_above;
-  logic [11:0] top_below;
-  logic        top_new, top_near, top_low;
-
-  assign top_above = 13'(top_max) + 13'(tolerance);
-  assign top_below = (top_max > tolerance) ? top_max - tolerance : 12'd0;
-
-  assign top_new  = !top_seen || 13'(acc_abs) > top_above;
-  assign top_near = acc_abs >= top_below;
-  assign top_low  = acc_abs <= (top_max >> 1);
+  // The scan unit finds them and writes their ph at the end of each echo scan.
+  logic [5:0] top_ph, edge_ph;
 
   always_ff @(posedge clk)
     if (!rst_n) begin
-      top_seen     <= 1'b0;
-      top_in       <= 1'b0;
-      top_max      <= '0;
-      tolerance    <= '0;
-      low_before_v <= 1'b0;
-      edge_v       <= 1'b0;
-      top_start    <= '0;
-      top_end      <= '0;
-      low_before   <= '0;
-      edge_code    <= '0;
-      top_ph       <= 6'd32;
-      edge_ph      <= 6'd32;
-      edge_after   <= 1'b1;
-    end else
-      case (op)
-        OP_TOPCLR: begin
-          top_seen  <= 1'b0;
-          top_in    <= 1'b0;
-          top_max   <= '0;
-          tolerance <= 12'(arg) >> 4;
-        end
-        OP_TOPTAKE:
-          if (top_new) begin
-            top_seen  <= 1'b1;
-            top_in    <= 1'b1;
-            top_max   <= acc_abs;
-            top_start <= ph_q;
-            top_end   <= ph_q;
-          end else if (top_near) begin
-            if (top_in) top_end <= ph_q;
-            if (acc_abs > top_max) top_max <= acc_abs;
-          end else top_in <= 1'b0;
-        OP_TOPEND: begin
-          top_ph       <= 6'((7'(top_start) + 7'(top_end)) >> 1);
-          low_before_v <= 1'b0;
-          edge_v       <= 1'b0;
-        end
-        OP_EDGETAKE:
-          if (top_low) begin
-            if (ph_q < top_ph) begin
-              low_before_v <= 1'b1;
-              low_before   <= ph_q;
-            end else if (ph_q > top_ph && !edge_v) begin
-              edge_v    <= 1'b1;
-              edge_code <= ph_q;
-            end
-          end
-        OP_EDGEEND: begin
-          edge_after <= edge_v;
-          edge_ph    <= edge_v ? edge_code : low_before;
-        end
-        default: ;
-      endcase
+      top_ph     <= 6'd32;
+      edge_ph    <= 6'd32;
+      edge_after <= 1'b1;
+    end else if (trk_wr && trk_sel == TRK_TOP) top_ph <= trk_code[5:0];
+    else if (trk_wr && trk_sel == TRK_EDGE) begin
+      edge_after <= trk_code[6];
+      edge_ph    <= trk_code[5:0];
+    end
 
   // FAILURE AND SLIP
   always_ff @(posedge clk)
@@ -464,11 +386,8 @@ module lane
       slip <= '0;
     end else begin
       if (op == OP_CLRFAIL) fail <= 1'b0;
-      if (eng_fail
-          || (op == OP_LAGCHECK && best_score < 11'(arg))
-          || (op == OP_TOPEND && !top_seen)
-          || (op == OP_EDGEEND && !(edge_v || low_before_v))
-          || (op == OP_SCANEND && (!(found_even || closing_even) || !(found_odd || closing_odd))))
+      if (eng_fail || trk_fail
+          || (op == OP_LAGCHECK && best_score < 11'(arg)))
         fail <= 1'b1;
       if (op == OP_SLIPCLR)  slip <= '0;
       else if (eng_slip_wr)  slip <= eng_slip;

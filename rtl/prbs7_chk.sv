@@ -1,4 +1,5 @@
-// Self-synchronising PRBS7 checker for one slicer's decisions, with a saturating error count.
+// Self-synchronising PRBS7 checker for one slicer's decisions, with a saturating error count (COUNT 1:
+// a flag that any bit was in error).
 module prbs7_chk #(
   parameter int WIDTH = 8,
   parameter int COUNT = 8
@@ -19,7 +20,6 @@ module prbs7_chk #(
   logic [WIDTH+6:0] stream;           // stream[0] the oldest
   logic [WIDTH-1:0] miss;
   logic            stuck;
-  logic [ERRW-1:0] nerr;
   logic [1:0]      clean;
 
   // PREDICTION FROM THE DECISIONS THEMSELVES
@@ -36,38 +36,50 @@ module prbs7_chk #(
   assign stuck = (word == '0) || (word == '1);
   assign bad   = stuck || (miss != '0);
 
-  always_comb begin
-    nerr = '0;
-    if (stuck) nerr = ERRW'(WIDTH);
-    else for (int i = 0; i < WIDTH; i++) nerr = nerr + ERRW'(miss[i]);
-  end
-
   assign locked = (clean == 2'd3);
 
   // The word's count is registered before it is added, so errors lags count by a cycle.
-  logic [ERRW-1:0] nerr_q;
-  logic            count_q, clear_q;
+  logic count_q, clear_q;
 
   always_ff @(posedge clk)
     if (!rst_n) begin
       history <= '0;
       clean   <= '0;
-      errors  <= '0;
-      nerr_q  <= '0;
       count_q <= 1'b0;
       clear_q <= 1'b0;
     end else begin
       for (int n = 0; n < 7; n++) history[6-n] <= stream[WIDTH+n];
       clean   <= bad ? 2'd0 : (locked ? clean : clean + 2'd1);
-      nerr_q  <= nerr;
       count_q <= count;
       clear_q <= clear;
-      if (clear_q)
-        errors <= '0;
+    end
+
+  if (COUNT == 1) begin : g_flag
+    // a one-bit count needs no sum: any word in error sets it
+    logic bad_q;
+
+    always_ff @(posedge clk) begin
+      bad_q <= bad;
+      if (!rst_n || clear_q)     errors <= '0;
+      else if (count_q && bad_q) errors <= '1;
+    end
+  end else begin : g_count
+    logic [ERRW-1:0] nerr, nerr_q;
+
+    always_comb begin
+      nerr = '0;
+      if (stuck) nerr = ERRW'(WIDTH);
+      else for (int i = 0; i < WIDTH; i++) nerr = nerr + ERRW'(miss[i]);
+    end
+
+    always_ff @(posedge clk) begin
+      nerr_q <= nerr;
+      if (!rst_n || clear_q) errors <= '0;
       else if (count_q) begin
         if ({1'b0, errors} + (COUNT+1)'(nerr_q) > (COUNT+1)'({COUNT{1'b1}})) errors <= '1;
         else errors <= errors + COUNT'(nerr_q);
       end
     end
+  end
 
 endmodule

@@ -129,6 +129,12 @@ module seq
   logic [9:0] full_score;             // largest echo sum of a window (even slicer), for the thresholds
   logic [4:0] short_window;           // phase scans take half a window
   logic       mu_abort;
+  logic [4:0] scan_gap;               // cycles left before the scan units take another operation
+  logic       mu_hold;                // a scan operation waits for the scan units' pass
+
+  // Each scan unit visits one lane of its half a cycle, so a scan's clear, takes and end are at least
+  // SCAN_PASS cycles apart; a phase scan's own pace is slower.
+  assign mu_hold = (scan_gap != 5'd0) && (mu == MU_SCLR || mu == MU_STAKE || mu == MU_SEND);
 
   assign short_window = (window > 5'd1) ? window >> 1 : 5'd1;
 
@@ -159,7 +165,7 @@ module seq
       mu_after <= MU_IDLE;
       mu_wait  <= '0;
     end else if (mu_abort) mu <= MU_IDLE;
-    else
+    else if (!mu_hold)
       case (mu)
         MU_IDLE:
           if (mu_go) begin
@@ -328,7 +334,7 @@ module seq
       endcase
     // The engine takes one operation a pass, and nothing that reads or sets a code, nor a window, starts
     // before the last write has reached every lane in its own time.
-    pu_stall = (engine_op(pu_op) && (!pu_ready || engine_gap != 5'd0))
+    pu_stall = (engine_op(pu_op) && (!pu_ready || engine_gap != 5'd0)) || (pu_op == OP_TOPCLR && scan_gap != 5'd0)
             || ((local_code(pu_op) || mu_go) && !pu_ready);
     if (pu_stall) begin
       pu_op  = OP_NOP;
@@ -432,11 +438,11 @@ module seq
         v0_live <= 1'b1;
         v0_knob <= pu.knob;
       end
-      if (mu == MU_SCLR && mu_first) ph_live <= 1'b1;
+      if (mu == MU_SCLR && mu_first && !mu_hold) ph_live <= 1'b1;
       if (pu_abort) begin
         restore_v0 <= restore_v0 || v0_live || pu_op == OP_LOAD || pu_op == OP_CKJUMP
                       || (pu_op == OP_CKSTEP && pu_arg[3:0] == 4'd0);
-        restore_ph <= restore_ph || ph_live || (mu == MU_SCLR && mu_first);
+        restore_ph <= restore_ph || ph_live || (mu == MU_SCLR && mu_first && !mu_hold);
         v0_live    <= 1'b0;
         ph_live    <= 1'b0;
       end else if (pu_busy && mu == MU_IDLE && !pu_stall && search_end) begin
@@ -467,6 +473,10 @@ module seq
       end
       default: ;
     endcase
+    if (mu_hold) begin
+      op  = OP_NOP;
+      arg = '0;
+    end
     if (!pu_busy) begin
       op   = restore_op;
       knob = (restore_op == OP_RESTORE) ? v0_knob : K_PH;
@@ -479,7 +489,10 @@ module seq
     if (!rst_n) begin
       pu_wait    <= '0;
       engine_gap <= '0;
+      scan_gap   <= '0;
     end else begin
+      if (scan_op(op))              scan_gap <= 5'(SCAN_PASS - 1);
+      else if (scan_gap != 5'd0)    scan_gap <= scan_gap - 5'd1;
       if (pu_go)                                        pu_wait <= 5'(LOCAL_LAG);
       else if (engine_op(op))                           pu_wait <= 5'(ENGINE_LAG);
       else if (local_code(op))                          pu_wait <= 5'(LOCAL_LAG);

@@ -10,13 +10,14 @@ the lane model (dael/train.py, tb/pair_bench.py, dael/logic_bench.py) and an Ica
 
 | block | file | does |
 |---|---|---|
-| d2d | rtl/d2d.sv | top: sixteen lanes in a broadcast chain, one cal_engine, one seq, one zcal_ctl, one regs; the reset synchroniser, the transmit words and the lanes' status registers |
+| d2d | rtl/d2d.sv | top: sixteen lanes in a broadcast chain, one cal_engine, two scan_units, one seq, one zcal_ctl, one regs; the reset synchroniser, the transmit words and the lanes' status registers |
 | seq | rtl/seq.sv | the one sequencer: step order, partner handshakes, time-outs and causes, the operations it broadcasts, and the restores after a stopped search |
 | cal_engine | rtl/cal_engine.sv | the one calibration engine: bisection, dither, dead-zone centre, ph centre and ckofs steps, one lane a cycle, with each lane's search state |
-| lane | rtl/lane.sv | one lane's word logic: generators, checkers, received word, window counters, scan trackers, echo lag and phase trackers, user word alignment and codes |
-| scan_track | rtl/scan_track.sv | one slicer's eye and crossing over a scan of ph |
+| scan_unit | rtl/scan_unit.sv | the book-keeping of eight lanes' scans, one lane a cycle: each slicer's eye, crossing and UI over a phase scan, the echo's top and edge over the echo scans |
+| lane | rtl/lane.sv | one lane's word logic: generators, checkers, received word, window counters, echo lag search, where its scan runs, user word alignment and codes |
+| scan_track_pkg | rtl/scan_track_pkg.sv | one slicer's eye and crossing over a scan of ph: its state and its step, as functions |
 | prbs7_gen | rtl/prbs7_gen.sv | PRBS7 (x^7 + x^6 + 1): the next 17 bits of a state, and the states 15 and 16 bits on |
-| prbs7_chk | rtl/prbs7_chk.sv | self-synchronising checker of one slicer's 8 decisions a word, saturating count, lock |
+| prbs7_chk | rtl/prbs7_chk.sv | self-synchronising checker of one slicer's 8 decisions a word (or the whole word's 16), saturating count (or a flag), lock |
 | zcal_ctl | rtl/zcal_ctl.sv | impedance search of zu, then zd, in both chop polarities |
 | regs | rtl/regs.sv | 16-bit register bus, registered in and out |
 | dael_pkg | rtl/dael_pkg.sv | codes of knobs, measures, operations, states, causes and sideband flags; the lags |
@@ -25,10 +26,12 @@ the lane model (dael/train.py, tb/pair_bench.py, dael/logic_bench.py) and an Ica
 
 A lane keeps only what must run on every word: its two PRBS7 generators (own data and the echo
 reference), the three checkers, the received-word register, the window counters (the accumulator of
-each slicer's balance, the echo correlation and the errors), the two scan trackers, the echo lag, top
-and edge trackers, and its code registers. Everything that moves a code between windows (the
-bisection, the dither and its mean, the dead-zone centre, the ph centre with its wrap, and the ckofs
-search and tracking) runs in cal_engine, which is shared by the sixteen lanes.
+each slicer's balance, the echo correlation and the errors), the echo lag search (its lag decides where
+the reference runs on every word), where its phase scan runs, the echo top's and edge's ph, and its code
+registers. Everything that moves a code between windows (the bisection, the dither and its mean, the
+dead-zone centre, the ph centre with its wrap, and the ckofs search and tracking) runs in cal_engine,
+which is shared by the sixteen lanes. The book-keeping of the scans (each slicer's eye, crossing and UI
+over a phase scan, the echo's top and edge) runs in two scan_units, each shared by eight lanes.
 
 seq broadcasts one operation a cycle with its knob, measure, argument and window strobes. Lane 0
 registers the broadcast, and each lane hands its registered copy to the next, so lane l runs the
@@ -42,21 +45,35 @@ the dead-zone middle, the dither sums and the skew to track; the centre sum and 
 code and one UI; the wrap; the step and its write), so the new code reaches the lane ENGINE_DEPTH = 9
 cycles after the lane took the operation.
 
+A scan unit works as the engine does, one lane a cycle in the lane's own time, on the scan operations
+(OP_SCANCLR, OP_SCANTAKE, OP_SCANEND, OP_TOPCLR, OP_TOPTAKE, OP_TOPEND, OP_EDGETAKE, OP_EDGEEND): the
+first takes the broadcast from seq and serves lanes 0 to 7, the second takes it where lane 8 does and
+serves lanes 8 to 15. Its three stages read the lane's window flags, |acc|, ph and scan target with the
+lane's state, then the candidates of the step (the sums and distances of the runs, the echo comparisons),
+then the step, written back into the lane's state. It writes to the lane what a local scan centres on
+(the even crossing, else the even eye), the top's ph at OP_TOPEND and the edge's at OP_EDGEEND, and fails
+a lane whose scan found nothing. The engine reads each lane's eyes, crossings and UI from the scan units.
+Each unit takes an operation every SCAN_PASS = 8 cycles, so a phase scan keeps its pace of 13 cycles a
+code; one unit for the sixteen lanes, or rings of state that need operations aligned to a frame, slowed
+the re-centring windows (note "Logic: shared scan and engine state in rings slowed the re-centring
+windows").
+
 seq keeps the lags of dael_pkg in every lane's own time:
 
 | lag | cycles | what waits for it |
 |---|---|---|
 | ENGINE_LAG | 10 | every operation and every window after an engine operation, so that each lane's code is written before its next window or operation |
 | ENGINE_PASS | 16 | the next engine operation after one, so that the engine visits one lane a cycle |
+| SCAN_PASS | 8 | the next scan operation after one, so that each scan unit visits one lane a cycle |
 | LOCAL_LAG | 4 | everything after a lane's own write of a code (a preset, the echo phases, a put-back ph) |
 | WINDOW_LAG | 3 | the operation after a window's last word; acc and its flags settle two cycles after it |
-| TRACK_LAG | 2 | the end of a scan after its last take |
-| CENTRE_LAG | 2 | the operation after a scan's end, which reads its trackers |
+| TRACK_LAG | 2 | the end of a scan after its last take (SCAN_PASS is longer) |
+| CENTRE_LAG | 3 | the operation after a scan's end: the scan unit holds lane l's state CENTRE_LAG + 1 + l cycles after the end, and its write of the top's or the edge's ph reaches the lane a cycle later, before OP_PHTOP or OP_PHEDGE reads it |
 | STATUS_LAG | 28 | the end of a step, and the verdict of the PRBS check, until the last lane's fail, lock and error status has reached seq through its register |
 
-The lane's own operations (the lag search, the echo top and edge scans, the phase scan's set, take and
-end, the counters' clear, a preset, the checker's clear) need no engine, so the 127 lags and the scans
-run at the same pace as before. With these waits a bring-up takes 28 660 cycles where the
+The lane's own operations (the lag search, the phase scan's set, the counters' clear, a preset, the
+checker's clear) and the scan units' need no engine, so the 127 lags and the scans run at the same pace
+as before. With these waits a bring-up takes 28 660 cycles where the
 per-lane engines of the commit before took 25 548 (bringup_same_cycle).
 
 A search that is stopped by a mode change, the partner's reset, a restart or a failure first puts back
@@ -68,9 +85,13 @@ lane) before the next step.
 
 d2d releases rst_n through a two-flop synchroniser on clk. rst_n also gates the synchroniser's output,
 so every register is reset at the first edge in reset, and every register but the two of the
-synchroniser takes rst_core_n as a synchronous reset. The engine's pipeline and search state, the
-trackers' candidate registers and the lane's window terms have no reset: each is written before anything
-reads it, and the valid bits of the engine's pipeline are reset.
+synchroniser that has a reset takes rst_core_n as a synchronous one. Many have none, since each is
+written before anything reads it: the engine's pipeline and search state, the scan units' pipelines and
+every value of their lanes' state (only its flags are reset: nothing found, no scan begun), and in a lane
+the window terms, the knob, measure and argument of the broadcast (the operation and the strobes are
+reset), the lag search's registers (set by OP_LAGCLR, which starts every lag search of a bring-up) and
+where a scan runs (set by its OP_SCANCLR). The valid bits of every pipeline are reset. Each register
+without a reset costs one gate less, in ASAP7's flip-flop with neither reset nor enable.
 
 ## Sequence
 
@@ -349,6 +370,28 @@ All figures below come from RTL simulation against the lane model (dael.lane_mod
 characterisation, none from transistors. P5 is the tt characterisation made on the work tree of commit
 855c4c9 (`python3 -m dael.characterise --corner tt`, 419 CPU-s).
 
+With the scan units (this work tree, attempt 2c of the note "Logic: shared scan and engine state in
+rings slowed the re-centring windows"):
+
+| run | command | figures |
+|---|---|---|
+| logic | `python3 -m dael.logic_bench --params P5` | failures 0, cases 16, lanes 16, 989 CPU-s; READY after the same-cycle start at cycle 28 781 (leader) and 28 776 (follower) |
+| logic, attempt 2a | the same with one scan unit for the sixteen lanes (phase trackers only) | failures 2: drift_recentred_D1, 3 re-centring windows each way against at least 4; 1019 CPU-s |
+| logic, attempt 2b | the same with rings of state and operations aligned to a 16-cycle frame, twice (with the phase trackers alone, and with the echo top and edge too) | drift_recentred_D1 failed the same way in both (each run was stopped in its last plans, once that case had run) |
+| lane tests | `python3 -m pytest tests/test_logic_prbs.py tests/test_logic_window.py tests/test_logic_ckofs.py` | 16 passed |
+| reset | `python3 -m dael.reset_bench` | unknown_outputs 0, 1952 cycles checked |
+| lint | `make logic-verilator` | no warning |
+| size | `flow/run.sh DIR 2 synth`, the flow's own synthesis at the slow corner | 60 065 cells, 10 619 flip-flops, 8 663 um2 (75 930 cells on commit 897dcf5) |
+
+The longest stays in bringup_same_cycle are SERVE 8 492 of 16 320 (ACK_LIMIT), CKFIX 4 392 and CKOFS
+4 386 of 8 192 (STEP_LIMIT); in reset_during_training the follower served 14 757 cycles.
+
+Yosys alone (read_slang with --best-effort-hierarchy, synth, its own gates, no Liberty) splits d2d's
+53 618 gates as: sixteen lanes 1 216 to 1 222 each without their checkers and generators (126 for each
+slicer's checker, 105 for the word's, 18 for each generator), cal_engine 8 779, the two scan units 6 448
+and 6 426, seq 2 401, d2d's own 3 088, regs 526, zcal_ctl 172. Before (commit 69117d7): lanes 1 794 each,
+their two scan trackers 629 each and the word's checker 212, cal_engine 8 777, 71 803 in all.
+
 With the shared engine (commits c18cd74 to ea62355):
 
 | run | command | figures |
@@ -379,9 +422,9 @@ engine needed 4.
 
 The synthesis sizes of the blocks, each alone in Yosys (read_slang, synth -flatten, then the platform's
 LVT Liberty at the slow corner, dfflibmap and abc) on commit 897dcf5: lane 3 197 cells, cal_engine 8 784,
-seq 1 969, scan_track 764 (of a lane's 3 197, two of them). The flow's own synthesis of d2d gives
+seq 1 969, scan_track 764 (of a lane's 3 197, two of them). The flow's own synthesis of d2d gave
 75 930 cells with 11 385 flip-flops (doc/notes/flow-logic-size.md), where about 12 000 were planned: the
-lanes keep their two scan trackers and the echo lag, top and edge trackers, and with them about 550
+lanes kept their two scan trackers and the echo lag, top and edge trackers, and with them about 550
 flip-flops each.
 
 ### Before the shared engine

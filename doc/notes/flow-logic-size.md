@@ -39,3 +39,23 @@ the shared engine. The two scan trackers are the largest part of a lane. None of
 flow's settings that cut time without touching the SDC are in doc/flow.md (timing-driven placement
 off, the repair after global routing skipped), and they do not bring a design of this size within
 the budget.
+
+**Second attempt (this work tree).** The scan trackers left the lanes for two shared scan units of eight
+lanes each, which keep every lane's eye, crossing and UI and also the echo top and edge; the lanes' six
+window measures share one count of ones; the whole word's checker keeps a flag instead of an eight-bit
+count; and registers that are written before they are read lost their reset (doc/logic.md). The flow's
+synthesis (`flow/run.sh DIR 2 synth`):
+
+| RTL | cells | flip-flops | cell area | synthesis |
+|---|---|---|---|---|
+| commit 897dcf5 | 75 930 | 11 385 | 10 499 um2 | about 4.5 CPU-minutes |
+| rings of shared state, operations aligned to a frame (attempt 2b) | 44 205 | 9 328 | 6 839 um2 | about 2 CPU-minutes |
+| two scan units with addressed state, the engine as before (attempt 2c, this work tree) | 60 065 | 10 619 | 8 663 um2 | about 2 CPU-minutes |
+
+The rings were smaller by a quarter but slowed the re-centring windows past what the logic bench's drift
+case asks (note "Logic: shared scan and engine state in rings slowed the re-centring windows"), so the
+work tree keeps attempt 2c. It is still five times the 12 000 cells that were planned. In Yosys's own
+gates (doc/logic.md, Results) the sixteen lanes hold about half of d2d (generators, three checkers, the
+window counters and codes, the lag search and the user word: 1 612 gates a lane), the engine and the two
+scan units two fifths (they hold their lanes' state in addressed registers, each bit with an enable and
+a read multiplexer), and the top registers the 256 bits of the transmit words.
