@@ -105,10 +105,11 @@ tests/cases/flow_* and tests/cases/constraints_floorplan.sdc.
 ## Results
 
 With the settings of flow/config.mk, every path of the shared-engine RTL meets 1 GHz at both corners
-after the clock tree and its repair (placement parasitics). The flat flow is far outside its budget
-of 20 minutes and 40 CPU-minutes on four threads, though, because the RTL synthesises to about 76 000
-cells where 12 000 were planned (note "Flow: the shared-engine logic is six times the planned size"),
-and no run of it reached a routed layout. Every run below used the flow files of this work tree on
+after the clock tree and its repair (placement parasitics), and with the scan units after global
+routing too (run E). The flat flow is far outside its budget of 20 minutes and 40 CPU-minutes on four
+threads, though, because the RTL synthesises to 60 065 cells (75 930 before the scan units) where
+12 000 were planned (note "Flow: the shared-engine logic is six times the planned size"), and no run of
+it reached a routed layout. Every run below used the flow files of this work tree on
 four threads, niced, in a work folder of its own, on a machine that the logic bench's Verilator runs
 shared (load average 4 to 8 on 8 cores, and 10 to 12 during run D).
 
@@ -120,6 +121,30 @@ shared (load average 4 to 8 on 8 cores, and 10 to 12 during run D).
 | B | commit 5f2f9ef | `flow/run.sh DIR 4 finish GPL_TIMING_DRIVEN=0 SKIP_INCREMENTAL_REPAIR=1` | stopped by hand after synthesis (79 955 cells), for the RTL of commit 897dcf5 |
 | C | commit 897dcf5 | the same as B | stopped by hand in the detailed route, at 15.1 GB, to keep the machine's memory |
 | D | commit ac8f8ef | `signoff sim signoff/dael.toml flow --corner tt` | stopped by the bench's time-out of 1500 s in global routing |
+| E | commit dbce52f (the scan units) | `python3 -m dael.flow_bench --out DIR --cores 4 --timeout-s 4200` | stopped by hand in the detailed route's first iteration, at 14.4 GB (below) |
+
+Run E is the RTL of the scan units (commit dbce52f, 60 065 cells after synthesis), with the settings
+of flow/config.mk: `python3 -m dael.flow_bench --out DIR --cores 4 --timeout-s 4200`, niced, while a
+release check of the same commit ran beside it (load average 13 to 15 on 8 cores). It was stopped by
+hand in the detailed route's first iteration, at 20 % with no violation yet and 14.4 GB, after
+55 min 30 s, so that the machine's memory held for the release check.
+
+| step | E: wall | E: CPU |
+|---|---|---|
+| synthesis (Yosys, ABC area script) | 2 min 27 s | 2.7 min |
+| floorplan, taps, grid | 55 s | 1.1 min |
+| global placement (pins, then cells), resizing, detailed placement | 7 min 0 s | 10.5 min |
+| clock tree and repair (flow/post_cts.tcl) | 2 min 25 s | 4.2 min |
+| global routing | 19 min 25 s | 67.3 min, of which pin access 15 min 10 s and 59.1 min |
+| detailed routing | stopped after about 17 min: pin access 15 min 3 s and 58.7 min, track assignment 24 s, then 20 % of the first iteration | |
+
+Every path met 1 GHz at both corners after the clock tree and its repair (no setup violation; 1 037 hold
+buffers to +20 ps), and again after global routing with its parasitics: no setup violation, the flow's
+own report of clk's slack +10.7 ps, 69 more hold buffers, no overflow, 412 mm of wire on 60 015 nets.
+The steps before routing took 13 min and 18.5 CPU-minutes, against the 20 minutes and 40 CPU-minutes of
+the whole flow; each of the two pin accesses alone took about 59 CPU-minutes. The detailed route's
+memory had reached 14.4 GB at 20 % of its first pass, close to run C's 15.1 GB with a quarter more
+cells, so the route's memory did not shrink with the cell count.
 
 Runs B and C turn timing-driven placement and the repair after global routing off on the command
 line, to find out how much time the stock settings cost. flow/config.mk keeps both on.
@@ -194,14 +219,15 @@ minutes, and tests/faults/flow_clock_eased.patch is the fault flow_clock_eased, 
 flow_sdc_period through it. `signoff sim signoff/dael.toml constraints --corner tt` meets both of its
 rows. The bench `flow` is not in signoff/dael.toml: `signoff sim` of it (run D, with the entry that it
 had then) stopped at the bench's time-out, so none of its seven rows is measured, and they stand on the
-pending list with the figures before routing of runs A, C and D, beside budget_flow_time and
-budget_constraints_cpu. The fault was checked by sign-off's faults check with a configuration that held
+pending list with the figures before the detailed route of runs A, C, D and E, beside budget_flow_time
+and budget_constraints_cpu. The fault was checked by sign-off's faults check with a configuration that held
 only the bench constraints and this fault (Constraints above).
 
 After run C, rst_n became a false path in flow/constraint.sdc. Its assertion is asynchronous, and
 its release reaches the registers only through the synchroniser, whose paths are timed from its
 flip-flop. Run C's failing setup paths all started at rst_n, through the gate that lets it reset every
-register at the first edge (doc/logic.md). No flow was run with the false path.
+register at the first edge (doc/logic.md). Run E is the first with the false path: no path failed after
+the clock tree.
 
 ## Left out
 

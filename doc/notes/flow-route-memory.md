@@ -34,3 +34,8 @@ the logic bench sharing the machine (doc/flow.md, run C). The synchronous resets
 cells, but not the size, which is the cause (note "Flow: the shared-engine logic is six times the
 planned size").
 
+
+**With the scan units.** The flat d2d of commit dbce52f (60 065 cells after synthesis) reached the
+detailed route after 33 min on four threads with a release check running beside it, began its first
+iteration after pin access again (about 53 min in all), and held 14.4 GB at 20 % of it, when we stopped it to keep the memory for that check (doc/flow.md,
+run E). A quarter fewer cells than run C left the route's memory about where it was.
