@@ -43,7 +43,7 @@ lane runs on the codes that it finds.
 | stretch: echo 22 dB below the swing | at least 22 dB | met at tt and ss, 18.9 dB at ff | transistors | every |
 | stretch: estimated width at 1e-12 | at least 0.25 UI | 0.490 UI at ss (0.511 at tt, 0.511 at ff) | model, an estimate | every |
 | the flow's constraints after its floorplan: clock period, derate | at most 1.0 ns, at least 5 % | 1.0000 ns, 5.00 % | the logic's flow, synthesis and floorplan | tt |
-| the logic's flow at 1 GHz, 5 % derate: setup slack slow / fast, hold slack slow / fast, route violations | 0 ns or more, 0 | no routed figure: the flat flow of d2d (75 930 cells) runs far past its budget and is outside sign-off; after the clock tree +0.050 ns setup and +0.020 ns hold at the slow corner (doc/flow.md) | the logic's flow, placed, not routed | slow, fast |
+| the logic's flow at 1 GHz, 5 % derate: setup slack slow / fast, hold slack slow / fast, route violations | 0 ns or more, 0 | no routed figure: the flat flow of d2d (60 065 cells) runs far past its budget and is outside sign-off; after global routing no setup violation at either corner (clk's slack +0.011 ns) and hold repaired to +0.020 ns (doc/flow.md, run E) | the logic's flow, globally routed, not detail-routed | slow, fast |
 
 Every figure comes from `.ci/run` (`make test`, then `signoff run signoff/dael.toml`) in a fresh clone
 of commit c8d4089 with an empty HOME (SIGNOFF OPEN, 73 min 9 s wall), the first with one calibration
@@ -57,8 +57,9 @@ The offset row stands pending after three recorded attempts (doc/offset.md), wit
 find zu and zd with zcal_ctl on the transistors' own comparator (doc/zcal.md); the echo bench trains on
 the model and runs the transistors with the far end quiet (doc/echo.md). The bench constraints runs the
 logic's flow to its floorplan and reads the clock and derates that OpenROAD holds; the whole flow of
-d2d runs far past its budget at the logic's present size (75 930 cells against about 12 000 planned), so
-it stays outside sign-off and its seven rows stand pending (doc/flow.md). All four planted faults were
+d2d runs far past its budget at the logic's present size (60 065 cells against about 12 000 planned,
+75 930 before the scan units took the lanes' scan book-keeping), so it stays outside sign-off and its
+seven rows stand pending (doc/flow.md). All four planted faults were
 caught in that run (doc/faults.md). With every wire load doubled, every row still holds
 (doc/wireload.md), and the blocks were run at the crossed corners of the specification's ranges
 (doc/crossed_corners.md); both on the per-lane engines of earlier commits. The tt lane trained at

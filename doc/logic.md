@@ -22,7 +22,7 @@ the lane model (dael/train.py, tb/pair_bench.py, dael/logic_bench.py) and an Ica
 | regs | rtl/regs.sv | 16-bit register bus, registered in and out |
 | dael_pkg | rtl/dael_pkg.sv | codes of knobs, measures, operations, states, causes and sideband flags; the lags |
 
-### Lanes and the shared engine
+### Lanes, the shared engine and the scan units
 
 A lane keeps only what must run on every word: its two PRBS7 generators (own data and the echo
 reference), the three checkers, the received-word register, the window counters (the accumulator of
@@ -39,7 +39,7 @@ sequencer's program l + 1 cycles after it leaves seq. The engine takes an operat
 and up) in the same cycle as lane 0, and then visits lane l in the cycle in which lane l acts on it. The
 windows therefore rotate with the engine: each lane's window closes, its counters hold, the engine reads
 them in that lane's own time, and the lane's next window starts only after its own new code has been
-written. The engine is a pipeline of eight stages (the lane's counters, trackers and code with the
+written. The engine is a pipeline of eight stages (the lane's counters, scan results and code with the
 lane's search state; the knob's value and range and the eye centres; the candidate codes and the skew;
 the dead-zone middle, the dither sums and the skew to track; the centre sum and the ckofs step; the centre
 code and one UI; the wrap; the step and its write), so the new code reaches the lane ENGINE_DEPTH = 9
