@@ -26,34 +26,35 @@ lane runs on the codes that it finds.
 |---|---|---|---|---|
 | received PRBS7 errors, tt / ss / ff | 0 | 0 / 0 / 0, in 260 bits at each | transistors, trained codes | every |
 | received bits compared | at least 254 | 260 | transistors | every |
-| eye height at the slicer input | at least 40 mV | 162.6 mV (195.6 at tt, 180.7 at ff) | transistors, trained codes | ss |
-| eye width at the slicer input | at least 0.35 UI | 0.700 UI (0.744 at tt, 0.788 at ff) | transistors, trained codes | ss |
+| eye height at the slicer input | at least 40 mV | 164.8 mV (198.3 at tt, 164.7 at ff) | transistors, trained codes | ss |
+| eye width at the slicer input | at least 0.35 UI | 0.720 UI (0.772 at tt, 0.724 at ff) | transistors, trained codes | ss |
 | energy per received bit | at most 1.0 pJ | 0.548 pJ (0.433 at ss, 0.754 at ff) | transistors | tt |
-| model within 20 % of the transistors on eye height | at most 20 % | 0.4 % at tt, 8.7 % at ss, 2.1 % at ff | model against transistors | every |
-| statistical eye height at 1e-12, worst own-to-far phase | at least 40 mV | 62.1 mV (102.1 at tt, 75.9 at ff) | model, an estimate | ss |
+| model within 20 % of the transistors on eye height | at most 20 % | 1.5 % at tt, 8.3 % at ss, 3.5 % at ff | model against transistors | every |
+| statistical eye height at 1e-12, worst own-to-far phase | at least 40 mV | 57.7 mV (105.9 at tt, 72.7 at ff) | model, an estimate | ss |
 | residual echo after calibration, worst of four phases | at least 16 dB below the swing | 26.2 dB at tt, 26.8 at ss, 18.9 at ff | transistors, trained codes | every |
 | return loss at the pad, 0.1 to 8 GHz | at least 8 dB | 12.1 dB at tt, 11.8 at ss, 13.0 at ff | transistors, codes from zcal | every |
 | driver impedance holding a one / a zero | 45 to 55 ohm | 51.9 / 53.6 at tt, 49.9 / 50.3 at ss, 51.6 / 53.9 at ff | transistors, codes from zcal | every |
 | receive-chain bandwidth | at least 8 GHz | 13.9 GHz at ss (18.3 at tt, 24.3 at ff) | transistors | every |
 | receive-chain peaking | at most 1.5 dB | 0.003 dB | transistors | every |
-| slicer-referred offset after trim, 20 seeds | at most 12 mV | 5.6 mV at tt, 127.4 at ss, 9.7 at ff: not met at ss | transistors, mismatch | every |
+| slicer-referred offset after trim, 20 seeds | at most 12 mV | 5.6 mV at tt, 127.4 at ss, 11.0 at ff: not met at ss | transistors, mismatch | every |
 | offset seeds, threshold sigma | at least 20, at least 12 mV | 20 seeds, 12 mV | transistors, mismatch | every |
 | logic bench failures, cases, lanes | 0, at least 4, at least 16 | 0 failures, 16 cases, 16 lanes | logic against the model | tt |
 | unknown outputs after reset | 0 | 0 (1952 cycles) | logic, Icarus | tt |
 | stretch: echo 22 dB below the swing | at least 22 dB | met at tt and ss, 18.9 dB at ff | transistors | every |
-| stretch: estimated width at 1e-12 | at least 0.25 UI | 0.490 UI at ss (0.511 at tt, 0.511 at ff) | model, an estimate | every |
+| stretch: estimated width at 1e-12 | at least 0.25 UI | 0.489 UI at ss (0.513 at tt, 0.511 at ff) | model, an estimate | every |
 | the flow's constraints after its floorplan: clock period, derate | at most 1.0 ns, at least 5 % | 1.0000 ns, 5.00 % | the logic's flow, synthesis and floorplan | tt |
 | the logic's flow at 1 GHz, 5 % derate: setup slack slow / fast, hold slack slow / fast, route violations | 0 ns or more, 0 | no routed figure: the flat flow of d2d (60 065 cells) runs far past its budget and is outside sign-off; after global routing no setup violation at either corner (clk's slack +0.011 ns) and hold repaired to +0.020 ns (doc/flow.md, run E) | the logic's flow, globally routed, not detail-routed | slow, fast |
 
 Every figure comes from `.ci/run` (`make test`, then `signoff run signoff/dael.toml`) in a fresh clone
-of commit c8d4089 with an empty HOME (SIGNOFF OPEN, 73 min 9 s wall), the first with one calibration
-engine shared by the sixteen lanes (doc/logic.md). The lane bench characterises the blocks at its corner,
+of commit aa919be with an empty HOME (SIGNOFF OPEN, 58 min 31 s wall), the first with two scan units
+shared by the lanes beside the calibration engine (doc/logic.md). The lane bench characterises the blocks at its corner,
 trains one unseeded lane with the RTL on the model, and runs the deck at the model's worst own-to-far
-phase (7.8 ps at tt, 54.7 ps at ss, 3.9 ps at ff) with the codes found: zu = zd = 23, 29 and 19, rc 4,
-3 and 6, eg 17, 15 and 19, ph 17, 35 and 27 at tt, ss and ff. The model's sampling instant lies
-0.7 ps from the deck's at tt and -1.2 ps at ff, but 14.2 ps at ss, which stays on the pending list.
-The offset row stands pending after three recorded attempts (doc/offset.md), with its best figures
-5.6 mV at tt and 9.7 mV at ff in the run of commit c8d4089, and 36.3 mV at ss. The zcal and pad benches
+phase (3.9 ps at tt, 50.8 ps at ss, 3.9 ps at ff) with the codes found: zu = zd = 23, 29 and 19, rc 4,
+3 and 6, eg 17, 15 and 19, ph 17, 35 and 25 at tt, ss and ff. The model's sampling instant lies
+-0.05 ps from the deck's at tt and -2.4 ps at ff, but 15.1 ps at ss, which stays on the pending list.
+The offset row stands pending after three recorded attempts (doc/offset.md): 5.6 mV at tt and
+11.0 mV at ff in the run of commit aa919be (9.7 mV at ff in that of commit c8d4089), 127.4 mV at ss,
+and its best at ss 36.3 mV (doc/offset.md). The zcal and pad benches
 find zu and zd with zcal_ctl on the transistors' own comparator (doc/zcal.md); the echo bench trains on
 the model and runs the transistors with the far end quiet (doc/echo.md). The bench constraints runs the
 logic's flow to its floorplan and reads the clock and derates that OpenROAD holds; the whole flow of
@@ -70,11 +71,13 @@ sign-off run that it names: the eyes at tt and ss redrawn from the lane bench's 
 bench's contour and bathtub at ss, the logic bench's training trace and the package channel. No routed
 layout of the logic is shown, since no run of the present RTL finished its route.
 
-The release check was last run on commit 1282cec, before the shared engine, and not again since:
-`signoff run signoff/dael.toml --release` in a fresh clone with an empty HOME ended with the line `SIGNOFF FAIL dael (not signed off): 2 passed; failed: spec; not
-applicable: logic, liberty, arcs, reference, rebuilt, goals`. Its spec check passed 20 of 28 items;
-the eight others are the offset row and the seven rows of the flow, all on the pending list, which a
-release does not accept. Its fault check caught all three planted faults (55 min 45 s wall).
+The release check was run on commit dbce52f, the first with the scan units (the later commits change
+documents and the pending list only): `signoff run signoff/dael.toml --release` in a fresh clone with
+an empty HOME, after `make packages netlists channel`, ended with the line `SIGNOFF FAIL dael (not
+signed off): 2 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals`.
+Its spec check passed 22 of 30 items; the eight others are the offset row and the seven rows of the
+flow, all on the pending list, which a release does not accept. Its fault check caught all four planted
+faults (978 s). It took 81 min 28 s wall, with the flow's run E beside it for its first 45 minutes.
 
 Figures from the transistors come from the schematic netlists with estimated wire loads; nothing
 is drawn on this kit. ngspice's devices are silent in transient, so a lane run proves no low error

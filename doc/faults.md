@@ -25,6 +25,7 @@ We ran each planted copy with `signoff sim` before adding it:
 | prbs_checker_misses_stuck_word | tt | failures 7 (drift_recentred_D1 and drift_without_recentring_D1) | 0 |
 | prbs_checker_misses_stuck_word, pipelined lanes | tt | failures 9 (the two drift cases and stuck_lanes_R9) | 0 |
 | prbs_checker_misses_stuck_word, shared engine | tt | failures 12 (the two drift cases, stuck_lanes_R9 and stopped_search_reset_E3) | 1 |
+| prbs_checker_misses_stuck_word, scan units (sign-off run of commit aa919be; the patch redrawn for the checker whose whole-word count is a flag) | tt | failures 12 (the same four cases), 1039 CPU-s | 0 |
 | flow_clock_eased | tt | period_ns 1.2500 (bench constraints on a copy of commit 897dcf5 with the patch; sign-off's faults check on commit ac8f8ef: caught by spec:flow_sdc_period) | 1.0000 |
 
 The rxamp slip misses the row at tt and ss, so one corner suffices for a catch. The hyb slip

@@ -192,13 +192,16 @@ register-to-register path, from u_engine.pass_lane to u_engine.s1, meets with 7 
 | run | RTL | command | period_ns | derate_pct | wall | CPU |
 |---|---|---|---|---|---|---|
 | sign-off | commit 897dcf5 | `signoff sim signoff/dael.toml constraints --corner tt`, FLOW_CORES=2 | 1.0000 | 5.00 | 285 s | 322 s |
+| sign-off | commit aa919be (60 065 cells) | `.ci/run` on a fresh clone | 1.0000 | 5.00 | 192 s | 210 s |
+| layout fault in sign-off | commit aa919be | the fault flow_clock_eased in the same run | 1.2500 (caught by spec:flow_sdc_period) | | | 183 s |
 | layout fault | commit 897dcf5, tests/faults/flow_clock_eased.patch applied to a copy | `python3 -m dael.constraints_bench --out DIR`, FLOW_CORES=2 | 1.2500 | 5.00 | 274 s | 316 s |
 | layout fault in sign-off | commit ac8f8ef | `signoff run CONFIG --only faults`, FLOW_CORES=2, with a configuration that holds only the bench constraints and the fault flow_clock_eased | 1.2500 | not reported | 597 s for the clean run and the fault's | not reported |
 
 Both rows of the bench (flow_sdc_period, flow_sdc_derate) are met, and the layout fault moves
 period_ns to 1.25 ns, which flow_sdc_period (at most 1.0 ns) fails. Sign-off's own check of the fault
-reported it caught by spec:flow_sdc_period (1.25 ns at tt). The bench takes 5.4 CPU-minutes
-against its 3, of which synthesis is 4.5. Two earlier checks of the bench on the work tree, while the
+reported it caught by spec:flow_sdc_period (1.25 ns at tt). The bench took 5.4 CPU-minutes
+against its 3 on commit 897dcf5, of which synthesis was 4.5, and takes 3.5 on commit aa919be (60 065
+cells), of which synthesis is 2.6. Two earlier checks of the bench on the work tree, while the
 RTL was still being rewritten (88 801 and 81 251 cells, so not the same RTL), took 6 min 8 s to
 synthesise with ABC's speed script (214 s of it in ABC) and 2 min 54 s with the area script (63 s in
 ABC), which the flow has used since.

@@ -376,6 +376,8 @@ rings slowed the re-centring windows"):
 | run | command | figures |
 |---|---|---|
 | logic | `python3 -m dael.logic_bench --params P5` | failures 0, cases 16, lanes 16, 989 CPU-s; READY after the same-cycle start at cycle 28 781 (leader) and 28 776 (follower) |
+| logic, sign-off | bench logic in `.ci/run` on a fresh clone of commit aa919be (characterisation inside) | failures 0, cases 16, lanes 16, 1257 CPU-s; READY at cycle 28 781 and 28 776 |
+| logic fault, sign-off | the fault prbs_checker_misses_stuck_word in the same run | failures 12, 1039 CPU-s: caught |
 | logic, attempt 2a | the same with one scan unit for the sixteen lanes (phase trackers only) | failures 2: drift_recentred_D1, 3 re-centring windows each way against at least 4; 1019 CPU-s |
 | logic, attempt 2b | the same with rings of state and operations aligned to a 16-cycle frame, twice (with the phase trackers alone, and with the echo top and edge too) | drift_recentred_D1 failed the same way in both (each run was stopped in its last plans, once that case had run) |
 | lane tests | `python3 -m pytest tests/test_logic_prbs.py tests/test_logic_window.py tests/test_logic_ckofs.py` | 16 passed |
