@@ -289,8 +289,9 @@ module lane
 
   logic [1:0] rx_prev;      // last two bits of the previous word
 
-  // Where a scan runs is set by its clear before any of its operations reads it, so only the code to put
-  // back and the flags are reset.
+  // Where a scan runs is set by its clear before any of its operations uses it (the scan units read the
+  // target at every visit, but use it only in takes and ends), so only the code to put back and the
+  // flags are reset.
   always_ff @(posedge clk) begin
     if (op == OP_SCANCLR) begin
       scan_local  <= (arg[5:0] != 6'd0);

@@ -29,8 +29,9 @@ package scan_track_pkg;
     logic       ui_found;
   } track_t;
 
-  // At reset: nothing found. Only the flags are reset; every value is written, before it is read, by
-  // the take or the end that sets its flag.
+  // At reset: nothing found. Only the flags are reset. The eye and the crossing are also read while their
+  // flag is clear (the engine centres a lane whose scan found nothing on its stale eye), but only for a
+  // lane that the scan's end has failed; before the first scan they are unknown.
   function automatic track_t track_reset(input track_t s);
     track_t n;
     n                = s;

@@ -60,8 +60,9 @@ module scan_unit
     logic [5:0]  edge_code;
   } echo_t;
 
-  // At reset only the flags: every value is written, before it is read, by the operation that sets its
-  // flag, and the top's ph at the top scan's end, before an edge scan reads it.
+  // At reset only the flags. The top's ph is written at the top scan's end, before an edge scan reads it;
+  // the other values are written by the operation that sets their flag, but an edge scan that found
+  // nothing still hands its lane the stale point below the top, and fails that lane.
   function automatic echo_t echo_reset(input echo_t e);
     echo_t n;
     n              = e;

@@ -46,8 +46,8 @@ lane runs on the codes that it finds.
 | the logic's flow at 1 GHz, 5 % derate: setup slack slow / fast, hold slack slow / fast, route violations | 0 ns or more, 0 | no routed figure: the flat flow of d2d (60 065 cells) runs far past its budget and is outside sign-off; after global routing no setup violation at either corner (clk's slack +0.011 ns) and hold repaired to +0.020 ns (doc/flow.md, run E) | the logic's flow, globally routed, not detail-routed | slow, fast |
 
 Every figure comes from `.ci/run` (`make test`, then `signoff run signoff/dael.toml`) in a fresh clone
-of commit aa919be with an empty HOME (SIGNOFF OPEN, 58 min 31 s wall), the first with two scan units
-shared by the lanes beside the calibration engine (doc/logic.md). The lane bench characterises the blocks at its corner,
+of commit aa919be with an empty HOME (SIGNOFF OPEN, 58 min 31 s wall), the first sign-off run with two
+scan units shared by the lanes beside the calibration engine (doc/logic.md). The lane bench characterises the blocks at its corner,
 trains one unseeded lane with the RTL on the model, and runs the deck at the model's worst own-to-far
 phase (3.9 ps at tt, 50.8 ps at ss, 3.9 ps at ff) with the codes found: zu = zd = 23, 29 and 19, rc 4,
 3 and 6, eg 17, 15 and 19, ph 17, 35 and 25 at tt, ss and ff. The model's sampling instant lies

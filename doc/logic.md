@@ -86,12 +86,17 @@ lane) before the next step.
 d2d releases rst_n through a two-flop synchroniser on clk. rst_n also gates the synchroniser's output,
 so every register is reset at the first edge in reset, and every register but the two of the
 synchroniser that has a reset takes rst_core_n as a synchronous one. Many have none, since each is
-written before anything reads it: the engine's pipeline and search state, the scan units' pipelines and
-every value of their lanes' state (only its flags are reset: nothing found, no scan begun), and in a lane
-the window terms, the knob, measure and argument of the broadcast (the operation and the strobes are
-reset), the lag search's registers (set by OP_LAGCLR, which starts every lag search of a bring-up) and
-where a scan runs (set by its OP_SCANCLR). The valid bits of every pipeline are reset. Each register
-without a reset costs one gate less, in ASAP7's flip-flop with neither reset nor enable.
+written before anything uses it: the engine's pipeline and search state, the scan units' pipelines, and
+in a lane the window terms, the knob, measure and argument of the broadcast (the operation and the
+strobes are reset), the lag search's registers (set by OP_LAGCLR, which starts every lag search of a
+bring-up) and where a scan runs (set by its OP_SCANCLR). The scan units reset only the flags of their
+lanes' state (nothing found, no scan begun). Its values (an eye, a crossing, the point below the echo
+top) are read also when their flag is clear: a lane whose scan found nothing gets its ph from the stale
+eye at OP_PHCENTRE, and its edge ph from the stale point at OP_EDGEEND. Such a lane has already been
+failed by the scan's end, so its step fails. Before the first scan after a reset these values are
+unknown in simulation and arbitrary on silicon, where the trackers in the lanes used to hold 0; the
+failed lane's codes then differ, not the outcome. The valid bits of every pipeline are reset. ASAP7's
+flip-flop has neither a reset nor an enable, so every synchronous reset costs a gate a bit.
 
 ## Sequence
 
