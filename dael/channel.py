@@ -227,6 +227,21 @@ def build_line(parameters):
     return make_line(p, scale * skin_coefficient, scale * loss_tangent)
 
 
+def at_length(line, length_mm):
+    """The same line, per unit length, cut to another length: its loss scales with the length."""
+    if not length_mm > 0:
+        raise ParameterError(f"a package length must be positive, not {length_mm}")
+    parameters = dataclasses.replace(line.parameters, length=length_mm * 1e-3,
+                                     total_loss_db=line.parameters.total_loss_db * length_mm * 1e-3 / line.parameters.length)
+    return dataclasses.replace(line, parameters=parameters)
+
+
+def propagation(line, frequency):
+    """gamma (1/m) of one uncoupled line."""
+    impedance, admittance = line_matrices(line, frequency, 1)
+    return np.sqrt(impedance[:, 0, 0] * admittance[:, 0, 0])
+
+
 def line_matrices(medium, frequency, count):
     """Z and Y per unit length, shape (frequencies, count, count)."""
     frequency = np.atleast_1d(np.asarray(frequency, dtype=float))
@@ -525,8 +540,9 @@ def ladder_text(ladder_line):
     return "\n".join(text) + "\n"
 
 
-def write_ladder(path=LADDER_FILE, parameters_path=PARAMETER_FILE):
-    ladder_line = build_ladder_line(build_line(read_parameters(parameters_path)))
+def write_ladder(path=LADDER_FILE, parameters_path=PARAMETER_FILE, length_mm=None):
+    line = build_line(read_parameters(parameters_path))
+    ladder_line = build_ladder_line(line if length_mm is None else at_length(line, length_mm))
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(ladder_text(ladder_line))
@@ -826,10 +842,11 @@ def main(arguments=None):
     parser.add_argument("--parameters", default=PARAMETER_FILE, type=Path)
     parser.add_argument("--ladder", default=LADDER_FILE, type=Path)
     parser.add_argument("--bits", default=300, type=int)
+    parser.add_argument("--length-mm", type=float, help="ladder: the same line cut to this length, its loss scaled with it")
     options = parser.parse_args(arguments)
     try:
         if options.command == "ladder":
-            write_ladder(options.ladder, options.parameters)
+            write_ladder(options.ladder, options.parameters, options.length_mm)
             print(f"wrote {options.ladder}")
             return 0
         with tempfile.TemporaryDirectory(prefix="channel_") as folder:

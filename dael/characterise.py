@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import eye, lane, prbs
+from . import channel, eye, lane, prbs
 
 ROOT = lane.ROOT
 UI = lane.UI
@@ -690,17 +690,26 @@ def splice(short, full):
 # The far clock rests 50 mV under its mean at the operating point, where the limiter is railed at every
 # supply and temperature; at the mean it sits at its switching point, where the operating point was not
 # found. It falls 5 ps in, rises 1 UI later, then every 2 UI. The step of the line's mean settles over tens
-# of UI: at tt the second full rising edge came out 0.56 ps late and the third 0.24 ps, so the phase run
-# holds DRIFT_PH for the third edge and its cko edge, then switches ph (kit inverters on the ph pins) to each
-# other code between rising edges. The supply and temperature runs use the first edge, whose error is
-# common to both runs of a pair: at tt the supply slope from first edges was within 5 % of that from later edges.
+# of UI: at tt the second full rising edge came out 0.56 ps late and the third 0.24 ps.
+#
+# Each ph code runs in its own deck, held from the operating point as the lane holds it, and is measured on
+# the third full rising edge. A ph code switched on during a run does not load the delay line fully for many
+# edges: at ss, ph 42 reached from ph 0 came out 17 ps early on its first edge (doc/notes/char-clock-switched-ph.md).
+# The ckofs steps come from a deck at DRIFT_PH that holds ckofs at +CKOFS_PROBE from the operating point and
+# switches it to -CKOFS_PROBE after the third edge, set against the DRIFT_PH deck edge by edge: at ff no
+# operating point was found with a negative ckofs held, and the steps of the two signs differ by a third there.
+# The supply and temperature runs use the first edge, whose error is common to both runs of a pair: at tt the
+# supply slope from first edges was within 5 % of that from later edges.
 
 CLOCK_START = 5e-12
 CLOCK_REST = FAR_MID - 0.05
 FIRST_MEASURED = 2
 SLICER_SPLIT = 0.02
-SWITCH_LEAD = 100e-12
 CHANNEL_MIN = 120e-12
+PHASE_REACH = 420e-12  # beyond the slowest delay, ph 63 at ss (385 ps)
+CKOFS_PROBE = 4  # about 10 ps of skew, inside the trained range
+PROBE_SWITCH = 130e-12  # after the third far rising edge's falling half has passed the offset DAC
+PROBE_MEASURED = FIRST_MEASURED + 3  # one edge after the switch to settle
 
 
 def far_rise(index):
@@ -738,26 +747,24 @@ def ckbuf_inputs(netlist):
     return tuple(f"xckrx.{net}" for net in netlist.inner("xckrx", "ckbuf")[1][:2])
 
 
-def clock_deck(setup, name, codes, levels, stop, schedule=None, vdd=None, temp=None, vectors=(), nodesets=None, control=None):
-    """A clock path run; schedule, if given, is [(time, ph)] with the first at 0."""
+def clock_deck(setup, name, codes, levels, stop, vdd=None, temp=None, vectors=(), nodesets=None, control=None, switch=None):
+    """A clock path run with every code held from the operating point; switch, if given, is (time, codes) for the
+    fields to drive to new codes at that time."""
     netlist = setup.lane
     vdd = setup.vdd if vdd is None else vdd
-    swept = ("ph",) if schedule else ()
+    swept = tuple(switch[1]) if switch else ()
     lines = [preamble(setup, name.replace("_", " "), package=True, vdd=vdd)]
     if nodesets:
         lines.append(f".include {nodesets}\n")
     lines.append(quiet_lines(vdd, [("aggressor_a", "far_a"), ("aggressor_b", "far_b"), ("pad", "far_v")]))
     lines.append(f"* FAR CLOCK\nrfar_clock far_ck far_ck_in {lane.SOURCE_OHMS}\n")
     lines.append(lane.pwl_source("vfar_clock", "far_ck_in", far_clock(int(stop / UI) + 4)))
-    if schedule:
-        lines.append("* PH: kit inverters, switched between measured edges\n")
-        for pin in netlist.pins("ph"):
-            points = [(0.0, vdd * (1 - code_value(pin, {"ph": schedule[0][1]})))]
-            for time, code in schedule[1:]:
-                level = vdd * (1 - code_value(pin, {"ph": code}))
-                if level != points[-1][1]:
-                    points += [(time, points[-1][1]), (time + lane.BENCH_RAMP, level)]
-            lines.append(driver(pin, points))
+    if switch:
+        time, after = switch
+        lines.append("* SWITCHED CODES: kit inverters\n")
+        for pin in (pin for field in swept for pin in netlist.pins(field)):
+            before, level = vdd * (1 - code_value(pin, codes)), vdd * (1 - code_value(pin, codes | after))
+            lines.append(driver(pin, [(0.0, before), (time, before), (time + lane.BENCH_RAMP, level)]))
     lines.append("* PACKAGE AND CLOCK RECEIVER\n" + PACKAGE_LINE + netlist.line("xckrx", codes, swept))
     lines.append("* SLICERS AS LOAD\n" + slicer_loads(setup, codes, levels))
     control = control or transient(stop, ["v(cke)", "v(cko)"] + list(vectors), "clock.dat")
@@ -809,37 +816,45 @@ def clock_bootstrap(setup, codes, levels):
     return nodeset_file(folder / "nodesets.spice", operating_point(log, setup.lane.code_pins))
 
 
-def phase_run(setup, codes, levels, nodesets):
-    """Delay against ph, the split, and the skew per volt at the ckbuf input, with DRIFT_PH measured first."""
+def phase_point(setup, codes, levels, nodesets, ph, probe=False):
+    """cke delay and the split on the third full rising edge and on the first, with ph held from the operating
+    point. At DRIFT_PH also on edge PROBE_MEASURED and the skew per volt at the ckbuf input; with probe, ckofs is
+    held at +CKOFS_PROBE and switched to -CKOFS_PROBE after the third edge."""
     netlist = setup.lane
-    order = [DRIFT_PH] + [code for code in phase_codes(netlist) if code != DRIFT_PH]
-    measured = [FIRST_MEASURED, FIRST_MEASURED + 3] + [FIRST_MEASURED + 3 + 2 * step for step in range(1, len(order) - 1)]
-    switches = [far_rise(index) + SWITCH_LEAD for index in measured[1:]]
+    name = f"clock_ph{ph}" + ("_ckofs" if probe else "")
+    held = ph == DRIFT_PH
     amp = ckbuf_inputs(netlist)
-    stop = far_rise(measured[-1]) + CHANNEL_MIN + 5 * UI
-    line_input = f"v(xckrx.{netlist.inner('xckrx', 'ckdly')[1][0]})"
-    deck = clock_deck(setup, "clock_phase", codes, levels, stop, [(0.0, order[0])] + list(zip(switches, order[1:])),
-                      vectors=[f"v({net})" for net in amp] + [line_input], nodesets=nodesets)
-    _, data = simulate(setup.folder / "clock_phase", deck, "clock.dat")
-    delays, splits, even_edges, odd_edges = clock_edges(data, setup.vdd, measured)
+    measured = [FIRST_MEASURED, 0] + ([PROBE_MEASURED] if held else [])
+    stop = far_rise(max(measured)) + PHASE_REACH + 1.5 * UI
+    codes = codes | {"ph": ph, "ckofs": CKOFS_PROBE if probe else 0, "ckofs_s": 0}
+    switch = (far_rise(FIRST_MEASURED + 1) + PROBE_SWITCH, {"ckofs": CKOFS_PROBE, "ckofs_s": 1}) if probe else None
+    deck = clock_deck(setup, name, codes, levels, stop, vectors=[f"v({net})" for net in amp] if held and not probe else (),
+                      nodesets=nodesets, switch=switch)
+    _, data = simulate(setup.folder / name, deck, "clock.dat")
+    delays, splits, even_edges, _ = clock_edges(data, setup.vdd, measured, split=len(measured))
+    point = {"delay": delays[0], "split": splits[0], "first_delay": delays[1], "first_split": splits[1]}
+    if held:
+        point["late_delay"], point["late_split"] = delays[2], splits[2]
+    if held and not probe:
+        time, plus = trace(data, f"v({amp[0]})")
+        _, minus = trace(data, f"v({amp[1]})")
+        rising, falling = crossing_slopes(time, plus - minus, far_rise(FIRST_MEASURED), even_edges[FIRST_MEASURED])
+        point["skew_ps_per_v"] = 1e12 * (1 / rising - 1 / falling)
+    return point
 
-    # every measured edge must cross the delay line under one code
-    first_odd = odd_edges[odd_edges > even_edges[measured[0]]][0]
-    time, line = trace(data, line_input)
-    entering = eye.rising_crossings(time, line, setup.vdd / 2)
-    for step, switch in enumerate(switches):
-        left = first_odd if step == 0 else even_edges[measured[step]]
-        enters = entering[entering > far_rise(measured[step + 1]) + CHANNEL_MIN]
-        if left > switch or not enters.size or enters[0] < switch + 2 * lane.BENCH_RAMP:
-            raise CharacteriseError(f"the ph switch at {1e12 * switch:.0f} ps overlaps a measured edge in the delay line")
 
-    _, plus = trace(data, f"v({amp[0]})")
-    _, minus = trace(data, f"v({amp[1]})")
-    rising, falling = crossing_slopes(time, plus - minus, far_rise(measured[0]), even_edges[measured[0]])
-    ranked = sorted(zip(order, delays))
-    return {"ph": [code for code, _ in ranked], "delay_ps": [1e12 * delay for _, delay in ranked],
-            "odd_minus_even_ps": 1e12 * splits[0], "skew_ps_per_v": 1e12 * (1 / rising - 1 / falling),
-            "drift_ph_delay": delays[0]}
+def phase_figures(points, probe):
+    """Delay against ph, the split at DRIFT_PH, and the shifts of the even edge and of the split at ckofs -CKOFS_PROBE,
+    0 and +CKOFS_PROBE (ps), from {ph: phase_point} at ckofs 0 and the probe run at DRIFT_PH."""
+    held = points[DRIFT_PH]
+    ranked = sorted(points)
+    even = [probe["late_delay"] - held["late_delay"], 0.0, probe["delay"] - held["delay"]]
+    skew = [probe["late_split"] - held["late_split"], 0.0, probe["split"] - held["split"]]
+    return {"ph": ranked, "delay_ps": [1e12 * points[code]["delay"] for code in ranked],
+            "odd_minus_even_ps": 1e12 * held["split"], "skew_ps_per_v": held["skew_ps_per_v"],
+            "ckofs_code": [-CKOFS_PROBE, 0, CKOFS_PROBE], "ckofs_even_ps": [1e12 * value for value in even],
+            "ckofs_skew_ps": [1e12 * value for value in skew],
+            "ckofs_skew_ps_per_code": 1e12 * (skew[2] - skew[0]) / (2 * CKOFS_PROBE)}
 
 
 def crossing_slopes(time, value, rise, even_edge):
@@ -1015,10 +1030,11 @@ def slicer_figures(setup, codes, levels, zero_run, full_run):
 
 # CLOCK PATH AT DC
 # ckrx up to the ckbuf input, the clock pad on the package's DC resistance and the far clock source at its
-# mid level: the offset at the ckbuf input per ckofs code (sign 0), and the offset there that a 12 mV
-# threshold shift gives on each transistor of the hyb copy, ckofs and the rxamp copy. Both go to skew
-# through the phase run's slopes at the ckbuf input: an offset d there moves cke by -d/s_rise and cko by
-# -d/s_fall, so odd_minus_even by d (1/s_rise - 1/s_fall).
+# mid level: the offset at the ckbuf input that a 12 mV threshold shift gives on each transistor of the hyb
+# copy, ckofs and the rxamp copy. It goes to skew through the DRIFT_PH deck's slopes at the ckbuf input: an
+# offset d there moves cke by -d/s_rise and cko by -d/s_fall, so odd_minus_even by d (1/s_rise - 1/s_fall).
+# The ckofs step is not taken this way: at ss, DC volts a code through these slopes gave 1.78 ps of skew a
+# code against 2.94 on a running clock.
 
 def clock_front(netlist):
     """A subcircuit ckfront: ckrx up to the ckbuf input, with ckrx's ports. The limiter and the delay line only
@@ -1054,17 +1070,13 @@ def clock_dc(setup, codes):
     log, _ = simulate(setup.folder / "clock_dc_op", first)
     nodesets = nodeset_file(setup.folder / "clock_dc_op" / "nodesets.spice", operating_point(log, netlist.code_pins))
     devices = netlist.devices("xckrx", ("hyb", "ofsdac", "rxamp"))
-    quarter = (1 << netlist.width("ckofs")) // 4
     body = [measure_op("base", amp)]
-    body.append(code_alters(netlist, codes | {"ckofs": quarter, "ckofs_s": 0}, ("ckofs", "ckofs_s"), setup.vdd) + measure_op("ckofs", amp))
-    body.append(code_alters(netlist, codes, ("ckofs", "ckofs_s"), setup.vdd))
     for index, device in enumerate(devices):
         body.append(f"alter @{device}[delvtrand] = {VT_SIGMA}\n" + measure_op(f"vt_{index}", amp) + f"alter @{device}[delvtrand] = 0\n")
     log, _ = simulate(setup.folder / "clock_dc", clock_dc_deck(setup, codes, "".join(body), nodesets))
-    values = printed(log, ["base", "ckofs"] + [f"vt_{index}" for index in range(len(devices))])
+    values = printed(log, ["base"] + [f"vt_{index}" for index in range(len(devices))])
     shifts = np.array([values[f"vt_{index}"] - values["base"] for index in range(len(devices))])
-    return {"ckofs_v_per_code": (values["ckofs"] - values["base"]) / quarter, "amp_sigma_v": float(np.sqrt(np.sum(shifts ** 2))),
-            "amp_offset_v": values["base"]}
+    return {"amp_sigma_v": float(np.sqrt(np.sum(shifts ** 2))), "amp_offset_v": values["base"]}
 
 
 # DRIFT
@@ -1118,6 +1130,7 @@ def characterise(corner, folder):
     setup = Setup(corner, folder)
     netlist = setup.lane
     setup.package_ohm = package_resistance(setup)
+    setup.package_mm = 1e3 * channel.read_parameters().length
     egs, rcs = echo_codes(netlist)
     magnitude = trim_magnitude(netlist)
 
@@ -1133,7 +1146,8 @@ def characterise(corner, folder):
         "clock_dc": (clock_dc, [], lambda done: (setup, nominal_codes(netlist, 0, 0))),
         "boot_mid": (bootstrap, ["zcal"], lambda done: (setup, codes(done), "mid")),
         "clock_op": (clock_bootstrap, ["boot_mid"], lambda done: (setup, codes(done), levels(done, *slicer))),
-        "clock_phase": (phase_run, ["clock_op"], lambda done: (setup, codes(done), levels(done, *slicer), done["clock_op"])),
+        "clock_ckofs": (phase_point, ["clock_op"], lambda done: (
+            setup, codes(done), levels(done, *slicer), done["clock_op"], DRIFT_PH, True)),
         "boot_low": (bootstrap, ["zcal"], lambda done: (setup, codes(done), "low")),
         "echo_full": (echo, ["boot_low"], lambda done: (setup, codes(done), done["boot_low"][0], egs[0], rcs[0])),
         "far_high": (far_sending, ["boot_low"], lambda done: (setup, codes(done), done["boot_low"][0], lane.FAR_HIGH)),
@@ -1145,10 +1159,16 @@ def characterise(corner, folder):
             if (eg, rc) != (egs[0], rcs[0]):
                 tasks[f"echo_{eg}_{rc}"] = (echo, ["boot_low"], lambda done, eg=eg, rc=rc: (
                     setup, codes(done), done["boot_low"][0], eg, rc, ECHO_SHORT))
+    for ph in phase_codes(netlist):
+        tasks[f"clock_ph{ph}"] = (phase_point, ["clock_op"], lambda done, ph=ph: (
+            setup, codes(done), levels(done, *slicer), done["clock_op"], ph))
+    # the drift point at the corner's own supply and temperature is the DRIFT_PH deck's first edge
     supply, _, points = drift_points(setup)
     for point in points:
-        tasks[f"drift_{point}"] = (drift_run, ["clock_phase"], lambda done, point=point: (
-            setup, codes(done), levels(done, *slicer), done["clock_op"], *point, done["clock_phase"]["drift_ph_delay"], point in supply))
+        if point == (setup.vdd, setup.temp):
+            continue
+        tasks[f"drift_{point}"] = (drift_run, [f"clock_ph{DRIFT_PH}"], lambda done, point=point: (
+            setup, codes(done), levels(done, *slicer), done["clock_op"], *point, done[f"clock_ph{DRIFT_PH}"]["delay"], point in supply))
     tasks.update({
         "static": (static_figures, ["boot_mid"], lambda done: (setup, codes(done), done["boot_mid"][0])),
         "receiver": (receiver_figures, ["boot_mid"], lambda done: (setup, codes(done), done["boot_mid"][1])),
@@ -1161,23 +1181,29 @@ def characterise(corner, folder):
     done = run_tasks(tasks)
 
     bench_codes = codes(done)
-    keys = ("zcal", "clock_phase", "static", "receiver", "slicer", "clock_dc")
-    zcal, phase, static, receiver, slicer_result, dc = (done[key] for key in keys)
-    drift = drift_figures(setup, {point: done[f"drift_{point}"] for point in points})
+    keys = ("zcal", "static", "receiver", "slicer", "clock_dc")
+    zcal, static, receiver, slicer_result, dc = (done[key] for key in keys)
+    phase = phase_figures({ph: done[f"clock_ph{ph}"] for ph in phase_codes(netlist)}, done["clock_ckofs"])
+    held = done[f"clock_ph{DRIFT_PH}"]
+    runs = {point: done[f"drift_{point}"] for point in points if point != (setup.vdd, setup.temp)}
+    if (setup.vdd, setup.temp) in points:
+        runs[setup.vdd, setup.temp] = (1e12 * held["first_delay"], 1e12 * held["first_split"])
+    drift = drift_figures(setup, runs)
     far = {"own_quiet": done["far_quiet"], "own_sending": done["far_high"] - done["far_low"]}
     full = done["echo_full"]
     pulses = [[full if (eg, rc) == (egs[0], rcs[0]) else splice(done[f"echo_{eg}_{rc}"], full) for rc in rcs] for eg in egs]
     params = {
         "corner": corner, "process": setup.process, "vdd": setup.vdd, "temp": setup.temp,
         "rscale": setup.params.get("rscale", 1.0), "cscale": setup.params.get("cscale", 1.0),
-        "ui_ps": round(1e12 * UI, 9), "dt_ps": round(1e12 * DT, 9),
+        "ui_ps": round(1e12 * UI, 9), "dt_ps": round(1e12 * DT, 9), "package_mm": setup.package_mm,
         "far_pulse": {key: value.tolist() for key, value in far.items()},
         "far_gain": {key: float(value.max()) for key, value in far.items()},
         "echo_pulse": {"eg": egs, "rc": rcs, "pulse": [[pulse.tolist() for pulse in row] for row in pulses]},
         "ofsdac_step_v": receiver["ofsdac_step_v"], "ofs_range_v": receiver["ofs_range_v"],
         "trim_step_v": slicer_result["trim_step_v"], "mid_offset_v": static["mid_offset_v"],
         "clock": {"ph": phase["ph"], "delay_ps": phase["delay_ps"], "odd_minus_even_ps": phase["odd_minus_even_ps"],
-                  "ckofs_skew_ps_per_code": dc["ckofs_v_per_code"] * phase["skew_ps_per_v"]},
+                  "ckofs_code": phase["ckofs_code"], "ckofs_even_ps": phase["ckofs_even_ps"],
+                  "ckofs_skew_ps": phase["ckofs_skew_ps"], "ckofs_skew_ps_per_code": phase["ckofs_skew_ps_per_code"]},
         "drift": {"delay_ps_per_v": drift["delay_ps_per_v"], "delay_ps_per_c": drift["delay_ps_per_c"],
                   "hyb_offset_v_per_v": static["hyb_offset_v_per_v"], "hyb_offset_v_per_c": static["hyb_offset_v_per_c"],
                   "odd_minus_even_ps_per_v": drift["odd_minus_even_ps_per_v"]},

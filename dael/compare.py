@@ -41,14 +41,14 @@ def decided_bits(params, far_bits, instants_ps):
 def model_instants_ps(params, codes, count_from, count):
     """The model's sampling instants for slots count_from .. count_from + count - 1 (even slots on cke)."""
     slots = np.arange(count_from, count_from + count)
-    delay = float(lane_model.clock_delay_ps(params, codes["ph"]))
+    delay = float(lane_model.even_delay_ps(params, codes["ph"], codes["ckofs"], codes["ckofs_s"]))
     skew = float(lane_model.odd_skew_ps(params, codes["ckofs"], codes["ckofs_s"]))
     return slots * params["ui_ps"] + delay + (slots % 2) * skew
 
 
 def timing_error_ps(params, codes, deck_instants_ps):
     """Mean of the deck's instants less the model's, each deck instant set against the model instant of its slot."""
-    delay = float(lane_model.clock_delay_ps(params, codes["ph"]))
+    delay = float(lane_model.even_delay_ps(params, codes["ph"], codes["ckofs"], codes["ckofs_s"]))
     ui = params["ui_ps"]
     if isinstance(deck_instants_ps, dict):
         errors = []

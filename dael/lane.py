@@ -359,17 +359,22 @@ def plot_eye(data, result, path, title):
 # The lane runs on the codes that the logic finds on the model of its own corner: characterise the blocks,
 # train one unseeded lane, find the model's worst own-to-far phase over one UI, and train again there.
 
-def trained(corner, folder):
-    """(params, codes, own_to_far_ps) for the corner, from its characterisation and training."""
-    from . import model_bench, pulses, stateye
+def trained(corner, folder, params_path=None, length_mm=None):
+    """(params, codes, own_to_far_ps) for the corner, from its characterisation (made here unless given) and
+    training, the model moved to length_mm when given."""
+    from . import lane_model, lengths, model_bench, pulses, stateye
     try:
-        params = model_bench.characterise(corner, folder)
+        params = lane_model.read_params(params_path) if params_path else model_bench.characterise(corner, folder)
+        if params.get("corner") != corner:
+            raise LaneError(f"the characterisation is of corner {params.get('corner')}, not {corner}")
+        if length_mm is not None:
+            params = lengths.at_length(params, length_mm)
         codes = model_bench.train_unseeded(params, 0.0)
         instants, thresholds = stateye.lane_setting(params, codes)
         _, worst = stateye.sweep(pulses.build(params, codes), instants, thresholds)
         phase = float(worst.own_to_far_ps) % params["ui_ps"]
         codes = model_bench.train_unseeded(params, phase)
-    except stateye.EyeError as error:
+    except (stateye.EyeError, lane_model.ParamsError) as error:
         raise LaneError(str(error)) from None
     (folder / "codes.json").write_text(json.dumps({"state": "READY", "codes": [codes], "own_to_far_ps": phase}, indent=1))
     return params, codes, phase
@@ -404,6 +409,11 @@ def main(argv=None):
     parser.add_argument("--own-skew-ps", type=float, help="own clock and data delay against the far end's "
                         "(default: the model's worst phase when training, else 0)")
     parser.add_argument("--package", default="build/channel/package.spice", help="the channel's ngspice subcircuit")
+    parser.add_argument("--params", help="train on this characterisation of the corner instead of characterising it")
+    parser.add_argument("--length-mm", type=float, help="the package line cut to this length, its loss scaled with it, "
+                        "in the deck (a ladder written to the run folder) and in the model")
+    parser.add_argument("--again", metavar="FOLDER", help="measure a finished run's lane.dat in FOLDER on its codes.json "
+                        "and set the model of --params against it, simulating nothing")
     parser.add_argument("--quiet", nargs="*", default=[], choices=["own", "far", "neighbours"],
                         help="hold these sources quiet, to see one impairment at a time")
     parser.add_argument("--plot", help="write an eye PNG here")
@@ -424,11 +434,33 @@ def main(argv=None):
         vdd = float(os.environ.get("SIGNOFF_VDD", corner["vdd"]))
         lane_files = [ROOT / name for name in arguments.lane]
         ports = subckt_ports("".join(path.read_text() for path in lane_files), "lane")
+        package = ROOT / arguments.package
+        if arguments.length_mm is not None:
+            from . import channel
+            package = folder / f"package_{arguments.length_mm:g}mm.spice"
+            try:
+                channel.write_ladder(package, length_mm=arguments.length_mm)
+            except channel.ParameterError as error:
+                raise LaneError(str(error)) from None
         params = None
-        if arguments.codes:
+        if arguments.again:
+            from . import lane_model, lengths
+            if not arguments.params:
+                raise LaneError("--again sets a model against the run, so it needs --params")
+            codes = codes_from(Path(arguments.again) / "codes.json")
+            own_skew = json.loads((Path(arguments.again) / "codes.json").read_text()).get("own_to_far_ps")
+            if not isinstance(own_skew, (int, float)):
+                raise LaneError(f"{arguments.again}/codes.json gives no own_to_far_ps")
+            try:
+                params = lane_model.read_params(arguments.params)
+                if arguments.length_mm is not None:
+                    params = lengths.at_length(params, arguments.length_mm)
+            except lane_model.ParamsError as error:
+                raise LaneError(str(error)) from None
+        elif arguments.codes:
             codes, own_skew = codes_from(arguments.codes), arguments.own_skew_ps or 0.0
         else:
-            params, codes, own_skew = trained(arguments.corner, folder)
+            params, codes, own_skew = trained(arguments.corner, folder, arguments.params, arguments.length_mm)
             if arguments.own_skew_ps is not None:
                 own_skew = arguments.own_skew_ps
         if "own" in arguments.quiet:
@@ -442,7 +474,10 @@ def main(argv=None):
         aggressors = {side: (prbs.prbs7(prbs.SEEDS[f"near_aggressor_{side}"], count), prbs.prbs7(prbs.SEEDS[f"far_aggressor_{side}"], count))
                       for side in ("a", "b")}
         waves = sources(own_bits, far_bits, aggressors, own_skew * 1e-12, arguments.quiet)
-        data = simulate(folder, deck_text(header, netlist, ROOT / arguments.package, lane_files, ports, codes, stop, waves))
+        if arguments.again:
+            data = read_data(Path(arguments.again) / "lane.dat")
+        else:
+            data = simulate(folder, deck_text(header, netlist, package, lane_files, ports, codes, stop, waves))
         result = measure(data, None if "far" in arguments.quiet else far_bits, vdd, arguments.bits)
         model = None
         if params is not None and "closure" not in result and not arguments.quiet:

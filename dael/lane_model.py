@@ -24,7 +24,7 @@ class ParamsError(ValueError):
 
 # PARAMETERS
 
-SCALARS = ("ui_ps", "dt_ps", "vdd", "temp", "ofsdac_step_v", "trim_step_v", "mid_offset_v")
+SCALARS = ("ui_ps", "dt_ps", "vdd", "temp", "ofsdac_step_v", "trim_step_v", "mid_offset_v", "package_mm")
 SECTIONS = {
     "far_gain": ("own_quiet", "own_sending"),
     "clock": ("odd_minus_even_ps", "ckofs_skew_ps_per_code"),
@@ -60,8 +60,8 @@ def check_params(params):
         if key not in params:
             raise ParamsError(f"characterisation output lacks {key}")
         finite_number(params[key], key)
-    if params["ui_ps"] <= 0 or params["dt_ps"] <= 0:
-        raise ParamsError("ui_ps and dt_ps must be positive")
+    if params["ui_ps"] <= 0 or params["dt_ps"] <= 0 or params["package_mm"] <= 0:
+        raise ParamsError("ui_ps, dt_ps and package_mm must be positive")
     for section, keys in SECTIONS.items():
         if not isinstance(params.get(section), dict):
             raise ParamsError(f"characterisation output lacks {section}")
@@ -95,6 +95,12 @@ def check_params(params):
     delay = finite_array(params["clock"].get("delay_ps"), "clock.delay_ps")
     if ph.size != delay.size or np.any(np.diff(ph) <= 0):
         raise ParamsError("clock.ph must increase and match clock.delay_ps in length")
+    ckofs = finite_array(params["clock"].get("ckofs_code"), "clock.ckofs_code")
+    for key in ("ckofs_even_ps", "ckofs_skew_ps"):
+        if finite_array(params["clock"].get(key), f"clock.{key}").size != ckofs.size:
+            raise ParamsError(f"clock.{key} must match clock.ckofs_code in length")
+    if np.any(np.diff(ckofs) <= 0):
+        raise ParamsError("clock.ckofs_code must increase")
 
     zcal = params.get("zcal")
     if not isinstance(zcal, dict):
@@ -189,14 +195,21 @@ def trim_code(field):
 
 
 def clock_delay_ps(params, ph):
-    """Far clock source edge to the even slicer's clock edge, interpolated in ph."""
+    """Far clock source edge to the even slicer's clock edge at ckofs 0, interpolated in ph."""
     return interpolate(ph, params["clock"]["ph"], params["clock"]["delay_ps"])
+
+
+def even_delay_ps(params, ph, ckofs, ckofs_s):
+    """Far clock source edge to the even slicer's clock edge: ckofs moves it as well as the odd one, by its
+    characterised shifts interpolated in the signed code."""
+    clock = params["clock"]
+    return clock_delay_ps(params, ph) + interpolate(signed(ckofs, ckofs_s), clock["ckofs_code"], clock["ckofs_even_ps"])
 
 
 def odd_skew_ps(params, ckofs, ckofs_s):
     """Odd slicer's edge minus (even slicer's edge + 1 UI), before mismatch and drift."""
     clock = params["clock"]
-    return clock["odd_minus_even_ps"] + signed(ckofs, ckofs_s) * clock["ckofs_skew_ps_per_code"]
+    return clock["odd_minus_even_ps"] + interpolate(signed(ckofs, ckofs_s), clock["ckofs_code"], clock["ckofs_skew_ps"])
 
 
 def ofsdac_shift_v(params, ofs, ofs_s):
@@ -279,50 +292,12 @@ def slicer_input(params, codes, far_bits, own_bits, own_to_far_ps, times_ps, far
 #   v_s = sum_m (far_m - 1/2) p_far(T_s - m UI) + sum_m (own_m - 1/2) p_echo(T_s - m UI - own_to_far)
 #         + mid_offset + hyb + ofsdac(ofs) + drift_offset + n_s
 #   decision_s = v_s > slicer_p + trim_p(trim)
-# where a lane's own chain table stands for mid_offset + hyb + ofsdac(ofs), and its slicer tables for
-# slicer_p + trim_p(trim).
-# with D = delay(ph) + drift_delay, S = odd_minus_even + clock_skew + ckofs step x ckofs + drift_skew,
+# with D = delay(ph) + ckofs even step x ckofs + drift_delay, S = odd_minus_even + clock_skew + ckofs skew step x ckofs
+# + drift_skew,
 # n_s and j_s Gaussian. A quiet end's bits are 0 (its symbol is mid). The first-order term j_s v'(T_s) stands
 # for the jitter, so one set of cursors serves every draw.
 
 DRAW_KEYS = ("hyb_v", "slicer_even_v", "slicer_odd_v", "clock_skew_ps")  # a lane's mismatch, in this order
-
-
-# TRANSFER TABLES
-# A lane given draws may also carry tables measured on its own transistors, which then replace the common
-# transfers: "chain" the slicer input at own mid against signed ofs and eg (in place of mid_offset, the hyb draw
-# and the ofsdac step), "even" and "odd" a slicer's threshold against its signed trim (in place of its draw and
-# the trim step). Both interpolate linearly and extend past their end points in ofs and trim.
-
-def transfer_table(table, axes, name):
-    """The table's axes (each increasing) and its volts, checked; shape of volts is one entry an axis point."""
-    if not isinstance(table, dict):
-        raise ParamsError(f"{name} is not a table")
-    points = [finite_array(table.get(axis), f"{name}.{axis}", least=1) for axis in axes]
-    for axis, values in zip(axes, points):
-        if np.any(np.diff(values) <= 0):
-            raise ParamsError(f"{name}.{axis} must increase")
-    volts = finite_array(table.get("v"), f"{name}.v", dimensions=len(axes), least=1)
-    if volts.shape != tuple(values.size for values in points):
-        raise ParamsError(f"{name}.v is {volts.shape}, not {tuple(values.size for values in points)}")
-    return points, volts
-
-
-def chain_volts(table, ofs, eg):
-    """Chain table at a signed ofs code and an eg code. Past its eg codes the table holds its end rows, since the
-    eg step of the chain is no straight line (its MSB moves it most) and the eg search runs over the whole range."""
-    (eg_points, ofs_points), volts = table
-    rows = [float(interpolate(ofs, ofs_points, row)) for row in volts]
-    return float(interpolate(np.clip(eg, eg_points[0], eg_points[-1]), eg_points, rows))
-
-
-def threshold_volts(table, trim):
-    """Slicer table at a signed trim code."""
-    (trim_points,), volts = table
-    return float(interpolate(trim, trim_points, volts))
-
-
-TABLE_AXES = {"chain": ("eg", "ofs"), "even": ("trim",), "odd": ("trim",)}
 
 
 class LaneBank:
@@ -354,7 +329,6 @@ class LaneBank:
                 self.draws[lane] = np.random.default_rng(seed).normal(0.0, 1.0, 4) * scale
 
         # explicit draws (a dict of DRAW_KEYS or None a lane), such as offsets measured on transistors
-        self.tables = {}  # (lane, kind): axes and volts
         if draws is not None:
             if len(draws) != self.lanes:
                 raise ValueError(f"{len(draws)} draws for {self.lanes} lanes")
@@ -367,10 +341,6 @@ class LaneBank:
                 if missing:
                     raise ValueError(f"the draws of lane {lane} lack {', '.join(missing)}")
                 self.draws[lane] = [finite_number(given[key], f"draws[{lane}].{key}") for key in DRAW_KEYS]
-                for kind, table in (given.get("tables") or {}).items():
-                    if kind not in TABLE_AXES:
-                        raise ValueError(f"lane {lane} has a table of {kind!r}, not of {', '.join(TABLE_AXES)}")
-                    self.tables[lane, kind] = transfer_table(table, TABLE_AXES[kind], f"draws[{lane}].tables.{kind}")
 
         # cursor span: up to ahead bits after the sample's own slot and behind bits before it
         self.far_pulses = {sending: far_pulse(params, sending) for sending in (False, True)}
@@ -398,7 +368,7 @@ class LaneBank:
     def instant_range(self):
         """Earliest and latest sampling instant against its slot (ps), over every code, mismatch and condition."""
         params, drift = self.params, self.params["drift"]
-        delays = clock_delay_ps(params, np.arange(64))
+        delays = np.concatenate([even_delay_ps(params, np.arange(64), 63, sign) for sign in (0, 1)])
         skews = odd_skew_ps(params, 63, np.array([0, 1]))
         # room for 10 % of supply and 150 C of drift, 6 sigma of skew (or the largest drawn), 8 sigma of jitter
         # and a UI besides
@@ -419,7 +389,8 @@ class LaneBank:
         """Even slicer's instant D against its slot and the odd slicer's skew S (ps), per lane."""
         drift = self.params["drift"]
         supply, heat = self.vdd - self.params["vdd"], self.temp - self.params["temp"]
-        delay = clock_delay_ps(self.params, codes["ph"]) + drift["delay_ps_per_v"] * supply + drift["delay_ps_per_c"] * heat
+        delay = (even_delay_ps(self.params, codes["ph"], codes["ckofs"], codes["ckofs_s"])
+                 + drift["delay_ps_per_v"] * supply + drift["delay_ps_per_c"] * heat)
         skew = (odd_skew_ps(self.params, codes["ckofs"], codes["ckofs_s"]) + self.draws[:, 3]
                 + drift["odd_minus_even_ps_per_v"] * supply)
         return delay, skew
@@ -429,18 +400,12 @@ class LaneBank:
         drift = self.params["drift"]
         supply, heat = self.vdd - self.params["vdd"], self.temp - self.params["temp"]
         static = self.params["mid_offset_v"] + self.draws[:, 0] + ofsdac_shift_v(self.params, codes["ofs"], codes["ofs_s"])
-        for (lane, kind), table in self.tables.items():
-            if kind == "chain":
-                static[lane] = chain_volts(table, signed(codes["ofs"][lane], codes["ofs_s"][lane]), codes["eg"][lane])
         return static + drift["hyb_offset_v_per_v"] * supply + drift["hyb_offset_v_per_c"] * heat
 
     def thresholds_v(self, codes):
         """Each slicer's threshold, shape (lanes, 2): even, odd."""
         thresholds = np.stack([self.draws[:, 1] + trim_shift_v(self.params, codes["trim_even"]),
                                self.draws[:, 2] + trim_shift_v(self.params, codes["trim_odd"])], axis=1)
-        for (lane, kind), table in self.tables.items():
-            if kind in ("even", "odd"):
-                thresholds[lane, int(kind == "odd")] = threshold_volts(table, trim_code(codes[f"trim_{kind}"][lane]))
         return thresholds
 
     def update_cursors(self, codes):

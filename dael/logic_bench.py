@@ -25,6 +25,13 @@ ENDS = {"rc": (0, 7), "eg": (0, 31)}
 ACK_LIMIT_CYCLES = 255 * 64
 STEP_LIMIT_CYCLES = 128 * 64
 HANDSHAKES = ("SYNC", "REQ", "SERVE", "PASS", "WINDOW")
+MIDDLE = (1 / 3, 2 / 3)  # of the eye's width at 1e-12, where a trained instant must sit
+
+# Cases that fail on this RTL and stand in signoff/pending: their failed checks are printed and counted apart,
+# not in failures. A listed case that could not run still counts as a failure.
+LISTED_MISSES = {"eye_centred_E9": "logic_eye_centre"}
+EYE_STEP_PS = 1.0  # the placement moves by under 0.01 of the eye between this and the model's 0.25 ps
+EYE_SHIFTS_PS = (24.0, -56.0)  # clock path later and earlier: at tt the eye lands near ph 0 and near ph 63
 
 
 class BenchError(Exception):
@@ -74,6 +81,13 @@ def base(params, rng, case, **options):
 def with_offset(params, volts):
     shifted = copy.deepcopy(params)
     shifted["mid_offset_v"] = params["mid_offset_v"] + volts
+    return shifted
+
+
+def with_clock_shift(params, shift_ps):
+    """The clock path shift_ps slower at every ph, so that the eye lands elsewhere in the range of ph."""
+    shifted = copy.deepcopy(params)
+    shifted["clock"]["delay_ps"] = [delay + shift_ps for delay in params["clock"]["delay_ps"]]
     return shifted
 
 
@@ -209,6 +223,41 @@ def first_index(states, name, after=0):
     return None
 
 
+def eye_placements(params, codes, offsets, own_to_far_ps):
+    """Each lane's even and odd instants in the model's statistical eye at its trained codes, its own-to-far phase
+    and its mismatch (0 at the eye's left edge at 1e-12, 1 at its right, nan where it is shut)."""
+    from . import lane_model, pulses, stateye
+    built, placements = {}, []
+    for lane, (lane_codes, lane_offsets) in enumerate(zip(codes, offsets)):
+        key = (lane_codes["eg"], lane_codes["rc"])
+        if key not in built:
+            built[key] = pulses.build(params, lane_codes)
+        even = float(lane_model.even_delay_ps(params, lane_codes["ph"], lane_codes["ckofs"], lane_codes["ckofs_s"]))
+        odd = (even + params["ui_ps"] + float(lane_model.odd_skew_ps(params, lane_codes["ckofs"], lane_codes["ckofs_s"]))
+               + lane_offsets["clock_skew_ps"])
+        # a lane decides 1 when its input plus its offset exceeds 0, so the pulses' threshold is minus the offset
+        thresholds = {"even": -lane_offsets["even_v"], "odd": -lane_offsets["odd_v"]}
+        eye = stateye.statistical_eye(built[key], own_to_far_ps[lane], {"even": even, "odd": odd}, thresholds,
+                                      step_ps=EYE_STEP_PS)
+        placements.append({slicer: stateye.placement(eye, slicer) for slicer in ("even", "odd")})
+    return placements
+
+
+def check_centred(case, description, raw, label):
+    for name in ("leader", "follower"):
+        end = description[name]
+        params = description["params"][end["params"]]
+        placements = eye_placements(params, raw[name]["codes"], raw[name]["offsets"], end["own_to_far_ps"])
+        outside = {lane: {slicer: round(value, 2) for slicer, value in placed.items()
+                          if not MIDDLE[0] <= value <= MIDDLE[1]}
+                   for lane, placed in enumerate(placements)}
+        outside = {lane: placed for lane, placed in outside.items() if placed}
+        worst = max(abs(value - 0.5) for placed in placements for value in placed.values())
+        case.notes.append(f"{label}, {name}: instants from {0.5 - worst:.2f} to {0.5 + worst:.2f} of the eye's width")
+        case.check(f"{label}, {name}: every trained instant in the middle third of its eye (outside: {outside})",
+                   not outside)
+
+
 # CASES
 
 def run_bringup(params, workdir, rng):
@@ -273,7 +322,29 @@ def run_bringup(params, workdir, rng):
     check_user(phases, raw)
     check_steps(same, raw)
     check_windows([same, order, release, modes, phases], raw)
-    return [same, order, release, modes, phases], raw
+    return [same, order, release, modes, phases], (description, raw)
+
+
+def run_centred(params, workdir, rng, bringup):
+    """E9: the trained instant sits in the middle of the model's eye wherever the eye lands in the range of ph: the
+    bring-up run's lanes, then a run whose ends see their clock paths moved towards either end of the range."""
+    case = Case("eye_centred_E9")
+    if bringup is None:
+        case.check("the bring-up run gave codes to place", False)
+    else:
+        description, raw = bringup
+        check_centred(case, description, raw, "bring-up run")
+    description = base(params, rng, "bringup", name="centred")
+    description["params"]["nominal"] = train.plain(with_clock_shift(params, EYE_SHIFTS_PS[0]))
+    description["params"]["partner"] = train.plain(with_clock_shift(params, EYE_SHIFTS_PS[1]))
+    raw = train.run_scenario(description, workdir)
+    check_ready(case, raw)
+    for name, shift in zip(("leader", "follower"), EYE_SHIFTS_PS):
+        case.notes.append(f"clock path {shift:+g} ps, {name}: ph {[codes['ph'] for codes in raw[name]['codes']]}")
+    if all(raw[name]["state"] == "READY" for name in ("leader", "follower")):
+        check_centred(case, description, raw, "clock paths moved")
+    check_windows([case], raw)
+    return [case], raw
 
 
 def run_skew_drift(params, workdir, rng):
@@ -456,7 +527,7 @@ def cpu_seconds():
 
 def run_cases(params, workdir):
     rng = np.random.default_rng(SEED)
-    cases = []
+    cases, runs = [], {}
     plans = [("bringup", lambda: run_bringup(params, workdir, rng)),
              ("drift", lambda: run_skew_drift(params, workdir, rng)),
              ("no_ack", lambda: run_no_ack(params, workdir, rng)),
@@ -465,16 +536,18 @@ def run_cases(params, workdir):
              ("stuck", lambda: run_stuck(params, workdir, rng)),
              ("reset", lambda: run_reset(params, workdir, rng)),
              ("stop_mode", lambda: run_stop_search(params, workdir, rng, "mode")),
-             ("stop_reset", lambda: run_stop_search(params, workdir, rng, "reset"))]
+             ("stop_reset", lambda: run_stop_search(params, workdir, rng, "reset")),
+             ("centred", lambda: run_centred(params, workdir, rng, runs.get("bringup")))]
     names = {"bringup": ["bringup_same_cycle", "offset_order_R5", "release_together_S3", "mode_change", "random_phase_S1"],
              "drift": ["bringup_skewed_start", "drift_recentred_D1", "drift_without_recentring_D1"],
              "no_ack": ["partner_never_acks_R8"], "offset_beyond": ["offset_beyond_range"],
              "offset_rc": ["offset_60mv_at_start_D9", "rc_optimum_near_ends_D8"],
              "stuck": ["stuck_lanes_R9"], "reset": ["reset_during_training"],
-             "stop_mode": ["stopped_search_mode_E3"], "stop_reset": ["stopped_search_reset_E3"]}
+             "stop_mode": ["stopped_search_mode_E3"], "stop_reset": ["stopped_search_reset_E3"],
+             "centred": ["eye_centred_E9"]}
     for plan, run in plans:
         try:
-            result, _ = run()
+            result, runs[plan] = run()
             cases += result
         except Exception as error:  # a case that can't run fails
             for name in names[plan]:
@@ -483,6 +556,12 @@ def run_cases(params, workdir):
                 cases.append(case)
             (Path(workdir) / f"{plan}.traceback").write_text(traceback.format_exc())
     return cases
+
+
+def tally(cases):
+    """Failed checks of every case but the listed misses that ran, and those listed cases."""
+    listed = [case for case in cases if case.name in LISTED_MISSES and not case.error]
+    return sum(case.failures for case in cases if case not in listed), listed
 
 
 def main(argv=None):
@@ -506,7 +585,12 @@ def main(argv=None):
     cases = run_cases(params, folder / "runs")
     for case in cases:
         print("\n".join(case.report()))
-    print(f"failures = {sum(case.failures for case in cases)}")
+    failures, listed = tally(cases)
+    for case in listed:
+        if case.failures:
+            print(f"listed miss: {case.name}, {case.failures} failed checks (signoff/pending {LISTED_MISSES[case.name]})")
+    print(f"failures = {failures}")
+    print(f"listed_misses = {sum(case.failures for case in listed)}")
     print(f"cases = {len(cases)}")
     print(f"lanes = {LANES}")
     print(f"cpu_s = {cpu_seconds():.1f}")

@@ -32,13 +32,13 @@ def characterise(corner, folder):
     return lane_model.read_params(path)
 
 
-def train_unseeded(params, own_to_far_ps=0.0):
-    """Codes of one lane without mismatch, as the logic trains it on the model."""
+def train_unseeded(params, own_to_far_ps=0.0, workdir=None):
+    """Codes of one lane without mismatch, as the logic trains it on the model; workdir keeps the Verilator build."""
     if importlib.util.find_spec("dael.train") is None:
         raise BenchError("dael.train is not in this tree, so there are no trained codes")
     from .train import train
 
-    result = train(params, lanes=1, seeds=[None], own_to_far_ps=[own_to_far_ps], delay_bits=[0], case="bringup")
+    result = train(params, lanes=1, seeds=[None], own_to_far_ps=[own_to_far_ps], delay_bits=[0], case="bringup", workdir=workdir)
     if result.get("state") != "READY":
         raise BenchError(f"training ended in {result.get('state')} ({result.get('cause')}), so there are no trained codes")
     codes = result["codes"][0]

@@ -1,9 +1,13 @@
-"""Offsets after trim on transistors: twenty fixed mismatch draws, trimmed by the logic on the lane model."""
+"""Offsets after trim on transistors: twenty fixed mismatch draws, each trimmed by the logic on its own transistors' decisions."""
 
 import argparse
 import json
+import math
 import os
+import pickle
+import re
 import sys
+import threading
 import zlib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -28,20 +32,29 @@ DRAWN_LEVELS = ("xrx", "xckrx")
 END_CODES = {"ofs": 63, "trim_even": 15, "trim_odd": 15, "ckofs": 63}
 END_CAUSES = ("COARSE_END", "FINE_END", "TRIME_END", "TRIMO_END", "CKOFS_END")
 TRAINING_ROUNDS = 3
+SLICERS = ("even", "odd")
 
-# The chain's table is taken about the ofs code that the common step predicts: codes CHAIN_SPAN either side at the
-# bench's eg, and the eg codes CHAIN_EG away from it at the predicted code.
-CHAIN_SPAN = 6
-CHAIN_EG = (-1, 0, 1)
-CHAIN_FIELDS = ("ofs", "ofs_s", "eg")
+# Steps in which both ends hold mid and the far end is quiet, so that a slicer decides on the chain's offset
+# alone and the transistors' decision is the lane's.
+QUIET_STEPS = ("COARSE", "FINE", "TRIME", "TRIMO")
 
-# A correction round reads the chain at every ofs code this far either side of the trained one: a seed's ofsdac
-# can step twice its mean at a carry (oak at tt, 50 mV from 6 to 8), which no straight line between codes follows.
-CORRECTION_SPAN = 3
+# The rxamp's transfer is taken over WINDOW at its input (V). A threshold that no decision bounds yet is first
+# sought at PROBE_START either side, then PROBE_STEP further out, at most PROBES times.
+WINDOW = (-0.03, 0.03)
+TRANSFER_POINTS = 13
+PROBE_START = 0.01
+PROBE_STEP = 0.01
+PROBES = 6
 
-# Bisection windows at the rxamp input (V): the whole window at trim 0, then one about the model's threshold.
-WHOLE_WINDOW = (-0.03, 0.03, 9)
-NEAR_SPAN, NEAR_STEPS = 0.003, 6
+# A threshold is narrowed to NUMBER_WIDTH where the lane model needs it as a number (steps with data on the
+# line, whose eye is some hundred times wider), and to FIGURE_WIDTH for the residual.
+NUMBER_WIDTH = 2e-3
+FIGURE_WIDTH = 0.5e-3
+WORKERS = 3
+
+# A decision is read 80 ps after the clock driver's input edge. At 45 ps, as the characterisation reads the
+# slicer, q - qb near the threshold showed the output stage's own mismatch, not yet the decision.
+DECISION_READ = 80e-12
 
 
 class OffsetError(Exception):
@@ -156,12 +169,16 @@ def end_codes(codes):
     return [key for key, value in signed_codes(codes).items() if abs(value) >= END_CODES[key]]
 
 
+def decision_run():
+    return f"tran {lane.STEP:.3e} {characterise.SLICER_CLOCK_EDGE + DECISION_READ:.3e} 0 {lane.MAX_STEP:.3e}\n"
+
+
 def bisection(middle, q, qb, inputs, low, high, steps):
     """Control lines that bisect the rxamp input step between low and high for the even slicer's decision, then
     print the step and the slicer input there."""
     return (f"let lo = {low}\nlet hi = {high}\nrepeat {steps}\n  let x = (lo + hi) / 2\n"
             f"  let xp = {middle} + x / 2\n  let xn = {middle} - x / 2\n  alter vamp_p dc = $&xp\n  alter vamp_n dc = $&xn\n"
-            f"  tran {lane.STEP:.3e} {characterise.SLICER_CLOCK_EDGE + characterise.SLICER_READ:.3e} 0 {lane.MAX_STEP:.3e}\n"
+            f"  {decision_run()}"
             f"  let dq = v({q}) - v({qb})\n  if dq[length(dq) - 1] gt 0\n    let hi = x\n  else\n    let lo = x\n  end\n"
             f"  destroy $curplot\nend\nlet x = (lo + hi) / 2\nlet xp = {middle} + x / 2\nlet xn = {middle} - x / 2\n"
             f"alter vamp_p dc = $&xp\nalter vamp_n dc = $&xn\nop\nlet threshold = v({inputs[0]}) - v({inputs[1]})\n"
@@ -187,17 +204,14 @@ def residuals(measured):
 
 
 def figures(seeds):
-    """The bench's figures from each seed's record: before (chain, even, odd volts; skew ps), and after or cause,
-    and the same of its first training round when there were more."""
-    before_offsets, after_offsets, first_offsets, before_skews, after_skews = [], [], [], [], []
+    """The bench's figures from each seed's record: before (chain, even, odd volts; skew ps), and after or cause."""
+    before_offsets, after_offsets, before_skews, after_skews = [], [], [], []
     trained = [seed for seed in seeds.values() if "codes" in seed]
     for seed in seeds.values():
         before = residuals(seed["before"])
         after = residuals(seed["after"]) if "codes" in seed else before
-        first = seed.get("rounds", [{}])[0]
         before_offsets += before
         after_offsets += after
-        first_offsets += residuals(first["after"]) if "codes" in first else before
         before_skews.append(seed["before"]["skew_ps"])
         after_skews.append(seed["after"]["skew_ps"] if "codes" in seed else seed["before"]["skew_ps"])
     largest = {key: max((abs(signed_codes(seed["codes"])[key]) for seed in trained), default=0) for key in END_CODES}
@@ -205,7 +219,6 @@ def figures(seeds):
             if ("codes" in seed and end_codes(seed["codes"])) or seed.get("cause") in END_CAUSES]
     return {
         "offset_mv": 1e3 * abs(worst(after_offsets)[1]),
-        "offset_first_mv": 1e3 * abs(worst(first_offsets)[1]),
         "seeds": len(seeds),
         "vt_sigma_mv": VT_SIGMA_MV,
         "largest_ofs_code": largest["ofs"],
@@ -222,11 +235,40 @@ def figures(seeds):
 # TRANSISTOR MEASUREMENTS
 # Own end at mid, far end quiet. The chain offset is the slicer input at an operating point of the receive
 # chain alone, its pad and rep held at their levels in the whole data path (as the characterisation's receiver
-# bench). A slicer's threshold is the bisection of the characterisation's slicer bench, the rxamp without
-# mismatch: the odd slicer's copy is placed at the even slicer's position, so that one clocked bench serves
-# both. The clock path's offset is taken at the ckbuf input by an operating point of the front of ckrx (hyb',
-# ckofs, rxamp'), and turned into even/odd skew by the characterised skew per ckofs code over the volts per
-# code there.
+# bench). The chain's copy leaves its slicers out: they load it with gates only, and their latches sent every
+# operating point through gmin stepping (0.65 CPU-s against 0.2). A slicer decides in the characterisation's
+# slicer bench, the rxamp without mismatch: the odd slicer's copy is placed at the even slicer's position, so
+# that one clocked bench serves both. The clock path's offset is taken at the ckbuf input by an operating point
+# of the front of ckrx (hyb', ckofs, rxamp'), and turned into even/odd skew by the characterised skew per ckofs
+# code over the volts per code there.
+
+def trim_field(trim):
+    """The trim pins' field of a signed trim code: four magnitude bits and the sign."""
+    return abs(int(trim)) | (16 if trim < 0 else 0)
+
+
+def without_instances(text, subckt, instances, name):
+    """A copy of the subcircuit subckt of text, named name, without the lines of instances."""
+    match = re.search(rf"(?ms)^\.subckt {re.escape(subckt)} .*?^\.ends[^\n]*", text)
+    if match is None:
+        raise OffsetError(f"no subcircuit {subckt} among the copies")
+    lines = match[0].split("\n")
+    kept = [line for line in lines if not line.split() or line.split()[0].lower() not in instances]
+    if len(lines) - len(kept) != len(instances):
+        raise OffsetError(f"the subcircuit {subckt} does not place exactly {', '.join(sorted(instances))}")
+    kept[0] = kept[0].replace(f".subckt {subckt} ", f".subckt {name} ", 1)
+    return "\n".join(kept) + "\n"
+
+
+def interpolate(x, points, values):
+    """Piecewise linear through (points, values), carried on past either end with the end step's slope."""
+    points, values = np.asarray(points, float), np.asarray(values, float)
+    if x < points[0]:
+        return float(values[0] + (x - points[0]) * (values[1] - values[0]) / (points[1] - points[0]))
+    if x > points[-1]:
+        return float(values[-1] + (x - points[-1]) * (values[-1] - values[-2]) / (points[-1] - points[-2]))
+    return float(np.interp(x, points, values))
+
 
 class Bench:
     def __init__(self, corner, folder, params):
@@ -243,10 +285,6 @@ class Bench:
         self.slicers = self.slicer_names()
         self.clock_front = [instance for level, instance, cell in self.placements
                             if level == "xckrx" and cell not in ("ckbuf", "ckdly")]
-
-        # A measurement of a seed at the same codes of its deck as before is taken from the first one.
-        self.fields = {level: sorted({characterise.field_of(net) for net in netlist.instances[level][0] if net in netlist.code_pins})
-                       for level in DRAWN_LEVELS}
         self.memo = {}
 
     def once(self, key, measure):
@@ -263,8 +301,8 @@ class Bench:
         return {"even": even[0], "odd": others[0]}
 
     def prepare(self):
-        """Operating points without mismatch, as nodesets for every seed's decks, and the clock path's volts per
-        ckofs code."""
+        """Operating points without mismatch, as nodesets for every seed's decks, the rxamp's transfer in the slicer
+        bench, and the clock path's volts per ckofs code."""
         setup, netlist = self.setup, self.setup.lane
         _, values = characterise.bootstrap(setup, self.codes, "mid")
         self.receiver_nodesets = characterise.nodeset_file(setup.folder / "receiver_nodesets.spice", values,
@@ -278,16 +316,28 @@ class Bench:
         self.slicer_nodesets = characterise.nodeset_file(setup.folder / "slicer_op" / "nodesets.spice",
                                                          characterise.operating_point(log, netlist.code_pins))
 
-        # rxamp gain, to place a bisection's window about a threshold given at the slicer input
-        _, (_, _, _, inputs, _), middle = characterise.slicer_bench(setup, self.codes, self.amp_levels, "")
-        low, high, _ = WHOLE_WINDOW
-        body = "".join(characterise.step_inputs(middle, step) + f"op\nlet {key} = v({inputs[0]}) - v({inputs[1]})\nprint {key}\n"
-                       "destroy all\n" for key, step in (("low", low / 2), ("high", high / 2)))
+        # Nodesets taken at trim 0 sent every slicer run at another trim through gmin stepping, which cost twice
+        # the run itself; those of the slicer without mismatch at the same trim let a seed's runs start directly.
+        # Its outputs start low in every run, as a slicer's do after a 0, and not balanced between the rails,
+        # where a slicer with mismatch moved its threshold by up to 0.5 mV with the state they settled in.
+        _, self.probe, self.middle = characterise.slicer_bench(setup, self.codes, self.amp_levels, "")
+        trims = range(-END_CODES["trim_even"], END_CODES["trim_even"] + 1)
+        with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+            self.trim_nodesets = dict(zip(trims, pool.map(self.nominal_nodesets, trims)))
+
+        # rxamp transfer, from the step at its input to the slicer input
+        inputs = self.probe[3]
+        low, high = WINDOW
+        steps = np.linspace(low, high, TRANSFER_POINTS)
+        body = "".join(characterise.step_inputs(self.middle, step) + f"op\nlet u{index} = v({inputs[0]}) - v({inputs[1]})\n"
+                       f"print u{index}\ndestroy all\n" for index, step in enumerate(steps))
         deck, _, _ = characterise.slicer_bench(setup, self.codes | {"trim_even": 0}, self.amp_levels, body, self.slicer_nodesets)
-        log, _ = characterise.simulate(setup.folder / "rxamp_gain", deck)
-        self.amp_gain = (reading(log, "high") - reading(log, "low")) / ((high - low) / 2)
-        if self.amp_gain <= 0:
-            raise OffsetError(f"the rxamp gain reads {self.amp_gain:.3g}")
+        log, _ = characterise.simulate(setup.folder / "rxamp_transfer", deck)
+        volts = np.array([reading(log, f"u{index}") for index in range(len(steps))])
+        if np.any(np.diff(volts) <= 0):
+            raise OffsetError("the rxamp's transfer in the slicer bench does not rise over the whole window")
+        self.transfer = (steps.tolist(), volts.tolist())
+        self.amp_gain = float((volts[-1] - volts[0]) / (high - low))
 
         deck = characterise.clock_dc_deck(setup, self.codes, "op\nprint all\n")
         log, _ = characterise.simulate(setup.folder / "clock_op", deck)
@@ -306,10 +356,23 @@ class Bench:
             raise OffsetError("ckofs does not move the ckbuf input")
         self.skew_ps_per_v = self.params["clock"]["ckofs_skew_ps_per_code"] / volts_per_code
 
+    def step_for(self, volts):
+        """The rxamp input step that puts volts at the slicer input."""
+        steps, values = self.transfer
+        return interpolate(volts, values, steps)
+
+    def volts_at(self, step):
+        steps, values = self.transfer
+        return interpolate(step, steps, values)
+
     def copies(self, name, seed):
+        """The seed's copies file, the copy names and the draws; the chain's copy of rx, without its slicers, is
+        among them as names["xrx", "chain"]."""
         folder = self.setup.folder / name
         folder.mkdir(parents=True, exist_ok=True)
         text, names, draws = instance_copies(self.setup.lane.cells, self.levels, name, seed, VT_SIGMA_MV * 1e-3)
+        names["xrx", "chain"] = f"{names['xrx', None]}_chain"
+        text += without_instances(text, names["xrx", None], set(self.slicers.values()), names["xrx", "chain"])
         path = folder / "copies.spice"
         path.write_text(f"* per-instance copies with threshold draws, seed {name} ({seed}), by dael.offset_bench\n" + text)
         return path, names, draws
@@ -317,110 +380,60 @@ class Bench:
     def chain_deck(self, codes, body, sources=None):
         """The receive chain alone, as the characterisation's receiver deck, with eg on sources besides ofs."""
         setup, netlist = self.setup, self.setup.lane
+        fields = ("ofs", "ofs_s", "eg")
         return "".join([
             characterise.preamble(setup, "receive chain offset against ofs and eg"), f".include {self.receiver_nodesets}\n",
-            sources or characterise.code_sources(netlist, codes, CHAIN_FIELDS, setup.vdd),
+            sources or characterise.code_sources(netlist, codes, fields, setup.vdd),
             f"* PAD AND REPLICA at their levels in the whole path\nvpad pad 0 dc {self.pad_levels['pad']}\n"
             f"vrep rep 0 dc {self.pad_levels['rep']}\n",
             "* SLICER CLOCKS\n" + characterise.driver("cke", level="0") + characterise.driver("cko", level="vbench"),
-            "* RECEIVE CHAIN\n" + netlist.line("xrx", codes | {"mid": 1}, CHAIN_FIELDS),
+            "* RECEIVE CHAIN\n" + netlist.line("xrx", codes | {"mid": 1}, fields),
             characterise.control_block(body) + ".end\n"])
-
-    def chain(self, name, copies, codes, run):
-        key = ("chain", name) + tuple(codes[field] for field in self.fields["xrx"])
-        return self.once(key, lambda: self.measure_chain(name, copies, codes, run))
 
     def measure_chain(self, name, copies, codes, run):
         path, names = copies
         deck = self.chain_deck(codes, characterise.measure_op("chain", characterise.slicer_nets(self.setup.lane)))
-        log, _ = characterise.simulate(self.setup.folder / name / f"chain_{run}",
-                                       placed(deck, self.setup.netlist, path, {"xrx": names["xrx", None]}))
+        log, _ = characterise.simulate(self.setup.folder / name / run,
+                                       placed(deck, self.setup.netlist, path, {"xrx": names["xrx", "chain"]}))
         return reading(log, "chain")
 
-    def chain_table(self, name, copies, codes, run, before):
-        """The chain's table about the ofs code that the common step predicts for the seed, from operating points
-        of one ngspice run. The eg codes are taken at that code and added to every ofs code as offsets."""
+    def slicer_deck(self, copies, slicer, trim, body, nodesets):
+        """The slicer bench with the seed's slicer at the clocked position, at a signed trim, the other at trim 0."""
         path, names = copies
-        netlist, slicer, step = self.setup.lane, characterise.slicer_nets(self.setup.lane), self.params["ofsdac_step_v"]
-        target = (before["even_v"] + before["odd_v"]) / 2
-        centre = int(np.clip(round((target - before["chain_v"]) / step), -63, 63))
-        ofs_points = sorted({int(np.clip(centre + shift, -63, 63)) for shift in (-CHAIN_SPAN, 0, CHAIN_SPAN)} - {0})
-        base, egs = codes["eg"], [codes["eg"] + shift for shift in CHAIN_EG]
-        points = [(ofs, base) for ofs in ofs_points] + [(centre, eg) for eg in egs if eg != base]
-        body = ""
-        for index, (ofs, eg) in enumerate(points):
-            point = codes | {"eg": eg, "ofs": abs(ofs), "ofs_s": int(ofs < 0)}
-            body += characterise.code_alters(netlist, point, CHAIN_FIELDS, self.setup.vdd) + characterise.measure_op(f"point_{index}", slicer)
-        log, _ = characterise.simulate(self.setup.folder / name / f"table_{run}",
-                                       placed(self.chain_deck(codes, body), self.setup.netlist, path, {"xrx": names["xrx", None]}))
-        values = {point: reading(log, f"point_{index}") for index, point in enumerate(points)}
-        values[0, base] = before["chain_v"]
-        ofs_axis = sorted({ofs for ofs, eg in values if eg == base})
-        volts = [[values[ofs, base] + values[centre, eg] - values[centre, base] for ofs in ofs_axis] for eg in egs]
-        return {"eg": egs, "ofs": ofs_axis, "v": volts}
-
-    def around(self, name, copies, codes, run):
-        """{signed ofs: chain volts} at every ofs code within CORRECTION_SPAN of the trained one, at the trained
-        codes otherwise."""
-        path, names = copies
-        netlist, slicer = self.setup.lane, characterise.slicer_nets(self.setup.lane)
-        trained = int(lane_model.signed(codes["ofs"], codes["ofs_s"]))
-        points = sorted({int(np.clip(trained + shift, -63, 63)) for shift in range(-CORRECTION_SPAN, CORRECTION_SPAN + 1)})
-        body = "".join(characterise.code_alters(netlist, codes | {"ofs": abs(ofs), "ofs_s": int(ofs < 0)}, CHAIN_FIELDS, self.setup.vdd)
-                       + characterise.measure_op(f"point_{index}", slicer) for index, ofs in enumerate(points))
-        log, _ = characterise.simulate(self.setup.folder / name / f"around_{run}",
-                                       placed(self.chain_deck(codes, body), self.setup.netlist, path, {"xrx": names["xrx", None]}))
-        readings = {}
-        for index, ofs in enumerate(points):
-            readings[ofs] = reading(log, f"point_{index}")
-            point = codes | {"ofs": abs(ofs), "ofs_s": int(ofs < 0)}
-            self.memo.setdefault(("chain", name) + tuple(point[field] for field in self.fields["xrx"]), readings[ofs])
-        return readings
-
-    def surroundings(self, seeds, codes, run):
-        with ThreadPoolExecutor(max_workers=characterise.PARALLEL) as pool:
-            jobs = {name: pool.submit(self.around, name, copies, codes[name], run) for name, copies in seeds.items()}
-            return {name: future.result() for name, future in jobs.items()}
-
-    def threshold(self, name, copies, codes, slicer, run, near=None):
-        """(slicer-input threshold, rxamp-input step there); near: a step to bisect about instead of the whole
-        window, which is taken again when the threshold lies outside."""
         other = "odd" if slicer == "even" else "even"
-        key = ("threshold", name, slicer, codes[f"trim_{slicer}"], codes[f"trim_{other}"])
-        return self.once(key, lambda: self.bisect(name, copies, codes, slicer, run, near))
-
-    def bisect(self, name, copies, codes, slicer, run, near):
-        path, names = copies
-        trim = codes[f"trim_{slicer}"]
-        other = "odd" if slicer == "even" else "even"
-        setup, levels = self.setup, self.amp_levels
-        _, (clocked, q, qb, inputs, _), middle = characterise.slicer_bench(setup, self.codes, levels, "")
+        codes = self.codes | {"trim_even": trim_field(trim), "trim_odd": 0}
+        deck, (clocked, _, _, _, _), _ = characterise.slicer_bench(self.setup, codes, self.amp_levels, body, nodesets)
         if clocked != self.slicers["even"]:
             raise OffsetError(f"the slicer bench clocks {clocked}, not {self.slicers['even']}")
-        copies = {self.slicers["even"]: names["xrx", self.slicers[slicer]], self.slicers["odd"]: names["xrx", self.slicers[other]]}
-        folder = setup.folder / name / f"{slicer}_{run}"
+        return placed(deck, self.setup.netlist, path, {self.slicers["even"]: names["xrx", self.slicers[slicer]],
+                                                       self.slicers["odd"]: names["xrx", self.slicers[other]]})
 
-        # Nodesets taken at trim 0 sent every step of a bisection at another trim through gmin stepping, which
-        # cost three times the bisection itself; an operating point at the trim gives its own.
-        nodesets = self.slicer_nodesets
-        if trim:
-            deck, _, _ = characterise.slicer_bench(setup, codes | {"trim_even": trim}, levels, "op\nprint all\n", nodesets)
-            log, _ = characterise.simulate(folder / "op", placed(deck, setup.netlist, path, copies))
-            nodesets = characterise.nodeset_file(folder / "nodesets.spice", characterise.operating_point(log, setup.lane.code_pins))
+    def nominal_nodesets(self, trim):
+        folder = self.setup.folder / f"slicer_trim{trim}"
+        codes = self.codes | {"trim_even": trim_field(trim), "trim_odd": 0}
+        deck, _, _ = characterise.slicer_bench(self.setup, codes, self.amp_levels, "op\nprint all\n", self.slicer_nodesets)
+        log, _ = characterise.simulate(folder, deck)
+        _, q, qb, _, _ = self.probe
+        values = characterise.operating_point(log, self.setup.lane.code_pins) | {q: 0.0, qb: self.setup.vdd}
+        return characterise.nodeset_file(folder / "nodesets.spice", values)
 
-        windows = [WHOLE_WINDOW] if near is None else [(near - NEAR_SPAN, near + NEAR_SPAN, NEAR_STEPS), WHOLE_WINDOW]
-        for attempt, (low, high, steps) in enumerate(windows):
-            deck, _, _ = characterise.slicer_bench(setup, codes | {"trim_even": trim}, levels,
-                                                   bisection(middle, q, qb, inputs, low, high, steps), nodesets)
-            log, _ = characterise.simulate(folder / f"window{attempt}" if attempt else folder,
-                                           placed(deck, setup.netlist, path, copies))
-            x = reading(log, "step")
-            if not at_edge(x, low, high, steps):
-                return reading(log, "threshold"), x
-        raise OffsetError(f"seed {name}: the {slicer} slicer's threshold lies at the edge of the bisection window")
+    def decide(self, name, copies, slicer, trim, step, nodesets, run):
+        """The slicer's decision with step at the rxamp input: True where the input lies above its threshold."""
+        _, q, qb, _, _ = self.probe
+        body = (characterise.step_inputs(self.middle, step) + decision_run()
+                + f"let dq = v({q}) - v({qb})\nlet decision = dq[length(dq) - 1]\nprint decision\n")
+        log, _ = characterise.simulate(self.setup.folder / name / run, self.slicer_deck(copies, slicer, trim, body, nodesets))
+        return reading(log, "decision") > 0
+
+    def bisect(self, name, copies, slicer, trim, low, high, steps, nodesets, run):
+        """(threshold at the slicer input, rxamp input step there) by bisection of the step between low and high."""
+        _, q, qb, inputs, _ = self.probe
+        body = bisection(self.middle, q, qb, inputs, low, high, steps)
+        log, _ = characterise.simulate(self.setup.folder / name / run, self.slicer_deck(copies, slicer, trim, body, nodesets))
+        return reading(log, "threshold"), reading(log, "step")
 
     def clock(self, name, copies, codes, run):
-        key = ("clock", name) + tuple(codes[field] for field in self.fields["xckrx"])
+        key = ("clock", name, codes["ckofs"], codes["ckofs_s"])
         return self.once(key, lambda: self.measure_clock(name, copies, codes, run))
 
     def measure_clock(self, name, copies, codes, run):
@@ -434,87 +447,196 @@ class Bench:
     def skew_ps(self, volts):
         return self.params["clock"]["odd_minus_even_ps"] + (volts - self.clock_base_v) * self.skew_ps_per_v
 
-    def measure(self, seeds, codes_of, run, table=False, near=None):
-        """{name: {chain_v, even_v, odd_v, even_x, odd_x, clock_v, skew_ps}} at each seed's codes, and the chain's
-        table when asked, two ngspice runs at a time. near(name, slicer): the rxamp-input step to bisect about."""
-        jobs = {}
-        with ThreadPoolExecutor(max_workers=characterise.PARALLEL) as pool:
-            for name, copies in seeds.items():
-                codes = codes_of(name)
-                jobs[name] = {"chain_v": pool.submit(self.chain, name, copies, codes, run),
-                              "clock_v": pool.submit(self.clock, name, copies, codes, run)}
-                for slicer in ("even", "odd"):
-                    jobs[name][slicer] = pool.submit(self.threshold, name, copies, codes, slicer, run,
-                                                     None if near is None else near(name, slicer))
-            results = {name: {key: future.result() for key, future in futures.items()} for name, futures in jobs.items()}
-            for result in results.values():
-                for slicer in ("even", "odd"):
-                    result[f"{slicer}_v"], result[f"{slicer}_x"] = result.pop(slicer)
-                result["skew_ps"] = self.skew_ps(result["clock_v"])
-            if table:
-                tables = {name: pool.submit(self.chain_table, name, copies, codes_of(name), run, results[name])
-                          for name, copies in seeds.items()}
-                for name, future in tables.items():
-                    results[name]["chain_table"] = future.result()
-        return results
+    def measure(self, readings, codes_of, run):
+        """{name: {chain_v, even_v, odd_v, clock_v, skew_ps}} at each seed's codes, the thresholds narrowed for the
+        figure, WORKERS seeds at a time."""
+        def one(name):
+            seed, codes = readings[name], codes_of(name)
+            signed = signed_codes(codes)
+            with seed.lock:
+                result = {"chain_v": seed.chain(signed["ofs"], codes["eg"])}
+                for slicer in SLICERS:
+                    result[f"{slicer}_v"] = seed.threshold(slicer, signed[f"trim_{slicer}"], FIGURE_WIDTH)
+            result["clock_v"] = self.clock(name, seed.copies, codes, run)
+            result["skew_ps"] = self.skew_ps(result["clock_v"])
+            return result
+
+        with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+            jobs = {name: pool.submit(one, name) for name in readings}
+            return {name: future.result() for name, future in jobs.items()}
+
+
+# READINGS OF ONE SEED
+# Each reading is taken once and kept with the seed. A slicer's threshold at a trim is held as bounds on the
+# rxamp input step, set by every decision taken there: a decision that the bounds already give costs nothing,
+# and the threshold is bisected between them only as far as a figure or the lane model needs it.
+
+class SeedReadings:
+    def __init__(self, bench, name, copies):
+        self.bench, self.name, self.copies = bench, name, copies
+        self.chains = {}        # (signed ofs, eg): slicer-input volts
+        self.bounds = {}        # (slicer, signed trim): [low, high] rxamp input step
+        self.thresholds = {}    # (slicer, signed trim): (volts, width) of the last bisection
+        self.runs = {"chain": 0, "decision": 0, "bisection": 0}
+        self.lock = threading.RLock()
+
+    def __getstate__(self):
+        state = dict(self.__dict__)
+        del state["lock"]
+        return state
+
+    def __setstate__(self, state):
+        self.__dict__.update(state)
+        self.lock = threading.RLock()
+
+    def run(self, kind):
+        self.runs[kind] += 1
+        return f"{kind}{self.runs[kind]}"
+
+    def chain(self, ofs, eg):
+        key = (int(ofs), int(eg))
+        if key not in self.chains:
+            codes = self.bench.codes | {"ofs": abs(key[0]), "ofs_s": int(key[0] < 0), "eg": key[1]}
+            self.chains[key] = self.bench.measure_chain(self.name, self.copies, codes, self.run("chain"))
+        return self.chains[key]
+
+    def bound(self, slicer, trim):
+        return self.bounds.setdefault((slicer, int(trim)), [-math.inf, math.inf])
+
+    def test(self, slicer, trim, step):
+        """The decision at rxamp input step, from the bounds where they give it, else from a transient."""
+        bounds = self.bound(slicer, trim)
+        if step >= bounds[1]:
+            return True
+        if step <= bounds[0]:
+            return False
+        above = self.bench.decide(self.name, self.copies, slicer, trim, step, self.bench.trim_nodesets[trim], self.run("decision"))
+        bounds[1 if above else 0] = step
+        return above
+
+    def decide(self, slicer, trim, volts):
+        return self.test(slicer, trim, self.bench.step_for(volts))
+
+    def threshold(self, slicer, trim, width):
+        """The threshold at the slicer input, to within width."""
+        bounds = self.bound(slicer, trim)
+        for _ in range(2 * PROBES):
+            if math.isfinite(bounds[0]) and math.isfinite(bounds[1]):
+                break
+            if not math.isfinite(bounds[0]):
+                self.test(slicer, trim, min(-PROBE_START, bounds[1] - PROBE_STEP))
+            else:
+                self.test(slicer, trim, max(PROBE_START, bounds[0] + PROBE_STEP))
+        else:
+            raise OffsetError(f"seed {self.name}: the {slicer} slicer's threshold at trim {trim} lies beyond "
+                              f"{PROBES} probes of {PROBE_STEP * 1e3:g} mV from {PROBE_START * 1e3:g} mV at the rxamp input")
+        known = self.thresholds.get((slicer, trim))
+        if known is not None and known[1] <= width:
+            return known[0]
+        span = (bounds[1] - bounds[0]) * self.bench.amp_gain
+        if span <= width:
+            return self.bench.volts_at((bounds[0] + bounds[1]) / 2)
+        steps = math.ceil(math.log2(span / width))
+        volts, step = self.bench.bisect(self.name, self.copies, slicer, trim, bounds[0], bounds[1], steps,
+                                        self.bench.trim_nodesets[trim], self.run("bisection"))
+        half = (bounds[1] - bounds[0]) / 2 ** (steps + 1)
+        bounds[:] = [step - half, step + half]
+        self.thresholds[slicer, trim] = (volts, 2 * half * self.bench.amp_gain)
+        return volts
+
+    def estimate(self, slicer, trim, volts):
+        """The threshold as far as the bounds give it, without a run; volts where they give nothing."""
+        low, high = self.bound(slicer, trim)
+        finite = [value for value in (low, high) if math.isfinite(value)]
+        return self.bench.volts_at(sum(finite) / len(finite)) if finite else volts
+
+    def look(self, ofs, eg, trims, quiet):
+        """(chain volts, thresholds, decisions) at the lane's codes: quiet, the slicers' decisions on the chain's
+        offset; else the thresholds as numbers for the lane model."""
+        with self.lock:
+            chain = self.chain(ofs, eg)
+            if quiet:
+                decisions = tuple(self.decide(slicer, trim, chain) for slicer, trim in zip(SLICERS, trims))
+                return chain, tuple(self.estimate(slicer, trim, chain) for slicer, trim in zip(SLICERS, trims)), decisions
+            return chain, tuple(self.threshold(slicer, trim, NUMBER_WIDTH) for slicer, trim in zip(SLICERS, trims)), None
+
+    def counts(self):
+        return dict(self.runs, chains=len(self.chains), trims=len(self.bounds))
+
+
+# LANES ON TRANSISTORS
+# The bring-up runs on lane models whose seeded lanes ask their own transistors for the chain's offset at every
+# ofs and eg that the logic sets, and, in the quiet steps, for each slicer's decision on it. The readings are
+# asked for when a lane's codes change and waited for only when the lane's window counts, so that the seeds'
+# runs go side by side.
+
+CALIBRATION_STEPS = ("COARSE", "LAG", "ECHOPH", "EG", "RC", "FINE", "TRIME", "TRIMO")
+
+
+class TransistorBank(lane_model.LaneBank):
+    def __init__(self, params, lanes, seeds, own_to_far_ps, delay_bits, rng_seed, draws, transistors, die):
+        super().__init__(params, lanes, seeds, own_to_far_ps, delay_bits, rng_seed, draws=draws)
+        with open(transistors["state"], "rb") as handle:
+            self.readings = pickle.load(handle)
+        self.names = list(transistors[die])[:self.lanes]
+        unknown = [name for name in self.names if name is not None and name not in self.readings]
+        if unknown:
+            raise OffsetError(f"no readings of seed {', '.join(unknown)}")
+        self.pool = ThreadPoolExecutor(max_workers=int(transistors.get("workers", WORKERS)))
+        self.keys, self.futures, self.values = {}, {}, {}
+
+    def follow(self, codes, state, far_mid, counting):
+        """Ask the seeded lanes' transistors for the codes they hold now; wait for the lanes whose window counts,
+        and for every lane outside the calibration steps."""
+        quiet_step = state in QUIET_STEPS
+        for lane, name in enumerate(self.names):
+            if name is None:
+                continue
+            quiet = quiet_step and bool(codes["mid"][lane]) and bool(far_mid[lane])
+            key = (int(lane_model.signed(codes["ofs"][lane], codes["ofs_s"][lane])), int(codes["eg"][lane]),
+                   (int(lane_model.trim_code(codes["trim_even"][lane])), int(lane_model.trim_code(codes["trim_odd"][lane]))),
+                   quiet)
+            if self.keys.get(lane) != key:
+                self.keys[lane] = key
+                self.futures[lane] = self.pool.submit(self.readings[name].look, *key)
+        every = state not in CALIBRATION_STEPS
+        for lane in list(self.futures):
+            if every or (counting >> lane) & 1:
+                self.values[lane] = self.futures.pop(lane).result()
+                self.code_cache = None
+
+    def input_offset_v(self, codes):
+        static = super().input_offset_v(codes)
+        drift = self.params["drift"]
+        shift = (drift["hyb_offset_v_per_v"] * (self.vdd - self.params["vdd"])
+                 + drift["hyb_offset_v_per_c"] * (self.temp - self.params["temp"]))
+        for lane, (chain, _, _) in self.values.items():
+            static[lane] = chain + shift
+        return static
+
+    def thresholds_v(self, codes):
+        thresholds = super().thresholds_v(codes)
+        for lane, (_, levels, _) in self.values.items():
+            thresholds[lane] = levels
+        return thresholds
+
+    def receive(self, codes, own_words, far_words, far_mid):
+        words = np.array(super().receive(codes, own_words, far_words, far_mid))
+        for lane, (_, _, decisions) in self.values.items():
+            if decisions is not None:
+                words[lane] = lane_model.word_of(np.where(lane_model.PARITY == 0, *decisions))
+        return words
+
+    def dump(self, path):
+        self.pool.shutdown(wait=True)
+        with open(path, "wb") as handle:
+            pickle.dump({name: self.readings[name] for name in self.names if name is not None}, handle)
 
 
 # TRAINING
-# The seeds go to the lanes of both ends of one bring-up (sixteen a die), each lane carrying exactly the offsets
-# measured for its seed. A lane that fails its step fails the whole bring-up, so its seed is recorded with the
-# cause and the others are trained again without it.
-
-def model_draws(before, params):
-    """The model lane of a seed: its offsets at the bench codes, and the chain's own table against ofs and eg."""
-    return {"hyb_v": before["chain_v"] - params["mid_offset_v"], "slicer_even_v": before["even_v"],
-            "slicer_odd_v": before["odd_v"], "clock_skew_ps": before["skew_ps"] - params["clock"]["odd_minus_even_ps"],
-            "tables": {"chain": before["chain_table"]}}
-
-
-def model_threshold(draws, params, slicer, trim):
-    """The model lane's threshold of one slicer at a signed trim code."""
-    table = draws["tables"].get(slicer)
-    if table is None:
-        return draws[f"slicer_{slicer}_v"] + trim * params["trim_step_v"]
-    return lane_model.threshold_volts(lane_model.transfer_table(table, ("trim",), slicer), trim)
-
-
-def model_chain(draws, codes):
-    """The model lane's chain offset at the codes."""
-    table = lane_model.transfer_table(draws["tables"]["chain"], ("eg", "ofs"), "chain")
-    return lane_model.chain_volts(table, lane_model.signed(codes["ofs"], codes["ofs_s"]), codes["eg"])
-
-
-def corrected_draws(draws, before, measured, codes, around):
-    """The model lane made to agree with the transistors at the codes it trained to, as one round of the loop on
-    silicon would: the chain's own readings at every ofs code about the trained one (around, {signed ofs: volts}
-    at the trained eg) in the table, the rest of the table moved to meet them, and each slicer's threshold drawn
-    through its measurements at trim 0 and at its trained trim."""
-    old = lane_model.transfer_table(draws["tables"]["chain"], ("eg", "ofs"), "chain")
-    (eg_axis, ofs_axis), _ = old
-    trained, eg = int(lane_model.signed(codes["ofs"], codes["ofs_s"])), codes["eg"]
-    if trained not in around:
-        raise OffsetError(f"no chain reading at the trained ofs code {trained}")
-    shift = around[trained] - lane_model.chain_volts(old, trained, eg)
-    low, high = min(around), max(around)
-
-    # The ends of the code range are kept from the old table, so that the table runs on past the readings with
-    # its old trend and not with the last step between two readings, which may be a carry (larch at tt, COARSE_END).
-    outside = {int(ofs) for ofs in ofs_axis} | {-63, 63}
-    axis = sorted({ofs for ofs in outside if not low <= ofs <= high} | set(around))
-    volts = [[around[ofs] + lane_model.chain_volts(old, ofs, row) - lane_model.chain_volts(old, ofs, eg) if ofs in around
-              else lane_model.chain_volts(old, ofs, row) + shift for ofs in axis] for row in eg_axis]
-    result = dict(draws, tables={"chain": {"eg": [int(row) for row in eg_axis], "ofs": axis, "v": volts}})
-    signed = signed_codes(codes)
-    for slicer in ("even", "odd"):
-        trim = signed[f"trim_{slicer}"]
-        if trim == 0:
-            result[f"slicer_{slicer}_v"] = measured[f"{slicer}_v"]
-            continue
-        points = sorted([(0, before[f"{slicer}_v"]), (trim, measured[f"{slicer}_v"])])
-        result["tables"][slicer] = {"trim": [point[0] for point in points], "v": [point[1] for point in points]}
-    return result
-
+# The seeds go to the lanes of both ends of one bring-up, half to each, so that both ends' runs go side by side.
+# A lane that fails its step fails the whole bring-up, so its seed is recorded with the cause and the others are
+# trained again without it, on the readings taken so far.
 
 def failing_lanes(raw, die, lanes):
     """Lanes that the die's own cause names (none for a die that failed only because its partner did)."""
@@ -526,18 +648,41 @@ def failing_lanes(raw, die, lanes):
     return found or list(range(lanes)), record.get("cause")
 
 
-def train_seeds(params, draws, folder):
-    """{name: codes} of the seeds trained to READY and {name: cause} of those that failed."""
+def given_draws(before, params):
+    """The lane model's draws of a seed: its clock skew, and its offsets at the bench codes until the lane's first
+    readings come."""
+    return {"hyb_v": before["chain_v"] - params["mid_offset_v"], "slicer_even_v": before["even_v"],
+            "slicer_odd_v": before["odd_v"], "clock_skew_ps": before["skew_ps"] - params["clock"]["odd_minus_even_ps"]}
+
+
+def train_seeds(params, readings, before, folder):
+    """{name: codes} of the seeds trained to READY and {name: cause} of those that failed; readings gain what the
+    bring-ups read."""
     lanes = train.MAX_LANES
+    folder.mkdir(parents=True, exist_ok=True)
+    state, dump = folder / "readings.pickle", folder / "readings_after"
     failed = {}
     for _ in range(TRAINING_ROUNDS):
-        live = [name for name in draws if name not in failed]
+        live = [name for name in readings if name not in failed]
         if len(live) > 2 * lanes:
             raise OffsetError(f"{len(live)} seeds do not fit the {2 * lanes} lanes of one bring-up")
-        ends = {"leader": live[:lanes], "follower": live[lanes:]}
-        given = {die: [draws[name] for name in names] + [None] * (lanes - len(names)) for die, names in ends.items()}
+        half = (len(live) + 1) // 2
+        ends = {"leader": live[:half], "follower": live[half:]}
+        with open(state, "wb") as handle:
+            pickle.dump(readings, handle)
+        given = {die: [given_draws(before[name], params) for name in names] + [None] * (lanes - len(names))
+                 for die, names in ends.items()}
+        transistors = {"state": str(state), "workers": WORKERS, "dump": str(dump),
+                       **{die: names + [None] * (lanes - len(names)) for die, names in ends.items()}}
         result = train.train(params, lanes=lanes, seeds=[None] * lanes, own_to_far_ps=0.0, delay_bits=0, workdir=folder,
-                             partner_seeds=[None] * lanes, draws=given["leader"], partner_draws=given["follower"])
+                             partner_seeds=[None] * lanes, draws=given["leader"], partner_draws=given["follower"],
+                             transistors=transistors)
+        for die in ends:
+            path = Path(f"{dump}.{die}")
+            if not path.exists():
+                raise OffsetError(f"the bring-up left no readings of the {die}'s seeds")
+            with open(path, "rb") as handle:
+                readings.update(pickle.load(handle))
         if result["state"] == "READY" and result["partner_state"] == "READY":
             codes = {"leader": result["codes"], "follower": result["partner_codes"]}
             return {name: {key: int(codes[die][lane][key]) for key in lane_model.CODE_KEYS}
@@ -556,10 +701,8 @@ def train_seeds(params, draws, folder):
 
 # BENCH
 
-def run(corner, folder, params_path=None, corrections=1):
+def run(corner, folder, params_path=None):
     """Each seed's record, and the CPU seconds of each part of the bench."""
-    if corrections < 0:
-        raise OffsetError(f"corrections must not be negative, not {corrections}")
     folder.mkdir(parents=True, exist_ok=True)
     split, stamp = {}, [characterise.cpu_seconds()]
 
@@ -574,74 +717,50 @@ def run(corner, folder, params_path=None, corrections=1):
         raise OffsetError(f"the characterisation is of corner {params.get('corner')}, not {corner}")
     bench = Bench(corner, (folder / "offset").resolve(), params)
     bench.prepare()
-    copies, draws = {}, {}
+    readings, draws = {}, {}
     for name, seed in SEEDS:
         path, names, draws[name] = bench.copies(name, seed)
-        copies[name] = (path, names)
+        readings[name] = SeedReadings(bench, name, (path, names))
     spent("prepare")
 
-    before = bench.measure(copies, lambda name: bench.codes | {"trim_even": 0, "trim_odd": 0, "ofs": 0, "ofs_s": 0,
-                                                                 "ckofs": 0, "ckofs_s": 0}, "before", table=True)
+    start = bench.codes | {"trim_even": 0, "trim_odd": 0, "ofs": 0, "ofs_s": 0, "ckofs": 0, "ckofs_s": 0}
+    before = bench.measure(readings, lambda name: start, "before")
     spent("before")
-    model = {name: model_draws(before[name], params) for name in copies}
-
-    def near(codes):
-        """The rxamp-input step of the model's threshold at the trained trim, from the seed's step at trim 0."""
-        def step(name, slicer):
-            expected = model_threshold(model[name], params, slicer, signed_codes(codes[name])[f"trim_{slicer}"])
-            return before[name][f"{slicer}_x"] + (expected - before[name][f"{slicer}_v"]) / bench.amp_gain
-        return step
-
-    # Each round trains from scratch on the model lanes; after the first, each lane is made to agree with the
-    # transistors at the codes of the round before.
-    rounds = []
-    for index in range(1 + corrections):
-        codes, causes = train_seeds(params, model, folder / "train")
-        spent("train")
-        after = bench.measure({name: copies[name] for name in codes}, lambda name: codes[name], f"round{index}", near=near(codes))
-        spent("after")
-        rounds.append({"draws": model, "codes": codes, "causes": causes, "after": after})
-        if index < corrections:
-            around = bench.surroundings({name: copies[name] for name in codes}, codes, f"round{index}")
-            spent("surroundings")
-            model = {name: corrected_draws(model[name], before[name], after[name], codes[name], around[name]) for name in codes}
+    codes, causes = train_seeds(params, readings, before, folder / "train")
+    spent("train")
+    after = bench.measure({name: readings[name] for name in codes}, lambda name: codes[name], "after")
+    spent("after")
 
     seeds = {}
     for name, seed in SEEDS:
-        seeds[name] = {"seed": seed, "before": before[name], "devices": len(draws[name]), "rounds": []}
-        for index, trained in enumerate(rounds):
-            if name not in trained["draws"]:
-                break
-            record = {"draws": trained["draws"][name]}
-            if name in trained["codes"]:
-                record.update(codes=trained["codes"][name], after=trained["after"][name])
-            else:
-                record["cause"] = trained["causes"][name]
-            seeds[name]["rounds"].append(record)
-        seeds[name].update({key: seeds[name]["rounds"][-1][key] for key in ("codes", "after", "cause")
-                            if key in seeds[name]["rounds"][-1]})
+        seeds[name] = {"seed": seed, "before": before[name], "devices": len(draws[name]), "runs": readings[name].counts()}
+        if name in codes:
+            seeds[name].update(codes=codes[name], after=after[name])
+        else:
+            seeds[name]["cause"] = causes[name]
     (folder / "offset.json").write_text(json.dumps(seeds, indent=1) + "\n")
     return seeds, split
 
 
-def round_text(record):
-    if "codes" not in record:
-        return f" training FAIL ({record['cause']})"
-    signed, after = signed_codes(record["codes"]), record["after"]
+def seed_line(name, seed):
+    before = seed["before"]
+    text = (f"{name:8s} {1e3 * before['chain_v']:6.1f} {1e3 * before['even_v']:5.1f} {1e3 * before['odd_v']:5.1f} "
+            f"{before['skew_ps']:5.1f} |")
+    if "codes" not in seed:
+        return text + f" training FAIL ({seed['cause']})"
+    signed, after = signed_codes(seed["codes"]), seed["after"]
     even, odd = residuals(after)
-    return (f" {signed['ofs']:4d} {record['codes']['eg']:3d} {signed['trim_even']:4d} {signed['trim_odd']:4d}"
-            f" {signed['ckofs']:5d} | {1e3 * even:5.1f} {1e3 * odd:5.1f} {after['skew_ps']:5.1f} |")
+    runs = seed["runs"]
+    return (text + f" {signed['ofs']:4d} {seed['codes']['eg']:3d} {signed['trim_even']:4d} {signed['trim_odd']:4d}"
+            f" {signed['ckofs']:5d} | {1e3 * even:5.1f} {1e3 * odd:5.1f} {after['skew_ps']:5.1f} |"
+            f" {runs['chains']:3d} {runs['decision']:3d} {runs['bisection']:3d}")
 
 
 def seed_lines(seeds):
-    """A line a seed: offsets before trim, then each round's codes and residuals."""
-    lines = ["seed      chain  even   odd  skew |  ofs  eg trim_e,o ckofs |  even   odd  skew | (each round; mV, ps)"]
-    for name, seed in seeds.items():
-        before = seed["before"]
-        text = (f"{name:8s} {1e3 * before['chain_v']:6.1f} {1e3 * before['even_v']:5.1f} {1e3 * before['odd_v']:5.1f} "
-                f"{before['skew_ps']:5.1f} |")
-        lines.append(text + "".join(round_text(record) for record in seed.get("rounds") or [seed]))
-    return lines
+    """A line a seed: offsets before trim, the trained codes, the residuals, and the transistor runs it took."""
+    lines = ["seed      chain  even   odd  skew |  ofs  eg trim_e,o ckofs |  even   odd  skew | chains decisions bisections"
+             " (mV, ps)"]
+    return lines + [seed_line(name, seed) for name, seed in seeds.items()]
 
 
 def main(argv=None):
@@ -649,15 +768,13 @@ def main(argv=None):
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--params", help="a characterisation JSON of the corner to use instead of characterising it")
-    parser.add_argument("--corrections", type=int, default=1,
-                        help="rounds that train again on model lanes corrected by the transistor residuals")
     arguments = parser.parse_args(argv)
 
     try:
         if "PDK_ROOT" not in os.environ:
             raise OffsetError("PDK_ROOT is not set")
         folder = Path(arguments.out or ROOT / "build/offset" / arguments.corner).resolve()
-        seeds, split = run(arguments.corner, folder, arguments.params, arguments.corrections)
+        seeds, split = run(arguments.corner, folder, arguments.params)
         result, ends = figures(seeds)
     except (OffsetError, characterise.CharacteriseError, lane.LaneError, lane_model.ParamsError, train.TrainError,
             model_bench.BenchError, OSError) as error:

@@ -40,9 +40,12 @@ class Pulses:
 # The coupled lines' chain matrix with a shunt pad capacitance at every port on both ends:
 #   [V; I]near = P T P [V; I]far,   P = [[I, 0], [j w C I, I]]
 
-def padded_scattering(cscale=1.0, frequency_step=FREQUENCY_STEP_HZ, frequency_top=FREQUENCY_TOP_HZ):
-    """Frequencies and S of the 6-port (na nv nb fa fv fb) between 50 ohm ports, pads included."""
+def padded_scattering(cscale=1.0, frequency_step=FREQUENCY_STEP_HZ, frequency_top=FREQUENCY_TOP_HZ, length_mm=None):
+    """Frequencies and S of the 6-port (na nv nb fa fv fb) between 50 ohm ports, pads included; the package's own
+    length, or the same line cut to length_mm."""
     line = channel.build_line(channel.read_parameters())
+    if length_mm is not None:
+        line = channel.at_length(line, length_mm)
     frequency = np.arange(0, frequency_top + frequency_step / 2, frequency_step)
     impedance, admittance = channel.line_matrices(line, frequency, 3)
     chain = channel.chain_matrix(impedance, admittance, line.parameters.length)
@@ -111,7 +114,7 @@ def build(params, codes, frequency_step=FREQUENCY_STEP_HZ, frequency_top=FREQUEN
     record = max(len(far), len(echo), int(round(SHORTEST_RECORD_PS / dt)))
     far, echo = np.pad(far, (0, record - len(far))), np.pad(echo, (0, record - len(echo)))
 
-    frequency, scattering = padded_scattering(params.get("cscale", 1.0), frequency_step, frequency_top)
+    frequency, scattering = padded_scattering(params.get("cscale", 1.0), frequency_step, frequency_top, params["package_mm"])
     record_ps = record * dt
     far_pad = port_pulse(frequency, scattering, "fv", "nv", FAR_SWING_V, ui, dt, record_ps)
     next_pad = port_pulse(frequency, scattering, "na", "nv", params["vdd"], ui, dt, record_ps)

@@ -188,6 +188,15 @@ def open_span(axis, log_ber, target=TARGET_BER, around=None):
     return float(high - low), float(low), float(high)
 
 
+def placement(eye, slicer):
+    """Where the slicer's instant sits in its eye at 1e-12 along time: 0 at the left edge, 1 at the right, nan when
+    the eye is shut there."""
+    _, left, right = open_span(eye.times_ps, eye.bathtub(eye.thresholds_v[slicer]), around=eye.instants_ps[slicer])
+    if not right > left:
+        return float("nan")
+    return float((eye.instants_ps[slicer] - left) / (right - left))
+
+
 def window(pulses, step_ps):
     """Sampling times 0.75 UI either side of the middle of the far pulse's span above half its peak."""
     above = np.nonzero(pulses.far >= pulses.far.max() / 2)[0]
@@ -229,7 +238,7 @@ def measure(eye, instants_ps, thresholds_v):
 def lane_setting(params, codes):
     """The trained unseeded lane's sampling instants (ps from the far bit's edge start) and thresholds (V at the
     slicer input) for the even and odd slicer."""
-    even = float(lane_model.clock_delay_ps(params, codes["ph"]))
+    even = float(lane_model.even_delay_ps(params, codes["ph"], codes["ckofs"], codes["ckofs_s"]))
     odd = even + params["ui_ps"] + float(lane_model.odd_skew_ps(params, codes["ckofs"], codes["ckofs_s"]))
     shift = params["mid_offset_v"] + float(lane_model.ofsdac_shift_v(params, codes["ofs"], codes["ofs_s"]))
     return ({"even": even, "odd": odd},

@@ -66,7 +66,8 @@ def run_scenario(scenario, folder):
     """One scenario of the cocotb bench tb/pair_bench.py; returns what the bench recorded."""
     from cocotb_tools.runner import get_runner
 
-    folder = Path(folder)
+    # the simulator runs in its build folder, so every path handed to it is absolute
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     build(folder)
     runner = get_runner("verilator")
@@ -107,8 +108,8 @@ def scenario(params, lanes=16, seeds=None, own_to_far_ps=None, delay_bits=None, 
              partner_draws=None, **options):
     """The bench description of one run: two ends, each with its lane bank, registers and case options.
 
-    draws, partner_draws: per lane a dict of lane_model.DRAW_KEYS (the lane's mismatch, given outright), with the
-    lane's own transfer tables under "tables" if it has them, or None; a lane given draws must have no seed."""
+    draws, partner_draws: per lane a dict of lane_model.DRAW_KEYS (the lane's mismatch, given outright), or None;
+    a lane given draws must have no seed."""
     if not 1 <= lanes <= MAX_LANES:
         raise TrainError(f"lanes must be 1 to {MAX_LANES}, not {lanes}")
     seeds = list(seeds) if seeds is not None else list(range(lanes))
@@ -135,7 +136,7 @@ def scenario(params, lanes=16, seeds=None, own_to_far_ps=None, delay_bits=None, 
             if any(entry is not None and seed is not None for entry, seed in zip(given, result[name]["seeds"])):
                 raise TrainError(f"a {name} lane has both a seed and explicit draws")
             result[name]["draws"] = [None if entry is None else
-                                     {key: plain(value) if key == "tables" else float(value) for key, value in entry.items()}
+                                     {key: float(value) for key, value in entry.items()}
                                      for entry in given]
     result.update(options)
     return result

@@ -54,8 +54,8 @@ Plan review
      - serious
      - ofsdac first with slicer trims at mid, frozen; then each slicer trim alone.
      - logic bench offset-order case (doc/logic.md); sign-off bench offset, twenty seeds trimmed
-       by lane_cal and checked on transistors (doc/offset.md): its residual misses 12 mV (pending,
-       dael:spec:offset)
+       by the logic on each seed's own transistors' decisions and read on the transistors
+       (doc/offset.md)
    * - R6
      - ofsdac at +-60 mV saturates in about 8 % of lanes.
      - serious
@@ -269,9 +269,14 @@ transistor decisions, CI budget with fault reruns) was read again by one reviewe
    * - E4
      - Offset after trim missed at ss (127.4 mV); the correction round's trim lines took wrong slopes.
      - serious
-     - Sweep the failing seeds' trims on the transistors, then close lane_cal's search on the
-       transistors' own decisions.
-     - not built yet: dael:spec:offset and review_findings_open in signoff/pending
+     - The sweep found the trim monotonic in every slicer; the readings were at fault, taken before the
+       decision reached q and from an output latch balanced at its start
+       (doc/notes/offset-slicer-read.md). The offset bench now closes the logic's own search on the
+       transistors' decisions at the codes that it proposes, read 80 ps after the clock edge with q
+       started low, each reading kept with its seed, with no table or correction round.
+     - make trims (Slicer document, section "Trim under mismatch", doc/plots/slicer_trim_sweep.png);
+       sign-off bench offset at tt, ss and ff (README); its CPU misses 10 minutes a corner
+       (budget_offset_cpu in signoff/pending)
    * - E5
      - CI does not fit 200 CPU-minutes once the fault reruns and the flow are in.
      - serious
@@ -281,8 +286,13 @@ transistor decisions, CI budget with fault reruns) was read again by one reviewe
    * - E6
      - The model's sampling instant lies 15 ps early at ss.
      - serious
-     - Find the cause and mend the characterisation or the model.
-     - not built yet: model_timing_ss in signoff/pending
+     - Cause: ph codes switched on mid-run in the phase run came out up to 17.9 ps early, and ckofs
+       moved only the odd edge in the model. Each ph code is characterised held from its operating
+       point, and ckofs moves both edges by characterised shifts
+       (doc/notes/char-clock-switched-ph.md).
+     - bench lane at ss: model_timing_error_ps 0.24 ps; tt and ff only against the waveforms of earlier
+       sign-off runs (-0.10, -0.08 ps): model_timing in signoff/pending. The corrected ckofs step
+       shows that the logic's ckofs search is sized to a third of it (logic_ckofs_gain)
    * - E7
      - Blocks fail at the crossed corners, and echo and offset were not run there.
      - serious
@@ -297,6 +307,9 @@ transistor decisions, CI budget with fault reruns) was read again by one reviewe
    * - E9
      - The phase training did not hold on a package 1 to 2 mm shorter at ss.
      - serious
-     - Find why the centre lands on the eye's edge and mend it; make lengths.
-     - not built yet: review_findings_open in signoff/pending. A lone error inside the eye that split
-       it at tt is mended (doc/notes/logic-isolated-error.md)
+     - Cause: the logic centres ph in codes, and E6's characterisation gave a delay curve kinked at ph 42
+       (doc/notes/model-centre-in-codes.md); mended with E6. A lone error inside the eye that split it
+       at tt is mended (doc/notes/logic-isolated-error.md).
+     - make lengths (doc/lengths.md); the transistor lane at ss on 18 mm; the logic bench's case
+       eye_centred_E9, which fails at tt with instants at 0.26 to 0.74 of their eyes
+       (logic_eye_centre in signoff/pending)

@@ -279,8 +279,9 @@ module cal_engine
 
   // STAGE 5: CENTRE SUM, CLOCK-OFFSET STEP
   // The even slicer's eye sets the centre and the crossings' skew moves it halfway to the odd one's:
-  // the two slicers' eye nearest a target need not be the same eye. ckofs moves from 0 by 16, 8, 4, 2,
-  // 1 codes, so that no step moves the skew by half a UI.
+  // the two slicers' eye nearest a target need not be the same eye. ckofs moves from 0 by 8, 8, 8, 4, 2
+  // and 1 codes: one code moves both clock edges, the skew by 2 to 2.9 ps, so that no step moves the skew
+  // by half a UI nor the even crossing out of its scan.
   visit_t            s5;
   logic signed [7:0] kval5, kmin5, kmax5, mid5, step_up5, step_down5, toward_hi5, toward_lo5, vcentre5, mean5;
   logic signed [7:0] zone_lo5, zone_mean5, skew5, track_skew5, ck_skew5, ck_step5;
@@ -311,14 +312,14 @@ module cal_engine
     track_skew5  <= track_skew4;
     ck_skew5     <= ck_skew4;
     ck_size5     <= ck_skew4[7] ? 8'(-ck_skew4) : 8'(ck_skew4);
-    ck_step5     <= $signed({2'b00, 6'd16 >> s4.arg[2:0]});
+    ck_step5     <= $signed({2'b00, (s4.arg[2:0] < 3'd3) ? 6'd8 : 6'd8 >> (s4.arg[2:0] - 3'd2)});
     centre_sum5  <= $signed({2'b00, centre_even4, 1'b0}) + (same_crossing4 ? 10'(skew4) : 10'sd0) + 10'sd2;
   end
 
   // STAGE 6: CENTRE CODE AND ONE UI, CLOCK-OFFSET MOVE
-  // A step is taken only when the skew is at least three quarters of what it moves (about one ph code a
-  // ckofs code at every corner). A lane with little skew then stays near 0 and its odd crossing within
-  // the scan, where a full first step of 16 would throw it past the end of the ph range.
+  // A step is taken only when the skew is at least the step in ph codes, two thirds of what it moves at
+  // about 1.5 ph codes a ckofs code. A lane with little skew then stays near 0 and its odd crossing
+  // within the scan, where a full first step would throw it past the end of the ph range.
   visit_t            s6;
   logic signed [7:0] kval6, kmin6, kmax6, mid6, step_up6, step_down6, toward_hi6, toward_lo6, vcentre6, mean6;
   logic signed [7:0] zone_lo6, zone_mean6, skew6, track_skew6, ck_skew6, toward_down6, toward_up6;
@@ -352,7 +353,7 @@ module cal_engine
     toward_up6   <= (kval5 + ck_step5 > 8'sd63) ? 8'sd63 : kval5 + ck_step5;
     centre_code6 <= (centre_sum5 < 0) ? 6'd0 : ((centre_sum5 > 10'sd255) ? 6'd63 : 6'(centre_sum5 >>> 2));
     ui_codes6    <= 6'((8'(s5.ui_half) + 8'd1) >> 1);
-    ck_move6     <= {ck_size5, 1'b0} >= 9'(ck_step5) + {ck_step5, 1'b0};
+    ck_move6     <= {ck_size5, 1'b0} >= 9'({ck_step5, 2'b00});
   end
 
   // STAGE 7: PH CENTRE WITH A WRAP BY ONE UI NEAR EITHER END
@@ -510,7 +511,7 @@ module cal_engine
     endcase
     // the first of two searches may stop at an end of a dead zone that reaches the range's end
     if (s7.op == OP_FREEZE && !s7.arg[1] && (set_val == kmin7 || set_val == kmax7)) set_fail = 1'b1;
-    if (s7.op == OP_CKSTEP && s7.arg[2:0] == 3'd4 && !s7.arg[3] && (set_val > 8'sd30 || set_val < -8'sd30))
+    if (s7.op == OP_CKSTEP && s7.arg[2:0] == 3'd5 && !s7.arg[3] && (set_val > 8'sd30 || set_val < -8'sd30))
       set_fail = 1'b1;
   end
 

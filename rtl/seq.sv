@@ -66,6 +66,7 @@ module seq
   localparam logic [5:0] GUARD     = 6'd32;   // words from the partner's SEND to its data at our slicers
   localparam logic [5:0] EDGE_HALF  = 6'd32;  // half width of the scan for the echo edge
   localparam logic [5:0] CROSS_HALF = 6'd32;  // half width of the scans of the even/odd crossings: half a UI and more
+  localparam logic [6:0] CK_STEPS   = 7'd6;   // ckofs steps of 8, 8, 8, 4, 2 and 1 codes
 
   // PARTNER FLAGS, TWO-FLOP SYNCHRONISED
   logic [7:0] sb_meta, partner;
@@ -312,7 +313,7 @@ module seq
         // its ends can't be compared
         PR_CKOFS:
           case (pc)
-            4'd0: if (pu_i < 7'd5) begin
+            4'd0: if (pu_i < CK_STEPS) begin
               mu_go       = 1'b1;
               mu_go_scan  = 1'b1;
               mu_go_cross = 1'b1;
@@ -388,7 +389,7 @@ module seq
           else pc <= pc + 4'd1;
         PR_CKOFS:
           if (pc == 4'd0) begin
-            if (pu_i >= 7'd5) pu_busy <= 1'b0;
+            if (pu_i >= CK_STEPS) pu_busy <= 1'b0;
             else pc <= 4'd1;
           end else begin
             pu_i <= pu_i + 7'd1;
@@ -404,7 +405,7 @@ module seq
       PR_BISECT:  search_end = (pc == 4'd9);
       PR_SCAN:    search_end = (pc != 4'd0);
       PR_TOPSCAN: search_end = (pc == 4'd4);
-      PR_CKOFS:   search_end = (pc == 4'd0 && pu_i >= 7'd5);
+      PR_CKOFS:   search_end = (pc == 4'd0 && pu_i >= CK_STEPS);
       default:    search_end = 1'b0;
     endcase
 

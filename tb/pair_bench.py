@@ -195,8 +195,13 @@ class Link:
 
     def new_bank(self, name, setup):
         params = self.scenario["params"][setup.get("params", "nominal")]
-        bank = lane_model.LaneBank(params, self.lanes, setup["seeds"], setup["own_to_far_ps"], setup["delay_bits"],
-                                   setup["rng_seed"], draws=setup.get("draws"))
+        arguments = (params, self.lanes, setup["seeds"], setup["own_to_far_ps"], setup["delay_bits"], setup["rng_seed"])
+        if "transistors" in self.scenario:
+            from dael import offset_bench
+            bank = offset_bench.TransistorBank(*arguments, draws=setup.get("draws"),
+                                               transistors=self.scenario["transistors"], die=name)
+        else:
+            bank = lane_model.LaneBank(*arguments, draws=setup.get("draws"))
         if "condition" in setup:
             bank.set_condition(*setup["condition"])
         die = self.dies[name]
@@ -215,6 +220,8 @@ class Link:
                 if die.pending_reads and die.pending_reads[0][1] <= self.cycle:
                     die.reads[die.pending_reads.popleft()[0]] = int(die.dut_rdata.value)
             for die, partner in ((leader, follower), (follower, leader)):
+                if hasattr(die.bank, "follow"):
+                    die.bank.follow(die.model_codes(), die.state_name(), partner.codes["mid"][:self.lanes], die.window)
                 rx = np.zeros(LANES, np.uint16)
                 rx[:self.lanes] = die.bank.receive(die.model_codes(), die.tx[:self.lanes], partner.tx[:self.lanes],
                                                    partner.codes["mid"][:self.lanes])
@@ -558,5 +565,8 @@ async def scenario(dut):
         raise
     finally:
         result["cycles_run"] = link.cycle
+        if "transistors" in sc:
+            for name in DIES:
+                link.dies[name].bank.dump(f"{sc['transistors']['dump']}.{name}")
         with open(os.environ["DAEL_RESULT"], "w") as handle:
             json.dump(result, handle, default=lambda x: x.tolist() if hasattr(x, "tolist") else str(x))

@@ -222,3 +222,17 @@ def test_an_impedance_table_that_has_not_settled_fails():
         bad = dict(good, z_up_ohm=[400.0, garbled, 133.0, 100.0])
         with pytest.raises(char.CharacteriseError):
             char.check_settled(bad)
+
+
+def test_phase_figures_take_each_ckofs_shift_against_the_held_run_on_its_own_edge():
+    held = {"delay": 260e-12, "split": 5e-12, "late_delay": 259.5e-12, "late_split": 5.5e-12, "skew_ps_per_v": -40.0}
+    probe = {"delay": 264.8e-12, "split": -4.8e-12, "late_delay": 256.1e-12, "late_split": 17.5e-12}
+    points = {63: {"delay": 370e-12}, 0: {"delay": 232e-12}, char.DRIFT_PH: held, 42: {"delay": 330e-12}}
+    figures = char.phase_figures(points, probe)
+    assert figures["ph"] == [0, char.DRIFT_PH, 42, 63]
+    assert figures["delay_ps"] == pytest.approx([232.0, 260.0, 330.0, 370.0])
+    assert figures["odd_minus_even_ps"] == pytest.approx(5.0)
+    assert figures["ckofs_code"] == [-char.CKOFS_PROBE, 0, char.CKOFS_PROBE]
+    assert figures["ckofs_even_ps"] == pytest.approx([-3.4, 0.0, 4.8])
+    assert figures["ckofs_skew_ps"] == pytest.approx([12.0, 0.0, -9.8])
+    assert figures["ckofs_skew_ps_per_code"] == pytest.approx(-21.8 / (2 * char.CKOFS_PROBE))

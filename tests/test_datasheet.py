@@ -372,3 +372,39 @@ def test_inputs_are_checked_against_the_hashes_of_the_report(tmp_path):
     digest = {name: hashlib.sha256(f"{name.split('.')[0]}\n".encode()).hexdigest() for name in ("kept.spice", "gone.spice")}
     inputs = {"kept.spice": digest["kept.spice"], "edited.spice": digest["kept.spice"], "gone.spice": digest["gone.spice"]}
     assert datasheet.inputs_changed(tmp_path, {"inputs": inputs}) == (["gone.spice"], ["edited.spice"])
+
+
+LENGTHS = """# Package lengths
+
+## Result
+
+`make lengths` in a tree at commit abc1234, with two files changed.
+
+| length | tt height | tt width |
+|---|---|---|
+| 16 mm | 90.0 mV | 0.600 UI |
+| 20 mm | 80.0 mV | 0.550 UI |
+"""
+
+
+def lengths_run(tmp_path, text=LENGTHS, plot=True):
+    (tmp_path / "doc/plots").mkdir(parents=True)
+    if plot:
+        (tmp_path / "doc/plots/lengths_margin.png").write_bytes(b"png")
+    return {"tree": tmp_path, "documents": {"lengths.md": {"path": "lengths.md", "text": text, "title": "Package lengths"}}}
+
+
+def test_the_length_scan_reads_its_table_run_and_plot(tmp_path):
+    lines = datasheet.lengths_text(lengths_run(tmp_path))
+    assert "*Package lengths*, section Result. Its run: `make lengths` in a tree at commit abc1234, with two files changed." in lines[1]
+    assert "| 20 mm | 80.0 mV | 0.550 UI |" in lines
+    assert "![Margin over package length](plots/lengths_margin.png)" in lines
+
+
+def test_a_length_scan_without_its_plot_table_or_run_fails(tmp_path):
+    with pytest.raises(DatasheetError, match="lengths_margin.png is missing"):
+        datasheet.lengths_text(lengths_run(tmp_path / "a", plot=False))
+    with pytest.raises(DatasheetError, match="no table headed 'length'"):
+        datasheet.lengths_text(lengths_run(tmp_path / "b", LENGTHS.replace("| length |", "| mm |")))
+    with pytest.raises(DatasheetError, match="names the run"):
+        datasheet.lengths_text(lengths_run(tmp_path / "c", LENGTHS.replace("`make lengths` in a tree at commit abc1234, with two files changed.\n", "")))

@@ -23,13 +23,14 @@ def synthetic_params():
     echo = lambda eg, rc: triangle(t, 60 + rc, 25, 0.04 * (eg - 16) / 16)
     return {
         "corner": "tt", "process": "tt", "vdd": 0.7, "temp": 25, "rscale": 1.0, "cscale": 1.0,
-        "ui_ps": UI, "dt_ps": DT, "cpu_s": 1.0,
+        "ui_ps": UI, "dt_ps": DT, "package_mm": 20.0, "cpu_s": 1.0,
         "far_pulse": {"own_quiet": far.tolist(), "own_sending": (0.8 * far).tolist()},
         "far_gain": {"own_quiet": FAR_PEAK_V, "own_sending": 0.8 * FAR_PEAK_V},
         "echo_pulse": {"eg": [0, 16, 31], "rc": [0, 7],
                        "pulse": [[echo(eg, rc).tolist() for rc in (0, 7)] for eg in (0, 16, 31)]},
         "ofsdac_step_v": 2e-3, "ofs_range_v": 0.126, "trim_step_v": -4e-3, "mid_offset_v": 1e-3,
         "clock": {"ph": [0, 32, 63], "delay_ps": [168.0, 200.0, 231.0], "odd_minus_even_ps": 0.0,
+                  "ckofs_code": [-4, 0, 4], "ckofs_even_ps": [0.0, 0.0, 0.0], "ckofs_skew_ps": [-2.0, 0.0, 2.0],
                   "ckofs_skew_ps_per_code": 0.5},
         "drift": {"delay_ps_per_v": -200.0, "delay_ps_per_c": 0.1, "hyb_offset_v_per_v": 0.5,
                   "hyb_offset_v_per_c": 1e-4, "odd_minus_even_ps_per_v": 50.0},
@@ -171,6 +172,25 @@ def test_sampling_instants_follow_ph_ckofs_and_condition():
     assert delay[0] == pytest.approx(184.0 + 7.0 + 10.0)
     assert skew[0] == pytest.approx(-10.0 - 1.75)
     assert bank.input_offset_v(codes)[0] == pytest.approx(1e-3 - 0.0175 + 0.01)
+
+
+def test_ckofs_moves_each_edge_by_the_shift_of_its_own_sign():
+    params = synthetic_params()
+    params["clock"].update(ckofs_even_ps=[-3.0, 0.0, 5.0], ckofs_skew_ps=[8.0, 0.0, -10.0])
+    bank = lane_model.LaneBank(params, 3, None, 0.0, 0, 1)
+    codes = lane_model.check_codes(base_codes(3, ph=16) | {"ckofs": np.array([8, 8, 2]), "ckofs_s": np.array([0, 1, 1])}, 3)
+    delay, skew = bank.sampling_instants(codes)
+    assert delay == pytest.approx([184.0 + 10.0, 184.0 - 6.0, 184.0 - 1.5])
+    assert skew == pytest.approx([-20.0, 16.0, 4.0])
+    assert lane_model.even_delay_ps(params, 16, 8, 1) == pytest.approx(178.0)
+
+
+def test_a_ckofs_table_of_unequal_length_or_order_fails():
+    for change in ({"ckofs_even_ps": [0.0, 1.0]}, {"ckofs_code": [4, 0, -4]}):
+        params = synthetic_params()
+        params["clock"].update(change)
+        with pytest.raises(lane_model.ParamsError, match="ckofs"):
+            lane_model.check_params(params)
 
 
 def test_condition_moves_the_decisions():

@@ -84,3 +84,22 @@ def test_a_corner_outside_the_limits_comes_from_signoff(monkeypatch):
     monkeypatch.delenv("SIGNOFF_CORNER")
     with pytest.raises(lane.LaneError):
         lane.corner_settings("ss_cold")
+
+
+def test_a_run_measured_again_needs_its_params_and_its_phase(tmp_path, capsys):
+    folder = tmp_path / "finished"
+    folder.mkdir()
+    arguments = ["--lane", str(STANDIN), "--package", str(LOSSLESS), "--out", str(tmp_path / "run"), "--again", str(folder)]
+    assert lane.main(arguments) == 1
+    assert "needs --params" in capsys.readouterr().err
+    from test_lane_model import synthetic_params
+    import json
+    params = tmp_path / "params.json"
+    params.write_text(json.dumps(synthetic_params()))
+    codes = {key: 0 for key in ("zu", "zd", "mid", "rc", "eg", "ofs", "ofs_s", "trim_even", "trim_odd", "ph", "ckofs", "ckofs_s")}
+    (folder / "codes.json").write_text(json.dumps({"state": "READY", "codes": [codes]}))
+    assert lane.main(arguments + ["--params", str(params)]) == 1
+    assert "no own_to_far_ps" in capsys.readouterr().err
+    (folder / "codes.json").write_text(json.dumps({"state": "READY", "codes": [codes], "own_to_far_ps": 0.0}))
+    assert lane.main(arguments + ["--params", str(params)]) == 1
+    assert "lane.dat was not written" in capsys.readouterr().err

@@ -30,9 +30,9 @@ def test_every_case_of_a_plan_that_raises_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(train, "run_scenario", refuse)
     cases = logic_bench.run_cases({"ofsdac_step_v": 4e-3, "trim_step_v": 4e-3, "mid_offset_v": 0.0,
                                    "echo_pulse": {"eg": [8, 24], "rc": [0, 7], "pulse": [[[0.0]]]}}, tmp_path)
-    assert len(cases) == 16
+    assert len(cases) == 17
     assert all(case.error for case in cases)
-    assert sum(case.failures for case in cases) == 16
+    assert sum(case.failures for case in cases) == 17
 
 
 @pytest.mark.parametrize("change, ends", [({}, []), ({"rc": 7}, ["rc"]), ({"rc": 0, "eg": 31}, ["rc", "eg"]),
@@ -164,3 +164,55 @@ def test_a_step_over_the_step_limit_fails_where_a_handshake_would_not():
     case = logic_bench.Case("steps")
     logic_bench.check_steps(case, raw)
     assert case.failures == 2
+
+
+# EYE CENTRING
+
+def centred_run(leader_ph, follower_ph):
+    from test_lane_model import synthetic_params  # delay 168 ps at ph 0 and 1 ps a code; far pulse peaks at 200 ps
+    params = synthetic_params()
+    quiet = {"even_v": 0.0, "odd_v": 0.0, "clock_skew_ps": 0.0}
+    end = {"params": "nominal", "own_to_far_ps": [0.0] * len(leader_ph)}
+    description = {"params": {"nominal": params}, "leader": end, "follower": end}
+    raw = {name: {"codes": [codes(ph=ph, ckofs=0, eg=16, mid=0) for ph in phs], "offsets": [quiet] * len(phs)}
+           for name, phs in (("leader", leader_ph), ("follower", follower_ph))}
+    return description, raw
+
+
+@pytest.mark.parametrize("leader_ph, follower_ph, failures", [([32, 32], [32, 31], 0), ([32, 16], [32, 32], 1),
+                                                               ([32, 32], [16, 32], 1), ([48, 32], [32, 32], 1)])
+def test_an_instant_outside_the_middle_third_of_its_eye_fails(leader_ph, follower_ph, failures):
+    case = logic_bench.Case("eye_centred")
+    logic_bench.check_centred(case, *centred_run(leader_ph, follower_ph), "test")
+    assert case.failures == failures
+    assert len(case.checks) == 2
+
+
+def test_placements_follow_the_instant_across_the_eye():
+    description, raw = centred_run([24, 32, 40], [32])
+    params = description["params"]["nominal"]
+    placed = logic_bench.eye_placements(params, raw["leader"]["codes"], raw["leader"]["offsets"], [0.0] * 3)
+    evens = [entry["even"] for entry in placed]
+    assert evens == sorted(evens) and evens[1] == pytest.approx(0.5, abs=0.03)
+    assert evens[0] < 1 / 3 < 2 / 3 < evens[2]
+
+
+def test_a_clock_shift_moves_every_ph_code():
+    params = {"clock": {"ph": [0, 63], "delay_ps": [200.0, 300.0]}}
+    assert logic_bench.with_clock_shift(params, -24.0)["clock"]["delay_ps"] == [176.0, 276.0]
+    assert params["clock"]["delay_ps"] == [200.0, 300.0]
+
+
+def test_a_listed_miss_is_counted_apart_unless_it_could_not_run():
+    passed, failed, listed = logic_bench.Case("bringup_same_cycle"), logic_bench.Case("offset_order_R5"), \
+        logic_bench.Case("eye_centred_E9")
+    passed.check("fine", True)
+    failed.check("broken", False)
+    listed.check("outside the middle third", False)
+    listed.check("again", False)
+    failures, misses = logic_bench.tally([passed, failed, listed])
+    assert failures == 1 and misses == [listed]
+    crashed = logic_bench.Case("eye_centred_E9")
+    crashed.error = "RuntimeError: no run"
+    failures, misses = logic_bench.tally([passed, crashed])
+    assert failures == 1 and misses == []

@@ -30,9 +30,9 @@ def test_a_lane_without_skew_keeps_ckofs_near_zero_when_the_range_cuts_the_scan(
     assert (fail, abs(code) <= 1, abs(residual) <= 1.5) == (0, True, True)
 
 
-@pytest.mark.parametrize("case, code", [("ff_small_skew_near_top", 3), ("ff_past_top_at_start", -15),
-                                        ("ff_small_skew_near_bottom", -2), ("tt_image_in_scan", -14),
-                                        ("tt_large_skew_mid_range", 19)])
+@pytest.mark.parametrize("case, code", [("ff_small_skew_near_top", 2), ("ff_past_top_at_start", -11),
+                                        ("ff_small_skew_near_bottom", -2), ("tt_image_in_scan", -10),
+                                        ("tt_large_skew_mid_range", 14)])
 def test_the_search_ends_at_zero_skew_on_the_near_solution(searches, case, code):
     trained, fail, residual = searches[case]
     assert fail == 0

@@ -1,3 +1,4 @@
+import pickle
 import re
 
 import numpy as np
@@ -135,46 +136,6 @@ def test_an_operating_point_reads_back():
     assert offset_bench.reading("op done\nchain = -1.25e-03\n", "chain") == pytest.approx(-1.25e-3)
 
 
-# chain offset of a seed: 31 mV at ofs 0 and eg 16, -11 mV a signed ofs code, +2 mV an eg code
-TABLE = {"eg": [14, 18], "ofs": [-16, 0, 16],
-         "v": [[0.031 - 0.004 + 0.176, 0.031 - 0.004, 0.031 - 0.004 - 0.176],
-               [0.031 + 0.004 + 0.176, 0.031 + 0.004, 0.031 + 0.004 - 0.176]]}
-BEFORE = {"chain_v": 0.031, "even_v": -0.004, "odd_v": 0.006, "skew_ps": 7.5, "chain_table": TABLE}
-
-
-def test_the_model_carries_the_measured_chain_offset_in_full():
-    params = synthetic_params()
-    draws = offset_bench.model_draws(BEFORE, params)
-    assert draws["hyb_v"] + params["mid_offset_v"] == pytest.approx(0.031)
-    assert draws["clock_skew_ps"] + params["clock"]["odd_minus_even_ps"] == pytest.approx(7.5)
-    assert offset_bench.model_chain(draws, codes()) == pytest.approx(0.031)
-    assert offset_bench.model_chain(draws, codes(ofs=3, ofs_s=1, eg=17)) == pytest.approx(0.031 + 0.033 + 0.002)
-
-
-def test_the_correction_meets_the_transistors_at_the_trained_codes():
-    params = synthetic_params()
-    draws = offset_bench.model_draws(BEFORE, params)
-    trained = codes(ofs=3, ofs_s=0, eg=17, trim_even=0x12, trim_odd=0)
-    measured = {"chain_v": -0.0050, "even_v": 0.0071, "odd_v": 0.0064, "skew_ps": 1.0}
-    # readings about ofs +3 at eg 17: 11 mV a code, but 25 and 30 mV from 3 to 5 (carries)
-    around = {2: 0.006, 3: -0.005, 4: -0.030, 5: -0.060}
-    corrected = offset_bench.corrected_draws(draws, BEFORE, measured, trained, around)
-    assert offset_bench.model_chain(corrected, trained) == pytest.approx(-0.0050)
-    assert offset_bench.model_chain(corrected, codes(ofs=4, eg=17)) == pytest.approx(-0.030)
-    assert offset_bench.model_chain(corrected, codes(ofs=4, eg=15)) == pytest.approx(-0.030 - 0.004)
-    # past the readings the old table moves to meet them: ofs -16 by the -5 mV that ofs 3 was off
-    assert offset_bench.model_chain(corrected, codes(ofs=16, ofs_s=1, eg=17)) == pytest.approx(0.031 + 0.002 + 0.176 - 0.005)
-    # and past the readings with the old 11 mV a code, not with the last step between readings
-    assert offset_bench.model_chain(corrected, codes(ofs=63, eg=17)) == pytest.approx(0.031 + 0.002 - 63 * 0.011 - 0.005)
-    # even: -4 mV at trim 0 and 7.1 mV at trim -2, so -5.55 mV a code; odd keeps no table and takes its reading
-    assert corrected["tables"]["even"] == {"trim": [-2, 0], "v": [0.0071, -0.004]}
-    assert offset_bench.model_threshold(corrected, params, "even", 2) == pytest.approx(-0.004 - 2 * 0.00555)
-    assert offset_bench.model_threshold(corrected, params, "odd", 3) == pytest.approx(0.0064 + 3 * params["trim_step_v"])
-    assert "even" not in draws["tables"]   # the first round's draws stay as they were
-    with pytest.raises(offset_bench.OffsetError):
-        offset_bench.corrected_draws(draws, BEFORE, measured, codes(ofs=9, eg=17), around)
-
-
 @pytest.mark.parametrize("window", [(-0.03, 0.03, 8), (0.002, 0.012, 6)])
 def test_a_threshold_at_either_end_of_its_window_is_refused(window):
     low, high, steps = window
@@ -183,13 +144,135 @@ def test_a_threshold_at_either_end_of_its_window_is_refused(window):
     assert not offset_bench.at_edge(low + 1.5 * width, *window) and not offset_bench.at_edge(high - 1.5 * width, *window)
 
 
-def test_the_first_round_has_its_own_figure():
-    first = record(0.050, 0.010, -0.020, 12.0, (0.020, 0.001, 0.0085, 2.0), codes(ofs=5))
-    last = record(0.050, 0.010, -0.020, 12.0, (0.004, 0.001, 0.0085, 2.0), codes(ofs=6))
-    seed = dict(last, rounds=[{key: first[key] for key in ("codes", "after")}, {key: last[key] for key in ("codes", "after")}])
-    result, _ = offset_bench.figures({"alder": seed})
-    assert result["offset_first_mv"] == pytest.approx(19.0)
-    assert result["offset_mv"] == pytest.approx(4.5)
+# READINGS OF ONE SEED
+# A stand-in for the transistor runs: the rxamp doubles its input step, each slicer's threshold at a signed trim
+# lies at a step of its own, and the chain reads a plane in ofs and eg.
+
+class StandIn:
+    codes = {"ofs": 0, "ofs_s": 0, "eg": 16}
+    amp_gain = 2.0
+    trim_nodesets = {trim: f"nodesets{trim}" for trim in range(-15, 16)}
+
+    def __init__(self, steps):
+        self.steps = steps          # (slicer, trim): the threshold as an rxamp input step
+        self.calls = []
+
+    def step_for(self, volts):
+        return volts / 2
+
+    def volts_at(self, step):
+        return 2 * step
+
+    def measure_chain(self, name, copies, codes, run):
+        self.calls.append(run)
+        return 0.030 - 0.01 * lane_model.signed(codes["ofs"], codes["ofs_s"]) + 0.002 * (codes["eg"] - 16)
+
+    def decide(self, name, copies, slicer, trim, step, nodesets, run):
+        self.calls.append(run)
+        return step > self.steps[slicer, trim]
+
+    def bisect(self, name, copies, slicer, trim, low, high, steps, nodesets, run):
+        self.calls.append(run)
+        for _ in range(steps):
+            middle = (low + high) / 2
+            low, high = (low, middle) if middle > self.steps[slicer, trim] else (middle, high)
+        return 2 * (low + high) / 2, (low + high) / 2
+
+
+def readings(steps):
+    return offset_bench.SeedReadings(StandIn(steps), "alder", ("copies.spice", {}))
+
+
+def test_a_chain_reading_is_taken_once_for_each_ofs_and_eg():
+    seed = readings({})
+    assert seed.chain(-3, 17) == pytest.approx(0.030 + 0.030 + 0.002)
+    seed.chain(-3, 17)
+    seed.chain(3, 17)
+    assert seed.bench.calls == ["chain1", "chain2"]
+
+
+def test_a_decision_that_the_bounds_give_takes_no_run():
+    seed = readings({("even", 2): 0.004})
+    assert seed.decide("even", 2, 0.012)                  # step 6 mV, above 4 mV
+    assert seed.decide("even", 2, 0.020)                  # given by the bound at 6 mV
+    assert not seed.decide("even", 2, 0.004)              # step 2 mV
+    assert not seed.decide("even", 2, -0.010)
+    assert seed.bench.calls == ["decision1", "decision2"]
+    assert seed.bounds["even", 2] == [0.002, 0.006]
+
+
+def test_the_threshold_is_narrowed_to_the_width_asked_within_the_bounds():
+    seed = readings({("odd", -5): -0.0123})
+    seed.decide("odd", -5, -0.020)
+    volts = seed.threshold("odd", -5, 0.25e-3)
+    assert volts == pytest.approx(-0.0246, abs=0.25e-3)
+    low, high = seed.bounds["odd", -5]
+    assert low < -0.0123 < high and (high - low) * 2 <= 0.25e-3
+    calls = len(seed.bench.calls)
+    assert seed.threshold("odd", -5, 0.25e-3) == volts and len(seed.bench.calls) == calls
+
+
+def test_a_threshold_far_past_the_window_is_refused():
+    seed = readings({("even", 15): -0.2})
+    with pytest.raises(offset_bench.OffsetError):
+        seed.threshold("even", 15, 0.25e-3)
+
+
+def test_the_readings_survive_a_pickle_with_a_new_lock():
+    seed = readings({("even", 0): 0.001})
+    seed.decide("even", 0, 0.0)
+    again = pickle.loads(pickle.dumps(seed))
+    assert again.bounds == seed.bounds and again.lock is not seed.lock
+    with again.lock:
+        pass
+
+
+# LANES ON TRANSISTORS
+
+def matrix(lanes=2, **changes):
+    return {key: np.full(lanes, value) for key, value in codes(mid=1, **changes).items()}
+
+
+def transistor_bank(tmp_path, steps):
+    path = tmp_path / "readings.pickle"
+    path.write_bytes(pickle.dumps({"alder": readings(steps)}))
+    return offset_bench.TransistorBank(synthetic_params(), 2, [None, None], 0.0, 0, 1, draws=[GIVEN, None],
+                                       transistors={"state": str(path), "leader": ["alder", None], "workers": 1},
+                                       die="leader")
+
+
+def test_a_quiet_lane_decides_on_its_transistors(tmp_path):
+    # chain 30 mV at ofs 0: above the even slicer's threshold (20 mV), below the odd one's (40 mV)
+    bank = transistor_bank(tmp_path, {("even", 0): 0.010, ("odd", 0): 0.020})
+    quiet = np.zeros(2, np.uint16)
+    bank.follow(matrix(), "COARSE", [1, 1], counting=0b01)
+    words = bank.receive(matrix(), quiet, quiet, [1, 1])
+    assert words[0] == 0x5555                             # ones on the even slicer's slots only
+
+
+def test_a_lane_is_waited_for_only_when_its_window_counts(tmp_path):
+    bank = transistor_bank(tmp_path, {("even", 0): 0.010, ("odd", 0): 0.020})
+    bank.follow(matrix(), "COARSE", [1, 1], counting=0)
+    assert 0 not in bank.values
+    bank.follow(matrix(), "COARSE", [1, 1], counting=0b01)
+    assert 0 in bank.values and bank.values[0][2] == (True, False)
+
+
+def test_outside_the_quiet_steps_the_lane_model_takes_numbers(tmp_path):
+    bank = transistor_bank(tmp_path, {("even", 1): 0.010, ("odd", 0): 0.020})
+    bank.follow(matrix(trim_even=1), "PHSCAN", [0, 0], counting=0)
+    chain, thresholds, decisions = bank.values[0]
+    assert decisions is None and chain == pytest.approx(0.030)
+    assert thresholds == pytest.approx((0.020, 0.040), abs=offset_bench.NUMBER_WIDTH / 2)
+    assert bank.input_offset_v(matrix(trim_even=1))[0] == pytest.approx(0.030)
+    assert bank.thresholds_v(matrix(trim_even=1))[0] == pytest.approx([0.020, 0.040], abs=offset_bench.NUMBER_WIDTH / 2)
+
+
+def test_the_scenario_carries_the_transistor_lanes():
+    transistors = {"state": "readings.pickle", "leader": ["alder", None], "follower": [None, "birch"]}
+    description = train.scenario(synthetic_params(), lanes=2, seeds=[None, None], partner_seeds=[None, None],
+                                 transistors=transistors)
+    assert description["transistors"] == transistors
 
 
 # EXPLICIT DRAWS
@@ -223,36 +306,24 @@ def test_the_scenario_carries_the_draws_to_each_end():
         train.scenario(synthetic_params(), lanes=2, seeds=[1, None], draws=[GIVEN, None])
 
 
-def test_a_lane_table_replaces_the_common_transfers():
-    params = synthetic_params()
-    tables = {"chain": TABLE, "odd": {"trim": [-4, 0, 4], "v": [0.030, 0.006, -0.010]}}
-    bank = lane_model.LaneBank(params, 2, [None, None], 0.0, 0, 1, draws=[dict(GIVEN, tables=tables), GIVEN])
-    trained = {key: np.array([value, value]) for key, value in codes(ofs=8, ofs_s=1, eg=15, trim_even=0x11, trim_odd=2).items()}
-    shift = bank.input_offset_v(trained)
-    thresholds = bank.thresholds_v(trained)
-    assert shift[0] == pytest.approx(0.031 + 0.088 - 0.002)            # signed ofs -8, eg 15
-    assert shift[1] == pytest.approx(params["mid_offset_v"] + GIVEN["hyb_v"] - 8 * params["ofsdac_step_v"])
-    assert thresholds[0, 1] == pytest.approx(0.006 - 0.008)             # odd trim +2 on its own table
-    assert thresholds[0, 0] == pytest.approx(GIVEN["slicer_even_v"] - params["trim_step_v"])  # even keeps the step
-    # past its eg codes the table holds its end row: eg 31 reads as eg 18
-    trained["eg"][:] = 31
-    assert bank.input_offset_v(trained)[0] == pytest.approx(0.031 + 0.088 + 0.004)
+# CHAIN COPY AND TRIM CODES
+
+def test_the_chain_copy_leaves_the_slicers_out():
+    text, names, _ = offset_bench.instance_copies(CELLS, LEVELS, "alder", 4101, SIGMA)
+    chain = offset_bench.without_instances(text, "rx_alder", {"xeven", "xodd"}, "rx_alder_chain")
+    assert chain.startswith(".subckt rx_alder_chain ip in qe qo vdd vss\n")
+    assert "xpad ip vss pad" in chain and "xeven" not in chain and "xodd" not in chain
+    with pytest.raises(offset_bench.OffsetError):
+        offset_bench.without_instances(text, "rx_alder", {"xeven", "xmissing"}, "rx_alder_chain")
 
 
-@pytest.mark.parametrize("table", [
-    {"chain": {"eg": [18, 14], "ofs": [-16, 0, 16], "v": TABLE["v"]}},
-    {"chain": {"eg": [14, 18], "ofs": [-16, 0, 16], "v": TABLE["v"][0]}},
-    {"chain": {"eg": [14, 18], "ofs": [-16, 0, 16], "v": [[0.0, float("nan"), 0.0], [0.0, 0.0, 0.0]]}},
-    {"even": {"trim": [0, 3], "v": [0.001]}},
-    {"ckofs": {"code": [0, 1], "v": [0.0, 1.0]}},
-])
-def test_a_garbled_table_is_refused(table):
-    with pytest.raises(ValueError):
-        lane_model.LaneBank(synthetic_params(), 1, [None], 0.0, 0, 1, draws=[dict(GIVEN, tables=table)])
+def test_a_signed_trim_reads_back_through_its_field():
+    assert offset_bench.trim_field(-3) == 0x13 and offset_bench.trim_field(5) == 5
+    assert [lane_model.trim_code(offset_bench.trim_field(trim)) for trim in range(-15, 16)] == list(range(-15, 16))
 
 
-def test_the_scenario_carries_the_tables():
-    given = dict(GIVEN, tables={"chain": TABLE})
-    description = train.scenario(synthetic_params(), lanes=2, seeds=[None, None], partner_seeds=[None, None],
-                                 draws=[given, None])
-    assert description["leader"]["draws"][0] == given
+def test_the_transfer_is_carried_past_its_ends_with_the_end_slopes():
+    points, values = [-0.03, 0.0, 0.03], [-0.09, 0.0, 0.06]
+    assert offset_bench.interpolate(0.015, points, values) == pytest.approx(0.03)
+    assert offset_bench.interpolate(0.05, points, values) == pytest.approx(0.06 + 0.02 * 2)
+    assert offset_bench.interpolate(-0.04, points, values) == pytest.approx(-0.09 - 0.01 * 3)

@@ -93,7 +93,7 @@ module ckofs_search_tb;
     rst_n = 1'b1;
     scan(10'd0, 63);
     issue(OP_PRESET, K_CKOFS, '0);
-    for (int i = 0; i < 5; i++) begin
+    for (int i = 0; i < 6; i++) begin
       scan(10'h040 | 10'd32, 64);
       issue(OP_CKSTEP, K_CKOFS, 10'(i));
     end
@@ -106,12 +106,12 @@ module ckofs_search_tb;
     ui      = 54.0;
     skew    = 0.0;
     ratio   = 1.0;
-    search("ff_no_skew_near_top", 53.0, 54.0, 0.0, 1.27);
-    search("ff_small_skew_near_top", 53.0, 54.0, -4.0, 1.27);
-    search("ff_past_top_at_start", 53.0, 54.0, 19.0, 1.27);
-    search("ff_small_skew_near_bottom", 10.0, 54.0, 3.0, 1.27);
-    search("tt_image_in_scan", 53.0, 46.0, 15.0, 1.06);
-    search("tt_large_skew_mid_range", 32.0, 46.0, -20.0, 1.06);
+    search("ff_no_skew_near_top", 53.0, 54.0, 0.0, 1.7);
+    search("ff_small_skew_near_top", 53.0, 54.0, -4.0, 1.7);
+    search("ff_past_top_at_start", 53.0, 54.0, 19.0, 1.7);
+    search("ff_small_skew_near_bottom", 10.0, 54.0, 3.0, 1.7);
+    search("tt_image_in_scan", 53.0, 46.0, 15.0, 1.45);
+    search("tt_large_skew_mid_range", 32.0, 46.0, -20.0, 1.45);
     search("beyond_reach", 32.0, 54.0, 26.0, 0.5);
     $finish;
   end

@@ -114,6 +114,8 @@ Other targets:
 | `make wireload` | the lane at ss and the rxac, echo, pad and model benches at tt and ss with every wire load at 1x and 2x, and each row's margin |
 | `make drift` | the tt lane trained at 0.735 V 0 C and run at 0.665 V 105 C, on its codes as trained and as the logic re-centred them |
 | `make crossed` | the block decks at the crossed corners (benches/crossed.toml) |
+| `make trims` | each slicer's threshold at all 31 trim codes on the offset bench's seeds cedar, kauri, maple, nutmeg and oak at ss and hazel at ff, a table and a plot (Slicer document, section "Trim under mismatch") |
+| `make lengths` | the model bench over package lengths of 16 to 24 mm at tt, ss and ff, the loss scaled with length: a table and doc/plots/lengths_margin.png (doc/lengths.md) |
 | `make datasheet` | doc/datasheet.md and its plots from the sign-off run that `make test` leaves in build/signoff/dael |
 | `make flow` | the logic through the stock OpenROAD flow (flow/), as the bench flow runs it, and the layout picture doc/plots/flow_layout.png |
 | `make constraints` | the flow's synthesis and floorplan, and the constraints that OpenROAD holds after them, as the bench constraints runs them |

@@ -38,9 +38,10 @@ params.json.
 | far sending | as far quiet, own PRBS7 with its clock running | far source at mid with one UI high, and with one UI low, 13 UI each | `far_pulse.own_sending` |
 | echo | as far quiet, far end at mid, own clock running | one own bit on d0 at 4 UI: eg 8 and 24 by rc 0 and 7 | `echo_pulse` |
 | slicer | rxamp and both slicers as in rx, the rxamp's inputs held at the hyb output's level | bisections of the even slicer's threshold at trim 0 and at full magnitude; operating points with 12 mV on each other transistor | `trim_step_v`, `sigma.slicer_v` |
-| clock phase | far clock behind 50 ohm through the package's clock line, ckrx, both slicers | one transient: ph 21, then 0, 42 and 63 switched between rising edges | `clock.ph`, `clock.delay_ps`, `clock.odd_minus_even_ps`; the slopes at the ckbuf input |
-| clock drift | as clock phase at ph 21 | one transient at each of 0.665 and 0.735 V (the corner's temperature) and 0 and 105 C (its supply) | `drift.delay_ps_per_v`, `drift.delay_ps_per_c`, `drift.odd_minus_even_ps_per_v` |
-| clock DC | ckrx up to the ckbuf input, far clock at its mid level, package DC resistance | operating points: ckofs at a quarter code, sign 0; 12 mV on each transistor of the hyb copy, ckofs and rxamp copy | `clock.ckofs_skew_ps_per_code`, `sigma.clock_skew_ps` |
+| clock phase | far clock behind 50 ohm through the package's clock line, ckrx, both slicers | one transient a code: ph 0, 21, 42 and 63, each held from its operating point, measured on the third rising edge | `clock.ph`, `clock.delay_ps`, `clock.odd_minus_even_ps`; the slopes at the ckbuf input |
+| clock offset | as clock phase at ph 21 | one transient: ckofs +4 held, switched to -4 after the third rising edge; set against the ph 21 run on the third and sixth edges | `clock.ckofs_code`, `clock.ckofs_even_ps`, `clock.ckofs_skew_ps`, `clock.ckofs_skew_ps_per_code` |
+| clock drift | as clock phase at ph 21 | one transient at each of 0.665 and 0.735 V (the corner's temperature) and 0 and 105 C (its supply); the point at the corner's own supply and temperature is the ph 21 run | `drift.delay_ps_per_v`, `drift.delay_ps_per_c`, `drift.odd_minus_even_ps_per_v` |
+| clock DC | ckrx up to the ckbuf input, far clock at its mid level, package DC resistance | operating points: 12 mV on each transistor of the hyb copy, ckofs and rxamp copy | `sigma.clock_skew_ps` |
 
 Own data and clocks come from kit INVx4 inverters on a bench supply, the far end and the quiet lines
 from 50 ohm Thevenin sources, as in the lane deck. The data path benches hold the slicers as the rxac
@@ -59,7 +60,10 @@ bootstrap's nodesets hold, and switch to their own codes 5 ps in.
 | ofsdac_step_v | slicer-input shift per ofs code at a quarter of full code, ofs_s = 0; ofs_s = 1 is checked to reverse it |
 | ofs_range_v | slicer-input shift at full code, ofs_s = 0; the rxamp compresses it, so it is smaller than 63 steps |
 | trim_step_v | threshold shift per magnitude code, sign bit 0, from code 0 to full magnitude |
-| clock.delay_ps | far clock rising edge (start of its ramp) to cke at vdd/2, package included |
+| clock.delay_ps | far clock rising edge (start of its ramp) to cke at vdd/2, package included, ckofs 0 |
+| clock.ckofs_even_ps, ckofs_skew_ps | the shift of the cke edge and of odd_minus_even at each signed ckofs code of clock.ckofs_code; the model interpolates between them and extends past them |
+| clock.ckofs_skew_ps_per_code | the mean skew step between -4 and +4, for the documents and the offset bench |
+| package_mm | the package's length in channel/package.toml, which every data path and clock deck includes |
 | zcal | dV/dI at the pad between the line at 0.30 and 0.40 V; z_up holding 1, z_down holding 0 |
 | bench_codes | the codes the benches held (zu and zd nearest 50 ohm, eg 16, rc in the middle, nothing trimmed) |
 
@@ -100,6 +104,11 @@ applied one transistor at a time with the instance parameter DELVTRAND and summe
 - Pulses stop at 12 UI; their tails there are 1 to 2 mV and still falling.
 - The supply and temperature slopes come from the first edge after the far clock starts, within 5 %
   of the settled slopes at tt (doc/notes/char-clock-startup.md), at ph 21 only.
+- The delay and the split come from the third edge after the far clock starts. At ss the delay there
+  is 0.5 to 0.75 ps later and the split 1.0 to 1.3 ps shorter than on a clock that has run for 2 ns;
+  in the mean of the two slicers the two cancel to 0.1 ps (doc/notes/char-clock-switched-ph.md).
+- ckofs shifts are taken at ph 21 alone and at +-4 codes; the model extends them in a straight line
+  past 4 codes, where the step grows (doc/notes/logic-ckofs-gain.md).
 - The impedance bench drives the segments' data input from a bench source at a rail, and holds the
   weakest codes longer (doc/notes/char-zcal-sweep.md).
 - Operating point decks put the package's DC resistance in place of the package.
@@ -150,6 +159,28 @@ From UI 3 on the echo no longer depends on eg or rc: it is the pad's own tail an
 round trip off the far end. At ff the UI 1 cursor stays at 66 mV for both rc codes, so eg must rise
 above 16 there (the eg 24 run gives -74 mV).
 
+### Clock path held at each code
+
+`python3 -m dael.characterise --corner C --out build/e6_char2/C` on commit 72f4c1f with the change of
+doc/notes/char-clock-switched-ph.md uncommitted, one run a corner, on a shared 8-core machine. These
+replace the clock rows of the table above.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| delay at ph 0 / 21 / 42 / 63 (ps) | 232.4 / 260.7 / 289.6 / 319.0 | 260.1 / 297.0 / 333.9 / 371.7 | 216.5 / 240.5 / 265.0 / 290.0 |
+| odd_minus_even_ps | -0.75 | 5.70 | -5.56 |
+| ckofs_even_ps at -4 / +4 | -2.45 / 4.13 | -3.64 / 4.84 | -2.91 / 4.86 |
+| ckofs_skew_ps at -4 / +4 | 7.97 / -7.74 | 11.56 / -9.81 | 7.82 / -8.30 |
+| delay_ps_per_v | -100.8 | -122.1 | -75.9 |
+| odd_minus_even_ps_per_v | -140.8 | -156.7 | -131.4 |
+| sigma.clock_skew_ps | 17.8 | 18.8 | 17.8 |
+| whole characterisation (`cpu_s`) | 303.6 | 313.3 | 326.5 |
+
+At ss the delay now rises 1.76 ps a code from ph 0 to 21, 1.76 from 21 to 42 and 1.80 from 42 to 63,
+where the switched run gave 1.77, 0.90 and 2.53. ckofs at 4 codes moves the skew by 1.9 to 2.9 ps a code,
+against 1.44 to 1.78 from the DC offset and the slopes, and moves the even edge by
+0.6 to 1.2 ps a code.
+
 ## CPU
 
 CPU seconds of each run, from the same runs (the machine ran other work at the same time, which
@@ -172,3 +203,8 @@ The plan allows 250 CPU-s a corner; tt and ss are over it. The clock phase run a
 are the largest items: the clock path costs about 4.5 CPU-s per 100 ps and the data path about 1.5
 CPU-s a UI with the lane's 1 ps maximum step, and every operating point from scratch costs some 1500
 Newton iterations of gmin stepping (doc/notes/char-operating-points.md).
+
+Since each ph code has its own deck (doc/notes/char-clock-switched-ph.md), the clock path simulates
+4.4 ns in five decks instead of 1.6 ns in one. Its decks took 83 to 104 CPU-s a corner in the runs of
+the section Clock path held at each code, against 53 to 65 for the phase run before, and the whole
+characterisation 303.6, 313.3 and 326.5 CPU-s at tt, ss and ff.

@@ -53,7 +53,10 @@ The lane runs on the codes that the logic finds, never on codes set by hand. Bef
 
 After the deck, the model takes the same bits at the deck's own sampling instants and prints
 `model_eye_height_mv`, `model_error_pct` and `model_timing_error_ps` (doc/model.md, compare).
-`--codes FILE` runs the deck on given codes instead, for studies.
+`--codes FILE` runs the deck on given codes instead, for studies. `--params FILE` trains on a given
+characterisation of the corner instead of making one, `--length-mm L` cuts the package to L in both the
+deck and the model (doc/lengths.md), and `--again FOLDER --params FILE` measures a finished run's
+waveforms on its codes again and sets that model against them, simulating nothing.
 
 The sign-off bench lane in `.ci/run` on a fresh clone of commit 561cc12, 260 bits a corner:
 
@@ -75,9 +78,20 @@ doc/notes/lane-cost.md estimated from side-by-side 40-bit runs). `make lane` in 
 an empty HOME, in a virtual environment without the Python packages, installed them and gave the tt
 row to the last digit (commit e7bc869, 1565 CPU-s, 25 minutes).
 
-At ss the model places the sampling instant 14 ps before the deck does, while its eye height agrees
-within 8 %. The clock characterisation measures early edges of a clock started from rest, and the
-cause is not confirmed; it stays on the pending list (model_timing_ss).
+At ss the model placed the sampling instant 14 to 15 ps before the deck did, while its eye height
+agreed within 8 %. The cause was the clock characterisation, which measured ph codes switched on
+mid-run and left ckofs off the even edge (doc/notes/char-clock-switched-ph.md). With each ph code held
+from its operating point and both edges moved by ckofs, the bench lane at ss gave:
+
+| run | own-to-far phase | zu, zd | rc | eg | ph | ckofs | errors / bits | eye height | eye width | eye centre | model eye height | model error | model timing error | CPU |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| `signoff sim signoff/dael.toml lane --corner ss`, commit 72f4c1f with this change uncommitted | 58.6 ps | 29, 29 | 3 | 15 | 30 | +1 | 0 / 260 | 164.6 mV | 0.668 UI | -0.63 ps | 159.1 mV | 3.3 % | 0.24 ps | 1462 s |
+
+Every row of the bench was met. The trained ph moved from 35 to 30, and the deck's eye centre now lies
+0.6 ps from the instants where it lay 9.3 ps early before (the training centred on the model's wrong
+delay curve, doc/notes/model-centre-in-codes.md). The bench lane was not run again at tt and ff. Set
+against the waveforms of the sign-off runs of commit 72f4c1f on their own codes, the new
+characterisations give -0.10 ps at tt and -0.08 ps at ff (against -0.05 and -2.41 ps before).
 
 ## First lane, on hand-set codes
 

@@ -117,7 +117,7 @@ second barrier are where the two ends wait for each other.
 | trims | TRIME, TRIMO | mid | each trim on its own slicer's balance, frozen at the mean of its last four dithers | step |
 | first barrier | SERVE | mid | raises DONE; acknowledges the partner's REQ and holds mid while the partner calibrates; waits for the partner's DONE | ack |
 | phase scan | PHSCAN | PRBS7 | waits for the partner's SEND and 32 cycles; whole ph scan for the even slicer's crossing | ack, then step |
-| clock offset | CKOFS | PRBS7 | skew (odd crossing less even crossing, a scan of 32 codes either side of the even crossing); ckofs from 0 by halving steps, 16 to 1, towards zero skew, each taken only when the skew is at least three quarters of the step | step |
+| clock offset | CKOFS | PRBS7 | skew (odd crossing less even crossing, a scan of 32 codes either side of the even crossing); ckofs from 0 by steps of 8, 8, 8, 4, 2 and 1 codes towards zero skew, each taken only when the skew is at least the step in ph codes | step |
 | centre | CENTRE | PRBS7 | whole ph scan; ph at the even eye moved by half the even/odd skew | step |
 | UI fix | CKFIX | PRBS7 | once, for lanes whose interleaved word was in error at every code of that scan: ckofs 32 codes on, in the direction of the skew read at ckofs 0, searched again by halving; then centre again | step |
 | PRBS check | CHECK | PRBS7 | lock within 64 cycles, then CHECK_WORDS x 16 words with no error on either slicer or on the whole word of any lane | step |
@@ -258,7 +258,7 @@ codes, so a start retrains every code.
 | 12, 13 | TRIME_END, TRIMO_END | a trim at an end |
 | 14 | BARRIER_TIME | the partner's SEND never came after the first barrier |
 | 15 | PHASE_NONE | a slicer with no eye in a phase scan |
-| 16 | CKOFS_END | ckofs at the reach of its search (31 codes from 0), or a failed second search |
+| 16 | CKOFS_END | ckofs beyond 30 codes from 0 at the end of its search (its reach is 31), or a failed second search |
 | 17 | PRBS | a lane not locked, or with an error, in the PRBS check (stuck words count eight errors) |
 | 18 | PASS_TIME | the partner never passed its check |
 | 19 | WINDOW_TIME | a re-centring window did not close |
@@ -276,15 +276,17 @@ window that sums to exactly zero counted with the high end and once with the low
 middle of that dead zone, a half code rounded towards the middle of the range (doc/notes/
 logic-offset-balance.md, logic-rc-deadzone.md). A code frozen at an end of its range is a cause.
 
-ckofs is not searched from its ends: at tt one code moves the skew by 1.44 ps (characterisation), so its
-range spans almost three UI of skew, and a skew beyond half a UI reads as one of the other sign. It
-starts at 0, where the skew is the lane's own, and moves by 16, 8, 4, 2 and 1 codes towards zero skew,
-in the direction that CTRL[5] gives (the sign of ckofs_skew_ps_per_code, a property of the circuit:
-negative at tt, so the reset value 1). It reaches at most 31 codes (45 ps at tt), and 31 is a cause
-(logic-ckofs-range.md).
+ckofs is not searched from its ends: on a running clock one code moves both edges, and the skew by 1.9
+to 2.7 ps at tt (doc/notes/logic-ckofs-gain.md), so its range spans more than four UI of skew, and a skew
+beyond half a UI reads as one of the other sign. It starts at 0, where the skew is the lane's own, and
+moves by 8, 8, 8, 4, 2 and 1 codes towards zero skew, in the direction that CTRL[5] gives (the sign of
+ckofs_skew_ps_per_code, a property of the circuit: negative at tt, so the reset value 1). A first step
+of 16, sized for the 1.44 ps a code that a DC estimate gave, moved the skew by 0.68 UI and the even
+crossing by 17 codes at tt, and sent a lane with 35 ps of skew a UI off. The search reaches at most 31
+codes (about 70 ps at tt), and beyond 30 is a cause (logic-ckofs-range.md).
 
-A step is taken only when the skew is at least three quarters of the step, counting one ph code a ckofs
-code (the ratio is 1.03 at ss, 1.06 at tt and 1.27 at ff), so a lane with little skew stays near 0. The
+A step is taken only when the skew is at least the step in ph codes, two thirds of what it moves at about
+1.5 ph codes a ckofs code, so a lane with little skew stays near 0. The
 ph range is only 1.17 UI at ff, and the scan around an even crossing near one end of it is cut short
 there. An odd crossing that the scan misses lies past that end, and one found more than 28 codes away
 (beyond half a UI at every corner) is the image of one past that end, a UI nearer. Either is read as a
@@ -331,6 +333,7 @@ edges reach the receiver with the data's latency, not the sideband's.
 | reset_during_training | leader reset for 8 cycles in its eg step, new lane phases, started again | IDLE, flags down, mid, ph 32 right after reset; both READY; user data error-free |
 | stopped_search_mode_E3 | bring-up, windows every 512 cycles; when a leader lane's ofs reads +63 in a window (the upward search), leader one-way receive and follower one-way transmit; READY, back to full duplex; then the same when a lane reads -63 (the start of the downward search) | each event met; both READY; the leader's ofs within one code of its value when the window opened; user data error-free to the leader; both READY in full duplex again |
 | stopped_search_reset_E3 | the same with the follower reset for 8 cycles and started again at each of the two windows | each event met; both READY; the leader's ofs within one code; user data error-free both ways |
+| eye_centred_E9 | the bring-up run's lanes, then a bring-up with the leader's clock path 24 ps later and the follower's 56 ps earlier at every ph, so that at tt their eyes land near the two ends of the range of ph | both READY; every lane's even and odd instant within the middle third of the width at 1e-12 of its own statistical eye (dael.stateye at the trained codes, the lane's own-to-far phase and mismatch, 1 ps steps). A listed miss: its failed checks print as listed_misses and stand in signoff/pending (logic_eye_centre), not in failures |
 
 Every case also checks, on both ends, that no lane's code (rc, eg, ofs, trims, ph, ckofs) changed from one
 cycle to the next while the lane was in its own settle or count in both cycles (each lane's acc_clr and
@@ -385,6 +388,7 @@ rings slowed the re-centring windows"):
 | logic fault, sign-off | the fault prbs_checker_misses_stuck_word in the same run | failures 12, 1039 CPU-s: caught |
 | logic, attempt 2a | the same with one scan unit for the sixteen lanes (phase trackers only) | failures 2: drift_recentred_D1, 3 re-centring windows each way against at least 4; 1019 CPU-s |
 | logic, attempt 2b | the same with rings of state and operations aligned to a 16-cycle frame, twice (with the phase trackers alone, and with the echo top and edge too) | drift_recentred_D1 failed the same way in both (each run was stopped in its last plans, once that case had run) |
+| logic, E6 characterisation | `python3 -m dael.logic_bench --params P6` in a copy of the tree at commit 72f4c1f with the changes of doc/notes/char-clock-switched-ph.md and of the case eye_centred_E9 uncommitted, P6 its tt characterisation (doc/characterise.md, Clock path held at each code) | failures 6, cases 17, lanes 16, 1334 CPU-s: stopped_search_reset_E3 (its bring-up ended in FAIL PRBS on the follower's lane 0, so neither event was met; doc/notes/logic-ckofs-gain.md) and eye_centred_E9 (instants from 0.26 to 0.74 of their eyes; doc/notes/model-centre-in-codes.md); the 15 other cases passed |
 | lane tests | `python3 -m pytest tests/test_logic_prbs.py tests/test_logic_window.py tests/test_logic_ckofs.py` | 16 passed |
 | reset | `python3 -m dael.reset_bench` | unknown_outputs 0, 1952 cycles checked |
 | lint | `make logic-verilator` | no warning |

@@ -28,10 +28,13 @@ and the slicer decides 1 when v(T_s) exceeds its threshold V_slicer + V_trim. Th
 
 The even slicer samples at T_s = s·UI + D and the odd one a UI later plus the skew S:
 
-    D = delay(ph) + (∂D/∂V)·ΔV + (∂D/∂T)·ΔT
-    S = odd_minus_even + skew draw + ckofs × ckofs_skew_ps_per_code + (∂S/∂V)·ΔV
+    D = delay(ph) + E(c) + (∂D/∂V)·ΔV + (∂D/∂T)·ΔT
+    S = odd_minus_even + skew draw + K(c) + (∂S/∂V)·ΔV
 
-with delay(ph) interpolated linearly between the characterised ph codes. `set_condition(vdd, temp)`
+with delay(ph) interpolated linearly between the characterised ph codes, and E(c) and K(c) the shifts of
+the even edge and of the skew at the signed ckofs code c, interpolated between the codes -4, 0 and +4
+and extended past them. Each ph code is characterised held from the operating point, as the lane holds
+it (doc/notes/char-clock-switched-ph.md). `set_condition(vdd, temp)`
 sets ΔV and ΔT against the corner's own supply and temperature, and V_drift follows the same slopes.
 Random jitter enters to first order: each sample adds j_s·v′(T_s), with v′ built from the slopes of
 the same pulses. Over ±1 ps the pulses are straight to within a fraction of the noise.
@@ -81,8 +84,8 @@ instant of 1 ps rms along t. Eye height is the extent in y of BER < 1e-12 at the
 instant, for each slicer. Eye width is the extent in t of BER < 1e-12 at the slicer's threshold. The
 eye's figures are those of the worse slicer.
 
-The trained instants and thresholds are those of the unseeded lane. The even instant is delay(ph), and
-the odd one is a UI plus S later. Each threshold is V_trim − V_mid − V_ofs.
+The trained instants and thresholds are those of the unseeded lane. The even instant is D, and the
+odd one is a UI plus S later. Each threshold is V_trim − V_mid − V_ofs.
 
 The own-to-far phase moves the echo and NEXT against the far data. The sweep takes 16 phases over
 one UI with the trained codes held, ranks them by height and then width on a 0.5 ps time grid, and
@@ -118,11 +121,27 @@ whose far pulse is largest there.
 |---|---|
 | `model_eye_height_mv` | smallest model input over the ones less the largest over the zeros |
 | `model_error_pct` | abs(model − transistors) / transistors, on the deck's eye height |
-| `model_timing_error_ps` | mean of the deck's instants less the model's, slot by slot (delay(ph), plus S on odd slots) |
+| `model_timing_error_ps` | mean of the deck's instants less the model's, slot by slot (D, plus a UI and S on odd slots) |
 | `model_centre_error_ps` | the model's eye centre less the deck's, both against the deck's instants |
 
 Neighbours enter only when their bits are passed. A deck eye that is shut, or fewer than two
 instants, stops the comparison.
+
+## Package length
+
+The characterisation holds the package at its own length L0 (20 mm). `dael/lengths.py` moves a
+characterisation to the same line cut to another length L, so that its loss scales with the length.
+With P(f) = exp(-γ(f)·(L - L0)) of one line:
+
+    far_L    = IFFT( FAR(f) · P(f) )                         both far pulses, once through the line
+    echo_L   = (1 - w)·echo + IFFT( FFT(w·echo)(f) · P(f)² )  the round trip off the far end, twice
+    delay_L  = delay(ph) + (L - L0)·τ                         the forwarded clock's line, τ at 8 GHz
+
+w(t) rises from 0 to 1 as a raised cosine over the UI that ends half a UI before the round trip
+arrives, 2·L0·τ after the echo's main cursor, so the near end's own echo stays where it is. NEXT and
+FEXT come from the coupled lines at L. What the line does not move stays as characterised: the clock
+receiver's delay at the clock's new swing, and the near end's echo tail in the last half UI before the
+round trip, which moves with it. `make lengths` runs the model bench over 16 to 24 mm (doc/lengths.md).
 
 ## Assumptions
 

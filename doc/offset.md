@@ -2,20 +2,19 @@
 
 The kit has no statistical models, so the offset bench draws the mismatch itself. Each of twenty fixed
 seeds gives every transistor of the receive chain and the clock path its own threshold shift
-(BSIM-CMG DELVTRAND, sigma 12 mV). The offsets that the lane model carries are measured on those
-transistors, together with each seed's own chain offset against the ofs and eg codes. Model lanes
-carrying exactly them are trained by the logic (the d2d pair of rtl/, with its shared calibration engine, in
-Verilator), and the residual offsets are measured on the transistors again at the codes the logic
-found. A correction round then makes each model lane agree with its transistors at those codes and
-trains again from reset, as the loop on silicon closes on the chain itself.
+(BSIM-CMG DELVTRAND, sigma 12 mV). The logic (the d2d pair of rtl/, with its shared calibration engine, in
+Verilator) then trims every seed in one bring-up, and each seeded lane takes its offsets from its own
+transistors at the codes that the logic sets. In the quiet steps (coarse and fine ofs, each slicer's trim)
+a lane's decisions are the decisions of its drawn slicers on its drawn chain's offset, read at the ofs, eg
+and trim codes that the engine proposes, so the loop closes on the transistors as it does on silicon. The
+residual offsets are read on the transistors at the codes the logic found.
 
-    python3 -m dael.offset_bench --corner tt [--out DIR] [--params FILE] [--corrections N]
+    python3 -m dael.offset_bench --corner tt [--out DIR] [--params FILE]
 
 Under sign-off the bench includes `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` and works in `$SIGNOFF_DIR`;
 outside it writes its own header and cell netlist as the lane deck does. It characterises the corner
-first (`python3 -m dael.characterise`), since the model lanes need the corner's parameters; `--params`
-takes a characterisation already made, to save its cost while working on the bench. `--corrections`
-sets the number of correction rounds (1 unless given; 0 stops after the first training).
+first (`python3 -m dael.characterise`), since the lanes' far signal, echo and clock come from the corner's
+parameters; `--params` takes a characterisation already made, to save its cost while working on the bench.
 
 ## Draws
 
@@ -47,94 +46,102 @@ Every measurement has the own end at mid and the far end quiet, and uses the cha
 
 | quantity | deck | how |
 |---|---|---|
-| chain offset | receive chain alone, pad and rep held at their levels in the whole data path, ofs, ofs_s and eg on sources | operating point; slice_p - slice_n |
-| chain table | the same | operating points in one ngspice run, `alter` between them (below) |
-| slicer threshold | rxamp (no mismatch) and both slicers, the rxamp inputs from bench sources at the hyb output's level | bisection of one clocked decision a step; slice_p - slice_n at the threshold |
+| chain offset | receive chain alone, its slicers left out, pad and rep held at their levels in the whole data path, ofs, ofs_s and eg on sources | operating point; slice_p - slice_n |
+| slicer decision | rxamp (no mismatch) and both slicers, the rxamp inputs from bench sources at the hyb output's level | one clock edge, q started low; the sign of q - qb 80 ps after the clock driver's input edge |
+| slicer threshold | the same | bisection of the rxamp input step between the bounds that the decisions have set; slice_p - slice_n there |
 | clock skew | front of ckrx (pad, ckterm, hyb, ckofs, rxamp) on the package's DC resistance, far clock at its mid level | operating point at the ckbuf input, times the skew per volt there |
 
-The slicer bench clocks the slicer at the even position. The odd slicer's threshold is found by
-placing its copy there, with the even slicer's copy held in reset at the odd position. Its bisection
-sees every transistor of the slicer, latch and output included. At trim 0 it takes 9 steps over
-+-30 mV at the rxamp input, to a last interval of 0.12 mV there (0.39 mV at the slicer input through
-the rxamp's gain of 3.3 at tt). At a trained trim it takes 6 steps over +-3 mV about the step where the
-model lane puts the threshold (0.09 mV), and the whole window again when the threshold lies outside. At a trim other than 0, an
-operating point at that trim gives the bisection its nodesets (doc/notes/offset-bisection-nodesets.md).
-A measurement of a seed at the codes of an earlier one (every code pin of the deck's level equal) is
-taken from the earlier one.
+The chain's copy of rx leaves the slicers out. They load the chain with gates only, and their latches sent
+every operating point through gmin stepping, which cost 0.65 CPU-s a reading against 0.2.
+
+The slicer bench clocks the slicer at the even position. The odd slicer's decisions are taken by
+placing its copy there, with the even slicer's copy held in reset at the odd position and at trim 0. A
+decision sees every transistor of the slicer, latch and output included, and is read 80 ps after the
+clock driver's input edge with q started low: read at 45 ps, before the decision had reached q, and from
+an output latch balanced at its start, a slicer's threshold moved with its output stage's own mismatch
+(doc/notes/offset-slicer-read.md). Every run starts from the nodesets of the slicer without mismatch at
+the same trim, which the bench takes once a corner for all 31 codes, with q low and qb high.
+
+The bench takes the rxamp's transfer in the slicer bench once a corner (13 operating points over +-30 mV
+at its input), so that a decision at a given slicer input is taken at the rxamp input step that gives it.
 
 The skew per volt at the ckbuf input is the characterised skew per ckofs code divided by the volts per
 ckofs code that the bench measures without mismatch, so that the skew is referred as the
 characterisation refers `clock.ckofs_skew_ps_per_code`. The skew of a seed is `clock.odd_minus_even_ps`
 plus its ckbuf-input offset less the one without mismatch, times that factor.
 
-### Chain table
+### Readings of a seed
 
-A seed's ofsdac does not step by the characterised `ofsdac_step_v`. Its step runs from -8.3 to -14.1 mV a
-code over the seeds, falls at larger codes, and jumps at the binary carries (oak at tt: -44 mV from 7 to
-8; birch: +13 mV from 15 to 16, against the sign of the rest). The eg code moves the chain too, most at
-its MSB (alder at tt: -6.4 mV from 15 to 16, -0.1 mV from 16 to 17). So each model lane carries its
-chain's own table against the signed ofs code and eg:
+Each reading is taken once and kept with its seed for the whole bench:
 
-- The ofs code that the common step predicts is the one that brings the chain offset at ofs 0 to the
-  mean of the two slicer thresholds. The table holds ofs 0 and that code and 6 codes either side of it,
-  at eg 16.
-- The eg codes 15 and 17 are read at the predicted code, and their differences from eg 16 are added to
-  every ofs code of the table.
+- The chain offset at each signed ofs code and eg code that the logic sets.
+- Each slicer's threshold at each signed trim, held as bounds on the rxamp input step. Every decision
+  taken at that trim sets one bound, and a decision that the bounds already give costs no run. The
+  threshold is bisected between the bounds only where a number is needed: to 0.5 mV at the slicer input
+  for the residual, and to 2 mV for the lane model in the steps with data on the line.
 
-That is five operating points a seed besides the one at ofs 0. The model interpolates linearly in ofs and
-in eg, extends the table linearly past its ofs codes, and holds its end rows past its eg codes, since the
-eg search runs over the whole range and the eg step is no straight line. A full table of 65 points cost
-75 CPU-s a seed (doc/notes/offset-chain-table-cost.md).
+## Lanes on transistors
 
-## Model lane
+The twenty seeds go into one bring-up of the two d2d tops, ten on each end, whose other lanes carry no
+mismatch, at own-to-far phase 0 and no extra latency. A seeded lane is a lane model (LaneBank) whose
+offsets come from its seed's readings:
 
-The model lane of a seed is given (LaneBank `draws`, carried by the training scenario):
-
-| draw | value |
+| step | the seeded lane's slicer input and decisions |
 |---|---|
-| hyb_v | chain offset at ofs 0 and eg 16, less the characterised `mid_offset_v` (recorded; the table stands in for it) |
-| tables.chain | the chain table, in place of `mid_offset_v` + hyb_v + `ofsdac_step_v` x ofs |
-| slicer_even_v, slicer_odd_v | each slicer's threshold at trim 0 |
-| tables.even, tables.odd | a slicer's threshold against its signed trim, in place of its draw + `trim_step_v` x trim (correction rounds only) |
-| clock_skew_ps | skew at ckofs 0 less `clock.odd_minus_even_ps` |
+| COARSE, FINE, TRIME, TRIMO, with both ends at mid | each slicer decides 1 on every slot where the chain offset at the lane's ofs and eg lies above that slicer's threshold at its trim, else 0 (the transistors' decision) |
+| every other step | the lane model's far signal and echo, plus the chain offset at the lane's ofs and eg, against each slicer's threshold at its trim to 2 mV |
 
-## Training
-
-The twenty model lanes go into one bring-up of the two d2d tops: sixteen on the leader and four on the
-follower, whose other lanes carry no mismatch, at own-to-far phase 0 and no extra latency. A lane that
-fails its step fails the whole bring-up, so a FAIL records the failing lanes' seeds with the cause and
-trains the others again, up to three times. Such a seed counts in the figures by its untrimmed offset
-and skew, and is printed with its cause.
-
-A correction round follows the first training. The chain is read at every ofs code within 3 of the
-trained one, at the trained codes otherwise, and these readings replace the table there. The rest of the
-table moves by the chain's residual at the trained code, and each slicer that trained to a trim other
-than 0 gets a table through its thresholds at trim 0 and at that trim. Both ends then train from reset
-on the corrected lanes, and the bench measures again at the new codes. The skew is not corrected.
+A lane asks for its readings when its codes change and waits for them only when its window counts, so the
+seeds' runs go three at a time while the logic runs. The lane model's own noise (0.5 mV rms) and the
+clock skew at ckofs 0 stay as in every other bench. A lane that fails its step fails the whole bring-up,
+so a FAIL records the failing lanes' seeds with the cause and trains the others again on the readings
+taken so far, up to three times. Such a seed counts in the figures by its untrimmed offset and skew, and
+is printed with its cause.
 
 ## Figures
 
-After each training, each seed's chain offset is measured again at all its trained codes (eg, rc, ofs and
-ofs_s included), each slicer's threshold at its trained trim, and the ckbuf-input offset at its
-trained ckofs. The residual of a slicer is the chain offset less its threshold.
+After the bring-up, each seed's chain offset is taken at its trained ofs and eg, each slicer's threshold
+at its trained trim (to 0.5 mV), and the ckbuf-input offset at its trained ckofs. The residual of a
+slicer is the chain offset less its threshold.
 
 | figure | definition |
 |---|---|
-| offset_mv | largest residual magnitude over the seeds and both slicers after the last training (row offset, 12 mV) |
-| offset_first_mv | the same after the first training |
+| offset_mv | largest residual magnitude over the seeds and both slicers (row offset, 12 mV) |
 | seeds, vt_sigma_mv | 20 and 12 (rows offset_seeds and offset_sigma) |
 | offset_before_mv | the same at ofs 0, eg 16 and trims 0 |
 | skew_after_ps, skew_before_ps | largest even/odd skew magnitude at the trained ckofs, and at ckofs 0 |
 | largest_ofs_code, largest_trim_code, largest_ckofs_code | largest trained magnitude over the seeds (both trims for the trim) |
 | end_code_seeds | seeds with ofs or ckofs at 63 or a trim at 15, or a FAIL for an end code; each is printed by name |
 | failed_seeds | seeds whose training ended in FAIL |
-| cpu_PART_s | CPU seconds of each part: characterise, prepare (the nominal operating points), before (the measurements at the bench codes and the chain tables), train, after (the measurements at the trained codes), surroundings (the correction's chain readings) |
+| cpu_PART_s | CPU seconds of each part: characterise, prepare (the nominal operating points, the rxamp's transfer and the nodesets of the 31 trims), before (the readings at the bench codes), train (the bring-up with every reading it asks for), after (the readings at the trained codes that the bring-up had not taken) |
 | cpu_s | CPU seconds of the bench and every process it started |
 
-The bench also prints a line a seed with its offsets before trim and each training's codes and
-residuals, and writes them with the model lanes to OUT/offset.json.
+The bench also prints a line a seed with its offsets before trim, its trained codes and residuals and the
+transistor runs it took, and writes them to OUT/offset.json.
 
 ## Results
+
+### Attempt 4: the logic's search closed on the transistors
+
+Development runs of `offset_bench.run` with twenty seeds, on a copy of commit 72f4c1f with this bench, each
+corner's characterisation given (`--params`), on a machine loaded by other runs. The first two columns
+read each decision 45 ps after the clock driver's input edge from the nodesets that the slicer's output
+latch happened to settle in; the last two read it 80 ps after the edge with q started low, the bench as
+it stands. The bench's own run in sign-off is in the README.
+
+| figure | tt, 45 ps | ss, 45 ps | ss, 80 ps, q low | ff, 80 ps, q low |
+|---|---|---|---|---|
+| offset_mv (row: at most 12) | 4.57 | 4.47 | 4.65 | 4.96 |
+| offset_before_mv | 261.74 | 254.84 | 257.85 | 239.27 |
+| skew_before_ps / skew_after_ps | 35.67 / 8.49 | 42.80 / 7.77 | 42.80 / 7.77 | 32.01 / 4.11 |
+| largest_ofs_code, largest_trim_code, largest_ckofs_code | 28, 8, 25 | 27, 10, 23 | 27, 8, 23 | 25, 7, 21 |
+| end_code_seeds, failed_seeds | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
+| cpu_prepare_s, cpu_before_s, cpu_train_s, cpu_after_s | 23, 194, 615, 2 | 19, 178, 708, 3 | 34, 221, 931, 58 | 29, 219, 702, 68 |
+
+Every seed trained to READY at every corner, and none ended at an end code. A seed takes 15 to 40 chain
+readings, 17 to 32 slicer decisions and 3 to 8 bisections. With the 45 ps read, ff gave 7.02 mV (elder's
+even slicer) from a balanced start; the five seeds that the correction round had lost at ss read 3.9 mV
+at worst once the read moved to 80 ps (cedar, kauri, maple, nutmeg and oak alone).
 
 ### Attempt 1: one ofsdac step for every lane
 
@@ -195,19 +202,13 @@ correction; larch ended in COARSE_END in the correction round and counted by its
 
 - The skew is taken from an operating point of the clock path's front. Mismatch in ckbuf and ckdly is
   drawn and written in the copies, but no operating point sees it, so skew_before_ps and skew_after_ps
-  leave it out, as the characterisation's `sigma.clock_skew_ps` does. A transient of the clock path per
-  seed (about 13 CPU-s each, two a seed) would see it.
-- The skew is referred at one ph code through one factor. The skew's dependence on ph is not taken.
+  leave it out, as the characterisation's `sigma.clock_skew_ps` does. The skew is referred at one ph code
+  through one factor, and the ckofs search runs on the lane model's clock, not on the transistors.
 - The rxamp in the slicer bench has no mismatch. Its mismatch is counted once, in the chain offset.
 - Pad and rep are held at their levels without mismatch and at the bench codes (zu and zd nearest
-  50 ohm) in every chain measurement; the transmitter and the replica load draw nothing. The chain
-  table holds the own end at mid, so the model lane's offset does not move when the own end sends.
-- The chain table is read at five codes about a predicted one. Between them the model follows a straight
-  line, which misses the ofsdac's steps at its carries until the correction round reads every code near
-  the trained one.
-- The 8 CPU-minute budget of a corner is not met: 22 to 23 CPU-minutes a corner (table above). The
-  characterisation takes 6 of them, the measurements at the bench codes about 5 (two bisections, the chain
-  table and two operating points a seed, about 15 CPU-s), each training 1.3 to 1.5, the measurements
-  after each training 2.6 to 3.4 and the correction's chain readings 2.6 to 3.4 (seven operating points
-  a seed, most through gmin stepping). `option gminsteps=0` would halve the operating points' cost but changes the
-  project's one solver option set (doc/notes/offset-chain-table-cost.md).
+  50 ohm) in every chain reading; the transmitter and the replica load draw nothing.
+- The lane model's far signal, echo and noise stand outside the quiet steps: there the slicers' decisions
+  come from the lane model on the transistors' chain offset and thresholds, not from the transistors.
+- The 10 CPU-minute budget of a corner is not met: about 25 CPU-minutes a corner with the characterisation
+  (5 of them), of which the slicer runs (a decision about 0.7 CPU-s, a bisection 4 to 8) take most
+  (budget_offset_cpu in signoff/pending).

@@ -96,6 +96,76 @@ The slicer resolves +-1 mV within 46 ps at ss (code 0) and decides every cycle a
 data, so its sensitivity (noise aside) is well under 1 mV and it keeps no memory of the last
 decision above that level.
 
+## Trim under mismatch
+
+`make trims` takes each slicer's threshold at all 31 signed trim codes on the offset bench's mismatch
+draws (DELVTRAND, 12 mV a device, the bench's seeds and device paths) in the offset bench's slicer
+bench: the rxamp without mismatch fed from bench sources at the hyb output's level, the slicer under
+test at the even position and clocked once, and the seed's other slicer at the odd position, held in
+reset at trim 0. A threshold is a bisection of 13 single decisions over +-45 mV at the rxamp input,
+each read as q - qb 150 ps after the clock driver's input edge, and is given at the slicer input.
+Codes are signed as the lane model and the offset bench sign them (s = +m with t4 = 0, s = -m with
+t4 = 1), so the characterised step is negative. The seeds are those whose correction round failed in the offset bench: cedar, kauri,
+maple, nutmeg and oak at ss, hazel at ff.
+
+Runs: commit 72f4c1f with uncommitted changes in the work tree (this sweep, and the offset bench and
+characterisation being reworked beside it), on the characterisations that
+`python3 -m dael.characterise --corner ss --json build/model/ss/params.json` and the same at ff
+made from that tree. `python3 -m dael.trim_sweep --out build/trims` (what `make trims` runs, without
+its 65 ps sweep) gave the ss and ff rows, each decision starting at the operating point, where the
+output latch sits at q = qb; `python3 -m dael.trim_sweep --out build/trims/start_low --corners ff
+--start low` gave the rows "ff, q low", each decision starting with q low. The sweep took 3885 CPU-s
+and the second 590.
+
+| corner | seed | slicer | code 0 | -15 / +15 | mean step | smallest / largest step | -1 to 0 | 0 to +1 | 1 to 2, 3 to 4, 7 to 8 | -2 to -1, -4 to -3, -8 to -7 | off a straight line | worst reversal |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss | cedar | even | +29.59 | +78.27 / -17.73 | -3.20 | -2.51 / -3.78 | -3.35 | -3.18 | -3.15, -3.12, -3.03 | -3.17, -3.16, -3.23 | -0.68 | none |
+| ss | cedar | odd | -9.38 | +46.72 / -65.44 | -3.74 | -3.10 / -4.51 | -4.51 | -3.10 | -3.67, -3.67, -3.75 | -3.65, -3.61, -3.64 | -0.65 | none |
+| ss | kauri | even | +5.70 | +56.10 / -44.48 | -3.35 | -2.55 / -4.08 | -3.03 | -3.82 | -3.27, -2.55, -3.26 | -3.31, -3.30, -3.35 | +0.73 | none |
+| ss | kauri | odd | +1.46 | +53.88 / -51.59 | -3.52 | -2.86 / -4.33 | -4.27 | -2.86 | -3.44, -3.48, -3.53 | -3.44, -3.40, -3.39 | -1.01 | none |
+| ss | maple | even | -0.50 | +61.10 / -62.67 | -4.13 | -3.29 / -4.96 | -3.61 | -4.82 | -4.03, -4.05, -3.89 | -4.65, -3.29, -4.10 | +0.55 | none |
+| ss | maple | odd | -20.51 | +50.57 / -93.06 | -4.79 | -3.63 / -6.21 | -6.04 | -3.77 | -4.76, -3.71, -4.88 | -3.68, -4.68, -4.67 | -1.60 | none |
+| ss | nutmeg | even | +16.60 | +67.97 / -34.51 | -3.42 | -2.56 / -4.33 | -4.33 | -2.75 | -3.37, -3.37, -3.44 | -3.36, -3.38, -3.23 | +0.62 | none |
+| ss | nutmeg | odd | +35.20 | +92.90 / -22.20 | -3.84 | -3.54 / -4.19 | -4.02 | -3.59 | -3.76, -3.77, -3.79 | -4.01, -3.75, -3.80 | -0.27 | none |
+| ss | oak | even | +16.70 | +81.26 / -45.26 | -4.22 | -2.99 / -5.56 | -5.56 | -3.05 | -4.13, -4.13, -4.16 | -4.11, -4.17, -4.19 | -1.09 | none |
+| ss | oak | odd | -0.15 | +60.49 / -61.60 | -4.07 | -3.70 / -4.49 | -4.47 | -3.82 | -3.96, -4.02, -4.04 | -3.99, -3.95, -3.97 | -0.81 | none |
+| ff | hazel | even | +21.66 | +75.11 / -28.67 | -3.46 | +0.72 / -6.77 | -3.69 | -3.54 | -4.12, -1.18, -6.77 | -3.54, -1.50, -1.46 | -3.15 | +0.72 (14 to 15) |
+| ff | hazel | odd | +34.91 | +120.40 / -64.27 | -6.16 | -1.83 / -9.89 | -4.10 | -9.89 | -6.76, -1.83, -6.23 | -4.02, -6.27, -6.92 | +4.60 | none |
+| ff, q low | hazel | even | +21.66 | +75.67 / -30.49 | -3.54 | -3.40 / -3.74 | -3.69 | -3.54 | -3.51, -3.52, -3.44 | -3.54, -3.53, -3.55 | +0.62 | none |
+| ff, q low | hazel | odd | +34.91 | +123.23 / -59.40 | -6.09 | -5.78 / -6.64 | -6.20 | -6.07 | -6.00, -6.05, -6.23 | -5.93, -5.87, -5.82 | -2.37 | none |
+
+Table: thresholds and steps at the slicer input (mV), from `python3 -m dael.trim_sweep --report --out build/trims,build/trims/start_low`. A step is the change from the lower code to the higher, so a monotonic slicer has every step negative; "off a straight line" is the largest departure from the least-squares line.
+
+Read from the settled decision, the trim is monotonic under mismatch in all twelve slicers. At ss,
+with each decision starting at the operating point, every step is negative and no reading lies more
+than 1.6 mV off its slicer's straight line. At ff the same start scatters hazel's readings by up to
+4.6 mV and reverses its even slicer by 0.72 mV from code 14 to 15. With q started low both hazel
+slicers step evenly (-3.40 to -3.74 and -5.78 to -6.64 mV), so the scatter belongs to the start of
+the decision and not to the trim (doc/notes/offset-slicer-read.md). No slicer has a step of its own at
+the sign change or at the binary carries beyond that scatter. Where the steps from -1 to 0 and from 0
+to +1 differ (oak even: -5.56 and -3.05 mV), their sum is twice the slicer's mean step, so it is the
+reading at code 0 that lies off the line.
+
+The mean step is the slicer's own. At ss it runs from -3.20 to -4.79 mV a code over the ten slicers,
+against the characterised -3.99, and hazel's odd slicer steps -6.09 mV at ff against -4.26, with a
+bow of 2.4 mV. With the smallest step (cedar even) the trim reaches 48 mV either side of the slicer's
+own offset, not 60. We have not separated the causes; the trim gain's dependence on the gap between
+the input common mode and vref (below), with vref's own mismatch, would account for about that much.
+
+![threshold against trim code](plots/slicer_trim_sweep.png)
+
+Read at 65 ps, as the offset bench read its thresholds, the ss decks step by -28.3 to +20.4 mV a code
+and reverse in 9 of the 10 slicers. At that instant the decision has not yet reached q near the
+threshold, and q - qb shows the output stage's own mismatch; that, not the trim, drew the offset
+bench's wrong trim lines. These figures come from the first run of `make trims` on the same commit,
+with the offset bench's window of +-30 mV and 12 steps, which stopped because maple's odd slicer at
+code +15 lies outside that window. Its 65 ps sweep was therefore not repeated in the rows above.
+
+A bisection of 13 steps read at 150 ps cost 10.2 CPU-s on average at trim 0 (7.0 to 16.3) and 10.4 at
+the other trims (6.5 to 18.4, the operating point at the trim that gives its nodesets included), on a
+machine shared with other runs. Read at 65 ps with 12 steps, the first run's bisections cost 4.9 and
+5.6 CPU-s.
+
 ## Open points
 
 - **Trim step against range.** Fifteen magnitude codes of at most 4 mV reach at most 60 mV, so
@@ -110,12 +180,14 @@ decision above that level.
   (0.339 / 0.327 / 0.353 V), so in the chain the step comes out about 8-17 % larger than in the
   table. The range only grows with it. If the rxamp's output common mode changes, this
   figure moves with it.
-- **Mismatch.** Not simulated here: the offset bench (DELVTRAND, 12 mV a device) is the judge. The
-  trim pair's own mismatch adds to the input pair's at 3/4 weight; we expect about 20-23 mV sigma
-  a slicer from the input pair, trim pair and latch together, against +-60 mV of range.
+- **Mismatch.** The offset bench (DELVTRAND, 12 mV a device) is the judge of the offset after trim.
+  The trim pair's own mismatch adds to the input pair's at 3/4 weight; we expect about 20-23 mV sigma
+  a slicer from the input pair, trim pair and latch together, against +-60 mV of range. Under
+  mismatch the trim stays monotonic but its step moves by up to a fifth (section above).
 
 ## History
 
 - doc/notes/slicer-srlatch.md: NAND SR latch too slow at ss.
 - doc/notes/slicer-trimlegs.md: trim by switched input-width legs, compressed and uneven.
 - doc/notes/slicer-trimcm.md: trim DAC about vdd/2, gain set by the input common mode.
+- doc/notes/offset-slicer-read.md: the offset bench read the decision before it reached q.

@@ -12,7 +12,8 @@ slopes of those lines run from +9.2 mV a code (maple even, trim 0 to 1) through 
 A line of the wrong sign or of no slope leaves the trim search a balance of one sign over its whole
 range, which lane_cal reads as COARSE_END. At ff hazel's even line fell 1.06 mV from trim -1 to 0.
 
-**Where it stands.** Not fixed in this round. The chain's part of the correction works where the trims
-stay put (ff: quince from -14.6 to 3.7 mV). A slicer correction would read the threshold at the trained
-trim and carry the characterised step through it, or read the trims a few codes either side, as the
-chain's readings do, at about 4 CPU-s a bisection.
+**Where it stands.** The readings themselves were at fault, not the trim: read 65 ps into the deck, before
+the decision had reached q, and from an output latch balanced at its start, each threshold moved with the
+output stage's own mismatch (doc/notes/offset-slicer-read.md). A sweep of the same seeds over every trim
+code, read from the settled decision, found the trim monotonic in every slicer. The correction round is
+gone: the bench now closes the logic's own search on the transistors' decisions and draws no trim line.
