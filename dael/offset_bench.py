@@ -797,4 +797,7 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    # The bring-up's lane bank unpickles the seeds' readings by their class's module, so the bench runs from
+    # dael.offset_bench and not from __main__, where the child process would not find SeedReadings.
+    from dael import offset_bench
+    sys.exit(offset_bench.main())

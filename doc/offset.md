@@ -138,7 +138,15 @@ it stands. The bench's own run in sign-off is in the README.
 | end_code_seeds, failed_seeds | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
 | cpu_prepare_s, cpu_before_s, cpu_train_s, cpu_after_s | 23, 194, 615, 2 | 19, 178, 708, 3 | 34, 221, 931, 58 | 29, 219, 702, 68 |
 
-Every seed trained to READY at every corner, and none ended at an end code. A seed takes 15 to 40 chain
+Every seed trained to READY at every corner, and none ended at an end code.
+
+On the clock characterisation of doc/notes/char-clock-switched-ph.md and the ckofs search in steps of 8,
+8, 8, 4, 2 and 1 (the tree of commit 8718ce9), the same runs gave 4.94 mV at tt and 4.96 mV at ff with
+every seed READY. At ss cedar's lane ended in FAIL PRBS after the phase step and counted by its untrimmed
+38.2 mV; the other nineteen read 4.7 mV at worst. The new characterisation refers the clock path's offset
+through a larger skew per ckofs code, so cedar's skew reads 61.2 ps there against 42.8 before. A lone model
+lane with 55.5 ps of drawn skew and no offset trains READY at ss, so the skew alone does not explain the
+failure, and we have not found its cause (dael:spec:offset in signoff/pending). A seed takes 15 to 40 chain
 readings, 17 to 32 slicer decisions and 3 to 8 bisections. With the 45 ps read, ff gave 7.02 mV (elder's
 even slicer) from a balanced start; the five seeds that the correction round had lost at ss read 3.9 mV
 at worst once the read moved to 80 ps (cedar, kauri, maple, nutmeg and oak alone).
