@@ -290,9 +290,9 @@ transistor decisions, CI budget with fault reruns) was read again by one reviewe
        moved only the odd edge in the model. Each ph code is characterised held from its operating
        point, and ckofs moves both edges by characterised shifts
        (doc/notes/char-clock-switched-ph.md).
-     - bench lane at ss: model_timing_error_ps 0.24 ps; tt and ff only against the waveforms of earlier
-       sign-off runs (-0.10, -0.08 ps): model_timing in signoff/pending. The corrected ckofs step
-       shows that the logic's ckofs search is sized to a third of it (logic_ckofs_gain)
+     - bench lane: model_timing_error_ps -0.08, 0.27 and 0.53 ps at tt, ss and ff (.ci/run on commit
+       6d88d93). The corrected ckofs step showed the logic's ckofs search sized to a third of it; the
+       search now steps 8, 8, 8, 4, 2 and 1 codes (doc/notes/logic-ckofs-gain.md)
    * - E7
      - Blocks fail at the crossed corners, and echo and offset were not run there.
      - serious
@@ -310,6 +310,7 @@ transistor decisions, CI budget with fault reruns) was read again by one reviewe
      - Cause: the logic centres ph in codes, and E6's characterisation gave a delay curve kinked at ph 42
        (doc/notes/model-centre-in-codes.md); mended with E6. A lone error inside the eye that split it
        at tt is mended (doc/notes/logic-isolated-error.md).
-     - make lengths (doc/lengths.md); the transistor lane at ss on 18 mm; the logic bench's case
-       eye_centred_E9, which fails at tt with instants at 0.26 to 0.74 of their eyes
-       (logic_eye_centre in signoff/pending)
+     - make lengths (doc/lengths.md): every length READY at tt, ss and ff, at least 58.8 mV at ss; the
+       transistor lane at ss on 18 mm (0 errors in 260 bits, 180.5 mV); the logic bench's case
+       eye_centred_E9, a listed miss with instants at 0.21 to 0.74 of their eyes where ckofs trained
+       positive (logic_eye_centre in signoff/pending)

@@ -26,35 +26,36 @@ lane runs on the codes that it finds.
 |---|---|---|---|---|
 | received PRBS7 errors, tt / ss / ff | 0 | 0 / 0 / 0, in 260 bits at each | transistors, trained codes | every |
 | received bits compared | at least 254 | 260 | transistors | every |
-| eye height at the slicer input | at least 40 mV | 164.8 mV (198.3 at tt, 164.7 at ff) | transistors, trained codes | ss |
-| eye width at the slicer input | at least 0.35 UI | 0.720 UI (0.772 at tt, 0.724 at ff) | transistors, trained codes | ss |
-| energy per received bit | at most 1.0 pJ | 0.548 pJ (0.433 at ss, 0.754 at ff) | transistors | tt |
-| model within 20 % of the transistors on eye height | at most 20 % | 1.5 % at tt, 8.3 % at ss, 3.5 % at ff | model against transistors | every |
-| statistical eye height at 1e-12, worst own-to-far phase | at least 40 mV | 57.7 mV (105.9 at tt, 72.7 at ff) | model, an estimate | ss |
+| eye height at the slicer input | at least 40 mV | 170.3 mV (196.1 at tt, 192.6 at ff) | transistors, trained codes | ss |
+| eye width at the slicer input | at least 0.35 UI | 0.724 UI (0.768 at tt, 0.792 at ff) | transistors, trained codes | ss |
+| energy per received bit | at most 1.0 pJ | 0.548 pJ (0.432 at ss, 0.755 at ff) | transistors | tt |
+| model within 20 % of the transistors on eye height | at most 20 % | 0.95 % at tt, 3.9 % at ss, 5.5 % at ff | model against transistors | every |
+| statistical eye height at 1e-12, worst own-to-far phase | at least 40 mV | 80.5 mV (105.8 at tt, 83.1 at ff) | model, an estimate | ss |
 | residual echo after calibration, worst of four phases | at least 16 dB below the swing | 26.2 dB at tt, 26.8 at ss, 18.9 at ff | transistors, trained codes | every |
 | return loss at the pad, 0.1 to 8 GHz | at least 8 dB | 12.1 dB at tt, 11.8 at ss, 13.0 at ff | transistors, codes from zcal | every |
 | driver impedance holding a one / a zero | 45 to 55 ohm | 51.9 / 53.6 at tt, 49.9 / 50.3 at ss, 51.6 / 53.9 at ff | transistors, codes from zcal | every |
 | receive-chain bandwidth | at least 8 GHz | 13.9 GHz at ss (18.3 at tt, 24.3 at ff) | transistors | every |
 | receive-chain peaking | at most 1.5 dB | 0.003 dB | transistors | every |
-| slicer-referred offset after trim, 20 seeds | at most 12 mV | 5.6 mV at tt, 127.4 at ss, 11.0 at ff: not met at ss | transistors, mismatch | every |
+| slicer-referred offset after trim, 20 seeds | at most 12 mV | 4.94 mV at tt, 38.2 at ss, 4.96 at ff: not met at ss, where one seed fails its phase step and counts untrimmed | transistors, mismatch | every |
 | offset seeds, threshold sigma | at least 20, at least 12 mV | 20 seeds, 12 mV | transistors, mismatch | every |
-| logic bench failures, cases, lanes | 0, at least 4, at least 16 | 0 failures, 16 cases, 16 lanes | logic against the model | tt |
+| logic bench failures, cases, lanes | 0, at least 4, at least 16 | 0 failures, 17 cases, 16 lanes; the case eye_centred_E9 is a listed miss (4 failed checks, signoff/pending) | logic against the model | tt |
 | unknown outputs after reset | 0 | 0 (1952 cycles) | logic, Icarus | tt |
 | stretch: echo 22 dB below the swing | at least 22 dB | met at tt and ss, 18.9 dB at ff | transistors | every |
-| stretch: estimated width at 1e-12 | at least 0.25 UI | 0.489 UI at ss (0.513 at tt, 0.511 at ff) | model, an estimate | every |
+| stretch: estimated width at 1e-12 | at least 0.25 UI | 0.490 UI at ss (0.513 at tt, 0.511 at ff) | model, an estimate | every |
 | the flow's constraints after its floorplan: clock period, derate | at most 1.0 ns, at least 5 % | 1.0000 ns, 5.00 % | the logic's flow, synthesis and floorplan | tt |
 | the logic's flow at 1 GHz, 5 % derate: setup slack slow / fast, hold slack slow / fast, route violations | 0 ns or more, 0 | no routed figure: the flat flow of d2d (60 065 cells) runs far past its budget and is outside sign-off; after global routing no setup violation at either corner (clk's slack +0.011 ns) and hold repaired to +0.020 ns (doc/flow.md, run E) | the logic's flow, globally routed, not detail-routed | slow, fast |
 
 Every figure comes from `.ci/run` (`make test`, then `signoff run signoff/dael.toml`) in a fresh clone
-of commit aa919be with an empty HOME (SIGNOFF OPEN, 58 min 31 s wall), the first sign-off run with two
-scan units shared by the lanes beside the calibration engine (doc/logic.md). The lane bench characterises the blocks at its corner,
-trains one unseeded lane with the RTL on the model, and runs the deck at the model's worst own-to-far
-phase (3.9 ps at tt, 50.8 ps at ss, 3.9 ps at ff) with the codes found: zu = zd = 23, 29 and 19, rc 4,
-3 and 6, eg 17, 15 and 19, ph 17, 35 and 25 at tt, ss and ff. The model's sampling instant lies
--0.05 ps from the deck's at tt and -2.4 ps at ff, but 15.1 ps at ss, which stays on the pending list.
-The offset row stands pending after three recorded attempts (doc/offset.md): 5.6 mV at tt and
-11.0 mV at ff in the run of commit aa919be (9.7 mV at ff in that of commit c8d4089), 127.4 mV at ss,
-and its best at ss 36.3 mV (doc/offset.md). The zcal and pad benches
+of commit 6d88d93 with an empty HOME (SIGNOFF OPEN, 65 min 4 s wall). The lane bench characterises the blocks
+at its corner, trains one unseeded lane with the RTL on the model, and runs the deck at the model's worst
+own-to-far phase (3.9 ps at tt, 58.6 ps at ss, 3.9 ps at ff) with the codes found: zu = zd = 23, 29 and
+19, rc 4, 3 and 6, eg 17, 15 and 19, ph 16, 30 and 30 at tt, ss and ff. The model's sampling instant lies
+-0.08 ps from the deck's at tt, 0.27 ps at ss and 0.53 ps at ff, now that the clock path is characterised
+with each ph code held as the lane holds it (doc/notes/char-clock-switched-ph.md; 15.1 ps at ss before).
+The offset bench trims twenty seeds with the logic on each seed's own transistors' decisions
+(doc/offset.md): 4.94 mV at tt and 4.96 mV at ff with every seed READY; at ss cedar's lane fails PRBS
+after its phase step and counts by its untrimmed 38.2 mV, so the row stands pending, while the other
+nineteen seeds read 4.7 mV at worst. The zcal and pad benches
 find zu and zd with zcal_ctl on the transistors' own comparator (doc/zcal.md); the echo bench trains on
 the model and runs the transistors with the far end quiet (doc/echo.md). The bench constraints runs the
 logic's flow to its floorplan and reads the clock and derates that OpenROAD holds; the whole flow of

@@ -21,32 +21,33 @@ phase. A length that does not reach READY, or an eye under 40 mV at ss, fails th
 
 ## Result
 
-The commands of `make lengths` run by hand, the three sweeps side by side, in a tree at commit 72f4c1f
-with this change and unrelated work on the offset bench uncommitted. The characterisations are those of
-doc/characterise.md, section Clock path held at each code, made by the same code. The sweeps took 622,
-645 and 737 CPU-s at tt, ss and ff. Every length reached READY, and the report found no failure.
+The sweeps of `make lengths` (`python3 -m dael.lengths sweep --corner C`, then its report) in a fresh
+clone of commit d021ebb, on the characterisations that `python3 -m dael.characterise` made of the same
+code at each corner, the three corners side by side. The sweeps took 646 CPU-s at each corner. Every
+length reached READY, and the report found no failure.
 
 | length | tt height | tt width | ss height | ss width | ff height | ff width |
 |---|---|---|---|---|---|---|
-| 16 mm | 103.4 mV | 0.537 UI | 90.2 mV | 0.558 UI | 89.8 mV | 0.598 UI |
-| 17 mm | 119.3 mV | 0.529 UI | 113.4 mV | 0.542 UI | 109.1 mV | 0.562 UI |
-| 18 mm | 110.6 mV | 0.510 UI | 103.5 mV | 0.531 UI | 91.3 mV | 0.545 UI |
-| 19 mm | 111.9 mV | 0.532 UI | 97.9 mV | 0.510 UI | 85.3 mV | 0.530 UI |
-| 20 mm | 103.5 mV | 0.513 UI | 85.0 mV | 0.490 UI | 73.9 mV | 0.510 UI |
-| 21 mm | 93.2 mV | 0.491 UI | 80.8 mV | 0.470 UI | 70.2 mV | 0.488 UI |
-| 22 mm | 84.2 mV | 0.468 UI | 73.0 mV | 0.448 UI | 69.3 mV | 0.465 UI |
-| 23 mm | 75.8 mV | 0.448 UI | 66.4 mV | 0.425 UI | 61.4 mV | 0.442 UI |
-| 24 mm | 57.9 mV | 0.374 UI | 58.8 mV | 0.398 UI | 46.0 mV | 0.416 UI |
+| 16 mm | 103.4 mV | 0.537 UI | 85.1 mV | 0.551 UI | 89.8 mV | 0.598 UI |
+| 17 mm | 119.1 mV | 0.529 UI | 103.4 mV | 0.542 UI | 109.1 mV | 0.562 UI |
+| 18 mm | 107.2 mV | 0.520 UI | 111.8 mV | 0.530 UI | 98.3 mV | 0.547 UI |
+| 19 mm | 111.7 mV | 0.532 UI | 88.7 mV | 0.510 UI | 90.4 mV | 0.532 UI |
+| 20 mm | 105.8 mV | 0.513 UI | 80.4 mV | 0.490 UI | 83.1 mV | 0.510 UI |
+| 21 mm | 96.0 mV | 0.491 UI | 86.3 mV | 0.470 UI | 60.5 mV | 0.488 UI |
+| 22 mm | 85.4 mV | 0.471 UI | 79.0 mV | 0.448 UI | 66.5 mV | 0.465 UI |
+| 23 mm | 75.8 mV | 0.448 UI | 69.8 mV | 0.424 UI | 49.7 mV | 0.441 UI |
+| 24 mm | 57.0 mV | 0.374 UI | 58.8 mV | 0.398 UI | 46.6 mV | 0.416 UI |
 
 ![Estimated eye height and width at 1e-12 over the package length](plots/lengths_margin.png)
 
 All figures are estimates at 1e-12 with 0.5 mV rms noise and 1 ps rms random jitter, at the worst
-own-to-far phase. Each trained instant lies between 0.40 and 0.64 of its eye's width at 1e-12 along
-time (0.42 to 0.53 at ss), and the trained ph holds within two codes over the lengths at each corner
-(15 to 16 at tt, 30 at ss, 28 to 30 at ff), since the clock moves with the data. The eye shrinks with
-length as the loss grows, and the smallest height at ss is 58.8 mV at 24 mm. At 16 mm the height is
-lower than at 17 mm at every corner; we did not look into why. The 20 mm figures at ss (85.0 mV, 0.490 UI) lie above those of the last sign-off model
-bench (66.6 mV, doc/model.md), since the training now centres the instant (doc/notes/model-centre-in-codes.md).
+own-to-far phase. Each trained instant lies between 0.37 and 0.65 of its eye's width at 1e-12 along
+time (0.39 to 0.56 at ss), and the trained ph holds within three codes over the lengths at each corner
+(15 to 17 at tt, 29 to 31 at ss, 28 to 31 at ff), since the clock moves with the data. The eye shrinks
+with length as the loss grows, and the smallest height at ss is 58.8 mV at 24 mm. The heights do not
+fall evenly from one length to the next (ss 111.8 mV at 18 mm against 85.1 at 16 mm); each length's lane
+trains its own codes, and we did not look further into why. An earlier run of the same sweeps, on the
+ckofs search of commit 72f4c1f, gave the same verdict with heights within 12 mV of these.
 
 ## Transistor lane at 18 mm
 
@@ -54,21 +55,21 @@ We ran the transistor lane once at ss on an 18 mm package: the ladder written fr
 to 18 mm (about 4.5 dB at 8 GHz), the codes that the training found on the model moved to 18 mm, and the
 deck at the model's worst own-to-far phase there, as the bench lane does at 20 mm. The command was
 
-    python3 -m dael.lane --corner ss --params build/lengths/ss/params.json --length-mm 18 --out build/e6_lane18_ss
+    python3 -m dael.lane --corner ss --params build/lengths/ss/params.json --length-mm 18 --out build/lane18_ss
 
-in a tree at commit 72f4c1f with this change and unrelated work on the offset bench uncommitted, the
-characterisation being that of the section Result.
+in a fresh clone of commit d021ebb, the characterisation being that of the section Result. The 20 mm
+column is the bench lane at ss in `.ci/run` on commit 6d88d93 (README).
 
-| figure | 18 mm | 20 mm (bench lane, doc/lane.md) |
+| figure | 18 mm | 20 mm (bench lane) |
 |---|---|---|
-| codes zu, zd, rc, eg, ph, ckofs | 29, 29, 3, 15, 30, +2 | 29, 29, 3, 15, 30, +1 |
-| own-to-far phase | 46.9 ps | 58.6 ps |
+| codes zu, zd, rc, eg, ph, ckofs | 29, 29, 3, 15, 30, +3 | 29, 29, 3, 15, 30, +3 |
+| own-to-far phase | 50.8 ps | 58.6 ps |
 | errors / bits | 0 / 260 | 0 / 260 |
-| eye height, eye width | 178.96 mV, 0.732 UI | 164.59 mV, 0.668 UI |
-| deck's eye centre against the instants | -0.13 ps | -0.63 ps |
-| model eye height, model error | 170.81 mV, 4.55 % | 159.10 mV, 3.33 % |
-| model_timing_error_ps | -0.29 ps | 0.24 ps |
-| CPU | 1155 s (the characterisation given) | 1462 s |
+| eye height, eye width | 180.48 mV, 0.760 UI | 170.34 mV, 0.724 UI |
+| deck's eye centre against the instants | -0.25 ps | -0.63 ps |
+| model eye height, model error | 173.18 mV, 4.05 % | 163.73 mV, 3.88 % |
+| model_timing_error_ps | -0.29 ps | 0.27 ps |
+| CPU | 891 s (the characterisation given) | 1499 s |
 
 Before the mend, the design review's run at 19 mm on the codes of that training sampled 10.6 ps from the
 deck's eye centre, with model_timing_error_ps 26.4 ps.
