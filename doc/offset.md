@@ -147,9 +147,9 @@ every seed READY. At ss cedar's lane ended in FAIL PRBS after the phase step and
 through a larger skew per ckofs code, so cedar's skew reads 61.2 ps there against 42.8 before. A lone model
 lane with 55.5 ps of drawn skew and no offset trains READY at ss, so the skew alone does not explain the
 failure, and we have not found its cause (dael:spec:offset in signoff/pending). A seed takes 15 to 40 chain
-readings, 17 to 32 slicer decisions and 3 to 8 bisections. With the 45 ps read, ff gave 7.02 mV (elder's
-even slicer) from a balanced start; the five seeds that the correction round had lost at ss read 3.9 mV
-at worst once the read moved to 80 ps (cedar, kauri, maple, nutmeg and oak alone).
+readings, 17 to 32 slicer decisions and 3 to 8 bisections. Read at 100 ps but from a balanced start of the
+output latch, ff gave 7.02 mV (elder's even slicer), and the five seeds that the correction round had lost
+at ss (cedar, kauri, maple, nutmeg and oak alone) read 3.9 mV at worst.
 
 ### Attempt 1: one ofsdac step for every lane
 
