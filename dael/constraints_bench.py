@@ -30,6 +30,38 @@ def parse_period(text):
     return periods[0]
 
 
+def parse_synthesis(text, top="d2d"):
+    """Cells and flip-flops of the top after the flow's synthesis, from its synth_stat.txt: the sum of the
+    cell rows, which must agree with the report's own total, and the rows of flip-flop cells (DFF)."""
+    section = re.search(rf"^=== {re.escape(top)} ===$(.*?)(?=^=== |\Z)", text, re.MULTILINE | re.DOTALL)
+    if not section:
+        raise FlowError(f"the synthesis report has no section for {top}")
+    total, rows, flops = None, 0, 0
+    for line in section.group(1).splitlines():
+        words = line.split()
+        if len(words) == 3 and words[2] == "cells":
+            if total is not None or not words[0].isdigit():
+                raise FlowError(f"unreadable total of cells: {line.strip()}")
+            total = int(words[0])
+        elif len(words) == 3 and words[2].endswith("_ASAP7_75t_L"):
+            if not words[0].isdigit() or not re.fullmatch(NUMBER, words[1]):
+                raise FlowError(f"unreadable cell row: {line.strip()}")
+            rows += int(words[0])
+            if words[2].startswith("DFF"):
+                flops += int(words[0])
+    if total is None:
+        raise FlowError("the synthesis report gives no total of cells")
+    if rows != total:
+        raise FlowError(f"the synthesis report's cell rows sum to {rows}, its total reads {total}")
+    if flops == 0:
+        raise FlowError("the synthesis report lists no flip-flop")
+    return {"cells": total, "flip_flops": flops}
+
+
+def synthesis_stat(work):
+    return work / "reports" / STAGE / "synth_stat.txt"
+
+
 def floorplan_sdc(work):
     return work / "results" / STAGE / "2_floorplan.sdc"
 
@@ -40,9 +72,12 @@ def targets(work):
 
 
 def figures(work):
-    """Period and derate of the constraints that OpenROAD holds after the floorplan under WORK_HOME work."""
+    """Period and derate of the constraints that OpenROAD holds after the floorplan under WORK_HOME work, and the
+    cells and flip-flops of the synthesis before it."""
     text = read(floorplan_sdc(work))
-    return {"period_ns": parse_period(text), "derate_pct": parse_derate(text)}
+    result = {"period_ns": parse_period(text), "derate_pct": parse_derate(text)}
+    result.update(parse_synthesis(read(synthesis_stat(work))))
+    return result
 
 
 def main(argv=None):
@@ -56,6 +91,8 @@ def main(argv=None):
         return 1
     print(f"period_ns = {result['period_ns']:.4f}")
     print(f"derate_pct = {result['derate_pct']:.2f}")
+    print(f"cells = {result['cells']}")
+    print(f"flip_flops = {result['flip_flops']}")
     print(f"wall_s = {result['wall_s']:.0f}")
     print(f"cpu_s = {result['cpu_s']:.0f}")
     return 0

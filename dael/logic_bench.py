@@ -32,6 +32,9 @@ MIDDLE = (1 / 3, 2 / 3)  # of the eye's width at 1e-12, where a trained instant 
 LISTED_MISSES = {"eye_centred_E9": "logic_eye_centre"}
 EYE_STEP_PS = 1.0  # the placement moves by under 0.01 of the eye between this and the model's 0.25 ps
 EYE_SHIFTS_PS = (24.0, -56.0)  # clock path later and earlier: at tt the eye lands near ph 0 and near ph 63
+DOUBLE_EYE_SPAN_PS = 113.0     # the clock path's span over the range of ph at ss (1.81 UI)
+DOUBLE_EYE_START_PS = (0.0, 12.0)   # the follower's clock path later by 12 ps at every ph
+DOUBLE_EYE_HALF_CODES = 10     # half an eye's width at 1e-12 at that span, about 0.3 UI
 
 
 class BenchError(Exception):
@@ -59,6 +62,10 @@ class Case:
         lines += [f"    {note}" for note in self.notes]
         lines += [f"    failed: {what}" for what, passed in self.checks if not passed]
         return lines
+
+
+# cycles from the same-cycle start to READY at each end, which the bench prints
+BRINGUP_CYCLES = []
 
 
 # SCENARIO PIECES
@@ -271,6 +278,7 @@ def run_bringup(params, workdir, rng):
     for name in ("leader", "follower"):
         state = raw.get("initial", {}).get(name)
         same.check(f"{name} READY after the same-cycle start ({state})", state == "READY")
+    BRINGUP_CYCLES.extend(raw[name]["ready_cycle"] for name in ("leader", "follower") if raw[name]["ready_cycle"])
     check_codes(same, raw)
     check_offsets(same, raw)
 
@@ -343,6 +351,47 @@ def run_centred(params, workdir, rng, bringup):
         case.notes.append(f"clock path {shift:+g} ps, {name}: ph {[codes['ph'] for codes in raw[name]['codes']]}")
     if all(raw[name]["state"] == "READY" for name in ("leader", "follower")):
         check_centred(case, description, raw, "clock paths moved")
+    check_windows([case], raw)
+    return [case], raw
+
+
+def with_clock_span(params, span_ps, start_ps):
+    """The clock path's delay over the range of ph stretched to span_ps, starting start_ps later."""
+    shifted = copy.deepcopy(params)
+    delays = np.asarray(params["clock"]["delay_ps"], float)
+    stretched = (delays - delays[0]) * span_ps / (delays[-1] - delays[0]) + delays[0] + start_ps
+    shifted["clock"]["delay_ps"] = [float(delay) for delay in stretched]
+    return shifted
+
+
+def run_double_eye(params, workdir, rng):
+    """Both ends' clock paths span 1.81 UI of ph as at ss, so that an eye opening in the first codes appears
+    whole a second time a UI later; at tt the lanes' eyes then lie near ph 12, and 7 at the follower, whose
+    clock path is 12 ps later."""
+    case = Case("double_eye_F7")
+    description = base(params, rng, "bringup", name="double_eye")
+    for end, start_ps in (("nominal", DOUBLE_EYE_START_PS[0]), ("partner", DOUBLE_EYE_START_PS[1])):
+        description["params"][end] = train.plain(with_clock_span(params, DOUBLE_EYE_SPAN_PS, start_ps))
+    raw = train.run_scenario(description, workdir)
+    check_ready(case, raw)
+    twice = {}
+    for name in ("leader", "follower"):
+        end = description[name]
+        shifted = description["params"][end["params"]]
+        ui_codes = params["ui_ps"] * 63 / DOUBLE_EYE_SPAN_PS
+        placements = eye_placements(shifted, raw[name]["codes"], raw[name]["offsets"], end["own_to_far_ps"]) \
+            if raw[name]["state"] == "READY" else []
+        for lane, codes in enumerate(raw[name]["codes"]):
+            ph = codes["ph"]
+            if ph - ui_codes - DOUBLE_EYE_HALF_CODES >= 0 or ph + ui_codes + DOUBLE_EYE_HALF_CODES <= 63:
+                twice.setdefault(name, []).append(lane)
+        inside = [lane for lane, placed in enumerate(placements) if all(0.0 < v < 1.0 for v in placed.values())]
+        case.notes.append(f"{name}: lanes whose eye appears twice in the range {twice.get(name, [])}, "
+                          f"ph {[codes['ph'] for codes in raw[name]['codes']]}")
+        case.check(f"{name}: both slicers of every lane sample inside their eyes at 1e-12 "
+                   f"({len(inside)} of {len(placements)})", placements and len(inside) == len(placements))
+    case.check(f"a lane of either end has its eye twice in the range ({twice})", any(twice.values()))
+    check_user(case, raw)
     check_windows([case], raw)
     return [case], raw
 
@@ -435,8 +484,18 @@ def run_offset_rc(params, workdir, rng):
     return [d9, d8], raw
 
 
+def state_at(states, cycle):
+    """The state of a log of (cycle, state) at a cycle."""
+    now = states[0][1]
+    for when, name in states:
+        if when > cycle:
+            break
+        now = name
+    return now
+
+
 def run_stuck(params, workdir, rng):
-    case = Case("stuck_lanes_R9")
+    case, partner = Case("stuck_lanes_R9"), Case("partner_fails_check_F12")
     start = base(params, rng, "bringup", name="stuck_start", limit=8000, after=100)
     start["leader"]["stuck"] = {"3": 0, "9": 1}
     raw = train.run_scenario(start, workdir)
@@ -446,15 +505,27 @@ def run_stuck(params, workdir, rng):
     case.check(f"stuck from the start: lanes 3 and 9 in the fail mask ({leader['fail_mask']:#06x})",
                leader["fail_mask"] == (1 << 3) | (1 << 9))
     check_windows([case], raw)
+    # the follower counts 512 words, so that it is still checking when the leader fails its own check
     check = base(params, rng, "stuck_at_check", name="stuck_check", stuck_at_check={"leader": {"5": 0, "10": 1}})
+    check["follower"]["writes"] = check["follower"].get("writes", []) + [(0x0A, 32)]
     raw = train.run_scenario(check, workdir)
     leader = raw["leader"]
     case.check(f"stuck at the PRBS check: leader FAIL with PRBS ({leader['state']}, {leader['cause']})",
                leader["state"] == "FAIL" and leader["cause"] == "PRBS")
     case.check(f"stuck at the PRBS check: lanes 5 and 10 in the fail mask ({leader['fail_mask']:#06x})",
                leader["fail_mask"] == (1 << 5) | (1 << 10))
-    check_windows([case], raw)
-    return [case], raw
+
+    # the same run seen from the follower, which checks while the leader fails its check and stops sending
+    follower = raw["follower"]
+    failed = [cycle for cycle, name in leader["states"] if name == "FAIL"]
+    during = state_at(follower["states"], failed[0]) if failed else None
+    partner.notes.append(f"leader FAIL at cycle {failed[0] if failed else None}, follower then in {during}")
+    partner.check(f"the follower was checking when the leader failed ({during})", during == "CHECK")
+    partner.check(f"follower FAIL with PARTNER ({follower['state']}, {follower['cause']})",
+                  follower["state"] == "FAIL" and follower["cause"] == "PARTNER")
+    partner.check(f"follower's fail mask empty ({follower['fail_mask']:#06x})", follower["fail_mask"] == 0)
+    check_windows([case, partner], raw)
+    return [case, partner], raw
 
 
 def run_reset(params, workdir, rng):
@@ -525,7 +596,7 @@ def cpu_seconds():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
-def run_cases(params, workdir):
+def run_cases(params, workdir, only=None):
     rng = np.random.default_rng(SEED)
     cases, runs = [], {}
     plans = [("bringup", lambda: run_bringup(params, workdir, rng)),
@@ -537,15 +608,18 @@ def run_cases(params, workdir):
              ("reset", lambda: run_reset(params, workdir, rng)),
              ("stop_mode", lambda: run_stop_search(params, workdir, rng, "mode")),
              ("stop_reset", lambda: run_stop_search(params, workdir, rng, "reset")),
-             ("centred", lambda: run_centred(params, workdir, rng, runs.get("bringup")))]
+             ("centred", lambda: run_centred(params, workdir, rng, runs.get("bringup"))),
+             ("double_eye", lambda: run_double_eye(params, workdir, rng))]
     names = {"bringup": ["bringup_same_cycle", "offset_order_R5", "release_together_S3", "mode_change", "random_phase_S1"],
              "drift": ["bringup_skewed_start", "drift_recentred_D1", "drift_without_recentring_D1"],
              "no_ack": ["partner_never_acks_R8"], "offset_beyond": ["offset_beyond_range"],
              "offset_rc": ["offset_60mv_at_start_D9", "rc_optimum_near_ends_D8"],
-             "stuck": ["stuck_lanes_R9"], "reset": ["reset_during_training"],
+             "stuck": ["stuck_lanes_R9", "partner_fails_check_F12"], "reset": ["reset_during_training"],
              "stop_mode": ["stopped_search_mode_E3"], "stop_reset": ["stopped_search_reset_E3"],
-             "centred": ["eye_centred_E9"]}
+             "centred": ["eye_centred_E9"], "double_eye": ["double_eye_F7"]}
     for plan, run in plans:
+        if only and plan not in only:
+            continue
         try:
             result, runs[plan] = run()
             cases += result
@@ -569,6 +643,7 @@ def main(argv=None):
                                      description="Self-checking bench of the bring-up logic: two d2d tops over 16 lane models.")
     parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--params", help="a characterisation to use instead of running one (outside sign-off)")
+    parser.add_argument("--only", nargs="+", help="run these runs alone, for the logic's design (outside sign-off)")
     arguments = parser.parse_args(argv)
     folder = Path(arguments.out or ROOT / "build/logic").resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -582,13 +657,15 @@ def main(argv=None):
         print(f"logic failed: {error}", file=sys.stderr)
         return 1
 
-    cases = run_cases(params, folder / "runs")
+    cases = run_cases(params, folder / "runs", arguments.only)
     for case in cases:
         print("\n".join(case.report()))
     failures, listed = tally(cases)
     for case in listed:
         if case.failures:
             print(f"listed miss: {case.name}, {case.failures} failed checks (signoff/pending {LISTED_MISSES[case.name]})")
+    if BRINGUP_CYCLES:
+        print(f"bringup_cycles = {max(BRINGUP_CYCLES)}")
     print(f"failures = {failures}")
     print(f"listed_misses = {sum(case.failures for case in listed)}")
     print(f"cases = {len(cases)}")

@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
-RTL = ["dael_pkg", "prbs7_gen", "prbs7_chk", "scan_track_pkg", "scan_unit", "lane", "cal_engine", "zcal_ctl", "seq", "regs", "d2d"]
+RTL = ["dael_pkg", "prbs7_gen", "prbs7_chk", "scan_track", "lane", "phase_unit", "zcal_ctl", "seq", "regs", "d2d"]
 TOP = "d2d_pair"
 MAX_LANES = 16
 CODE_ORDER = ("zu", "zd", "mid", "rc", "eg", "ofs", "ofs_s", "trim_even", "trim_odd", "ph", "ckofs", "ckofs_s")
@@ -49,7 +49,7 @@ def build(folder):
     libs = cocotb_tools.config.libs_dir
     verilate = ["verilator", "-cc", "--exe", "-Mdir", str(sim), "--top-module", TOP, "--vpi", "--prefix", "Vtop",
                 "-o", TOP, "-LDFLAGS", f"-Wl,-rpath,{libs} -L{libs} -lcocotbvpi_verilator",
-                "-Wno-fatal", "--x-assign", "fast", "--x-initial", "fast",
+                "-Wno-fatal", "--assert", "--x-assign", "fast", "--x-initial", "fast",
                 str(cocotb_tools.config.share_dir / "lib" / "verilator" / "verilator.cpp")] + [str(p) for p in sources()]
     # the C++ compiles at -O0: the bench spends its time in Python, and -O1 doubles the compile
     compile_cpp = ["make", "-j2", "-C", str(sim), "-f", "Vtop.mk", "OPT_FAST=-O0", "OPT_SLOW=-O0", "OPT_GLOBAL=-O0"]

@@ -212,8 +212,8 @@ Review of the first lane
      - Coarse offset first, then lag, eg and rc, then the fine offsets.
      - logic bench case starting with 60 mV of offset at the hyb output
 
-Third review: the brief nearly built
-------------------------------------
+Third review: the specification nearly built
+---------------------------------------------
 
 The project as landed (every leaf cell in transistors, the lane trained by the RTL on the model and run
 at tt, ss and ff, the calibrated-block benches, the crossed corners, the doubled wire loads, three faults

@@ -1,5 +1,4 @@
-// Dael die-to-die top: sixteen lanes, one calibration engine shared by them and one scan unit for each
-// half of them, one impedance search, one sequencer, one register block.
+// Dael die-to-die top: sixteen lanes in lockstep, one sequencer, one impedance search, one register block.
 module d2d
   import dael_pkg::*;
 (
@@ -47,7 +46,7 @@ module d2d
   output logic          ck_en,
   output logic          link_ready,
   output logic          link_fail,
-  output logic [4:0]    state,
+  output state_t        state,
 
   // sideband to the partner die
   output logic [7:0]    sb_out,
@@ -83,10 +82,11 @@ module d2d
   logic [15:0] lane_read;
 
   // SEQUENCER
-  logic [5:0]  op;
-  logic [4:0]  cause;
-  logic [2:0]  knob, meas;
-  logic [9:0]  arg;
+  op_t         op;
+  cause_t      cause;
+  knob_t       knob;
+  meas_t       meas;
+  logic [7:0]  arg;
   logic        acc_clr, acc_en, count;
   logic [15:0] lane_fail, lane_locked, lane_clean, lane_misplaced;
   logic [1:0]  tx_sel;
@@ -132,79 +132,39 @@ module d2d
   assign link_ready = (state == S_READY) || (state == S_WINDOW);
   assign link_fail  = (state == S_FAIL);
 
-  // BROADCAST CHAIN
-  // Each lane registers the broadcast and hands it to the next, so lane l runs the sequencer's
-  // program l + 1 cycles late, which is when the shared engine visits it.
-  logic [5:0]  chain_op [LANES+1];
-  logic [2:0]  chain_knob [LANES+1];
-  logic [2:0]  chain_meas [LANES+1];
-  logic [9:0]  chain_arg [LANES+1];
-  logic        chain_clr [LANES+1];
-  logic        chain_en [LANES+1];
-  logic        chain_count [LANES+1];
+  // LANES
+  // Every lane takes the sequencer's broadcast in the same cycle and applies its own decision to its own
+  // code.
+  logic [15:0] lane_read_all [LANES];
+  logic [LANES-1:0] fail_now, locked_now, clean_now, paired, in_window;
+  logic [LANES-1:0] found, start_cut, end_cut, ui_valid, ck_fix, skew0_up;
+  logic [LANES-1:0][6:0] skew_start, gap;
+  logic [LANES-1:0]       gap_valid;
+  logic [LANES-1:0][5:0] best_start, best_len, ui;
+  logic [LANES-1:0][7:0] skew;
+  logic [LANES-1:0][1:0] slip;
+  logic [LANES-1:0][6:0] ckofs_code;
 
-  assign chain_op[0]    = op;
-  assign chain_knob[0]  = knob;
-  assign chain_meas[0]  = meas;
-  assign chain_arg[0]   = arg;
-  assign chain_clr[0]   = acc_clr;
-  assign chain_en[0]    = acc_en;
-  assign chain_count[0] = count;
+  // SHARED PHASE UNIT
+  logic       unit_busy, unit_wr, unit_slip, unit_fail;
+  logic [3:0] unit_lane;
+  logic [2:0] unit_field;
+  logic [6:0] unit_data;
+  logic [1:0] unit_slip_data;
 
-  // LANE TERMS FOR THE ENGINE
-  logic [LANES-1:0][11:0] lane_acc;
-  logic [LANES-1:0][6:0]  lane_kcode, scan_target;
-  logic [LANES-1:0]       paired;
-  logic [LANES-1:0][6:0]  eye_even, cross_even, eye_odd, cross_odd, ui_half;
-  logic [LANES-1:0]       eye_found_even, eye_whole_even, cross_found_even;
-  logic [LANES-1:0]       eye_found_odd, eye_whole_odd, cross_found_odd, ui_valid;
-  logic [LANES-1:0][1:0]  slip;
-  logic [LANES-1:0]       eng_wr, eng_fail, eng_slip_wr;
-  logic [2:0]             eng_knob;
-  logic [6:0]             eng_code;
-  logic [1:0]             eng_slip;
-  logic [LANES-1:0]       fail_now, locked_now, clean_now;
-  logic [LANES-1:0]       open_even, open_odd, trk_wr, trk_fail;
-  logic [LANES-1:0][5:0]  lane_ph;
-  logic [1:0][6:0]        trk_code;
-  logic [1:0][1:0]        trk_sel;
-
-  // SCAN UNITS
-  // One for lanes 0 to 7, which takes the broadcast from the sequencer, and one for lanes 8 to 15, which
-  // takes it where lane 8 does, so that each visits its lanes in their own time. Each pass takes eight
-  // cycles, so scan operations can follow each other at a phase scan's pace.
-  localparam int HALF = LANES / 2;
-
-  for (genvar h = 0; h < 2; h++) begin : g_scan
-    scan_unit #(.N(HALF)) u_scan (
-      .clk, .rst_n(rst_core_n), .op_in(chain_op[HALF*h]), .arg_in(chain_arg[HALF*h]),
-      .acc(lane_acc[HALF*h +: HALF]), .open_even(open_even[HALF*h +: HALF]), .open_odd(open_odd[HALF*h +: HALF]),
-      .code(lane_ph[HALF*h +: HALF]), .target(scan_target[HALF*h +: HALF]),
-      .eye_even(eye_even[HALF*h +: HALF]), .eye_found_even(eye_found_even[HALF*h +: HALF]),
-      .eye_whole_even(eye_whole_even[HALF*h +: HALF]), .cross_even(cross_even[HALF*h +: HALF]),
-      .cross_found_even(cross_found_even[HALF*h +: HALF]), .eye_odd(eye_odd[HALF*h +: HALF]),
-      .eye_found_odd(eye_found_odd[HALF*h +: HALF]), .eye_whole_odd(eye_whole_odd[HALF*h +: HALF]),
-      .cross_odd(cross_odd[HALF*h +: HALF]), .cross_found_odd(cross_found_odd[HALF*h +: HALF]),
-      .ui_half(ui_half[HALF*h +: HALF]), .ui_valid(ui_valid[HALF*h +: HALF]),
-      .wr(trk_wr[HALF*h +: HALF]), .fail(trk_fail[HALF*h +: HALF]), .wr_sel(trk_sel[h]), .wr_code(trk_code[h])
-    );
-  end
-
-  cal_engine u_engine (
-    .clk, .rst_n(rst_core_n), .ck_pol(ckofs_pol),
-    .op_in(op), .knob_in(knob), .meas_in(meas), .arg_in(arg),
-    .acc(lane_acc), .kcode(lane_kcode), .eye_even, .eye_found_even, .eye_whole_even, .cross_even,
-    .cross_found_even, .eye_odd, .eye_found_odd, .eye_whole_odd, .cross_odd, .cross_found_odd,
-    .ui_half, .ui_valid, .scan_target, .paired, .slip,
-    .wr(eng_wr), .fail(eng_fail), .slip_wr(eng_slip_wr), .wr_knob(eng_knob), .wr_code(eng_code),
-    .wr_slip(eng_slip)
+  phase_unit u_phase (
+    .clk, .rst_n(rst_core_n), .ck_pol(ckofs_pol), .op_in(op), .arg_in(arg[3:0]),
+    .found, .start_cut, .end_cut, .skew_start, .gap_valid, .gap, .best_start, .best_len, .skew, .ui, .ui_valid, .slip, .paired, .ck_fix, .skew0_up,
+    .ckofs(ckofs_code),
+    .busy(unit_busy), .wr_lane(unit_lane), .wr_en(unit_wr), .wr_field(unit_field), .wr_data(unit_data),
+    .wr_slip(unit_slip), .slip_data(unit_slip_data), .wr_fail(unit_fail)
   );
 
-  // LANES
-  logic [15:0] lane_read_all [LANES];
+  logic unused_unit;
+  assign unused_unit = unit_busy;
 
   for (genvar l = 0; l < LANES; l++) begin : g_lane
-    logic [15:0] prbs_word, errors;
+    logic [7:0]  errors;
     logic [2:0]  rc_l;
     logic [4:0]  eg_l, trim_even_l, trim_odd_l;
     logic [5:0]  ofs_l, ph_l, ckofs_l;
@@ -212,23 +172,23 @@ module d2d
 
     lane u_lane (
       .clk, .rst_n(rst_core_n), .load(start), .seed(7'(8 * l + 1)),
-      .op_in(chain_op[l]), .knob_in(chain_knob[l]), .meas_in(chain_meas[l]), .arg_in(chain_arg[l]),
-      .acc_clr_in(chain_clr[l]), .acc_en_in(chain_en[l]), .count_in(chain_count[l]),
-      .op(chain_op[l+1]), .knob(chain_knob[l+1]), .meas(chain_meas[l+1]), .arg(chain_arg[l+1]),
-      .acc_clr(chain_clr[l+1]), .acc_en(chain_en[l+1]), .count(chain_count[l+1]),
-      .wr_en(lane_wr_en && lane_wr_lane == 4'(l)), .wr_field(lane_wr_field), .wr_data(lane_wr_data),
-      .eng_wr(eng_wr[l]), .eng_knob, .eng_code, .eng_fail(eng_fail[l]), .eng_slip_wr(eng_slip_wr[l]),
-      .eng_slip,
-      .trk_wr(trk_wr[l]), .trk_sel(trk_sel[l / HALF]), .trk_code(trk_code[l / HALF]),
-      .trk_fail(trk_fail[l]),
-      .acc(lane_acc[l]), .kcode(lane_kcode[l]), .open_even(open_even[l]), .open_odd(open_odd[l]),
-      .scan_target(scan_target[l]), .paired(paired[l]), .slip(slip[l]),
-      .rx_in(rx_word[16*l +: 16]),
-      .prbs_word, .user_word(user_rx[16*l +: 16]),
+      .op_in(op), .knob_in(knob), .meas_in(meas), .arg_in(arg),
+      .acc_clr_in(acc_clr), .acc_en_in(acc_en), .count_in(count),
+      .wr_en((lane_wr_en && lane_wr_lane == 4'(l)) || (unit_wr && unit_lane == 4'(l))),
+      .wr_field(unit_wr ? unit_field : lane_wr_field), .wr_data(unit_wr ? unit_data : lane_wr_data),
+      .unit_slip(unit_slip && unit_lane == 4'(l)), .slip_data(unit_slip_data),
+      .unit_fail(unit_fail && unit_lane == 4'(l)),
+      .tx_sel, .enabled(lane_en[l]), .user_tx(user_tx[16*l +: 16]), .tx_word(tx_word[16*l +: 16]), .mid(mid[l]),
+      .rx_in(rx_word[16*l +: 16]), .user_word(user_rx[16*l +: 16]),
       .rc(rc_l), .eg(eg_l), .ofs(ofs_l), .ofs_s(ofs_s_l), .trim_even(trim_even_l), .trim_odd(trim_odd_l),
       .ph(ph_l), .ckofs(ckofs_l), .ckofs_s(ckofs_s_l),
-      .fail(fail_now[l]), .locked(locked_now[l]), .clean(clean_now[l]), .errors
+      .fail(fail_now[l]), .locked(locked_now[l]), .clean(clean_now[l]), .paired(paired[l]), .errors,
+      .in_window(in_window[l]),
+      .found(found[l]), .start_cut(start_cut[l]), .end_cut(end_cut[l]), .skew_start(skew_start[l]), .gap_valid(gap_valid[l]), .gap(gap[l]), .best_start(best_start[l]), .best_len(best_len[l]), .skew(skew[l]),
+      .ui(ui[l]), .ui_valid(ui_valid[l]), .slip(slip[l]), .ck_fix(ck_fix[l]), .skew0_up(skew0_up[l])
     );
+
+    assign ckofs_code[l] = {ckofs_s_l, ckofs_l};
 
     assign rc[3*l +: 3]        = rc_l;
     assign eg[5*l +: 5]        = eg_l;
@@ -237,7 +197,6 @@ module d2d
     assign trim_even[5*l +: 5] = trim_even_l;
     assign trim_odd[5*l +: 5]  = trim_odd_l;
     assign ph[6*l +: 6]        = ph_l;
-    assign lane_ph[l]          = ph_l;
     assign ckofs[6*l +: 6]     = ckofs_l;
     assign ckofs_s[l]          = ckofs_s_l;
 
@@ -250,21 +209,14 @@ module d2d
         3'd4:    lane_read_all[l] = {11'd0, trim_odd_l};
         3'd5:    lane_read_all[l] = {10'd0, ph_l};
         3'd6:    lane_read_all[l] = {9'd0, ckofs_s_l, ckofs_l};
-        default: lane_read_all[l] = errors;
+        default: lane_read_all[l] = {8'd0, errors};
       endcase
-
-    // TRANSMIT WORD
-    always_ff @(posedge clk)
-      if (!rst_core_n) begin
-        tx_word[16*l +: 16] <= '0;
-        mid[l]              <= 1'b1;
-      end else begin
-        tx_word[16*l +: 16] <= (tx_sel == 2'd2) ? user_tx[16*l +: 16] : ((tx_sel == 2'd1) ? prbs_word : 16'd0);
-        mid[l]              <= (tx_sel == 2'd0) || !lane_en[l];
-      end
   end
 
   assign lane_read = lane_read_all[lane_wr_lane];
+
+  logic unused_window;
+  assign unused_window = ^in_window;   // for the bench's check of each lane's settle and count
 
   // LANE STATUS, REGISTERED BEFORE THE SEQUENCER
   always_ff @(posedge clk)

@@ -1,4 +1,4 @@
-// One lane's word logic: generators, checkers, window counters, the echo lag search and code registers.
+// One lane: generators, checker, window counter, codes, and its own part of every search.
 module lane
   import dael_pkg::*;
 (
@@ -7,55 +7,32 @@ module lane
   input  logic        load,       // start: the generator takes its seed
   input  logic [6:0]  seed,
 
-  // broadcast, from the sequencer or the lane before
-  input  logic [5:0]  op_in,
-  input  logic [2:0]  knob_in,
-  input  logic [2:0]  meas_in,
-  input  logic [9:0]  arg_in,
+  // broadcast from the sequencer, taken by every lane in the same cycle
+  input  op_t         op_in,
+  input  knob_t       knob_in,
+  input  meas_t       meas_in,
+  input  logic [7:0]  arg_in,
   input  logic        acc_clr_in,
   input  logic        acc_en_in,
   input  logic        count_in,
 
-  // the same a cycle later, to the next lane
-  output logic [5:0]  op,
-  output logic [2:0]  knob,
-  output logic [2:0]  meas,
-  output logic [9:0]  arg,
-  output logic        acc_clr,
-  output logic        acc_en,
-  output logic        count,
-
-  // register writes
+  // writes of the register bus and of the shared phase unit
   input  logic        wr_en,
   input  logic [2:0]  wr_field,
   input  logic [6:0]  wr_data,
+  input  logic        unit_slip,
+  input  logic [1:0]  slip_data,
+  input  logic        unit_fail,
 
-  // engine writes
-  input  logic        eng_wr,
-  input  logic [2:0]  eng_knob,
-  input  logic [6:0]  eng_code,   // in the knob's own format
-  input  logic        eng_fail,
-  input  logic        eng_slip_wr,
-  input  logic [1:0]  eng_slip,
+  // transmitter
+  input  logic [1:0]  tx_sel,     // 0 mid, 1 PRBS7, 2 user data
+  input  logic        enabled,
+  input  logic [15:0] user_tx,
+  output logic [15:0] tx_word,
+  output logic        mid,
 
-  // scan unit writes: what a scan found (the code that a local scan centres on, the echo top's and edge's
-  // ph), and a scan that found nothing
-  input  logic        trk_wr,
-  input  logic [1:0]  trk_sel,
-  input  logic [6:0]  trk_code,
-  input  logic        trk_fail,
-
-  // to the engine and the scan unit
-  output logic signed [11:0] acc,
-  output logic [6:0]  kcode,      // code of the broadcast knob, in its own format
-  output logic        open_even,  // no PRBS7 error on the even slicer in the last window
-  output logic        open_odd,
-  output logic [6:0]  scan_target,
-  output logic        paired,     // an error-free word in the last whole scan
-  output logic [1:0]  slip,
-
+  // receiver
   input  logic [15:0] rx_in,      // the slicers' decisions, bit 2j the even slicer's
-  output logic [15:0] prbs_word,
   output logic [15:0] user_word,
 
   output logic [2:0]  rc,
@@ -71,11 +48,36 @@ module lane
   output logic        fail,
   output logic        locked,
   output logic        clean,
-  output logic [15:0] errors
+  output logic        paired,     // an error-free word in the last phase scan
+  output logic [7:0]  errors,
+
+  // the last phase scan, to the shared phase unit
+  output logic        found,
+  output logic signed [6:0] skew_start,
+  output logic        start_cut,
+  output logic        end_cut,
+  output logic        gap_valid,
+  output logic [6:0]  gap,
+  output logic [5:0]  best_start,
+  output logic [5:0]  best_len,
+  output logic signed [7:0] skew,
+  output logic [5:0]  ui,
+  output logic        ui_valid,
+  output logic [1:0]  slip,
+  output logic        ck_fix,     // the second clock-offset search moves this lane
+  output logic        skew0_up,   // the skew at ckofs 0 was positive
+
+  output logic        in_window   // settle or count, as this lane takes them
 );
 
-  // BROADCAST STAGE
+  // BROADCAST REGISTER
   // The operation and the window strobes are reset; knob, measure and argument act only with them.
+  op_t        op;
+  knob_t      knob;
+  meas_t      meas;
+  logic [7:0] arg;
+  logic       acc_clr, acc_en, count;
+
   always_ff @(posedge clk) begin
     knob <= knob_in;
     meas <= meas_in;
@@ -93,11 +95,13 @@ module lane
     end
   end
 
+  assign in_window = acc_clr || acc_en;
+
   // CODE REGISTERS
   logic [2:0] rc_q;
   logic [4:0] eg_q;
   logic [6:0] ofs_q;       // sign, magnitude
-  logic [4:0] trime_q;
+  logic [4:0] trime_q;     // sign, magnitude
   logic [4:0] trimo_q;
   logic [5:0] ph_q;
   logic [6:0] ckofs_q;     // sign, magnitude
@@ -112,17 +116,6 @@ module lane
   assign ckofs     = ckofs_q[5:0];
   assign ckofs_s   = ckofs_q[6];
 
-  always_comb
-    case (knob)
-      K_OFS:   kcode = ofs_q;
-      K_TRIME: kcode = {2'b00, trime_q};
-      K_TRIMO: kcode = {2'b00, trimo_q};
-      K_EG:    kcode = {2'b00, eg_q};
-      K_RC:    kcode = {4'b0000, rc_q};
-      K_CKOFS: kcode = ckofs_q;
-      default: kcode = {1'b0, ph_q};
-    endcase
-
   // GENERATORS: OWN DATA AND THE ECHO REFERENCE
   logic [6:0]  gen_state, gen_next, gen_next15;
   logic [16:0] gen_bits;
@@ -134,8 +127,6 @@ module lane
   prbs7_gen u_gen (.state(gen_state), .bits(gen_bits), .next15(gen_next15), .next16(gen_next));
   prbs7_gen u_ref (.state(ref_state), .bits(ref_bits), .next15(ref_next15), .next16(ref_next16));
 
-  assign prbs_word = gen_bits[15:0];
-
   logic unused_gen;
   assign unused_gen = ^{gen_bits[16], gen_next15};
 
@@ -144,61 +135,51 @@ module lane
     else if (load) gen_state <= seed;
     else           gen_state <= gen_next;
 
-  // RECEIVED WORD
-  logic [15:0] rx_word;
-
+  // TRANSMIT WORD
   always_ff @(posedge clk)
-    if (!rst_n) rx_word <= '0;
-    else        rx_word <= rx_in;
-
-  // CHECKERS, ONE A SLICER AND ONE ON THE WHOLE WORD
-  // Each slicer's stream is PRBS7 even when the odd slicer samples a UI away from where it should, and
-  // only the interleaved stream shows that.
-  logic [7:0] rx_even, rx_odd;
-  logic       bad_even, bad_odd, bad_word, locked_even, locked_odd, locked_word;
-  logic [7:0] errors_even, errors_odd;
-  logic       errors_word;      // the whole word's count is only ever compared with zero
-  logic       count_clear;
-
-  always_comb
-    for (int j = 0; j < 8; j++) begin
-      rx_even[j] = rx_word[2*j];
-      rx_odd[j]  = rx_word[2*j+1];
+    if (!rst_n) begin
+      tx_word <= '0;
+      mid     <= 1'b1;
+    end else begin
+      tx_word <= (tx_sel == 2'd2) ? user_tx : ((tx_sel == 2'd1) ? gen_bits[15:0] : 16'd0);
+      mid     <= (tx_sel == 2'd0) || !enabled;
     end
 
-  assign count_clear = (op == OP_CNTCLR);
+  // RECEIVED WORD AND ITS CHECKER
+  // Each slicer's stream is PRBS7 even when the odd slicer samples a UI away from where it should, and
+  // only the interleaved stream shows that.
+  logic [15:0] rx_word;
+  logic [1:0]  rx_prev;      // last two bits of the previous word
+  logic        bad_even, bad_odd, bad_word;
 
-  prbs7_chk #(.WIDTH(8), .COUNT(8)) u_chk_even (
-    .clk, .rst_n, .word(rx_even), .count, .clear(count_clear),
-    .bad(bad_even), .locked(locked_even), .errors(errors_even)
-  );
-  prbs7_chk #(.WIDTH(8), .COUNT(8)) u_chk_odd (
-    .clk, .rst_n, .word(rx_odd), .count, .clear(count_clear),
-    .bad(bad_odd), .locked(locked_odd), .errors(errors_odd)
-  );
-  prbs7_chk #(.WIDTH(16), .COUNT(1)) u_chk_word (
-    .clk, .rst_n, .word(rx_word), .count, .clear(count_clear),
-    .bad(bad_word), .locked(locked_word), .errors(errors_word)
+  always_ff @(posedge clk)
+    if (!rst_n) begin
+      rx_word <= '0;
+      rx_prev <= '0;
+    end else begin
+      rx_word <= rx_in;
+      rx_prev <= rx_word[15:14];
+    end
+
+  prbs7_chk u_chk (
+    .clk, .rst_n, .word(rx_word), .count, .clear(op == OP_CNTCLR),
+    .bad_even, .bad_odd, .bad_word, .locked, .errors
   );
 
-  assign locked = locked_even & locked_odd & locked_word;
-  assign errors = {errors_odd, errors_even};
-  assign clean  = (errors_odd == '0) && (errors_even == '0) && !errors_word;
+  assign clean = (errors == '0);
 
   // WINDOW TERMS
-  // Every measure is one count of ones over a 16-bit vector, scaled: the balances count the ones, the
-  // echo top the even bits that agree with the reference, and the echo edge the even bits where a
-  // transition agrees plus the odd positions where none disagrees, so that it counts agreements less
-  // disagreements, plus 8.
-  logic signed [11:0] term;
-  logic               err_even, err_odd, err_word;
-  logic               edge_after;             // the rc edge lies after the echo top
+  // Every measure is one count of ones over a 16-bit vector: the balances count the ones, the echo top
+  // the even bits that agree with the reference, and the echo edge the even bits where a transition
+  // agrees plus the odd positions where none disagrees, so that it counts agreements less disagreements,
+  // plus 8. The echo measures take the even slicer alone: the odd slicer's clock is trimmed only later.
+  localparam logic [15:0] EVEN = 16'h5555;
+
+  logic signed [10:0] term;
+  logic               edge_after;
   logic [15:0]        earlier, later, turns, agree, disagree, counted;
   logic [4:0]         ones;
 
-  // The echo measures take the even slicer alone: the odd slicer's clock is trimmed only later, and
-  // until then it can sample most of a UI away (a 50 ps skew at tt).
-  localparam logic [15:0] EVEN = 16'h5555;
   assign earlier  = edge_after ? ref_bits[15:0] : {ref_bits[14:0], ref_last};
   assign later    = edge_after ? ref_bits[16:1] : ref_bits[15:0];
   assign turns    = earlier ^ later;
@@ -221,118 +202,54 @@ module lane
 
   always_comb
     case (meas)
-      M_BAL:                term = 12'(signed'({6'b0, ones, 1'b0})) - 12'sd16;
-      M_BALE, M_BALO, M_TOP: term = 12'(signed'({6'b0, ones, 1'b0})) - 12'sd8;
-      M_EDGE:               term = 12'(signed'({7'b0, ones})) - 12'sd8;
-      M_ERR:                term = (bad_even | bad_odd) ? 12'sd1 : 12'sd0;
-      default:              term = 12'sd0;
+      M_BAL:                 term = 11'(signed'({5'b0, ones, 1'b0})) - 11'sd16;
+      M_BALE, M_BALO, M_TOP: term = 11'(signed'({5'b0, ones, 1'b0})) - 11'sd8;
+      M_EDGE:                term = 11'(signed'({6'b0, ones})) - 11'sd8;
+      M_ERR:                 term = (bad_even | bad_odd) ? 11'sd1 : 11'sd0;
+      default:               term = 11'sd0;
     endcase
 
   // ACCUMULATOR
-  // The window's term and error flags are registered before they are summed, so acc and its flags settle
-  // two cycles after the window's last word, within WINDOW_LAG. acc holds from the window's close until
-  // the next window clears it, so the engine reads it whenever it visits.
-  logic signed [11:0] term_q;
-  logic               bad_even_q, bad_odd_q, bad_word_q, acc_clr_q, acc_en_q;
-  logic [11:0]        acc_abs;
-
-  always_ff @(posedge clk) begin
-    term_q     <= term;
-    bad_even_q <= bad_even;
-    bad_odd_q  <= bad_odd;
-    bad_word_q <= bad_word;
-    acc_clr_q  <= rst_n && acc_clr;
-    acc_en_q   <= rst_n && acc_en;
-  end
+  // acc holds from the window's close until the next window clears it.
+  logic signed [10:0] acc;
+  logic               err_even, err_odd, err_word;
+  logic [10:0]        score;
 
   always_ff @(posedge clk)
-    if (!rst_n || acc_clr_q) begin
+    if (!rst_n || acc_clr) begin
       acc      <= '0;
       err_even <= 1'b0;
       err_odd  <= 1'b0;
       err_word <= 1'b0;
-    end else if (acc_en_q) begin
-      acc      <= acc + term_q;
-      err_even <= err_even | bad_even_q;
-      err_odd  <= err_odd | bad_odd_q;
-      err_word <= err_word | bad_word_q;
+    end else if (acc_en) begin
+      acc      <= acc + term;
+      err_even <= err_even | bad_even;
+      err_odd  <= err_odd | bad_odd;
+      err_word <= err_word | bad_word;
     end
 
-  assign acc_abs = acc[11] ? 12'(-acc) : 12'(acc);
+  assign score = acc[10] ? 11'(-acc) : 11'(acc);
 
-  // PHASE SCANS
-  // The scan unit keeps each slicer's eye and crossing; the lane keeps where its scan runs.
-  logic       scan_local;
-  logic [5:0] scan_half, scan_base, scan_from;
-  logic       cross_known;
-  logic [5:0] cross_code;
+  // SCAN RESULTS
+  logic       scan_fail, clamped;
+  logic [5:0] scan_base;            // ph where the lane's scan started
+  op_t        track_op;
 
-  assign open_even = !err_even;
-  assign open_odd  = !err_odd;
+  // a take at a code that a local scan clamped to an end of the range is the same code again
+  assign track_op = op_t'((op == OP_SCANTAKE && clamped) ? OP_NOP : op);
 
-  // SCAN CODE
-  logic [5:0]        scan_code;
-  logic signed [8:0] local_code;
+  logic [6:0] best_lag;
+  logic [5:0] top_ph, edge_ph;
 
-  assign local_code = 9'($signed({3'b000, scan_base})) + 9'($signed({2'b00, arg[6:0]}))
-                    - 9'($signed({3'b000, scan_half}));
-  always_comb
-    if (!scan_local)          scan_code = arg[5:0];
-    else if (local_code < 0)  scan_code = 6'd0;
-    else if (local_code > 63) scan_code = 6'd63;
-    else                      scan_code = local_code[5:0];
-
-  // A local scan is centred on the code, or on the even slicer's crossing of the last scan (arg bit 6),
-  // else its eye, as the scan unit last wrote them.
-  logic [5:0] crossing_code;
-  assign crossing_code = cross_known ? cross_code : ph_q;
-
-  logic [1:0] rx_prev;      // last two bits of the previous word
-
-  // Where a scan runs is set by its clear before any of its operations uses it (the scan units read the
-  // target at every visit, but use it only in takes and ends), so only the code to put back and the
-  // flags are reset.
-  always_ff @(posedge clk) begin
-    if (op == OP_SCANCLR) begin
-      scan_local  <= (arg[5:0] != 6'd0);
-      scan_half   <= arg[5:0];
-      scan_base   <= arg[6] ? crossing_code : ph_q;
-      scan_target <= (arg[5:0] == 6'd0) ? 7'd64 : {arg[6] ? crossing_code : ph_q, 1'b0};
-    end
-    if (trk_wr && trk_sel == TRK_CROSS) cross_code <= trk_code[5:0];
-  end
-
-  always_ff @(posedge clk)
-    if (!rst_n) begin
-      scan_from   <= 6'd32;
-      rx_prev     <= '0;
-      paired      <= 1'b0;
-      cross_known <= 1'b0;
-    end else begin
-      rx_prev <= rx_word[15:14];
-      if (trk_wr && trk_sel == TRK_CROSS) cross_known <= trk_code[6];
-      if (op == OP_SCANTAKE && !err_word) paired <= 1'b1;
-      if (op == OP_SCANCLR) begin
-        paired <= 1'b0;
-        if (arg[7]) scan_from <= ph_q;
-      end
-    end
-
-  // USER WORD ALIGNMENT
-  logic [17:0] rx_window;
-  assign rx_window = {rx_word, rx_prev};
-  always_comb
-    case (slip)
-      -2'sd1:  user_word = rx_window[0 +: 16];
-      2'sd1:   user_word = rx_window[2 +: 16];
-      default: user_word = rx_window[1 +: 16];
-    endcase
+  scan_track u_track (
+    .clk, .op(track_op), .arg, .score, .code(ph_q), .base(scan_base), .open_even(!err_even), .open_odd(!err_odd),
+    .fail(scan_fail), .best_lag, .top_ph, .edge_ph, .edge_after,
+    .found, .best_start, .best_len, .skew, .skew_start, .start_cut, .end_cut, .gap_valid, .gap, .ui, .ui_valid
+  );
 
   // REFERENCE AND LAG
-  logic [6:0]  lag, best_lag;
-  logic [10:0] best_score;
-
-  assign ref_skip = (op == OP_LAGTAKE) || (op == OP_LAGSEEK && lag != best_lag);
+  // Every lane steps through the lags together; in the seek each reference stops at its own best lag.
+  assign ref_skip = (op == OP_LAGTAKE) || (op == OP_LAGSEEK && arg[6:0] < best_lag);
 
   always_ff @(posedge clk)
     if (!rst_n) begin
@@ -345,40 +262,207 @@ module lane
       else                 ref_state <= ref_next16;
     end
 
-  // The lag search starts with OP_LAGCLR, which sets its registers before any other of its operations.
-  always_ff @(posedge clk)
-    case (op)
-      OP_LAGCLR: begin
-        lag        <= '0;
-        best_lag   <= '0;
-        best_score <= '0;
-      end
-      OP_LAGTAKE: begin
-        if (acc_abs > 12'(best_score)) begin
-          best_score <= 11'(acc_abs);
-          best_lag   <= lag;
-        end
-        lag <= (lag == 7'd126) ? 7'd0 : lag + 7'd1;
-      end
-      OP_LAGSEEK:
-        if (lag != best_lag) lag <= (lag == 7'd126) ? 7'd0 : lag + 7'd1;
-      default: ;
-    endcase
+  // PHASE SCAN
+  // Where the lane's scan runs: the whole range, or a local scan about the ph it started from.
+  logic       scan_local;
+  logic [5:0] scan_half, scan_from, scan_code;
+  logic signed [7:0] local_code;
 
-  // ECHO TOP AND EDGE
-  // The scan unit finds them and writes their ph at the end of each echo scan.
-  logic [5:0] top_ph, edge_ph;
+  assign local_code = 8'($signed({2'b00, scan_base})) + 8'($signed({1'b0, arg[6:0]}))
+                    - 8'($signed({2'b00, scan_half}));
+
+  always_comb
+    if (!scan_local)          scan_code = arg[5:0];
+    else if (local_code < 0)  scan_code = 6'd0;
+    else if (local_code > 63) scan_code = 6'd63;
+    else                      scan_code = local_code[5:0];
+
+  // The scan's extent is set by its clear before any take reads it.
+  always_ff @(posedge clk) begin
+    if (op == OP_SCANCLR) begin
+      scan_local <= (arg[5:0] != 6'd0);
+      scan_half  <= arg[5:0];
+      scan_base  <= ph_q;
+    end
+    if (op == OP_SCANSET) clamped <= scan_local && (local_code < 0 || local_code > 63);
+  end
 
   always_ff @(posedge clk)
     if (!rst_n) begin
-      top_ph     <= 6'd32;
-      edge_ph    <= 6'd32;
-      edge_after <= 1'b1;
-    end else if (trk_wr && trk_sel == TRK_TOP) top_ph <= trk_code[5:0];
-    else if (trk_wr && trk_sel == TRK_EDGE) begin
-      edge_after <= trk_code[6];
-      edge_ph    <= trk_code[5:0];
+      scan_from <= 6'd32;
+      paired    <= 1'b0;
+    end else begin
+      if (op == OP_SCANTAKE && !err_word) paired <= 1'b1;
+      if (op == OP_SCANCLR && !arg[6]) begin
+        paired <= 1'b0;
+        if (arg[7]) scan_from <= ph_q;
+      end
     end
+
+  // SEARCH STATE
+  // A bisection keeps the last code found on its low side, the code that it started from and, between
+  // two searches, the end of the first. Every lane steps by the same size, which the sequencer sends.
+  logic signed [6:0] v0, lo, saved;
+  logic signed [3:0] rel;          // the dither's codes so far, summed relative to the present code
+  logic              s_lo, zero_lo, vskip, hold;
+
+  // CONVERSIONS
+  function automatic logic signed [7:0] from_sm7(input logic [6:0] c);
+    logic signed [7:0] m;
+    m = $signed({2'b00, c[5:0]});
+    return c[6] ? -m : m;
+  endfunction
+
+  function automatic logic signed [7:0] from_sm5(input logic [4:0] c);
+    logic signed [7:0] m;
+    m = $signed({4'b0000, c[3:0]});
+    return c[4] ? -m : m;
+  endfunction
+
+  // KNOB VALUE AND RANGE
+  logic signed [7:0] kval, kmin, kmax;
+
+  always_comb
+    case (knob)
+      K_OFS:   begin kval = from_sm7(ofs_q);                kmin = -8'sd63; kmax = 8'sd63; end
+      K_TRIME: begin kval = from_sm5(trime_q);              kmin = -8'sd15; kmax = 8'sd15; end
+      K_TRIMO: begin kval = from_sm5(trimo_q);              kmin = -8'sd15; kmax = 8'sd15; end
+      K_EG:    begin kval = $signed({3'b000, eg_q});        kmin = 8'sd0;   kmax = 8'sd31; end
+      K_RC:    begin kval = $signed({5'b00000, rc_q});      kmin = 8'sd0;   kmax = 8'sd7;  end
+      K_CKOFS: begin kval = from_sm7(ckofs_q);              kmin = -8'sd63; kmax = 8'sd63; end
+      default: begin kval = $signed({2'b00, ph_q});         kmin = 8'sd0;   kmax = 8'sd63; end
+    endcase
+
+  // THE STEP
+  // A search from the low end of its range (arg[2:1]: 0 the whole range, 1 from the code up, 2 from the
+  // code down) tests the last low-side code plus a step that halves at every window, never past the
+  // high end, which is on the high side: the high end is kmax, or the starting code when searching down.
+  logic signed [7:0] add_a, add_b, set_val, zone, upper, step, mean_shift, tested;
+  logic signed [8:0] sum;
+  logic [1:0]        add_k, span;
+  logic signed [4:0] rel_round;
+  logic              observation, low_side, found_low, set_en, set_fail, at_end, dither_move;
+
+  always_comb
+    case (meas)
+      M_ERR:   observation = (acc != 11'sd0);
+      default: observation = (acc == 11'sd0 && (op == OP_TAKEHI || op == OP_TAKEMID))
+                             ? (arg[0] ? s_lo : !s_lo) : acc[10];
+    endcase
+
+  assign span       = arg[2:1];
+  assign low_side   = (observation == s_lo);
+  assign upper      = (span == 2'd2) ? 8'(v0) : kmax;
+  assign step       = arg[6] ? 8'sd1 <<< arg[5:3] : 8'sd0;
+  assign found_low  = low_side && !hold && kval != upper;
+  assign rel_round  = {rel[3], rel} + 5'sd2;
+  assign mean_shift = 8'(rel_round >>> 2);
+
+  always_comb begin
+    add_a = kval;
+    add_b = 8'sd0;
+    add_k = 2'd0;
+    case (op)
+      OP_TAKEHI:   begin add_a = 8'(lo); add_b = step; end
+      OP_TAKEMID:  begin add_a = found_low ? kval : 8'(lo); add_b = step; end
+      OP_DITHER:   add_b = low_side ? 8'sd1 : -8'sd1;
+      OP_FREEZE:   if (arg[2]) begin add_a = 8'(saved); add_b = 8'(lo); add_k = 2'd1; end
+                   else add_b = mean_shift;
+      OP_VCENTRE:  begin add_a = 8'(saved); add_b = 8'(lo); add_k = hold ? 2'd1 : 2'd2; end
+      default: ;
+    endcase
+  end
+
+  assign sum    = 9'(add_a) + 9'(add_b) + 9'(add_k);
+  assign tested = (sum > 9'(upper)) ? upper : 8'(sum);
+
+  // middle of a dead zone from the last low code of one search (saved) to the last low-side code of the
+  // other: a half code rounds towards the middle of the range, away from an end code
+  assign zone = 8'(sum >>> 1) + 8'(sum[0] && sum < 9'(kmin) + 9'(kmax));
+
+  assign at_end      = low_side ? (kval == kmax) : (kval == kmin);
+  assign dither_move = !at_end;
+
+  always_comb begin
+    set_en  = 1'b1;
+    set_val = kval;
+    case (op)
+      OP_LOAD:     set_val = (arg[1:0] == 2'd1) ? kval : kmin;
+      OP_TAKELO:   set_val = upper;
+      OP_TAKEHI:   set_val = (span == 2'd1 && low_side) ? kmax : tested;
+      OP_TAKEMID:  set_val = tested;
+      OP_DITHER:   set_val = dither_move ? 8'(sum) : kval;
+      OP_FREEZE:   set_val = arg[2] ? zone : (arg[3] ? 8'(lo) : 8'(sum));
+      OP_VSAVE,
+      OP_RESTORE:  set_val = 8'(v0);
+      OP_VCENTRE:  set_val = vskip ? 8'(v0) : 8'(sum >>> 1);
+      default:     set_en = 1'b0;
+    endcase
+  end
+
+  // search state and failures
+  always_comb begin
+    set_fail = 1'b0;
+    case (op)
+      OP_TAKEHI:
+        if (span == 2'd0 && meas != M_ERR) begin
+          // a zero window at one end puts that end in the dead zone; at both ends, or one sign at both,
+          // there is nothing to find in range
+          if (zero_lo && acc == 11'sd0) set_fail = 1'b1;
+          else if (!zero_lo && acc != 11'sd0 && acc[10] == s_lo) set_fail = 1'b1;
+        end else if (low_side && span == 2'd0) set_fail = 1'b1;
+      // the first of two searches may stop at an end of a dead zone that reaches the range's end
+      OP_FREEZE: if (!arg[1] && (set_val == kmin || set_val == kmax)) set_fail = 1'b1;
+      default: ;
+    endcase
+  end
+
+  always_ff @(posedge clk)
+    case (op)
+      OP_LOAD: begin
+        v0    <= 7'(kval);
+        lo    <= (arg[1:0] == 2'd1) ? 7'(kval) : 7'(kmin);
+        rel   <= '0;
+        vskip <= 1'b0;
+        hold  <= 1'b0;
+      end
+      OP_TAKELO: begin
+        s_lo    <= observation;
+        zero_lo <= (acc == 11'sd0);
+      end
+      OP_TAKEHI:
+        if (span == 2'd0 && meas != M_ERR) begin
+          if (zero_lo && acc != 11'sd0) s_lo <= !acc[10];
+        end else if (low_side) begin
+          // both ends alike: a vertical edge beyond the end, and nothing more to search
+          hold <= 1'b1;
+          if (span == 2'd1) begin
+            if (s_lo) vskip <= 1'b1;
+            lo <= 7'(kmax);
+          end else if (span == 2'd2 && observation) vskip <= 1'b1;
+        end else if (span == 2'd2 && observation) vskip <= 1'b1;
+        else if (span == 2'd1 && s_lo) vskip <= 1'b1;
+      OP_TAKEMID:
+        if (found_low) lo <= 7'(kval);
+      // each code already in the mean moves by the step against the present code (arg[2:1] of them)
+      OP_DITHER:
+        if (dither_move) rel <= low_side ? rel - 4'($signed({2'b00, arg[2:1]}))
+                                         : rel + 4'($signed({2'b00, arg[2:1]}));
+      // the clock-offset search keeps its start and the direction of the skew at ckofs 0
+      OP_CKSTEP:
+        if (arg[2:0] == 3'd0 && !arg[3]) begin
+          skew0_up <= found && skew > 0;
+          v0       <= 7'(kval);
+        end
+      OP_CKJUMP: begin
+        ck_fix <= !paired;
+        v0     <= 7'(kval);
+      end
+      OP_FREEZE:
+        if (arg[1]) saved <= 7'(set_val);
+      OP_VSAVE: saved <= lo;
+      default: ;
+    endcase
 
   // FAILURE AND SLIP
   always_ff @(posedge clk)
@@ -387,18 +471,28 @@ module lane
       slip <= '0;
     end else begin
       if (op == OP_CLRFAIL) fail <= 1'b0;
-      if (eng_fail || trk_fail
-          || (op == OP_LAGCHECK && best_score < 11'(arg)))
-        fail <= 1'b1;
-      if (op == OP_SLIPCLR)  slip <= '0;
-      else if (eng_slip_wr)  slip <= eng_slip;
+      if (set_fail || scan_fail || unit_fail) fail <= 1'b1;
+      if (op == OP_SLIPCLR) slip <= '0;
+      else if (unit_slip)   slip <= slip_data;
     end
 
+  // USER WORD ALIGNMENT
+  logic [17:0] rx_window;
+  assign rx_window = {rx_word, rx_prev};
+  always_comb
+    case (slip)
+      2'b11:   user_word = rx_window[0 +: 16];
+      2'b01:   user_word = rx_window[2 +: 16];
+      default: user_word = rx_window[1 +: 16];
+    endcase
+
   // CODE WRITES
-  // The engine's writes, the lane's own (a preset, a scan, the echo phases) and the register bus never
-  // meet: the sequencer spaces its operations, and the bus writes only while no step runs.
+  // A search's step, the lane's own writes (a preset, a scan, the echo phases) and the register bus
+  // never meet: the sequencer spaces its operations, and the bus writes only while no step runs.
   logic       local_wr;
   logic [5:0] local_ph;
+  logic [6:0] preset_code, set_code;
+  logic [5:0] set_mag;
 
   always_comb begin
     local_wr = 1'b1;
@@ -407,14 +501,16 @@ module lane
       OP_SCANSET:  local_ph = scan_code;
       OP_SCANEND:  begin local_wr = scan_local; local_ph = scan_base; end
       OP_SCANBACK: local_ph = scan_from;
-      OP_PHTOP:    local_ph = top_ph;
+      OP_TOPEND:   local_ph = top_ph;
+      OP_PHTOP:    local_ph = scan_base;
       OP_PHEDGE:   local_ph = edge_ph;
       default:     local_wr = 1'b0;
     endcase
   end
 
-  logic [6:0] preset_code;
-  assign preset_code = arg[7] ? {1'b1, 6'(-arg[7:0])} : arg[6:0];
+  assign preset_code = arg[6:0];      // sign and magnitude
+  assign set_mag     = (set_val < 0) ? 6'(-set_val) : 6'(set_val);
+  assign set_code    = {set_val < 0, set_mag};
 
   always_ff @(posedge clk)
     if (!rst_n) begin
@@ -425,15 +521,15 @@ module lane
       trimo_q <= '0;
       ph_q    <= 6'd32;
       ckofs_q <= '0;
-    end else if (eng_wr) begin
-      case (eng_knob)
-        K_OFS:   ofs_q   <= eng_code;
-        K_TRIME: trime_q <= eng_code[4:0];
-        K_TRIMO: trimo_q <= eng_code[4:0];
-        K_EG:    eg_q    <= eng_code[4:0];
-        K_RC:    rc_q    <= eng_code[2:0];
-        K_CKOFS: ckofs_q <= eng_code;
-        default: ph_q    <= eng_code[5:0];
+    end else if (set_en) begin
+      case (knob)
+        K_OFS:   ofs_q   <= set_code;
+        K_TRIME: trime_q <= {set_code[6], set_code[3:0]};
+        K_TRIMO: trimo_q <= {set_code[6], set_code[3:0]};
+        K_EG:    eg_q    <= set_val[4:0];
+        K_RC:    rc_q    <= set_val[2:0];
+        K_CKOFS: ckofs_q <= set_code;
+        default: ph_q    <= set_val[5:0];
       endcase
     end else if (op == OP_PRESET) begin
       case (knob)
@@ -458,5 +554,18 @@ module lane
         default: ;
       endcase
     end
+
+  // TIMING ASSERTIONS
+  // The sequencer spaces its operations so that no code moves while this lane settles or counts a
+  // window, and no operation reads the counter before its window's last word has been added.
+`ifndef SYNTHESIS
+  always @(posedge clk)
+    if (rst_n) begin
+      assert (!((acc_clr || acc_en) && (set_en || op == OP_PRESET || local_wr)))
+        else $error("lane: a code moved inside its settle or count (op %s)", op.name());
+      assert (!(acc_en && op != OP_NOP && op != OP_CNTCLR))
+        else $error("lane: operation %s inside a window", op.name());
+    end
+`endif
 
 endmodule

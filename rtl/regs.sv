@@ -34,8 +34,8 @@ module regs
 
   // status
   input  logic        leader,
-  input  logic [4:0]  state,
-  input  logic [4:0]  cause,
+  input  state_t      state,
+  input  cause_t      cause,
   input  logic [3:0]  cause_lane,
   input  logic [15:0] fail_mask,
   input  logic [6:0]  steps,

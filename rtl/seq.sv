@@ -25,10 +25,10 @@ module seq
   input  logic        zcal_fail,
 
   // lanes
-  output logic [5:0]  op,
-  output logic [2:0]  knob,
-  output logic [2:0]  meas,
-  output logic [9:0]  arg,
+  output op_t         op,
+  output knob_t       knob,
+  output meas_t       meas,
+  output logic [7:0]  arg,
   output logic        acc_clr,
   output logic        acc_en,
   output logic        count,
@@ -49,8 +49,8 @@ module seq
   output logic [7:0]  sb_sync,      // sb_in after the two-flop synchroniser
 
   // status
-  output logic [4:0]  state,
-  output logic [4:0]  cause,
+  output state_t      state,
+  output cause_t      cause,
   output logic [3:0]  cause_lane,
   output logic [15:0] fail_mask,
   output logic [6:0]  steps,
@@ -59,13 +59,14 @@ module seq
   output logic [7:0]  restarts
 );
 
-  // The verdict waits for the last lane's count, LANES cycles behind the first, and its status register.
-  localparam int CHECK_TAIL = LANES + 3;
+  // The verdict waits for the lanes' counts and their status register.
+  localparam int CHECK_TAIL = 4;
   localparam logic [15:0] SYNC_SETTLE = 16'd64;
 
   localparam logic [5:0] GUARD     = 6'd32;   // words from the partner's SEND to its data at our slicers
   localparam logic [5:0] EDGE_HALF  = 6'd32;  // half width of the scan for the echo edge
-  localparam logic [5:0] CROSS_HALF = 6'd32;  // half width of the scans of the even/odd crossings: half a UI and more
+  localparam logic [4:0] LONG_WINDOW = 5'd16; // words of the scan that the centre is taken from: each slicer
+                                              //  meets all 127 PRBS7 patterns at every ph
   localparam logic [6:0] CK_STEPS   = 7'd6;   // ckofs steps of 8, 8, 8, 4, 2 and 1 codes
 
   // PARTNER FLAGS, TWO-FLOP SYNCHRONISED
@@ -95,9 +96,9 @@ module seq
   // one call, as the step programs below describe it
   typedef struct packed {
     logic [2:0] proc;
-    logic [5:0] op;        // single operation
-    logic [2:0] knob;
-    logic [2:0] meas;
+    op_t        op;        // single operation
+    knob_t      knob;
+    meas_t      meas;
     logic [2:0] nmid;      // bisection steps after both ends
     logic [1:0] load;
     logic [2:0] fin;
@@ -116,10 +117,10 @@ module seq
                          MU_SSET = 3'd4, MU_STAKE = 3'd5, MU_SEND = 3'd6, MU_WAIT = 3'd7;
 
   logic [2:0] mu;
-  logic       mu_go, mu_go_scan, mu_go_quick, mu_go_cross;
+  logic       mu_go, mu_go_scan, mu_go_quick, mu_go_long, mu_go_track;
   logic [1:0] mu_go_kind;             // 0 phase scan, 1 echo top, 2 echo edge
   logic [5:0] mu_go_half;
-  logic       mu_scan, mu_quick, mu_cross;
+  logic       mu_scan, mu_quick, mu_long, mu_track;
   logic [1:0] mu_kind;
   logic [5:0] mu_half;
   logic [6:0] mu_i, mu_last;
@@ -127,36 +128,34 @@ module seq
   logic [4:0] mu_t;
   logic [2:0] mu_after;               // state after a wait for the lanes' pipelines
   logic [2:0] mu_wait;
-  logic [9:0] full_score;             // largest echo sum of a window (even slicer), for the thresholds
+  logic [7:0] full_score;             // largest echo sum of a window (even slicer), for the thresholds
   logic [4:0] short_window;           // phase scans take half a window
   logic       mu_abort;
-  logic [4:0] scan_gap;               // cycles left before the scan units take another operation
-  logic       mu_hold;                // a scan operation waits for the scan units' pass
-
-  // Each scan unit visits one lane of its half a cycle, so a scan's clear, takes and end are at least
-  // SCAN_PASS cycles apart; a phase scan's own pace is slower.
-  assign mu_hold = (scan_gap != 5'd0) && (mu == MU_SCLR || mu == MU_STAKE || mu == MU_SEND);
 
   assign short_window = (window > 5'd1) ? window >> 1 : 5'd1;
 
   // The echo measures count the even slicer alone, so the lag search and the echo scans take a whole
   // window, eg two and rc four (only the own transitions count for rc, and its effect at tt is small).
-  // Phase scans take half a window.
+  // Phase scans take half a window, a re-centring window's scan a whole one and the centre's own scan a
+  // long one. Longer windows in the re-centring scan leave too few windows to follow a drift of 0.28 UI.
   logic [4:0] window_length;
   always_comb
-    if (mu_scan && mu_kind == 2'd0) window_length = short_window;
+    if (mu_long)                    window_length = LONG_WINDOW;
+    else if (mu_track)              window_length = window;
+    else if (mu_scan && mu_kind == 2'd0) window_length = short_window;
     else if (mu_scan || mu_quick)   window_length = window;
     else if (pu.meas == M_EDGE)     window_length = (window > 5'd7) ? 5'd31 : {window[2:0], 2'b00};
     else if (pu.meas == M_TOP)      window_length = (window > 5'd15) ? 5'd31 : {window[3:0], 1'b0};
     else                            window_length = window;
-  assign full_score   = {2'b00, window, 3'b000};
+  assign full_score   = {window, 3'b000};
 
   always_ff @(posedge clk)
     if (!rst_n) begin
       mu       <= MU_IDLE;
       mu_scan  <= 1'b0;
       mu_kind  <= '0;
-      mu_cross <= 1'b0;
+      mu_long  <= 1'b0;
+      mu_track <= 1'b0;
       mu_quick <= 1'b0;
       mu_half  <= '0;
       mu_first <= 1'b0;
@@ -166,21 +165,21 @@ module seq
       mu_after <= MU_IDLE;
       mu_wait  <= '0;
     end else if (mu_abort) mu <= MU_IDLE;
-    else if (!mu_hold)
+    else
       case (mu)
         MU_IDLE:
           if (mu_go) begin
             mu_scan  <= mu_go_scan;
             mu_kind  <= mu_go_kind;
-            mu_cross <= mu_go_cross;
+            mu_long  <= mu_go_long;
+            mu_track <= mu_go_track;
             mu_quick <= mu_go_quick;
             mu_half  <= mu_go_half;
             mu_first <= mu_go_first;
             mu_t     <= '0;
             mu       <= mu_go_scan ? MU_SCLR : MU_SETTLE;
           end
-        // A lane writes a searched code a cycle after the operation, and a scanned ph in its cycle, so
-        // the window after a search settles one cycle longer to leave the code as long at the lane.
+        // The window after a search settles a cycle longer than one after a scan's step.
         MU_SETTLE: begin
           mu_t <= mu_t + 5'd1;
           if (mu_quick || mu_t + 5'd1 >= 5'(settle) + 5'(!mu_scan)) begin
@@ -214,21 +213,12 @@ module seq
           mu   <= MU_SETTLE;
         end
         MU_STAKE:
-          if (mu_i == mu_last) begin
-            mu_t     <= '0;
-            mu_wait  <= 3'(TRACK_LAG);
-            mu_after <= MU_SEND;
-            mu       <= MU_WAIT;
-          end else begin
+          if (mu_i == mu_last) mu <= MU_SEND;
+          else begin
             mu_i <= mu_i + 7'd1;
             mu   <= MU_SSET;
           end
-        MU_SEND: begin
-          mu_t     <= '0;
-          mu_wait  <= 3'(CENTRE_LAG);
-          mu_after <= MU_IDLE;
-          mu       <= MU_WAIT;
-        end
+        MU_SEND: mu <= MU_IDLE;
         default: mu <= MU_IDLE;
       endcase
 
@@ -243,22 +233,13 @@ module seq
   logic       pu_go, pu_busy;
   logic [3:0] pc;
   logic [6:0] pu_i;
-  logic [5:0] pu_op;
-  logic [9:0] pu_arg;
+  op_t        pu_op;
+  logic [7:0] pu_arg;
   logic       pu_abort;
   logic [4:0] pu_wait;                // cycles left before every lane's codes have settled
-  logic [4:0] engine_gap;             // cycles left before the engine takes another operation
   logic       pu_ready, pu_stall;
 
   assign pu_ready = (pu_wait == 5'd0);
-
-  // A lane's own write of a code: what follows waits LOCAL_LAG, as after the engine's ENGINE_LAG.
-  function automatic logic local_code(input logic [5:0] o);
-    case (o)
-      OP_PRESET, OP_PHTOP, OP_PHEDGE, OP_SCANBACK: return 1'b1;
-      default: return 1'b0;
-    endcase
-  endfunction
 
   // lane operation of the procedure unit this cycle
   always_comb begin
@@ -267,7 +248,8 @@ module seq
     mu_go       = 1'b0;
     mu_go_scan  = 1'b0;
     mu_go_kind  = 2'd0;
-    mu_go_cross = 1'b0;
+    mu_go_long  = 1'b0;
+    mu_go_track = 1'b0;
     mu_go_quick = 1'b0;
     mu_go_first = 1'b0;
     mu_go_half  = half_width;
@@ -275,20 +257,24 @@ module seq
       case (pu.proc)
         PR_SINGLE: begin
           pu_op  = pu.op;
-          pu_arg = {2'b00, pu.arg};
+          pu_arg = pu.arg;
         end
         PR_BISECT:
           case (pc)
-            4'd0: begin pu_op = OP_LOAD; pu_arg = {8'd0, pu.load}; end
+            4'd0: begin pu_op = OP_LOAD; pu_arg = {6'd0, pu.load}; end
             4'd1, 4'd3, 4'd5, 4'd7:
               if (!(pc == 4'd5 && pu_i >= 7'(pu.nmid)) && !(pc == 4'd7 && (!pu.dither || pu_i >= 7'd6))) mu_go = 1'b1;
-            4'd2: pu_op = OP_TAKELO;
-            4'd4: begin pu_op = OP_TAKEHI;  pu_arg = {9'd0, pu.zero_low}; end
-            4'd6: begin pu_op = OP_TAKEMID; pu_arg = {9'd0, pu.zero_low}; end
-            4'd8: begin pu_op = OP_DITHER; pu_arg = {9'd0, pu_i >= 7'd2}; end
+            4'd2: begin pu_op = OP_TAKELO; pu_arg = {5'd0, pu.load, 1'b0}; end
+            // every lane steps by 2^(nmid-1) after both ends, then by half as much after each window
+            4'd4: begin pu_op = OP_TAKEHI;  pu_arg = {2'b01, pu.nmid - 3'd1, pu.load, pu.zero_low}; end
+            4'd6: begin
+              pu_op  = OP_TAKEMID;
+              pu_arg = {1'b0, pu_i + 7'd2 <= 7'(pu.nmid), 3'(7'(pu.nmid) - 7'd2 - pu_i), pu.load, pu.zero_low};
+            end
+            4'd8: begin pu_op = OP_DITHER; pu_arg = {5'd0, (pu_i >= 7'd2) ? 2'(pu_i - 7'd2) : 2'd0, pu_i >= 7'd2}; end
             4'd9: begin
-              pu_op  = (pu.fin == FIN_VSAVE) ? OP_VSAVE : ((pu.fin == FIN_VCENTRE) ? OP_VCENTRE : OP_FREEZE);
-              pu_arg = {6'd0, pu.fin == FIN_LOSAVE || pu.fin == FIN_LOMEAN, pu.fin == FIN_LOMEAN,
+              pu_op  = op_t'((pu.fin == FIN_VSAVE) ? OP_VSAVE : ((pu.fin == FIN_VCENTRE) ? OP_VCENTRE : OP_FREEZE));
+              pu_arg = {4'd0, pu.fin == FIN_LOSAVE || pu.fin == FIN_LOMEAN, pu.fin == FIN_LOMEAN,
                         pu.fin == FIN_LOSAVE, 1'b0};
             end
             default: ;
@@ -297,46 +283,47 @@ module seq
           case (pc)
             4'd0: if (pu.arg[0]) pu_op = OP_LAGCLR;
             4'd1: if (pu_i < 7'd127) begin mu_go = 1'b1; mu_go_quick = 1'b1; end
-            4'd2: pu_op = OP_LAGTAKE;
-            4'd3: if (pu_i < 7'd127) pu_op = OP_LAGSEEK;
+            4'd2: begin pu_op = OP_LAGTAKE; pu_arg = {1'b0, pu_i}; end
+            4'd3: if (pu_i < 7'd127) begin pu_op = OP_LAGSEEK; pu_arg = {1'b0, pu_i}; end
             4'd4: begin pu_op = OP_LAGCHECK; pu_arg = full_score >> 2; end
             default: ;
           endcase
+        // arg[5:0] the half width of a local scan, bit 6 the long windows of a centre's scan, bit 7 the
+        // windows of a re-centring window's scan
         PR_SCAN:
           if (pc == 4'd0) begin
             mu_go       = 1'b1;
             mu_go_scan  = 1'b1;
             mu_go_first = 1'b1;
+            mu_go_long  = pu.arg[6];
+            mu_go_track = pu.arg[7];
             mu_go_half  = pu.arg[5:0];
           end
-        // ckofs from 0 by successive halving: its range as a whole can span more than a UI of skew, so
-        // its ends can't be compared
+        // ckofs from 0 by successive halving, each step after a whole scan: its range as a whole can span
+        // more than a UI of skew, so its ends can't be compared
         PR_CKOFS:
           case (pc)
             4'd0: if (pu_i < CK_STEPS) begin
               mu_go       = 1'b1;
               mu_go_scan  = 1'b1;
-              mu_go_cross = 1'b1;
               mu_go_first = (pu_i == 7'd0);
-              mu_go_half  = CROSS_HALF;
+              mu_go_half  = 6'd0;
             end
-            4'd1: begin pu_op = OP_CKSTEP; pu_arg = {6'd0, pu.arg[0], pu_i[2:0]}; end
+            4'd1: begin pu_op = OP_CKSTEP; pu_arg = {4'd0, pu.arg[0], pu_i[2:0]}; end
             default: ;
           endcase
         PR_TOPSCAN:
           case (pc)
-            4'd0: begin pu_op = OP_TOPCLR; pu_arg = full_score; end
+            4'd0: pu_op = OP_TOPCLR;
             4'd1: begin mu_go = 1'b1; mu_go_scan = 1'b1; mu_go_kind = 2'd1; mu_go_half = 6'd0; mu_go_first = 1'b1; end
-            4'd2: pu_op = OP_PHTOP;
+            4'd2: ;     // the top's end has put ph at the top
             4'd3: begin mu_go = 1'b1; mu_go_scan = 1'b1; mu_go_kind = 2'd2; mu_go_half = EDGE_HALF; end
             default: ;
           endcase
         default: ;
       endcase
-    // The engine takes one operation a pass, and nothing that reads or sets a code, nor a window, starts
-    // before the last write has reached every lane in its own time.
-    pu_stall = (engine_op(pu_op) && (!pu_ready || engine_gap != 5'd0)) || (pu_op == OP_TOPCLR && scan_gap != 5'd0)
-            || ((local_code(pu_op) || mu_go) && !pu_ready);
+    // Nothing that reads or sets a code, nor a window, starts before the last write has settled.
+    pu_stall = (writes_code(pu_op) || mu_go) && !pu_ready;
     if (pu_stall) begin
       pu_op  = OP_NOP;
       pu_arg = '0;
@@ -413,14 +400,14 @@ module seq
   // A search stopped by a mode change, the partner's reset, a restart or a failure first puts back the
   // code that it started from: ph from its first scan, and the searched knob from the engine's v0.
   logic       v0_live, ph_live, restore_v0, restore_ph, restore_go;
-  logic [2:0] v0_knob;
-  logic [5:0] restore_op;
+  knob_t      v0_knob;
+  op_t        restore_op;
 
   always_comb begin
     restore_op = OP_NOP;
     if (!pu_busy && mu == MU_IDLE && pu_ready) begin
-      if (restore_ph)                            restore_op = OP_SCANBACK;
-      else if (restore_v0 && engine_gap == 5'd0) restore_op = OP_RESTORE;
+      if (restore_ph)      restore_op = OP_SCANBACK;
+      else if (restore_v0) restore_op = OP_RESTORE;
     end
   end
   assign restore_go = restore_ph || restore_v0;
@@ -439,11 +426,11 @@ module seq
         v0_live <= 1'b1;
         v0_knob <= pu.knob;
       end
-      if (mu == MU_SCLR && mu_first && !mu_hold) ph_live <= 1'b1;
+      if (mu == MU_SCLR && mu_first) ph_live <= 1'b1;
       if (pu_abort) begin
         restore_v0 <= restore_v0 || v0_live || pu_op == OP_LOAD || pu_op == OP_CKJUMP
                       || (pu_op == OP_CKSTEP && pu_arg[3:0] == 4'd0);
-        restore_ph <= restore_ph || ph_live || (mu == MU_SCLR && mu_first && !mu_hold);
+        restore_ph <= restore_ph || ph_live || (mu == MU_SCLR && mu_first);
         v0_live    <= 1'b0;
         ph_live    <= 1'b0;
       end else if (pu_busy && mu == MU_IDLE && !pu_stall && search_end) begin
@@ -461,52 +448,38 @@ module seq
     acc_clr = (mu == MU_SETTLE);
     acc_en  = (mu == MU_WIN);
     case (mu)
-      MU_SCLR:  begin op = OP_SCANCLR; arg = {2'd0, mu_first, mu_cross, mu_half}; knob = K_PH; end
-      MU_SSET:  begin op = OP_SCANSET; arg = {3'd0, mu_i};    knob = K_PH; end
+      MU_SCLR:  begin op = OP_SCANCLR; arg = {mu_first, mu_kind != 2'd0, mu_half}; knob = K_PH; end
+      MU_SSET:  begin op = OP_SCANSET; arg = {1'b0, mu_i};    knob = K_PH; end
       MU_STAKE: begin
-        op   = (mu_kind == 2'd1) ? OP_TOPTAKE : ((mu_kind == 2'd2) ? OP_EDGETAKE : OP_SCANTAKE);
-        arg  = full_score;
+        op   = op_t'((mu_kind == 2'd1) ? OP_TOPTAKE : ((mu_kind == 2'd2) ? OP_EDGETAKE : OP_SCANTAKE));
+        arg  = full_score >> 4;      // the top's tolerance
         knob = K_PH;
       end
       MU_SEND: begin
-        op   = (mu_kind == 2'd1) ? OP_TOPEND : ((mu_kind == 2'd2) ? OP_EDGEEND : OP_SCANEND);
+        op   = op_t'((mu_kind == 2'd1) ? OP_TOPEND : ((mu_kind == 2'd2) ? OP_EDGEEND : OP_SCANEND));
         knob = K_PH;
       end
       default: ;
     endcase
-    if (mu_hold) begin
-      op  = OP_NOP;
-      arg = '0;
-    end
     if (!pu_busy) begin
       op   = restore_op;
-      knob = (restore_op == OP_RESTORE) ? v0_knob : K_PH;
+      knob = knob_t'((restore_op == OP_RESTORE) ? v0_knob : K_PH);
       arg  = '0;
     end
     if (state == S_CHECK && check_phase == 2'd1) op = OP_CNTCLR;
   end
 
   always_ff @(posedge clk)
-    if (!rst_n) begin
-      pu_wait    <= '0;
-      engine_gap <= '0;
-      scan_gap   <= '0;
-    end else begin
-      if (scan_op(op))              scan_gap <= 5'(SCAN_PASS - 1);
-      else if (scan_gap != 5'd0)    scan_gap <= scan_gap - 5'd1;
-      if (pu_go)                                        pu_wait <= 5'(LOCAL_LAG);
-      else if (engine_op(op))                           pu_wait <= 5'(ENGINE_LAG);
-      else if (local_code(op))                          pu_wait <= 5'(LOCAL_LAG);
-      else if (!pu_ready)                               pu_wait <= pu_wait - 5'd1;
-      if (engine_op(op))            engine_gap <= 5'(ENGINE_PASS - 1);
-      else if (engine_gap != 5'd0)  engine_gap <= engine_gap - 5'd1;
-    end
+    if (!rst_n)                            pu_wait <= '0;
+    else if (shared_op(op))                pu_wait <= 5'(SHARED_LAG);
+    else if (pu_go || writes_code(op))     pu_wait <= 5'(LOCAL_LAG);
+    else if (!pu_ready)                    pu_wait <= pu_wait - 5'd1;
 
   // ======================================================================
   // STEP PROGRAMS
   // ======================================================================
 
-  function automatic call_t single(input logic [5:0] o, input logic [2:0] k, input logic [7:0] a, input logic l);
+  function automatic call_t single(input op_t o, input knob_t k, input logic [7:0] a, input logic l);
     call_t c;
     c = '0;
     c.proc = PR_SINGLE;
@@ -517,7 +490,7 @@ module seq
     return c;
   endfunction
 
-  function automatic call_t bisect(input logic [2:0] k, input logic [2:0] m, input logic [2:0] n,
+  function automatic call_t bisect(input knob_t k, input meas_t m, input logic [2:0] n,
                                    input logic [1:0] ld, input logic [2:0] f, input logic l);
     call_t c;
     c = '0;
@@ -533,7 +506,7 @@ module seq
     return c;
   endfunction
 
-  function automatic call_t proc_call(input logic [2:0] p, input logic [2:0] m, input logic [7:0] a, input logic l);
+  function automatic call_t proc_call(input logic [2:0] p, input meas_t m, input logic [7:0] a, input logic l);
     call_t c;
     c = '0;
     c.proc = p;
@@ -630,13 +603,13 @@ module seq
         endcase
       S_CENTRE:
         case (sub)
-          4'd1:    call = proc_call(PR_SCAN, M_ERR, 8'd0, 1'b0);
+          4'd1:    call = proc_call(PR_SCAN, M_ERR, 8'h40, 1'b0);
           4'd2:    call = single(OP_PHCENTRE, K_PH, 8'd0, 1'b1);
           default: ;
         endcase
       S_WINDOW:
         case (sub)
-          4'd1:    call = proc_call(PR_SCAN, M_ERR, {2'b00, half_width}, 1'b0);
+          4'd1:    call = proc_call(PR_SCAN, M_ERR, {2'b10, half_width}, 1'b0);
           4'd2:    call = single(OP_PHCENTRE, K_PH, 8'd1, 1'b0);
           4'd3:    call = single(OP_CKTRACK, K_CKOFS, 8'd0, 1'b0);
           4'd4:    call = bisect(K_OFS, M_ERR, 3'd7, 2'd1, FIN_VSAVE, 1'b0);
@@ -676,8 +649,7 @@ module seq
     endcase
 
   assign pu_go        = run_program && !issued && !pu_busy && !restore_go;
-  // Lane l acts on an operation l + 1 cycles after it leaves here and the engine writes it ENGINE_DEPTH
-  // later, so a step ends only once every lane's status has settled after its last operation or window.
+  // A step ends only once every lane's status has settled after its last operation or window.
   logic [5:0] settled;
 
   always_ff @(posedge clk)
@@ -702,7 +674,7 @@ module seq
     return f;
   endfunction
 
-  function automatic logic [4:0] step_cause(input logic [4:0] s);
+  function automatic cause_t step_cause(input state_t s);
     case (s)
       S_COARSE: return C_COARSE_END;
       S_LAG:    return C_LAG_NONE;
@@ -718,13 +690,13 @@ module seq
     endcase
   endfunction
 
-  function automatic logic [4:0] timeout_cause(input logic [4:0] s, input logic a);
+  function automatic cause_t timeout_cause(input state_t s, input logic a);
     case (s)
       S_ZCAL:   return C_ZCAL_TIME;
       S_SYNC:   return C_SYNC_TIME;
       S_REQ:    return C_ACK_TIME;
       S_SERVE:  return C_SERVE_TIME;
-      S_PHSCAN: return a ? C_STEP_TIME : C_BARRIER_TIME;
+      S_PHSCAN: return cause_t'(a ? C_STEP_TIME : C_BARRIER_TIME);
       S_CHECK:  return C_PRBS;
       S_PASS:   return C_PASS_TIME;
       S_WINDOW: return C_WINDOW_TIME;
@@ -732,8 +704,8 @@ module seq
     endcase
   endfunction
 
-  logic       own_cal, after_barrier, restart, go_fail;
-  logic [4:0] fail_cause;
+  logic       own_cal, after_barrier, restart, go_fail, partner_stopped;
+  cause_t     fail_cause;
   logic [15:0] fail_lanes;
   logic       mode_change;
 
@@ -745,12 +717,18 @@ module seq
                       || (after_barrier && !partner[SB_DONE])
                       || ((state == S_READY || state == S_WINDOW) && !partner[SB_PASS]);
 
+  // A partner that stops sending PRBS7 during this end's check, or before it has passed its own, fails
+  // this end with cause PARTNER and no lane, and so does its FAIL flag: the errors that its silence makes
+  // here reach the checkers before its flags do, so a PRBS verdict waits GUARD cycles for them.
+  assign partner_stopped = receives && (state == S_CHECK || state == S_PASS) && partner[SB_DONE]
+                           && !partner[SB_SEND] && !partner[SB_PASS];
+
   // failures of this cycle
   always_comb begin
     go_fail    = 1'b0;
     fail_cause = C_NONE;
     fail_lanes = '0;
-    if (state != S_IDLE && state != S_FAIL && partner[SB_FAIL]) begin
+    if (state != S_IDLE && state != S_FAIL && (partner[SB_FAIL] || partner_stopped)) begin
       go_fail    = 1'b1;
       fail_cause = C_PARTNER;
     end else if (state != S_IDLE && state != S_FAIL && state != S_READY && timer >= limit) begin
@@ -764,7 +742,8 @@ module seq
       go_fail    = 1'b1;
       fail_cause = step_cause(state);
       fail_lanes = failing;
-    end else if (state == S_CHECK && check_phase == 2'd3 && (lane_en & ~(lane_clean & lane_locked)) != '0) begin
+    end else if (state == S_CHECK && check_phase == 2'd3 && check_count == 12'd0
+                 && (lane_en & ~(lane_clean & lane_locked)) != '0) begin
       go_fail    = 1'b1;
       fail_cause = C_PRBS;
       fail_lanes = lane_en & ~(lane_clean & lane_locked);
@@ -775,8 +754,8 @@ module seq
   assign mu_abort = pu_abort;
 
   // next state after the first barrier
-  logic [4:0] after_first;
-  assign after_first = receives ? S_PHSCAN : S_PASS;
+  state_t after_first;
+  assign after_first = state_t'(receives ? S_PHSCAN : S_PASS);
 
   always_ff @(posedge clk)
     if (!rst_n) begin
@@ -914,7 +893,7 @@ module seq
               timer <= '0;
               sub   <= '0;
               case (state)
-                S_COARSE: state <= (mode_q == MODE_DUPLEX) ? S_LAG : S_FINE;
+                S_COARSE: state <= state_t'((mode_q == MODE_DUPLEX) ? S_LAG : S_FINE);
                 S_LAG:    begin state <= S_ECHOPH; steps[2] <= 1'b1; end
                 S_ECHOPH: state <= S_EG;
                 S_EG:     state <= S_RC;
@@ -987,15 +966,18 @@ module seq
                 check_count <= {check_words, 4'd0} + 12'd2 + 12'(CHECK_TAIL);
                 check_phase <= 2'd2;
               end
-              // the last three cycles count nothing: a lane's error count lags the count by two
+              // the last cycles count nothing: a lane's error count lags the count
               2'd2:
-                if (check_count == 12'd0) check_phase <= 2'd3;
-                else check_count <= check_count - 12'd1;
-              default: begin
-                flags[SB_PASS] <= 1'b1;
-                timer          <= '0;
-                state          <= S_PASS;
-              end
+                if (check_count == 12'd0) begin
+                  check_count <= 12'(GUARD);
+                  check_phase <= 2'd3;
+                end else check_count <= check_count - 12'd1;
+              default:
+                if ((lane_en & ~(lane_clean & lane_locked)) == '0) begin
+                  flags[SB_PASS] <= 1'b1;
+                  timer          <= '0;
+                  state          <= S_PASS;
+                end else if (check_count != 12'd0) check_count <= check_count - 12'd1;
             endcase
 
           S_PASS:

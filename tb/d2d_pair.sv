@@ -91,7 +91,7 @@ module pair_end (
   // Each lane's window as the lane takes it: settle (acc_clr) or count (acc_en).
   logic [15:0] lane_window;
   for (genvar l = 0; l < 16; l++) begin : g_window
-    assign lane_window[l] = u_d2d.chain_clr[l+1] || u_d2d.chain_en[l+1];
+    assign lane_window[l] = u_d2d.in_window[l];
   end
 
   assign obs = {lane_window, sb_out, state, link_fail, link_ready, ck_en, rx_valid, tx_ready, zd, zu, zcal_code, zcal_chop,

@@ -4,18 +4,18 @@ module prbs7_tb;
 
   logic        clk = 1'b0;
   logic        rst_n = 1'b0;
-  logic [7:0]  word = '0;
+  logic [15:0] word = '0;
   logic        count = 1'b0;
   logic        clear = 1'b0;
-  logic        bad, locked;
+  logic        bad_even, bad_odd, bad_word, locked;
   logic [7:0]  errors;
   logic [6:0]  state = 7'h7f;
   logic [16:0] bits;
   logic [6:0]  next15, next16;
-  logic [7:0]  stimulus [1024];
+  logic [15:0] stimulus [1024];
   int          words;
 
-  prbs7_chk #(.WIDTH(8), .COUNT(8)) u_chk (.clk, .rst_n, .word, .count, .clear, .bad, .locked, .errors);
+  prbs7_chk u_chk (.clk, .rst_n, .word, .count, .clear, .bad_even, .bad_odd, .bad_word, .locked, .errors);
   prbs7_gen u_gen (.state, .bits, .next15, .next16);
 
   always #0.5 clk = ~clk;
@@ -32,7 +32,7 @@ module prbs7_tb;
     for (int i = 0; i < words; i++) begin
       @(negedge clk) word = stimulus[i];
       count = 1'b1;
-      #0.1 $display("word %0d bad %0d locked %0d", i, bad, locked);
+      #0.1 $display("word %0d bad %0d %0d %0d locked %0d", i, bad_even, bad_odd, bad_word, locked);
     end
     @(negedge clk) count = 1'b0;
     @(negedge clk) $display("errors %0d", errors);

@@ -12,10 +12,17 @@ def floorplan_sdc():
     return (CASES / "constraints_floorplan.sdc").read_text()
 
 
-def write_floorplan(work, text):
+def write_floorplan(work, text, stat=None):
     results = work / "results" / STAGE
     results.mkdir(parents=True)
     (results / "2_floorplan.sdc").write_text(text)
+    reports = work / "reports" / STAGE
+    reports.mkdir(parents=True)
+    (reports / "synth_stat.txt").write_text(synthesis_report() if stat is None else stat)
+
+
+def synthesis_report():
+    return (CASES / "synth_stat.txt").read_text()
 
 
 def test_period_and_derate_as_openroad_wrote_them(tmp_path):
@@ -23,6 +30,30 @@ def test_period_and_derate_as_openroad_wrote_them(tmp_path):
     figures = constraints_bench.figures(tmp_path)
     assert figures["period_ns"] == pytest.approx(1.0)
     assert figures["derate_pct"] == pytest.approx(5.0)
+    assert (figures["cells"], figures["flip_flops"]) == (64125, 4554)
+
+
+def test_the_flip_flops_are_the_dff_rows_alone():
+    text = synthesis_report().replace("     4552 1.66E+03   DFFHQx4_ASAP7_75t_L", "     4551 1.66E+03   DFFHQx4_ASAP7_75t_L")
+    text = text.replace("    64125 7.49E+03 cells", "    64124 7.49E+03 cells")
+    assert constraints_bench.parse_synthesis(text) == {"cells": 64124, "flip_flops": 4553}
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("    64125 7.49E+03 cells", "    64126 7.49E+03 cells", "sum to 64125"),
+    ("    64125 7.49E+03 cells", "", "no total"),
+    ("     4552 1.66E+03   DFFHQx4_ASAP7_75t_L", "     45x2 1.66E+03   DFFHQx4_ASAP7_75t_L", "unreadable cell row"),
+    ("=== d2d ===", "=== lane ===", "no section for d2d")])
+def test_a_garbled_or_inconsistent_synthesis_report_fails(old, new, message):
+    with pytest.raises(FlowError, match=message):
+        constraints_bench.parse_synthesis(synthesis_report().replace(old, new))
+
+
+def test_a_missing_synthesis_report_fails(tmp_path):
+    write_floorplan(tmp_path, floorplan_sdc())
+    (tmp_path / "reports" / STAGE / "synth_stat.txt").unlink()
+    with pytest.raises(FlowError, match="missing report"):
+        constraints_bench.figures(tmp_path)
 
 
 def test_an_eased_clock_reads_as_such():

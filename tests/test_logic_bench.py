@@ -30,9 +30,9 @@ def test_every_case_of_a_plan_that_raises_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(train, "run_scenario", refuse)
     cases = logic_bench.run_cases({"ofsdac_step_v": 4e-3, "trim_step_v": 4e-3, "mid_offset_v": 0.0,
                                    "echo_pulse": {"eg": [8, 24], "rc": [0, 7], "pulse": [[[0.0]]]}}, tmp_path)
-    assert len(cases) == 17
+    assert len(cases) == 19
     assert all(case.error for case in cases)
-    assert sum(case.failures for case in cases) == 17
+    assert sum(case.failures for case in cases) == 19
 
 
 @pytest.mark.parametrize("change, ends", [({}, []), ({"rc": 7}, ["rc"]), ({"rc": 0, "eg": 31}, ["rc", "eg"]),

@@ -1,0 +1,229 @@
+// Once-per-scan steps of every lane, shared: the ph centre with its wrap by one UI, and the ckofs steps.
+module phase_unit
+  import dael_pkg::*;
+(
+  input  logic        clk,
+  input  logic        rst_n,      // synchronous
+  input  logic        ck_pol,     // the odd crossing moves up in ph with the ckofs code
+
+  // the sequencer's broadcast, as the lanes take it
+  input  op_t         op_in,
+  input  logic [3:0]  arg_in,
+
+  // every lane's last phase scan and codes
+  input  logic [LANES-1:0]       found,
+  input  logic [LANES-1:0]       start_cut,
+  input  logic [LANES-1:0]       end_cut,
+  input  logic [LANES-1:0][6:0]  skew_start,
+  input  logic [LANES-1:0]       gap_valid,
+  input  logic [LANES-1:0][6:0]  gap,
+  input  logic [LANES-1:0][5:0]  best_start,
+  input  logic [LANES-1:0][5:0]  best_len,
+  input  logic [LANES-1:0][7:0]  skew,
+  input  logic [LANES-1:0][5:0]  ui,
+  input  logic [LANES-1:0]       ui_valid,
+  input  logic [LANES-1:0][1:0]  slip,
+  input  logic [LANES-1:0]       paired,
+  input  logic [LANES-1:0]       ck_fix,
+  input  logic [LANES-1:0]       skew0_up,
+  input  logic [LANES-1:0][6:0]  ckofs,      // sign, magnitude
+
+  // one lane a cycle: a code through the lane's write port, its slip, a failure
+  output logic        busy,
+  output logic [3:0]  wr_lane,
+  output logic        wr_en,
+  output logic [2:0]  wr_field,
+  output logic [6:0]  wr_data,
+  output logic        wr_slip,
+  output logic [1:0]  slip_data,
+  output logic        wr_fail
+);
+
+  // PASS OVER THE LANES
+  // The pass starts in the cycle in which the lanes act on the operation, and visits lane l l cycles
+  // later; the sequencer waits SHARED_LAG cycles for it.
+  op_t        pass_op;
+  logic [3:0] pass_arg;
+  logic [3:0] lane;
+  logic       on;
+
+  always_ff @(posedge clk)
+    if (!rst_n) begin
+      on       <= 1'b0;
+      lane     <= '0;
+      pass_op  <= OP_NOP;
+      pass_arg <= '0;
+    end else if (op_in == OP_PHCENTRE || op_in == OP_CKSTEP || op_in == OP_CKJUMP || op_in == OP_CKTRACK) begin
+      on       <= 1'b1;
+      lane     <= '0;
+      pass_op  <= op_in;
+      pass_arg <= arg_in[3:0];
+    end else if (on) begin
+      lane <= lane + 4'd1;
+      if (lane == 4'(LANES - 1)) on <= 1'b0;
+    end
+
+  assign busy = on;
+
+  // THE VISITED LANE
+  logic              v_found, v_start_cut, v_end_cut, v_ui_valid, v_paired, v_fix, v_up;
+  logic [5:0]        v_start, v_len, v_ui;
+  logic signed [7:0] v_skew, v_sum, ck;
+  logic signed [6:0] v_skew_start;
+  logic              v_whole, v_gap_valid;
+  logic [6:0]        v_gap;
+  logic [1:0]        v_slip;
+  logic [6:0]        v_ck;
+
+  assign v_found    = found[lane];
+  assign v_gap_valid = gap_valid[lane];
+  assign v_gap      = gap[lane];
+  assign v_start_cut = start_cut[lane];
+  assign v_end_cut  = end_cut[lane];
+  assign v_start    = best_start[lane];
+  assign v_len      = best_len[lane];
+  assign v_skew_start = skew_start[lane];
+
+  // A run cut by an end of the scan has no edge there: the skew is then read from the other side alone,
+  // both runs taken as wide as each other.
+  assign v_sum      = skew[lane];
+  assign v_skew     = (!v_start_cut && !v_end_cut) ? v_sum
+                    : (!v_start_cut ? 8'(v_skew_start) <<< 1
+                    : (!v_end_cut ? (v_sum - 8'(v_skew_start)) <<< 1 : v_sum));
+  assign v_whole    = !(v_start_cut && v_end_cut);
+  assign v_ui       = ui[lane];
+  assign v_ui_valid = ui_valid[lane];
+  assign v_slip     = slip[lane];
+  assign v_paired   = paired[lane];
+  assign v_fix      = ck_fix[lane];
+  assign v_up       = skew0_up[lane];
+  assign v_ck       = ckofs[lane];
+  assign ck         = v_ck[6] ? -8'($signed({2'b00, v_ck[5:0]})) : 8'($signed({2'b00, v_ck[5:0]}));
+
+  // ONE UI
+  // The last UI that a lane's whole scan measured stands in for a lane that found none: every lane's clock
+  // path is the same circuit.
+  logic [5:0] ui_shared, ui_use;
+  logic       ui_shared_valid, ui_known;
+
+  always_ff @(posedge clk)
+    if (!rst_n) begin
+      ui_shared       <= '0;
+      ui_shared_valid <= 1'b0;
+    end else if (on && v_ui_valid && v_ui != 6'd0) begin
+      ui_shared       <= v_ui;
+      ui_shared_valid <= 1'b1;
+    end
+
+  assign ui_use   = (v_ui_valid && v_ui != 6'd0) ? v_ui : ui_shared;
+  assign ui_known = (v_ui_valid && v_ui != 6'd0) || ui_shared_valid;
+
+  // PH CENTRE, WRAPPED BY ONE UI NEAR EITHER END
+  // The middle of the longest overlap of the two eyes. An overlap that an end of the scan cuts is placed
+  // half a UI from the middle of the gap at its other side, inside the range. In a re-centring window
+  // (arg bit 0) a centre within 4 codes of an end moves a UI inwards and the user word a bit, so the stream
+  // keeps its order.
+  logic [5:0] centre, run_centre, wrapped_down;
+  logic [6:0] wrapped_up;
+  logic [7:0] gap_up, gap_down;     // half codes
+  logic       wrap_up, wrap_down, placed, cut;
+
+  assign run_centre = v_start + 6'((7'(v_len) + 7'd1) >> 1);
+  assign cut        = v_start_cut != v_end_cut;
+  assign gap_up     = 8'(v_gap) + 8'(ui_use);
+  assign gap_down   = 8'(v_gap) - 8'(ui_use);
+  assign placed     = cut && v_gap_valid && ui_known;
+
+  always_comb
+    if (!placed)
+      centre = run_centre;
+    else if (v_end_cut)       // the eye lies after the gap, unless that is past the range
+      centre = (gap_up <= 8'd127) ? 6'((gap_up + 8'd1) >> 1) : 6'((gap_down + 8'd1) >> 1);
+    else
+      centre = (8'(v_gap) >= 8'(ui_use)) ? 6'((gap_down + 8'd1) >> 1) : 6'((gap_up + 8'd1) >> 1);
+
+  assign wrapped_up   = 7'(centre) + 7'(v_ui);
+  assign wrapped_down = centre - v_ui;
+  assign wrap_up      = pass_arg[0] && v_ui_valid && v_ui != 6'd0 && centre < 6'd4 && wrapped_up <= 7'd63
+                        && v_slip != 2'b11;
+  assign wrap_down    = pass_arg[0] && v_ui_valid && v_ui != 6'd0 && centre > 6'd59 && centre >= v_ui
+                        && v_slip != 2'b01;
+
+  // CLOCK OFFSET
+  // ckofs moves from 0 by 8, 8, 8, 4, 2 and 1 codes towards equal centres, down when the skew is
+  // positive and rises with the code; a step is taken only when the skew is at least the step in ph
+  // codes, two thirds of what it moves, so a lane with little skew stays near 0. In a second search
+  // (arg bit 3) only the lanes whose odd slicer sat a UI away move.
+  logic signed [7:0] step, moved, ck_new;
+  logic [8:0]        skew_size;
+  logic              move, down;
+
+  assign step      = (pass_arg[2:0] < 3'd3) ? 8'sd8 : 8'(8'sd8 >>> (pass_arg[2:0] - 3'd2));
+  assign skew_size = v_skew[7] ? 9'(-v_skew) : 9'(v_skew);
+  assign down      = (v_skew > 0) == ck_pol;
+  assign moved     = down ? ((ck - step < -8'sd63) ? -8'sd63 : ck - step)
+                          : ((ck + step > 8'sd63) ? 8'sd63 : ck + step);
+
+  always_comb begin
+    move   = 1'b0;
+    ck_new = ck;
+    case (pass_op)
+      OP_CKSTEP:
+        if ((!pass_arg[3] || v_fix) && v_found && skew_size >= 9'({step, 1'b0})) begin
+          move   = 1'b1;
+          ck_new = moved;
+        end
+      // a lane with no error-free word moves 32 codes on, in the direction of the skew at ckofs 0
+      OP_CKJUMP:
+        if (!v_paired) begin
+          move   = 1'b1;
+          ck_new = (v_up == ck_pol) ? ck + 8'sd32 : ck - 8'sd32;
+        end
+      // after READY one code towards equal centres, where the scan holds one side of both runs
+      OP_CKTRACK:
+        if (v_found && v_whole && v_skew > 8'sd1) begin
+          move   = ck != (ck_pol ? -8'sd63 : 8'sd63);
+          ck_new = ck_pol ? ck - 8'sd1 : ck + 8'sd1;
+        end else if (v_found && v_whole && v_skew < -8'sd1) begin
+          move   = ck != (ck_pol ? 8'sd63 : -8'sd63);
+          ck_new = ck_pol ? ck + 8'sd1 : ck - 8'sd1;
+        end
+      default: ;
+    endcase
+  end
+
+  // WRITE
+  logic [5:0] ck_mag;
+  assign ck_mag = ck_new[7] ? 6'(-ck_new) : 6'(ck_new);
+
+  always_ff @(posedge clk)
+    if (!rst_n) begin
+      wr_en    <= 1'b0;
+      wr_slip  <= 1'b0;
+      wr_fail  <= 1'b0;
+      wr_lane  <= '0;
+      wr_field <= '0;
+      wr_data  <= '0;
+      slip_data <= '0;
+    end else begin
+      wr_lane   <= lane;
+      slip_data <= wrap_up ? v_slip - 2'd1 : v_slip + 2'd1;
+      if (pass_op == OP_PHCENTRE) begin
+        wr_en    <= on && v_found;
+        wr_slip  <= on && v_found && (wrap_up || wrap_down);
+        wr_fail  <= 1'b0;
+        wr_field <= 3'd5;
+        if (wrap_up)        wr_data <= wrapped_up;
+        else if (wrap_down) wr_data <= {1'b0, wrapped_down};
+        else                wr_data <= {1'b0, centre};
+      end else begin
+        wr_en    <= on && move;
+        wr_slip  <= 1'b0;
+        wr_fail  <= on && pass_op == OP_CKSTEP && pass_arg[2:0] == 3'd5 && !pass_arg[3]
+                    && (ck_new > 8'sd30 || ck_new < -8'sd30);
+        wr_field <= 3'd6;
+        wr_data  <= {ck_new[7], ck_mag};
+      end
+    end
+
+endmodule

@@ -44,8 +44,8 @@ A centre-tapped termination would save the 2.45 mW: 50 ohm*rscale from ckpad to 
 run of the termination with the pad, cw_ckpad and 5 fF of hyb input, not kept). We did not take it:
 60 pF is several thousand um2 of MOS capacitor per lane, and the node settles through the far
 driver's 50 ohm and the termination in about 6 ns, so a lane deck whose far clock starts away from
-its mid level would see the clock's common mode drift for its first 20 ns or so. The lead may prefer
-it for the power budget (see Power).
+its mid level would see the clock's common mode drift for its first 20 ns or so. It remains an option
+for the power budget (see Power).
 
 | device | value | reason |
 |---|---|---|

@@ -109,7 +109,7 @@ code.
 Commands (each run in its own folder): `make netlists && signoff sim benches/blocks.toml BENCH
 --corner C -j 1 --out DIR` for BENCH = txedge, txz, reptau and C = tt, ss, ff (`make blocks
 CORNER=C` runs the same decks). Each bench finds zu and zd nearest 50 ohm at its corner first
-(reptau also rc); the table gives those codes. "Budget" is the brief's figure.
+(reptau also rc); the table gives those codes. "Budget" is the plan's figure.
 
 The reptau and txedge columns and the txz column at tt are from runs on the three-bit trim (parent
 commit 7eb4d60). reptau at every corner, txz at tt and txedge at tt and ss ran through

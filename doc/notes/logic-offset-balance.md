@@ -4,7 +4,7 @@
 together, trims at mid. On the synthetic model lanes of the logic's own runs, lane 6 of the leader came
 out with ofsdac at -20 and its even slicer deciding zero at every code, and the echo lag search that
 follows found no lag there. A second try, ofsdac midway between the codes that balance each slicer
-alone, failed lane 13 with COARSE_END on the model helper's synthetic characterisation: one slicer's
+alone, failed lane 13 with COARSE_END on the synthetic characterisation of the early model runs: one slicer's
 balancing code lay just past -63 although the midpoint was inside the range.
 
 **Cause.** That lane's even slicer sat 35.5 mV above and its odd slicer 51 mV below the hyb output.

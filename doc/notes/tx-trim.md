@@ -24,4 +24,4 @@ spans 6 fF; the need is about 8.4 fF.
 about 1 ps of switch RC), fixed part 30 fF. reptau then picks rc = 1 at tt, 0 at ss and 3 at ff, each
 within 0.05 ps (doc/tx.md). The trim thus spans -3.3..+4.9 fF about the tt value, wider than the
 plan's "about +-3 fF", and the slow and fast corners rest on the end codes. If the sequencer's rule
-"a trim resting at an end code is a FAIL cause" covers rc, rc needs a third bit (reported to the lead).
+"a trim resting at an end code is a FAIL cause" covers rc, rc needs a third bit (repload now has three rc bits).
