@@ -314,3 +314,97 @@ transistor decisions, CI budget with fault reruns) was read again by one reviewe
        transistor lane at ss on 18 mm (0 errors in 260 bits, 180.5 mV); the logic bench's case
        eye_centred_E9, a listed miss with instants at 0.21 to 0.74 of their eyes where ckofs trained
        positive (logic_eye_centre in signoff/pending)
+
+Fourth review: the logic's size, the clock path's skew, the cost of sign-off
+---------------------------------------------------------------------------
+
+The landed project (commit 48b5f89) was read with its pending list, the logic, flow, offset, lengths
+and characterisation documents and a Yosys synthesis of d2d, and a clean clone ran ``.ci/run`` on an
+idle 8-core machine. The revised plan (searches in lockstep, the clock path's skew cut at its source,
+the echo decks inside the lane bench) was read by one reviewer. F12 came from a run of the offset bench
+on a second set of seeds that the review keeps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The shared engine kept every lane's search state in addressed registers: d2d 60 065 cells and
+       10 610 flip-flops, and its detailed route held 14.4 GB at 20 % of its first pass.
+     - serious
+     - Searches in lockstep: seq holds the knob, the step size, the window timer and the scan index;
+       each lane moves its own code on its own decision; one shared unit visits the lanes for the
+       once-per-scan steps (doc/logic.md, section Lockstep).
+     - the flow's synthesis of d2d and of the lane (doc/logic.md, Results); the logic bench's cases;
+       the flow itself is not yet in sign-off (the flow rows in signoff/pending)
+   * - F2
+     - The clock path turns mismatch into a skew near one UI (sigma 17.8 to 18.8 ps).
+     - serious
+     - AC coupling into a self-biased ckbuf stage or a duty-cycle corrector.
+     - not built yet (dael:spec:offset and review_findings_open in signoff/pending)
+   * - F3
+     - The sign-off does not fit a 2-core machine once the flow is in.
+     - serious
+     - Every bench within its line; characterisation at most 2 CPU-minutes a corner.
+     - not built yet (budget_ keys in signoff/pending)
+   * - F4
+     - The trained instant left the middle of its eye where ckofs trained away from zero.
+     - serious
+     - Centre on the middle of the overlap of both slicers' eyes from the last scan at the final ckofs;
+       an overlap cut by an end of the scan placed from its uncut end.
+     - logic bench case eye_centred_E9 (doc/logic.md, Results)
+   * - F5
+     - Project files spoke of a lead, a brief and a helper.
+     - minor
+     - Reworded in the project's own terms.
+     - a search of the project's files for those words finds none
+   * - F6
+     - The skew trim sits ahead of the new clock stage, so it trims nothing; a clock started from rest
+       reads its skew wrong for several time constants.
+     - serious
+     - ckofs behind the coupling or corrector, ranged ±30 ps; coupling time constant at most 0.68 ns.
+     - not built yet (review_findings_open)
+   * - F7
+     - Centring on two best runs kept apart can pick two different eyes where the range of ph shows an
+       eye twice (1.81 UI at ss).
+     - serious
+     - One run per lane on the AND of both slicers' pass flags, the longest kept, ties towards
+       mid-range; each slicer's edges for the ckofs step from its run that holds that overlap.
+     - logic bench case double_eye_F7: both ends' clock paths stretched to 113 ps over the range of ph,
+       lanes whose eye appears twice, every lane READY with both slicers inside their eyes at 1e-12
+   * - F8
+     - The plan's bench lines exceed 200 CPU-minutes and the logic line can't hold its cases.
+     - serious
+     - Cases mapped onto few runs; the logic fault aimed at the reset bench.
+     - in part: the logic fault ckofs_code_without_reset reruns the reset bench; the partner's failure
+       (F12) and R9 share one run; budget_logic_bench_cpu in signoff/pending
+   * - F9
+     - The lane's budget did not add up.
+     - serious
+     - A lane at most 300 flip-flops listed item by item and 2 400 cells; the rest of d2d at most 4 000
+       cells; d2d at most 5 500 flip-flops.
+     - doc/logic.md's table of a lane's flip-flops; the flow's synthesis (Results); the lane's cells
+       miss their line (logic_cells in signoff/pending)
+   * - F10
+     - The plan's power total did not add up.
+     - minor
+     - The datasheet's table is the source; a new clock stage gets its own line.
+     - not built yet (with F2)
+   * - F11
+     - A window of 4 words does not show each slicer every PRBS7 pattern.
+     - moderate
+     - The scan that the centre is taken from counts 16 words a code.
+     - seq's LONG_WINDOW, in the training trace's CENTRE steps (1 774 cycles each, doc/logic.md)
+   * - F12
+     - A partner that fails its PRBS check drops PRBS7, and this end, still checking, reported the
+       partner's silence as its own PRBS errors on twelve lanes.
+     - serious
+     - A verdict of errors waits 32 cycles for the partner's flags; a partner that fails or stops
+       sending during CHECK or PASS gives cause PARTNER with an empty mask.
+     - logic bench case partner_fails_check_F12; the offset bench on the review's seeds is run by the
+       review

@@ -78,6 +78,7 @@ package dael_pkg;
   localparam int LOCAL_LAG  = 4;   // after an operation that writes a code, before the next one or a window
   localparam int SHARED_LAG = LANES + 4;   // after an operation of the shared phase unit, which visits one
                                            //  lane a cycle and writes its code through the lane's port
+  localparam int CENTRE_LAG = 2 * LANES + 4;   // after a centre, whose first pass only reads
   localparam int WINDOW_LAG = 3;   // after a window's last word, before acc and its flags are read
   localparam int STATUS_LAG = 6;   // until every lane's fail, lock and error status has reached seq
 

@@ -41,26 +41,32 @@ module phase_unit
 
   // PASS OVER THE LANES
   // The pass starts in the cycle in which the lanes act on the operation, and visits lane l l cycles
-  // later; the sequencer waits SHARED_LAG cycles for it.
+  // later; the sequencer waits SHARED_LAG cycles for it. A centre takes two passes: the first reads every
+  // lane's UI and eye width, the second writes.
   op_t        pass_op;
   logic [3:0] pass_arg;
   logic [3:0] lane;
-  logic       on;
+  logic       on, reading;
 
   always_ff @(posedge clk)
     if (!rst_n) begin
       on       <= 1'b0;
+      reading  <= 1'b0;
       lane     <= '0;
       pass_op  <= OP_NOP;
       pass_arg <= '0;
-    end else if (op_in == OP_PHCENTRE || op_in == OP_CKSTEP || op_in == OP_CKJUMP || op_in == OP_CKTRACK) begin
+    end else if (shared_op(op_in)) begin
       on       <= 1'b1;
+      reading  <= (op_in == OP_PHCENTRE);
       lane     <= '0;
       pass_op  <= op_in;
       pass_arg <= arg_in[3:0];
     end else if (on) begin
       lane <= lane + 4'd1;
-      if (lane == 4'(LANES - 1)) on <= 1'b0;
+      if (lane == 4'(LANES - 1)) begin
+        on      <= reading;
+        reading <= 1'b0;
+      end
     end
 
   assign busy = on;
@@ -100,19 +106,28 @@ module phase_unit
   assign v_ck       = ckofs[lane];
   assign ck         = v_ck[6] ? -8'($signed({2'b00, v_ck[5:0]})) : 8'($signed({2'b00, v_ck[5:0]}));
 
-  // ONE UI
-  // The last UI that a lane's whole scan measured stands in for a lane that found none: every lane's clock
-  // path is the same circuit.
-  logic [5:0] ui_shared, ui_use;
-  logic       ui_shared_valid, ui_known;
+  // ONE UI AND ONE EYE
+  // The last UI that a lane's centring scan measured, and the last overlap that one held whole, stand in
+  // for a lane that has none: every lane's clock path is the same circuit, and every lane's eye is about
+  // as wide. Both are read in the first pass of a centre, after the clock offset's search.
+  logic [5:0] ui_shared, ui_use, width_shared;
+  logic       ui_shared_valid, ui_known, width_valid;
 
   always_ff @(posedge clk)
     if (!rst_n) begin
       ui_shared       <= '0;
       ui_shared_valid <= 1'b0;
-    end else if (on && v_ui_valid && v_ui != 6'd0) begin
-      ui_shared       <= v_ui;
-      ui_shared_valid <= 1'b1;
+      width_shared    <= '0;
+      width_valid     <= 1'b0;
+    end else if (on && reading) begin
+      if (v_ui_valid && v_ui != 6'd0) begin
+        ui_shared       <= v_ui;
+        ui_shared_valid <= 1'b1;
+      end
+      if (v_found && !v_start_cut && !v_end_cut) begin
+        width_shared <= v_len;
+        width_valid  <= 1'b1;
+      end
     end
 
   assign ui_use   = (v_ui_valid && v_ui != 6'd0) ? v_ui : ui_shared;
@@ -120,27 +135,37 @@ module phase_unit
 
   // PH CENTRE, WRAPPED BY ONE UI NEAR EITHER END
   // The middle of the longest overlap of the two eyes. An overlap that an end of the scan cuts is placed
-  // half a UI from the middle of the gap at its other side, inside the range. In a re-centring window
+  // half a UI from the middle of the gap at its other side or, without a UI, half an eye from its own
+  // uncut end, where that lies between the cut end and the overlap's middle: the eye's true middle can
+  // lie nowhere else. In a re-centring window
   // (arg bit 0) a centre within 4 codes of an end moves a UI inwards and the user word a bit, so the stream
   // keeps its order.
   logic [5:0] centre, run_centre, wrapped_down;
   logic [6:0] wrapped_up;
   logic [7:0] gap_up, gap_down;     // half codes
-  logic       wrap_up, wrap_down, placed, cut;
+  logic [8:0] run_twice, from_end, from_start;     // half codes
+  logic       wrap_up, wrap_down, placed, cut, before_fits, after_fits, end_fits, start_fits;
 
   assign run_centre = v_start + 6'((7'(v_len) + 7'd1) >> 1);
   assign cut        = v_start_cut != v_end_cut;
   assign gap_up     = 8'(v_gap) + 8'(ui_use);
   assign gap_down   = 8'(v_gap) - 8'(ui_use);
   assign placed     = cut && v_gap_valid && ui_known;
+  assign run_twice  = 9'({v_start, 1'b0}) + 9'(v_len);
+  assign before_fits = 8'(v_gap) >= 8'(ui_use) && 9'(gap_down) <= run_twice;     // cut at its start
+  assign after_fits  = 9'(8'(v_gap) + 8'(ui_use)) <= 9'd126 && 9'(gap_up) >= run_twice;   // cut at its end
+
+  assign from_end   = run_twice + 9'(v_len) - 9'(width_shared);            // cut at its start
+  assign from_start = run_twice - 9'(v_len) + 9'(width_shared);            // cut at its end
+  assign end_fits   = width_valid && width_shared >= v_len && from_end <= run_twice;
+  assign start_fits = width_valid && width_shared >= v_len && from_start >= run_twice && from_start <= 9'd126;
 
   always_comb
-    if (!placed)
-      centre = run_centre;
-    else if (v_end_cut)       // the eye lies after the gap, unless that is past the range
-      centre = (gap_up <= 8'd127) ? 6'((gap_up + 8'd1) >> 1) : 6'((gap_down + 8'd1) >> 1);
-    else
-      centre = (8'(v_gap) >= 8'(ui_use)) ? 6'((gap_down + 8'd1) >> 1) : 6'((gap_up + 8'd1) >> 1);
+    if (placed && v_start_cut && before_fits)         centre = 6'((gap_down + 8'd1) >> 1);
+    else if (placed && v_end_cut && after_fits)       centre = 6'((gap_up + 8'd1) >> 1);
+    else if (cut && v_start_cut && end_fits)          centre = 6'((from_end + 9'd1) >> 1);
+    else if (cut && v_end_cut && start_fits)          centre = 6'((from_start + 9'd1) >> 1);
+    else                                              centre = run_centre;
 
   assign wrapped_up   = 7'(centre) + 7'(v_ui);
   assign wrapped_down = centre - v_ui;
@@ -209,8 +234,8 @@ module phase_unit
       wr_lane   <= lane;
       slip_data <= wrap_up ? v_slip - 2'd1 : v_slip + 2'd1;
       if (pass_op == OP_PHCENTRE) begin
-        wr_en    <= on && v_found;
-        wr_slip  <= on && v_found && (wrap_up || wrap_down);
+        wr_en    <= on && !reading && v_found;
+        wr_slip  <= on && !reading && v_found && (wrap_up || wrap_down);
         wr_fail  <= 1'b0;
         wr_field <= 3'd5;
         if (wrap_up)        wr_data <= wrapped_up;

@@ -135,16 +135,17 @@ module seq
   assign short_window = (window > 5'd1) ? window >> 1 : 5'd1;
 
   // The echo measures count the even slicer alone, so the lag search and the echo scans take a whole
-  // window, eg two and rc four (only the own transitions count for rc, and its effect at tt is small).
-  // Phase scans take half a window, a re-centring window's scan a whole one and the centre's own scan a
-  // long one. Longer windows in the re-centring scan leave too few windows to follow a drift of 0.28 UI.
+  // window, eg two and rc eight, at most 31 words: only the own transitions count for rc, and its effect
+  // at tt is small. Phase scans take half a window, a re-centring window's scan a whole one and the
+  // centre's own scan a long one. Longer windows in the re-centring scan leave too few windows to follow
+  // a drift of 0.28 UI.
   logic [4:0] window_length;
   always_comb
     if (mu_long)                    window_length = LONG_WINDOW;
     else if (mu_track)              window_length = window;
     else if (mu_scan && mu_kind == 2'd0) window_length = short_window;
     else if (mu_scan || mu_quick)   window_length = window;
-    else if (pu.meas == M_EDGE)     window_length = (window > 5'd7) ? 5'd31 : {window[2:0], 2'b00};
+    else if (pu.meas == M_EDGE)     window_length = (window > 5'd3) ? 5'd31 : {window[1:0], 3'b000};
     else if (pu.meas == M_TOP)      window_length = (window > 5'd15) ? 5'd31 : {window[3:0], 1'b0};
     else                            window_length = window;
   assign full_score   = {window, 3'b000};
@@ -236,10 +237,10 @@ module seq
   op_t        pu_op;
   logic [7:0] pu_arg;
   logic       pu_abort;
-  logic [4:0] pu_wait;                // cycles left before every lane's codes have settled
+  logic [5:0] pu_wait;                // cycles left before every lane's codes have settled
   logic       pu_ready, pu_stall;
 
-  assign pu_ready = (pu_wait == 5'd0);
+  assign pu_ready = (pu_wait == 6'd0);
 
   // lane operation of the procedure unit this cycle
   always_comb begin
@@ -471,9 +472,10 @@ module seq
 
   always_ff @(posedge clk)
     if (!rst_n)                            pu_wait <= '0;
-    else if (shared_op(op))                pu_wait <= 5'(SHARED_LAG);
-    else if (pu_go || writes_code(op))     pu_wait <= 5'(LOCAL_LAG);
-    else if (!pu_ready)                    pu_wait <= pu_wait - 5'd1;
+    else if (op == OP_PHCENTRE)            pu_wait <= 6'(CENTRE_LAG);
+    else if (shared_op(op))                pu_wait <= 6'(SHARED_LAG);
+    else if (pu_go || writes_code(op))     pu_wait <= 6'(LOCAL_LAG);
+    else if (!pu_ready)                    pu_wait <= pu_wait - 6'd1;
 
   // ======================================================================
   // STEP PROGRAMS
