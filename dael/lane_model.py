@@ -13,8 +13,11 @@ CODE_KEYS = ("zu", "zd", "mid", "rc", "eg", "ofs", "ofs_s", "trim_even", "trim_o
 CODE_BITS = {"zu": 5, "zd": 5, "mid": 1, "rc": 3, "eg": 5, "ofs": 6, "ofs_s": 1, "trim_even": 5, "trim_odd": 5,
              "ph": 6, "ckofs": 6, "ckofs_s": 1}
 CURSOR_KEYS = ("ph", "ckofs", "ckofs_s", "eg", "rc", "mid")  # codes that move a lane's cursors
+OFFSET_KEYS = ("ofs", "ofs_s", "trim_even", "trim_odd")  # codes that move a lane's offset and thresholds
 
 SLOT = np.arange(WORD_BITS)
+FAR_OWN = np.array([[1, 0], [0, 1]])  # of two ends' words, the far and own ones of each end
+BIT_LEVELS = np.unpackbits(np.arange(256, dtype=np.uint8)[:, None], axis=1, bitorder="little") - 0.5  # byte, bit
 PARITY = SLOT % 2  # 0 even slicer (q0), 1 odd slicer (q1)
 
 
@@ -223,20 +226,30 @@ def trim_shift_v(params, field):
 
 
 CODE_LIMITS = np.array([1 << CODE_BITS[key] for key in CODE_KEYS])[:, None]
+OFFSET_ROWS = slice(CODE_KEYS.index(OFFSET_KEYS[0]), CODE_KEYS.index(OFFSET_KEYS[-1]) + 1)
+assert CODE_KEYS[OFFSET_ROWS] == OFFSET_KEYS
+CKOFS_MAX = (1 << CODE_BITS["ckofs"]) - 1
 
 
 def code_matrix(codes, lanes):
-    """The code dict as an int64 array (key, lane); each key present and inside its field."""
-    missing = [key for key in CODE_KEYS if key not in codes]
-    if missing:
-        raise KeyError(f"codes lack {', '.join(missing)}")
-    try:
-        matrix = np.array([codes[key] for key in CODE_KEYS], dtype=np.int64)
-        if matrix.shape != (len(CODE_KEYS), lanes):
-            raise ValueError
-    except ValueError:
-        matrix = np.array([np.broadcast_to(np.asarray(codes[key], dtype=np.int64), (lanes,)) for key in CODE_KEYS])
-    if np.any(matrix < 0) or np.any(matrix >= CODE_LIMITS):
+    """The codes as an int64 array (key, lane), from a dict of CODE_KEYS or from such an array; each key present
+    and inside its field."""
+    if isinstance(codes, np.ndarray):
+        if codes.shape != (len(CODE_KEYS), lanes):
+            raise ValueError(f"a code matrix must be {len(CODE_KEYS)} x {lanes}, not {codes.shape}")
+        matrix = codes.astype(np.int64)
+    else:
+        missing = [key for key in CODE_KEYS if key not in codes]
+        if missing:
+            raise KeyError(f"codes lack {', '.join(missing)}")
+        try:
+            matrix = np.array([codes[key] for key in CODE_KEYS], dtype=np.int64)
+            if matrix.shape != (len(CODE_KEYS), lanes):
+                raise ValueError
+        except ValueError:
+            matrix = np.array([np.broadcast_to(np.asarray(codes[key], dtype=np.int64), (lanes,)) for key in CODE_KEYS])
+    # a negative code reads as a huge unsigned one
+    if (matrix.view(np.uint64) >= CODE_LIMITS.astype(np.uint64)).any():
         bad = [key for key, row, limit in zip(CODE_KEYS, matrix, CODE_LIMITS[:, 0]) if np.any((row < 0) | (row >= limit))]
         raise ValueError(f"codes outside their fields: {', '.join(bad)}")
     return matrix
@@ -362,8 +375,28 @@ class LaneBank:
 
         # Each slot's cursors laid over the history, so that one product gives the word's inputs and slopes.
         self.response = np.zeros((self.lanes, 2, self.history_bits, 2, WORD_BITS))  # lane, far|own, bit, value|slope, slot
-        self.cursor_codes = np.full((self.lanes, len(CURSOR_KEYS)), -1, dtype=np.int64)
-        self.code_cache = self.last_codes = None
+        self.cursor_codes = np.full((len(CURSOR_KEYS), self.lanes), -1, dtype=np.int64)
+        self.code_cache = self.last_codes = self.code_given = None
+
+        # clock path at every ph and signed ckofs code, before drift and mismatch
+        ckofs = np.arange(-CKOFS_MAX, CKOFS_MAX + 1)
+        magnitude, sign = np.abs(ckofs), (ckofs < 0).astype(np.int64)
+        self.even_delay_table = even_delay_ps(params, np.arange(1 << CODE_BITS["ph"])[:, None], magnitude, sign)
+        self.odd_skew_table = odd_skew_ps(params, magnitude, sign)
+
+        # cursor placement: each lane's reached instants and where their cursors land in the response
+        self.far_slopes = {sending: np.gradient(pulse, self.dt) for sending, pulse in self.far_pulses.items()}
+        self.far_grid = {sending: np.arange(len(pulse)) * self.dt for sending, pulse in self.far_pulses.items()}
+        self.echo_grid = np.arange(self.echo_table.shape[-1]) * self.dt
+        self.echo_memo = {}
+        self.held_codes, self.held_cursors = [None] * self.lanes, [{} for _ in range(self.lanes)]
+        self.reach_ps = [self.k[self.reach[lane]] * self.ui for lane in range(self.lanes)]
+        block = np.arange(self.response[0].size).reshape(self.response.shape[1:])
+        self.cursor_index = []
+        for lane in range(self.lanes):
+            bits = self.position[lane][:, self.reach[lane]]
+            self.cursor_index.append(lane * block.size + np.array([[block[source, bits, kind, SLOT[:, None]]
+                                                                    for kind in (0, 1)] for source in (0, 1)]).ravel())
 
     def instant_range(self):
         """Earliest and latest sampling instant against its slot (ps), over every code, mismatch and condition."""
@@ -383,15 +416,18 @@ class LaneBank:
     def set_condition(self, vdd, temp):
         self.vdd, self.temp = float(vdd), float(temp)
         self.cursor_codes[:] = -1
+        self.held_codes = [None] * self.lanes
         self.code_cache = None
 
     def sampling_instants(self, codes):
-        """Even slicer's instant D against its slot and the odd slicer's skew S (ps), per lane."""
+        """Even slicer's instant D against its slot and the odd slicer's skew S (ps), per lane; codes as
+        check_codes gives them."""
         drift = self.params["drift"]
         supply, heat = self.vdd - self.params["vdd"], self.temp - self.params["temp"]
-        delay = (even_delay_ps(self.params, codes["ph"], codes["ckofs"], codes["ckofs_s"])
+        ckofs = signed(codes["ckofs"], codes["ckofs_s"]) + CKOFS_MAX
+        delay = (self.even_delay_table[codes["ph"], ckofs]
                  + drift["delay_ps_per_v"] * supply + drift["delay_ps_per_c"] * heat)
-        skew = (odd_skew_ps(self.params, codes["ckofs"], codes["ckofs_s"]) + self.draws[:, 3]
+        skew = (self.odd_skew_table[ckofs] + self.draws[:, 3]
                 + drift["odd_minus_even_ps_per_v"] * supply)
         return delay, skew
 
@@ -408,47 +444,79 @@ class LaneBank:
                                self.draws[:, 2] + trim_shift_v(self.params, codes["trim_odd"])], axis=1)
         return thresholds
 
+    def echo_pulses(self, eg, rc):
+        """The echo pulse at (eg, rc) and its slope, made once a code pair."""
+        key = (int(eg), int(rc))
+        if key not in self.echo_memo:
+            echo = echo_pulse(self.params, eg, rc, self.echo_table)
+            self.echo_memo[key] = (echo, np.gradient(echo, self.dt))
+        return self.echo_memo[key]
+
     def update_cursors(self, codes):
-        key = np.stack([codes[name] for name in CURSOR_KEYS], axis=1)
-        changed = np.nonzero(np.any(key != self.cursor_codes, axis=1))[0]
+        key = np.array([codes[name] for name in CURSOR_KEYS])  # key, lane
+        changed = np.flatnonzero((key != self.cursor_codes).any(0))
         if changed.size == 0:
             return
-        delay, skew = self.sampling_instants(codes)
-        for lane in changed:
-            far = self.far_pulses[not codes["mid"][lane]]
-            echo = echo_pulse(self.params, codes["eg"][lane], codes["rc"][lane], self.echo_table)
-            far_slope, echo_slope = np.gradient(far, self.dt), np.gradient(echo, self.dt)
-            k = self.k[self.reach[lane]]
-            cursors = []
-            for parity in (0, 1):
-                t = k * self.ui + delay[lane] + parity * skew[lane]
+        delay = skew = None
+        parity = np.array([[0], [1]])
+        response = self.response.ravel()  # a view: the response is contiguous
+        for lane, (ph, *rest) in zip(changed, key[:, changed].T.tolist()):
+            # cursors kept per ph code while the lane's other cursor codes hold
+            if self.held_codes[lane] != rest:
+                self.held_codes[lane], self.held_cursors[lane] = rest, {}
+            cursors = self.held_cursors[lane].get(ph)
+            if cursors is None:
+                if delay is None:
+                    delay, skew = self.sampling_instants(codes)
+                sending = not codes["mid"][lane]
+                far, far_slope, far_grid = self.far_pulses[sending], self.far_slopes[sending], self.far_grid[sending]
+                echo, echo_slope = self.echo_pulses(codes["eg"][lane], codes["rc"][lane])
+                t = (self.reach_ps[lane] + delay[lane])[None, :] + parity * skew[lane]  # even, odd; k
                 t_own = t - self.own_to_far_ps[lane]
-                cursors.append([[pulse_at(far, self.dt, t), pulse_at(far_slope, self.dt, t)],
-                                [pulse_at(echo, self.dt, t_own), pulse_at(echo_slope, self.dt, t_own)]])
-            cursors = np.array(cursors)[PARITY]  # slot, far|own, value|slope, k
-            bits = self.position[lane][:, self.reach[lane]]
-            self.response[lane] = 0.0
-            for source in (0, 1):
-                for kind in (0, 1):
-                    self.response[lane, source, bits, kind, SLOT[:, None]] = cursors[:, source, kind]
-        self.cursor_codes[changed] = key[changed]
+                cursors = np.array([[np.interp(t, far_grid, far, left=0.0, right=0.0),
+                                     np.interp(t, far_grid, far_slope, left=0.0, right=0.0)],
+                                    [np.interp(t_own, self.echo_grid, echo, left=0.0, right=0.0),
+                                     np.interp(t_own, self.echo_grid, echo_slope, left=0.0, right=0.0)]])
+                cursors = cursors[:, :, PARITY].ravel()  # far|own, value|slope, slot, k
+                self.held_cursors[lane][ph] = cursors
+            # the same places each time
+            response[self.cursor_index[lane]] = cursors
+        self.cursor_codes[:, changed] = key[:, changed]
 
-    def receive(self, codes, own_words, far_words, far_mid):
+    def take_codes(self, codes):
+        """Bring the cursors, offsets and thresholds to codes: a dict of CODE_KEYS, or the matrix (key, lane) of
+        code_matrix, which is checked only when it differs from the last. A read-only matrix that is the very
+        one of the last call is taken as unchanged."""
+        if codes is self.code_given and self.code_cache is not None:
+            return
+        self.code_given = codes if isinstance(codes, np.ndarray) and not codes.flags.writeable else None
+        if isinstance(codes, np.ndarray) and self.code_cache is not None and np.array_equal(codes, self.code_cache):
+            return
         matrix = code_matrix(codes, self.lanes)
-        if self.code_cache is None or not np.array_equal(matrix, self.code_cache):
-            codes = dict(zip(CODE_KEYS, matrix))
-            self.update_cursors(codes)
+        if self.code_cache is not None:
+            moved = matrix != self.code_cache
+            if not moved.any():
+                return
+        codes = dict(zip(CODE_KEYS, matrix))
+        self.update_cursors(codes)
+        if self.code_cache is None or moved[OFFSET_ROWS].any():
             self.offset_cache = self.input_offset_v(codes)[:, None]
             self.threshold_cache = self.thresholds_v(codes)[:, PARITY]
-            self.code_cache, self.last_codes = matrix, codes
-        codes = self.last_codes
+        self.sending_cache = (1 - codes["mid"])[:, None]
+        self.code_cache, self.last_codes = matrix, codes
+
+    def receive(self, codes, own_words, far_words, far_mid):
+        """The lanes' received words of this cycle; codes as take_codes takes them."""
+        self.take_codes(codes)
 
         # bits of this cycle into the history; a quiet end sends mid
-        own = (word_bits(own_words, self.lanes) - 0.5) * (1 - codes["mid"])[:, None]
-        far = (word_bits(far_words, self.lanes) - 0.5) * (1 - np.broadcast_to(np.asarray(far_mid, int), (self.lanes,)))[:, None]
+        words = np.empty((2, self.lanes), "<u2")
+        words[0], words[1] = far_words, own_words
+        bits = np.unpackbits(words.view(np.uint8).reshape(2, self.lanes, 2), axis=2, bitorder="little")
+        far_sending = (1 - np.broadcast_to(np.asarray(far_mid, int), (self.lanes,)))[:, None]
         self.history[:, :, :-WORD_BITS] = self.history[:, :, WORD_BITS:]
-        self.history[:, 0, -WORD_BITS:] = far
-        self.history[:, 1, -WORD_BITS:] = own
+        self.history[:, 0, -WORD_BITS:] = (bits[0] - 0.5) * far_sending
+        self.history[:, 1, -WORD_BITS:] = (bits[1] - 0.5) * self.sending_cache
 
         # slicer input at each of the word's sixteen instants
         product = self.history.reshape(self.lanes, 1, -1) @ self.response.reshape(self.lanes, -1, 2 * WORD_BITS)
@@ -467,6 +535,61 @@ class LaneBank:
             thresholds = self.thresholds_v(self.last_codes)[lane]
             result["even_v"], result["odd_v"] = float(shift - thresholds[0]), float(shift - thresholds[1])
         return {key: float(value) for key, value in result.items()}
+
+
+class BankPair:
+    """The two ends' lane banks of one link, their histories and responses held in one array each, so that a cycle
+    of both ends is one product. Each bank draws its noise from its own generator, as it would alone, and can
+    still receive alone."""
+
+    def __init__(self, first, second):
+        if (first.lanes, first.history_bits) != (second.lanes, second.history_bits):
+            raise ValueError("the banks of a pair need the same lanes and history length")
+        self.banks = (first, second)
+        self.lanes = lanes = first.lanes
+        self.history = np.stack([first.history, second.history])  # end, lane, far|own, bit
+        self.response = np.stack([first.response, second.response])
+        for end, bank in enumerate(self.banks):
+            bank.history, bank.response = self.history[end], self.response[end]
+        self.draws = np.empty((2, 2, lanes, WORD_BITS))  # end, noise|jitter, lane, slot
+        self.rj_ps_rms = np.array([bank.rj_ps_rms for bank in self.banks])[:, None, None]
+        self.noise_v_rms = np.array([bank.noise_v_rms for bank in self.banks])[:, None, None]
+        # both ends' caches, gathered
+        self.held = [(None, None, None), (None, None, None)]
+        self.sending = np.empty((2, 2, lanes, 1), np.int64)  # end, far|own, lane
+        self.offset = np.empty((2, lanes, 1))
+        self.threshold = np.empty((2, lanes, WORD_BITS))
+
+    def receive(self, codes, words):
+        """Both ends' received words of this cycle, shape (end, lane). codes: each end's codes, as
+        LaneBank.take_codes takes them; words: the words each end sends. Each end receives the other's words, sent
+        or quiet by the other's mid, as LaneBank.receive would."""
+        lanes = self.lanes
+        for end, bank in enumerate(self.banks):
+            bank.take_codes(codes[end])
+            held = (bank.code_cache, bank.offset_cache, bank.threshold_cache)
+            if any(now is not before for now, before in zip(held, self.held[end])):
+                self.held[end] = held
+                sending = (1 - bank.last_codes["mid"])[:, None]
+                self.sending[end, 1], self.sending[1 - end, 0] = sending, sending
+                self.offset[end], self.threshold[end] = bank.offset_cache, bank.threshold_cache
+
+        # bits of this cycle into the histories; a quiet end sends mid
+        sent = np.empty((2, lanes), "<u2")
+        sent[0], sent[1] = words
+        bits = BIT_LEVELS[sent.view(np.uint8)[FAR_OWN]].reshape(2, 2, lanes, WORD_BITS)  # end, far|own, lane, slot
+        self.history[..., :-WORD_BITS] = self.history[..., WORD_BITS:]
+        self.history[..., -WORD_BITS:] = (bits * self.sending).transpose(0, 2, 1, 3)
+
+        # slicer input at each of the word's sixteen instants
+        product = (self.history.reshape(2 * lanes, 1, -1)
+                   @ self.response.reshape(2 * lanes, -1, 2 * WORD_BITS)).reshape(2, lanes, 2 * WORD_BITS)
+        value, slope = product[..., :WORD_BITS], product[..., WORD_BITS:]
+        for end, bank in enumerate(self.banks):
+            bank.rng.standard_normal(out=self.draws[end])
+        noise, jitter = self.draws[:, 0], self.draws[:, 1]
+        decisions = value + self.rj_ps_rms * jitter * slope + self.noise_v_rms * noise + self.offset > self.threshold
+        return np.packbits(decisions, axis=-1, bitorder="little").view("<u2")[..., 0]
 
 
 # ZCAL COMPARATOR

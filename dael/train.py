@@ -1,4 +1,5 @@
 import argparse
+import gc
 import json
 import os
 import resource
@@ -90,7 +91,14 @@ def run_scenario(scenario, folder):
         raise TrainError(f"the cocotb run of {name} failed ({error}); see {folder / (name + '.log')}") from None
     if not result_path.exists():
         raise TrainError(f"the cocotb run of {name} wrote no result; see {folder / (name + '.log')}")
-    result = json.loads(result_path.read_text())
+    # every code change as lists: no collection while parsing
+    collecting = gc.isenabled()
+    gc.disable()
+    try:
+        result = json.loads(result_path.read_text())
+    finally:
+        if collecting:
+            gc.enable()
     if "error" in result:
         raise TrainError(f"the scenario {name} stopped: {result['error']}")
     return result

@@ -37,6 +37,30 @@ LANE_CODES = [("mid", 1), ("rc", 3), ("eg", 5), ("ofs", 6), ("ofs_s", 1), ("trim
               ("ph", 6), ("ckofs", 6), ("ckofs_s", 1)]
 TRACE_KEYS = ("rc", "eg", "ofs", "ofs_s", "trim_even", "trim_odd", "ph", "ckofs", "ckofs_s")
 
+# the observation as bytes: tx words first, the codes on whole bytes, the narrow fields above them
+OBS_BYTES = (position + 7) // 8
+CODE_BYTES = slice(CODE_START // 8, (CODE_START + CODE_BITS) // 8)
+TAIL_START = OFFSET["zcal_leg"][0]
+TAIL = {name: (start - TAIL_START, (1 << width) - 1) for name, (start, width) in OFFSET.items() if start >= TAIL_START}
+assert CODE_START % 8 == 0 and CODE_BITS % 8 == 0
+assert [name for name, _ in LANE_CODES] == list(lane_model.CODE_KEYS[2:])
+TRACE_ROWS = [[name for name, _ in LANE_CODES].index(key) for key in TRACE_KEYS]
+
+
+def code_gather():
+    """Index into the code field's bits of each lane code's eight bits, row by row of LANE_CODES and lane by
+    lane; the bits above a code's width index the spare zero bit after the field."""
+    index = np.full((len(LANE_CODES) * LANES, 8), CODE_BITS)
+    start = 0
+    for row, (name, width) in enumerate(LANE_CODES):
+        for lane in range(LANES):
+            index[row * LANES + lane, :width] = start + lane * width + np.arange(width)
+        start += width * LANES
+    return index
+
+
+CODE_GATHER = code_gather()
+
 # USER DATA: PRBS15, so that the PRBS7 checkers would reject it
 PRBS15_BITS = 32767
 
@@ -53,27 +77,16 @@ def prbs15_words():
     return (bits[index].astype(np.uint32) << np.arange(16, dtype=np.uint32)).sum(1).astype(np.uint16)
 
 
-def field(value, name):
-    start, width = OFFSET[name]
-    return (value >> start) & ((1 << width) - 1)
-
-
-def words(value):
-    return np.frombuffer(value.to_bytes(32, "little"), dtype="<u2").copy()
-
-
 def unpack_codes(packed):
-    raw = np.unpackbits(np.frombuffer(packed.to_bytes((CODE_BITS + 7) // 8, "little"), np.uint8), bitorder="little")
-    codes, start = {}, 0
-    for name, width in LANE_CODES:
-        block = raw[start:start + width * LANES].reshape(LANES, width).astype(np.int64)
-        codes[name] = block @ (1 << np.arange(width))
-        start += width * LANES
-    return codes
+    """The code field (bytes, low bit first) as a matrix (LANE_CODES, lane)."""
+    raw = np.append(np.unpackbits(np.frombuffer(packed, np.uint8), bitorder="little"), np.uint8(0))
+    values = np.packbits(raw[CODE_GATHER], axis=1, bitorder="little")
+    return values.reshape(len(LANE_CODES), LANES).astype(np.int64)
 
 
-def pack_words(array):
-    return int.from_bytes(np.asarray(array, "<u2").tobytes(), "little")
+def pack_words(*arrays):
+    """The words of the arrays, one after the other from the low bits, as one integer."""
+    return int.from_bytes(b"".join([np.asarray(array, "<u2").tobytes() for array in arrays]), "little")
 
 
 class Die:
@@ -91,6 +104,9 @@ class Die:
         self.pending_reads = deque()
         self.codes_packed = None
         self.codes = None
+        self.code_matrix = None
+        self.model_matrix = None
+        self.we = 0
         self.state = 0
         self.flags = 0
         self.stuck = {}
@@ -110,31 +126,42 @@ class Die:
 
     # observation of this cycle
     def observe(self, value):
-        self.obs = value
-        self.tx = words(field(value, "tx_word"))
-        self.state = field(value, "state")
-        self.flags = field(value, "sb_out")
-        packed = (value >> CODE_START) & ((1 << CODE_BITS) - 1)
-        window = field(value, "window")
-        self.windows_checked += bin(window & ~self.window).count("1")
+        self.raw = raw = value.to_bytes(OBS_BYTES, "little")
+        tail = value >> TAIL_START
+        self.tx = np.frombuffer(raw, "<u2", LANES)
+        self.state = tail >> TAIL["state"][0] & TAIL["state"][1]
+        self.flags = tail >> TAIL["sb_out"][0] & TAIL["sb_out"][1]
+        window = tail >> TAIL["window"][0] & TAIL["window"][1]
+        self.windows_checked += (window & ~self.window).bit_count()
+        zu, zd = tail >> TAIL["zu"][0] & TAIL["zu"][1], tail >> TAIL["zd"][0] & TAIL["zd"][1]
+        packed = raw[CODE_BYTES]
         if packed != self.codes_packed:
-            previous = self.codes
+            previous = self.code_matrix
             self.codes_packed = packed
-            self.codes = unpack_codes(packed)
-            self.code_log.append((self.link.cycle, np.stack([self.codes[k] for k in TRACE_KEYS], 1).tolist()))
+            self.code_matrix = unpack_codes(packed)
+            self.codes = dict(zip((name for name, _ in LANE_CODES), self.code_matrix))
+            self.model_matrix = None
+            trace = self.code_matrix[TRACE_ROWS]
+            self.code_log.append((self.link.cycle, trace.T))  # lane, key; a list when written
             if previous is not None:
                 # mid follows the transmit selection of the whole end, not a lane's calibration
-                moved = np.zeros(LANES, bool)
-                for key in TRACE_KEYS:
-                    moved |= previous[key] != self.codes[key]
+                moved = (previous[TRACE_ROWS] != trace).any(0)
                 inside = window & self.window
                 for lane in np.flatnonzero(moved):
                     if inside >> int(lane) & 1:
                         self.window_changes.append((self.link.cycle, int(lane)))
         self.window = window
-        self.zu, self.zd = field(value, "zu"), field(value, "zd")
-        self.tx_ready = field(value, "tx_ready")
-        self.rx_valid = field(value, "rx_valid")
+        if self.model_matrix is None or zu != self.zu or zd != self.zd:
+            self.zu, self.zd = zu, zd
+            # the bank's code matrix: zu, zd, then the lane codes
+            self.model_matrix = np.concatenate([np.array([[zu] * self.lanes, [zd] * self.lanes], np.int64),
+                                                self.code_matrix[:, :self.lanes]])
+            self.model_matrix.setflags(write=False)
+        self.zcal_leg = tail >> TAIL["zcal_leg"][0] & 1
+        self.zcal_chop = tail >> TAIL["zcal_chop"][0] & 1
+        self.zcal_code = tail >> TAIL["zcal_code"][0] & TAIL["zcal_code"][1]
+        self.tx_ready = tail >> TAIL["tx_ready"][0] & 1
+        self.rx_valid = tail >> TAIL["rx_valid"][0] & 1
 
     def model_codes(self):
         codes = {key: self.codes[key][:self.lanes] for key in ("mid", "rc", "eg", "ofs", "ofs_s", "trim_even",
@@ -188,10 +215,12 @@ class Link:
         self.lanes = scenario["lanes"]
         self.user_table = prbs15_words()
         self.dies = {}
+        self.pair = None
         for name in DIES:
             self.dies[name] = Die(self, name, None, None, self.lanes)
             self.new_bank(name, scenario[name])
         self.hooks = []
+        self.falling = FallingEdge(dut.clk)
 
     def new_bank(self, name, setup):
         params = self.scenario["params"][setup.get("params", "nominal")]
@@ -206,50 +235,65 @@ class Link:
             bank.set_condition(*setup["condition"])
         die = self.dies[name]
         die.bank = bank
+        die.follows = hasattr(bank, "follow")
+        # both ends' plain lane banks receive together
+        banks = [self.dies[end].bank for end in DIES if end in self.dies]
+        plain = len(banks) == 2 and all(type(end).receive is lane_model.LaneBank.receive for end in banks)
+        self.pair = lane_model.BankPair(*banks) if plain and banks[0].history_bits == banks[1].history_bits else None
         die.zcal = lane_model.ZcalModel(params, setup.get("zcal_seed"))
         die.zcal_memo = {}
 
     async def step(self, count=1):
+        lanes = self.lanes
+        leader, follower = self.dies["leader"], self.dies["follower"]
         for _ in range(count):
-            await FallingEdge(self.dut.clk)
+            await self.falling
             self.cycle += 1
-            leader, follower = self.dies["leader"], self.dies["follower"]
             for die in (leader, follower):
                 die.observe(self.dut_value(die.dut_obs))
                 # the bus registers the address on the way in and the data on the way out
                 if die.pending_reads and die.pending_reads[0][1] <= self.cycle:
                     die.reads[die.pending_reads.popleft()[0]] = int(die.dut_rdata.value)
-            for die, partner in ((leader, follower), (follower, leader)):
-                if hasattr(die.bank, "follow"):
-                    die.bank.follow(die.model_codes(), die.state_name(), partner.codes["mid"][:self.lanes], die.window)
+            if self.pair is not None:
+                received = self.pair.receive((leader.model_matrix, follower.model_matrix),
+                                             (leader.tx[:lanes], follower.tx[:lanes]))
+            for end, (die, partner) in enumerate(((leader, follower), (follower, leader))):
+                if die.follows:
+                    die.bank.follow(die.model_codes(), die.state_name(), partner.codes["mid"][:lanes], die.window)
                 rx = np.zeros(LANES, np.uint16)
-                rx[:self.lanes] = die.bank.receive(die.model_codes(), die.tx[:self.lanes], partner.tx[:self.lanes],
-                                                   partner.codes["mid"][:self.lanes])
+                if self.pair is not None:
+                    rx[:lanes] = received[end]
+                else:
+                    rx[:lanes] = die.bank.receive(die.model_matrix, die.tx[:lanes], partner.tx[:lanes],
+                                                  partner.codes["mid"][:lanes])
                 for lane, value in die.stuck.items():
                     rx[lane] = 0xFFFF if value else 0
                 die.rx = rx
                 # the comparator model holds no state, so its decisions are looked up once
-                leg = "down" if field(die.obs, "zcal_leg") else "up"
-                key = (leg, field(die.obs, "zcal_code"), field(die.obs, "zcal_chop"), die.zu if leg == "down" else None)
+                leg = "down" if die.zcal_leg else "up"
+                key = (leg, die.zcal_code, die.zcal_chop, die.zu if leg == "down" else None)
                 if key not in die.zcal_memo:
                     die.zcal_memo[key] = die.zcal.compare(*key[:3], up_code=key[3])
                 cmp = die.zcal_memo[key]
                 if die.tx_ready:
                     die.user_index += 1
                 user = self.user_table[die.user_index % PRBS15_BITS]
-                die.dut_in.value = pack_words(rx) | (pack_words(user) << 256) | (int(cmp) << 512)
+                die.dut_in.value = pack_words(rx, user) | (int(cmp) << 512)
                 if die.rx_valid or die.checks:
-                    die.check_user(words(field(die.obs, "user_rx")), self.guard)
-                # register bus, one access a cycle
-                die.dut_we.value = 0
+                    die.check_user(np.frombuffer(die.raw, "<u2", LANES, OFFSET["user_rx"][0] // 8), self.guard)
+                # register bus, one access a cycle; write enable driven on change
+                we = 0
                 if die.bus:
                     kind, address, data = die.bus.popleft()
                     die.dut_addr.value = address
                     if kind == "write":
                         die.dut_wdata.value = data
-                        die.dut_we.value = 1
+                        we = 1
                     else:
                         die.pending_reads.append((address, self.cycle + READ_LATENCY))
+                if we != die.we:
+                    die.dut_we.value = we
+                    die.we = we
                 name = die.state_name()
                 if name != die.state_log[-1][1]:
                     die.state_log.append((self.cycle, name))
@@ -569,4 +613,4 @@ async def scenario(dut):
             for name in DIES:
                 link.dies[name].bank.dump(f"{sc['transistors']['dump']}.{name}")
         with open(os.environ["DAEL_RESULT"], "w") as handle:
-            json.dump(result, handle, default=lambda x: x.tolist() if hasattr(x, "tolist") else str(x))
+            handle.write(json.dumps(result, default=lambda x: x.tolist() if hasattr(x, "tolist") else str(x)))

@@ -238,6 +238,44 @@ def test_fixed_seeds_repeat():
     assert np.array_equal(first, second)
 
 
+def test_a_pair_receives_as_each_bank_alone():
+    params = synthetic_params()
+    alone = [lane_model.LaneBank(params, 4, [1, 2, 3, 4], 10.0, 2, 9), lane_model.LaneBank(params, 4, [5, 6, 7, 8], -10.0, 2, 10)]
+    paired = [lane_model.LaneBank(params, 4, [1, 2, 3, 4], 10.0, 2, 9), lane_model.LaneBank(params, 4, [5, 6, 7, 8], -10.0, 2, 10)]
+    pair = lane_model.BankPair(*paired)
+    rng = np.random.default_rng(4)
+    codes = [base_codes(4, mid=0), base_codes(4, mid=0)]
+    for cycle in range(200):
+        end, lane = rng.integers(2), rng.integers(4)
+        codes[end] = {key: value.copy() for key, value in codes[end].items()}
+        codes[end]["ph"][lane] = rng.integers(28, 36)        # back and forth, as a phase search goes
+        if cycle % 50 == 25:
+            codes[end]["ofs"][lane], codes[end]["mid"][lane] = rng.integers(0, 64), rng.integers(0, 2)
+        if cycle == 100:
+            for bank in alone + paired:
+                bank.set_condition(0.68, 60)
+        words = rng.integers(0, 1 << 16, (2, 4)).astype(np.uint16)
+        expected = [alone[0].receive(codes[0], words[0], words[1], codes[1]["mid"]),
+                    alone[1].receive(codes[1], words[1], words[0], codes[0]["mid"])]
+        matrices = [lane_model.code_matrix(end_codes, 4) for end_codes in codes]
+        assert np.array_equal(pair.receive(matrices, words), expected)
+
+
+def test_sampling_instants_are_the_clock_path_at_every_code():
+    params = synthetic_params()
+    bank = lane_model.LaneBank(params, 64, list(range(64)), 0.0, 0, 1)
+    bank.set_condition(0.72, 40)
+    for ckofs in range(64):
+        for sign in (0, 1):
+            codes = lane_model.check_codes(base_codes(64, ckofs=ckofs, ckofs_s=sign) | {"ph": np.arange(64)}, 64)
+            delay, skew = bank.sampling_instants(codes)
+            drift = params["drift"]
+            assert np.array_equal(delay, lane_model.even_delay_ps(params, np.arange(64), ckofs, sign)
+                                  + drift["delay_ps_per_v"] * (0.72 - 0.7) + drift["delay_ps_per_c"] * (40 - 25))
+            assert np.array_equal(skew, lane_model.odd_skew_ps(params, ckofs, sign) + bank.draws[:, 3]
+                                  + drift["odd_minus_even_ps_per_v"] * (0.72 - 0.7))
+
+
 # INPUTS THAT MUST FAIL
 
 def test_codes_missing_or_outside_their_field_fail():

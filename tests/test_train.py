@@ -1,4 +1,5 @@
 import json
+import sys
 
 import numpy as np
 import pytest
@@ -87,3 +88,17 @@ def test_the_trace_plot_is_written_and_an_empty_trace_fails(tmp_path):
     raw["leader"]["code_trace"] = []
     with pytest.raises(train.TrainError):
         train.plot_trace(raw, tmp_path / "empty.png", "test")
+
+
+def test_the_bench_unpacks_each_lane_code_from_the_observation():
+    sys.path.append(str(train.ROOT / "tb"))
+    import pair_bench
+    rng = np.random.default_rng(3)
+    codes = {name: rng.integers(0, 1 << width, pair_bench.LANES) for name, width in pair_bench.LANE_CODES}
+    packed, start = 0, 0
+    for name, width in pair_bench.LANE_CODES:
+        for lane in range(pair_bench.LANES):
+            packed |= int(codes[name][lane]) << (start + lane * width)
+        start += width * pair_bench.LANES
+    matrix = pair_bench.unpack_codes(packed.to_bytes(pair_bench.CODE_BITS // 8, "little"))
+    assert matrix.tolist() == [codes[name].tolist() for name, _ in pair_bench.LANE_CODES]
