@@ -29,7 +29,7 @@ MIDDLE = (1 / 3, 2 / 3)  # of the eye's width at 1e-12, where a trained instant 
 
 # Cases that fail on this RTL and stand in signoff/pending: their failed checks are printed and counted apart,
 # not in failures. A listed case that could not run still counts as a failure.
-LISTED_MISSES = {"eye_centred_E9": "logic_eye_centre"}
+LISTED_MISSES = {}
 EYE_STEP_PS = 1.0  # the placement moves by under 0.01 of the eye between this and the model's 0.25 ps
 EYE_SHIFTS_PS = (24.0, -56.0)  # clock path later and earlier: at tt the eye lands near ph 0 and near ph 63
 DOUBLE_EYE_SPAN_PS = 113.0     # the clock path's span over the range of ph at ss (1.81 UI)

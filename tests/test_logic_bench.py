@@ -197,13 +197,31 @@ def test_placements_follow_the_instant_across_the_eye():
     assert evens[0] < 1 / 3 < 2 / 3 < evens[2]
 
 
+def test_a_clock_span_stretches_the_delay_over_ph_from_its_first_code():
+    params = {"clock": {"ph": [0, 21, 42, 63], "delay_ps": [200.0, 220.0, 250.0, 290.0]}}
+    stretched = logic_bench.with_clock_span(params, 180.0, 5.0)["clock"]["delay_ps"]
+    assert stretched == pytest.approx([205.0, 245.0, 305.0, 385.0])
+    assert params["clock"]["delay_ps"] == [200.0, 220.0, 250.0, 290.0]
+
+
+def test_the_state_at_a_cycle_is_the_last_entered_by_then():
+    states = [(0, "IDLE"), (10, "CHECK"), (20, "PASS")]
+    assert [logic_bench.state_at(states, c) for c in (0, 9, 10, 19, 20, 99)] == \
+        ["IDLE", "IDLE", "CHECK", "CHECK", "PASS", "PASS"]
+
+
 def test_a_clock_shift_moves_every_ph_code():
     params = {"clock": {"ph": [0, 63], "delay_ps": [200.0, 300.0]}}
     assert logic_bench.with_clock_shift(params, -24.0)["clock"]["delay_ps"] == [176.0, 276.0]
     assert params["clock"]["delay_ps"] == [200.0, 300.0]
 
 
-def test_a_listed_miss_is_counted_apart_unless_it_could_not_run():
+def test_no_case_is_a_listed_miss():
+    assert logic_bench.LISTED_MISSES == {}
+
+
+def test_a_listed_miss_is_counted_apart_unless_it_could_not_run(monkeypatch):
+    monkeypatch.setattr(logic_bench, "LISTED_MISSES", {"eye_centred_E9": "logic_eye_centre"})
     passed, failed, listed = logic_bench.Case("bringup_same_cycle"), logic_bench.Case("offset_order_R5"), \
         logic_bench.Case("eye_centred_E9")
     passed.check("fine", True)

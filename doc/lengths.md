@@ -21,33 +21,35 @@ phase. A length that does not reach READY, or an eye under 40 mV at ss, fails th
 
 ## Result
 
-The sweeps of `make lengths` (`python3 -m dael.lengths sweep --corner C`, then its report) in a fresh
-clone of commit d021ebb, on the characterisations that `python3 -m dael.characterise` made of the same
-code at each corner, the three corners side by side. The sweeps took 646 CPU-s at each corner. Every
-length reached READY, and the report found no failure.
+The sweeps of `make lengths` (`python3 -m dael.lengths sweep --corner C`, then its report) on a copy of
+commit af82e8d (the bring-up logic in lockstep), on the characterisations that `python3 -m
+dael.characterise` made of the same code at each corner, the three corners side by side. The
+characterisations took 247 to 268 CPU-s and the sweeps 326 to 333 CPU-s a corner. Every length reached
+READY at every corner, and the report found no failure.
 
 | length | tt height | tt width | ss height | ss width | ff height | ff width |
 |---|---|---|---|---|---|---|
-| 16 mm | 103.4 mV | 0.537 UI | 85.1 mV | 0.551 UI | 89.8 mV | 0.598 UI |
-| 17 mm | 119.1 mV | 0.529 UI | 103.4 mV | 0.542 UI | 109.1 mV | 0.562 UI |
-| 18 mm | 107.2 mV | 0.520 UI | 111.8 mV | 0.530 UI | 98.3 mV | 0.547 UI |
-| 19 mm | 111.7 mV | 0.532 UI | 88.7 mV | 0.510 UI | 90.4 mV | 0.532 UI |
-| 20 mm | 105.8 mV | 0.513 UI | 80.4 mV | 0.490 UI | 83.1 mV | 0.510 UI |
-| 21 mm | 96.0 mV | 0.491 UI | 86.3 mV | 0.470 UI | 60.5 mV | 0.488 UI |
-| 22 mm | 85.4 mV | 0.471 UI | 79.0 mV | 0.448 UI | 66.5 mV | 0.465 UI |
-| 23 mm | 75.8 mV | 0.448 UI | 69.8 mV | 0.424 UI | 49.7 mV | 0.441 UI |
-| 24 mm | 57.0 mV | 0.374 UI | 58.8 mV | 0.398 UI | 46.6 mV | 0.416 UI |
+| 16 mm | 103.5 mV | 0.537 UI | 89.8 mV | 0.558 UI | 89.8 mV | 0.598 UI |
+| 17 mm | 119.3 mV | 0.529 UI | 111.3 mV | 0.542 UI | 107.8 mV | 0.562 UI |
+| 18 mm | 109.5 mV | 0.510 UI | 110.3 mV | 0.531 UI | 94.2 mV | 0.547 UI |
+| 19 mm | 111.9 mV | 0.532 UI | 102.5 mV | 0.510 UI | 89.9 mV | 0.532 UI |
+| 20 mm | 103.5 mV | 0.513 UI | 94.7 mV | 0.490 UI | 79.1 mV | 0.543 UI |
+| 21 mm | 93.8 mV | 0.493 UI | 86.3 mV | 0.470 UI | 76.5 mV | 0.523 UI |
+| 22 mm | 73.6 mV | 0.422 UI | 73.0 mV | 0.448 UI | 69.3 mV | 0.465 UI |
+| 23 mm | 64.9 mV | 0.398 UI | 61.0 mV | 0.425 UI | 61.4 mV | 0.442 UI |
+| 24 mm | 57.5 mV | 0.372 UI | 58.8 mV | 0.398 UI | 49.3 mV | 0.416 UI |
 
 ![Estimated eye height and width at 1e-12 over the package length](plots/lengths_margin.png)
 
 All figures are estimates at 1e-12 with 0.5 mV rms noise and 1 ps rms random jitter, at the worst
-own-to-far phase. Each trained instant lies between 0.37 and 0.65 of its eye's width at 1e-12 along
-time (0.39 to 0.56 at ss), and the trained ph holds within three codes over the lengths at each corner
-(15 to 17 at tt, 29 to 31 at ss, 28 to 31 at ff), since the clock moves with the data. The eye shrinks
-with length as the loss grows, and the smallest height at ss is 58.8 mV at 24 mm. The heights do not
-fall evenly from one length to the next (ss 111.8 mV at 18 mm against 85.1 at 16 mm); each length's lane
-trains its own codes, and we did not look further into why. An earlier run of the same sweeps, on the
-ckofs search of commit 72f4c1f, gave the same verdict with heights within 12 mV of these.
+own-to-far phase. Each trained instant lies between 0.39 and 0.60 of its eye's width at 1e-12 along
+time (0.39 to 0.57 at ss), and the trained ph holds within three codes over the lengths at each corner
+(15 at tt, 30 to 31 at ss, 27 to 30 at ff), since the clock moves with the data. The eye shrinks with
+length as the loss grows, and the smallest height at ss is 58.8 mV at 24 mm. The heights do not fall
+evenly from one length to the next; each length's lane trains its own codes, and we did not look
+further into why. The earlier run on the shared engine of commit d021ebb gave the same verdict, with
+instants from 0.37 to 0.65 of their eyes and heights within 20 mV of these (16 mm at ss 85.1 mV, 19 mm
+at ss 88.7 mV, 23 mm at tt 75.8 mV).
 
 ## Transistor lane at 18 mm
 
