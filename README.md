@@ -6,7 +6,7 @@ package wire carries 16 Gb/s NRZ in both directions at once, on ASAP7 low-thresh
 pseudo-differential hybrid, so that the receiver sees the far end's data alone. The far die forwards
 a half-rate clock on its own wire. This is a pre-layout design on predictive models: one end's data
 bit and its forwarded-clock receiver are transistor circuits. Sixteen lanes are bring-up logic in
-SystemVerilog, with one calibration engine shared by the lanes, and a statistical model in Python, fed
+SystemVerilog, whose searches run in lockstep across the lanes, and a statistical model in Python, fed
 by block simulations of the same corner. The logic trains the lane on the model, and the transistor
 lane runs on the codes that it finds.
 
@@ -38,12 +38,12 @@ lane runs on the codes that it finds.
 | receive-chain peaking | at most 1.5 dB | 0.003 dB | transistors | every |
 | slicer-referred offset after trim, 20 seeds | at most 12 mV | 4.94 mV at tt, 38.2 at ss, 4.96 at ff: not met at ss, where one seed fails its phase step and counts untrimmed | transistors, mismatch | every |
 | offset seeds, threshold sigma | at least 20, at least 12 mV | 20 seeds, 12 mV | transistors, mismatch | every |
-| logic bench failures, cases, lanes | 0, at least 4, at least 16 | 0 failures, 17 cases, 16 lanes; the case eye_centred_E9 is a listed miss (4 failed checks, signoff/pending) | logic against the model | tt |
+| logic bench failures, cases, lanes | 0, at least 4, at least 16 | 0 failures, 19 cases, 16 lanes, no listed miss (the logic in lockstep, `python3 -m dael.logic_bench` on commit 2335814; 17 cases and the eye-centre case a listed miss in the sign-off run of commit 6d88d93) | logic against the model | tt |
 | unknown outputs after reset | 0 | 0 (1952 cycles) | logic, Icarus | tt |
 | stretch: echo 22 dB below the swing | at least 22 dB | met at tt and ss, 18.9 dB at ff | transistors | every |
 | stretch: estimated width at 1e-12 | at least 0.25 UI | 0.490 UI at ss (0.513 at tt, 0.511 at ff) | model, an estimate | every |
 | the flow's constraints after its floorplan: clock period, derate | at most 1.0 ns, at least 5 % | 1.0000 ns, 5.00 % | the logic's flow, synthesis and floorplan | tt |
-| the logic's flow at 1 GHz, 5 % derate: setup slack slow / fast, hold slack slow / fast, route violations | 0 ns or more, 0 | no routed figure: the flat flow of d2d (60 065 cells) runs far past its budget and is outside sign-off; after global routing no setup violation at either corner (clk's slack +0.011 ns) and hold repaired to +0.020 ns (doc/flow.md, run E) | the logic's flow, globally routed, not detail-routed | slow, fast |
+| the logic's flow at 1 GHz, 5 % derate: setup slack slow / fast, hold slack slow / fast, route violations | 0 ns or more, 0 | no routed figure: the flat flow of d2d (60 065 cells on the shared engine, 56 975 in lockstep) runs far past its budget and is outside sign-off; after global routing no setup violation at either corner (clk's slack +0.011 ns) and hold repaired to +0.020 ns (doc/flow.md, run E) | the logic's flow, globally routed, not detail-routed | slow, fast |
 
 Every figure comes from `.ci/run` (`make test`, then `signoff run signoff/dael.toml`) in a fresh clone
 of commit 6d88d93 with an empty HOME (SIGNOFF OPEN, 65 min 4 s wall). The lane bench characterises the blocks
@@ -59,10 +59,20 @@ nineteen seeds read 4.7 mV at worst. The zcal and pad benches
 find zu and zd with zcal_ctl on the transistors' own comparator (doc/zcal.md); the echo bench trains on
 the model and runs the transistors with the far end quiet (doc/echo.md). The bench constraints runs the
 logic's flow to its floorplan and reads the clock and derates that OpenROAD holds; the whole flow of
-d2d runs far past its budget at the logic's present size (60 065 cells against about 12 000 planned,
-75 930 before the scan units took the lanes' scan book-keeping), so it stays outside sign-off and its
-seven rows stand pending (doc/flow.md). All four planted faults were
-caught in that run (doc/faults.md). With every wire load doubled, every row still holds
+d2d ran far past its budget on the shared engine of that commit (60 065 cells), so it stays outside
+sign-off and its seven rows stand pending (doc/flow.md). All four planted faults were caught in that
+run (doc/faults.md).
+
+The bring-up logic has since been rebuilt in lockstep (doc/logic.md): every lane takes the sequencer's
+operation in the same cycle and moves its own code, each lane tracks the overlap of its two slicers'
+eyes over ph, and one shared unit places the centres and steps ckofs. Its logic bench passes all 19
+cases with no listed miss, among them the eye-centre case (instants from 0.42 to 0.58 of their eyes at
+1e-12), a lane whose eye appears twice in the range of ph, and a partner that fails its PRBS check while
+this end checks; make lengths reaches READY at every length from 16 to 24 mm at tt, ss and ff
+(doc/lengths.md). d2d holds 4 574 flip-flops and 56 975 cells after the flow's synthesis, a lane 283
+flip-flops and 3 602 cells, against the plan's 2 400 (logic_cells in signoff/pending). The logic fault
+is now a lane's ckofs code left without its reset, which the reset bench catches (3 outputs unknown in
+a development run); the other figures in this section are those of the sign-off run above. With every wire load doubled, every row still holds
 (doc/wireload.md), and the blocks were run at the crossed corners of the specification's ranges
 (doc/crossed_corners.md); both on the per-lane engines of earlier commits. The tt lane trained at
 0.735 V 0 C and run at 0.665 V 105 C gives 49 errors on its codes as trained and none on the codes

@@ -9,7 +9,7 @@ say that it is a deliberate test bug. The design itself is never changed so that
 |---|---|---|---|
 | rxamp_cross_pair_as_loads | tests/faults/rxamp_cross_pair_as_loads.patch | rx_bandwidth (bench rxac) | the rxamp cross pair takes the 32 fins of the load rows beside it, so its negative conductance cancels most of the loads' |
 | hyb_cross_pair_as_diodes | tests/faults/hyb_cross_pair_as_diodes.patch | model_eye_height (bench model, ss) | the gates of the hyb's cross pair carry their own drain's label, as the load rows do, so the pair loads its node where it should cancel part of the load |
-| prbs_checker_misses_stuck_word | tests/faults/prbs_checker_misses_stuck_word.patch | logic_failures (bench logic) | the PRBS7 checker judges a word by the recurrence alone, so a slicer held at one level reads as clean |
+| ckofs_code_without_reset | tests/faults/ckofs_code_without_reset.patch | reset_unknowns (bench reset) | a lane's ckofs code is left out of the reset, since the phase step presets it before it searches, so the code that the lane drives to its clock path is unknown until then |
 | flow_clock_eased | tests/faults/flow_clock_eased.patch | flow_sdc_period (bench constraints) | the top's SDC gives clk 1250 ps, so the flow would time and repair the logic at 800 MHz |
 
 ## What the runs showed
@@ -26,7 +26,15 @@ We ran each planted copy with `signoff sim` before adding it:
 | prbs_checker_misses_stuck_word, pipelined lanes | tt | failures 9 (the two drift cases and stuck_lanes_R9) | 0 |
 | prbs_checker_misses_stuck_word, shared engine | tt | failures 12 (the two drift cases, stuck_lanes_R9 and stopped_search_reset_E3) | 1 |
 | prbs_checker_misses_stuck_word, scan units (sign-off run of commit aa919be; the patch redrawn for the checker whose whole-word count is a flag) | tt | failures 12 (the same four cases), 1039 CPU-s | 0 |
+| ckofs_code_without_reset (the logic in lockstep, on a copy of commit 2335814) | | unknown_outputs 3 (`python3 -m dael.reset_bench`) | 0 |
 | flow_clock_eased | tt | period_ns 1.2500 (bench constraints on a copy of commit 897dcf5 with the patch; sign-off's faults check on commit ac8f8ef: caught by spec:flow_sdc_period) | 1.0000 |
+
+The logic's fault was the checker's slip (prbs_checker_misses_stuck_word) until the logic went into
+lockstep. That slip reran the logic bench, about 10 CPU-minutes with its characterisation, so the fault
+moved to the reset bench, which takes seconds, as the plan asks. The checker's slip, redrawn for the
+lane's one checker, still failed stuck_lanes_R9 on the lockstep logic (the leader's fail mask held lane
+10 alone; `python3 -m dael.logic_bench --params P7 --only stuck` on a copy with the patch), and the rows
+above keep its earlier runs.
 
 The rxamp slip misses the row at tt and ss, so one corner suffices for a catch. The hyb slip
 lowers the hyb's differential gain, and the model, characterised from the slipped cells, estimates an

@@ -6,97 +6,86 @@ synthesisable SystemVerilog at 1 GHz on 16-bit words (rtl/), with a Verilator be
 the lane model (dael/train.py, tb/pair_bench.py, dael/logic_bench.py) and an Icarus reset test
 (tb/reset_tb.sv, dael/reset_bench.py).
 
+The sixteen lanes search in lockstep. The sequencer broadcasts one operation a cycle, every lane takes
+it in the same cycle, and each lane applies its own decision to its own code. What every lane shares
+(the knob under search, the step size, the window timer, the index of a scan) lives once, in the
+sequencer; what a lane alone knows (its codes, the low side of its search, the overlap of its two eyes
+over ph) lives in the lane. The few steps that run once a scan (the ph centre and its wrap, the ckofs
+steps) run in one shared unit that visits the lanes in turn.
+
 ## Blocks
 
 | block | file | does |
 |---|---|---|
-| d2d | rtl/d2d.sv | top: sixteen lanes in a broadcast chain, one cal_engine, two scan_units, one seq, one zcal_ctl, one regs; the reset synchroniser, the transmit words and the lanes' status registers |
-| seq | rtl/seq.sv | the one sequencer: step order, partner handshakes, time-outs and causes, the operations it broadcasts, and the restores after a stopped search |
-| cal_engine | rtl/cal_engine.sv | the one calibration engine: bisection, dither, dead-zone centre, ph centre and ckofs steps, one lane a cycle, with each lane's search state |
-| scan_unit | rtl/scan_unit.sv | the book-keeping of eight lanes' scans, one lane a cycle: each slicer's eye, crossing and UI over a phase scan, the echo's top and edge over the echo scans |
-| lane | rtl/lane.sv | one lane's word logic: generators, checkers, received word, window counters, echo lag search, where its scan runs, user word alignment and codes |
-| scan_track_pkg | rtl/scan_track_pkg.sv | one slicer's eye and crossing over a scan of ph: its state and its step, as functions |
+| d2d | rtl/d2d.sv | top: sixteen lanes, the shared phase unit, one seq, one zcal_ctl, one regs; the reset synchroniser and the lanes' status registers |
+| seq | rtl/seq.sv | the sequencer: step order, partner handshakes, time-outs and causes, the operations it broadcasts, the step sizes and scan indices, and the restores after a stopped search |
+| lane | rtl/lane.sv | one lane: generators, checker, received and transmit words, window counter, codes, its bisection state and where its scan runs |
+| scan_track | rtl/scan_track.sv | one lane's scan results: the echo lag, top and edge, then the overlap of both slicers' eyes over a phase scan, in one register |
+| phase_unit | rtl/phase_unit.sv | the once-per-scan steps, shared: the ph centre with its wrap by one UI, and the ckofs steps, one lane a cycle through the lane's write port |
 | prbs7_gen | rtl/prbs7_gen.sv | PRBS7 (x^7 + x^6 + 1): the next 17 bits of a state, and the states 15 and 16 bits on |
-| prbs7_chk | rtl/prbs7_chk.sv | self-synchronising checker of one slicer's 8 decisions a word (or the whole word's 16), saturating count (or a flag), lock |
+| prbs7_chk | rtl/prbs7_chk.sv | self-synchronising checker of a lane's word: each slicer's stream and the interleaved one, one saturating count, lock |
 | zcal_ctl | rtl/zcal_ctl.sv | impedance search of zu, then zd, in both chop polarities |
 | regs | rtl/regs.sv | 16-bit register bus, registered in and out |
-| dael_pkg | rtl/dael_pkg.sv | codes of knobs, measures, operations, states, causes and sideband flags; the lags |
+| dael_pkg | rtl/dael_pkg.sv | knobs, measures, operations, states and causes as typed enums; sideband flags; the lags |
 
-### Lanes, the shared engine and the scan units
+### Lockstep
 
-A lane keeps only what must run on every word: its two PRBS7 generators (own data and the echo
-reference), the three checkers, the received-word register, the window counters (the accumulator of
-each slicer's balance, the echo correlation and the errors), the echo lag search (its lag decides where
-the reference runs on every word), where its phase scan runs, the echo top's and edge's ph, and its code
-registers. Everything that moves a code between windows (the bisection, the dither and its mean, the
-dead-zone centre, the ph centre with its wrap, and the ckofs search and tracking) runs in cal_engine,
-which is shared by the sixteen lanes. The book-keeping of the scans (each slicer's eye, crossing and UI
-over a phase scan, the echo's top and edge) runs in two scan_units, each shared by eight lanes.
+seq issues an operation with its knob, measure, argument and the window strobes. Every lane registers
+them and acts in the next cycle, so a code moves two cycles after seq issued its operation and a window
+counts the words that reach the lane two cycles after the strobe. A search's step is one adder in the
+lane: seq sends the step size in the argument, and the lane adds it to its last low-side code or not, on
+its own decision. The scan index is the same for every lane; a local scan adds it to the ph the lane
+started from.
 
-seq broadcasts one operation a cycle with its knob, measure, argument and window strobes. Lane 0
-registers the broadcast, and each lane hands its registered copy to the next, so lane l runs the
-sequencer's program l + 1 cycles after it leaves seq. The engine takes an operation of its own (OP_LOAD
-and up) in the same cycle as lane 0, and then visits lane l in the cycle in which lane l acts on it. The
-windows therefore rotate with the engine: each lane's window closes, its counters hold, the engine reads
-them in that lane's own time, and the lane's next window starts only after its own new code has been
-written. The engine is a pipeline of eight stages (the lane's counters, scan results and code with the
-lane's search state; the knob's value and range and the eye centres; the candidate codes and the skew;
-the dead-zone middle, the dither sums and the skew to track; the centre sum and the ckofs step; the centre
-code and one UI; the wrap; the step and its write), so the new code reaches the lane ENGINE_DEPTH = 9
-cycles after the lane took the operation.
+OP_PHCENTRE, OP_CKSTEP, OP_CKJUMP and OP_CKTRACK are carried out by phase_unit. The lanes take the
+operation as usual (and keep what the ckofs search must put back), and the unit visits lane l l cycles
+after them, reads its last scan through one multiplexer and writes the new ph or ckofs through the lane's
+write port, which the register bus uses only while no step runs.
 
-A scan unit works as the engine does, one lane a cycle in the lane's own time, on the scan operations
-(OP_SCANCLR, OP_SCANTAKE, OP_SCANEND, OP_TOPCLR, OP_TOPTAKE, OP_TOPEND, OP_EDGETAKE, OP_EDGEEND): the
-first takes the broadcast from seq and serves lanes 0 to 7, the second takes it where lane 8 does and
-serves lanes 8 to 15. Its three stages read the lane's window flags, |acc|, ph and scan target with the
-lane's state, then the candidates of the step (the sums and distances of the runs, the echo comparisons),
-then the step, written back into the lane's state. It writes to the lane what a local scan centres on
-(the even crossing, else the even eye), the top's ph at OP_TOPEND and the edge's at OP_EDGEEND, and fails
-a lane whose scan found nothing. The engine reads each lane's eyes, crossings and UI from the scan units.
-Each unit takes an operation every SCAN_PASS = 8 cycles, so a phase scan keeps its pace of 13 cycles a
-code; one unit for the sixteen lanes, or rings of state that need operations aligned to a frame, slowed
-the re-centring windows (note "Logic: shared scan and engine state in rings slowed the re-centring
-windows").
+seq spaces its operations so that every lane has settled before the next one:
 
-seq keeps the lags of dael_pkg in every lane's own time:
+| lag | cycles | what waits for it | checked by |
+|---|---|---|---|
+| LOCAL_LAG | 4 | every operation and window after one that writes a code | the lane's assertion that no code moves inside its settle or count, and the bench's check of each lane's settle and count (E2) |
+| SHARED_LAG | 20 | everything after an operation of the shared phase unit, which writes lane 15 eighteen cycles after seq issued it | the same |
+| WINDOW_LAG | 3 | the operation after a window's last word; acc and its flags hold the window from then on | the lane's assertion that no operation but a count clear arrives inside a window |
+| STATUS_LAG | 6 | the end of a step, until the last lane's fail, lock and error status has reached seq through its register | the cause and mask of every failing case in the bench |
 
-| lag | cycles | what waits for it |
-|---|---|---|
-| ENGINE_LAG | 10 | every operation and every window after an engine operation, so that each lane's code is written before its next window or operation |
-| ENGINE_PASS | 16 | the next engine operation after one, so that the engine visits one lane a cycle |
-| SCAN_PASS | 8 | the next scan operation after one, so that each scan unit visits one lane a cycle |
-| LOCAL_LAG | 4 | everything after a lane's own write of a code (a preset, the echo phases, a put-back ph) |
-| WINDOW_LAG | 3 | the operation after a window's last word; acc and its flags settle two cycles after it |
-| TRACK_LAG | 2 | the end of a scan after its last take (SCAN_PASS is longer) |
-| CENTRE_LAG | 3 | the operation after a scan's end: the scan unit holds lane l's state CENTRE_LAG + 1 + l cycles after the end, and its write of the top's or the edge's ph reaches the lane a cycle later, before OP_PHTOP or OP_PHEDGE reads it |
-| STATUS_LAG | 28 | the end of a step, and the verdict of the PRBS check, until the last lane's fail, lock and error status has reached seq through its register |
+The assertions are immediate assertions in the lane, left out of synthesis; the Verilator bench builds
+with --assert, so a failed one stops the run and fails every case of it.
 
-The lane's own operations (the lag search, the phase scan's set, the counters' clear, a preset, the
-checker's clear) and the scan units' need no engine, so the 127 lags and the scans run at the same pace
-as before. With these waits a bring-up takes 28 660 cycles where the
-per-lane engines of the commit before took 25 548 (bringup_same_cycle).
+### A lane's flip-flops
 
-A search that is stopped by a mode change, the partner's reset, a restart or a failure first puts back
-the code that it started from, before any other operation (design review E3). seq remembers a search in
-flight that moved a knob from its v0 (a bisection after its OP_LOAD, the ckofs search after its first
-step or its UI jump) and a scan that moved ph from where it was; on the stop it issues OP_SCANBACK (ph
-to the code kept at the first scan of the search) and OP_RESTORE (the knob to the engine's v0 for each
-lane) before the next step.
+| item | bits |
+|---|---|
+| broadcast register: operation, knob, measure, argument, settle, count, check count | 6 + 3 + 3 + 8 + 1 + 1 + 1 = 23 |
+| codes: rc, eg, ofs, trim_even, trim_odd, ph, ckofs | 3 + 5 + 7 + 5 + 5 + 6 + 7 = 38 |
+| generators: own data, echo reference and its last bit | 7 + 7 + 1 = 15 |
+| transmit word and mid | 16 + 1 = 17 |
+| received word and the two bits before it | 16 + 2 = 18 |
+| checker: fourteen bits of history, lock, the count and its pipeline | 14 + 2 + 1 + 1 + 5 + 8 = 31 |
+| window counter and the slicers' and word's error flags | 11 + 3 = 14 |
+| where the scan runs: local, half width, start, the ph to put back, a clamped take, a paired word | 1 + 6 + 6 + 6 + 1 + 1 = 21 |
+| bisection: start code (E3), last low-side code, the first search's end, the dither's sum, four flags | 7 + 7 + 7 + 4 + 4 = 29 |
+| clock-offset search: the second search's lanes, the skew's sign at ckofs 0 | 2 |
+| fail and the user word's slip | 1 + 2 = 3 |
+| scan_track: echo lag, top and edge, or the overlap's run edges, skew, gap and UI | 74 |
+| sum | 285 |
+
+The flow's synthesis finds 283 of them in the lane alone (two bits of the argument are never read).
+The echo state and the phase state share scan_track's register, since the echo steps end before the
+first phase scan of a bring-up and every scan starts with its clear; so the UI of a lane is measured
+again by every whole phase scan after them.
+
+### Reset
 
 d2d releases rst_n through a two-flop synchroniser on clk. rst_n also gates the synchroniser's output,
 so every register is reset at the first edge in reset, and every register but the two of the
-synchroniser that has a reset takes rst_core_n as a synchronous one. Many have none, since each is
-written before anything uses it: the engine's pipeline and search state, the scan units' pipelines, and
-in a lane the window terms, the knob, measure and argument of the broadcast (the operation and the
-strobes are reset), the lag search's registers (set by OP_LAGCLR, which starts every lag search of a
-bring-up) and where a scan runs (set by its OP_SCANCLR). The scan units reset only the flags of their
-lanes' state (nothing found, no scan begun). Its values (an eye, a crossing, the point below the echo
-top) are read also when their flag is clear: a lane whose scan found nothing gets its ph from the stale
-eye at OP_PHCENTRE, and its edge ph from the stale point at OP_EDGEEND. Such a lane has already been
-failed by the scan's end, so its step fails. Before the first scan after a reset these values are
-unknown in simulation and arbitrary on silicon, where the trackers in the lanes used to hold 0; the
-failed lane's codes then differ, not the outcome. The valid bits of every pipeline are reset. ASAP7's
-flip-flop has neither a reset nor an enable, so every synchronous reset costs a gate a bit.
+synchroniser that has a reset takes rst_core_n as a synchronous one. The lane's search state and
+scan_track's register have none: every search starts with OP_LOAD, every scan with its clear, and no
+code takes a value from them before that. The broadcast's knob, measure and argument have none either,
+since they act only with the operation, which is reset. ASAP7's flip-flop has neither a reset nor an
+enable, so every synchronous reset costs a gate a bit.
 
 ## Sequence
 
@@ -116,11 +105,11 @@ second barrier are where the two ends wait for each other.
 | fine offset | FINE | mid | at the final eg, trims at mid: ofsdac as in the coarse step | step |
 | trims | TRIME, TRIMO | mid | each trim on its own slicer's balance, frozen at the mean of its last four dithers | step |
 | first barrier | SERVE | mid | raises DONE; acknowledges the partner's REQ and holds mid while the partner calibrates; waits for the partner's DONE | ack |
-| phase scan | PHSCAN | PRBS7 | waits for the partner's SEND and 32 cycles; whole ph scan for the even slicer's crossing | ack, then step |
-| clock offset | CKOFS | PRBS7 | skew (odd crossing less even crossing, a scan of 32 codes either side of the even crossing); ckofs from 0 by steps of 8, 8, 8, 4, 2 and 1 codes towards zero skew, each taken only when the skew is at least the step in ph codes | step |
-| centre | CENTRE | PRBS7 | whole ph scan; ph at the even eye moved by half the even/odd skew | step |
+| phase scan | PHSCAN | PRBS7 | waits for the partner's SEND and 32 cycles; a whole ph scan for each lane's overlap of its two eyes | ack, then step |
+| clock offset | CKOFS | PRBS7 | ckofs from 0 by steps of 8, 8, 8, 4, 2 and 1 codes towards equal even and odd centres, each after a whole scan and taken only when the skew is at least the step in ph codes | step |
+| centre | CENTRE | PRBS7 | a whole ph scan of 16 words a code; ph at the middle of the longest overlap of the two eyes | step |
 | UI fix | CKFIX | PRBS7 | once, for lanes whose interleaved word was in error at every code of that scan: ckofs 32 codes on, in the direction of the skew read at ckofs 0, searched again by halving; then centre again | step |
-| PRBS check | CHECK | PRBS7 | lock within 64 cycles, then CHECK_WORDS x 16 words with no error on either slicer or on the whole word of any lane | step |
+| PRBS check | CHECK | PRBS7 | lock within 64 cycles, then CHECK_WORDS x 16 words with no error on either slicer or on the whole word of any lane; a verdict of errors waits 32 cycles for the partner's flags | step |
 | second barrier | PASS | PRBS7 | raises PASS; keeps sending PRBS7 until the partner's PASS | ack |
 | ready | READY | user data | user words pass; re-centring windows at INTERVAL | none |
 
@@ -133,12 +122,20 @@ STATUS[4:0] numbers the states in this order from 0: IDLE, ZCAL, SYNC, REQ, SERV
 EG, RC, FINE, TRIME, TRIMO, PHSCAN, CKOFS, CENTRE, CKFIX, CHECK, PASS, READY, WINDOW, FAIL.
 
 Time-outs count cycles from the step's entry; "step" is STEP_LIMIT x 64 + 63 cycles and "ack" is
-ACK_LIMIT x 64 + 63. The acknowledge time-out must cover the partner's impedance and quiet-end steps
-(8 450 cycles from REQ to the end of TRIMO at the default windows with the shared engine, bringup_same_cycle)
-and more, since a partner that is reset in its eg step starts them again while this end serves: in
-reset_during_training the follower served 14 727 cycles. ACK_LIMIT therefore resets to 255 (16 383
-cycles), the largest that its eight bits hold. The longest single step, CKFIX, took 4 362 cycles against
-8 255. A longer settle or window in TIMING needs longer limits.
+ACK_LIMIT x 64 + 63. The acknowledge time-out must cover the partner's impedance and quiet-end steps and
+more, since a partner that is reset in its eg step starts them again while this end serves (in
+reset_during_training the follower serves about 13 400 cycles). ACK_LIMIT therefore resets to 255
+(16 383 cycles), the largest that its eight bits hold. The bench prints the longest stay in every step
+against its time-out (Results).
+
+### The partner's failure in the PRBS check
+
+A partner that fails its own check drops PRBS7 at once, and its FAIL flag reaches this end through the
+sideband's delay and synchroniser a few cycles after its silence has reached this end's checkers. A
+verdict of errors therefore waits GUARD = 32 cycles before it fails the lanes: a partner's FAIL flag
+that arrives meanwhile gives cause PARTNER with an empty mask, and so does a partner whose SEND falls
+while it is neither failed nor passed. A PRBS mask names only lanes whose own words failed while the
+partner sent (design review F12).
 
 ### Modes and mode changes
 
@@ -161,23 +158,27 @@ PASS falls, so that a partner that was reset or changed mode brings both ends th
 In its own calibration an end goes back to SYNC when the partner's ACK falls. The partner's FAIL fails
 this end too (cause PARTNER).
 
+A search that is stopped by a mode change, the partner's reset, a restart or a failure first puts back
+the code that it started from, before any other operation (design review E3). seq remembers a search in
+flight that moved a knob from its start (a bisection after its OP_LOAD, the ckofs search after its first
+step or its UI jump) and a scan that moved ph; on the stop it issues OP_SCANBACK (ph to the code kept at
+the first scan of the search) and OP_RESTORE (the knob to each lane's start code) before the next step.
+
 ### Re-centring after READY
 
 When CTRL.recentre is set, a receiving end asks for a window every INTERVAL x 64 cycles by raising WIN;
 an end that sees the partner's WIN rise joins. In a window both ends send PRBS7 (SEND), rx_valid falls,
 and each receiving end with re-centring enabled (BUSY) waits for the partner's SEND and 32 cycles, scans
-ph by HALF_WIDTH codes either side of its code, centres ph on the even eye moved by half the skew, steps
-ckofs by one code towards equal even and odd crossings, and centres ofsdac between the codes where errors
-start above and below (two searches). ph wraps by one UI, measured from two crossings of the whole scan,
-when the centre comes within 4 codes of an end; the user word then moves by one bit (the even slicer now
-takes odd bits) so that the stream keeps its alignment. An end leaves the window when it is done and the
+ph by HALF_WIDTH codes either side of its code with a whole window a code, centres ph on the longest
+overlap of the two eyes, steps ckofs by one code towards equal even and odd centres, and centres ofsdac
+between the codes where errors start above and below (two searches). ph wraps by one UI when the
+centre comes within 4 codes of an end; the user word then moves by one bit (the even slicer now takes
+odd bits) so that the stream keeps its alignment. An end leaves the window when it is done and the
 partner has joined and is done.
 
-The skew is taken from the two slicers' crossings only when they lie within 16 codes of each other.
-Each tracker keeps the crossing nearest the target, and a scan cut off by the end of the ph range can
-hand one slicer the crossing before the eye and the other the one after it. Two crossings further apart
-give the centre no skew, and ckofs then tracks on the eye centres when those lie within 16 codes (design
-note "Logic bench drift case").
+A window's scan counts 4 words a code, not the centre's 16: with 16 the windows of the drift case took
+twice as long, two fitted in the move of 0.28 UI, and the leader lost its eye (note "Logic: a
+re-centring window's scan of 16 words a code").
 
 ## Ports of d2d
 
@@ -234,7 +235,7 @@ The sideband carries one level a flag, each wire independent of the others.
 | 0x0D | WINDOWS | ro | re-centring windows completed | 0 |
 | 0x0E | RESTARTS | ro | [7:0] returns to SYNC caused by the partner | 0 |
 | 0x0F | SIDEBAND | ro | [7:0] sb_out, [15:8] sb_in synchronised | |
-| 0x80 + 8 lane + f | lane codes | rw | f = 0 rc, 1 eg, 2 ofs {sign, magnitude}, 3 trim_even, 4 trim_odd, 5 ph, 6 ckofs {sign, magnitude}, 7 error counts {odd, even} (ro) | rc 4, eg 16, ph 32, others 0 |
+| 0x80 + 8 lane + f | lane codes | rw | f = 0 rc, 1 eg, 2 ofs {sign, magnitude}, 3 trim_even, 4 trim_odd, 5 ph, 6 ckofs {sign, magnitude}, 7 errors of the last PRBS check (ro): slicer bits in error, 8 a word for a stuck slicer, 1 a word for a wrong interleave, saturating at 255 | rc 4, eg 16, ph 32, others 0 |
 
 Codes read back at any time. A code written while idle, ready or failed is kept, and bring-up runs
 from the codes it finds, so a code can be overridden after training. Lane searches start from fixed
@@ -263,45 +264,65 @@ codes, so a start retrains every code.
 | 18 | PASS_TIME | the partner never passed its check |
 | 19 | WINDOW_TIME | a re-centring window did not close |
 | 20 | RECENTRE | a window scan found no eye |
-| 21 | PARTNER | the partner's FAIL flag |
+| 21 | PARTNER | the partner's FAIL flag, or a partner that stops sending PRBS7 while this end checks or waits in PASS; the mask is then empty |
 | 22 | STEP_TIME | a calibration step over its time-out |
 
 ## Searches
 
-A search on a knob measures a window at both ends of the range first. A sum of one sign at both ends, or
-zero at both, fails the step (no crossing in range), so no polarity of a DAC or trim is built in. Then the
-code is bisected, 7 steps for ofsdac, 5 for eg and the trims, 3 for rc. The trims then dither six times by
-one code and freeze at the mean of the last four (R5). ofsdac, eg and rc are searched twice, once with a
-window that sums to exactly zero counted with the high end and once with the low end, and frozen at the
-middle of that dead zone, a half code rounded towards the middle of the range (doc/notes/
-logic-offset-balance.md, logic-rc-deadzone.md). A code frozen at an end of its range is a cause.
+A search on a knob measures a window at both ends of its range first. A sum of one sign at both ends, or
+zero at both, fails the step (no crossing in range), so no polarity of a DAC or trim is built in. Then
+every lane tests its last low-side code plus a step that seq sends: 2^(n-1) after both ends, then half
+as much after each window, n = 7 for ofsdac, 5 for eg and the trims, 3 for rc. A test on the low side
+becomes the lane's low-side code; a test is never placed past the high end of the range, which is known
+to be on the high side. The last step is 0, so each lane ends on the last code of its low side, as a
+bisection between two bounds would. The trims then dither six times by one code and freeze at the mean
+of the last four (R5), which the lane keeps as a 4-bit sum of those codes less the present one. ofsdac,
+eg and rc are searched twice, once with a window that sums to exactly zero counted with the high end
+and once with the low end, and frozen at the middle of that dead zone, a half code rounded towards the
+middle of the range (doc/notes/logic-offset-balance.md, logic-rc-deadzone.md). A code frozen at an end
+of its range is a cause. The window searches of ofsdac start at its code and run up (the code where
+errors start) and down (the code where they stop), and the high end of the downward search is the
+starting code itself.
+
+A phase scan tracks one run per lane on the AND of both slicers' pass flags in each window: the overlap
+of the two eyes at one ph (design review F7). The longest overlap is kept, and of two alike the one
+nearer mid-range. With it the lane keeps the start of each slicer's run that holds it, and adds each
+run's end as that run closes, so that the skew (odd centre less even centre, in half codes) needs no run
+after the scan. A run that the scan cuts at one end gives its skew from its other end alone, both runs
+taken as wide as each other; one cut at both ends gives none. A take at a code that a local scan clamped
+to an end of the range is the same code again and is not counted.
+
+The centre of the phase step is the middle of that overlap, taken from a scan that counts 16 words a
+code, so that each slicer meets every PRBS7 pattern at every ph (F11), at the final ckofs (F4). An
+overlap cut by an end of the scan is placed half a UI from the middle of the gap on its other side,
+where that lies between the cut end and the overlap's middle (an eye's true middle can lie nowhere else).
+The UI is the distance between the ends of two overlaps with a gap between them in a whole scan; a lane
+that saw only one such end takes the UI that the shared unit last read from another lane's centring
+scan, since every lane's clock path is the same circuit.
 
 ckofs is not searched from its ends: on a running clock one code moves both edges, and the skew by 1.9
 to 2.7 ps at tt (doc/notes/logic-ckofs-gain.md), so its range spans more than four UI of skew, and a skew
 beyond half a UI reads as one of the other sign. It starts at 0, where the skew is the lane's own, and
 moves by 8, 8, 8, 4, 2 and 1 codes towards zero skew, in the direction that CTRL[5] gives (the sign of
-ckofs_skew_ps_per_code, a property of the circuit: negative at tt, so the reset value 1). A first step
-of 16, sized for the 1.44 ps a code that a DC estimate gave, moved the skew by 0.68 UI and the even
-crossing by 17 codes at tt, and sent a lane with 35 ps of skew a UI off. The search reaches at most 31
-codes (about 70 ps at tt), and beyond 30 is a cause (logic-ckofs-range.md).
-
-A step is taken only when the skew is at least the step in ph codes, two thirds of what it moves at about
-1.5 ph codes a ckofs code, so a lane with little skew stays near 0. The
-ph range is only 1.17 UI at ff, and the scan around an even crossing near one end of it is cut short
-there. An odd crossing that the scan misses lies past that end, and one found more than 28 codes away
-(beyond half a UI at every corner) is the image of one past that end, a UI nearer. Either is read as a
-skew towards that end, and the step is then always taken (design note "ckofs at ff").
+ckofs_skew_ps_per_code, a property of the circuit: negative at tt, so the reset value 1). A step is taken
+only when the skew is at least the step in ph codes, two thirds of what it moves at about 1.5 ph codes
+a ckofs code, so a lane with little skew stays near 0. The search reaches at most 31 codes, and beyond
+30 is a cause (logic-ckofs-range.md). Since the overlap of the two eyes holds the nearest alignment of
+the odd eye to the even one, the skew read from it lies within half a UI; a lane that converges on the
+alignment a UI away shows no error-free interleaved word and is moved by the UI fix.
 
 Windows are 4 words after 6 settle cycles (TIMING). The echo measures (lag, top, edge, eg, rc) count the
 even slicer alone, since the odd slicer's clock is trimmed only in the phase step; the lag search and the
-echo scans take a whole window, eg two and rc four. The phase scans take half a window.
+echo scans take a whole window, eg two and rc four. The phase scans of PHSCAN and CKOFS take half a
+window, a re-centring window's scan a whole one, and the centre's scan 16 words.
 
-The checkers work on each slicer's eight decisions a word, which are themselves PRBS7, and on the whole
-word, and predict every bit from the two decisions seven and six before it. A word of equal bits never
-occurs in PRBS7 at these widths, so a stuck slicer (which an all-zero history would predict without a
-miss) counts a whole word of errors and never locks (R9). The phase scans count any error of a slicer in
-a window as a closed code. The whole-word checker catches an odd slicer that samples one UI away from its
-place, which each slicer's stream alone does not show.
+The checker predicts each slicer's bit from that slicer's own bits seven and six before it (fourteen and
+twelve in the interleaved word) and the interleaved bit from the seven and six before it. A word of
+equal bits never occurs in PRBS7 at these widths, so a stuck slicer (which an all-zero history would
+predict without a miss) counts eight errors a word and never locks (R9). The phase scans count any error
+of a slicer in a window as a closed code. The interleaved check catches an odd slicer that samples one
+UI away from its place, which each slicer's stream alone does not show, and counts one error a word for
+it.
 
 ## Bench
 
@@ -329,34 +350,39 @@ edges reach the receiver with the data's latency, not the sideband's.
 | offset_beyond_range | leader's model offset past the ofsdac and trim ranges | leader FAIL with COARSE_END, every lane in the mask, REQ down |
 | offset_60mv_at_start_D9 | 60 mV at the hyb output, + at the leader and - at the follower (x ofs_range_v / 140 mV at the slicer) | both READY; user data error-free |
 | rc_optimum_near_ends_D8 | the echo table's rc axis moved so that the optimum (least residual echo energy over eg and rc in the characterised table) sits at 1.5 (leader) and 5.5 (follower) | rc trained to 1 or 2 and to 5 or 6; both READY |
-| stuck_lanes_R9 | leader lanes 3 and 9 stuck at 0 and 1 from the start; then lanes 5 and 10 stuck at 0 and 1 from the leader's PRBS check | COARSE_END with lanes 3 and 9, and PRBS with lanes 5 and 10, exactly |
+| stuck_lanes_R9 | leader lanes 3 and 9 stuck at 0 and 1 from the start; then lanes 5 and 10 stuck at 0 and 1 from the leader's PRBS check, the follower counting 512 words in its own | COARSE_END with lanes 3 and 9, and PRBS with lanes 5 and 10, exactly |
+| partner_fails_check_F12 | the second run of stuck_lanes_R9, seen from the follower | the follower was in CHECK when the leader failed; follower FAIL with PARTNER and an empty mask |
 | reset_during_training | leader reset for 8 cycles in its eg step, new lane phases, started again | IDLE, flags down, mid, ph 32 right after reset; both READY; user data error-free |
 | stopped_search_mode_E3 | bring-up, windows every 512 cycles; when a leader lane's ofs reads +63 in a window (the upward search), leader one-way receive and follower one-way transmit; READY, back to full duplex; then the same when a lane reads -63 (the start of the downward search) | each event met; both READY; the leader's ofs within one code of its value when the window opened; user data error-free to the leader; both READY in full duplex again |
 | stopped_search_reset_E3 | the same with the follower reset for 8 cycles and started again at each of the two windows | each event met; both READY; the leader's ofs within one code; user data error-free both ways |
-| eye_centred_E9 | the bring-up run's lanes, then a bring-up with the leader's clock path 24 ps later and the follower's 56 ps earlier at every ph, so that at tt their eyes land near the two ends of the range of ph | both READY; every lane's even and odd instant within the middle third of the width at 1e-12 of its own statistical eye (dael.stateye at the trained codes, the lane's own-to-far phase and mismatch, 1 ps steps). A listed miss: its failed checks print as listed_misses and stand in signoff/pending (logic_eye_centre), not in failures |
+| eye_centred_E9 | the bring-up run's lanes, then a bring-up with the leader's clock path 24 ps later and the follower's 56 ps earlier at every ph, so that at tt their eyes land near the two ends of the range of ph | both READY; every lane's even and odd instant within the middle third of the width at 1e-12 of its own statistical eye (dael.stateye at the trained codes, the lane's own-to-far phase and mismatch, 1 ps steps) |
+| double_eye_F7 | both ends' clock paths stretched to span 113 ps over the range of ph, as at ss, the follower's 12 ps later | both READY; lanes whose eye appears twice in the range; every lane's two slicers inside their eyes at 1e-12; user data error-free |
 
 Every case also checks, on both ends, that no lane's code (rc, eg, ofs, trims, ph, ckofs) changed from one
-cycle to the next while the lane was in its own settle or count in both cycles (each lane's acc_clr and
-acc_en as the lane takes them from the chain, design review E2); a run that trains must show windows,
-and partner_never_acks_R8 must show none. bringup_same_cycle and reset_during_training also print each step's longest stay against
-its time-out (ACK_LIMIT for SYNC, REQ, SERVE, PASS and WINDOW, STEP_LIMIT for the others at their reset
-values) and check that every step stays within it.
+cycle to the next while the lane was in its own settle or count in both cycles (each lane's settle and
+count as its broadcast register holds them, design review E2); a run that trains must show windows,
+and partner_never_acks_R8 must show none. The lanes' assertions (section Lockstep) are compiled in, so
+a lag that seq fails to keep stops the run. bringup_same_cycle and reset_during_training also print each
+step's longest stay against its time-out (ACK_LIMIT for SYNC, REQ, SERVE, PASS and WINDOW, STEP_LIMIT for
+the others at their reset values) and check that every step stays within it.
 
 A check that fails is counted in `failures`; a run that stops counts one failure for each of its cases.
-The bench prints `failures`, `cases`, `lanes` and its CPU seconds (getrusage of itself and its children).
+The bench prints `bringup_cycles` (the later end's READY after the same-cycle start), `failures`,
+`listed_misses`, `cases`, `lanes` and its CPU seconds (getrusage of itself and its children). `--only`
+runs some of its runs alone, outside sign-off.
 
 `python3 -m dael.reset_bench` (sign-off bench `reset`) compiles rtl/ and tb/reset_tb.sv with Icarus
 (-g2012) and checks every output of d2d at each falling clock edge from the first edge in reset: in reset,
 out of reset, through a start with a silent partner and through a second reset in a run. It prints
 `unknown_outputs`, the number of outputs that were ever x or z. A compile failure fails the bench.
 
-tests/test_logic_ckofs.py runs the ckofs search of one lane with the calibration engine in Icarus
-(tests/cases/lane_engine.sv, tests/cases/ckofs_search_tb.sv)
-against slicer crossings placed in ph, with the sequencer's scan and step operations: an even crossing
-near either end of the range at the ff and tt ratios, skews of 0 to 20 codes, the odd crossing past the
-end at ckofs 0, its image inside the scan, and a skew beyond the reach, which must fail at 31.
+tests/test_logic_ckofs.py runs the ckofs search of one lane with the shared phase unit in Icarus
+(tests/cases/lane_phase.sv, tests/cases/ckofs_search_tb.sv) against slicer crossings placed in ph, with
+the sequencer's whole scans and steps: an even crossing near either end of the range at the ff and tt
+ratios, skews of 0 to 20 codes, the odd crossing past the end at ckofs 0, its image inside the scan, and
+a skew beyond the reach, which must fail at 31.
 
-tests/test_logic_window.py plays one re-centring window of a lane with the calibration engine in Icarus
+tests/test_logic_window.py plays one re-centring window of a lane with the shared phase unit in Icarus
 (tests/cases/window_centre_tb.sv): the local scan as S_WINDOW issues it, then the centre and the ckofs
 step. Its cases are the drift case's split crossings (a scan clipped at code 0, the even slicer erring
 now and then at 0), a skew of 4 codes in mid range and no skew.
@@ -375,157 +401,59 @@ the codes of one unseeded lane (lanes=1, seeds=[None]).
 ## Results
 
 All figures below come from RTL simulation against the lane model (dael.lane_model) fed by the tt
-characterisation, none from transistors. P5 is the tt characterisation made on the work tree of commit
-855c4c9 (`python3 -m dael.characterise --corner tt`, 419 CPU-s).
-
-With the scan units (this work tree, attempt 2c of the note "Logic: shared scan and engine state in
-rings slowed the re-centring windows"):
+characterisation, none from transistors. P7 is the tt characterisation made on the work tree of this
+change (`python3 -m dael.characterise --corner tt`, 210 CPU-s).
 
 | run | command | figures |
 |---|---|---|
-| logic | `python3 -m dael.logic_bench --params P5` | failures 0, cases 16, lanes 16, 989 CPU-s; READY after the same-cycle start at cycle 28 781 (leader) and 28 776 (follower) |
-| logic, sign-off | bench logic in `.ci/run` on a fresh clone of commit aa919be (characterisation inside) | failures 0, cases 16, lanes 16, 1257 CPU-s; READY at cycle 28 781 and 28 776 |
-| logic fault, sign-off | the fault prbs_checker_misses_stuck_word in the same run | failures 12, 1039 CPU-s: caught |
-| logic, attempt 2a | the same with one scan unit for the sixteen lanes (phase trackers only) | failures 2: drift_recentred_D1, 3 re-centring windows each way against at least 4; 1019 CPU-s |
-| logic, attempt 2b | the same with rings of state and operations aligned to a 16-cycle frame, twice (with the phase trackers alone, and with the echo top and edge too) | drift_recentred_D1 failed the same way in both (each run was stopped in its last plans, once that case had run) |
-| logic, E6 characterisation | `python3 -m dael.logic_bench --params P6` in a copy of the tree at commit 72f4c1f with the changes of doc/notes/char-clock-switched-ph.md and of the case eye_centred_E9 uncommitted, P6 its tt characterisation (doc/characterise.md, Clock path held at each code) | failures 6, cases 17, lanes 16, 1334 CPU-s: stopped_search_reset_E3 (its bring-up ended in FAIL PRBS on the follower's lane 0, so neither event was met; doc/notes/logic-ckofs-gain.md) and eye_centred_E9 (instants from 0.26 to 0.74 of their eyes; doc/notes/model-centre-in-codes.md); the 15 other cases passed |
-| lane tests | `python3 -m pytest tests/test_logic_prbs.py tests/test_logic_window.py tests/test_logic_ckofs.py` | 16 passed |
-| reset | `python3 -m dael.reset_bench` | unknown_outputs 0, 1952 cycles checked |
-| lint | `make logic-verilator` | no warning |
-| size | `flow/run.sh DIR 2 synth`, the flow's own synthesis at the slow corner | 60 065 cells, 10 619 flip-flops, 8 663 um2 (75 930 cells on commit 897dcf5) |
+| logic | `python3 -m dael.logic_bench --params P7` on a copy of the work tree of commit 2335814 | failures 0, listed_misses 0, cases 19, lanes 16, 296 CPU-s; bringup_cycles 30 340 |
+| training | `python3 -m dael.train --corner tt --lanes 16 --params P7` on the first lockstep work tree | leader and follower READY, 29 764 cycles, 73 CPU-s |
+| reset | `python3 -m dael.reset_bench` | unknown_outputs 0, 1 952 cycles checked, 3 CPU-s |
+| reset, planted fault | the same with tests/faults/ckofs_code_without_reset.patch applied to a copy | unknown_outputs 3 |
+| lint | `make logic-lint` | Verilator -Wall and Yosys (synth, check -assert): no warning |
+| lane tests | `python3 -m pytest tests/test_logic_prbs.py tests/test_logic_ckofs.py tests/test_logic_window.py` | 22 passed |
+| lengths | `make lengths` on a copy of commit af82e8d | every length from 16 to 24 mm READY at tt, ss and ff (doc/lengths.md) |
 
-The longest stays in bringup_same_cycle are SERVE 8 492 of 16 320 (ACK_LIMIT), CKFIX 4 392 and CKOFS
-4 386 of 8 192 (STEP_LIMIT); in reset_during_training the follower served 14 757 cycles.
+Steps of the bring-up in bringup_same_cycle (both ends alike, cycles): ZCAL 142, COARSE 985, LAG 2 728,
+ECHOPH 1 971, EG 387, RC 510, FINE 422, TRIME and TRIMO 284 each, waiting in SERVE for the partner 7 596,
+PHSCAN 892, CKOFS 5 183, CENTRE 1 790, CKFIX 5 199 and CENTRE again, CHECK 140. Every step stays within
+its time-out; the longest, SERVE, within ACK_LIMIT's 16 320, and CKFIX within STEP_LIMIT's 8 192.
+CENTRE takes 1 790 cycles with its windows of 16 words. In reset_during_training the follower served 13 445 cycles.
 
-Yosys alone (read_slang with --best-effort-hierarchy, synth, its own gates, no Liberty) splits d2d's
-53 618 gates as: sixteen lanes 1 216 to 1 222 each without their checkers and generators (126 for each
-slicer's checker, 105 for the word's, 18 for each generator), cal_engine 8 779, the two scan units 6 448
-and 6 426, seq 2 401, d2d's own 3 088, regs 526, zcal_ctl 172. Before (commit 69117d7): lanes 1 794 each,
-their two scan trackers 629 each and the word's checker 212, cal_engine 8 777, 71 803 in all.
+The placement of the trained instants in eye_centred_E9 was from 0.42 to 0.58 of each eye's width at
+1e-12 (0.21 to 0.74 on the shared engine of commit 48b5f89); in double_eye_F7 ten of the leader's lanes
+had their eye twice in the range, and every lane of both ends sampled inside its eyes.
 
-With the shared engine (commits c18cd74 to ea62355):
+### Size
 
-| run | command | figures |
-|---|---|---|
-| training | `python3 -m dael.train --corner tt --lanes 16 --params P5` on commit c18cd74 | leader and follower READY at cycle 28 660; 91 CPU-s |
-| training | the same after the lane's window terms lost their extra register and the pipeline registers their reset (commits 5f2f9ef and 897dcf5) | the same codes on every lane of both ends and the same states in the same cycles |
-| logic | `python3 -m dael.logic_bench --params P5` on commit c18cd74 (the 14 cases as they were) | failures 0, cases 14, lanes 16, 565 CPU-s |
-| logic | the same on commit 5f2f9ef with the E2 check and the E3 cases | failures 6: the window check failed four cases whose follower never opened a window, and stopped_search_mode_E3 failed in its bring-up (leader lane 2, PRBS; doc/notes/logic-isolated-error.md) |
-| logic | the same on the work tree of commit 897dcf5 with MIN_EYE 6 (commit ea62355) | failures 1, cases 16, lanes 16, 1059 CPU-s: partner_never_acks_R8's window check, which then asked for windows where the leader opens none (now it asks for none); every other case passed, E3 both ways |
-| logic, sign-off | bench logic in `.ci/run` on a fresh clone of commit c8d4089 (characterisation inside, ACK_LIMIT 255) | failures 0, cases 16, lanes 16, 1462 CPU-s |
-| logic fault, sign-off | the fault prbs_checker_misses_stuck_word in the same run | failures 12, 1391 CPU-s: caught |
-| lane tests | `python3 -m pytest tests/test_logic_ckofs.py tests/test_logic_window.py` | 10 passed, with the one-lane harness tests/cases/lane_engine.sv |
-| reset | `python3 -m dael.reset_bench` on commit 5f2f9ef | unknown_outputs 0, 1952 cycles checked; before rst_n gated rst_core_n, 22 outputs were x at the first edge in reset |
+The flow's own synthesis at the slow corner (`flow/run.sh DIR 1 synth DESIGN_NAME=TOP
+DESIGN_NICKNAME=TOP`, its stat report) on a copy of commit af82e8d's rtl/ and flow/:
 
-From the last of these runs:
+| top | cells | flip-flops | plan |
+|---|---|---|---|
+| d2d | 56 975 | 4 574 | at most 5 500 flip-flops |
+| lane alone | 3 602 | 283 | at most 2 400 cells and 300 flip-flops |
+| phase_unit alone | 2 771 | 49 | with seq, regs, zcal_ctl and d2d's own: at most 4 000 cells |
+| seq alone | 2 571 | 271 | |
+| regs alone | 599 | 109 | |
+| zcal_ctl alone | 247 | 31 | |
 
-| figure | leader | follower |
-|---|---|---|
-| READY after the same-cycle start | cycle 28 673 | cycle 28 668 |
-| longest stays, cycles | SERVE 8 477 of 15 360; CKFIX 4 362 and CKOFS 4 356 of 8 192 | SERVE 8 471 |
-| lane windows checked, codes moved inside one | 27 344 in stopped_search_mode_E3, none | 25 168, none |
-| stopped search, mode write at +63 and at -63 | READY again, ofs moved by 0 codes | READY |
-| stopped search, follower reset at +63 and at -63 | READY again after the follower trained anew, ofs moved by 0 codes | READY, user data error-free |
+The flip-flops meet the plan: 283 a lane and 4 574 in d2d, against 10 619 in the shared engine's d2d.
+The cells do not: d2d holds 56 975 against 60 065 before, since a lane's own search and scan logic
+costs about what the shared engine's addressed state did. In the flat synthesis identical registers of
+the sixteen lanes' broadcast registers merge, so d2d is smaller than sixteen lanes and the rest added.
+Three attempts are recorded in the note "Logic: the lockstep lane's cells":
 
-The bring-up takes 12 % longer than with the per-lane engines (28 673 cycles against 25 548): each
-engine operation waits ENGINE_LAG = 10 cycles before the window that follows it, where a lane's own
-engine needed 4.
+| attempt | lane alone, cells |
+|---|---|
+| every lane with its own centre, wrap and ckofs arithmetic | 3 487 |
+| those in the shared phase unit, one adder for a bisection's steps, the echo and phase scans in one register | 3 401 |
+| successive approximation with a shared step, the echo top's end writing ph, the skew and gap of cut runs | 3 422, then 3 602 with the placement of cut overlaps |
 
-The synthesis sizes of the blocks, each alone in Yosys (read_slang, synth -flatten, then the platform's
-LVT Liberty at the slow corner, dfflibmap and abc) on commit 897dcf5: lane 3 197 cells, cal_engine 8 784,
-seq 1 969, scan_track 764 (of a lane's 3 197, two of them). The flow's own synthesis of d2d gave
-75 930 cells with 11 385 flip-flops (doc/notes/flow-logic-size.md), where about 12 000 were planned: the
-lanes kept their two scan trackers and the echo lag, top and edge trackers, and with them about 550
-flip-flops each.
+### Earlier designs
 
-### Before the shared engine
-
-
-Runs on the work tree of commit 3e72723, with the tt characterisation P.
-
-| run | command | figures |
-|---|---|---|
-| lint | `make logic-lint` | Verilator -Wall: no warning; Yosys (read_slang, synth): no warning, 75 075 cells, 7144 flip-flops; about 2 CPU-minutes |
-| reset | `python3 -m dael.reset_bench` | unknown_outputs 0, 1952 cycles checked, 11 CPU-s |
-| reset, planted fault | the same on a copy of rtl/ with rx_prev's reset removed | unknown_outputs 1 (user_rx) |
-| logic | `python3 -m dael.logic_bench` (characterisation inside) | first try failures 10 of cases 14 (CKOFS_END on lanes with almost no skew, logic-ckofs-range), 610 CPU-s with 293 of characterisation |
-| logic | `python3 -m dael.logic_bench --params P` with that run's characterisation P, after the fix | failures 0, cases 14, lanes 16, 422 CPU-s (of which about 60 the Verilator build) |
-| logic, sign-off | bench logic in `.ci/run` on a fresh clone of commit 5ae266d (characterisation inside) | failures 0, cases 14, lanes 16, 737 CPU-s |
-| training | `python3 -m dael.train --corner tt --lanes 16 --params P` | leader and follower READY at cycle 19 110, 139 CPU-s with the build; the trace PNG of `make train` |
-| unseeded lane | train(P, lanes=1, seeds=[None], own_to_far_ps=[0], delay_bits=[0]) as the model bench calls it | READY at cycle 15 191; zu 23, zd 23, rc 4, eg 17, ph 16, ckofs -1, trims 0 and +1 |
-
-After the change to the ckofs step (design note "ckofs at ff"), on the work tree over commit 5f7f30e to
-1f6eb9b (those commits touch no file of rtl/ or tb/) with the change uncommitted:
-
-| run | command | figures |
-|---|---|---|
-| logic | `python3 -m dael.logic_bench --out DIR` (characterisation inside, P2) | failures 0, cases 14, lanes 16, 856 CPU-s with 366 of characterisation; READY at cycles 19 122 and 19 117 as before |
-| logic | `python3 -m dael.logic_bench --params P2`, with the scan_track ports of lane_cal named as now | failures 0, cases 14, lanes 16, 428 CPU-s |
-| lint | `make logic-lint` | Verilator -Wall: no warning; Yosys: no warning, 76 137 cells, 7144 flip-flops; 155 CPU-s |
-| reset | `python3 -m dael.reset_bench --out DIR` | unknown_outputs 0, 1952 cycles checked, 10.5 CPU-s |
-| ckofs search | `python3 -m pytest tests/test_logic_ckofs.py` | 7 passed, 21 s |
-| ff draws | train() with the ff characterisation and the twenty seeds' draws of the offset bench | both READY at cycle 15 191, no UI fix; ckofs +3, 0, +2 for damson, ginkgo, maple; skew at the trained codes within 1.4 ps (model); 110 CPU-s |
-
-After the change to the window's skew (design note "Logic bench drift case"), on the work tree of
-commit 0c35f32 and, for the sideband read, of commit 0106930:
-
-| run | command | figures |
-|---|---|---|
-| logic | `python3 -m dael.logic_bench --params P3`, P3 the tt characterisation of the sign-off run of commit 48d101e | failures 0, cases 14, lanes 16, 391 CPU-s; drift_recentred_D1 0 user errors in 2 687 and 2 632 words, 5 windows at each end |
-| logic | the same with P3's echo and far pulses from a characterisation made before the own launch was mended, and with an earlier tt characterisation | failures 0 and 0, 404 and 398 CPU-s |
-| logic, sign-off | bench logic in `.ci/run` on a fresh clone of commit 0c35f32 | failures 0, cases 14, lanes 16 |
-| logic, tracked skew | the drift case with its new check, P3 | worst even/odd skew after the move 5.6 ps against 9.9 ps untracked; 18.8 ps with the ckofs tracking direction swapped |
-| logic, sideband read | `python3 -m dael.logic_bench --params P3` with SIDEBAND reading the synchronised sb_in | failures 0, cases 14, lanes 16, 366 CPU-s |
-| window | `python3 -m pytest tests/test_logic_window.py` | 3 passed; with the old centring the split-crossings case ends at ph 37 |
-| reset | `python3 -m dael.reset_bench` | unknown_outputs 0 |
-
-After the lane pipelines and the reset synchroniser (design note "Flow: the lane's centre step is three
-clock periods deep"), on the work tree of commit ee9f219 with the change uncommitted, P4 the tt
-characterisation of the sign-off run of commit ee9f219:
-
-| run | command | figures |
-|---|---|---|
-| logic, first try | `python3 -m dael.logic_bench --params P4`, every stage but the engine's | failures 0, cases 14, lanes 16, 476 CPU-s |
-| logic, engine stalling every operation | the same with ENGINE_LAG after every operation and window | failures 21: the quiet-end steps took 45 % longer and the follower timed out serving (SERVE_TIME), and the mode scenario failed PRBS on lane 6 |
-| logic, only code operations stall | the same | failures 5: reset_during_training timed out serving (ACK_LIMIT 192), stuck_lanes_R9 failed lane 2 as well at the PRBS check |
-| logic, ACK_LIMIT 240 | the same | failures 1: stuck_lanes_R9 as above |
-| lane 2 | stuck_lanes_R9 alone with every pipelined term checked against its one-cycle formula in each cycle that reads it (a debug copy of rtl/) | no stale term; lane 2 centred on the eye a UI up, so the miss comes from the measurements, not the pipeline |
-| settle | the window after a search one cycle longer, and after a scan as long as before | see note below; failures 1 with every window one cycle longer (drift_recentred_D1: the leader's user data 2793 errors in 2190 words after a lane centred 16 codes off in a scan cut at code 0) |
-| logic | `python3 -m dael.logic_bench --params P4` | failures 0, cases 14, lanes 16, 477 CPU-s; both READY at cycle 25 548 in bringup_same_cycle |
-| logic, received word registered in lane_cal | the same, with d2d's register of rx_word moved into each lane_cal (commit after e2ca936) | failures 0, cases 14, lanes 16, 468 CPU-s; READY at cycle 25 548 as before |
-| tests | `python3 -m pytest tests/test_logic_*.py` | 39 passed |
-| reset | `python3 -m dael.reset_bench` | unknown_outputs 0, 1952 cycles checked, 14 CPU-s |
-
-A lane writes a searched code a cycle after the operation, and the code reaches the slicers two cycles
-after seq issued it, while the window's words are counted one cycle after seq's strobes. The window
-after a search then saw one settle cycle fewer than before, which moved lane 2 of stuck_lanes_R9. seq's
-settle count after a search is one cycle longer, so both kinds of window settle as long as before the
-pipelines. The drift case and stuck_lanes_R9 stay sensitive to the window timing near the end of the ph
-range. The drift case alone at TIMING settle 7 passed with the RTL of commit ee9f219 and with the
-pipelined RTL in its form with every window one cycle longer (which failed it at settle 6).
-
-From the passing logic run (characterisation P, bench seed 20):
-
-| figure | leader | follower |
-|---|---|---|
-| READY after the same-cycle start | cycle 19 122 | cycle 19 117 |
-| worst slicer-referred offset after trim (model) | 3.8 mV | 4.1 mV |
-| user words checked, bit errors | 988, 0 | 1586, 0 |
-| lanes moved by the UI fix (ckofs) | 2, 14 (skew -43, -52 ps; ckofs -30, -36) | 0, 12 |
-| steps re-run, full duplex to one-way | 0 (transmit) | 0x30 (receive) |
-| re-centring windows in the move to 0.665 V 105 C, bit errors | 5, 0 in 2687 words, ph moved 12 codes | 5, 0 in 2632 words |
-| the move back with re-centring off: windows, bit errors | 0, 27 298 in 6924 words | 0, 25 246 in 6928 words |
-| rc with its optimum moved to 1.5 and 5.5 | 2 on every lane | 5 on every lane |
-| one re-centring window | 777 cycles | |
-
-Cycles of each step in that bring-up (both ends alike): ZCAL 142, COARSE 564, LAG 1927, ECHOPH 1565,
-EG 242, RC 255, FINE 237, TRIME and TRIMO 165 each, waiting in SERVE for the partner 5145, PHSCAN 685,
-CKOFS 3279, CENTRE 652, CKFIX 3279 and CENTRE again, CHECK 131. The bench ran 124 194 cycles in its eight
-simulations; a cycle costs about 3 ms of CPU, most of it in the two lane banks' receive calls (0.4 ms each
-at tt) and their cursor updates when ph changes (15 ms for sixteen lanes), so with its characterisation
-the bench takes about 12 CPU-minutes and misses the 5 CPU-minute aim.
-
-Development runs before the characterisation existed used dael.lane_model with a synthetic parameter set
-(erf-shaped far pulse, a replica whose time constant follows rc, the specification's sigmas), kept outside
-the tree; the design failures they showed are in doc/notes/logic-*.md. On that set the drift case gave no
-errors with re-centring off, since its eye was 0.85 UI wide against a move of 0.28 UI.
+Sixteen complete calibration engines, one a lane (commits up to 9e72f5d), made about 99 500 cells. One
+engine shared by the lanes with two scan units (commits c18cd74 to 48b5f89) made 60 065 cells and
+10 619 flip-flops, since it kept every lane's search state in addressed registers with an enable and a
+read multiplexer a bit (design review F1); its bring-up took 28 781 cycles, and eye_centred_E9 was a
+listed miss with instants from 0.21 to 0.74 of their eyes. Their runs are in this document's history.
