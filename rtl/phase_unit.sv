@@ -137,9 +137,8 @@ module phase_unit
   // The middle of the longest overlap of the two eyes. An overlap that an end of the scan cuts is placed
   // half a UI from the middle of the gap at its other side or, without a UI, half an eye from its own
   // uncut end, where that lies between the cut end and the overlap's middle: the eye's true middle can
-  // lie nowhere else. In a re-centring window
-  // (arg bit 0) a centre within 4 codes of an end moves a UI inwards and the user word a bit, so the stream
-  // keeps its order.
+  // lie nowhere else. In a re-centring window (arg bit 0) a centre within 4 codes of an end moves a UI
+  // inwards and the user word a bit, so the stream keeps its order.
   logic [5:0] centre, run_centre, wrapped_down;
   logic [6:0] wrapped_up;
   logic [7:0] gap_up, gap_down;     // half codes
