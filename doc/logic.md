@@ -411,7 +411,8 @@ change (`python3 -m dael.characterise --corner tt`, 210 CPU-s).
 | reset | `python3 -m dael.reset_bench` | unknown_outputs 0, 1 952 cycles checked, 3 CPU-s |
 | reset, planted fault | the same with tests/faults/ckofs_code_without_reset.patch applied to a copy | unknown_outputs 3 |
 | lint | `make logic-lint` | Verilator -Wall and Yosys (synth, check -assert): no warning |
-| lane tests | `python3 -m pytest tests/test_logic_prbs.py tests/test_logic_ckofs.py tests/test_logic_window.py` | 22 passed |
+| lane assertion | `python3 -m dael.train --corner tt --lanes 16 --params P7` on a copy with seq's settle strobe raised with every operation that writes a code | the run stopped at the first preset: "lane: a code moved inside its settle or count (op OP_PRESET)" |
+| lane tests | `python3 -m pytest tests/test_logic_prbs.py tests/test_logic_ckofs.py tests/test_logic_window.py` | 19 passed |
 | lengths | `make lengths` on a copy of commit af82e8d | every length from 16 to 24 mm READY at tt, ss and ff (doc/lengths.md) |
 
 Steps of the bring-up in bringup_same_cycle (both ends alike, cycles): ZCAL 142, COARSE 985, LAG 2 728,
