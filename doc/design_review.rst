@@ -275,7 +275,8 @@ transistor decisions, CI budget with fault reruns) was read again by one reviewe
        transistors' decisions at the codes that it proposes, read 80 ps after the clock edge with q
        started low, each reading kept with its seed, with no table or correction round.
      - make trims (Slicer document, section "Trim under mismatch", doc/plots/slicer_trim_sweep.png);
-       sign-off bench offset at tt, ss and ff (README); its CPU misses 10 minutes a corner
+       sign-off bench offset at tt, ss and ff (README), met at every corner since the logic went into
+       lockstep; its CPU misses 10 minutes a corner
        (budget_offset_cpu in signoff/pending)
    * - E5
      - CI does not fit 200 CPU-minutes once the fault reruns and the flow are in.
@@ -346,7 +347,8 @@ on a second set of seeds that the review keeps.
      - The clock path turns mismatch into a skew near one UI (sigma 17.8 to 18.8 ps).
      - serious
      - AC coupling into a self-biased ckbuf stage or a duty-cycle corrector.
-     - not built yet (dael:spec:offset and review_findings_open in signoff/pending)
+     - not built yet (review_findings_open in signoff/pending); the offset row is met at every corner
+       with the logic in lockstep, cedar included (doc/offset.md), the skew still trimmed by ckofs alone
    * - F3
      - The sign-off does not fit a 2-core machine once the flow is in.
      - serious
@@ -406,5 +408,5 @@ on a second set of seeds that the review keeps.
      - serious
      - A verdict of errors waits 32 cycles for the partner's flags; a partner that fails or stops
        sending during CHECK or PASS gives cause PARTNER with an empty mask.
-     - logic bench case partner_fails_check_F12; the offset bench on the review's seeds is run by the
-       review
+     - logic bench case partner_fails_check_F12; the offset bench's twenty seeds all READY at every
+       corner (doc/offset.md); the review's own seeds are run by the review

@@ -26,44 +26,42 @@ lane runs on the codes that it finds.
 |---|---|---|---|---|
 | received PRBS7 errors, tt / ss / ff | 0 | 0 / 0 / 0, in 260 bits at each | transistors, trained codes | every |
 | received bits compared | at least 254 | 260 | transistors | every |
-| eye height at the slicer input | at least 40 mV | 170.3 mV (196.1 at tt, 192.6 at ff) | transistors, trained codes | ss |
-| eye width at the slicer input | at least 0.35 UI | 0.724 UI (0.768 at tt, 0.792 at ff) | transistors, trained codes | ss |
-| energy per received bit | at most 1.0 pJ | 0.548 pJ (0.432 at ss, 0.755 at ff) | transistors | tt |
-| model within 20 % of the transistors on eye height | at most 20 % | 0.95 % at tt, 3.9 % at ss, 5.5 % at ff | model against transistors | every |
-| statistical eye height at 1e-12, worst own-to-far phase | at least 40 mV | 80.5 mV (105.8 at tt, 83.1 at ff) | model, an estimate | ss |
-| residual echo after calibration, worst of four phases | at least 16 dB below the swing | 26.2 dB at tt, 26.8 at ss, 18.9 at ff | transistors, trained codes | every |
+| eye height at the slicer input | at least 40 mV | 152.4 mV (207.9 at tt, 164.6 at ff) | transistors, trained codes | ss |
+| eye width at the slicer input | at least 0.35 UI | 0.712 UI (0.752 at tt, 0.752 at ff) | transistors, trained codes | ss |
+| energy per received bit | at most 1.0 pJ | 0.548 pJ (0.432 at ss, 0.754 at ff) | transistors | tt |
+| model within 20 % of the transistors on eye height | at most 20 % | 11.1 % at tt, 6.0 % at ss, 1.2 % at ff | model against transistors | every |
+| statistical eye height at 1e-12, worst own-to-far phase | at least 40 mV | 94.7 mV (103.5 at tt, 79.1 at ff) | model, an estimate | ss |
+| residual echo after calibration, worst of four phases | at least 16 dB below the swing | 26.2 dB at tt, 26.8 at ss, 20.2 at ff | transistors, trained codes | every |
 | return loss at the pad, 0.1 to 8 GHz | at least 8 dB | 12.1 dB at tt, 11.8 at ss, 13.0 at ff | transistors, codes from zcal | every |
 | driver impedance holding a one / a zero | 45 to 55 ohm | 51.9 / 53.6 at tt, 49.9 / 50.3 at ss, 51.6 / 53.9 at ff | transistors, codes from zcal | every |
 | receive-chain bandwidth | at least 8 GHz | 13.9 GHz at ss (18.3 at tt, 24.3 at ff) | transistors | every |
 | receive-chain peaking | at most 1.5 dB | 0.003 dB | transistors | every |
-| slicer-referred offset after trim, 20 seeds | at most 12 mV | 4.94 mV at tt, 38.2 at ss, 4.96 at ff: not met at ss, where one seed fails its phase step and counts untrimmed | transistors, mismatch | every |
+| slicer-referred offset after trim, 20 seeds | at most 12 mV | 4.68 mV at tt, 4.65 at ss, 4.96 at ff, every seed READY | transistors, mismatch | every |
 | offset seeds, threshold sigma | at least 20, at least 12 mV | 20 seeds, 12 mV | transistors, mismatch | every |
-| logic bench failures, cases, lanes | 0, at least 4, at least 16 | 0 failures, 19 cases, 16 lanes, no listed miss (the logic in lockstep, `python3 -m dael.logic_bench` on commit 2335814; 17 cases and the eye-centre case a listed miss in the sign-off run of commit 6d88d93) | logic against the model | tt |
+| logic bench failures, cases, lanes | 0, at least 4, at least 16 | 0 failures, 19 cases, 16 lanes, no listed miss | logic against the model | tt |
 | unknown outputs after reset | 0 | 0 (1952 cycles) | logic, Icarus | tt |
-| stretch: echo 22 dB below the swing | at least 22 dB | met at tt and ss, 18.9 dB at ff | transistors | every |
-| stretch: estimated width at 1e-12 | at least 0.25 UI | 0.490 UI at ss (0.513 at tt, 0.511 at ff) | model, an estimate | every |
+| stretch: echo 22 dB below the swing | at least 22 dB | met at tt and ss, 20.2 dB at ff | transistors | every |
+| stretch: estimated width at 1e-12 | at least 0.25 UI | 0.490 UI at ss (0.513 at tt, 0.543 at ff) | model, an estimate | every |
 | the flow's constraints after its floorplan: clock period, derate | at most 1.0 ns, at least 5 % | 1.0000 ns, 5.00 % | the logic's flow, synthesis and floorplan | tt |
-| the logic's flow at 1 GHz, 5 % derate: setup slack slow / fast, hold slack slow / fast, route violations | 0 ns or more, 0 | no routed figure: the flat flow of d2d (60 065 cells on the shared engine, 56 975 in lockstep) runs far past its budget and is outside sign-off; after global routing no setup violation at either corner (clk's slack +0.011 ns) and hold repaired to +0.020 ns (doc/flow.md, run E) | the logic's flow, globally routed, not detail-routed | slow, fast |
+| the logic's flow at 1 GHz, 5 % derate: setup slack slow / fast, hold slack slow / fast, route violations | 0 ns or more, 0 | no routed figure: the flat flow is outside sign-off; d2d holds 56 975 cells after the flow's synthesis (60 065 on the shared engine, whose flow ran far past its budget; after its global routing no setup violation at either corner and hold repaired to +0.020 ns, doc/flow.md, run E) | the logic's flow | slow, fast |
 
 Every figure comes from `.ci/run` (`make test`, then `signoff run signoff/dael.toml`) in a fresh clone
-of commit 6d88d93 with an empty HOME (SIGNOFF OPEN, 65 min 4 s wall). The lane bench characterises the blocks
-at its corner, trains one unseeded lane with the RTL on the model, and runs the deck at the model's worst
-own-to-far phase (3.9 ps at tt, 58.6 ps at ss, 3.9 ps at ff) with the codes found: zu = zd = 23, 29 and
-19, rc 4, 3 and 6, eg 17, 15 and 19, ph 16, 30 and 30 at tt, ss and ff. The model's sampling instant lies
--0.08 ps from the deck's at tt, 0.27 ps at ss and 0.53 ps at ff, now that the clock path is characterised
-with each ph code held as the lane holds it (doc/notes/char-clock-switched-ph.md; 15.1 ps at ss before).
-The offset bench trims twenty seeds with the logic on each seed's own transistors' decisions
-(doc/offset.md): 4.94 mV at tt and 4.96 mV at ff with every seed READY; at ss cedar's lane fails PRBS
-after its phase step and counts by its untrimmed 38.2 mV, so the row stands pending, while the other
-nineteen seeds read 4.7 mV at worst. The zcal and pad benches
-find zu and zd with zcal_ctl on the transistors' own comparator (doc/zcal.md); the echo bench trains on
-the model and runs the transistors with the far end quiet (doc/echo.md). The bench constraints runs the
-logic's flow to its floorplan and reads the clock and derates that OpenROAD holds; the whole flow of
-d2d ran far past its budget on the shared engine of that commit (60 065 cells), so it stays outside
-sign-off and its seven rows stand pending (doc/flow.md). All four planted faults were caught in that
-run (doc/faults.md).
+of commit a85cb3d with an empty HOME (SIGNOFF OPEN, 27 min 27 s wall on 8 cores, 177 CPU-minutes over
+the benches and the fault reruns). The lane bench characterises the blocks at its corner, trains one
+unseeded lane with the RTL on the model, and runs the deck at the model's worst own-to-far phase (58.6 ps
+at tt, 0 ps at ss and ff) with the codes found: zu = zd = 23, 29 and 19, rc 4, 3 and 6, eg 17, 15 and
+20, ph 15, 31 and 27 at tt, ss and ff. The model's sampling instant lies 0.72 ps from the deck's at tt,
+0.41 ps at ss and 0.07 ps at ff (doc/notes/char-clock-switched-ph.md). The offset bench trims twenty
+seeds with the logic on each seed's own transistors' decisions (doc/offset.md): 4.68, 4.65 and 4.96 mV
+at tt, ss and ff, with every seed READY; cedar, whose lane failed its phase step at ss on the shared
+engine of commit 6d88d93 (38.2 mV), trains with the logic in lockstep. The zcal and pad benches find zu
+and zd with zcal_ctl on the transistors' own comparator (doc/zcal.md); the echo bench trains on the
+model and runs the transistors with the far end quiet (doc/echo.md). The bench constraints runs the
+logic's flow to its floorplan and reads the clock and derates that OpenROAD holds, and the cells and
+flip-flops of its synthesis; the whole flow of d2d stays outside sign-off and its seven rows stand
+pending (doc/flow.md). All four planted faults were caught in that run (doc/faults.md).
 
-The bring-up logic has since been rebuilt in lockstep (doc/logic.md): every lane takes the sequencer's
+The bring-up logic runs its searches in lockstep (doc/logic.md): every lane takes the sequencer's
 operation in the same cycle and moves its own code, each lane tracks the overlap of its two slicers'
 eyes over ph, and one shared unit places the centres and steps ckofs. Its logic bench passes all 19
 cases with no listed miss, among them the eye-centre case (instants from 0.42 to 0.58 of their eyes at
@@ -71,12 +69,12 @@ cases with no listed miss, among them the eye-centre case (instants from 0.42 to
 this end checks; make lengths reaches READY at every length from 16 to 24 mm at tt, ss and ff
 (doc/lengths.md). d2d holds 4 574 flip-flops and 56 975 cells after the flow's synthesis, a lane 283
 flip-flops and 3 602 cells, against the plan's 2 400 (logic_cells in signoff/pending). The logic fault
-is now a lane's ckofs code left without its reset, which the reset bench catches (3 outputs unknown in
-a development run); the other figures in this section are those of the sign-off run above. With every wire load doubled, every row still holds
-(doc/wireload.md), and the blocks were run at the crossed corners of the specification's ranges
-(doc/crossed_corners.md); both on the per-lane engines of earlier commits. The tt lane trained at
-0.735 V 0 C and run at 0.665 V 105 C gives 49 errors on its codes as trained and none on the codes
-that the logic re-centred (doc/drift.md, per-lane engines).
+is a lane's ckofs code left without its reset, which the reset bench catches.
+
+With every wire load doubled, every row still holds (doc/wireload.md), and the blocks were run at the
+crossed corners of the specification's ranges (doc/crossed_corners.md); both on the per-lane engines of
+earlier commits. The tt lane trained at 0.735 V 0 C and run at 0.665 V 105 C gives 49 errors on its
+codes as trained and none on the codes that the logic re-centred (doc/drift.md, per-lane engines).
 The datasheet (doc/datasheet.md, `make datasheet` after `make test`) carries the plots of the
 sign-off run that it names: the eyes at tt and ss redrawn from the lane bench's waveforms, the model
 bench's contour and bathtub at ss, the logic bench's training trace and the package channel. No routed

@@ -2,11 +2,11 @@
 
 The kit has no statistical models, so the offset bench draws the mismatch itself. Each of twenty fixed
 seeds gives every transistor of the receive chain and the clock path its own threshold shift
-(BSIM-CMG DELVTRAND, sigma 12 mV). The logic (the d2d pair of rtl/, with its shared calibration engine, in
+(BSIM-CMG DELVTRAND, sigma 12 mV). The logic (the d2d pair of rtl/, its searches in lockstep, in
 Verilator) then trims every seed in one bring-up, and each seeded lane takes its offsets from its own
 transistors at the codes that the logic sets. In the quiet steps (coarse and fine ofs, each slicer's trim)
 a lane's decisions are the decisions of its drawn slicers on its drawn chain's offset, read at the ofs, eg
-and trim codes that the engine proposes, so the loop closes on the transistors as it does on silicon. The
+and trim codes that the logic proposes, so the loop closes on the transistors as it does on silicon. The
 residual offsets are read on the transistors at the codes the logic found.
 
     python3 -m dael.offset_bench --corner tt [--out DIR] [--params FILE]
@@ -121,6 +121,24 @@ transistor runs it took, and writes them to OUT/offset.json.
 
 ## Results
 
+### The logic in lockstep
+
+The sign-off bench in `.ci/run` on a fresh clone of commit a85cb3d, each corner characterised by the bench
+itself:
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| offset_mv (row: at most 12) | 4.68 | 4.65 | 4.96 |
+| skew_before_ps / skew_after_ps | 48.81 / 7.99 | 61.24 / 13.34 | 46.03 / 5.01 |
+| largest_ofs_code, largest_trim_code, largest_ckofs_code | 28, 8, 26 | 27, 8, 25 | 25, 7, 23 |
+| end_code_seeds, failed_seeds | 0, 0 | 0, 0 | 0, 0 |
+| cpu_s (characterisation) | 889 (239) | 956 (226) | 918 (275) |
+
+Every seed trained to READY at every corner. Cedar, whose lane failed PRBS after its phase step at ss on
+the shared engine (below), trains with the logic in lockstep, whose phase scan keeps the overlap of the
+two slicers' eyes and centres on it (doc/logic.md). The skew left after ckofs is 13.3 ps at worst at ss;
+the clock path's skew is still cut only by ckofs, not at its source.
+
 ### Attempt 4: the logic's search closed on the transistors
 
 Development runs of `offset_bench.run` with twenty seeds, on a copy of commit 72f4c1f with this bench, each
@@ -146,7 +164,8 @@ every seed READY. At ss cedar's lane ended in FAIL PRBS after the phase step and
 38.2 mV; the other nineteen read 4.7 mV at worst. The new characterisation refers the clock path's offset
 through a larger skew per ckofs code, so cedar's skew reads 61.2 ps there against 42.8 before. A lone model
 lane with 55.5 ps of drawn skew and no offset trains READY at ss, so the skew alone does not explain the
-failure, and we have not found its cause (dael:spec:offset in signoff/pending). A seed takes 15 to 40 chain
+failure. We did not find its cause on that logic; the row stood pending until the logic in lockstep
+trained cedar (above). A seed takes 15 to 40 chain
 readings, 17 to 32 slicer decisions and 3 to 8 bisections. Read at 100 ps but from a balanced start of the
 output latch, ff gave 7.02 mV (elder's even slicer), and the five seeds that the correction round had lost
 at ss (cedar, kauri, maple, nutmeg and oak alone) read 3.9 mV at worst.
