@@ -46,8 +46,9 @@ lane runs on the codes that it finds.
 | the logic's flow at 1 GHz, 5 % derate: setup slack slow / fast, hold slack slow / fast, route violations | 0 ns or more, 0 | no routed figure: the flat flow is outside sign-off; d2d holds 56 975 cells after the flow's synthesis (60 065 on the shared engine, whose flow ran far past its budget; after its global routing no setup violation at either corner and hold repaired to +0.020 ns, doc/flow.md, run E) | the logic's flow | slow, fast |
 
 Every figure comes from `.ci/run` (`make test`, then `signoff run signoff/dael.toml`) in a fresh clone
-of commit a85cb3d with an empty HOME (SIGNOFF OPEN, 27 min 27 s wall on 8 cores, 177 CPU-minutes over
-the benches and the fault reruns). The lane bench characterises the blocks at its corner, trains one
+of commit d7587a1 with an empty HOME (SIGNOFF OPEN, 23 min 52 s wall on 8 cores, 151 CPU-minutes over
+the benches and the fault reruns). The run of commit a85cb3d before it gave the same figures, and
+ended SIGNOFF FAIL only because the offset row, met at every corner, still stood on the pending list. The lane bench characterises the blocks at its corner, trains one
 unseeded lane with the RTL on the model, and runs the deck at the model's worst own-to-far phase (58.6 ps
 at tt, 0 ps at ss and ff) with the codes found: zu = zd = 23, 29 and 19, rc 4, 3 and 6, eg 17, 15 and
 20, ph 15, 31 and 27 at tt, ss and ff. The model's sampling instant lies 0.72 ps from the deck's at tt,

@@ -19,10 +19,10 @@ drawn.
 ## Sign-off run
 
 Every figure of the results comes from one sign-off run (`signoff run signoff/dael.toml`, the end of
-`make test`) in /tmp/ci9/main/build/signoff/dael. It ran in a tree at commit 6d88d93, which at make time held uncommitted changes to 2 tracked files.
+`make test`) in /tmp/ci2/main/build/signoff/dael. It ran in a tree at commit d7587a1.
 Its report (version 1.6c) gives the verdict OPEN, without a release.
 The 20 input files that the report hashed match that tree.
-This page was written by `make datasheet` at commit 6d88d93.
+This page was written by `make datasheet` at commit d7587a1.
 
 ## Modes
 
@@ -41,8 +41,8 @@ both ends send PRBS7 while each scans ph, trims ckofs until the two slicers' cro
 ph. A PRBS check and a second barrier lead to READY, or to FAIL with a cause.
 
 In READY the user words pass (tx_ready, rx_valid) and link_ready is asserted. In the bring-up case of
-the sign-off logic bench, sixteen lanes on the tt model, the leader reached READY at cycle 30 518
-and the follower at cycle 30 514.
+the sign-off logic bench, sixteen lanes on the tt model, the leader reached READY at cycle 30 340
+and the follower at cycle 30 336.
 
 With CTRL.recentre set, an end in READY asks for a window every INTERVAL x 64 cycles. In a window both
 ends send PRBS7, and each receiving end re-centres ph, steps ckofs by one code and re-centres the
@@ -154,7 +154,7 @@ of the documents named give the others.
 | 0x0D | WINDOWS | ro | re-centring windows completed | 0 |
 | 0x0E | RESTARTS | ro | [7:0] returns to SYNC caused by the partner | 0 |
 | 0x0F | SIDEBAND | ro | [7:0] sb_out, [15:8] sb_in synchronised |  |
-| 0x80 + 8 lane + f | lane codes | rw | f = 0 rc, 1 eg, 2 ofs {sign, magnitude}, 3 trim_even, 4 trim_odd, 5 ph, 6 ckofs {sign, magnitude}, 7 error counts {odd, even} (ro) | rc 4, eg 16, ph 32, others 0 |
+| 0x80 + 8 lane + f | lane codes | rw | f = 0 rc, 1 eg, 2 ofs {sign, magnitude}, 3 trim_even, 4 trim_odd, 5 ph, 6 ckofs {sign, magnitude}, 7 errors of the last PRBS check (ro): slicer bits in error, 8 a word for a stuck slicer, 1 a word for a wrong interleave, saturating at 255 | rc 4, eg 16, ph 32, others 0 |
 
 ## FAIL causes
 
@@ -181,7 +181,7 @@ CAUSE[4:0] holds the cause of a FAIL and CAUSE[11:8] the first failing lane.
 | 18 | PASS_TIME | the partner never passed its check |
 | 19 | WINDOW_TIME | a re-centring window did not close |
 | 20 | RECENTRE | a window scan found no eye |
-| 21 | PARTNER | the partner's FAIL flag |
+| 21 | PARTNER | the partner's FAIL flag, or a partner that stops sending PRBS7 while this end checks or waits in PASS; the mask is then empty |
 | 22 | STEP_TIME | a calibration step over its time-out |
 
 ## Results
@@ -194,24 +194,24 @@ comes from, as the row states it. A row with one corner is held at that corner a
 | prbs_errors_tt | Received PRBS7 bit errors at 16 Gb/s while this end sends its own PRBS7 | at most 0 bits | 0 |  |  | 0 at tt | met on the schematic | transistors |
 | prbs_errors | Received PRBS7 bit errors at 16 Gb/s while this end sends, every corner | at most 0 bits | 0 | 0 | 0 | 0 at tt | met on the schematic | transistors |
 | prbs_bits | Received bits compared in the transistor lane run: two PRBS7 periods at least, so that both slicers see every pattern | at least 254 bits | 260 | 260 | 260 | 260 at tt | met on the schematic | transistors |
-| eye_height | Inner eye height at the slicer input, both ends sending | at least 40 mV |  | 170.34 |  | 170.34 at ss | met on the schematic | transistors |
-| eye_width | Eye width at the slicer input, both ends sending | at least 0.35 UI |  | 0.724 |  | 0.724 at ss | met on the schematic | transistors |
-| energy | Energy per received bit of one end's transmitter and receiver, clock receiver included, from the supply over the lane run | at most 1 pJ/bit | 0.5481 |  |  | 0.5481 at tt | met on the schematic | transistors |
-| model_agreement | Model eye height against the transistor lane on the same bit sequences, \|model - transistors\| / transistors | at most 20 % | 0.95 | 3.88 | 5.51 | 5.51 at ff | met on the schematic | model against transistors |
-| echo_rejection | Near-end swing over residual echo within +-1 UI of the echo's main cursor, after calibration, far end quiet | at least 16 dB | 26.2 | 26.8 | 18.89 | 18.89 at ff | met on the schematic | transistors |
-| echo_rejection_stretch | Stretch: residual echo 22 dB below the near-end swing | at least 22 dB | 26.2 | 26.8 | 18.89 | 18.89 at ff | missed on the schematic (stretch) | transistors |
+| eye_height | Inner eye height at the slicer input, both ends sending | at least 40 mV |  | 152.36 |  | 152.36 at ss | met on the schematic | transistors |
+| eye_width | Eye width at the slicer input, both ends sending | at least 0.35 UI |  | 0.712 |  | 0.712 at ss | met on the schematic | transistors |
+| energy | Energy per received bit of one end's transmitter and receiver, clock receiver included, from the supply over the lane run | at most 1 pJ/bit | 0.5482 |  |  | 0.5482 at tt | met on the schematic | transistors |
+| model_agreement | Model eye height against the transistor lane on the same bit sequences, \|model - transistors\| / transistors | at most 20 % | 11.07 | 6.03 | 1.22 | 11.07 at tt | met on the schematic | model against transistors |
+| echo_rejection | Near-end swing over residual echo within +-1 UI of the echo's main cursor, after calibration, far end quiet | at least 16 dB | 26.2 | 26.8 | 20.17 | 20.17 at ff | met on the schematic | transistors |
+| echo_rejection_stretch | Stretch: residual echo 22 dB below the near-end swing | at least 22 dB | 26.2 | 26.8 | 20.17 | 20.17 at ff | missed on the schematic (stretch) | transistors |
 | return_loss | Worst return loss at the pad from 0.1 to 8 GHz after calibration, driver holding either level | at least 8 dB | 12.12 | 11.78 | 13.01 | 11.78 at ss | met on the schematic | transistors |
 | driver_z_high | Driver output impedance holding a one, after calibration | at least 45, at most 55 ohm | 51.93 | 49.86 | 51.56 | 51.93 at tt | met on the schematic | transistors |
 | driver_z_low | Driver output impedance holding a zero, after calibration | at least 45, at most 55 ohm | 53.58 | 50.32 | 53.85 | 53.85 at ff | met on the schematic | transistors |
 | rx_bandwidth | Receive chain -3 dB bandwidth from the pad to the slicer input, slicers as its load | at least 8 GHz | 18.293 | 13.927 | 24.315 | 13.927 at ss | met on the schematic | transistors |
 | rx_peaking | Receive chain peaking above its low-frequency gain | at most 1.5 dB | 0.0005966 | 0.0029508 | 0.00028091 | 0.0029508 at ss | met on the schematic | transistors |
-| offset | Largest slicer-referred offset after trim, either slicer, over the seeds | at most 12 mV | 4.94 | 38.22 | 4.96 | 38.22 at ss | missed on the schematic | transistors, mismatch |
+| offset | Largest slicer-referred offset after trim, either slicer, over the seeds | at most 12 mV | 4.68 | 4.65 | 4.96 | 4.96 at ff | met on the schematic | transistors, mismatch |
 | offset_seeds | Mismatch samples drawn by the offset bench, each with its own fixed seed | at least 20 samples | 20 | 20 | 20 | 20 at tt | met on the schematic | not stated (schematic netlist) |
 | offset_sigma | Threshold sigma drawn for every transistor in the offset bench | at least 12 mV | 12 | 12 | 12 | 12 at tt | met on the schematic | not stated (schematic netlist) |
-| model_eye_height | Statistical eye height at the slicer input at an estimated 1e-12, 0.5 mV rms noise and 1 ps rms random jitter, trained codes, worst own-to-far phase: the specification's eye height held on the model | at least 40 mV |  | 80.45 |  | 80.45 at ss | met on the schematic | model; an estimate |
-| width_1e12_stretch | Stretch: estimated eye width at 1e-12 with 0.5 mV rms noise and 1 ps rms random jitter, trained codes | at least 0.25 UI | 0.513 | 0.49 | 0.5105 | 0.49 at ss | met on the schematic (stretch) | model; an estimate |
+| model_eye_height | Statistical eye height at the slicer input at an estimated 1e-12, 0.5 mV rms noise and 1 ps rms random jitter, trained codes, worst own-to-far phase: the specification's eye height held on the model | at least 40 mV |  | 94.67 |  | 94.67 at ss | met on the schematic | model; an estimate |
+| width_1e12_stretch | Stretch: estimated eye width at 1e-12 with 0.5 mV rms noise and 1 ps rms random jitter, trained codes | at least 0.25 UI | 0.513 | 0.4899 | 0.5434 | 0.4899 at ss | met on the schematic (stretch) | model; an estimate |
 | logic_failures | Failed checks of the self-checking logic bench, loops closed around the model, a case where calibration can't succeed included | at most 0 checks | 0 |  |  | 0 at tt | met | logic |
-| logic_cases | Cases run by the logic bench: full-duplex bring-up, a calibration that can't succeed, a time-out, a mode change | at least 4 cases | 17 |  |  | 17 at tt | met | logic |
+| logic_cases | Cases run by the logic bench: full-duplex bring-up, a calibration that can't succeed, a time-out, a mode change | at least 4 cases | 19 |  |  | 19 at tt | met | logic |
 | logic_lanes | Lanes trained side by side in the logic bench, each with its own model lane | at least 16 lanes | 16 |  |  | 16 at tt | met | logic |
 | reset_unknowns | Outputs unknown after reset in the Icarus reset test | at most 0 outputs | 0 |  |  | 0 at tt | met | logic |
 | flow_period | Clock period that the flow closes timing at | at most 1 ns |  |  |  |  | not measured | logic, routed |
@@ -230,10 +230,10 @@ Planted faults, each a patch on a copy of the tree that the run built and ran:
 
 | fault | status | result |
 |---|---|---|
+| ckofs_code_without_reset | pass | caught by spec:reset_unknowns: 3 outputs (at most 0) at tt |
 | rxamp_cross_pair_as_loads | pass | caught by spec:rx_bandwidth: 5.89569 GHz (at least 8) at ss; 3 values from 5.8957 to 9.756, 2 outside |
 | flow_clock_eased | pass | caught by spec:flow_sdc_period: 1.25 ns (at most 1) at tt |
-| hyb_cross_pair_as_diodes | pass | caught by spec:model_eye_height: 33.13 mV (at least 40) at ss |
-| prbs_checker_misses_stuck_word | pass | caught by spec:logic_failures: 12 checks (at most 0) at tt |
+| hyb_cross_pair_as_diodes | pass | caught by spec:model_eye_height: 37.6 mV (at least 40) at ss |
 
 ## Power
 
@@ -243,9 +243,9 @@ below are that power (the energy per bit times 16 Gb/s) from the lane bench of t
 
 | corner | energy | power | bits |
 |---|---|---|---|
-| tt | 0.5481 pJ/bit | 8.77 mW | 260 |
-| ss | 0.4321 pJ/bit | 6.91 mW | 260 |
-| ff | 0.7548 pJ/bit | 12.08 mW | 260 |
+| tt | 0.5482 pJ/bit | 8.77 mW | 260 |
+| ss | 0.4319 pJ/bit | 6.91 mW | 260 |
+| ff | 0.7543 pJ/bit | 12.07 mW | 260 |
 
 Each block's own design deck at tt measures the block alone, on its own bench and loads. These
 figures come from the documents named, not from the sign-off run, and they are no split of the lane.
@@ -273,24 +273,24 @@ DAC at its bias alone, against 8.77 mW for the whole lane at tt.
 ![Package channel loss and crosstalk](plots/datasheet_channel_loss.png)
 
 Victim loss, NEXT and FEXT of the package model (scikit-rf) and of the ngspice ladder written from the
-same parameter file, that of commit 6d88d93. Drawn by `make datasheet` with dael.channel's plot. Source:
+same parameter file, that of commit d7587a1. Drawn by `make datasheet` with dael.channel's plot. Source:
 the channel model, no transistors.
 
 ### Eyes at the slicer input
 
 ![Eye at tt](plots/datasheet_eye_tt.png)
 
-The sign-off lane bench at tt on commit 6d88d93, both ends sending PRBS7: 0 errors
-in 260 bits, 196.1 mV and 0.768 UI at an own-to-far phase of 3.9 ps,
-on the trained codes zu 23, zd 23, rc 4, eg 17 and ph 16. Drawn by dael.lane's plot_eye from the
+The sign-off lane bench at tt on commit d7587a1, both ends sending PRBS7: 0 errors
+in 260 bits, 207.9 mV and 0.752 UI at an own-to-far phase of 58.6 ps,
+on the trained codes zu 23, zd 23, rc 4, eg 17 and ph 15. Drawn by dael.lane's plot_eye from the
 run's waveforms, which give the figures that the bench printed when measured again. Source:
 transistors (schematic netlists).
 
 ![Eye at ss](plots/datasheet_eye_ss.png)
 
-The sign-off lane bench at ss on commit 6d88d93, both ends sending PRBS7: 0 errors
-in 260 bits, 170.3 mV and 0.724 UI at an own-to-far phase of 58.6 ps,
-on the trained codes zu 29, zd 29, rc 3, eg 15 and ph 30. Drawn by dael.lane's plot_eye from the
+The sign-off lane bench at ss on commit d7587a1, both ends sending PRBS7: 0 errors
+in 260 bits, 152.4 mV and 0.712 UI at an own-to-far phase of 0.0 ps,
+on the trained codes zu 29, zd 29, rc 3, eg 15 and ph 31. Drawn by dael.lane's plot_eye from the
 run's waveforms, which give the figures that the bench printed when measured again. Source:
 transistors (schematic netlists).
 
@@ -300,17 +300,17 @@ transistors (schematic netlists).
 
 ![Statistical eye, bathtub at ss](plots/datasheet_bathtub_ss.png)
 
-Contour and bathtub of the sign-off model bench at ss on commit 6d88d93, copied from its run folder.
-The estimated eye at 1e-12 is 80.5 mV high and 0.490 UI wide at the worst own-to-far
-phase, 58.6 ps, on the trained codes. Source: the model, an estimate with 0.5 mV rms noise
+Contour and bathtub of the sign-off model bench at ss on commit d7587a1, copied from its run folder.
+The estimated eye at 1e-12 is 94.7 mV high and 0.490 UI wide at the worst own-to-far
+phase, 0.0 ps, on the trained codes. Source: the model, an estimate with 0.5 mV rms noise
 and 1 ps rms random jitter.
 
 ### Training
 
 ![Training trace](plots/datasheet_training_tt.png)
 
-Every code of the leader's 16 lanes against the cycle up to READY at cycle 30 518, with the steps marked.
-From the bring-up case of the sign-off logic bench on commit 6d88d93, drawn by dael.train's plot_trace.
+Every code of the leader's 16 lanes against the cycle up to READY at cycle 30 340, with the steps marked.
+From the bring-up case of the sign-off logic bench on commit d7587a1, drawn by dael.train's plot_trace.
 Source: the logic in Verilator against the model of the tt corner.
 
 ### Routed logic
@@ -346,19 +346,19 @@ Each row's figure and its margin to the limit with every wire load at 1x and at 
 ## Package length
 
 Estimated eye height and width at 1e-12 over the package length, the loss scaled with length, from
-*Package lengths*, section Result. Its run: The sweeps of `make lengths` (`python3 -m dael.lengths sweep --corner C`, then its report) in a fresh clone of commit d021ebb, on the characterisations that `python3 -m dael.characterise` made of the same code at each corner, the three corners side by side.
+*Package lengths*, section Result. Its run: The sweeps of `make lengths` (`python3 -m dael.lengths sweep --corner C`, then its report) on a copy of commit af82e8d (the bring-up logic in lockstep), on the characterisations that `python3 -m dael.characterise` made of the same code at each corner, the three corners side by side.
 
 | length | tt height | tt width | ss height | ss width | ff height | ff width |
 |---|---|---|---|---|---|---|
-| 16 mm | 103.4 mV | 0.537 UI | 85.1 mV | 0.551 UI | 89.8 mV | 0.598 UI |
-| 17 mm | 119.1 mV | 0.529 UI | 103.4 mV | 0.542 UI | 109.1 mV | 0.562 UI |
-| 18 mm | 107.2 mV | 0.520 UI | 111.8 mV | 0.530 UI | 98.3 mV | 0.547 UI |
-| 19 mm | 111.7 mV | 0.532 UI | 88.7 mV | 0.510 UI | 90.4 mV | 0.532 UI |
-| 20 mm | 105.8 mV | 0.513 UI | 80.4 mV | 0.490 UI | 83.1 mV | 0.510 UI |
-| 21 mm | 96.0 mV | 0.491 UI | 86.3 mV | 0.470 UI | 60.5 mV | 0.488 UI |
-| 22 mm | 85.4 mV | 0.471 UI | 79.0 mV | 0.448 UI | 66.5 mV | 0.465 UI |
-| 23 mm | 75.8 mV | 0.448 UI | 69.8 mV | 0.424 UI | 49.7 mV | 0.441 UI |
-| 24 mm | 57.0 mV | 0.374 UI | 58.8 mV | 0.398 UI | 46.6 mV | 0.416 UI |
+| 16 mm | 103.5 mV | 0.537 UI | 89.8 mV | 0.558 UI | 89.8 mV | 0.598 UI |
+| 17 mm | 119.3 mV | 0.529 UI | 111.3 mV | 0.542 UI | 107.8 mV | 0.562 UI |
+| 18 mm | 109.5 mV | 0.510 UI | 110.3 mV | 0.531 UI | 94.2 mV | 0.547 UI |
+| 19 mm | 111.9 mV | 0.532 UI | 102.5 mV | 0.510 UI | 89.9 mV | 0.532 UI |
+| 20 mm | 103.5 mV | 0.513 UI | 94.7 mV | 0.490 UI | 79.1 mV | 0.543 UI |
+| 21 mm | 93.8 mV | 0.493 UI | 86.3 mV | 0.470 UI | 76.5 mV | 0.523 UI |
+| 22 mm | 73.6 mV | 0.422 UI | 73.0 mV | 0.448 UI | 69.3 mV | 0.465 UI |
+| 23 mm | 64.9 mV | 0.398 UI | 61.0 mV | 0.425 UI | 61.4 mV | 0.442 UI |
+| 24 mm | 57.5 mV | 0.372 UI | 58.8 mV | 0.398 UI | 49.3 mV | 0.416 UI |
 
 ![Margin over package length](plots/lengths_margin.png)
 
@@ -370,8 +370,7 @@ Rows that this sign-off run did not meet:
 
 | row | status | the run | pending reason |
 |---|---|---|---|
-| echo_rejection_stretch | missed on the schematic (stretch) | 18.89 dB (at least 22) at ff; 3 values from 18.89 to 26.8, 1 outside |  |
-| offset | missed on the schematic | 38.22 mV (at most 12) at ss; 3 values from 4.94 to 38.22, 1 outside | the bench now closes the logic's own search on each seed's transistors (doc/offset.md, attempt 4). Development runs on the clock characterisation of commit 72f4c1f met the row at every corner (4.57, 4.65 and 4.96 mV at tt, ss and ff). With the clock characterisation of this change (doc/notes/char-clock-switched-ph.md), cedar's clock path reads 61.2 ps of skew at ss, near a UI, and its lane ends in FAIL PRBS after the phase step, so it counts by its untrimmed 38.2 mV, while the other 19 seeds read 4.7 mV at worst (development run of the bench on this change at ss; tt and ff gave 4.94 and 4.96 mV with every seed READY). A lone model lane with the same skew and no offset trains READY at ss (ckofs 24 after the UI fix), so the skew alone is not the cause, and the cause is not found. Earlier attempts: one ofsdac step for every model lane (43.5, 64.7, 111.3 mV), each lane its own chain table (27.04, 36.28, 14.55 mV), one correction round on transistor readings (5.57, 127.39, 16.02 mV) |
+| echo_rejection_stretch | missed on the schematic (stretch) | 20.17 dB (at least 22) at ff; 3 values from 20.17 to 26.8, 1 outside |  |
 | flow_period | not measured | there is no [[bench]] named flow yet | no routed figure (the bench flow is not in sign-off, above); the SDC holds 1.0 ns after the floorplan (the bench constraints reads 1.0000 ns), and after the clock tree of runs A, D and E and the global route of run E every path met it at both corners |
 | flow_derate | not measured | there is no [[bench]] named flow yet | no routed figure (the bench flow is not in sign-off, above); 5.00 % early and late on cells and nets after the floorplan (the bench constraints) |
 | setup_slack_slow | not measured | there is no [[bench]] named flow yet | no routed figure (the bench flow is not in sign-off, above); after global routing with its parasitics, no setup violation at either corner and clk's slack +0.0107 ns in the flow's own report (run E); after the clock tree and its repair +0.0495 ns in run D and +0.0048 ns in run A, and -0.0293 ns in run C, placed without timing, where every failing path starts at rst_n, which gates the synchronous reset of all 11 385 registers through a buffer tree (rst_n to u_seq.pu[3], ten cells) |
@@ -381,12 +380,6 @@ Rows that this sign-off run did not meet:
 | route_violations | not measured | there is no [[bench]] named flow yet | no routed figure: no run of the shared-engine RTL finished its detailed route (run C stopped at 15.1 GB and run E at 14.4 GB, each at 20 % of the first pass); global routing of run E ended with no overflow |
 
 The pending list of the tree (signoff/pending), which CI prints, follows.
-
-### Rows of the specification not met
-
-| item | reason |
-|---|---|
-| dael:spec:offset | the bench now closes the logic's own search on each seed's transistors (doc/offset.md, attempt 4). Development runs on the clock characterisation of commit 72f4c1f met the row at every corner (4.57, 4.65 and 4.96 mV at tt, ss and ff). With the clock characterisation of this change (doc/notes/char-clock-switched-ph.md), cedar's clock path reads 61.2 ps of skew at ss, near a UI, and its lane ends in FAIL PRBS after the phase step, so it counts by its untrimmed 38.2 mV, while the other 19 seeds read 4.7 mV at worst (development run of the bench on this change at ss; tt and ff gave 4.94 and 4.96 mV with every seed READY). A lone model lane with the same skew and no offset trains READY at ss (ckofs 24 after the UI fix), so the skew alone is not the cause, and the cause is not found. Earlier attempts: one ofsdac step for every model lane (43.5, 64.7, 111.3 mV), each lane its own chain table (27.04, 36.28, 14.55 mV), one correction round on transistor readings (5.57, 127.39, 16.02 mV) |
 
 ### Rows of the specification whose bench is not in sign-off
 
@@ -410,13 +403,13 @@ The pending list of the tree (signoff/pending), which CI prints, follows.
 
 | item | reason |
 |---|---|
-| review_findings_open | E1 in part (one engine and two scan units are shared, but d2d is 60 065 cells after the flow's synthesis against about 12 000, see logic_cells); E6 (see model_timing), E7 (see the crossed_ rows), E8 (runs named by a machine's folder in the datasheet, and make lane prints no progress) and E9 (see logic_eye_centre) are not built in full (doc/design_review.rst) |
+| review_findings_open | of the fourth review F2, F6 and F10 (the clock path's skew at its source, the trim behind it, its power) and F3 (the sign-off's CPU) are not built yet, F8 in part (the logic fault reruns the reset bench; the bench CPU lines still miss, see the budget_ keys) and F1 in part (the logic in lockstep is built, but the flow is not in sign-off and the cells miss, see logic_cells); of the third review E7 (see the crossed_ rows) and E8 (runs named by a machine's folder in the datasheet, and make lane prints no progress) are not built (doc/design_review.rst) |
 
-### The logic'S size (design review E1)
+### The logic'S size (design review F1, F9)
 
 | item | reason |
 |---|---|
-| logic_cells | d2d is 60 065 cells (10 619 flip-flops) after the flow's synthesis of this RTL against about 12 000 planned; attempts recorded: one shared engine (75 930 cells, commit 897dcf5), the scan trackers and echo trackers in shared scan units with rings of state (44 205 cells, but the re-centring windows slowed past the drift case's four), and two scan units with addressed state (60 065 cells, every logic case met). The sixteen lanes hold half the gates and the shared units' addressed state two fifths (doc/notes/flow-logic-size.md, doc/notes/logic-scan-rings.md) |
+| logic_cells | the lockstep lane takes 3 602 cells alone after the flow's synthesis at the slow corner against 2 400 (283 flip-flops against 300, met), the shared phase unit 2 771, seq 2 571, regs 599 and zcal_ctl 247 against 4 000 for the rest, and d2d 56 975 cells with 4 574 flip-flops (5 500, met); attempts recorded: per-lane centre and ckofs arithmetic (3 487 a lane), those in a shared unit with one adder a lane (3 401), successive approximation with a shared step (3 422, then 3 602 with the placement of cut overlaps); the shared engine before had 60 065 cells and 10 619 flip-flops (doc/notes/logic-lockstep-lane-cells.md, doc/logic.md Size) |
 
 ### Block budgets of the plan not met (no row of the specification; the documents of each block give the runs)
 
@@ -432,14 +425,12 @@ The pending list of the tree (signoff/pending), which CI prints, follows.
 | budget_replica_power | replica and load draw 0.92 mW at tt against 0.9 mW (doc/tx.md) |
 | budget_ofsdac_power | the offset DAC at full scale draws 0.71 mW at tt against 0.3 mW for the offset currents (doc/rx.md) |
 | budget_clock_receiver_power | the clock receiver draws 4.60 mW at tt against 3.0 mW, 2.47 mW of it in the 100/100 ohm termination (doc/ckrx.md) |
-| budget_ci_cpu | the benches of one sign-off run sum to about 249 CPU-minutes and the four fault reruns to 26 more, 275 against 200 (.ci/run on commit aa919be, 58 min 31 s wall, user and system 280 CPU-minutes: lane 78, offset 73, echo 37, model 24, logic 21, zcal 6, pad 6, constraints 3.5, reset 0.2; the reruns of logic 17, model at ss 6, constraints 3 and rxac): the echo and offset benches each characterise their corner again, since benches share no results; the flow, past 150 CPU-minutes in run E before its detailed route had done 20 % of its first pass, is not in sign-off |
+| budget_ci_cpu | the benches of one sign-off run sum to 10 152 CPU-s (169 CPU-minutes) and the fault reruns to 454 more, 177 against 200 without the flow, whose 40 CPU-minutes would take it to 217 (.ci/run on commit a85cb3d, a fresh clone with an empty HOME, 27 min 27 s wall on 8 cores: lane 52, offset 46, echo 26, model 17, constraints 12, logic 9, zcal 3.5, pad 4, reset 0.1; the reruns of model at ss 5, constraints 2.3, reset 0.1 and rxac, which prints no CPU) |
 | budget_lane_cpu | the lane deck costs about 4 CPU-s a bit in sign-off after the ckdly redesign (3.5 in side-by-side 40-bit runs) against about 3; txseg holds 35 % of its devices (doc/notes/lane-cost.md, doc/lane.md) |
-| budget_logic_bench_cpu | the logic bench takes 1257 CPU-s (21 CPU-minutes) with its characterisation in the sign-off run of commit aa919be, against its 8 (989 CPU-s without it for the 16 cases with a given characterisation on the scan units' work tree; the two stopped-search cases of E3 train 4 more times, twice after a partner reset) (doc/logic.md) |
-| budget_echo_cpu | the echo bench takes 722-757 CPU-s a corner against 6 CPU-minutes (.ci/run on commit aa919be): its characterisation is 310-330 of them (doc/echo.md) |
-| budget_offset_cpu | the offset bench takes 1423-1479 CPU-s a corner against 8 CPU-minutes (.ci/run on commit aa919be): the characterisation 6, the chain operating points and slicer bisections before and after two trainings the rest (doc/offset.md) |
-| budget_characterise_cpu | the characterisation takes 303-327 CPU-s a corner against 240 (326.5, 313.3 and 303.6 at ff, ss and tt on a loaded machine, 351.1 inside the bench lane at ss), since each ph code has its own deck (doc/notes/char-clock-switched-ph.md); it runs inside the model, lane and logic benches (doc/characterise.md) |
-| ckofs_reach | the ckofs search reaches 31 codes (about 70 ps of skew at tt and 76 at ss, doc/notes/logic-ckofs-gain.md). A skew near a UI reads as its image a UI nearer and is left to the UI fix, whose 32-code jump moves the skew by 1.1 to 1.3 UI with the characterised step; a lone model lane with 55.5 ps of drawn skew at ss trains READY that way (ckofs 24), but the offset bench's cedar (61.2 ps) fails PRBS (dael:spec:offset). The characterisation takes ckofs at -4, 0 and +4 only and extends them in a straight line (42.7 ps of skew at +16 on the transistors at tt against 31 ps so extended) |
-| logic_eye_centre | the logic bench's case eye_centred_E9 fails, a listed miss that prints as listed_misses and not in failures: with mismatch, trained instants lie from 0.21 to 0.74 of the width of their model eye at 1e-12 against the middle third (python3 -m dael.logic_bench --params P on this change, P its tt characterisation: 4 failed checks, every other case passed). In the bring-up run the lanes outside trained ckofs to +3 to +9; the model moves their even edge 1.03 ps a code for a positive code against 0.61 for a negative one: their ph lands late by about that shift where the eye lies near ph 15 and early where it lies near ph 50. With ckofs moving the odd edge alone, the same bring-up put 31 of 32 lanes inside (one at 0.67). The cause in the logic is not found, and it is not mended |
-| model_timing | model_timing_error_ps is met at ss in the bench lane (0.24 ps, signoff sim on commit 72f4c1f with the change of doc/notes/char-clock-switched-ph.md uncommitted; 15.05 ps before); at tt and ff the new characterisation was set only against the waveforms of the sign-off runs of commit 72f4c1f on their codes (-0.10 and -0.08 ps), and the bench lane was not run there again |
+| budget_logic_bench_cpu | the logic bench takes 539 CPU-s with its characterisation against its 8 CPU-minutes (.ci/run on commit a85cb3d, a fresh clone with an empty HOME; nineteen cases in twelve runs, bring-up 30 340 cycles), 296 of them with a characterisation given (python3 -m dael.logic_bench --params P7 on the work tree of commit 2335814, doc/logic.md) |
+| budget_echo_cpu | the echo bench takes 500-525 CPU-s a corner against 6 CPU-minutes (.ci/run on commit a85cb3d, a fresh clone with an empty HOME, 27 min 27 s wall on 8 cores); the characterisation, which took 226-275 CPU-s a corner in the offset bench of the same run, is about half of it (doc/echo.md) |
+| budget_offset_cpu | the offset bench takes 889, 956 and 918 CPU-s at tt, ss and ff against 10 CPU-minutes (.ci/run on commit a85cb3d, a fresh clone with an empty HOME, 27 min 27 s wall on 8 cores): the characterisation 226-275 of them and the bring-up with every transistor reading that it asks for most of the rest (doc/offset.md) |
+| budget_characterise_cpu | the characterisation takes 226-275 CPU-s a corner inside the offset bench (.ci/run on commit a85cb3d, a fresh clone with an empty HOME, 27 min 27 s wall on 8 cores) against 2 CPU-minutes, since each ph code has its own deck (doc/notes/char-clock-switched-ph.md); it runs inside the model, lane, echo, offset and logic benches (doc/characterise.md) |
+| ckofs_reach | the ckofs search reaches 31 codes (about 70 ps of skew at tt and 76 at ss, doc/notes/logic-ckofs-gain.md), short of the plan's trim behind a clock stage ranged +-30 ps at every corner (design review F6, not built). A skew near a UI reads as its image a UI nearer and is left to the UI fix, whose 32-code jump moves the skew by 1.1 to 1.3 UI with the characterised step; with the logic in lockstep the offset bench's cedar (61.2 ps of skew at ss at ckofs 0) trains READY (.ci/run on commit a85cb3d, a fresh clone with an empty HOME, 27 min 27 s wall on 8 cores). The characterisation takes ckofs at -4, 0 and +4 only and extends them in a straight line (42.7 ps of skew at +16 on the transistors at tt against 31 ps so extended) |
 | budget_flow_time | the flat flow of the shared-engine RTL runs far past 20 min and 40 CPU-minutes on four threads: run C (commit 897dcf5, timing-driven placement and the repair after global routing off) took 57 min and about 95 CPU-minutes before its detailed route had done 20 % of its first pass, with pin access 16 min in global routing and 15 min again in the detailed route, and runs A and D (the settings of flow/config.mk; D in signoff sim on commit ac8f8ef) reached global routing after 20 min and stopped there at the bench's time-out of 25 min. Run E (commit dbce52f, 60 065 cells, the settings of flow/config.mk, the machine loaded by a release check) took 13 min and 18.5 CPU-minutes to the end of the clock tree, then 19 min 25 s and 67 CPU-minutes in global routing, of which its pin access took 59, and 59 CPU-minutes more for the detailed route's pin access; it was stopped at 20 % of that route's first pass. The cause is the size (logic_cells, doc/notes/flow-logic-size.md); the tile flow of the per-lane engines took 82 min alone and 107 min shared (doc/notes/flow-tile-route-time.md) |
-| budget_constraints_cpu | the bench constraints takes 210 CPU-s (192 s wall) against 3 CPU-minutes in the sign-off run of commit aa919be, and its fault's rerun 183: the synthesis of 60 065 cells is about 155 of them (322 CPU-s with 75 930 cells on commit 897dcf5; doc/flow.md, Constraints) |
+| budget_constraints_cpu | the bench constraints takes 707 CPU-s (396 s wall) against 3 CPU-minutes, and its fault's rerun 139 (.ci/run on commit a85cb3d, a fresh clone with an empty HOME, 27 min 27 s wall on 8 cores): the flow's synthesis of the lockstep logic's 56 975 cells takes most of it (210 CPU-s for the shared engine's 60 065 cells in the sign-off run of commit aa919be; doc/flow.md, Constraints) |

@@ -124,7 +124,7 @@ transistor runs it took, and writes them to OUT/offset.json.
 ### The logic in lockstep
 
 The sign-off bench in `.ci/run` on a fresh clone of commit a85cb3d, each corner characterised by the bench
-itself:
+itself (the run of commit d7587a1 gave the same figures, in 706 to 772 CPU-s a corner):
 
 | figure | tt | ss | ff |
 |---|---|---|---|
