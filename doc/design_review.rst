@@ -401,7 +401,7 @@ on a second set of seeds that the review keeps.
      - A window of 4 words does not show each slicer every PRBS7 pattern.
      - moderate
      - The scan that the centre is taken from counts 16 words a code.
-     - seq's LONG_WINDOW, in the training trace's CENTRE steps (1 774 cycles each, doc/logic.md)
+     - seq's LONG_WINDOW, in the training trace's CENTRE steps (1 790 cycles each in bringup_same_cycle, doc/logic.md)
    * - F12
      - A partner that fails its PRBS check drops PRBS7, and this end, still checking, reported the
        partner's silence as its own PRBS errors on twelve lanes.

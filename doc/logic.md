@@ -48,6 +48,7 @@ seq spaces its operations so that every lane has settled before the next one:
 |---|---|---|---|
 | LOCAL_LAG | 4 | every operation and window after one that writes a code | the lane's assertion that no code moves inside its settle or count, and the bench's check of each lane's settle and count (E2) |
 | SHARED_LAG | 20 | everything after an operation of the shared phase unit, which writes lane 15 eighteen cycles after seq issued it | the same |
+| CENTRE_LAG | 36 | everything after OP_PHCENTRE, whose first pass only reads every lane's UI and eye width | the same |
 | WINDOW_LAG | 3 | the operation after a window's last word; acc and its flags hold the window from then on | the lane's assertion that no operation but a count clear arrives inside a window |
 | STATUS_LAG | 6 | the end of a step, until the last lane's fail, lock and error status has reached seq through its register | the cause and mask of every failing case in the bench |
 
@@ -72,7 +73,7 @@ with --assert, so a failed one stops the run and fails every case of it.
 | scan_track: echo lag, top and edge, or the overlap's run edges, skew, gap and UI | 74 |
 | sum | 285 |
 
-The flow's synthesis finds 283 of them in the lane alone (two bits of the argument are never read).
+The flow's synthesis finds 283 flip-flops in the lane alone.
 The echo state and the phase state share scan_track's register, since the echo steps end before the
 first phase scan of a bring-up and every scan starts with its clear; so the UI of a lane is measured
 again by every whole phase scan after them.
