@@ -361,10 +361,12 @@ on a second set of seeds that the review keeps.
        an overlap cut by an end of the scan placed from its uncut end.
      - logic bench case eye_centred_E9 (doc/logic.md, Results)
    * - F5
-     - Project files spoke of a lead, a brief and a helper.
+     - Five project files spoke of who asked for a figure or wrote a part, not in the project's own
+       terms (doc/ckrx.md, doc/tx.md, doc/notes/tx-trim.md, doc/notes/logic-offset-balance.md and this
+       table).
      - minor
      - Reworded in the project's own terms.
-     - a search of the project's files for those words finds none
+     - a search of the project's files for the words that F5 names finds none
    * - F6
      - The skew trim sits ahead of the new clock stage, so it trims nothing; a clock started from rest
        reads its skew wrong for several time constants.
