@@ -242,7 +242,8 @@ transistor decisions, CI budget with fault reruns) was read again by one reviewe
      - In part. The logic bench on the new RTL (doc/logic.md, Results). d2d is 60 065 cells after the
        flow's synthesis (75 930 with the trackers in the lanes; doc/notes/flow-logic-size.md), against
        about 12 000 planned, and the flow does not fit its budget, so the flow rows, logic_cells and
-       budget_flow_time stay in signoff/pending
+       budget_flow_time stay in signoff/pending. Superseded by the lockstep logic of F1 (fourth review): the
+       engine and the scan units are gone
    * - E2
      - A pass of the shared engine is longer than the shortest windows, so lane 15's code would land
        inside its next window, or its counters be cleared before the engine read them.
@@ -254,7 +255,8 @@ transistor decisions, CI budget with fault reruns) was read again by one reviewe
        16 383).
      - logic bench: in every case, no lane's code moves inside its own settle or count (each lane's
        acc_clr and acc_en as the lane takes them), and each step's longest stay printed against its
-       time-out (bringup_same_cycle, reset_during_training)
+       time-out (bringup_same_cycle, reset_during_training). In lockstep there is no engine pass; the
+       lanes' assertions and the same check cover LOCAL_LAG, SHARED_LAG and CENTRE_LAG (doc/logic.md)
    * - E3
      - A search stopped by a mode write or the partner's reset left the codes at a probe (+63), so
        every slicer stuck at full scale after the new mode's phase step.

@@ -160,6 +160,8 @@ module d2d
     .wr_slip(unit_slip), .slip_data(unit_slip_data), .wr_fail(unit_fail)
   );
 
+  // The bus writes a code only while no step runs, but a failure can end a step while the unit's pass still
+  // writes: the bus then wins the lanes' write port, and the unit's write of that cycle is dropped.
   logic unused_unit;
   assign unused_unit = unit_busy;
 
@@ -174,8 +176,8 @@ module d2d
       .clk, .rst_n(rst_core_n), .load(start), .seed(7'(8 * l + 1)),
       .op_in(op), .knob_in(knob), .meas_in(meas), .arg_in(arg),
       .acc_clr_in(acc_clr), .acc_en_in(acc_en), .count_in(count),
-      .wr_en((lane_wr_en && lane_wr_lane == 4'(l)) || (unit_wr && unit_lane == 4'(l))),
-      .wr_field(unit_wr ? unit_field : lane_wr_field), .wr_data(unit_wr ? unit_data : lane_wr_data),
+      .wr_en((lane_wr_en && lane_wr_lane == 4'(l)) || (unit_wr && !lane_wr_en && unit_lane == 4'(l))),
+      .wr_field(lane_wr_en ? lane_wr_field : unit_field), .wr_data(lane_wr_en ? lane_wr_data : unit_data),
       .unit_slip(unit_slip && unit_lane == 4'(l)), .slip_data(unit_slip_data),
       .unit_fail(unit_fail && unit_lane == 4'(l)),
       .tx_sel, .enabled(lane_en[l]), .user_tx(user_tx[16*l +: 16]), .tx_word(tx_word[16*l +: 16]), .mid(mid[l]),

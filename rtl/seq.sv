@@ -474,7 +474,8 @@ module seq
     if (!rst_n)                            pu_wait <= '0;
     else if (op == OP_PHCENTRE)            pu_wait <= 6'(CENTRE_LAG);
     else if (shared_op(op))                pu_wait <= 6'(SHARED_LAG);
-    else if (pu_go || writes_code(op))     pu_wait <= 6'(LOCAL_LAG);
+    // a new program never cuts short the wait for the shared unit's pass
+    else if ((pu_go || writes_code(op)) && pu_wait <= 6'(LOCAL_LAG)) pu_wait <= 6'(LOCAL_LAG);
     else if (!pu_ready)                    pu_wait <= pu_wait - 6'd1;
 
   // ======================================================================

@@ -408,12 +408,11 @@ change (`python3 -m dael.characterise --corner tt`, 210 CPU-s).
 | run | command | figures |
 |---|---|---|
 | logic | `python3 -m dael.logic_bench --params P7` on a copy of the work tree of commit 2335814 | failures 0, listed_misses 0, cases 19, lanes 16, 296 CPU-s; bringup_cycles 30 340 |
-| training | `python3 -m dael.train --corner tt --lanes 16 --params P7` on the first lockstep work tree | leader and follower READY, 29 764 cycles, 73 CPU-s |
-| reset | `python3 -m dael.reset_bench` | unknown_outputs 0, 1 952 cycles checked, 3 CPU-s |
-| reset, planted fault | the same with tests/faults/ckofs_code_without_reset.patch applied to a copy | unknown_outputs 3 |
-| lint | `make logic-lint` | Verilator -Wall and Yosys (synth, check -assert): no warning |
-| lane assertion | `python3 -m dael.train --corner tt --lanes 16 --params P7` on a copy with seq's settle strobe raised with every operation that writes a code | the run stopped at the first preset: "lane: a code moved inside its settle or count (op OP_PRESET)" |
-| lane tests | `python3 -m pytest tests/test_logic_prbs.py tests/test_logic_ckofs.py tests/test_logic_window.py` | 19 passed |
+| reset | `python3 -m dael.reset_bench` on the work tree of commit 2335814 | unknown_outputs 0, 1 952 cycles checked, 3 CPU-s |
+| reset, planted fault | the same on a copy with tests/faults/ckofs_code_without_reset.patch applied | unknown_outputs 3 |
+| lint | `make logic-lint` on the same work tree | Verilator -Wall and Yosys (synth, check -assert): no warning |
+| lane assertion | `python3 -m dael.train --corner tt --lanes 16 --params P7` on a copy of the work tree of commit 2335814 with seq's settle strobe raised with every operation that writes a code | the run stopped at the first preset: "lane: a code moved inside its settle or count (op OP_PRESET)" |
+| lane tests | `python3 -m pytest tests/test_logic_prbs.py tests/test_logic_ckofs.py tests/test_logic_window.py` on commit 6b78783 | 19 passed |
 | lengths | `make lengths` on a copy of commit af82e8d | every length from 16 to 24 mm READY at tt, ss and ff (doc/lengths.md) |
 
 Steps of the bring-up in bringup_same_cycle (both ends alike, cycles): ZCAL 142, COARSE 985, LAG 2 728,
