@@ -195,20 +195,26 @@ words and codes on the tile's top edge and everything else on its bottom edge) a
 times in two rows of eight, the bottom row mirrored so that its words face the die's bottom edge, with
 seq, the phase unit, regs and zcal_ctl in a 17.28 um channel between the rows (die 317.52 um by
 99.36 um). The tile's synthesis view takes no parameters, so the lane's one localparam moved to
-dael_pkg there. Commands, on an otherwise idle machine with the two runs beside each other (8 threads
-in all): `make -C $FLOW_HOME DESIGN_CONFIG=flow/lane/config.mk WORK_HOME=W NUM_CORES=4 finish` for the
-tile alone, then `flow/run.sh W 4 finish` for tile and top.
+dael_pkg there. Commands, on four threads each: `make -C $FLOW_HOME DESIGN_CONFIG=flow/lane/config.mk
+WORK_HOME=W NUM_CORES=4 finish` for the tile alone, on an otherwise idle machine; then `flow/run.sh W 4
+finish` in the same work folder, which found the tile finished, wrote its abstract and ran the top. The
+tile with ABC's speed script (the same make with ABC_AREA=0, in a work folder of its own) ran beside
+the top's first 6.5 minutes, so the machine held two runs of four threads then.
 
 | level | cells | route violations (first pass, end) | setup slow / fast (ns) | hold slow / fast (ns) | wall | CPU |
 |---|---|---|---|---|---|---|
 | tile, ABC area script | 3 602 after synthesis, 4 230 routed | 535, 0 | -0.0188 / +0.4196 | +0.0239 / +0.0245 | 6 min 8 s | 14.7 min, 7.5 of them in the detailed route |
-| tile, ABC speed script (ABC_AREA=0) | 4 292 routed | 0 at the end | -0.0943 / +0.4272 | +0.0226 / +0.0252 | 6 min 27 s | 15.3 min |
-| top with sixteen tiles (area script) | 6 892 after synthesis, 10 198 routed | 6 847, 0 after nine passes | -0.3918 / +0.0930 | +0.0310 / +0.0124 | 38 min 2 s with the tile | 131.5 min with the tile; the top's detailed route 30 min 51 s and 119 CPU-min at 8.3 GB |
+| tile, ABC speed script (ABC_AREA=0) | 4 292 routed | 0 at the end | -0.0943 / +0.4272 | +0.0226 / +0.0252 | 6 min 27 s | 17.1 min |
+| top with sixteen tiles of the area-script run | 6 892 after synthesis, 10 198 routed | 6 847, 0 after nine passes | -0.3918 / +0.0930 | +0.0310 / +0.0124 | 38 min 2 s, the tile's abstract included | 131.5 min; its detailed route 30 min 51 s and 119.4 CPU-min at 8.3 GB |
 
-Both levels route to no violation, but the flow misses 1 GHz at the slow corner and runs about three
-times past its budget (20 minutes, 40 CPU-minutes). The tile's worst path is inside the lane, from the
-broadcast knob register through the code's sign-magnitude conversion, the step's adder and the clamp
-back to sign and magnitude (ofs_q, 38 cells); the speed script made it worse. The top's detailed
+Both levels route to no violation, and both hold the period of 1.0 ns and the derate of 5 % at the end
+(dael_corners.rpt and dael_final.sdc of each). The whole flow, tile and top, took 44 min and 146
+CPU-minutes, so it misses 1 GHz at the slow corner and runs more than three times past its budget
+(20 minutes, 40 CPU-minutes). The tile's worst path (read with report_checks on the tile's final
+database and extraction) is inside the lane: 38 cells from the broadcast knob register to ofs_q. By
+the RTL, that path selects the knob's code, turns sign and magnitude into two's complement, adds the
+step, clamps at the range's end and turns the sum back into sign and magnitude; the cells were not
+mapped one by one to those operations. The speed script made it worse. The top's detailed
 route holds nearly all the time: its first pass left 6 847 violations over the channel and the tiles.
 The paths of the top's -0.392 ns were not yet read. Not tried yet: a registered knob value in the lane,
 a wider channel or a lower density there, and the tile's ports registered.
