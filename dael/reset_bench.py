@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-RTL = ["dael_pkg", "prbs7_gen", "prbs7_chk", "scan_track", "lane", "phase_unit", "zcal_ctl", "seq", "regs", "d2d"]
+RTL = ["dael_pkg", "prbs7_gen", "prbs7_chk", "scan_track", "lane", "zcal_ctl", "seq", "regs", "d2d"]
 TESTBENCH = ROOT / "tb" / "reset_tb.sv"
 # Icarus says sorry for constant part-selects in always_comb and simulates them correctly.
 HARMLESS = re.compile(r"sorry: constant selects in always_\* processes are not fully supported")

@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
-RTL = ["dael_pkg", "prbs7_gen", "prbs7_chk", "scan_track", "lane", "phase_unit", "zcal_ctl", "seq", "regs", "d2d"]
+RTL = ["dael_pkg", "prbs7_gen", "prbs7_chk", "scan_track", "lane", "zcal_ctl", "seq", "regs", "d2d"]
 TOP = "d2d_pair"
 MAX_LANES = 16
 CODE_ORDER = ("zu", "zd", "mid", "rc", "eg", "ofs", "ofs_s", "trim_even", "trim_odd", "ph", "ckofs", "ckofs_s")

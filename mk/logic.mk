@@ -1,6 +1,6 @@
 # BRING-UP LOGIC
 # Lint, synthesis check, the Icarus reset test, the Verilator bench and training.
-LOGIC_RTL := $(addprefix rtl/,dael_pkg.sv prbs7_gen.sv prbs7_chk.sv scan_track.sv lane.sv phase_unit.sv zcal_ctl.sv seq.sv regs.sv d2d.sv)
+LOGIC_RTL := $(addprefix rtl/,dael_pkg.sv prbs7_gen.sv prbs7_chk.sv scan_track.sv lane.sv zcal_ctl.sv seq.sv regs.sv d2d.sv)
 LANES ?= 16
 
 .PHONY: logic-lint logic-verilator logic-yosys logic reset train

@@ -79,7 +79,9 @@ module d2d
   logic [2:0]  lane_wr_field;
   logic [6:0]  lane_wr_data;
   logic [15:0] wr_word;
-  logic [15:0] lane_read;
+  logic        rd_load;
+  logic [2:0]  rd_field;
+  logic [7:0]  rb_end;
 
   // SEQUENCER
   op_t         op;
@@ -87,6 +89,8 @@ module d2d
   knob_t       knob;
   meas_t       meas;
   logic [7:0]  arg;
+  logic [6:0]  arg2;
+  logic [13:0] ref_end;
   logic        acc_clr, acc_en, count;
   logic [15:0] lane_fail, lane_locked, lane_clean, lane_misplaced;
   logic [1:0]  tx_sel;
@@ -104,15 +108,15 @@ module d2d
     .step_limit, .ack_limit, .check_words, .interval,
     .lane_wr_en, .lane_wr_lane, .lane_wr_field, .lane_wr_data, .z_wr_en, .wr_word,
     .leader, .state, .cause, .cause_lane, .fail_mask, .steps, .cycles, .windows, .restarts,
-    .sb_out, .sb_sync, .zu, .zd, .lane_read
+    .sb_out, .sb_sync, .zu, .zd, .rd_load, .rd_field, .rb_end
   );
 
   seq u_seq (
     .clk, .rst_n(rst_core_n), .leader,
-    .start, .mode, .recentre_en, .lane_en, .settle, .window, .half_width,
+    .start, .mode, .recentre_en, .ckofs_pol, .lane_en, .settle, .window, .half_width,
     .step_limit, .ack_limit, .check_words, .interval,
     .zcal_start, .zcal_busy, .zcal_fail,
-    .op, .knob, .meas, .arg, .acc_clr, .acc_en, .count,
+    .op, .knob, .meas, .arg, .arg2, .acc_clr, .acc_en, .count, .ref_end,
     .lane_fail, .lane_locked, .lane_clean, .lane_misplaced,
     .tx_sel, .ck_en, .tx_ready, .rx_valid,
     .sb_out, .sb_in, .sb_sync,
@@ -134,63 +138,46 @@ module d2d
 
   // LANES
   // Every lane takes the sequencer's broadcast in the same cycle and applies its own decision to its own
-  // code.
-  logic [LANES-1:0][7:0] lane_read_all;
+  // code. Besides the broadcast, a lane talks to the rest only through its status bits and two chains
+  // that run from lane 0 to lane 15: the reference chain (the last UI and eye width that a lane
+  // measured, for the centre) and the read-back chain of the register bus.
   logic [LANES-1:0] fail_now, locked_now, clean_now, paired, in_window;
-  logic [LANES-1:0] found, start_cut, end_cut, ui_valid, ck_fix, skew0_up;
-  logic [LANES-1:0][6:0] skew_start, gap;
-  logic [LANES-1:0]       gap_valid;
-  logic [LANES-1:0][5:0] best_start, best_len, ui;
-  logic [LANES-1:0][7:0] skew;
-  logic [LANES-1:0][1:0] slip;
-  logic [LANES-1:0][6:0] ckofs_code;
+  logic [LANES:0][7:0]  rb_chain;
+  logic [LANES:0][13:0] ref_chain;
 
-  // SHARED PHASE UNIT
-  logic       unit_busy, unit_wr, unit_slip, unit_fail;
-  logic [3:0] unit_lane;
-  logic [2:0] unit_field;
-  logic [6:0] unit_data;
-  logic [1:0] unit_slip_data;
-
-  phase_unit u_phase (
-    .clk, .rst_n(rst_core_n), .ck_pol(ckofs_pol), .op_in(op), .arg_in(arg[3:0]),
-    .found, .start_cut, .end_cut, .skew_start, .gap_valid, .gap, .best_start, .best_len, .skew, .ui, .ui_valid, .slip, .paired, .ck_fix, .skew0_up,
-    .ckofs(ckofs_code),
-    .busy(unit_busy), .wr_lane(unit_lane), .wr_en(unit_wr), .wr_field(unit_field), .wr_data(unit_data),
-    .wr_slip(unit_slip), .slip_data(unit_slip_data), .wr_fail(unit_fail)
-  );
-
-  // The bus writes a code only while no step runs, but a failure can end a step while the unit's pass still
-  // writes: the bus then wins the lanes' write port, and the unit's write of that cycle is dropped.
-  logic unused_unit;
-  assign unused_unit = unit_busy;
+  assign rb_chain[0]  = '0;
+  assign ref_chain[0] = '0;
 
   for (genvar l = 0; l < LANES; l++) begin : g_lane
     lane u_lane (
       .clk, .rst_n(rst_core_n), .load(start), .seed(7'(8 * l + 1)),
-      .op_in(op), .knob_in(knob), .meas_in(meas), .arg_in(arg),
+      .op_in(op), .knob_in(knob), .meas_in(meas), .arg_in(arg), .arg2_in(arg2),
       .acc_clr_in(acc_clr), .acc_en_in(acc_en), .count_in(count),
-      .wr_en((lane_wr_en && lane_wr_lane == 4'(l)) || (unit_wr && !lane_wr_en && unit_lane == 4'(l))),
-      .wr_field(lane_wr_en ? lane_wr_field : unit_field), .wr_data(lane_wr_en ? lane_wr_data : unit_data),
-      .unit_slip(unit_slip && unit_lane == 4'(l)), .slip_data(unit_slip_data),
-      .unit_fail(unit_fail && unit_lane == 4'(l)),
+      .wr_en(lane_wr_en && lane_wr_lane == 4'(l)), .wr_field(lane_wr_field), .wr_data(lane_wr_data),
       .tx_sel, .enabled(lane_en[l]), .user_tx(user_tx[16*l +: 16]), .tx_word(tx_word[16*l +: 16]), .mid(mid[l]),
       .rx_in(rx_word[16*l +: 16]), .user_word(user_rx[16*l +: 16]),
       .rc(rc[3*l +: 3]), .eg(eg[5*l +: 5]), .ofs(ofs[6*l +: 6]), .ofs_s(ofs_s[l]),
       .trim_even(trim_even[5*l +: 5]), .trim_odd(trim_odd[5*l +: 5]),
       .ph(ph[6*l +: 6]), .ckofs(ckofs[6*l +: 6]), .ckofs_s(ckofs_s[l]),
       .fail(fail_now[l]), .locked(locked_now[l]), .clean(clean_now[l]), .paired(paired[l]),
-      .ck_code(ckofs_code[l]), .rd_field(lane_wr_field), .rd_data(lane_read_all[l]),
-      .in_window(in_window[l]),
-      .found(found[l]), .start_cut(start_cut[l]), .end_cut(end_cut[l]), .skew_start(skew_start[l]), .gap_valid(gap_valid[l]), .gap(gap[l]), .best_start(best_start[l]), .best_len(best_len[l]), .skew(skew[l]),
-      .ui(ui[l]), .ui_valid(ui_valid[l]), .slip(slip[l]), .ck_fix(ck_fix[l]), .skew0_up(skew0_up[l])
+      .rd_load_in(rd_load), .rd_field_in(rd_field), .rb_in(rb_chain[l]), .rb_out(rb_chain[l+1]),
+      .ref_in(ref_chain[l]), .ref_out(ref_chain[l+1]),
+      .in_window(in_window[l])
     );
   end
 
-  assign lane_read = {8'd0, lane_read_all[lane_wr_lane]};
-
   logic unused_window;
   assign unused_window = ^in_window;   // for the bench's check of each lane's settle and count
+
+  // CHAIN ENDS, REGISTERED AT THE SHARED LOGIC
+  always_ff @(posedge clk)
+    if (!rst_core_n) begin
+      rb_end  <= '0;
+      ref_end <= '0;
+    end else begin
+      rb_end  <= rb_chain[LANES];
+      ref_end <= ref_chain[LANES];
+    end
 
   // LANE STATUS, REGISTERED BEFORE THE SEQUENCER
   always_ff @(posedge clk)

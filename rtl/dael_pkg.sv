@@ -53,8 +53,8 @@ package dael_pkg;
     OP_FREEZE,     // arg bit 1 saves the code, 2 takes the middle with the saved, 3 the low end of the search
     OP_VSAVE,      // keep the upper edge, restore the code
     OP_VCENTRE,
-    OP_PHCENTRE,   // arg[0] lets ph wrap by one UI
-    OP_CKTRACK,
+    OP_PHCENTRE,   // arg[0] lets ph wrap by one UI, arg[7:1] the shared UI; arg2 the shared eye width
+    OP_CKTRACK,    // arg[4]: the ckofs polarity, as for the two below
     OP_CKSTEP,     // arg[2:0]: halvings of a step of 16, bit 3 the second search
     OP_CKJUMP,     // a lane with no error-free word moves ckofs 32 codes on
     OP_RESTORE     // the knob goes back to the code that its search started from
@@ -70,8 +70,8 @@ package dael_pkg;
     endcase
   endfunction
 
-  // operations that the shared phase unit carries out, one lane a cycle
-  function automatic logic shared_op(input op_t o);
+  // operations that every lane carries out once a scan, on its own last scan
+  function automatic logic scan_step_op(input op_t o);
     return o == OP_PHCENTRE || o == OP_CKSTEP || o == OP_CKJUMP || o == OP_CKTRACK;
   endfunction
 
@@ -79,11 +79,15 @@ package dael_pkg;
   // Every lane registers the broadcast, acts on it in the next cycle and holds the new code a cycle after
   // that. Its window counters take the strobes through the same register.
   localparam int LOCAL_LAG  = 4;   // after an operation that writes a code, before the next one or a window
-  localparam int SHARED_LAG = LANES + 4;   // after an operation of the shared phase unit, which visits one
-                                           //  lane a cycle and writes its code through the lane's port
-  localparam int CENTRE_LAG = 2 * LANES + 4;   // after a centre, whose first pass only reads
+  localparam int CHAIN_LAG  = LANES + 4;   // after a scan's end, before the reference chain's end holds
+                                           //  what every lane took from that scan
   localparam int WINDOW_LAG = 3;   // after a window's last word, before acc and its flags are read
   localparam int STATUS_LAG = 6;   // until every lane's fail, lock and error status has reached seq
+
+  // READ-BACK CHAIN
+  // A read loads every lane's field into its chain register, and the chain then moves one lane a cycle
+  // towards the register block, which takes lane l's value READ_LAG - l cycles after its load strobe.
+  localparam int READ_LAG = LANES + 2;
 
   // SEQUENCER STATES (STATUS[4:0])
   typedef enum logic [4:0] {

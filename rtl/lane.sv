@@ -16,13 +16,12 @@ module lane
   input  logic        acc_en_in,
   input  logic        count_in,
 
-  // writes of the register bus and of the shared phase unit
+  input  logic [6:0]  arg2_in,    // with OP_PHCENTRE: the shared eye width and its valid bit
+
+  // writes of the register bus
   input  logic        wr_en,
   input  logic [2:0]  wr_field,
   input  logic [6:0]  wr_data,
-  input  logic        unit_slip,
-  input  logic [1:0]  slip_data,
-  input  logic        unit_fail,
 
   // transmitter
   input  logic [1:0]  tx_sel,     // 0 mid, 1 PRBS7, 2 user data
@@ -49,27 +48,16 @@ module lane
   output logic        locked,
   output logic        clean,
   output logic        paired,     // an error-free word in the last phase scan
-  output logic [6:0]  ck_code,    // ckofs again, sign and magnitude, to the shared phase unit
 
-  // read-back of the register bus: the code of field rd_field, or the error count
-  input  logic [2:0]  rd_field,
-  output logic [7:0]  rd_data,
+  // read-back chain: a load strobe takes field rd_field of every lane, then the chain moves a lane a cycle
+  input  logic        rd_load_in,
+  input  logic [2:0]  rd_field_in,
+  input  logic [7:0]  rb_in,      // from the lane before; 0 at lane 0
+  output logic [7:0]  rb_out,
 
-  // the last phase scan, to the shared phase unit
-  output logic        found,
-  output logic signed [6:0] skew_start,
-  output logic        start_cut,
-  output logic        end_cut,
-  output logic        gap_valid,
-  output logic [6:0]  gap,
-  output logic [5:0]  best_start,
-  output logic [5:0]  best_len,
-  output logic signed [7:0] skew,
-  output logic [5:0]  ui,
-  output logic        ui_valid,
-  output logic [1:0]  slip,
-  output logic        ck_fix,     // the second clock-offset search moves this lane
-  output logic        skew0_up,   // the skew at ckofs 0 was positive
+  // reference chain: the last UI and whole eye width measured by this lane or one before it
+  input  logic [13:0] ref_in,     // {UI valid, UI, width valid, width}; 0 at lane 0
+  output logic [13:0] ref_out,
 
   output logic        in_window   // settle or count, as this lane takes them
 );
@@ -80,12 +68,14 @@ module lane
   knob_t      knob;
   meas_t      meas;
   logic [7:0] arg;
+  logic [6:0] arg2;
   logic       acc_clr, acc_en, count;
 
   always_ff @(posedge clk) begin
     knob <= knob_in;
     meas <= meas_in;
     arg  <= arg_in;
+    arg2 <= arg2_in;
     if (!rst_n) begin
       op      <= OP_NOP;
       acc_clr <= 1'b0;
@@ -169,7 +159,6 @@ module lane
   assign ph        = ph_q;
   assign ckofs     = ckofs_sm[5:0];
   assign ckofs_s   = ckofs_sm[6];
-  assign ck_code   = ckofs_sm;
 
   // GENERATORS: OWN DATA AND THE ECHO REFERENCE
   logic [6:0]  gen_state, gen_next, gen_next15;
@@ -297,6 +286,11 @@ module lane
 
   logic [6:0] best_lag;
   logic [5:0] top_ph, edge_ph;
+  logic       found, start_cut, end_cut, gap_valid, ui_valid;
+  logic signed [6:0] skew_start;
+  logic signed [7:0] skew;
+  logic [6:0] gap;
+  logic [5:0] best_start, best_len, ui;
 
   scan_track u_track (
     .clk, .op(track_op), .arg, .score, .code(ph_q), .base(scan_base), .open_even(!err_even), .open_odd(!err_odd),
@@ -362,6 +356,9 @@ module lane
   logic signed [6:0] v0, lo, saved;
   logic signed [3:0] rel;          // the dither's codes so far, summed relative to the present code
   logic              s_lo, zero_lo, vskip, hold;
+  logic              ck_fix;       // the second clock-offset search moves this lane
+  logic              skew0_up;     // the skew at ckofs 0 was positive
+  logic [1:0]        slip;
 
   // KNOB VALUE AND RANGE
   // Taken from the broadcast with the operation, so that a step starts from a register. No code moves in
@@ -551,6 +548,145 @@ module lane
     set_knob  <= knob;
   end
 
+
+  // ONCE-PER-SCAN STEPS
+  // The centre of the phase step with its wrap by one UI, and the clock-offset steps, each from the
+  // lane's own last scan. Their new code is registered and written a cycle later, as the step's is.
+  // A run cut by an end of the scan has no edge there: the skew is then read from the other side alone,
+  // both runs taken as wide as each other.
+  logic signed [7:0] scan_skew, ck;
+  logic              whole;
+
+  assign scan_skew = (!start_cut && !end_cut) ? skew
+                   : (!start_cut ? 8'(skew_start) <<< 1
+                   : (!end_cut ? (skew - 8'(skew_start)) <<< 1 : skew));
+  assign whole     = !(start_cut && end_cut);
+  assign ck        = 8'(ckofs_q);
+
+  // ONE UI AND ONE EYE
+  // A lane that measured no UI of its own takes the last that any lane measured, and a lane whose
+  // overlap was cut takes the last whole eye width: every lane's clock path is the same circuit, and
+  // every lane's eye is about as wide. Both reach the sequencer along the reference chain, and come
+  // back with the centre's operation.
+  logic [5:0] ui_use, width_shared;
+  logic       ui_own, ui_known, width_own, width_valid;
+
+  assign ui_own       = ui_valid && ui != 6'd0;
+  assign width_own    = found && !start_cut && !end_cut;
+  assign ui_use       = ui_own ? ui : arg[6:1];
+  assign ui_known     = ui_own || arg[7];
+  assign width_shared = arg2[5:0];
+  assign width_valid  = arg2[6];
+
+  always_ff @(posedge clk)
+    if (!rst_n) ref_out <= '0;
+    else        ref_out <= {ui_own ? {1'b1, ui} : ref_in[13:7], width_own ? {1'b1, best_len} : ref_in[6:0]};
+
+  // PH CENTRE, WRAPPED BY ONE UI NEAR EITHER END
+  // The middle of the longest overlap of the two eyes. An overlap that an end of the scan cuts is placed
+  // half a UI from the middle of the gap at its other side or, without a UI, half an eye from its own
+  // uncut end, where that lies between the cut end and the overlap's middle: the eye's true middle can
+  // lie nowhere else. In a re-centring window (arg bit 0) a centre within 4 codes of an end moves a UI
+  // inwards and the user word a bit, so the stream keeps its order.
+  logic [5:0] centre, run_centre, wrapped_down;
+  logic [6:0] wrapped_up;
+  logic [7:0] gap_up, gap_down;     // half codes
+  logic [8:0] run_twice, from_end, from_start;     // half codes
+  logic       wrap_up, wrap_down, placed, cut, before_fits, after_fits, end_fits, start_fits;
+
+  assign run_centre  = best_start + 6'((7'(best_len) + 7'd1) >> 1);
+  assign cut         = start_cut != end_cut;
+  assign gap_up      = 8'(gap) + 8'(ui_use);
+  assign gap_down    = 8'(gap) - 8'(ui_use);
+  assign placed      = cut && gap_valid && ui_known;
+  assign run_twice   = 9'({best_start, 1'b0}) + 9'(best_len);
+  assign before_fits = 8'(gap) >= 8'(ui_use) && 9'(gap_down) <= run_twice;     // cut at its start
+  assign after_fits  = 9'(8'(gap) + 8'(ui_use)) <= 9'd126 && 9'(gap_up) >= run_twice;   // cut at its end
+
+  assign from_end    = run_twice + 9'(best_len) - 9'(width_shared);           // cut at its start
+  assign from_start  = run_twice - 9'(best_len) + 9'(width_shared);           // cut at its end
+  assign end_fits    = width_valid && width_shared >= best_len && from_end <= run_twice;
+  assign start_fits  = width_valid && width_shared >= best_len && from_start >= run_twice
+                       && from_start <= 9'd126;
+
+  always_comb
+    if (placed && start_cut && before_fits)      centre = 6'((gap_down + 8'd1) >> 1);
+    else if (placed && end_cut && after_fits)    centre = 6'((gap_up + 8'd1) >> 1);
+    else if (cut && start_cut && end_fits)       centre = 6'((from_end + 9'd1) >> 1);
+    else if (cut && end_cut && start_fits)       centre = 6'((from_start + 9'd1) >> 1);
+    else                                         centre = run_centre;
+
+  assign wrapped_up   = 7'(centre) + 7'(ui);
+  assign wrapped_down = centre - ui;
+  assign wrap_up      = arg[0] && ui_own && centre < 6'd4 && wrapped_up <= 7'd63 && slip != 2'b11;
+  assign wrap_down    = arg[0] && ui_own && centre > 6'd59 && centre >= ui && slip != 2'b01;
+
+  // CLOCK OFFSET
+  // ckofs moves from 0 by 8, 8, 8, 4, 2 and 1 codes towards equal centres, down when the skew is
+  // positive and rises with the code (arg bit 4, the polarity); a step is taken only when the skew is at
+  // least the step in ph codes, two thirds of what it moves, so a lane with little skew stays near 0. In
+  // a second search (arg bit 3) only the lanes whose odd slicer sat a UI away move.
+  logic signed [7:0] ck_step, ck_moved, ck_new;
+  logic [8:0]        skew_size;
+  logic              ck_move, ck_down, ck_pol;
+
+  assign ck_pol    = arg[4];
+  assign ck_step   = (arg[2:0] < 3'd3) ? 8'sd8 : 8'(8'sd8 >>> (arg[2:0] - 3'd2));
+  assign skew_size = scan_skew[7] ? 9'(-scan_skew) : 9'(scan_skew);
+  assign ck_down   = (scan_skew > 0) == ck_pol;
+  assign ck_moved  = ck_down ? ((ck - ck_step < -8'sd63) ? -8'sd63 : ck - ck_step)
+                             : ((ck + ck_step > 8'sd63) ? 8'sd63 : ck + ck_step);
+
+  always_comb begin
+    ck_move = 1'b0;
+    ck_new  = ck;
+    case (op)
+      OP_CKSTEP:
+        if ((!arg[3] || ck_fix) && found && skew_size >= 9'({ck_step, 1'b0})) begin
+          ck_move = 1'b1;
+          ck_new  = ck_moved;
+        end
+      // a lane with no error-free word moves 32 codes on, in the direction of the skew at ckofs 0
+      OP_CKJUMP:
+        if (!paired) begin
+          ck_move = 1'b1;
+          ck_new  = (skew0_up == ck_pol) ? ck + 8'sd32 : ck - 8'sd32;
+        end
+      // after READY one code towards equal centres, where the scan holds one side of both runs
+      OP_CKTRACK:
+        if (found && whole && scan_skew > 8'sd1) begin
+          ck_move = ck != (ck_pol ? -8'sd63 : 8'sd63);
+          ck_new  = ck_pol ? ck - 8'sd1 : ck + 8'sd1;
+        end else if (found && whole && scan_skew < -8'sd1) begin
+          ck_move = ck != (ck_pol ? 8'sd63 : -8'sd63);
+          ck_new  = ck_pol ? ck + 8'sd1 : ck - 8'sd1;
+        end
+      default: ;
+    endcase
+  end
+
+  // THE SCAN STEP'S RESULT
+  logic              scan_wr, scan_slip, scan_fail_q;
+  logic signed [6:0] scan_val;
+  logic [1:0]        slip_val;
+
+  always_ff @(posedge clk) begin
+    if (!rst_n) begin
+      scan_wr     <= 1'b0;
+      scan_slip   <= 1'b0;
+      scan_fail_q <= 1'b0;
+    end else begin
+      scan_wr     <= (op == OP_PHCENTRE) ? found : ck_move;
+      scan_slip   <= op == OP_PHCENTRE && found && (wrap_up || wrap_down);
+      scan_fail_q <= op == OP_CKSTEP && arg[2:0] == 3'd5 && !arg[3] && (ck_new > 8'sd30 || ck_new < -8'sd30);
+    end
+    slip_val <= wrap_up ? slip - 2'd1 : slip + 2'd1;
+    if (op == OP_PHCENTRE)
+      scan_val <= wrap_up ? 7'(wrapped_up) : (wrap_down ? {1'b0, wrapped_down} : {1'b0, centre});
+    else
+      scan_val <= 7'(ck_new);
+  end
+
   // FAILURE AND SLIP
   always_ff @(posedge clk)
     if (!rst_n) begin
@@ -558,9 +694,9 @@ module lane
       slip <= '0;
     end else begin
       if (op == OP_CLRFAIL) fail <= 1'b0;
-      if (set_fail_q || scan_fail || unit_fail) fail <= 1'b1;
+      if (set_fail_q || scan_fail || scan_fail_q) fail <= 1'b1;
       if (op == OP_SLIPCLR) slip <= '0;
-      else if (unit_slip)   slip <= slip_data;
+      else if (scan_slip)   slip <= slip_val;
     end
 
   // USER WORD ALIGNMENT
@@ -574,8 +710,9 @@ module lane
     endcase
 
   // CODE WRITES
-  // A search's step, the lane's own writes (a preset, a scan, the echo phases) and the register bus
-  // never meet: the sequencer spaces its operations, and the bus writes only while no step runs.
+  // A search's step, a scan's step, the lane's own writes (a preset, a scan, the echo phases) and the
+  // register bus never meet: the sequencer spaces its operations, and the bus writes only while no step
+  // runs. A failure can end a step while a scan step's write is still in its register; that write wins.
   logic       local_wr;
   logic [5:0] local_ph;
   logic signed [6:0] preset_code, wr_code7;
@@ -618,6 +755,9 @@ module lane
         K_CKOFS: ckofs_q <= 7'(set_val_q);
         default: ph_q    <= set_val_q[5:0];
       endcase
+    end else if (scan_wr) begin
+      if (set_knob == K_CKOFS) ckofs_q <= scan_val;
+      else                     ph_q    <= scan_val[5:0];
     end else if (op == OP_PRESET) begin
       case (knob)
         K_OFS:   ofs_q   <= preset_code;
@@ -642,8 +782,24 @@ module lane
       endcase
     end
 
-  // READ-BACK
-  // Each lane answers the bus's read of its own fields, so the codes need not cross to the shared logic.
+  // READ-BACK CHAIN
+  // The load strobe and the field are registered with the broadcast; every lane loads its own field at
+  // once, and from then on passes on its neighbour's.
+  logic       rd_load;
+  logic [2:0] rd_field;
+  logic [7:0] rd_data;
+
+  always_ff @(posedge clk) begin
+    rd_field <= rd_field_in;
+    if (!rst_n) begin
+      rd_load <= 1'b0;
+      rb_out  <= '0;
+    end else begin
+      rd_load <= rd_load_in;
+      rb_out  <= rd_load ? rd_data : rb_in;
+    end
+  end
+
   always_comb
     case (rd_field)
       3'd0:    rd_data = {5'd0, rc_q};
@@ -663,7 +819,7 @@ module lane
 `ifndef SYNTHESIS
   always @(posedge clk)
     if (rst_n) begin
-      assert (!((acc_clr || acc_en) && (set_en_q || op == OP_PRESET || local_wr)))
+      assert (!((acc_clr || acc_en) && (set_en_q || scan_wr || op == OP_PRESET || local_wr)))
         else $error("lane: a code moved inside its settle or count (op %s)", op.name());
       assert (!(acc_en && op != OP_NOP && op != OP_CNTCLR))
         else $error("lane: operation %s inside a window", op.name());
@@ -672,7 +828,8 @@ module lane
                   op == OP_FREEZE, op == OP_VCENTRE, op == OP_VSAVE || op == OP_RESTORE}
               && track_op == op_t'((op == OP_SCANTAKE && clamped) ? OP_NOP : op))
         else $error("lane: the step's decoded operation differs from %s", op.name());
-      assert (!(set_en_q && (op == OP_PRESET || local_wr || wr_en)))
+      assert (!(set_en_q && (scan_wr || op == OP_PRESET || local_wr || wr_en))
+              && !(scan_wr && (op == OP_PRESET || local_wr)))
         else $error("lane: a step's delayed write met another write of a code (op %s)", op.name());
       assert (op == OP_NOP || kval == code_of(knob))
         else $error("lane: a code moved in the cycle before operation %s", op.name());

@@ -46,7 +46,11 @@ module regs
   input  logic [7:0]  sb_sync,
   input  logic [4:0]  zu,
   input  logic [4:0]  zd,
-  input  logic [15:0] lane_read
+
+  // lane read-back chain
+  output logic        rd_load,     // every lane loads field rd_field into its chain register
+  output logic [2:0]  rd_field,
+  input  logic [7:0]  rb_end       // the chain's end, registered
 );
 
   logic busy;
@@ -117,6 +121,42 @@ module regs
   assign lane_wr_data  = wdata_q[6:0];
   assign z_wr_en       = we_q && addr_q == 8'h05 && !busy;
 
+  // LANE READ
+  // A write of LANE_READ loads field rd_field of every lane into the read-back chain. Lane l's value
+  // reaches the chain's end READ_LAG - l cycles after the load strobe, where it is taken into LANE_DATA
+  // and the done bit is set.
+  logic [3:0] rd_lane;
+  logic [7:0] rd_value;
+  logic [4:0] rd_wait;
+  logic       rd_busy, rd_done;
+
+  always_ff @(posedge clk)
+    if (!rst_n) begin
+      rd_load  <= 1'b0;
+      rd_field <= '0;
+      rd_lane  <= '0;
+      rd_value <= '0;
+      rd_wait  <= '0;
+      rd_busy  <= 1'b0;
+      rd_done  <= 1'b0;
+    end else if (we_q && addr_q == 8'h10) begin
+      rd_load  <= 1'b1;
+      rd_field <= wdata_q[6:4];
+      rd_lane  <= wdata_q[3:0];
+      rd_wait  <= 5'(READ_LAG) - {1'b0, wdata_q[3:0]};
+      rd_busy  <= 1'b1;
+      rd_done  <= 1'b0;
+    end else begin
+      rd_load <= 1'b0;
+      if (rd_busy) begin
+        if (rd_wait == 5'd0) begin
+          rd_value <= rb_end;
+          rd_busy  <= 1'b0;
+          rd_done  <= 1'b1;
+        end else rd_wait <= rd_wait - 5'd1;
+      end
+    end
+
   // READ DATA
   logic [15:0] read_word;
 
@@ -125,11 +165,11 @@ module regs
     else        rdata <= read_word;
 
   always_comb
-    if (addr_q[7]) read_word = lane_read;
+    if (addr_q[7]) read_word = '0;
     else
       case (addr_q)
         8'h00:   read_word = {10'd0, ckofs_pol, 2'd0, recentre_en, mode};
-        8'h01:   read_word = {8'd0, leader, state == S_FAIL, state == S_READY || state == S_WINDOW, state};
+        8'h01:   read_word = {7'd0, rd_done, leader, state == S_FAIL, state == S_READY || state == S_WINDOW, state};
         8'h02:   read_word = {4'd0, cause_lane, 3'd0, cause};
         8'h03:   read_word = fail_mask;
         8'h04:   read_word = {9'd0, steps};
@@ -144,6 +184,8 @@ module regs
         8'h0d:   read_word = windows;
         8'h0e:   read_word = {8'd0, restarts};
         8'h0f:   read_word = {sb_sync, sb_out};
+        8'h10:   read_word = {9'd0, rd_field, rd_lane};
+        8'h11:   read_word = {rd_done, 3'd0, rd_lane, rd_value};
         default: read_word = '0;
       endcase
 

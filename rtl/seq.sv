@@ -10,6 +10,7 @@ module seq
   input  logic        start,
   input  logic [1:0]  mode,
   input  logic        recentre_en,
+  input  logic        ckofs_pol,      // the odd crossing moves up in ph with the ckofs code
   input  logic [15:0] lane_en,
   input  logic [3:0]  settle,
   input  logic [4:0]  window,
@@ -29,9 +30,11 @@ module seq
   output knob_t       knob,
   output meas_t       meas,
   output logic [7:0]  arg,
+  output logic [6:0]  arg2,
   output logic        acc_clr,
   output logic        acc_en,
   output logic        count,
+  input  logic [13:0] ref_end,        // the reference chain's end: {UI valid, UI, width valid, width}
   input  logic [15:0] lane_fail,
   input  logic [15:0] lane_locked,
   input  logic [15:0] lane_clean,
@@ -238,6 +241,7 @@ module seq
   logic [7:0] pu_arg;
   logic       pu_abort;
   logic [5:0] pu_wait;                // cycles left before every lane's codes have settled
+  logic [5:0] chain_wait;             // cycles left before the reference chain holds the last scan
   logic       pu_ready, pu_stall;
 
   assign pu_ready = (pu_wait == 6'd0);
@@ -324,7 +328,7 @@ module seq
         default: ;
       endcase
     // Nothing that reads or sets a code, nor a window, starts before the last write has settled.
-    pu_stall = (writes_code(pu_op) || mu_go) && !pu_ready;
+    pu_stall = ((writes_code(pu_op) || mu_go) && !pu_ready) || (pu_op == OP_PHCENTRE && chain_wait != 6'd0);
     if (pu_stall) begin
       pu_op  = OP_NOP;
       pu_arg = '0;
@@ -440,10 +444,42 @@ module seq
       end
     end
 
+  // THE SHARED UI AND EYE WIDTH
+  // The last UI and whole eye width that any lane measured, from the reference chain's end; an end that
+  // holds none leaves the last ones known. They go to every lane with the centre's operation.
+  logic [5:0] ui_shared, width_shared, ui_next, width_next;
+  logic       ui_shared_valid, width_shared_valid, ui_next_valid, width_next_valid;
+
+  assign ui_next          = ref_end[13] ? ref_end[12:7] : ui_shared;
+  assign ui_next_valid    = ref_end[13] || ui_shared_valid;
+  assign width_next       = ref_end[6] ? ref_end[5:0] : width_shared;
+  assign width_next_valid = ref_end[6] || width_shared_valid;
+
+  always_ff @(posedge clk)
+    if (!rst_n) begin
+      ui_shared          <= '0;
+      ui_shared_valid    <= 1'b0;
+      width_shared       <= '0;
+      width_shared_valid <= 1'b0;
+    end else if (op == OP_PHCENTRE) begin
+      ui_shared          <= ui_next;
+      ui_shared_valid    <= ui_next_valid;
+      width_shared       <= width_next;
+      width_shared_valid <= width_next_valid;
+    end
+
+  always_ff @(posedge clk)
+    if (!rst_n)                 chain_wait <= '0;
+    else if (op == OP_SCANEND)  chain_wait <= 6'(CHAIN_LAG);
+    else if (chain_wait != '0)  chain_wait <= chain_wait - 6'd1;
+
   // LANE OPERATION OUTPUTS
   always_comb begin
     op      = pu_op;
     arg     = pu_arg;
+    arg2    = {width_next_valid, width_next};
+    if (pu_op == OP_PHCENTRE)   arg = {ui_next_valid, ui_next, pu_arg[0]};
+    else if (scan_step_op(pu_op)) arg[4] = ckofs_pol;
     knob    = pu.knob;
     meas    = pu.meas;
     acc_clr = (mu == MU_SETTLE);
@@ -471,12 +507,9 @@ module seq
   end
 
   always_ff @(posedge clk)
-    if (!rst_n)                            pu_wait <= '0;
-    else if (op == OP_PHCENTRE)            pu_wait <= 6'(CENTRE_LAG);
-    else if (shared_op(op))                pu_wait <= 6'(SHARED_LAG);
-    // a new program never cuts short the wait for the shared unit's pass
-    else if ((pu_go || writes_code(op)) && pu_wait <= 6'(LOCAL_LAG)) pu_wait <= 6'(LOCAL_LAG);
-    else if (!pu_ready)                    pu_wait <= pu_wait - 6'd1;
+    if (!rst_n)                              pu_wait <= '0;
+    else if (pu_go || writes_code(op))       pu_wait <= 6'(LOCAL_LAG);
+    else if (!pu_ready)                      pu_wait <= pu_wait - 6'd1;
 
   // ======================================================================
   // STEP PROGRAMS

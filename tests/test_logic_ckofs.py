@@ -5,7 +5,7 @@ import pytest
 
 from dael.train import ROOT
 
-SOURCES = [ROOT / "rtl" / f"{name}.sv" for name in ("dael_pkg", "prbs7_gen", "prbs7_chk", "scan_track", "lane", "phase_unit")] + [ROOT / "tests/cases/lane_phase.sv"]
+SOURCES = [ROOT / "rtl" / f"{name}.sv" for name in ("dael_pkg", "prbs7_gen", "prbs7_chk", "scan_track", "lane")] + [ROOT / "tests/cases/lane_phase.sv"]
 TESTBENCH = ROOT / "tests/cases/ckofs_search_tb.sv"
 CASES = ("ff_no_skew_near_top", "ff_small_skew_near_top", "ff_past_top_at_start", "ff_small_skew_near_bottom",
          "tt_image_in_scan", "tt_large_skew_mid_range", "beyond_reach")

@@ -5,7 +5,7 @@ import pytest
 
 from dael.train import ROOT
 
-SOURCES = [ROOT / "rtl" / f"{name}.sv" for name in ("dael_pkg", "prbs7_gen", "prbs7_chk", "scan_track", "lane", "phase_unit")] + [ROOT / "tests/cases/lane_phase.sv"]
+SOURCES = [ROOT / "rtl" / f"{name}.sv" for name in ("dael_pkg", "prbs7_gen", "prbs7_chk", "scan_track", "lane")] + [ROOT / "tests/cases/lane_phase.sv"]
 TESTBENCH = ROOT / "tests/cases/window_centre_tb.sv"
 CASES = ("cut_scan_split_crossings", "same_crossing_skew", "no_skew")
 # Icarus says sorry for constant part-selects in always_comb and simulates them correctly.

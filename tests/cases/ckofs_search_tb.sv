@@ -1,4 +1,4 @@
-// ckofs search of one lane and the shared phase unit against slicer crossings placed in ph, with the
+// ckofs search of one lane, which steps its own ckofs, against slicer crossings placed in ph, with the
 // sequencer's operations as S_PHSCAN and S_CKOFS issue them.
 `timescale 1ns/1ps
 module ckofs_search_tb;
@@ -64,7 +64,7 @@ module ckofs_search_tb;
 
   // SEQUENCER OPERATIONS
   // One operation a cycle, followed by the idle cycles that the sequencer leaves after it: LOCAL_LAG
-  // after one that writes a code, SHARED_LAG after one of the shared phase unit.
+  // after one that writes a code, CHAIN_LAG after one of the lane's once-per-scan steps.
   task automatic put(input op_t code, input knob_t which, input logic [7:0] value, input int after);
     op   = code;
     knob = which;
@@ -117,7 +117,7 @@ module ckofs_search_tb;
       if ($test$plusargs("trace"))
         $display("  %s step %0d ckofs %0d overlap %0d..%0d skew %0d/2 whole %0d", name, i,
                  signed_code(ckofs, ckofs_s), best_start, best_start + best_len, scan_skew, whole);
-      put(OP_CKSTEP, K_CKOFS, {4'd0, 1'b0, 3'(i)}, SHARED_LAG);
+      put(OP_CKSTEP, K_CKOFS, {4'd0, 1'b0, 3'(i)}, CHAIN_LAG);
     end
     $display("case %s ckofs %0d fail %0d residual %0.2f", name, signed_code(ckofs, ckofs_s), fail,
              own_skew + per_code * signed_code(ckofs, ckofs_s));

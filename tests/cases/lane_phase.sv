@@ -1,5 +1,6 @@
-// One lane and the shared phase unit, wired as d2d wires them: the lane is the unit's lane 0, and the
-// unit's other fifteen lanes have found nothing and hold ckofs 0. For the benches of the lane's phase logic.
+// One lane with the part of the sequencer that its once-per-scan steps need: the polarity sent with the
+// clock-offset steps, and the shared UI and eye width taken from the lane's reference chain and sent with
+// the centre. For the benches of the lane's phase logic.
 module lane_phase
   import dael_pkg::*;
 (
@@ -25,7 +26,7 @@ module lane_phase
   output logic        fail,
   output logic        paired,
 
-  // the last phase scan, as the unit reads it
+  // the last phase scan, as the lane's steps read it
   output logic        found,
   output logic        whole,      // a side of both runs inside the scan
   output logic [5:0]  best_start,
@@ -34,95 +35,73 @@ module lane_phase
   output logic [5:0]  ui,
   output logic        ui_valid,
   output logic [1:0]  slip,
-  output logic        unit_busy
+  output logic        unit_busy   // always 0: the lane's steps take no pass over the lanes
 );
 
-  // THE UNIT'S INPUTS: lane 0 is the lane below, the others are tied off
-  logic [LANES-1:0]      u_found, u_start_cut, u_end_cut, u_gap_valid, u_ui_valid, u_paired, u_fix, u_up;
-  logic [LANES-1:0][5:0] u_start, u_len, u_ui;
-  logic [LANES-1:0][7:0] u_skew;
-  logic [LANES-1:0][6:0] u_skew_start, u_gap;
-  logic [LANES-1:0][1:0] u_slip;
-  logic [LANES-1:0][6:0] u_ckofs;
-  logic                  ck_fix, skew0_up, start_cut, end_cut, gap_valid;
-  logic signed [6:0]     skew_start;
-  logic [6:0]            gap;
+  // SHARED UI AND WIDTH, AS THE SEQUENCER KEEPS THEM
+  logic [13:0] ref_out;
+  logic [5:0]  ui_shared, width_shared, ui_next, width_next;
+  logic        ui_shared_valid, width_shared_valid, ui_next_valid, width_next_valid;
+  logic [7:0]  arg;
+  logic [6:0]  arg2;
 
-  assign whole = !(start_cut && end_cut);
+  assign ui_next          = ref_out[13] ? ref_out[12:7] : ui_shared;
+  assign ui_next_valid    = ref_out[13] || ui_shared_valid;
+  assign width_next       = ref_out[6] ? ref_out[5:0] : width_shared;
+  assign width_next_valid = ref_out[6] || width_shared_valid;
+
+  always_ff @(posedge clk)
+    if (!rst_n) begin
+      ui_shared          <= '0;
+      ui_shared_valid    <= 1'b0;
+      width_shared       <= '0;
+      width_shared_valid <= 1'b0;
+    end else if (op_in == OP_PHCENTRE) begin
+      ui_shared          <= ui_next;
+      ui_shared_valid    <= ui_next_valid;
+      width_shared       <= width_next;
+      width_shared_valid <= width_next_valid;
+    end
 
   always_comb begin
-    u_found    = '0;
-    u_start_cut = '0;
-    u_end_cut  = '0;
-    u_gap_valid = '0;
-    u_skew_start = '0;
-    u_gap      = '0;
-    u_ui_valid = '0;
-    u_paired   = '1;
-    u_fix      = '0;
-    u_up       = '0;
-    u_start    = '0;
-    u_len      = '0;
-    u_ui       = '0;
-    u_skew     = '0;
-    u_slip     = '0;
-    u_ckofs    = '0;
-    u_found[0]    = found;
-    u_start_cut[0] = start_cut;
-    u_end_cut[0]  = end_cut;
-    u_gap_valid[0] = gap_valid;
-    u_skew_start[0] = skew_start;
-    u_gap[0]      = gap;
-    u_ui_valid[0] = ui_valid;
-    u_paired[0]   = paired;
-    u_fix[0]      = ck_fix;
-    u_up[0]       = skew0_up;
-    u_start[0]    = best_start;
-    u_len[0]      = best_len;
-    u_ui[0]       = ui;
-    u_skew[0]     = skew;
-    u_slip[0]     = slip;
-    u_ckofs[0]    = {ckofs_s, ckofs};
+    arg  = arg_in;
+    arg2 = {width_next_valid, width_next};
+    if (op_in == OP_PHCENTRE)      arg = {ui_next_valid, ui_next, arg_in[0]};
+    else if (scan_step_op(op_in))  arg[4] = ck_pol;
   end
 
-  // SHARED PHASE UNIT
-  logic       unit_wr, unit_slip, unit_fail;
-  logic [3:0] unit_lane;
-  logic [2:0] unit_field;
-  logic [6:0] unit_data;
-  logic [1:0] unit_slip_data;
+  assign unit_busy = 1'b0;
 
-  phase_unit u_phase (
-    .clk, .rst_n, .ck_pol, .op_in, .arg_in(arg_in[3:0]),
-    .found(u_found), .start_cut(u_start_cut), .end_cut(u_end_cut), .skew_start(u_skew_start),
-    .gap_valid(u_gap_valid), .gap(u_gap), .best_start(u_start), .best_len(u_len), .skew(u_skew), .ui(u_ui),
-    .ui_valid(u_ui_valid), .slip(u_slip), .paired(u_paired), .ck_fix(u_fix), .skew0_up(u_up), .ckofs(u_ckofs),
-    .busy(unit_busy), .wr_lane(unit_lane), .wr_en(unit_wr), .wr_field(unit_field), .wr_data(unit_data),
-    .wr_slip(unit_slip), .slip_data(unit_slip_data), .wr_fail(unit_fail)
-  );
-
-  // THE LANE: no register bus, so its write port carries the unit's writes alone
+  // THE LANE: no register bus
   logic [15:0] tx_word, user_word;
   logic        mid, locked, clean, in_window;
-  logic [7:0]  errors;
   logic [2:0]  rc;
   logic [4:0]  eg, trim_even, trim_odd;
   logic [5:0]  ofs;
   logic        ofs_s;
+  logic [7:0]  rb_out;
 
   lane u_lane (
     .clk, .rst_n, .load(1'b0), .seed(7'h01),
-    .op_in, .knob_in, .meas_in, .arg_in, .acc_clr_in, .acc_en_in, .count_in(1'b0),
-    .wr_en(unit_wr && unit_lane == 4'd0), .wr_field(unit_field), .wr_data(unit_data),
-    .unit_slip(unit_slip && unit_lane == 4'd0), .slip_data(unit_slip_data),
-    .unit_fail(unit_fail && unit_lane == 4'd0),
+    .op_in, .knob_in, .meas_in, .arg_in(arg), .arg2_in(arg2), .acc_clr_in, .acc_en_in, .count_in(1'b0),
+    .wr_en(1'b0), .wr_field(3'd0), .wr_data(7'd0),
     .tx_sel(2'd0), .enabled(1'b1), .user_tx(16'd0), .tx_word, .mid,
     .rx_in, .user_word,
     .rc, .eg, .ofs, .ofs_s, .trim_even, .trim_odd, .ph, .ckofs, .ckofs_s,
-    .fail, .locked, .clean, .paired, .ck_code(), .rd_field(3'd7), .rd_data(errors),
-    .found, .best_start, .best_len, .skew, .skew_start, .start_cut, .end_cut, .gap_valid, .gap, .ui, .ui_valid,
-    .slip, .ck_fix, .skew0_up,
+    .fail, .locked, .clean, .paired,
+    .rd_load_in(1'b0), .rd_field_in(3'd7), .rb_in(8'd0), .rb_out,
+    .ref_in(14'd0), .ref_out,
     .in_window
   );
+
+  // the lane's last scan, read from inside it
+  assign found      = u_lane.found;
+  assign whole      = u_lane.whole;
+  assign best_start = u_lane.best_start;
+  assign best_len   = u_lane.best_len;
+  assign skew       = u_lane.skew;
+  assign ui         = u_lane.ui;
+  assign ui_valid   = u_lane.ui_valid;
+  assign slip       = u_lane.slip;
 
 endmodule

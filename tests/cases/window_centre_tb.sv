@@ -1,4 +1,4 @@
-// A re-centring window of one lane and the shared phase unit against slicer crossings placed in ph, with
+// A re-centring window of one lane, which centres its own ph, against slicer crossings placed in ph, with
 // the sequencer's operations as S_WINDOW issues them: a local scan about ph, OP_PHCENTRE, OP_CKTRACK.
 `timescale 1ns/1ps
 module window_centre_tb;
@@ -66,7 +66,7 @@ module window_centre_tb;
 
   // SEQUENCER OPERATIONS
   // One operation a cycle, followed by the idle cycles that the sequencer leaves after it: LOCAL_LAG
-  // after one that writes a code, SHARED_LAG after one of the shared phase unit.
+  // after one that writes a code, CHAIN_LAG after one of the lane's once-per-scan steps.
   task automatic put(input op_t code, input knob_t which, input logic [7:0] value, input int after);
     op   = code;
     knob = which;
@@ -112,11 +112,11 @@ module window_centre_tb;
     put(OP_PRESET, K_PH, {2'b00, start}, LOCAL_LAG);
 
     local_scan(HALF_WIDTH);
-    put(OP_PHCENTRE, K_PH, 8'd1, SHARED_LAG);
+    put(OP_PHCENTRE, K_PH, 8'd1, CHAIN_LAG);
     if ($test$plusargs("trace"))
       $display("  %s overlap %0d..%0d skew %0d/2 whole %0d centred at %0d", name, best_start,
                best_start + best_len, scan_skew, whole, ph);
-    put(OP_CKTRACK, K_CKOFS, '0, SHARED_LAG);
+    put(OP_CKTRACK, K_CKOFS, '0, CHAIN_LAG);
 
     $display("case %s ph %0d ckofs %0d", name, ph, signed_code(ckofs, ckofs_s));
   endtask
