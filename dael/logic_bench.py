@@ -1,4 +1,5 @@
 import argparse
+import bisect
 import copy
 import os
 import resource
@@ -35,6 +36,17 @@ EYE_SHIFTS_PS = (24.0, -56.0)  # clock path later and earlier: at tt the eye lan
 DOUBLE_EYE_SPAN_PS = 113.0     # the clock path's span over the range of ph at ss (1.81 UI)
 DOUBLE_EYE_START_PS = (0.0, 12.0)   # the follower's clock path later by 12 ps at every ph
 DOUBLE_EYE_HALF_CODES = 10     # half an eye's width at 1e-12 at that span, about 0.3 UI
+
+# LANE READS OVER THE BUS
+# The lanes load the read-back chain from the codes their ports show three cycles after the bench cycle
+# that drives LANE_READ's write: regs registers the write, raises rd_load a cycle later, and every lane
+# registers rd_load and loads its field at the next edge. On the bring-up run with ph read 105 times on
+# each end through its echo phase step, none differed at three cycles, 9 to 10 at two and 6 at four.
+READ_LOAD_LAG = 3
+READ_FIELDS = (("rc", None), ("eg", None), ("ofs", "ofs_s"), ("trim_even", None), ("trim_odd", None), ("ph", None),
+               ("ckofs", "ckofs_s"))
+READ_STATE = "ECHOPH"   # the step of each end in which its reads during bring-up start
+READ_LIMIT = 40         # cycles from the write to LANE_DATA, as tb/pair_bench.py bounds a read
 
 
 class BenchError(Exception):
@@ -265,13 +277,102 @@ def check_centred(case, description, raw, label):
                    not outside)
 
 
+def code_lookup(trace):
+    """The codes (lane, TRACE_KEYS) of a code trace as the ports show them at a cycle."""
+    cycles = [cycle for cycle, _ in trace]
+
+    def at(cycle):
+        index = bisect.bisect_right(cycles, cycle) - 1
+        return trace[index][1] if index >= 0 else None
+    return at
+
+
+def bus_code(codes, lane, field):
+    """A lane's code as LANE_DATA returns field f: ofs and ckofs as {sign, magnitude} in 7 bits."""
+    key, sign = READ_FIELDS[field]
+    row = codes[lane]
+    value = int(row[train.TRACE_KEYS.index(key)])
+    if sign:
+        value |= int(row[train.TRACE_KEYS.index(sign)]) << 6
+    return value
+
+
+def compare_bus_reads(reads, trace):
+    """Each read of one end against its code ports at the load; the misses named by (lane, field), and how many
+    reads loaded a code in the first or the last cycle that it held."""
+    at = code_lookup(trace)
+    wanted = {(lane, field) for lane in range(LANES) for field in range(len(READ_FIELDS))}
+    found = {"missing": sorted(wanted - {(entry["lane"], entry["field"]) for entry in reads}),
+             "incomplete": [], "wrong_lane": [], "differ": [], "compared": 0, "first": 0, "last": 0,
+             "loads": [entry["written"] + READ_LOAD_LAG for entry in reads]}
+    for entry in reads:
+        lane, field, data = entry["lane"], entry["field"], entry["data"]
+        if entry["done"] is None or data is None or not data >> 15 & 1:
+            found["incomplete"].append((lane, field, entry["done"], data))
+            continue
+        if (data >> 8) & 15 != lane or entry["selected"] != (field << 4 | lane):
+            found["wrong_lane"].append((lane, field, entry["selected"], data))
+        load = entry["written"] + READ_LOAD_LAG
+        codes = at(load)
+        expected = None if codes is None else bus_code(codes, lane, field)
+        found["compared"] += 1
+        if data & 0xFF != expected:
+            found["differ"].append((lane, field, load, data & 0xFF, expected))
+            continue
+        for key, cycle in (("first", load - 1), ("last", load + 1)):
+            if at(cycle) is not None and bus_code(at(cycle), lane, field) != expected:
+                found[key] += 1
+    return found
+
+
+def check_bus_reads(case, raw):
+    """V6: every code of every lane read over the bus on both ends, during bring-up and after READY, against
+    the code ports at the cycle at which the lanes loaded the read-back chain."""
+    reads = raw.get("bus_reads") or {}
+    wanted = LANES * len(READ_FIELDS)
+    ready = {name: raw[name].get("ready_cycle") for name in ("leader", "follower")}
+    counts = {"during": 0, "after": 0, "differ": 0, "first": 0, "last": 0}
+    for phase, label in (("during", "during bring-up"), ("after", "after READY")):
+        for name in ("leader", "follower"):
+            entries = reads.get(phase, {}).get(name)
+            if not entries:
+                case.check(f"{name}, {label}: the reads ran", False)
+                continue
+            found = compare_bus_reads(entries, raw[name]["code_trace"])
+            counts[phase] += found["compared"]
+            counts["differ"] += len(found["differ"])
+            counts["first"] += found["first"]
+            counts["last"] += found["last"]
+            case.check(f"{name}, {label}: fields 0 to 6 of every lane read once ({len(entries)} reads, missing "
+                       f"{found['missing'][:4]})", len(entries) == wanted and not found["missing"])
+            first, last = min(found["loads"]), max(found["loads"])
+            states = raw[name]["states"]
+            if phase == "during":
+                inside = ready[name] is not None and last < ready[name]
+            else:
+                inside = None not in ready.values() and first >= max(ready.values())
+            case.check(f"{name}, {label}: loads at cycles {first} ({state_at(states, first)}) to {last} "
+                       f"({state_at(states, last)}), READY at {ready[name]}", inside)
+            case.check(f"{name}, {label}: every read done within {READ_LIMIT} cycles with LANE_DATA's done bit set "
+                       f"({len(found['incomplete'])} not, first {found['incomplete'][:3]})", not found["incomplete"])
+            case.check(f"{name}, {label}: LANE_DATA's lane and LANE_READ read back as written "
+                       f"({len(found['wrong_lane'])} not, first {found['wrong_lane'][:3]})", not found["wrong_lane"])
+            case.check(f"{name}, {label}: LANE_DATA equals the code port {READ_LOAD_LAG} cycles after the write "
+                       f"({len(found['differ'])} of {found['compared']} differ, first (lane, field, cycle, read, port) "
+                       f"{found['differ'][:3]})", found["compared"] == wanted and not found["differ"])
+    case.notes.append(f"bus reads compared: {counts['during']} during bring-up, {counts['after']} after READY "
+                      f"(both ends), {counts['differ']} differed; {counts['first']} loaded a code in the first cycle "
+                      f"that it held, {counts['last']} in its last")
+
+
 # CASES
 
 def run_bringup(params, workdir, rng):
-    """Same-cycle start, random lane phases, user data from READY on, then one-way modes and back."""
-    same, order, release, modes, phases = Case("bringup_same_cycle"), Case("offset_order_R5"), \
-        Case("release_together_S3"), Case("mode_change"), Case("random_phase_S1")
-    description = base(params, rng, "mode", name="bringup",
+    """Same-cycle start, random lane phases, every code of every lane read over the bus from each end's echo
+    phase step on and again after READY, user data from READY on, then one-way modes and back."""
+    same, order, release, modes, phases, reads = Case("bringup_same_cycle"), Case("offset_order_R5"), \
+        Case("release_together_S3"), Case("mode_change"), Case("random_phase_S1"), Case("bus_read_back_V6")
+    description = base(params, rng, "mode", name="bringup", read_codes_in=READ_STATE,
                        modes=[{"leader": 1, "follower": 2}, {"leader": 0, "follower": 0}])
     raw = train.run_scenario(description, workdir)
 
@@ -329,8 +430,9 @@ def run_bringup(params, workdir, rng):
                  raw["leader"]["state"] in ("READY",) and raw["follower"]["state"] in ("READY",))
     check_user(phases, raw)
     check_steps(same, raw)
-    check_windows([same, order, release, modes, phases], raw)
-    return [same, order, release, modes, phases], (description, raw)
+    check_bus_reads(reads, raw)
+    check_windows([same, order, release, modes, phases, reads], raw)
+    return [same, order, release, modes, phases, reads], (description, raw)
 
 
 def run_centred(params, workdir, rng, bringup):
@@ -610,7 +712,8 @@ def run_cases(params, workdir, only=None):
              ("stop_reset", lambda: run_stop_search(params, workdir, rng, "reset")),
              ("centred", lambda: run_centred(params, workdir, rng, runs.get("bringup"))),
              ("double_eye", lambda: run_double_eye(params, workdir, rng))]
-    names = {"bringup": ["bringup_same_cycle", "offset_order_R5", "release_together_S3", "mode_change", "random_phase_S1"],
+    names = {"bringup": ["bringup_same_cycle", "offset_order_R5", "release_together_S3", "mode_change", "random_phase_S1",
+                         "bus_read_back_V6"],
              "drift": ["bringup_skewed_start", "drift_recentred_D1", "drift_without_recentring_D1"],
              "no_ack": ["partner_never_acks_R8"], "offset_beyond": ["offset_beyond_range"],
              "offset_rc": ["offset_60mv_at_start_D9", "rc_optimum_near_ends_D8"],

@@ -21,6 +21,12 @@ SB = ["REQ", "ACK", "DONE", "SEND", "PASS", "WIN", "BUSY", "FAIL"]
 CTRL = 0x24          # full duplex, re-centring on, ckofs polarity as reset
 READ_LATENCY = 2     # cycles from an address on the bus to its data
 
+# LANE READS
+STATUS, LANE_READ, LANE_DATA = 0x01, 0x10, 0x11
+READ_DONE = 1 << 8   # in STATUS; LANE_DATA carries it in bit 15
+READ_FIELDS = 7      # rc, eg, ofs, trim_even, trim_odd, ph, ckofs
+READ_LIMIT = 40      # cycles from LANE_READ's write to LANE_DATA, over twice READ_LAG
+
 # OBSERVATION LAYOUT OF d2d_pair, LOW BITS FIRST
 FIELDS = [("tx_word", 256), ("user_rx", 256), ("mid", 16), ("rc", 48), ("eg", 80), ("ofs", 96), ("ofs_s", 16),
           ("trim_even", 80), ("trim_odd", 80), ("ph", 96), ("ckofs", 96), ("ckofs_s", 16), ("zcal_leg", 1),
@@ -101,6 +107,7 @@ class Die:
         self.dut_rst = getattr(link.dut, f"rst_n_{name}")
         self.bus = deque()
         self.reads = {}
+        self.last_read = None         # (address, data, cycle of the data)
         self.pending_reads = deque()
         self.codes_packed = None
         self.codes = None
@@ -253,7 +260,9 @@ class Link:
                 die.observe(self.dut_value(die.dut_obs))
                 # the bus registers the address on the way in and the data on the way out
                 if die.pending_reads and die.pending_reads[0][1] <= self.cycle:
-                    die.reads[die.pending_reads.popleft()[0]] = int(die.dut_rdata.value)
+                    address, data = die.pending_reads.popleft()[0], int(die.dut_rdata.value)
+                    die.reads[address] = data
+                    die.last_read = (address, data, self.cycle)
             if self.pair is not None:
                 received = self.pair.receive((leader.model_matrix, follower.model_matrix),
                                              (leader.tx[:lanes], follower.tx[:lanes]))
@@ -363,12 +372,17 @@ class Link:
 
 # CASES
 
-async def bring_up(link, limit, skew=0, first="leader"):
+async def bring_up(link, limit, skew=0, first="leader", during=None):
+    """during: a coroutine function awaited once both ends have started, while they train."""
     second = "follower" if first == "leader" else "leader"
     link.start(first)
     if skew:
         await link.step(skew)
     link.start(second)
+    if during is not None:
+        started = link.cycle
+        await during()
+        limit = max(0, limit - (link.cycle - started))
     await link.run_until(lambda l: l.both("READY") or l.any_in("FAIL"), limit)
     if not link.any_in("FAIL"):
         await link.run_until(lambda l: l.both("READY") or l.any_in("FAIL"), 200)
@@ -404,11 +418,74 @@ async def case_no_ack(link, sc, result):
     await link.step(50)
 
 
+async def read_code(link, names, lane, field):
+    """One field of one lane over the bus of each end in names at once: a write of LANE_READ, STATUS read
+    every cycle until its done bit, then LANE_DATA. An entry keeps the cycle that drove the write, LANE_READ
+    as read back, the cycles from the write to the done bit and LANE_DATA; None where one never came."""
+    entries = {}
+    for name in names:
+        die = link.dies[name]
+        entries[name] = {"lane": lane, "field": field, "written": link.cycle + 1 + len(die.bus),
+                         "selected": None, "done": None, "data": None}
+        link.write(name, LANE_READ, field << 4 | lane)
+        link.read(name, LANE_READ)
+    deadline = max(entry["written"] for entry in entries.values()) + READ_LIMIT
+    waiting = set(names)
+    while waiting and link.cycle < deadline:
+        for name in waiting:
+            if not link.dies[name].bus and entries[name]["done"] is None:
+                link.read(name, STATUS)
+        await link.step()
+        for name in list(waiting):
+            entry, reply = entries[name], link.dies[name].last_read
+            if reply is None or reply[2] != link.cycle:
+                continue
+            address, data, _ = reply
+            # a reply is taken only for a read driven after the write, never one left from the read before
+            if link.cycle - READ_LATENCY <= entry["written"]:
+                continue
+            if address == LANE_READ:
+                entry["selected"] = data
+            elif address == STATUS and data & READ_DONE and entry["done"] is None:
+                entry["done"] = link.cycle - entry["written"]
+                link.read(name, LANE_DATA)
+            elif address == LANE_DATA:
+                entry["data"] = data
+                waiting.discard(name)
+    return entries
+
+
+async def read_codes(link, names):
+    """Every field but the error count of every lane over the bus, field by field, on each end in names."""
+    reads = {name: [] for name in names}
+    for field in range(READ_FIELDS):
+        for lane in range(LANES):
+            entries = await read_code(link, names, lane, field)
+            for name in names:
+                reads[name].append(entries[name])
+    return reads
+
+
 async def case_mode(link, sc, result):
-    await bring_up(link, sc["limit"])
+    during = None
+    if sc.get("read_codes_in"):
+        result["bus_reads"] = {"during": {}}
+
+        # each end's codes once it enters the step named, while both train on
+        async def read_during():
+            for name in DIES:
+                die = link.dies[name]
+                await link.run_until(lambda l: die.state_name() == sc["read_codes_in"] or l.any_in("FAIL"), sc["limit"])
+                if die.state_name() == sc["read_codes_in"]:
+                    result["bus_reads"]["during"][name] = (await read_codes(link, [name]))[name]
+        during = read_during
+    await bring_up(link, sc["limit"], during=during)
     result["initial"] = {name: link.dies[name].state_name() for name in DIES}
     result["phases"] = []
-    await link.step(400)
+    ready = link.cycle
+    if during is not None and link.both("READY"):
+        result["bus_reads"]["after"] = await read_codes(link, DIES)
+    await link.step(max(0, 400 - (link.cycle - ready)))
     for modes in sc["modes"]:
         phase = {"modes": modes}
         for name in DIES:

@@ -30,9 +30,9 @@ def test_every_case_of_a_plan_that_raises_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(train, "run_scenario", refuse)
     cases = logic_bench.run_cases({"ofsdac_step_v": 4e-3, "trim_step_v": 4e-3, "mid_offset_v": 0.0,
                                    "echo_pulse": {"eg": [8, 24], "rc": [0, 7], "pulse": [[[0.0]]]}}, tmp_path)
-    assert len(cases) == 19
+    assert len(cases) == 20
     assert all(case.error for case in cases)
-    assert sum(case.failures for case in cases) == 19
+    assert sum(case.failures for case in cases) == 20
 
 
 @pytest.mark.parametrize("change, ends", [({}, []), ({"rc": 7}, ["rc"]), ({"rc": 0, "eg": 31}, ["rc", "eg"]),
@@ -234,3 +234,120 @@ def test_a_listed_miss_is_counted_apart_unless_it_could_not_run(monkeypatch):
     crashed.error = "RuntimeError: no run"
     failures, misses = logic_bench.tally([passed, crashed])
     assert failures == 1 and misses == []
+
+
+# LANE READS OVER THE BUS
+
+def trace_row(ph=32, ofs=5, ofs_s=1, ckofs=9, ckofs_s=0):
+    """One end's codes (lane, TRACE_KEYS), lane l's ph at ph + l."""
+    return [[3, 16, ofs, ofs_s, 18, 2, ph + lane, ckofs, ckofs_s] for lane in range(16)]
+
+
+def lane_reads(trace, start, lag=logic_bench.READ_LOAD_LAG):
+    """Every field of every lane read as the RTL returns it, each write 20 cycles after the one before."""
+    at = logic_bench.code_lookup(trace)
+    reads = []
+    for index, (field, lane) in enumerate((f, l) for f in range(7) for l in range(16)):
+        written = start + 20 * index
+        value = logic_bench.bus_code(at(written + lag), lane, field)
+        reads.append({"lane": lane, "field": field, "written": written, "selected": field << 4 | lane,
+                      "done": 22 - lane, "data": 1 << 15 | lane << 8 | value})
+    return reads
+
+
+def read_run(lag=logic_bench.READ_LOAD_LAG):
+    # ph moves in the cycle of the load of lane 0's ph read (its write at 1000 + 20 x 80) and in the cycle
+    # after the load of lane 1's
+    trace = [(1, trace_row()), (2603, trace_row(ph=33)), (2624, trace_row(ph=34))]
+    raw = {name: {"code_trace": trace, "ready_cycle": 5000, "states": [(0, "IDLE"), (900, "ECHOPH"), (5000, "READY")]}
+           for name in ("leader", "follower")}
+    raw["bus_reads"] = {"during": {name: lane_reads(trace, 1000, lag) for name in ("leader", "follower")},
+                        "after": {name: lane_reads(trace, 5001, lag) for name in ("leader", "follower")}}
+    return raw
+
+
+def test_a_read_returns_signed_codes_as_sign_and_magnitude():
+    row = trace_row(ofs=17, ofs_s=1, ckofs=40, ckofs_s=1)
+    assert [logic_bench.bus_code(row, 4, field) for field in range(7)] == [3, 16, 64 + 17, 18, 2, 36, 64 + 40]
+
+
+def test_reads_that_match_the_ports_at_the_load_pass():
+    case = logic_bench.Case("reads")
+    logic_bench.check_bus_reads(case, read_run())
+    assert case.failures == 0 and len(case.checks) == 20
+    assert case.notes == ["bus reads compared: 224 during bring-up, 224 after READY (both ends), 0 differed; "
+                          "2 loaded a code in the first cycle that it held, 2 in its last"]
+
+
+@pytest.mark.parametrize("lag", [2, 4])
+def test_reads_loaded_a_cycle_early_or_late_differ(lag):
+    raw = read_run()
+    trace = raw["leader"]["code_trace"]
+    raw["bus_reads"]["during"]["leader"] = lane_reads(trace, 1000, lag)
+    case = logic_bench.Case("reads")
+    logic_bench.check_bus_reads(case, raw)
+    assert case.failures == 1
+    assert "1 differed" in case.notes[0]
+
+
+def broken(change):
+    raw = read_run()
+    change(raw["bus_reads"]["after"]["follower"])
+    case = logic_bench.Case("reads")
+    logic_bench.check_bus_reads(case, raw)
+    return case
+
+
+def test_a_read_that_never_completes_fails():
+    def time_out(reads):
+        reads[5].update(done=None, data=None)
+    case = broken(time_out)
+    assert case.failures == 2
+    assert any("follower, after READY: every read done" in what for what, passed in case.checks if not passed)
+
+
+def test_a_done_bit_missing_from_lane_data_fails():
+    def no_done(reads):
+        reads[7]["data"] &= 0x7FFF
+    assert broken(no_done).failures == 2
+
+
+def test_a_read_of_another_lane_fails():
+    def other_lane(reads):
+        reads[9]["data"] ^= 1 << 8
+    assert broken(other_lane).failures == 1
+
+    def other_field(reads):
+        reads[9]["selected"] ^= 1 << 4
+    assert broken(other_field).failures == 1
+
+
+def test_a_missing_or_repeated_read_fails():
+    def drop(reads):
+        del reads[30]
+    assert broken(drop).failures == 2
+
+    def repeat(reads):
+        reads[30] = dict(reads[31])
+    assert broken(repeat).failures == 1
+
+
+def test_reads_outside_their_phase_fail():
+    raw = read_run()
+    raw["leader"]["ready_cycle"] = 2000
+    case = logic_bench.Case("reads")
+    logic_bench.check_bus_reads(case, raw)
+    assert case.failures == 1
+
+
+def test_a_run_without_reads_fails():
+    raw = read_run()
+    del raw["bus_reads"]
+    case = logic_bench.Case("reads")
+    logic_bench.check_bus_reads(case, raw)
+    assert case.failures == 4
+    raw = read_run()
+    del raw["bus_reads"]["during"]["follower"]
+    case = logic_bench.Case("reads")
+    logic_bench.check_bus_reads(case, raw)
+    assert case.failures == 1

@@ -11,17 +11,20 @@ it in the same cycle, and each lane applies its own decision to its own code. Wh
 (the knob under search, the step size, the window timer, the index of a scan) lives once, in the
 sequencer; what a lane alone knows (its codes, the low side of its search, the overlap of its two eyes
 over ph) lives in the lane. The few steps that run once a scan (the ph centre and its wrap, the ckofs
-steps) run in one shared unit that visits the lanes in turn.
+steps) run in every lane too, on its own last scan. Besides the broadcast, a lane talks to the rest of
+the die only through four status bits and two registered chains that run from lane to lane: the
+reference chain, which carries the last UI and eye width that some lane measured, and the read-back
+chain of the register bus. No bus of every lane's codes or scan results runs to one place, so the
+hardened lane tiles need only short wires between neighbours (design review V1).
 
 ## Blocks
 
 | block | file | does |
 |---|---|---|
-| d2d | rtl/d2d.sv | top: sixteen lanes, the shared phase unit, one seq, one zcal_ctl, one regs; the reset synchroniser and the lanes' status registers |
+| d2d | rtl/d2d.sv | top: sixteen lanes, one seq, one zcal_ctl, one regs; the reset synchroniser, the lanes' status registers and the registers at the two chains' ends |
 | seq | rtl/seq.sv | the sequencer: step order, partner handshakes, time-outs and causes, the operations it broadcasts, the step sizes and scan indices, and the restores after a stopped search |
-| lane | rtl/lane.sv | one lane: generators, checker, received and transmit words, window counter, codes, its bisection state and where its scan runs |
+| lane | rtl/lane.sv | one lane: generators, checker, received and transmit words, window counter, codes, its bisection state, where its scan runs, its once-per-scan steps (the ph centre with its wrap by one UI, the ckofs steps) and its stage of both chains |
 | scan_track | rtl/scan_track.sv | one lane's scan results: the echo lag, top and edge, then the overlap of both slicers' eyes over a phase scan, in one register |
-| phase_unit | rtl/phase_unit.sv | the once-per-scan steps, shared: the ph centre with its wrap by one UI, and the ckofs steps, one lane a cycle through the lane's write port |
 | prbs7_gen | rtl/prbs7_gen.sv | PRBS7 (x^7 + x^6 + 1): the next 17 bits of a state, and the states 15 and 16 bits on |
 | prbs7_chk | rtl/prbs7_chk.sv | self-synchronising checker of a lane's word: each slicer's stream and the interleaved one, one saturating count, lock |
 | zcal_ctl | rtl/zcal_ctl.sv | impedance search of zu, then zd, in both chop polarities |
@@ -44,23 +47,27 @@ cycle after the count. No code moves in the cycle before an operation and no ope
 within a cycle of its last change, since seq spaces its operations (below), and the lane asserts both
 and that its decoded flags agree with op. The signed codes (ofs, the trims, ckofs) are held in two's
 complement, which the adder takes as it is, and leave the lane as sign and magnitude, as the DACs and
-the bus take them; a negative zero written over the bus is held, and read back, as zero. Each lane also
-answers the bus's read of its own fields (rd_field, rd_data), so that its codes need not cross to the
-shared logic.
+the bus take them; a negative zero written over the bus is held, and read back, as zero.
 
-OP_PHCENTRE, OP_CKSTEP, OP_CKJUMP and OP_CKTRACK are carried out by phase_unit. The lanes take the
-operation as usual (and keep what the ckofs search must put back), and the unit visits lane l l cycles
-after them: it reads the lane's last scan through one multiplexer into a register, and from there, a
-cycle later, writes the new ph or ckofs through the lane's write port, which the register bus uses only
-while no step runs.
+OP_PHCENTRE, OP_CKSTEP, OP_CKJUMP and OP_CKTRACK are the once-per-scan steps. Every lane computes its
+new ph or ckofs (and its slip, or a failure of the ckofs search) from its own last scan in the cycle
+after it takes the operation, registers it, and writes it a cycle later, as a search's step does. seq
+sends the ckofs polarity (CTRL[5]) in bit 4 of the argument of the ckofs steps.
+
+A centre that an end of the range cuts needs a UI or a whole eye's width, which few lanes measure
+themselves (design review V5). Every lane's stage of the reference chain therefore holds its own UI and
+whole overlap width where its last scan measured them, and its neighbour's otherwise, so the chain's end
+holds the last that any lane measured, counting from lane 0. seq waits CHAIN_LAG cycles after a scan's
+end, takes the chain's end (keeping the last values known where it holds none) and broadcasts the UI in
+the centre's argument (bits 7:1, its valid bit on top) and the width in a second argument, arg2. A lane
+uses its own UI where it has one.
 
 seq spaces its operations so that every lane has settled before the next one:
 
 | lag | cycles | what waits for it | checked by |
 |---|---|---|---|
 | LOCAL_LAG | 4 | every operation and window after one that writes a code | the lane's assertion that no code moves inside its settle or count, and the bench's check of each lane's settle and count (E2) |
-| SHARED_LAG | 20 | everything after an operation of the shared phase unit, which writes lane 15 nineteen cycles after seq issued it | the same, and the lane's assertion that no code moves in the cycle before an operation |
-| CENTRE_LAG | 36 | everything after OP_PHCENTRE, whose first pass only reads every lane's UI and eye width | the same |
+| CHAIN_LAG | 20 | OP_PHCENTRE after a scan's end, until the reference chain's end (registered in d2d) holds every lane's result of that scan | the logic bench's eye_centred_E9 and double_eye_F7, whose cut overlaps are placed from the chain's UI and width |
 | WINDOW_LAG | 3 | the operation after a window's last word; acc and its flags hold the window from then on | the lane's assertion that no operation but a count clear arrives inside a window |
 | STATUS_LAG | 6 | the end of a step, until the last lane's fail, lock and error status has reached seq through its register | the cause and mask of every failing case in the bench |
 
@@ -71,7 +78,7 @@ with --assert, so a failed one stops the run and fails every case of it.
 
 | item | bits |
 |---|---|
-| broadcast register: operation, knob, measure, argument, settle, count, check count | 6 + 3 + 3 + 8 + 1 + 1 + 1 = 23 |
+| broadcast register: operation, knob, measure, argument, second argument, settle, count, check count | 6 + 3 + 3 + 8 + 7 + 1 + 1 + 1 = 30 |
 | the step's registered inputs: the knob's code and range, eight decoded operations, the scan's operation, the count's zero test | 8 + 16 + 8 + 6 + 1 = 39 |
 | codes: rc, eg, ofs, trim_even, trim_odd, ph, ckofs | 3 + 5 + 7 + 5 + 5 + 6 + 7 = 38 |
 | generators: own data, echo reference and its last bit | 7 + 7 + 1 = 15 |
@@ -84,7 +91,10 @@ with --assert, so a failed one stops the run and fails every case of it.
 | clock-offset search: the second search's lanes, the skew's sign at ckofs 0 | 2 |
 | fail and the user word's slip | 1 + 2 = 3 |
 | scan_track: echo lag, top and edge, or the overlap's run edges, skew, gap and UI | 74 |
-| sum | 324 |
+| the once-per-scan step's result: its code, the slip, write, slip and failure flags | 7 + 2 + 3 = 12 |
+| reference chain: UI and eye width, each with its valid bit | 7 + 7 = 14 |
+| read-back chain: its stage, the load strobe and the field | 8 + 1 + 3 = 12 |
+| sum | 369 |
 
 The flow's synthesis finds 322 flip-flops in the lane alone (the tile of run G5 in doc/flow.md); the
 rest of the table's sum is left as constants or merged.
@@ -235,7 +245,7 @@ The sideband carries one level a flag, each wire independent of the others.
 | addr | name | access | bits | reset |
 |---|---|---|---|---|
 | 0x00 | CTRL | rw | [1:0] mode, [2] recentre enable, [4] start (write 1; reads 0), [5] ckofs polarity: 1 when a higher ckofs code moves the odd slicer's crossing to a higher ph code | mode 0, recentre 1, polarity 1 |
-| 0x01 | STATUS | ro | [4:0] state, [5] ready, [6] fail, [7] leader strap | |
+| 0x01 | STATUS | ro | [4:0] state, [5] ready, [6] fail, [7] leader strap, [8] the last lane read is done | |
 | 0x02 | CAUSE | ro | [4:0] cause, [11:8] first failing lane | 0 |
 | 0x03 | LANE_FAIL | ro | lanes that failed the step, one bit a lane | 0 |
 | 0x04 | STEPS | ro | steps run since the last start, mode change or restart: [0] impedance, [1] coarse offset, [2] echo, [3] fine offset and trims, [4] phase, [5] PRBS check, [6] a re-centring window | 0 |
@@ -250,11 +260,21 @@ The sideband carries one level a flag, each wire independent of the others.
 | 0x0D | WINDOWS | ro | re-centring windows completed | 0 |
 | 0x0E | RESTARTS | ro | [7:0] returns to SYNC caused by the partner | 0 |
 | 0x0F | SIDEBAND | ro | [7:0] sb_out, [15:8] sb_in synchronised | |
-| 0x80 + 8 lane + f | lane codes | rw | f = 0 rc, 1 eg, 2 ofs {sign, magnitude}, 3 trim_even, 4 trim_odd, 5 ph, 6 ckofs {sign, magnitude}, 7 errors of the last PRBS check (ro): slicer bits in error, 8 a word for a stuck slicer, 1 a word for a wrong interleave, saturating at 255 | rc 4, eg 16, ph 32, others 0 |
+| 0x10 | LANE_READ | rw | [3:0] lane, [6:4] field f (0 to 6 the codes as at 0x80, 7 the errors of the last PRBS check); a write starts a read of that field, the first of two steps: every lane loads it into the read-back chain, and 18 - lane cycles later LANE_DATA takes the lane's value and the done bit is set | 0 |
+| 0x11 | LANE_DATA | ro | [7:0] the field read, [11:8] its lane, [15] done (also STATUS[8]; cleared by a write of LANE_READ) | 0 |
+| 0x80 + 8 lane + f | lane codes | wo | f = 0 rc, 1 eg, 2 ofs {sign, magnitude}, 3 trim_even, 4 trim_odd, 5 ph, 6 ckofs {sign, magnitude}; read through LANE_READ and LANE_DATA, and reads here return 0 | rc 4, eg 16, ph 32, others 0 |
 
-Codes read back at any time. A code written while idle, ready or failed is kept, and bring-up runs
-from the codes it finds, so a code can be overridden after training. Lane searches start from fixed
-codes, so a start retrains every code.
+STATUS[8] is the done bit of the last lane read. A code written while idle, ready or failed is kept,
+and bring-up runs from the codes it finds, so a code can be overridden after training. Lane searches
+start from fixed codes, so a start retrains every code.
+
+A lane's field is read in two steps, at any time (design review V6). A write of LANE_READ raises a load
+strobe for one cycle, and every lane loads its field f into its stage of the read-back chain: the codes
+as above, and f = 7 the errors of the last PRBS check (slicer bits in error, 8 a word for a stuck slicer,
+1 a word for a wrong interleave, saturating at 255). The chain then moves one lane a cycle towards
+regs, which takes lane l's value READ_LAG - l cycles after the strobe (READ_LAG = 18), 3 to 18 cycles,
+into LANE_DATA and sets the done bit; a new write of LANE_READ clears it. The value is the code as it
+was when the lanes loaded the chain, three cycles after the bus's write cycle.
 
 ## Causes
 
@@ -312,7 +332,7 @@ code, so that each slicer meets every PRBS7 pattern at every ph (F11), at the fi
 overlap cut by an end of the scan is placed half a UI from the middle of the gap on its other side,
 where that lies between the cut end and the overlap's middle (an eye's true middle can lie nowhere else).
 The UI is the distance between the ends of two overlaps with a gap between them in a whole scan; a lane
-that saw only one such end takes the UI that the shared unit last read from another lane's centring
+that saw only one such end takes the UI that the reference chain last carried from another lane's
 scan, since every lane's clock path is the same circuit.
 
 ckofs is not searched from its ends: on a running clock one code moves both edges, and the skew by 1.9
@@ -357,6 +377,7 @@ edges reach the receiver with the data's latency, not the sideband's.
 | offset_order_R5 | same | coarse offset, lag, echo phase, eg, rc, fine offset, trims in that order; trims at mid while the fine ofsdac is searched; ofsdac unchanged while the trims train |
 | release_together_S3 | same; user data from the first READY cycle | the partner had passed its check when each end's READY rose; no FAIL afterwards |
 | mode_change | same, then leader one-way transmit and follower one-way receive, then both full duplex | both READY after each change; steps re-run 0 and 0x30, then 0x30 and 0x30; user data error-free to each receiver; the receive-only end holds mid |
+| bus_read_back_V6 | same; each end from its echo phase step on, and both again once both are READY | fields 0 to 6 of every lane read once over the bus each time (write LANE_READ, poll STATUS[8], read LANE_DATA) on both ends; every read done within 40 cycles; LANE_DATA's lane and LANE_READ read back as written; every value equal to the code port ({ofs_s, ofs} and {ckofs_s, ckofs} in 7 bits) at the load, three cycles after the cycle of the write |
 | random_phase_S1 | same | both READY with the drawn phases; user data error-free both ways |
 | bringup_skewed_start | follower started 1500 cycles before the leader | both READY |
 | drift_recentred_D1 | trained at 0.735 V 0 C, model moved to 0.665 V 105 C in 8 steps of 768 cycles, windows every 512 cycles | link up through the move; at least 4 windows; user data error-free; ph moved by 2 codes or more; every lane's even/odd skew (model) under what the move adds untracked |
@@ -391,13 +412,13 @@ runs some of its runs alone, outside sign-off.
 out of reset, through a start with a silent partner and through a second reset in a run. It prints
 `unknown_outputs`, the number of outputs that were ever x or z. A compile failure fails the bench.
 
-tests/test_logic_ckofs.py runs the ckofs search of one lane with the shared phase unit in Icarus
-(tests/cases/lane_phase.sv, tests/cases/ckofs_search_tb.sv) against slicer crossings placed in ph, with
+tests/test_logic_ckofs.py runs the ckofs search of one lane in Icarus (tests/cases/lane_phase.sv, which
+adds seq's polarity and shared UI and width, and tests/cases/ckofs_search_tb.sv) against slicer crossings placed in ph, with
 the sequencer's whole scans and steps: an even crossing near either end of the range at the ff and tt
 ratios, skews of 0 to 20 codes, the odd crossing past the end at ckofs 0, its image inside the scan, and
 a skew beyond the reach, which must fail at 31.
 
-tests/test_logic_window.py plays one re-centring window of a lane with the shared phase unit in Icarus
+tests/test_logic_window.py plays one re-centring window of a lane in Icarus
 (tests/cases/window_centre_tb.sv): the local scan as S_WINDOW issues it, then the centre and the ckofs
 step. Its cases are the drift case's split crossings (a scan clipped at code 0, the even slicer erring
 now and then at 0), a skew of 4 codes in mid range and no skew.
