@@ -188,12 +188,42 @@ def cpu_seconds():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
+def machine_cores():
+    """The cores that this process may run on: a taskset or a container's share, not the machine's count."""
+    if hasattr(os, "sched_getaffinity"):
+        return len(os.sched_getaffinity(0))
+    return os.cpu_count() or 1
+
+
+def threads(requested=None, cores=None):
+    """The flow's threads: those asked for, else the cores that the bench may use, at most four."""
+    if requested is not None:
+        if requested < 1:
+            raise FlowError(f"the flow can't run on {requested} threads")
+        return requested
+    return min(4, machine_cores() if cores is None else cores)
+
+
+def timeout_for(timeout_s, count):
+    """The time-out on count threads, timeout_s being the one on four or more.
+
+    The flow keeps about half its threads busy (its budget is 40 CPU-minutes in 20 minutes of wall on four), and
+    never less than one, so its wall doubles from four threads to two and grows no further below."""
+    return timeout_s * 4 / max(2, min(count, 4))
+
+
 def arguments(prog, description, folder, timeout_s, argv):
     parser = argparse.ArgumentParser(prog=prog, description=description)
     parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--cores", type=int, default=int(os.environ.get("FLOW_CORES", "4")))
-    parser.add_argument("--timeout-s", type=float, default=timeout_s)
+    parser.add_argument("--cores", type=int, default=os.environ.get("FLOW_CORES") or None)
+    parser.add_argument("--timeout-s", type=float)
     parsed = parser.parse_args(argv)
+    try:
+        parsed.cores = threads(parsed.cores)
+    except FlowError as error:
+        parser.error(str(error))
+    if parsed.timeout_s is None:
+        parsed.timeout_s = timeout_for(timeout_s, parsed.cores)
     parsed.work = Path(parsed.out or ROOT / folder).resolve()
     return parsed
 

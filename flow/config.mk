@@ -30,3 +30,10 @@ export PLACE_DENSITY     = 0.50
 # tiles take their words' hold inside (flow/lane/constraint.sdc), so those pins need few hold buffers.
 export PRE_IO_PLACEMENT_TCL = $(DAEL_ROOT)/flow/top_pins.tcl
 export DONT_BUFFER_PORTS = 1
+
+# ROUTING
+# The top's nets run in the channel, in the rows between the tiles and the die's edges and in the gaps
+# between the tiles, and none needs a layer above M5. The detailed router's work grows with the layers
+# it holds over the whole die, the tiles included, and its first pass took 16 CPU-minutes on M2 to M5
+# against 21 on M2 to M7 (doc/flow.md, Run H). M6 is left to the grid, which straps the tiles.
+export MAX_ROUTING_LAYER = M5

@@ -1,7 +1,8 @@
-# The sixteen lane tiles, placed before the rest of the floorplan: lanes 0 to 7 along the die's bottom
-# edge, mirrored so that their words and codes face it, and lanes 8 to 15 along its top edge. The
-# sequencer, the phase unit, the register block and the impedance search are placed by the flow in the
-# channel between the two rows, which every tile's bottom edge faces.
+# The sixteen lane tiles, placed before the rest of the floorplan. Lanes 0 to 7 go left to right along
+# the die's top edge, upright, and lanes 8 to 15 right to left along its bottom edge, turned half a
+# turn, so that every tile's words and codes face the die's edge and its bottom edge faces the channel
+# between the rows. The chains then run right along the top row, cross the channel at the right end
+# and come back left along the bottom row, to end beside the shared logic and the die's side pins.
 set pitch 38.88      ;# the tile's 36.72 um and a gap of 2.16 um
 set x0 4.32
 set y_bottom 4.32
@@ -13,11 +14,12 @@ foreach inst [$block getInsts] {
     if {![regexp {^g_lane\\?\[([0-9]+)\\?\]\.u_lane$} [$inst getName] -> lane]} {
         error "a tile that is no lane: [$inst getName]"
     }
-    set x [expr {$x0 + ($lane % 8) * $pitch}]
     if {$lane < 8} {
-        place_macro -macro_name [$inst getName] -location [list $x $y_bottom] -orientation MX
-    } else {
+        set x [expr {$x0 + $lane * $pitch}]
         place_macro -macro_name [$inst getName] -location [list $x $y_top] -orientation R0
+    } else {
+        set x [expr {$x0 + (15 - $lane) * $pitch}]
+        place_macro -macro_name [$inst getName] -location [list $x $y_bottom] -orientation R180
     }
     lappend placed $lane
 }

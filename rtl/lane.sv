@@ -89,7 +89,6 @@ module lane
     end
   end
 
-  assign in_window = acc_clr || acc_en;
 
   // THE STEP'S OPERATIONS, DECODED WITH THE BROADCAST
   // The step's adder, clamp and code write make the lane's longest paths, so the operations that steer
@@ -253,10 +252,19 @@ module lane
     endcase
 
   // ACCUMULATOR
-  // acc holds from the window's close until the next window clears it.
-  logic signed [10:0] acc;
+  // acc holds from the window's close until the next window clears it. The term is registered before
+  // it is added, since the reference, the count of ones and the adder do not fit one cycle at the slow
+  // corner; a window's last word is then added a cycle after its strobe, within WINDOW_LAG.
+  logic signed [10:0] acc, term_q;
+  logic               acc_add;
   logic               err_even, err_odd, err_word;
   logic [10:0]        score;
+
+  always_ff @(posedge clk) begin
+    term_q <= term;
+    if (!rst_n) acc_add <= 1'b0;
+    else        acc_add <= acc_en;
+  end
 
   always_ff @(posedge clk)
     if (!rst_n || acc_clr) begin
@@ -264,14 +272,17 @@ module lane
       err_even <= 1'b0;
       err_odd  <= 1'b0;
       err_word <= 1'b0;
-    end else if (acc_en) begin
-      acc      <= acc + term;
-      err_even <= err_even | bad_even;
-      err_odd  <= err_odd | bad_odd;
-      err_word <= err_word | bad_word;
+    end else begin
+      if (acc_add) acc <= acc + term_q;
+      if (acc_en) begin
+        err_even <= err_even | bad_even;
+        err_odd  <= err_odd | bad_odd;
+        err_word <= err_word | bad_word;
+      end
     end
 
   assign score = acc[10] ? 11'(-acc) : 11'(acc);
+  assign in_window = acc_clr || acc_en || acc_add;
 
   // SCAN RESULTS
   logic       scan_fail, clamped;
@@ -819,7 +830,7 @@ module lane
 `ifndef SYNTHESIS
   always @(posedge clk)
     if (rst_n) begin
-      assert (!((acc_clr || acc_en) && (set_en_q || scan_wr || op == OP_PRESET || local_wr)))
+      assert (!(in_window && (set_en_q || scan_wr || op == OP_PRESET || local_wr)))
         else $error("lane: a code moved inside its settle or count (op %s)", op.name());
       assert (!(acc_en && op != OP_NOP && op != OP_CNTCLR))
         else $error("lane: operation %s inside a window", op.name());

@@ -87,7 +87,7 @@ module scan_track
   logic        even_close, odd_close, even_opens, odd_opens, overlap_close, overlap_end, better, later_nearer;
   logic [5:0]  cand_start, cand_len;
   logic [6:0]  tie_sum;
-  logic signed [7:0] skew_base, skew_next, last_signed;
+  logic signed [7:0] skew_next, last_signed;
   logic [5:0]  last;              // the code of the last take: a scan's takes are a code apart
   logic [1:0]  closing;           // even, odd: their runs end at the last code
 
@@ -107,23 +107,28 @@ module scan_track
   assign better        = !p.found || cand_len > p.best_len || (cand_len == p.best_len && later_nearer);
 
   // the skew of a new best starts from the two runs' starts; each end is added when its run ends, or at
-  // the end of the scan
-  assign last_signed = 8'($signed({2'b00, last}));
-  always_comb begin
-    if (op == OP_SCANEND) closing = {p.even_in, p.odd_in};
-    else                  closing = {even_close, odd_close};
-    if (overlap_end && better) begin
-      skew_base = 8'($signed({2'b00, p.odd_start})) - 8'($signed({2'b00, p.even_start}));
-    end else begin
-      skew_base = p.skew;
-      closing   = closing & {p.pend_even, p.pend_odd};
-    end
-    case (closing)
-      2'b10:   skew_next = skew_base - last_signed;
-      2'b01:   skew_next = skew_base + last_signed;
-      default: skew_next = skew_base;
+  // the end of the scan. Both sums are formed before the choice of a new best, which is late.
+  logic [1:0]        closing_all, closing_kept;
+  logic signed [7:0] start_diff;
+  logic              new_best;
+
+  function automatic logic signed [7:0] with_ends(input logic signed [7:0] from, input logic [1:0] ends,
+                                                  input logic signed [7:0] at);
+    case (ends)
+      2'b10:   return from - at;
+      2'b01:   return from + at;
+      default: return from;
     endcase
-  end
+  endfunction
+
+  assign last_signed  = 8'($signed({2'b00, last}));
+  assign closing_all  = (op == OP_SCANEND) ? {p.even_in, p.odd_in} : {even_close, odd_close};
+  assign closing_kept = closing_all & {p.pend_even, p.pend_odd};
+  assign start_diff   = 8'($signed({2'b00, p.odd_start})) - 8'($signed({2'b00, p.even_start}));
+  assign new_best     = overlap_end && better;
+  assign closing      = new_best ? closing_all : closing_kept;
+  assign skew_next    = new_best ? with_ends(start_diff, closing_all, last_signed)
+                                 : with_ends(p.skew, closing_kept, last_signed);
 
   always_comb begin
     pn = p;
@@ -155,7 +160,7 @@ module scan_track
           pn.best_len   = cand_len;
           pn.start_cut  = p.even_from || p.odd_from;
           pn.end_cut    = (op == OP_SCANEND);
-          pn.skew_start = 7'(skew_base);
+          pn.skew_start = 7'(start_diff);
           // an overlap cut by the scan is placed from the gap at its other side
           pn.gap_wanted = (p.even_from || p.odd_from) && op == OP_SCANTAKE;
           pn.gap_valid  = op == OP_SCANEND && p.prev_valid && !(p.even_from || p.odd_from);

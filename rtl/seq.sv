@@ -506,9 +506,10 @@ module seq
     if (state == S_CHECK && check_phase == 2'd1) op = OP_CNTCLR;
   end
 
+  // A stopped window may still be adding its last word in the lanes, so a restore waits as after a code.
   always_ff @(posedge clk)
     if (!rst_n)                              pu_wait <= '0;
-    else if (pu_go || writes_code(op))       pu_wait <= 6'(LOCAL_LAG);
+    else if (pu_go || writes_code(op) || (mu_abort && mu != MU_IDLE)) pu_wait <= 6'(LOCAL_LAG);
     else if (!pu_ready)                      pu_wait <= pu_wait - 6'd1;
 
   // ======================================================================

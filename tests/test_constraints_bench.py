@@ -1,6 +1,6 @@
 import pytest
 
-from dael import constraints_bench
+from dael import constraints_bench, flow_bench
 from dael.constraints_bench import STAGE
 from dael.flow_bench import FlowError
 from dael.train import ROOT
@@ -101,3 +101,16 @@ def test_a_run_without_the_floorplan_sdc_fails(tmp_path):
     (tmp_path / "results" / STAGE).mkdir(parents=True)
     with pytest.raises(FlowError, match="missing report .*2_floorplan.sdc"):
         constraints_bench.figures(tmp_path)
+
+
+def test_the_time_out_follows_the_threads(monkeypatch):
+    monkeypatch.delenv("FLOW_CORES", raising=False)
+    monkeypatch.setattr(flow_bench, "machine_cores", lambda: 2)
+    seen = {}
+
+    def measure(name, options, targets, collect, config=None):
+        seen.update(cores=options.cores, timeout_s=options.timeout_s)
+
+    monkeypatch.setattr(constraints_bench, "measure", measure)
+    assert constraints_bench.main(["--out", "unused"]) == 1
+    assert seen == {"cores": 2, "timeout_s": 1080}

@@ -176,3 +176,39 @@ def test_a_run_starts_from_nothing_and_stops_at_its_target(tmp_path):
     assert not stale.exists()
     assert not stale_tile.exists()
     assert (tmp_path / "flow.log").read_text() == "targets synth floorplan\n"
+
+
+@pytest.mark.parametrize("requested, cores, expected", [
+    (None, 8, 4), (None, 4, 4), (None, 2, 2), (None, 1, 1), (2, 8, 2), (6, 8, 6), (3, 1, 3)])
+def test_threads_follow_the_cores_unless_asked(requested, cores, expected):
+    assert flow_bench.threads(requested, cores) == expected
+
+
+def test_no_threads_fails():
+    with pytest.raises(flow_bench.FlowError, match="0 threads"):
+        flow_bench.threads(0, 8)
+
+
+@pytest.mark.parametrize("count, expected", [(8, 2400), (4, 2400), (3, 3200), (2, 4800), (1, 4800)])
+def test_the_time_out_grows_on_fewer_threads(count, expected):
+    assert flow_bench.timeout_for(2400, count) == pytest.approx(expected)
+
+
+def test_the_bench_takes_its_threads_from_the_machine(monkeypatch):
+    monkeypatch.delenv("FLOW_CORES", raising=False)
+    monkeypatch.setattr(flow_bench, "machine_cores", lambda: 2)
+    options = flow_bench.arguments("bench", "", "build/flow", 2400, [])
+    assert (options.cores, options.timeout_s) == (2, 4800)
+    monkeypatch.setattr(flow_bench, "machine_cores", lambda: 8)
+    options = flow_bench.arguments("bench", "", "build/flow", 2400, [])
+    assert (options.cores, options.timeout_s) == (4, 2400)
+
+
+def test_cores_asked_for_set_threads_and_time_out(monkeypatch):
+    monkeypatch.setattr(flow_bench, "machine_cores", lambda: 8)
+    monkeypatch.setenv("FLOW_CORES", "2")
+    assert flow_bench.arguments("bench", "", "build/flow", 2400, []).cores == 2
+    options = flow_bench.arguments("bench", "", "build/flow", 2400, ["--cores", "1"])
+    assert (options.cores, options.timeout_s) == (1, 4800)
+    options = flow_bench.arguments("bench", "", "build/flow", 2400, ["--cores", "1", "--timeout-s", "60"])
+    assert (options.cores, options.timeout_s) == (1, 60)

@@ -25,10 +25,14 @@ export CORE_AREA         = 1.08 1.08 35.64 35.64
 export PLACE_DENSITY     = 0.50
 export MAX_ROUTING_LAYER = M5
 export PDN_TCL           = $(PLATFORM_DIR)/openRoad/pdn/BLOCK_grid_strategy.tcl
-# Words and codes on the top edge, which faces the die's edge; the rest on the bottom edge.
+# Words and codes on the top edge, which faces the die's edge, the chains on the sides, the rest on
+# the bottom edge.
 export PRE_IO_PLACEMENT_TCL = $(DAEL_ROOT)/flow/lane/pins.tcl
 
 # PLACEMENT AND TIMING REPAIR
+# A site of padding on each side of every cell in detailed placement leaves the router room at the
+# pins: the tile's detailed route took 7.5 CPU-minutes with it and 11.9 without (doc/flow.md, Run H).
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 # Setup is repaired 20 ps past zero too: the routed tile is placed sixteen times and timed again only
 # through its abstract.
 export SETUP_SLACK_MARGIN = 20

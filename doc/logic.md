@@ -86,6 +86,7 @@ with --assert, so a failed one stops the run and fails every case of it.
 | received word and the two bits before it | 16 + 2 = 18 |
 | checker: fourteen bits of history, lock, the count and its pipeline | 14 + 2 + 1 + 1 + 5 + 8 = 31 |
 | window counter and the slicers' and word's error flags | 11 + 3 = 14 |
+| the window's term, registered before it is added, and its add strobe | 11 + 1 = 12 |
 | where the scan runs: local, half width, start, the ph to put back, a clamped take, a paired word | 1 + 6 + 6 + 6 + 1 + 1 = 21 |
 | bisection: start code (E3), last low-side code, the first search's end, the dither's sum, four flags | 7 + 7 + 7 + 4 + 4 = 29 |
 | clock-offset search: the second search's lanes, the skew's sign at ckofs 0 | 2 |
@@ -94,7 +95,7 @@ with --assert, so a failed one stops the run and fails every case of it.
 | the once-per-scan step's result: its code, the slip, write, slip and failure flags | 7 + 2 + 3 = 12 |
 | reference chain: UI and eye width, each with its valid bit | 7 + 7 = 14 |
 | read-back chain: its stage, the load strobe and the field | 8 + 1 + 3 = 12 |
-| sum | 369 |
+| sum | 381 |
 
 The flow's synthesis finds 322 flip-flops in the lane alone (the tile of run G5 in doc/flow.md); the
 rest of the table's sum is left as constants or merged.
