@@ -418,3 +418,74 @@ on a second set of seeds that the review keeps.
        sending during CHECK or PASS gives cause PARTNER with an empty mask.
      - logic bench case partner_fails_check_F12; the offset bench's twenty seeds all READY at every
        corner (doc/offset.md); the review's own seeds are run by the review
+
+Fifth review: lanes that talk to their neighbours, the replica trim at ff
+-------------------------------------------------------------------------
+
+The landed project of commit 0c0b05f (the logic in lockstep with a shared phase unit, the lane hardened
+as a tile, the offset row met at every corner) was read with its pending list, documents, RTL and
+layout, and a clean clone ran ``.ci/run``. The revised plan was read by one reviewer (V5 to V7).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The shared phase unit and the read-back pulled about 65 bits of every tile to one place in the
+       channel, and the top's detailed route ran three times over the flow's budget (run G6, 94.5
+       CPU-minutes of 118.5).
+     - serious
+     - Every lane does its own centre, wrap and ckofs steps on its own last scan; what a lane needs of
+       the others and the bus's read-back travel along registered chains through the lanes; a lane
+       answers seq with four status bits (doc/logic.md, sections Lockstep and Registers).
+     - the bench flow in sign-off with its seven rows met in the ``.ci/run`` of commit 5e56050
+       (doc/flow.md, Run H and Sign-off); the logic bench's 20 cases on this RTL. The whole flow still
+       takes 52.7 to 55.3 CPU-minutes against 40 (budget_flow_time in signoff/pending)
+   * - V2
+     - The lane's cell budget was sized on a lane without its searches.
+     - moderate
+     - The budget is the whole flow's time, with the tile's share measured first; at most 16 signals
+       from a lane besides its chains and the broadcast; the rest of d2d at most 4 000 cells; a lane's
+       flip-flops listed item by item.
+     - doc/logic.md's table of a lane's flip-flops (381 listed, 374 after synthesis) and section Size
+       (d2d outside its lanes 3 801 cells); a lane has 13 signals besides its chains and the broadcast
+       (wr_en, enabled, the seven bits of its seed, fail, locked, clean, paired); the tile's and the
+       top's CPU in doc/flow.md, Run H; the flow's time missed (budget_flow_time, logic_cells)
+   * - V3
+     - The replica trim rc runs out of range at ff under mismatch.
+     - serious
+     - A fourth bit of about 20 fF, the fixed capacitor lowered by about 9 fF.
+     - not built yet (review_findings_open in signoff/pending)
+   * - V4
+     - The README's table mixed three runs and a stale size.
+     - minor
+     - The table from one ``.ci/run`` of the landed tree, with the release check's last line.
+     - README, section Results
+   * - V5
+     - A centre inside the lane loses the UI and width that other lanes supply.
+     - serious
+     - In the centre the reference chain carries the last valid UI and whole eye width from lane to lane,
+       and seq broadcasts its end with the centre's argument.
+     - logic bench cases eye_centred_E9 (instants from 0.39 to 0.61 of their eyes) and double_eye_F7 on
+       this RTL (doc/logic.md, Results)
+   * - V6
+     - A read-back chained through sixteen tiles can't settle in one cycle.
+     - serious
+     - A lane read is two steps: a write of LANE_READ loads the read-back chain, regs takes lane l's
+       value READ_LAG - l cycles later into LANE_DATA and sets a done bit; the chain's registers are
+       reset; each hop's hold is taken inside the tile; its pins face the neighbours.
+     - logic bench case bus_read_back_V6 (448 reads, none differing from the code ports); the reset
+       test (0 unknown outputs)
+   * - V7
+     - The CI budget with the flow rests on the lower of two records.
+     - serious
+     - The flow's threads and time-out follow the cores that it may use; a 2-core clean clone with the
+       flow recorded.
+     - dael/flow_bench.py (threads at most four, the time-out grown on fewer cores) and its tests;
+       the 2-core run in doc/flow.md, section Sign-off; the bench lines still miss (budget_ keys in
+       signoff/pending)

@@ -38,42 +38,48 @@ lane runs on the codes that it finds.
 | receive-chain peaking | at most 1.5 dB | 0.003 dB | transistors | every |
 | slicer-referred offset after trim, 20 seeds | at most 12 mV | 4.68 mV at tt, 4.65 at ss, 4.96 at ff, every seed READY | transistors, mismatch | every |
 | offset seeds, threshold sigma | at least 20, at least 12 mV | 20 seeds, 12 mV | transistors, mismatch | every |
-| logic bench failures, cases, lanes | 0, at least 4, at least 16 | 0 failures, 19 cases, 16 lanes, no listed miss | logic against the model | tt |
+| logic bench failures, cases, lanes | 0, at least 4, at least 16 | 0 failures, 20 cases, 16 lanes, no listed miss | logic against the model | tt |
 | unknown outputs after reset | 0 | 0 (1952 cycles) | logic, Icarus | tt |
 | stretch: echo 22 dB below the swing | at least 22 dB | met at tt and ss, 20.2 dB at ff | transistors | every |
 | stretch: estimated width at 1e-12 | at least 0.25 UI | 0.490 UI at ss (0.513 at tt, 0.543 at ff) | model, an estimate | every |
 | the flow's constraints after its floorplan: clock period, derate | at most 1.0 ns, at least 5 % | 1.0000 ns, 5.00 % | the logic's flow, the tile's synthesis and floorplan | tt |
-| the logic's flow at 1 GHz, 5 % derate: setup slack slow / fast, hold slack slow / fast, route violations | 0 ns or more, 0 | outside sign-off: +0.0075 / +0.2918 ns, +0.0215 / +0.0246 ns, 0 violations in run G6 of commit 24c496a's flow (the lane hardened once as a tile and placed sixteen times), which took 118.5 CPU-minutes against its budget of 40 (doc/flow.md, Run G) | the logic's flow | slow, fast |
+| the logic's routed flow: clock period, derate | at most 1.0 ns, at least 5 % | 1.0000 ns, 5.00 % in tile and top | the logic's flow, routed | slow, fast |
+| the logic's flow at 1 GHz, 5 % derate: setup slack slow / fast, hold slack slow / fast, route violations | 0 ns or more, 0 | +0.0272 / +0.2156 ns, +0.0303 / +0.0192 ns, 0 violations (the worse of tile and top) | the logic's flow, routed | slow, fast |
 
-Every figure comes from `.ci/run` (`make test`, then `signoff run signoff/dael.toml`) in a fresh clone
-of commit d7587a1 with an empty HOME (SIGNOFF OPEN, 23 min 52 s wall on 8 cores, 151 CPU-minutes over
-the benches and the fault reruns), except the logic's: the logic bench, the reset test and the bench
-constraints give the same rows in `.ci/run` on commit 3fe31e4 (SIGNOFF OPEN, 23 of 30 rows, all four
-faults caught, 31 min 14 s wall on 8 cores of another machine, 182 CPU-minutes), and the flow's are run
-G6's. The run of commit a85cb3d before it gave the same figures, and
-ended SIGNOFF FAIL only because the offset row, met at every corner, still stood on the pending list. The lane bench characterises the blocks at its corner, trains one
-unseeded lane with the RTL on the model, and runs the deck at the model's worst own-to-far phase (58.6 ps
-at tt, 0 ps at ss and ff) with the codes found: zu = zd = 23, 29 and 19, rc 4, 3 and 6, eg 17, 15 and
-20, ph 15, 31 and 27 at tt, ss and ff. The model's sampling instant lies 0.72 ps from the deck's at tt,
-0.41 ps at ss and 0.07 ps at ff (doc/notes/char-clock-switched-ph.md). The offset bench trims twenty
-seeds with the logic on each seed's own transistors' decisions (doc/offset.md): 4.68, 4.65 and 4.96 mV
-at tt, ss and ff, with every seed READY; cedar, whose lane failed its phase step at ss on the shared
-engine of commit 6d88d93 (38.2 mV), trains with the logic in lockstep. The zcal and pad benches find zu
-and zd with zcal_ctl on the transistors' own comparator (doc/zcal.md); the echo bench trains on the
-model and runs the transistors with the far end quiet (doc/echo.md). The bench constraints runs the
-flow's first synthesis and floorplan, the lane tile's, and reads the clock and derates that OpenROAD
-holds, and the tile's cells and flip-flops; the whole flow routes and meets its seven rows (run G6) but
-runs at three times its budget, so it stays outside sign-off and its rows stand pending (doc/flow.md). All four planted faults were caught in that run (doc/faults.md).
+Every figure comes from one `.ci/run` (`make test`, then `signoff run signoff/dael.toml`) in a fresh
+clone of commit 5e56050 with an empty HOME, which ended with the line `SIGNOFF PASS dael: 3 passed;
+not applicable: logic, liberty, arcs, reference, rebuilt, goals` (spec 30 of 30, the four faults caught,
+the lock 2 of 2). It ran on six cores (taskset -c 2-7) of an 8-core machine, beside a second clean clone
+on the other two cores and, for its first 20 minutes, another run of the flow, and took 48 min 25 s
+wall. Its benches summed 9 920 CPU-s (165.3 CPU-minutes, the flow's 53.6 among them) and its fault
+reruns 234 CPU-s, 169.2 CPU-minutes against the 200 of the plan (rxac prints no CPU). The lane bench
+characterises the blocks at its corner, trains one unseeded lane with the RTL on the model, and runs
+the deck at the model's worst own-to-far phase (58.6 ps at tt, 0 ps at ss and ff) with the codes found:
+zu = zd = 23, 29 and 19, rc 4, 3 and 6, eg 17, 15 and 20, ph 15, 31 and 27 at tt, ss and ff. The
+model's sampling instant lies 0.72 ps from the deck's at tt, 0.41 ps at ss and 0.07 ps at ff
+(doc/notes/char-clock-switched-ph.md). The offset bench trims twenty seeds with the logic on each
+seed's own transistors' decisions (doc/offset.md): 4.68, 4.65 and 4.96 mV at tt, ss and ff, with every
+seed READY. The zcal and pad benches find zu and zd with zcal_ctl on the transistors' own comparator
+(doc/zcal.md); the echo bench trains on the model and runs the transistors with the far end quiet
+(doc/echo.md). The bench flow hardens the lane once as a tile, places it sixteen times and routes the
+top (doc/flow.md); it took 20 min 11 s and 53.6 CPU-minutes on four threads, against the plan's 40
+(budget_flow_time in signoff/pending). The bench constraints runs the tile's synthesis and floorplan
+and reads the clock and derates that OpenROAD holds; the layout fault is caught there (doc/faults.md).
 
 The bring-up logic runs its searches in lockstep (doc/logic.md): every lane takes the sequencer's
-operation in the same cycle and moves its own code, each lane tracks the overlap of its two slicers'
-eyes over ph, and one shared unit places the centres and steps ckofs. Its logic bench passes all 19
-cases with no listed miss, among them the eye-centre case (instants from 0.42 to 0.58 of their eyes at
-1e-12), a lane whose eye appears twice in the range of ph, and a partner that fails its PRBS check while
-this end checks; make lengths reaches READY at every length from 16 to 24 mm at tt, ss and ff
-(doc/lengths.md). d2d holds 4 574 flip-flops and 56 975 cells after the flow's synthesis, a lane 283
-flip-flops and 3 602 cells, against the plan's 2 400 (logic_cells in signoff/pending). The logic fault
-is a lane's ckofs code left without its reset, which the reset bench catches.
+operation in the same cycle and moves its own code, tracks the overlap of its two slicers' eyes over
+ph, and carries out its own once-per-scan steps (the centre with its wrap, the ckofs steps). Besides
+the broadcast, a lane talks to the rest only through four status bits and two registered chains that
+run from lane to lane: the reference chain, which carries the last UI and eye width that some lane
+measured to the centre of a cut overlap, and the read-back chain, over which the register bus reads a
+lane's code in two steps (LANE_READ, then LANE_DATA). Its logic bench passes all 20 cases with no
+listed miss, among them the eye-centre case (instants from 0.39 to 0.61 of their eyes at 1e-12), a
+lane whose eye appears twice in the range of ph, a partner that fails its PRBS check while this end
+checks, and every code of every lane read over the bus during and after bring-up (448 reads, none
+differing from the code ports); make lengths reached READY at every length from 16 to 24 mm at tt, ss
+and ff on an earlier commit (doc/lengths.md). A lane takes 4 666 cells and 374 flip-flops after the
+flow's synthesis, and d2d outside its lanes 3 801 cells (logic_cells in signoff/pending). The logic
+fault is a lane's ckofs code left without its reset, which the reset bench catches.
 
 With every wire load doubled, every row still holds (doc/wireload.md), and the blocks were run at the
 crossed corners of the specification's ranges (doc/crossed_corners.md); both on the per-lane engines of

@@ -18,25 +18,37 @@ from scratch and read the flow's own reports back: `flow` runs the whole flow, t
 | `make flow` | the bench `flow` into build/flow, then doc/plots/flow_layout.png from its GDS |
 | `make constraints` | the bench `constraints` into build/constraints |
 
-Both benches take FLOW_CORES (default 4) for the flow's threads. The flow maps to the platform's LVT
+Both benches run the flow on as many threads as the cores that they may use, at most four (a taskset
+of two cores gives two), unless `--cores` or FLOW_CORES names a number. The flow maps to the platform's LVT
 cells (ASAP7_USE_VT = LVT), the devices of the rest of the project.
 
 ## Floorplan
 
 | level | die | core | placement |
 |---|---|---|---|
-| tile (lane) | 36.72 um square (136 rows) | 1.08 um inside the die, for the tile's power ring | density 0.5; routed on M2 to M5 only |
-| top (d2d) | 317.52 um by 99.36 um | 2.16 um inside the die | two rows of eight tiles 2.16 um apart (flow/tiles.tcl), the bottom row mirrored; a channel of 17.28 um between the rows for seq, the phase unit, regs and zcal_ctl, at density 0.5 |
+| tile (lane) | 36.72 um square (136 rows) | 1.08 um inside the die, for the tile's power ring | density 0.5, a site of padding on each side of a cell in detailed placement; routed on M2 to M5 only |
+| top (d2d) | 317.52 um by 99.36 um | 2.16 um inside the die | two rows of eight tiles 2.16 um apart (flow/tiles.tcl); a channel of 17.28 um between the rows for seq, regs and zcal_ctl, at density 0.5; routed on M2 to M5 only |
 
-The tile's words, codes and user data sit on its top edge and everything else (the sequencer's
-broadcast, the writes, the read-back, the status and the scan results) on its bottom edge, on M5
-(flow/lane/pins.tcl). The top row faces the die's top edge and the mirrored bottom row its bottom edge,
-so every tile's bottom edge faces the channel. The top places each die pin of a tile's word, code or
-user data straight across from the tile's own pin, on the same layer (flow/top_pins.tcl), and the rest
-of its pins on the die's left edge beside the channel, where the flow's pin placer puts them; those
-ports take no buffer of their own (DONT_BUFFER_PORTS). The tile's grid is the platform's block grid
-(M1 and M2 rails, an M4 and M5 ring, M5 stripes); the top's is the platform's grid for blocks (M5 and
-M6 stripes and ring), which straps the tiles on M6 and routes over them on M6 and M7.
+The tile's words, codes and user data sit on its top edge, on M5. The two chains enter on its left
+edge (rb_in, ref_in) and leave on its right edge (rb_out, ref_out) on M4, each output level with its
+input, and everything else (the sequencer's broadcast, the writes, the status) sits on its bottom edge
+on M5 (flow/lane/pins.tcl). Lanes 0 to 7 stand upright in the top row, left to right, and lanes 8 to 15
+are turned half a turn (R180) in the bottom row, lane 8 at the right end, so every tile's top edge
+faces the die's edge and its bottom edge the channel. The chains then run right along the top row,
+cross the channel at the right end and come back left along the bottom row, and lane 15's outputs end
+at the left end beside the shared logic and the die's side pins; each hop is a straight M4 wire across
+the 2.16 um gap. place_macro moves the turned row 24 nm up and right, half the M4 and M5 pitch, so
+that its pins sit on the top's tracks.
+
+The top places each die pin of a tile's word, code or user data straight across from the tile's own
+pin, on the same layer (flow/top_pins.tcl), and the rest of its pins on the die's left edge beside the
+channel, where the flow's pin placer puts them; those ports take no buffer of their own
+(DONT_BUFFER_PORTS). No row lies between a tile and the die's edge (the flow keeps rows 2 um clear of a
+tile), so a buffer on such a pin's net lands in the channel. The tile's grid is the platform's block
+grid (M1 and M2 rails, an M4 and M5 ring, M5 stripes); the top's is the platform's grid for blocks (M5
+and M6 stripes and ring), which straps the tiles on M6. The top routes no signal above M5: its nets
+run in the channel, the gaps between the tiles and the rows to the die's edge, and the detailed
+router's work over the tiles grows with the layers it holds there (Run H).
 
 ## Constraints
 
@@ -69,12 +81,14 @@ the tile's smallest insertion delay, which the flow reads from the tile's fast a
 
 In the tile, every port takes 400 ps of the cycle outside, counted from the mean arrival at the tile's
 registers: a broadcast from seq's registers across the die, a code write through regs' decode, a pin of
-the die. The read-back passes through the tile without a register, so its field (rd_field) and its data
-(rd_data) take 250 ps outside each and leave 500 to the tile. The words and the user's data (rx_in,
-user_tx) take their hold inside the tile: the tile holds them as if they changed 5 ps after its
-registers' clock, where the top delivers them 30 ps after it, so the tile's own repair puts about 80
-hold buffers on them once, and the top needs none in the 1 um of rows between a tile and the die's edge
-(run G6).
+the die, a hop of a chain from the neighbouring tile. The tile takes the hold of its words, its user
+data and its chains inside, since it is routed once:
+
+| ports | minimum input delay | why |
+|---|---|---|
+| rx_in, user_tx | -20 ps | the top delivers them 30 ps after the tile's smallest insertion delay, but counts that delay at the fast corner for both corners, charges the derate on the clock's path to the tile's pin and repairs hold to 20 ps; at 5 ps the top put a hold buffer in the channel on 134 of them, each a detour of about 80 um over a tile (Run H) |
+| rb_in, ref_in | 5 ps | launched by the neighbouring tile's registers, one insertion delay past its clock pin; the top needs no hold buffer on a hop |
+| the rest | 30 ps | as at the top |
 
 ## Corners and repair
 
@@ -131,7 +145,8 @@ prints:
 | cells, flip_flops | the lane's cells and flip-flops after the flow's synthesis (synth_stat.txt) |
 | wall_s, cpu_s | as in the bench `flow` |
 
-A failed flow step, a time-out (40 minutes for `flow`, 9 for `constraints`, `--timeout-s`), a missing
+A failed flow step, a time-out (for `flow` 40 minutes on four threads or more, 53 on three and 80 on two
+or one; for `constraints` 9 minutes, scaled the same way; `--timeout-s` overrides it), a missing
 report of either level, a slack of OpenSTA's infinity (no path timed), a clock that is missing, defined
 twice or has no readable period, a time unit other than ps, a top that places no tile, or a line that
 can't be parsed makes either bench exit with status 1 and a message. Each run deletes the folders of
@@ -141,8 +156,9 @@ synthesis report of a run of this flow) and tests/cases/constraints_floorplan.sd
 
 ## Results
 
-Run G, the tile flow of this tree, is recorded below after the earlier runs A to F, which are of
-earlier RTL and of the flat flow.
+Run H, the flow of this tree, in which the tiles talk only to their neighbours, is recorded after run
+G, the tile flow of the lockstep logic with a shared phase unit, and the earlier runs A to F, which are
+of earlier RTL and of the flat flow.
 
 With the settings of flow/config.mk, every path of the shared-engine RTL meets 1 GHz at both corners
 after the clock tree and its repair (placement parasitics), and with the scan units after global
@@ -229,7 +245,7 @@ register-to-register path, from u_engine.pass_lane to u_engine.s1, meets with 7 
 
 ### Run G: tile and top closed, the top's detailed route too slow
 
-Run G is the tile flow of this tree (flow/config.mk, flow/lane, flow/tiles.tcl, flow/top_pins.tcl),
+Run G is the tile flow of the lockstep logic with its shared phase unit (commits 16cbff2 to 0c0b05f),
 with the RTL changed on the way so that the tile closes 1 GHz. Each attempt ran `flow/run.sh W N finish`
 (with FLOW_CONFIG=flow/lane/config.mk for the tile alone) in a work folder of its own on a copy of the
 work tree, on a machine that the logic bench and other runs of the flow shared (load average 4 to 8 on 8
@@ -274,6 +290,96 @@ cells (note "Flow: the top's detailed route runs past the budget"). Padding may 
 CPU-minutes on an idle machine against 16 to 20 on a shared one), but G7's settings were not carried,
 since G7 left no routed top. Not tried yet: fewer bits from each tile to the channel, or a choice of lane made along the
 row of tiles instead of at one place.
+
+### Run H: tiles that talk to their neighbours
+
+Run H is the RTL without the shared phase unit: each lane does its own steps, and the read-back and
+the reference run along two registered chains from tile to tile (rb, ref). Tiles and pins are placed
+as in Floorplan. Each attempt ran `flow/run.sh W 4 finish` niced (with FLOW_CONFIG=flow/lane/config.mk
+for the tile alone), in a work folder of its own, on a copy of the work tree. H4, H5 and H7 ran the
+top alone on the finished tile of H3 or H6, copied into their folder. CPU is user and system time of
+the whole command (/usr/bin/time), and the step times are the flow's own log lines. The machine was
+shared throughout, so every time is an upper bound of an idle machine's.
+
+| attempt | RTL | change | load average on 8 cores, its own 4 threads included | seen beside it | wall | CPU (min) |
+|---|---|---|---|---|---|---|
+| H1 | commit bbd2a1c | the tile alone, with the new pins and run G6's settings | 0.7 to 4.4 | a Verilator build | 6 min 13 s | 16.8 |
+| H2 | commit bbd2a1c | H1 with a site of padding in detailed placement | 2.1 to 5.0 | not looked at | 4 min 34 s | 11.3 |
+| H3 | commit bbd2a1c | the whole flow: H2's tile, and the top with run G6's settings (M2 to M7, density 0.5) and the new placement | 0.8 to 4.1 | not looked at | 22 min 14 s | 73.8 |
+| H4 | commit bbd2a1c | H3's top alone at density 0.25 | 1.1 to 4.4 | not looked at | 16 min 33 s | 58.4 |
+| H5 | commit bbd2a1c | H3's top alone, routed on M2 to M5 | 3.2 to 8.9 | the logic bench and another flow of 4 threads | 14 min 11 s | 47.9 |
+| H6 | commit 5e56050 | the whole flow: the words' hold at -20 ps in the tile, the top on M2 to M5 (the settings of commit 5e56050) | 0.4 to 17.4 | ngspice runs | 17 min 50 s | 52.7 |
+| H7 | commit 5e56050 | H6's top alone with a site of padding | 5.5 to 13.0 | not looked at | 15 min 0 s | 43.0 |
+| H8 | commit 5e56050 | H6's settings through the bench: `python3 -m dael.flow_bench --out W` | 4.1 to 19.0 | ngspice runs and a Verilator build | 19 min 7 s | 55.3 |
+
+Wall and CPU minutes of each step:
+
+| step | H1 tile | H2 tile | H3 tile | H3 top | H4 top | H5 top | H6 tile | H6 top | H7 top |
+|---|---|---|---|---|---|---|---|---|---|
+| synthesis | 0.2 / 0.2 | 0.2 / 0.2 | 0.3 / 0.3 | 0.2 / 0.2 | 0.2 / 0.2 | 0.2 / 0.2 | 0.2 / 0.2 | 0.2 / 0.2 | 0.2 / 0.2 |
+| floorplan | 0.3 / 0.4 | 0.3 / 0.3 | 0.3 / 0.4 | 0.3 / 0.3 | 0.3 / 0.3 | 0.3 / 0.3 | 0.2 / 0.2 | 0.3 / 0.3 | 0.3 / 0.3 |
+| placement | 0.5 / 0.7 | 0.5 / 0.6 | 0.5 / 0.7 | 0.6 / 0.9 | 0.7 / 1.1 | 0.8 / 1.5 | 0.5 / 0.7 | 0.7 / 1.3 | 0.9 / 1.8 |
+| clock tree and repair | 0.3 / 0.6 | 0.4 / 0.9 | 0.3 / 0.7 | 0.2 / 0.2 | 0.2 / 0.3 | 0.2 / 0.2 | 0.3 / 0.5 | 0.2 / 0.3 | 0.2 / 0.2 |
+| global route | 0.8 / 2.4 | 0.4 / 1.2 | 0.5 / 1.3 | 0.5 / 1.4 | 0.4 / 1.1 | 0.5 / 1.5 | 0.5 / 1.2 | 0.6 / 1.7 | 0.3 / 0.5 |
+| detailed route | 3.6 / 11.9 | 2.2 / 7.5 | 2.3 / 7.6 | 15.0 / 58.2 | 14.2 / 54.8 | 11.4 / 43.4 | 2.8 / 9.0 | 10.0 / 35.7 | 12.6 / 39.4 |
+| finish (and the tile's abstract) | 0.2 / 0.3 | 0.2 / 0.2 | 0.3 / 0.5 | 0.3 / 0.4 | 0.3 / 0.3 | 0.3 / 0.3 | 0.4 / 0.4 | 0.3 / 0.3 | 0.3 / 0.3 |
+| sum of the logs | 5.9 / 16.4 | 4.3 / 11.0 | 4.6 / 11.6 | 17.0 / 61.5 | 16.2 / 58.0 | 13.8 / 47.6 | 4.9 / 12.4 | 12.3 / 39.7 | 14.7 / 42.7 |
+
+Results of each level:
+
+| attempt | level | cells after synthesis, routed | hold buffers | detailed route: violations after each pass | its first pass (CPU min) | setup slow / fast (ns) | hold slow / fast (ns) | route violations |
+|---|---|---|---|---|---|---|---|---|
+| H1 | tile | 4 656 (367 flip-flops), 5 135 | 106 | 822, 100, 60, 1, 1, 0 | 3.0 | +0.0045 / +0.3971 | +0.0211 / +0.0208 | 0 |
+| H2, H3 | tile | 4 656, 5 134 | 104 | 862, 101, 48, 0 | 2.7 | -0.0079 / +0.3980 | +0.0216 / +0.0215 | 0 |
+| H3 | top | 3 801, 4 326 | 284 | 1 501, 348, 259, 45, 28, 28, 0 | 20.6 | +0.0209 / +0.2395 | +0.0312 / +0.0221 | 0 |
+| H4 | top | 3 801, 4 404 | 354 | 1 419, 292, 186, 46, 24, 24, 0 | 21.0 | +0.0633 / +0.2395 | +0.0308 / +0.0216 | 0 |
+| H5 | top | 3 801, 4 334 | 295 | 1 538, 267, 201, 1, 0 | 16.4 | +0.0323 / +0.2395 | +0.0302 / +0.0161 | 0 |
+| H6 | tile | 4 666 (374 flip-flops), 5 116 | 174 | 842, 78, 20, 0 | 3.5 | +0.0272 / +0.3525 | +0.0303 / +0.0192 | 0 |
+| H6 | top | 3 755, 4 169 | 165 | 1 369, 225, 207, 2, 0 | 12.8 | +0.0330 / +0.2156 | +0.0371 / +0.0200 | 0 |
+| H7 | top | 3 755, 4 156 | 156 | 1 289, 252, 166, 5, 5, 0 | 13.7 | +0.0282 / +0.2156 | +0.0386 / +0.0222 | 0 |
+| H8 | tile | 4 666 (374 flip-flops), 5 116 | 174 | 842, 78, 20, 0 | 3.3 | +0.0272 / +0.3525 | +0.0303 / +0.0192 | 0 |
+| H8 | top | 3 755, 4 169 | 165 | 1 369, 225, 207, 2, 0 | 14.3 | +0.0330 / +0.2156 | +0.0371 / +0.0200 | 0 |
+
+The cells of the top count the standard cells alone; the sixteen tiles are counted apart. Every
+attempt routed both levels to no violation. H2's tile missed setup at the slow corner by 7.9 ps on the
+window's path from the reference generator through the count of ones to acc, about 30 cells in one
+cycle; the RTL of commit 5e56050 registers the term before acc, and H6's tile meets with 27 ps.
+
+The padding took the tile's detailed route from 11.9 to 7.5 CPU-minutes (H1, H2), so flow/lane keeps
+it. At the top it did not help (H7), and neither did spreading the channel's cells to 0.25 (H4), so
+the top keeps neither. Routing the top on M2 to M5 took its first pass from 20.6 to 16.4 CPU-minutes
+(H3, H5). Taking the words' hold inside the tile at -20 ps, with the RTL of commit 5e56050, put 70
+more hold buffers into the tile and took the top from 295 to 165 hold buffers, none of them on a word.
+In H3, 134 of the top's hold buffers sat on a tile's rx_in or user_tx; with no row between a tile and
+the die's edge they were placed in the channel, so each of those nets ran from the die's edge across a
+tile to the channel and back, about 80 um over the tiles. No hop of a chain took a hold buffer in any
+attempt.
+
+We read where the top's detailed route spends its time from the router's time of each of its 2 000
+clips of 4 um (`set_debug_level DRT autotuner 1`, passes 0 and 1, run again on the global route of H3
+and of H6 in a folder of their own). In H3 the first pass spent 1 270 CPU-s: 397 in the 234 clips of
+the channel, 630 in the 1 257 clips over the tiles (0.5 CPU-s each, though nothing is routed there but
+the detours above and the nets that the global route sent over the tiles on M6 and M7) and 198 in the
+clips across the tiles' inner and outer edges. In H6 the same pass spent 967 CPU-s: 432 in the
+channel, most of it in the clips of the shared logic between x = 40 and 120 um, where its cells sit at
+a density of 0.37, 204 across the tiles' edges, and 294 over the tiles, where the clips that hold no
+pin now take 0.01 to 0.1 CPU-s. All but 7 of the first pass's 1 369 violations lay in the channel, 936
+of them on M2 (end-of-line keep-out, spacing and shorts among the standard cells' pins). The second
+pass, the router's second rip-up of every net, took 15.9 CPU-minutes; in H3 it spent time in every
+clip, 715 CPU-s of its 1 371 over the tiles. The same abstract placed four times in a die of 86 um
+with the top's grid, its rails left out, and no standard cell routes its first pass in about 0.03
+CPU-s a clip, so a tile's abstract (its layers blocked whole) costs the router little by itself.
+
+So the top's first pass now costs about what its channel holds, and no longer what its wire holds:
+G6's first pass took 24.5 CPU-minutes with 2 787 violations, H6's 12.8 with 1 369. The whole flow
+still runs past its budget: H6 took 52.7 CPU-minutes, and the bench's run of the same settings (H8)
+55.3, on a machine at a load average of up to 17 and 19. Of H8's, the tile took 11.7 (4.6 minutes of
+wall), the top's steps around its detailed route 4.1, and the top's detailed route 38.8 in five passes
+(14.3, 17.1, 3.8, 2.0 and 0.1). Both ran within the 20 minutes of wall on 4 threads. The budget of 40
+CPU-minutes leaves about 24 for the top's detailed route, and its first two passes alone took 29 to
+31; neither run was on an idle machine. Not tried yet: fewer nets from each tile to the channel (the
+four status bits and the two per-lane writes could travel the chains or be decoded in the lane), and
+layers above M5 for the channel alone, with a routing blockage over the tiles.
 
 ### Run F: the lockstep lane as a hardened tile
 
@@ -345,10 +451,15 @@ The bench `constraints` is a command bench in signoff/dael.toml, with `no_corner
 minutes, and tests/faults/flow_clock_eased.patch is the fault flow_clock_eased, which plants an eased
 clock in flow/clock.sdc and fails the row flow_sdc_period through it. Since the flow hardens the lane
 first, the bench runs the tile's synthesis and floorplan, which took it from 510 CPU-s (the flat d2d's)
-to 33. `signoff sim signoff/dael.toml constraints --corner tt` meets both of its rows. The bench `flow`
-is not in signoff/dael.toml: run G6 routes tile and top with every one of its seven rows met, but it
-takes about 118 CPU-minutes against its budget of 40 and would take the sign-off past its 200, so its
-rows stand on the pending list with G6's figures, beside budget_flow_time.
+to 33. `signoff sim signoff/dael.toml constraints --corner tt` meets both of its rows.
+
+The bench `flow` is a command bench in signoff/dael.toml too, with `no_corners` and a limit of 100
+minutes, above its own time-out on two threads. In the `.ci/run` of commit 5e56050 (a fresh clone with
+an empty HOME, on six cores of an 8-core machine that a 2-core clone's `.ci/run` shared, SIGNOFF PASS)
+it met its seven rows with the figures of run H8: setup +0.0272 / +0.2156 ns and hold +0.0303 / +0.0192
+ns at slow / fast (the worse of tile and top), 0 route violations, 1.0000 ns and 5.00 %, in 20 min 11 s
+and 3 216 CPU-s (53.6 CPU-minutes) on four threads. That is within the 20 minutes of wall but not the
+40 CPU-minutes of the plan, so budget_flow_time stays on the pending list.
 
 After run C, rst_n became a false path in flow/constraint.sdc. Its assertion is asynchronous, and
 its release reaches the registers only through the synchroniser, whose paths are timed from its

@@ -493,16 +493,26 @@ Three attempts are recorded in the note "Logic: the lockstep lane's cells":
 
 With the registers that let the tile meet 1 GHz (the knob's code and range, the step's decoded
 operations, the step's result a cycle later, the phase unit's visited lane; doc/flow.md, Run G), the
-flow's synthesis of the tile (run G5) and of the top with its tiles as black boxes (run G3) give:
+flow's synthesis of the tile (run G5) and of the top with its tiles as black boxes (run G3) gave 3 841
+cells and 322 flip-flops a lane and 6 132 cells and 589 flip-flops outside the lanes, the shared phase
+unit among them.
+
+With each lane doing its own once-per-scan steps and holding its stages of the two chains, and the
+window's term registered before acc, the flow's synthesis gives (doc/flow.md, Run H; the tile from run
+H6 on the tree of commit 5e56050, the top from run H3, on the RTL before seq's wait after a stopped
+window, one gate of seq):
 
 | top | cells | flip-flops | plan |
 |---|---|---|---|
-| lane alone (the tile) | 3 841 | 322 | at most 2 400 cells and 300 flip-flops |
-| d2d outside its lanes | 6 132 | 589 | at most 4 000 cells |
-| d2d, sixteen tiles and the rest | 67 588 | 5 741 | at most 5 500 flip-flops |
+| lane alone (the tile) | 4 666 | 374 | flip-flops listed item by item (above); the fourth review's 2 400 cells |
+| d2d outside its lanes (the top, its tiles as black boxes) | 3 801 | 542 | at most 4 000 cells |
+| d2d, sixteen tiles and the rest | 78 457 | 6 526 | |
 
-Hardened, the sixteen lanes' broadcast registers no longer merge, and the registers for timing took the
-lane past its flip-flops too (signoff/pending, logic_cells).
+The phase unit's 2 771 cells left the channel and about 800 cells a lane came into the tiles: a lane
+with its own centre, wrap and ckofs arithmetic on registers of its own is larger than the estimate of the
+note "Logic: the lockstep lane's cells" (86 cells), since the step's result has a register of its own and
+the tile's timing repair sizes the new paths up. The budget that the fifth review set (V2) is the flow's
+time, not the lane's cells (signoff/pending, logic_cells and budget_flow_time).
 
 ### Earlier designs
 
