@@ -487,5 +487,6 @@ layout, and a clean clone ran ``.ci/run``. The revised plan was read by one revi
      - The flow's threads and time-out follow the cores that it may use; a 2-core clean clone with the
        flow recorded.
      - dael/flow_bench.py (threads at most four, the time-out grown on fewer cores) and its tests;
-       the 2-core run in doc/flow.md, section Sign-off; the bench lines still miss (budget_ keys in
-       signoff/pending)
+       the 2-core clean clone of commit 5e56050, SIGNOFF PASS in 102 min 10 s and 173.9 CPU-minutes,
+       and the 6-core one, 169.2 CPU-minutes (doc/flow.md, section Sign-off); the flow and some bench
+       lines still miss (budget_ keys in signoff/pending)

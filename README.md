@@ -87,16 +87,19 @@ earlier commits. The tt lane trained at 0.735 V 0 C and run at 0.665 V 105 C giv
 codes as trained and none on the codes that the logic re-centred (doc/drift.md, per-lane engines).
 The datasheet (doc/datasheet.md, `make datasheet` after `make test`) carries the plots of the
 sign-off run that it names: the eyes at tt and ss redrawn from the lane bench's waveforms, the model
-bench's contour and bathtub at ss, the logic bench's training trace and the package channel. No routed
-layout of the logic is shown, since no run of the present RTL finished its route.
+bench's contour and bathtub at ss, the logic bench's training trace, the package channel and the routed
+logic (doc/plots/flow_layout.png, run H8 in doc/flow.md). It was made from the sign-off folder of the
+`.ci/run` of commit 5e56050 above, with that clone moved to commit ee894fd, which changes documents and
+the pending list only; the generator found every input that the run hashed unchanged there, and names
+ee894fd.
 
-The release check was run on commit dbce52f, the first with the scan units (the later commits change
-documents and the pending list only): `signoff run signoff/dael.toml --release` in a fresh clone with
-an empty HOME, after `make packages netlists channel`, ended with the line `SIGNOFF FAIL dael (not
-signed off): 2 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals`.
-Its spec check passed 22 of 30 items; the eight others are the offset row and the seven rows of the
-flow, all on the pending list, which a release does not accept. Its fault check caught all four planted
-faults (978 s). It took 81 min 28 s wall, with the flow's run E beside it for its first 45 minutes.
+The release check, `signoff run signoff/dael.toml --release`, was run in the same clone of commit
+5e56050 after its `.ci/run`, on the same six cores beside the 2-core clone below, and ended with the
+line `SIGNOFF PASS dael: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`
+(spec 30 of 30, faults 4 of 4) after 46 min 25 s. A clean clone of the same commit with an empty HOME
+under `taskset -c 0,1` passed `.ci/run` with SIGNOFF PASS in 102 min 10 s, its benches and reruns
+summing 173.9 CPU-minutes, the flow 55.5 of them in 31 min 24 s on two threads; it shared the machine
+with the runs above and, for its first hour, other runs of the flow (doc/flow.md, Sign-off).
 
 Figures from the transistors come from the schematic netlists with estimated wire loads; nothing
 is drawn on this kit. ngspice's devices are silent in transient, so a lane run proves no low error

@@ -19,10 +19,10 @@ drawn.
 ## Sign-off run
 
 Every figure of the results comes from one sign-off run (`signoff run signoff/dael.toml`, the end of
-`make test`) in /tmp/ci2/main/build/signoff/dael. It ran in a tree at commit d7587a1.
-Its report (version 1.6c) gives the verdict OPEN, without a release.
+`make test`) in /tmp/ci6c/main/build/signoff/dael. It ran in a tree at commit ee894fd.
+Its report (version 1.6c) gives the verdict PASS, without a release.
 The 20 input files that the report hashed match that tree.
-This page was written by `make datasheet` at commit d7587a1.
+This page was written by `make datasheet` at commit ee894fd.
 
 ## Modes
 
@@ -41,8 +41,8 @@ both ends send PRBS7 while each scans ph, trims ckofs until the two slicers' cro
 ph. A PRBS check and a second barrier lead to READY, or to FAIL with a cause.
 
 In READY the user words pass (tx_ready, rx_valid) and link_ready is asserted. In the bring-up case of
-the sign-off logic bench, sixteen lanes on the tt model, the leader reached READY at cycle 30 340
-and the follower at cycle 30 336.
+the sign-off logic bench, sixteen lanes on the tt model, the leader reached READY at cycle 30 096
+and the follower at cycle 30 091.
 
 With CTRL.recentre set, an end in READY asks for a window every INTERVAL x 64 cycles. In a window both
 ends send PRBS7, and each receiving end re-centres ph, steps ckofs by one code and re-centres the
@@ -139,7 +139,7 @@ of the documents named give the others.
 | addr | name | access | bits | reset |
 |---|---|---|---|---|
 | 0x00 | CTRL | rw | [1:0] mode, [2] recentre enable, [4] start (write 1; reads 0), [5] ckofs polarity: 1 when a higher ckofs code moves the odd slicer's crossing to a higher ph code | mode 0, recentre 1, polarity 1 |
-| 0x01 | STATUS | ro | [4:0] state, [5] ready, [6] fail, [7] leader strap |  |
+| 0x01 | STATUS | ro | [4:0] state, [5] ready, [6] fail, [7] leader strap, [8] the last lane read is done |  |
 | 0x02 | CAUSE | ro | [4:0] cause, [11:8] first failing lane | 0 |
 | 0x03 | LANE_FAIL | ro | lanes that failed the step, one bit a lane | 0 |
 | 0x04 | STEPS | ro | steps run since the last start, mode change or restart: [0] impedance, [1] coarse offset, [2] echo, [3] fine offset and trims, [4] phase, [5] PRBS check, [6] a re-centring window | 0 |
@@ -154,7 +154,9 @@ of the documents named give the others.
 | 0x0D | WINDOWS | ro | re-centring windows completed | 0 |
 | 0x0E | RESTARTS | ro | [7:0] returns to SYNC caused by the partner | 0 |
 | 0x0F | SIDEBAND | ro | [7:0] sb_out, [15:8] sb_in synchronised |  |
-| 0x80 + 8 lane + f | lane codes | rw | f = 0 rc, 1 eg, 2 ofs {sign, magnitude}, 3 trim_even, 4 trim_odd, 5 ph, 6 ckofs {sign, magnitude}, 7 errors of the last PRBS check (ro): slicer bits in error, 8 a word for a stuck slicer, 1 a word for a wrong interleave, saturating at 255 | rc 4, eg 16, ph 32, others 0 |
+| 0x10 | LANE_READ | rw | [3:0] lane, [6:4] field f (0 to 6 the codes as at 0x80, 7 the errors of the last PRBS check); a write starts a read of that field, the first of two steps: every lane loads it into the read-back chain, and 18 - lane cycles later LANE_DATA takes the lane's value and the done bit is set | 0 |
+| 0x11 | LANE_DATA | ro | [7:0] the field read, [11:8] its lane, [15] done (also STATUS[8]; cleared by a write of LANE_READ) | 0 |
+| 0x80 + 8 lane + f | lane codes | wo | f = 0 rc, 1 eg, 2 ofs {sign, magnitude}, 3 trim_even, 4 trim_odd, 5 ph, 6 ckofs {sign, magnitude}; read through LANE_READ and LANE_DATA, and reads here return 0 | rc 4, eg 16, ph 32, others 0 |
 
 ## FAIL causes
 
@@ -211,29 +213,27 @@ comes from, as the row states it. A row with one corner is held at that corner a
 | model_eye_height | Statistical eye height at the slicer input at an estimated 1e-12, 0.5 mV rms noise and 1 ps rms random jitter, trained codes, worst own-to-far phase: the specification's eye height held on the model | at least 40 mV |  | 94.67 |  | 94.67 at ss | met on the schematic | model; an estimate |
 | width_1e12_stretch | Stretch: estimated eye width at 1e-12 with 0.5 mV rms noise and 1 ps rms random jitter, trained codes | at least 0.25 UI | 0.513 | 0.4899 | 0.5434 | 0.4899 at ss | met on the schematic (stretch) | model; an estimate |
 | logic_failures | Failed checks of the self-checking logic bench, loops closed around the model, a case where calibration can't succeed included | at most 0 checks | 0 |  |  | 0 at tt | met | logic |
-| logic_cases | Cases run by the logic bench: full-duplex bring-up, a calibration that can't succeed, a time-out, a mode change | at least 4 cases | 19 |  |  | 19 at tt | met | logic |
+| logic_cases | Cases run by the logic bench: full-duplex bring-up, a calibration that can't succeed, a time-out, a mode change | at least 4 cases | 20 |  |  | 20 at tt | met | logic |
 | logic_lanes | Lanes trained side by side in the logic bench, each with its own model lane | at least 16 lanes | 16 |  |  | 16 at tt | met | logic |
 | reset_unknowns | Outputs unknown after reset in the Icarus reset test | at most 0 outputs | 0 |  |  | 0 at tt | met | logic |
-| flow_period | Clock period that the flow closes timing at | at most 1 ns |  |  |  |  | not measured | logic, routed |
-| flow_derate | On-chip variation derate applied early and late in the flow's timing | at least 5 % |  |  |  |  | not measured | logic, routed |
+| flow_period | Clock period that the flow closes timing at | at most 1 ns | 1 |  |  | 1 at tt | met | logic, routed |
+| flow_derate | On-chip variation derate applied early and late in the flow's timing | at least 5 % | 5 |  |  | 5 at tt | met | logic, routed |
 | flow_sdc_period | Clock period of the flow's constraints as OpenROAD holds them after the floorplan, so that a slip in them is caught without routing | at most 1 ns | 1 |  |  | 1 at tt | met | logic |
 | flow_sdc_derate | Smallest of the early and late derates on cells and nets as OpenROAD holds them after the floorplan | at least 5 % | 5 |  |  | 5 at tt | met | logic |
-| setup_slack_slow | Worst setup slack at the slow corner after routing | at least 0 ns |  |  |  |  | not measured | logic, routed |
-| hold_slack_slow | Worst hold slack at the slow corner after routing | at least 0 ns |  |  |  |  | not measured | logic, routed |
-| setup_slack_fast | Worst setup slack at the fast corner after routing | at least 0 ns |  |  |  |  | not measured | logic, routed |
-| hold_slack_fast | Worst hold slack at the fast corner after routing | at least 0 ns |  |  |  |  | not measured | logic, routed |
-| route_violations | Detailed-routing violations left in the routed logic | at most 0 violations |  |  |  |  | not measured | logic, routed |
-
-A row without a figure stands under Pending with the run's reason.
+| setup_slack_slow | Worst setup slack at the slow corner after routing | at least 0 ns | 0.0272 |  |  | 0.0272 at tt | met | logic, routed |
+| hold_slack_slow | Worst hold slack at the slow corner after routing | at least 0 ns | 0.0303 |  |  | 0.0303 at tt | met | logic, routed |
+| setup_slack_fast | Worst setup slack at the fast corner after routing | at least 0 ns | 0.2156 |  |  | 0.2156 at tt | met | logic, routed |
+| hold_slack_fast | Worst hold slack at the fast corner after routing | at least 0 ns | 0.0192 |  |  | 0.0192 at tt | met | logic, routed |
+| route_violations | Detailed-routing violations left in the routed logic | at most 0 violations | 0 |  |  | 0 at tt | met | logic, routed |
 
 Planted faults, each a patch on a copy of the tree that the run built and ran:
 
 | fault | status | result |
 |---|---|---|
-| ckofs_code_without_reset | pass | caught by spec:reset_unknowns: 3 outputs (at most 0) at tt |
+| ckofs_code_without_reset | pass | caught by spec:reset_unknowns: 2 outputs (at most 0) at tt |
 | rxamp_cross_pair_as_loads | pass | caught by spec:rx_bandwidth: 5.89569 GHz (at least 8) at ss; 3 values from 5.8957 to 9.756, 2 outside |
 | flow_clock_eased | pass | caught by spec:flow_sdc_period: 1.25 ns (at most 1) at tt |
-| hyb_cross_pair_as_diodes | pass | caught by spec:model_eye_height: 37.6 mV (at least 40) at ss |
+| hyb_cross_pair_as_diodes | pass | caught by spec:model_eye_height: 35.57 mV (at least 40) at ss |
 
 ## Power
 
@@ -273,14 +273,14 @@ DAC at its bias alone, against 8.77 mW for the whole lane at tt.
 ![Package channel loss and crosstalk](plots/datasheet_channel_loss.png)
 
 Victim loss, NEXT and FEXT of the package model (scikit-rf) and of the ngspice ladder written from the
-same parameter file, that of commit d7587a1. Drawn by `make datasheet` with dael.channel's plot. Source:
+same parameter file, that of commit ee894fd. Drawn by `make datasheet` with dael.channel's plot. Source:
 the channel model, no transistors.
 
 ### Eyes at the slicer input
 
 ![Eye at tt](plots/datasheet_eye_tt.png)
 
-The sign-off lane bench at tt on commit d7587a1, both ends sending PRBS7: 0 errors
+The sign-off lane bench at tt on commit ee894fd, both ends sending PRBS7: 0 errors
 in 260 bits, 207.9 mV and 0.752 UI at an own-to-far phase of 58.6 ps,
 on the trained codes zu 23, zd 23, rc 4, eg 17 and ph 15. Drawn by dael.lane's plot_eye from the
 run's waveforms, which give the figures that the bench printed when measured again. Source:
@@ -288,7 +288,7 @@ transistors (schematic netlists).
 
 ![Eye at ss](plots/datasheet_eye_ss.png)
 
-The sign-off lane bench at ss on commit d7587a1, both ends sending PRBS7: 0 errors
+The sign-off lane bench at ss on commit ee894fd, both ends sending PRBS7: 0 errors
 in 260 bits, 152.4 mV and 0.712 UI at an own-to-far phase of 0.0 ps,
 on the trained codes zu 29, zd 29, rc 3, eg 15 and ph 31. Drawn by dael.lane's plot_eye from the
 run's waveforms, which give the figures that the bench printed when measured again. Source:
@@ -300,7 +300,7 @@ transistors (schematic netlists).
 
 ![Statistical eye, bathtub at ss](plots/datasheet_bathtub_ss.png)
 
-Contour and bathtub of the sign-off model bench at ss on commit d7587a1, copied from its run folder.
+Contour and bathtub of the sign-off model bench at ss on commit ee894fd, copied from its run folder.
 The estimated eye at 1e-12 is 94.7 mV high and 0.490 UI wide at the worst own-to-far
 phase, 0.0 ps, on the trained codes. Source: the model, an estimate with 0.5 mV rms noise
 and 1 ps rms random jitter.
@@ -309,13 +309,15 @@ and 1 ps rms random jitter.
 
 ![Training trace](plots/datasheet_training_tt.png)
 
-Every code of the leader's 16 lanes against the cycle up to READY at cycle 30 340, with the steps marked.
-From the bring-up case of the sign-off logic bench on commit d7587a1, drawn by dael.train's plot_trace.
+Every code of the leader's 16 lanes against the cycle up to READY at cycle 30 096, with the steps marked.
+From the bring-up case of the sign-off logic bench on commit ee894fd, drawn by dael.train's plot_trace.
 Source: the logic in Verilator against the model of the tt corner.
 
 ### Routed logic
 
-The routed logic's layout is not shown: no doc/plots/flow_layout.png from the flow stands in this tree.
+![Routed logic](plots/flow_layout.png)
+
+The routed d2d that `make flow` drew in doc/plots/flow_layout.png, as committed in ee894fd. Source: the routed logic.
 
 ## Doubled wire loads
 
@@ -371,27 +373,8 @@ Rows that this sign-off run did not meet:
 | row | status | the run | pending reason |
 |---|---|---|---|
 | echo_rejection_stretch | missed on the schematic (stretch) | 20.17 dB (at least 22) at ff; 3 values from 20.17 to 26.8, 1 outside |  |
-| flow_period | not measured | there is no [[bench]] named flow yet | no routed figure (the bench flow is not in sign-off, above); the SDC holds 1.0 ns after the floorplan (the bench constraints reads 1.0000 ns), and after the clock tree of runs A, D and E and the global route of run E every path met it at both corners |
-| flow_derate | not measured | there is no [[bench]] named flow yet | no routed figure (the bench flow is not in sign-off, above); 5.00 % early and late on cells and nets after the floorplan (the bench constraints) |
-| setup_slack_slow | not measured | there is no [[bench]] named flow yet | no routed figure (the bench flow is not in sign-off, above); after global routing with its parasitics, no setup violation at either corner and clk's slack +0.0107 ns in the flow's own report (run E); after the clock tree and its repair +0.0495 ns in run D and +0.0048 ns in run A, and -0.0293 ns in run C, placed without timing, where every failing path starts at rst_n, which gates the synchronous reset of all 11 385 registers through a buffer tree (rst_n to u_seq.pu[3], ten cells) |
-| hold_slack_slow | not measured | there is no [[bench]] named flow yet | no routed figure (the bench flow is not in sign-off, above); repaired to +0.020 ns at both corners after the clock tree in runs A, C, D and E (1006, 985, 911 and 1037 hold buffers), and again after global routing in run E (69 more) |
-| setup_slack_fast | not measured | there is no [[bench]] named flow yet | no routed figure (the bench flow is not in sign-off, above); met after the clock tree and its repair in runs A, D and E, and after global routing in run E, +0.2134 ns in run C (rst_n to u_engine.pass_op[5]) |
-| hold_slack_fast | not measured | there is no [[bench]] named flow yet | no routed figure (the bench flow is not in sign-off, above); as hold_slack_slow |
-| route_violations | not measured | there is no [[bench]] named flow yet | no routed figure: no run of the shared-engine RTL finished its detailed route (run C stopped at 15.1 GB and run E at 14.4 GB, each at 20 % of the first pass); global routing of run E ended with no overflow |
 
 The pending list of the tree (signoff/pending), which CI prints, follows.
-
-### Rows of the specification whose bench is not in sign-off
-
-| item | reason |
-|---|---|
-| dael:spec:flow_period | no routed figure (the bench flow is not in sign-off, above); the SDC holds 1.0 ns after the floorplan (the bench constraints reads 1.0000 ns), and after the clock tree of runs A, D and E and the global route of run E every path met it at both corners |
-| dael:spec:flow_derate | no routed figure (the bench flow is not in sign-off, above); 5.00 % early and late on cells and nets after the floorplan (the bench constraints) |
-| dael:spec:setup_slack_slow | no routed figure (the bench flow is not in sign-off, above); after global routing with its parasitics, no setup violation at either corner and clk's slack +0.0107 ns in the flow's own report (run E); after the clock tree and its repair +0.0495 ns in run D and +0.0048 ns in run A, and -0.0293 ns in run C, placed without timing, where every failing path starts at rst_n, which gates the synchronous reset of all 11 385 registers through a buffer tree (rst_n to u_seq.pu[3], ten cells) |
-| dael:spec:hold_slack_slow | no routed figure (the bench flow is not in sign-off, above); repaired to +0.020 ns at both corners after the clock tree in runs A, C, D and E (1006, 985, 911 and 1037 hold buffers), and again after global routing in run E (69 more) |
-| dael:spec:setup_slack_fast | no routed figure (the bench flow is not in sign-off, above); met after the clock tree and its repair in runs A, D and E, and after global routing in run E, +0.2134 ns in run C (rst_n to u_engine.pass_op[5]) |
-| dael:spec:hold_slack_fast | no routed figure (the bench flow is not in sign-off, above); as hold_slack_slow |
-| dael:spec:route_violations | no routed figure: no run of the shared-engine RTL finished its detailed route (run C stopped at 15.1 GB and run E at 14.4 GB, each at 20 % of the first pass); global routing of run E ended with no overflow |
 
 ### Stretch rows (printed, gating nothing) not met
 
@@ -403,13 +386,13 @@ The pending list of the tree (signoff/pending), which CI prints, follows.
 
 | item | reason |
 |---|---|
-| review_findings_open | of the fourth review F2, F6 and F10 (the clock path's skew at its source, the trim behind it, its power) and F3 (the sign-off's CPU) are not built yet, F8 in part (the logic fault reruns the reset bench; the bench CPU lines still miss, see the budget_ keys) and F1 in part (the logic in lockstep is built, but the flow is not in sign-off and the cells miss, see logic_cells); of the third review E7 (see the crossed_ rows) and E8 (runs named by a machine's folder in the datasheet, and make lane prints no progress) are not built (doc/design_review.rst) |
+| review_findings_open | of the fifth review V3 (the replica trim's fourth bit) is not built yet and V7 in part (the sign-off's CPU with the flow inside, see budget_ci_cpu and budget_flow_time); of the fourth review F2, F6 and F10 (the clock path's skew at its source, the trim behind it, its power) and F3 (the sign-off's CPU) are not built yet, F8 in part (the logic fault reruns the reset bench; the bench CPU lines still miss, see the budget_ keys) and F1 in part (the logic in lockstep and its flow in sign-off are built, but the lane's cells miss, see logic_cells); of the third review E7 (see the crossed_ rows) and E8 (runs named by a machine's folder in the datasheet, and make lane prints no progress) are not built (doc/design_review.rst) |
 
 ### The logic'S size (design review F1, F9)
 
 | item | reason |
 |---|---|
-| logic_cells | the lockstep lane takes 3 602 cells alone after the flow's synthesis at the slow corner against 2 400 (283 flip-flops against 300, met), the shared phase unit 2 771, seq 2 571, regs 599 and zcal_ctl 247 against 4 000 for the rest, and d2d 56 975 cells with 4 574 flip-flops (5 500, met); attempts recorded: per-lane centre and ckofs arithmetic (3 487 a lane), those in a shared unit with one adder a lane (3 401), successive approximation with a shared step (3 422, then 3 602 with the placement of cut overlaps); the shared engine before had 60 065 cells and 10 619 flip-flops (doc/notes/logic-lockstep-lane-cells.md, doc/logic.md Size) |
+| logic_cells | a lane that does its own once-per-scan steps and holds its stages of both chains takes 4 672 cells and 374 flip-flops after the flow's synthesis at the slow corner (flow/run.sh on the tile of this tree, doc/flow.md, Run H) against the fourth review's 2 400 cells; the fifth review (V2) sized the budget instead on what it was for, the whole flow within 40 CPU-minutes, which budget_flow_time still misses, so the row stays until that budget is met. d2d outside its lanes takes about 3 800 cells after the top's synthesis (run H3), within its 4 000. Earlier attempts: per-lane centre and ckofs arithmetic (3 487 a lane), those in a shared unit with one adder a lane (3 401), successive approximation with a shared step (3 422, then 3 602 with the placement of cut overlaps), the tile of run G5 (3 841); the shared engine before had 60 065 cells and 10 619 flip-flops (doc/notes/logic-lockstep-lane-cells.md, doc/logic.md Size) |
 
 ### Block budgets of the plan not met (no row of the specification; the documents of each block give the runs)
 
@@ -425,12 +408,11 @@ The pending list of the tree (signoff/pending), which CI prints, follows.
 | budget_replica_power | replica and load draw 0.92 mW at tt against 0.9 mW (doc/tx.md) |
 | budget_ofsdac_power | the offset DAC at full scale draws 0.71 mW at tt against 0.3 mW for the offset currents (doc/rx.md) |
 | budget_clock_receiver_power | the clock receiver draws 4.60 mW at tt against 3.0 mW, 2.47 mW of it in the 100/100 ohm termination (doc/ckrx.md) |
-| budget_ci_cpu | the benches of one sign-off run sum to 10 152 CPU-s (169 CPU-minutes) and the fault reruns to 454 more, 177 against 200 without the flow, whose 40 CPU-minutes would take it to 217 (.ci/run on commit a85cb3d, a fresh clone with an empty HOME, 27 min 27 s wall on 8 cores: lane 52, offset 46, echo 26, model 17, constraints 12, logic 9, zcal 3.5, pad 4, reset 0.1; the reruns of model at ss 5, constraints 2.3, reset 0.1 and rxac, which prints no CPU) |
+| budget_ci_cpu | with the flow inside, the benches of one sign-off run summed 9 920 CPU-s (165.3 CPU-minutes) and the fault reruns 234 more, 169.2 against 200 (.ci/run on commit 5e56050, a fresh clone with an empty HOME, SIGNOFF PASS, 48 min 25 s wall on six cores of an 8-core machine that a 2-core clone's .ci/run shared: lane 36.4, offset 31.4, echo 18.5, model 12.2, logic 7.2, pad 2.9, zcal 2.9, the flow 53.6, constraints 0.35, reset 0.06; the reruns of model at ss 3.5, constraints 0.30, reset 0.06 and rxac, which prints no CPU). The sum is met in that run, but the flow takes 53.6 of its 40 (budget_flow_time) and the offset, echo and model benches pass their lines, and the same benches summed 182 CPU-minutes without the flow on another machine (.ci/run on commit 3fe31e4), so the budget is not shown to hold on every machine of this workplace |
 | budget_lane_cpu | the lane deck costs about 4 CPU-s a bit in sign-off after the ckdly redesign (3.5 in side-by-side 40-bit runs) against about 3; txseg holds 35 % of its devices (doc/notes/lane-cost.md, doc/lane.md) |
-| budget_logic_bench_cpu | the logic bench takes 539 CPU-s with its characterisation against its 8 CPU-minutes (.ci/run on commit a85cb3d, a fresh clone with an empty HOME; nineteen cases in twelve runs, bring-up 30 340 cycles), 296 of them with a characterisation given (python3 -m dael.logic_bench --params P7 on the work tree of commit 2335814, doc/logic.md) |
-| budget_echo_cpu | the echo bench takes 500-525 CPU-s a corner against 6 CPU-minutes (.ci/run on commit a85cb3d, a fresh clone with an empty HOME, 27 min 27 s wall on 8 cores); the characterisation, which took 226-275 CPU-s a corner in the offset bench of the same run, is about half of it (doc/echo.md) |
-| budget_offset_cpu | the offset bench takes 889, 956 and 918 CPU-s at tt, ss and ff against 10 CPU-minutes (.ci/run on commit a85cb3d, a fresh clone with an empty HOME, 27 min 27 s wall on 8 cores): the characterisation 226-275 of them and the bring-up with every transistor reading that it asks for most of the rest (doc/offset.md) |
+| budget_logic_bench_cpu | the logic bench takes 423 CPU-s with its characterisation in the .ci/run on commit d7587a1, a fresh clone with an empty HOME, 23 min 52 s wall on 8 cores and 539 in the .ci/run on commit a85cb3d, against its 8 CPU-minutes: within it in one run and not the other on the same machine (nineteen cases in twelve runs, bring-up 30 340 cycles; 296 CPU-s of it with a characterisation given, python3 -m dael.logic_bench --params P7 on the work tree of commit 2335814, doc/logic.md) |
+| budget_echo_cpu | the echo bench takes 514-520 CPU-s a corner against 6 CPU-minutes (.ci/run on commit d7587a1, a fresh clone with an empty HOME, 23 min 52 s wall on 8 cores); the characterisation, which took 226-275 CPU-s a corner in the offset bench of the .ci/run on commit a85cb3d, is about half of it (doc/echo.md) |
+| budget_offset_cpu | the offset bench takes 710, 772 and 706 CPU-s at tt, ss and ff against 10 CPU-minutes (.ci/run on commit d7587a1, a fresh clone with an empty HOME, 23 min 52 s wall on 8 cores; 889, 956 and 918 in the .ci/run on commit a85cb3d): the characterisation 226-275 of them in that run and the bring-up with every transistor reading that it asks for most of the rest (doc/offset.md) |
 | budget_characterise_cpu | the characterisation takes 226-275 CPU-s a corner inside the offset bench (.ci/run on commit a85cb3d, a fresh clone with an empty HOME, 27 min 27 s wall on 8 cores) against 2 CPU-minutes, since each ph code has its own deck (doc/notes/char-clock-switched-ph.md); it runs inside the model, lane, echo, offset and logic benches (doc/characterise.md) |
 | ckofs_reach | the ckofs search reaches 31 codes (about 70 ps of skew at tt and 76 at ss, doc/notes/logic-ckofs-gain.md), short of the plan's trim behind a clock stage ranged +-30 ps at every corner (design review F6, not built). A skew near a UI reads as its image a UI nearer and is left to the UI fix, whose 32-code jump moves the skew by 1.1 to 1.3 UI with the characterised step; with the logic in lockstep the offset bench's cedar (61.2 ps of skew at ss at ckofs 0) trains READY (.ci/run on commit a85cb3d, a fresh clone with an empty HOME, 27 min 27 s wall on 8 cores). The characterisation takes ckofs at -4, 0 and +4 only and extends them in a straight line (42.7 ps of skew at +16 on the transistors at tt against 31 ps so extended) |
-| budget_flow_time | the flat flow of the shared-engine RTL runs far past 20 min and 40 CPU-minutes on four threads: run C (commit 897dcf5, timing-driven placement and the repair after global routing off) took 57 min and about 95 CPU-minutes before its detailed route had done 20 % of its first pass, with pin access 16 min in global routing and 15 min again in the detailed route, and runs A and D (the settings of flow/config.mk; D in signoff sim on commit ac8f8ef) reached global routing after 20 min and stopped there at the bench's time-out of 25 min. Run E (commit dbce52f, 60 065 cells, the settings of flow/config.mk, the machine loaded by a release check) took 13 min and 18.5 CPU-minutes to the end of the clock tree, then 19 min 25 s and 67 CPU-minutes in global routing, of which its pin access took 59, and 59 CPU-minutes more for the detailed route's pin access; it was stopped at 20 % of that route's first pass. The cause is the size (logic_cells, doc/notes/flow-logic-size.md); the tile flow of the per-lane engines took 82 min alone and 107 min shared (doc/notes/flow-tile-route-time.md) |
-| budget_constraints_cpu | the bench constraints takes 707 CPU-s (396 s wall) against 3 CPU-minutes, and its fault's rerun 139 (.ci/run on commit a85cb3d, a fresh clone with an empty HOME, 27 min 27 s wall on 8 cores): the flow's synthesis of the lockstep logic's 56 975 cells takes most of it (210 CPU-s for the shared engine's 60 065 cells in the sign-off run of commit aa919be; doc/flow.md, Constraints) |
+| budget_flow_time | the flow of lanes that talk only to their neighbours routes tile and top with every row met in sign-off, but took 3 216 CPU-s (53.6 CPU-minutes) and 20 min 11 s on four threads in the .ci/run on commit 5e56050, against 40 CPU-minutes and 20 minutes (doc/flow.md, Run H and Sign-off): the tile 12.4, the top 39.7, of which its detailed route 35.7 (run H6, 52.7 in all; H8 55.3). Its first pass leaves 1 369 violations, all but 7 among the shared logic's own cells in the channel, and its first two passes take 29 to 31 CPU-minutes where the budget leaves about 24 to the top. Attempts recorded in Run H: the tile with and without padding (H1, H2), the top at density 0.25 (H4), routed on M2 to M5 only (H5, kept), the words' hold taken inside the tile with margin (H6, kept), the top with padding (H7). Earlier: run G6 took 118.5 CPU-minutes with the shared phase unit (doc/notes/flow-top-route-time.md) |

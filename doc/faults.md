@@ -27,6 +27,10 @@ We ran each planted copy with `signoff sim` before adding it:
 | prbs_checker_misses_stuck_word, shared engine | tt | failures 12 (the two drift cases, stuck_lanes_R9 and stopped_search_reset_E3) | 1 |
 | prbs_checker_misses_stuck_word, scan units (sign-off run of commit aa919be; the patch redrawn for the checker whose whole-word count is a flag) | tt | failures 12 (the same four cases), 1039 CPU-s | 0 |
 | ckofs_code_without_reset (the logic in lockstep, on a copy of commit 2335814) | | unknown_outputs 3 (`python3 -m dael.reset_bench`) | 0 |
+| ckofs_code_without_reset (lanes with their own once-per-scan steps; sign-off's faults check in the .ci/run of commit 5e56050) | | unknown_outputs 2, caught by spec:reset_unknowns | 0 |
+| flow_clock_eased (the same run) | tt | caught by spec:flow_sdc_period, 18 CPU-s | 1.0000 |
+| hyb_cross_pair_as_diodes (the same run) | ss | est_height_mv 35.57, caught by spec:model_eye_height | 94.67 |
+| rxamp_cross_pair_as_loads (the same run) | tt | bw_ghz 6.98, caught by spec:rx_bandwidth | 18.29 |
 | flow_clock_eased | tt | period_ns 1.2500 (bench constraints on a copy of commit 897dcf5 with the patch; sign-off's faults check on commit ac8f8ef: caught by spec:flow_sdc_period) | 1.0000 |
 
 The logic's fault was the checker's slip (prbs_checker_misses_stuck_word) until the logic went into

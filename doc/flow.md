@@ -461,6 +461,14 @@ ns at slow / fast (the worse of tile and top), 0 route violations, 1.0000 ns and
 and 3 216 CPU-s (53.6 CPU-minutes) on four threads. That is within the 20 minutes of wall but not the
 40 CPU-minutes of the plan, so budget_flow_time stays on the pending list.
 
+The same commit on two cores: a clean clone with an empty HOME, `taskset -c 0,1 bash .ci/run`, passed
+with SIGNOFF PASS in 102 min 10 s of wall. The flow bench chose two threads and a time-out of 80
+minutes, and took 31 min 24 s and 3 330 CPU-s; the benches and the fault reruns summed 173.9
+CPU-minutes (lane 35.9, offset 34.1, echo 17.7, model 12.9, logic 8.3, pad 2.5, zcal 2.5, the flow 55.5,
+constraints 0.3, reset 0.1; the reruns 4.2). The other six cores ran the 6-core `.ci/run` above and then
+the release check throughout, and other runs of the flow, unpinned, shared the machine for the first
+hour, so the wall time is an upper bound of a 2-core machine's.
+
 After run C, rst_n became a false path in flow/constraint.sdc. Its assertion is asynchronous, and
 its release reaches the registers only through the synchroniser, whose paths are timed from its
 flip-flop. Run C's failing setup paths all started at rst_n, through the gate that lets it reset every

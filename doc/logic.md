@@ -443,6 +443,9 @@ change (`python3 -m dael.characterise --corner tt`, 210 CPU-s).
 
 | run | command | figures |
 |---|---|---|
+| logic, lanes with their own once-per-scan steps and two chains | `.ci/run` on commit 5e56050 (the sign-off bench logic) | failures 0, listed_misses 0, cases 20, lanes 16, 429.8 CPU-s with its characterisation; bringup_cycles 30 096; bus_read_back_V6 448 reads, 0 differed |
+| reset, the same | the same run (the sign-off bench reset) | unknown_outputs 0, 1 952 cycles checked; 2 with the planted fault ckofs_code_without_reset (its rerun in the same run) |
+| lane tests, the same | `python3 -m pytest -q tests` in the same run | 443 passed |
 | logic, the tile's registers | `signoff sim signoff/dael.toml logic --corner tt` on a copy of the work tree of commit 16cbff2 | failures 0, listed_misses 0, cases 19, lanes 16, 613.5 CPU-s with its characterisation; bringup_cycles 30 341 |
 | reset, the same | `signoff sim signoff/dael.toml reset --corner tt` on the same copy | unknown_outputs 0, 1 952 cycles checked |
 | reset, planted fault, the same | `python3 -m dael.reset_bench` on a copy with tests/faults/ckofs_code_without_reset.patch applied | unknown_outputs 3 |
@@ -455,7 +458,8 @@ change (`python3 -m dael.characterise --corner tt`, 210 CPU-s).
 | lane tests | `python3 -m pytest tests/test_logic_prbs.py tests/test_logic_ckofs.py tests/test_logic_window.py` on commit 6b78783 | 19 passed |
 | lengths | `make lengths` on a copy of commit af82e8d | every length from 16 to 24 mm READY at tt, ss and ff (doc/lengths.md) |
 
-Steps of the bring-up in bringup_same_cycle (both ends alike, cycles): ZCAL 142, COARSE 985, LAG 2 728,
+Steps of the bring-up in bringup_same_cycle on commit 0c0b05f, with the shared phase unit (both ends
+alike, cycles): ZCAL 142, COARSE 985, LAG 2 728,
 ECHOPH 1 971, EG 387, RC 510, FINE 422, TRIME and TRIMO 284 each, waiting in SERVE for the partner 7 596,
 PHSCAN 892, CKOFS 5 183, CENTRE 1 790, CKFIX 5 199 and CENTRE again, CHECK 140. Every step stays within
 its time-out; the longest, SERVE, within ACK_LIMIT's 16 320, and CKFIX within STEP_LIMIT's 8 192.
