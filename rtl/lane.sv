@@ -89,7 +89,6 @@ module lane
     end
   end
 
-
   // THE STEP'S OPERATIONS, DECODED WITH THE BROADCAST
   // The step's adder, clamp and code write make the lane's longest paths, so the operations that steer
   // them are decoded from op_in and registered with op, one flag each.

@@ -68,7 +68,7 @@ seq spaces its operations so that every lane has settled before the next one:
 |---|---|---|---|
 | LOCAL_LAG | 4 | every operation and window after one that writes a code | the lane's assertion that no code moves inside its settle or count, and the bench's check of each lane's settle and count (E2) |
 | CHAIN_LAG | 20 | OP_PHCENTRE after a scan's end, until the reference chain's end (registered in d2d) holds every lane's result of that scan | the logic bench's eye_centred_E9 and double_eye_F7, whose cut overlaps are placed from the chain's UI and width |
-| WINDOW_LAG | 3 | the operation after a window's last word; acc and its flags hold the window from then on | the lane's assertion that no operation but a count clear arrives inside a window |
+| WINDOW_LAG | 3 | the operation after a window's last word; the lane registers each word's term before acc adds it, so acc takes the last word a cycle after the strobe, and acc and its flags hold the window from the operation on | the lane's assertion that no operation but a count clear arrives inside a window, and that no code moves in the cycle that adds the last word |
 | STATUS_LAG | 6 | the end of a step, until the last lane's fail, lock and error status has reached seq through its register | the cause and mask of every failing case in the bench |
 
 The assertions are immediate assertions in the lane, left out of synthesis; the Verilator bench builds
@@ -189,6 +189,8 @@ the code that it started from, before any other operation (design review E3). se
 flight that moved a knob from its start (a bisection after its OP_LOAD, the ckofs search after its first
 step or its UI jump) and a scan that moved ph; on the stop it issues OP_SCANBACK (ph to the code kept at
 the first scan of the search) and OP_RESTORE (the knob to each lane's start code) before the next step.
+A stop inside a window waits LOCAL_LAG before the restore, since the lanes may still be adding the
+window's last word (note "Logic: a restore moved ph while a stopped window still added its last word").
 
 ### Re-centring after READY
 
